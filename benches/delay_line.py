@@ -1,0 +1,257 @@
+"""Delay-line bench: span and element delays, or code steps and wraps with the argument `steps`."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from corvale.waveform import crossings, read_wrdata  # noqa: E402
+
+ELEMENTS = 40
+FAILURES = ("error", "timestep too small", "aborted", "solution failed", "interrupted")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def line_ports():
+    sel = " ".join(f"sel{i}" for i in range(ELEMENTS))
+    turn = " ".join(f"turn{i}" for i in range(ELEMENTS))
+    return f"dco_dl {sel} {turn} req dl_out dl_ref strobe vdd 0"
+
+
+def code_sources(code):
+    """Thermometer code as DC levels: sel below the tap, turn from the tap on."""
+    lines = []
+    for i in range(ELEMENTS):
+        lines.append(f"vsel{i} sel{i} 0 {{{'vdd' if i < code else 0}}}")
+        lines.append(f"vturn{i} turn{i} 0 {{{0 if i < code else 'vdd'}}}")
+    return "\n".join(lines)
+
+
+def step_sources(events, code):
+    """PWL code bits. events: list of (time, {bit name: level}) with 15 ps edges."""
+    level = {}
+    for i in range(ELEMENTS):
+        level[f"sel{i}"] = 1 if i < code else 0
+        level[f"turn{i}"] = 0 if i < code else 1
+    points = {name: [(0.0, value)] for name, value in level.items()}
+    for time, changes in events:
+        for name, value in changes.items():
+            if level[name] != value:
+                points[name].append((time, level[name]))
+                points[name].append((time + 15e-12, value))
+                level[name] = value
+    lines = []
+    for name, pts in points.items():
+        if len(pts) == 1:
+            lines.append(f"v{name} {name} 0 {{{'vdd' if pts[0][1] else 0}}}")
+        else:
+            text = " ".join(f"{t:.4e} {{{'vdd' if v else 0}}}" for t, v in pts)
+            lines.append(f"v{name} {name} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def deck(name, frequency, sources, stop, req, probes):
+    period = 1.0 / frequency
+    return f"""delay line {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/delay_line.sp
+
+* parameters
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* clock: 20 ps edges, 50 ohm, then an inverter like the DCO isolation buffer
+vclk clk_src 0 pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+rclk clk_src clk_in 50
+Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
+Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
+cdrv dco_dl 0 {{cwire*cap_scale}}
+
+* code and request
+{sources}
+vreq req 0 {req}
+
+* delay line
+xdl {line_ports()} delay_line
+
+* loads: post-divider clock input, phase detector, bridge on strobe
+xpost dl_out vdd 0 dl_load
+xpd 0 0 dl_ref dl_out vdd vdd early late vdd 0 pd
+cstrobe strobe 0 {{0.5f*cap_scale}}
+
+* A shunt of 10 Gohm on every node: without it the operating point of the 40 static
+* stages and the dynamic flop nodes fails to converge.
+.options klu rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop:.4e} 0 1p
+linearize
+wrdata {name}.txt {probes}
+quit
+.endc
+.end
+"""
+
+
+def simulate(name, text):
+    Path(f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    Path(f"{name}.log").write_text(log)
+    bad = [line for line in log.lower().splitlines()
+           if any(word in line for word in FAILURES) and "model issue" not in line]
+    if result.returncode != 0 or bad or not Path(f"{name}.txt").exists():
+        sys.exit(f"{name}: ngspice failed: {bad[:3] if bad else result.returncode}")
+    wave = read_wrdata(f"{name}.txt")
+    return {key[2:-1] if key.startswith("v(") else key: value for key, value in wave.items()}
+
+
+def after(times, start):
+    later = times[times > start]
+    if len(later) == 0:
+        sys.exit(f"no edge after {start * 1e12:.1f} ps")
+    return later[0]
+
+
+def line_delay(wave, vdd, start):
+    """Mean of the rising and falling delays from dco_dl to dl_out, and dl_ref against dl_out."""
+    t = wave["time"]
+    delays, skews = [], []
+    for edge in ("rise", "fall"):
+        launch = after(crossings(t, wave["dco_dl"], vdd / 2, edge), start)
+        out = after(crossings(t, wave["dl_out"], vdd / 2, edge), launch)
+        ref = after(crossings(t, wave["dl_ref"], vdd / 2, edge), launch)
+        delays.append(out - launch)
+        skews.append(ref - out)
+    return np.mean(delays), np.mean(skews)
+
+
+def element_delays(wave, vdd, start):
+    """Forward plus return delay of elements 0..38 at code 39, and the whole delay, traced edge by edge
+    from the line input, since at code 39 the delay is longer than a period."""
+    t = wave["time"]
+    per_edge, totals = [], []
+    for edge in ("rise", "fall"):
+        launch = after(crossings(t, wave["dco_dl"], vdd / 2, edge), start)
+        forward = [launch]
+        for i in range(1, ELEMENTS):
+            forward.append(after(crossings(t, wave[f"xdl.f{i}"], vdd / 2, "both"), forward[-1]))
+        back = {ELEMENTS - 1: after(crossings(t, wave[f"xdl.r{ELEMENTS - 1}"], vdd / 2, "both"), forward[-1])}
+        for i in range(ELEMENTS - 2, -1, -1):
+            back[i] = after(crossings(t, wave[f"xdl.r{i}"], vdd / 2, "both"), back[i + 1])
+        per_edge.append([(forward[i + 1] - forward[i]) + (back[i] - back[i + 1]) for i in range(ELEMENTS - 1)])
+        totals.append(after(crossings(t, wave["dl_out"], vdd / 2, edge), back[0]) - launch)
+    return np.mean(per_edge, axis=0), np.mean(totals)
+
+
+def span_bench(vdd):
+    probes = "v(dco_dl) v(dl_out) v(dl_ref) v(strobe) v(req)"
+    inner = " ".join(f"v(xdl.f{i}) v(xdl.r{i})" for i in range(1, ELEMENTS)) + " v(xdl.r0)"
+    spans, elements, skews = [], [], []
+    for ghz in (6.4, 4.0):
+        period = 1e-9 / ghz
+        start = 4 * period
+        req = f"pwl(0 0 {start + 0.3 * period:.4e} 0 {start + 0.3 * period + 15e-12:.4e} {{vdd}})"
+        zero = simulate(f"code0_{ghz}", deck(f"code0_{ghz}", ghz * 1e9, code_sources(0), start + 3 * period,
+                                             req, probes))
+        full = simulate(f"code39_{ghz}", deck(f"code39_{ghz}", ghz * 1e9, code_sources(ELEMENTS - 1),
+                                              start + 2 * period + 1.6e-9, "0", probes + " " + inner))
+        delay0, skew = line_delay(zero, vdd, start)
+        each, delay39 = element_delays(full, vdd, start)
+        spans.append(delay39 - delay0)
+        elements.append(each)
+        skews.append(skew)
+        strobe = after(crossings(zero["time"], zero["strobe"], vdd / 2, "rise"), start)
+        clock = crossings(zero["time"], zero["dco_dl"], vdd / 2, "rise")
+        clock = clock[clock < strobe][-1]
+        tag = f"{ghz:.1f}".replace(".", "g")
+        print(f"span_{tag}_ps = {(delay39 - delay0) * 1e12:.2f}")
+        print(f"delay_code0_{tag}_ps = {delay0 * 1e12:.2f}")
+        print(f"strobe_clk_to_q_{tag}_ps = {(strobe - clock) * 1e12:.2f}")
+
+    each = np.concatenate(elements)
+    print(f"span_ps = {min(spans) * 1e12:.2f}")
+    print(f"element_ps = {min(spans) / (ELEMENTS - 1) * 1e12:.3f}")
+    print(f"element_min_ps = {each.min() * 1e12:.3f}")
+    print(f"element_max_ps = {each.max() * 1e12:.3f}")
+    print(f"dl_ref_skew_ps = {max(skews, key=abs) * 1e12:.2f}")
+
+
+def steps_bench(vdd):
+    """Make-before-break at 6.4 GHz: a step up, a step down, a wrap up and a wrap down by M."""
+    ghz = 6.4
+    period = 1e-9 / ghz
+    first, wrap = int(os.environ.get("DELAY_STEPS_CODE", "3")), int(os.environ.get("DELAY_STEPS_WRAP", "13"))
+    clock_to_code = float(os.environ.get("DELAY_STEPS_LAND_PS", "55")) * 1e-12
+    k = first
+    hold = 5
+
+    def at(cycle):
+        return 50e-12 + cycle * period + clock_to_code
+
+    up = {f"sel{k}": 1}
+    up_turn = {f"turn{k}": 0}
+    down = {f"turn{k}": 1}
+    down_sel = {f"sel{k}": 0}
+    wrap_sel = {f"sel{i}": 1 for i in range(k, k + wrap)}
+    wrap_turn = {f"turn{i}": 0 for i in range(k, k + wrap)}
+    unwrap_turn = {f"turn{i}": 1 for i in range(k, k + wrap)}
+    unwrap_sel = {f"sel{i}": 0 for i in range(k, k + wrap)}
+    plan = [up, up_turn, down, down_sel, wrap_sel, wrap_turn, unwrap_turn, unwrap_sel]
+    events = [(at(4 + hold * n), change) for n, change in enumerate(plan)]
+    stop = at(4 + hold * len(plan)) + 4 * period
+    wave = simulate("steps", deck("steps", ghz * 1e9, step_sources(events, k), stop, "0",
+                                  "v(dco_dl) v(dl_out)"))
+
+    t = wave["time"]
+    count_from = 50e-12 + 3 * period
+    count_to = stop - 2 * period
+    clock = crossings(t, wave["dco_dl"], vdd / 2, "rise")
+    lost = extra = 0
+    pulses = []
+    for level in (0.25 * vdd, 0.5 * vdd, 0.75 * vdd):
+        rises = crossings(t, wave["dl_out"], level, "rise")
+        falls = crossings(t, wave["dl_out"], level, "fall")
+        # Edge count against the clock over the same span, shifted by the delay at the first code
+        shift = rises[rises > count_from][0] - clock[clock > count_from - period][0]
+        n_out = np.count_nonzero((rises > count_from + shift) & (rises <= count_to))
+        n_clock = np.count_nonzero((clock > count_from) & (clock <= count_to - shift))
+        lost = max(lost, n_clock - n_out)
+        extra = max(extra, n_out - n_clock)
+        both = np.sort(np.concatenate([rises, falls]))
+        both = both[(both > count_from) & (both < count_to)]
+        pulses.append(np.diff(both).min())
+    rises = crossings(t, wave["dl_out"], vdd / 2, "rise")
+    rises = rises[(rises > count_from) & (rises < count_to)]
+    intervals = np.diff(rises)
+    for n, (time, _) in enumerate(events):
+        near = rises[(rises > time) & (rises < time + hold * period)]
+        print(f"event{n}_period_min_ps = {np.diff(near).min() * 1e12:.2f}")
+        print(f"event{n}_period_max_ps = {np.diff(near).max() * 1e12:.2f}")
+    print(f"lost_edges = {lost}")
+    print(f"extra_edges = {extra}")
+    print(f"min_pulse_ps = {min(pulses) * 1e12:.2f}")
+    print(f"period_min_ps = {intervals.min() * 1e12:.2f}")
+    print(f"period_max_ps = {intervals.max() * 1e12:.2f}")
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    if len(sys.argv) > 1 and sys.argv[1] == "steps":
+        steps_bench(vdd)
+    else:
+        span_bench(vdd)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,443 @@
+"""Closed-loop runs at N = 16 and divide by 1: settle (behavioural DCO and divider) and lock (all transistors)."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from corvale import MeasurementError  # noqa: E402
+from corvale import timing, waveform  # noqa: E402
+import dco_sweep  # noqa: E402
+
+REF_PERIOD = 2.5e-9
+N, RATIO_CODE, DIVIDE = 16, 0, 1
+TARGET_HZ = N / REF_PERIOD
+ELEMENTS = 40
+START_TAP = 20
+BRIDGE_RISE = "15p"
+LOGIC_DELAY = "15p"
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"interrupted due to error|no such command|unable to open|double free|segmentation", re.I | re.M)
+
+SETTINGS = {
+    # reference start, phase error in elements, reference cycles after the first reference edge
+    "settle": {"ref_start": 3e-9, "error": 5.0, "cycles": 138, "step": "3p"},
+    "lock": {"ref_start": 3e-9, "error": 1.5, "cycles": 10, "step": "2p"},
+}
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+# ngspice
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise LoopError(f"{name}: ngspice exit {done.returncode}, see {folder / name}.log")
+    if found := FAILURES.search(log):
+        raise LoopError(f"{name}: ngspice printed '{found[0].strip()}', see {folder / name}.log")
+    if "run_done" not in log:
+        raise LoopError(f"{name}: the transient did not finish, see {folder / name}.log")
+    return log
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# Device count of the flattened deck
+
+def transistor_count(texts, top):
+    cells, current = {}, None
+    for text in texts:
+        for line in text.replace("\n+", " ").splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                cells[current] = []
+            elif head == ".ends":
+                current = None
+            elif head[0] == "x":
+                cells.setdefault(current, []).append(next(word for word in reversed(words) if "=" not in word).lower())
+            elif head[0] == "n" and any(word.lower() in ("nmos_lvt", "pmos_lvt") for word in words):
+                cells.setdefault(current, []).append(None)
+
+    def count(cell):
+        return sum(1 if name is None else count(name) for name in cells.get(cell, []))
+
+    return count(top)
+
+
+# DCO presets from the transistor ring at this corner
+
+def dco_presets(folder, header, netlist):
+    measured = {}
+
+    def frequency(coarse, fine):
+        if (coarse, fine) not in measured:
+            measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist)[0]
+        return measured[coarse, fine]
+
+    # Band whose mid code is nearest the target; higher codes are slower
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle, 256) > TARGET_HZ:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
+    band = min(candidates, key=lambda coarse: abs(frequency(coarse, 256) - TARGET_HZ))
+
+    # Period against fine code, a parabola through three codes
+    codes = np.array([0, 256, 511])
+    periods = np.array([1 / frequency(band, int(code)) for code in codes])
+    curve, slope, period0 = np.polyfit(codes, periods, 2)
+    roots = np.roots([curve, slope, period0 - 1 / TARGET_HZ]) if curve else np.array([(1 / TARGET_HZ - period0) / slope])
+    real = [root.real for root in np.atleast_1d(roots) if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 511.5]
+    if not real:
+        raise LoopError(f"no fine code of band {band} reaches {TARGET_HZ / 1e9:.2f} GHz "
+                        f"({frequency(band, 0) / 1e9:.3f} to {frequency(band, 511) / 1e9:.3f} GHz)")
+    fine = int(round(min(real, key=lambda root: abs(root - 256))))
+    return {"coarse": band, "fine": fine, "period0": period0, "slope": slope, "curve": curve,
+            "frequency": frequency(band, fine), "band_step": periods[1] - periods[0]}
+
+
+# Divider delay from the transistor divider at this corner
+
+def divider_delay(folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = f"""feedback divider delay at N = 16
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/fb_divider.sp
+.param cwire=0.15f cap_scale=1 res_scale=1
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+vsrc src 0 pulse(0 {{vdd}} 100p 15p 15p {1 / TARGET_HZ / 2 - 15e-12:.4e} {1 / TARGET_HZ:.4e})
+xdrv src dco_fb vdd 0 loop_driver
+vn1 nsel1 0 {{vdd}}
+vn0 nsel0 0 {{vdd}}
+vrst rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)
+xdut dco_fb nsel1 nsel0 rst fb_i fb_q vdd 0 fb_divider
+xli fb_i vdd 0 loop_gate_load
+xlq fb_q vdd 0 loop_gate_load
+{LOADS}
+.options klu
+.control
+tran 1p 14n uic
+meas tran t_i when v(fb_i)={{vdd/2}} rise=4
+meas tran t_q when v(fb_q)={{vdd/2}} rise=4
+meas tran t_clk when v(dco_fb)={{vdd/2}} rise=1 td=t_i-{1 / TARGET_HZ:.4e}
+echo "result delay_i = $&t_i $&t_q $&t_clk"
+echo run_done
+.endc
+.end
+"""
+    log = run_ngspice(folder, "divider_delay", text)
+    found = re.search(r"^result delay_i = (\S+) (\S+) (\S+)", log, re.M)
+    if not found:
+        raise LoopError("divider delay: measures missing")
+    t_i, t_q, t_clk = map(float, found.groups())
+    # The I edge follows the clock edge that launched it; take the delay modulo the DCO period
+    return (t_i - t_clk) % (1 / TARGET_HZ) + 0.0, t_q - t_i
+
+
+LOADS = """.subckt loop_driver a y vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=8
+N2 y a vss vss nmos_lvt l=20n nfin=8
+.ends
+.subckt loop_gate_load a vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=3
+N2 y a vss vss nmos_lvt l=20n nfin=3
+.ends
+"""
+
+
+# Deck
+
+def logic_lines():
+    """The logic in d_cosim, with bridges on both sides. Node lists are most significant bit first."""
+    sel = [f"sel{index}" for index in range(ELEMENTS)]
+    turn = [f"turn{index}" for index in range(ELEMENTS)]
+    inputs = ["ref_clk", "rst_n", "up", "dn", "early", "late", "strobe"]
+    # Port order of the Verilated wrapper: ctl, sel_lo, turn_lo, hi
+    outputs = (["lock", "loss_of_lock", "gate", "restart", "nsel1", "nsel0", "ratio1", "ratio0", "gear1", "gear0"]
+               + sel[31::-1] + turn[31::-1] + sel[39:31:-1] + turn[39:31:-1]
+               + ["coarse3", "coarse2", "coarse1", "coarse0"] + [f"fine{index}" for index in range(8, -1, -1)]
+               + ["req", "cal", "sample"])
+    digital_in = [name + "_d" for name in inputs]
+    digital_out = [name + "_d" for name in outputs]
+    return [".model logic_adc adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p",
+            f".model logic_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RISE} t_fall={BRIDGE_RISE}",
+            f".model logic_model d_cosim simulation=\"{ROOT}/build/logic/cosim_logic.so\" delay={LOGIC_DELAY}",
+            ".model spare_low d_pulldown",
+            f"a_logic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_adc",
+            "a_spare spare_d spare_low",
+            f"a_logic [{' '.join(digital_in)} spare_d] [{' '.join(digital_out)}] logic_model",
+            f"a_logic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_dac"]
+
+
+def write_presets(folder, presets):
+    values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], N, RATIO_CODE)
+    (folder / "corvale_presets.txt").write_text(" ".join(map(str, values)) + "\n")
+
+
+def deck(kind, presets, fit, ref_first, stop):
+    step = SETTINGS[kind]["step"]
+    lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT}/spice/delay_line.sp",
+             f".include {ROOT}/spice/post_divider.sp",
+             ".param cwire=0.15f",
+             "",
+             "* supply",
+             "vsup vsup 0 {vdd}",
+             "rsup vsup vdd 0.5",
+             "cdec vdd 0 50p",
+             "",
+             "* reference, 50 ohm source with 20 ps edges",
+             f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p {REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})",
+             "rref ref_src ref_in 50",
+             "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
+             "vdrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)",
+             "ven en 0 {vdd}",
+             "",
+             "* analog blocks",
+             "xrb ref_in ref_clk ref_pd vdd 0 ref_buffer"]
+    code_nodes = "coarse3 coarse2 coarse1 coarse0 " + " ".join(f"fine{index}" for index in range(8, -1, -1))
+    if kind == "settle":
+        lines += [f".model dco_fit corvale_dco vdd={os.environ['SIGNOFF_VDD']} band={fit['coarse']} "
+                  f"period_fine0={fit['period0']:.6e} period_slope={fit['slope']:.6e} "
+                  f"period_curve={fit['curve']:.6e} period_band={fit['band_step']:.6e}",
+                  f"Ndco dco_dl {code_nodes} dco_fit",
+                  ".model div_adc adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p",
+                  f".model div_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RISE} t_fall={BRIDGE_RISE}",
+                  # Counters of DCO rising edges: I high for N/2 periods, Q the same N/4 periods later
+                  f".model div_i d_fdiv div_factor={N} high_cycles={N // 2} i_count=0 "
+                  f"rise_delay={fit['divider_delay']:.4e} fall_delay={fit['divider_delay']:.4e}",
+                  f".model div_q d_fdiv div_factor={N} high_cycles={N // 2} i_count={N - N // 4} "
+                  f"rise_delay={fit['divider_delay']:.4e} fall_delay={fit['divider_delay']:.4e}",
+                  "a_div_in [dco_dl] [dco_d] div_adc",
+                  "a_div_i dco_d fb_i_d div_i",
+                  "a_div_q dco_d fb_q_d div_q",
+                  "a_div_out [fb_i_d fb_q_d] [fb_i fb_q] div_dac"]
+    else:
+        lines += [f".include {ROOT}/spice/fb_divider.sp",
+                  f"xdco en {code_nodes} dco_fb dco_dl vdd 0 dco",
+                  "xfbd dco_fb nsel1 nsel0 div_rst fb_i fb_q vdd 0 fb_divider"]
+    lines += ["xrfd ref_clk fb_i fb_q up dn vdd 0 rfd",
+              "xdl dco_dl " + " ".join(f"sel{index}" for index in range(ELEMENTS)) + " "
+              + " ".join(f"turn{index}" for index in range(ELEMENTS)) + " req dl_out dl_ref strobe vdd 0 delay_line",
+              "xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd",
+              "xpdv dl_out ratio1 ratio0 restart gate clk_pre fb_pd vdd 0 post_divider",
+                            "xob clk_pre clk_out vdd 0 out_buffer",
+              "cload clk_out 0 20f",
+              "",
+              "* logic"]
+    lines += logic_lines()
+    lines += ["",
+              "* probes: number of sel and turn bits set",
+              "bksel ksel 0 v=(" + "+".join(f"v(sel{index})" for index in range(ELEMENTS)) + ")/{vdd}",
+              "bkturn kturn 0 v=(" + "+".join(f"v(turn{index})" for index in range(ELEMENTS)) + ")/{vdd}",
+              "",
+              ".options klu",
+              ".control"]
+    if kind == "settle":
+        lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
+    lines += ["save v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)",
+              f"tran {step} {stop:.6e} uic",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata wave.txt v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)",
+              "echo run_done",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Measurements
+
+def edges_of(wave, name, level, edge="rise"):
+    return waveform.crossings(wave["time"], wave[name], level, edge)
+
+
+def tap_at(wave, times):
+    """Delay tap just before each time, from the count of turn bits (turn[i] = 1 for i >= tap)."""
+    kturn = np.interp(np.asarray(times) - 20e-12, wave["time"], wave["v(kturn)"])
+    return np.rint(ELEMENTS - kturn).astype(int)
+
+
+def analyse_settle(wave, ref_first, vdd, figures):
+    out = edges_of(wave, "v(clk_out)", vdd / 2)
+    ref = edges_of(wave, "v(ref_in)", vdd / 2)
+    ref = ref[ref > ref_first - 50e-12]
+    rises = edges_of(wave, "v(lock)", vdd / 2, "rise")
+    falls = edges_of(wave, "v(lock)", vdd / 2, "fall")
+    window = 40
+    if not len(rises):
+        print("the lock flag never rose")
+        return 0
+    lock_time = rises[0]
+    figures["lock_cycle"] = int(np.searchsorted(ref, lock_time))
+    after = ref[ref > lock_time]
+    if len(after) < window:
+        print(f"the lock flag rose at {lock_time * 1e9:.2f} ns, {len(after)} reference cycles before the end, fewer than {window}")
+        return 0
+    if np.any(falls > lock_time):
+        print(f"the lock flag fell again at {falls[falls > lock_time][0] * 1e9:.2f} ns")
+        return 0
+    span = after[:window]
+    in_window = out[(out >= span[0] - 0.5 / TARGET_HZ) & (out <= span[-1] + 0.5 / TARGET_HZ)]
+    figures["offset_ps"] = timing.mean_offset(in_window, span, period=DIVIDE / TARGET_HZ) * 1e12
+    figures["dj_pp_ps"] = timing.dj_pp(in_window) * 1e12
+    return 1
+
+
+def analyse_lock(wave, ref_first, vdd, element, figures):
+    out = edges_of(wave, "v(clk_out)", vdd / 2)
+    ref = edges_of(wave, "v(ref_in)", vdd / 2)
+    ref = ref[ref > ref_first - 50e-12]
+    cycles = SETTINGS["lock"]["cycles"]
+    if len(ref) < cycles + 1:
+        raise LoopError(f"only {len(ref)} reference edges in the run")
+    ref = ref[:cycles + 1]
+    counts = timing.edge_counts(out, ref[::2])
+    expected = 2 * N // DIVIDE
+    offsets = timing.offsets(out, ref, period=DIVIDE / TARGET_HZ)
+    taps = tap_at(wave, ref)
+    good = True
+    if np.any(counts != expected):
+        print(f"edge counts per two reference cycles {counts.tolist()}, expected {expected}")
+        good = False
+    corrections = [index for index in range(1, len(taps)) if taps[index] != taps[index - 1]]
+    figures["corrections"] = len(corrections)
+    if not corrections:
+        print("no correction in the run")
+        good = False
+    for index in corrections:
+        step = taps[index] - taps[index - 1]
+        before, after = offsets[index - 1], offsets[index]
+        toward_zero = np.sign(after - before) == -np.sign(before) and abs(after) < abs(before)
+        # An early output (negative offset) needs more delay, so the tap must rise
+        if np.sign(step) != -np.sign(before) or not toward_zero:
+            print(f"correction at reference edge {index}: tap {taps[index - 1]} to {taps[index]}, "
+                  f"offset {before * 1e12:.1f} ps to {after * 1e12:.1f} ps")
+            good = False
+    settled = offsets[corrections[-1]:] if corrections else offsets
+    figures["offset_ps"] = float(np.mean(settled)) * 1e12
+    figures["start_error_elements"] = offsets[0] / element
+    span = out[(out >= ref[0]) & (out <= ref[-1])]
+    figures["dj_pp_ps"] = timing.dj_pp(span) * 1e12
+    volts = float(os.environ["SIGNOFF_VDD"])
+    figures["power_mw"] = timing.supply_power(wave["time"], wave["i(vsup)"], volts, ref[0], ref[-1]) * 1e3
+    return int(good)
+
+
+# Run
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=sorted(SETTINGS))
+    kind = parser.parse_args().kind
+    settings = SETTINGS[kind]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for needed in ("build/logic/cosim_logic.so", "build/model/dco.osdi"):
+        if not (ROOT / needed).exists():
+            raise LoopError(f"{needed} is missing; run make first")
+    figures = {}
+
+    # Preset codes for 6.4 GHz from a short sweep of the transistor DCO
+    fit = dco_presets(folder, header, netlist)
+    figures.update(coarse=fit["coarse"], fine=fit["fine"], dco_residual_ppm=(fit["frequency"] / TARGET_HZ - 1) * 1e6)
+    if kind == "settle":
+        fit["divider_delay"], figures["divider_q_lag_ps"] = divider_delay(folder / "divider", header, netlist)
+        figures["divider_delay_ps"] = fit["divider_delay"] * 1e12
+
+    # Phase of the fed-back replica at three taps before the reference arrives. clk_out itself
+    # is gated until the logic sees its first reference edge, so fb_pd stands in for it.
+    start = settings["ref_start"]
+    error = settings["error"]
+    low_tap = START_TAP - int(np.ceil(error))
+    edges, buffer_delays = {}, []
+    for tap in (START_TAP, low_tap, low_tap + 1):
+        presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
+        write_presets(folder, presets)
+        run_ngspice(folder, f"phase_tap{tap}", deck(kind, presets, fit, start, start + 0.1e-9))
+        wave = waveform.read_wrdata(folder / "wave.txt")
+        found = edges_of(wave, "v(fb_pd)", vdd / 2)
+        found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
+        if len(found) < 4:
+            raise LoopError(f"fb_pd has {len(found)} edges before the reference at tap {tap}")
+        edges[tap] = found
+        buffer_delays.append(edges_of(wave, "v(ref_pd)", vdd / 2)[-1] - edges_of(wave, "v(ref_in)", vdd / 2)[-1])
+    period = float(np.mean([np.diff(found).mean() for found in edges.values()]))
+    # The two last edges may come from neighbouring DCO edges; the added delay is under one period
+    element = np.mod(edges[START_TAP][-1] - edges[low_tap][-1], period) / (START_TAP - low_tap)
+    if element <= 0:
+        raise LoopError(f"tap {START_TAP} is not later than tap {low_tap} ({element * 1e12:.1f} ps per element)")
+    figures["element_ps"] = element * 1e12
+    elements_per_period = int(round(period / element))
+    figures["m"] = elements_per_period
+
+    # Reference edge that puts ref_pd where fb_pd would sit 'error' elements earlier than at the start tap
+    if error == int(error):
+        aligned = edges[START_TAP - int(error)][-1]
+    else:
+        aligned = edges[START_TAP][-1] - error * element
+    aligned -= float(np.mean(buffer_delays))
+    ref_first = aligned + np.ceil((start - aligned) / period) * period
+
+    presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
+    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
+    write_presets(folder, presets)
+    before = cpu_minutes()
+    text = deck(kind, presets, fit, ref_first, stop)
+    run_ngspice(folder, kind, text)
+    figures["cpu_minutes"] = cpu_minutes() - before
+    texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
+    if kind == "lock":
+        texts.append((ROOT / "spice/fb_divider.sp").read_text())
+    figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
+
+    wave = waveform.read_wrdata(folder / "wave.txt")
+    if kind == "settle":
+        figures["locked"] = analyse_settle(wave, ref_first, vdd, figures)
+    else:
+        figures["locked"] = analyse_lock(wave, ref_first, vdd, element, figures)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, MeasurementError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

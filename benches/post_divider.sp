@@ -1,0 +1,238 @@
+post_divider testbench: 6.4 GHz dl_out, ratios 1, 2 and 4, gate and feedback replica
+
+.param cwire=0.15f cap_scale=1 res_scale=1
+.param period=156.25p
+.param r1=0 r0=0
+
+* supply
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* delay line output stage as dl_out driver
+vdl dl_src 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
+rdl dl_src dl_drive 50
+Ndl_p dl_out dl_drive vdd vdd pmos_lvt l=20n nfin=4
+Ndl_n dl_out dl_drive 0 0 nmos_lvt l=20n nfin=4
+cdl dl_out 0 {cwire*cap_scale}
+
+* logic outputs: ratio, restart released at 0.31 ns, gate off and on twice at unrelated phases
+vr1 ratio1_src 0 {r1*vdd}
+vr0 ratio0_src 0 {r0*vdd}
+rr1 ratio1_src ratio1 50
+rr0 ratio0_src ratio0 50
+vrestart restart_src 0 pwl(0 {vdd} 310p {vdd} 330p 0)
+rrestart restart_src restart 50
+vgate gate_src 0 pwl(0 {vdd} 4330p {vdd} 4350p 0 6070p 0 6090p {vdd} 6910p {vdd} 6930p 0 8680p 0 8700p {vdd})
+rgate gate_src gate 50
+
+* reference path, to measure the delay that the replica cancels
+vref ref_src 0 pulse(0 {vdd} 200p 20p 20p 1230p 2.5n)
+rref ref_src ref_in 50
+xref ref_in ref_clk ref_pd vdd 0 ref_buffer
+xclk ref_clk vdd 0 clock_input
+
+* device under test and the tile's output buffer
+xdut dl_out ratio1 ratio0 restart gate clk_pre fb_pd vdd 0 post_divider
+xout clk_pre clk_out vdd 0 out_buffer
+cload clk_out 0 {20f*cap_scale}
+
+* detector inputs on fb_pd and ref_pd: one flop data input and one delay element input
+.subckt pd_input in vdd vss
+Nflop_p flop_x in vdd vdd pmos_lvt l=20n nfin=2
+Nflop_n flop_x in vss vss nmos_lvt l=20n nfin=2
+Nelem_p elem_x in vdd vdd pmos_lvt l=20n nfin=2
+Nelem_n elem_x in vss vss nmos_lvt l=20n nfin=2
+cflop flop_x vss {cwire*cap_scale}
+celem elem_x vss {cwire*cap_scale}
+cwire in vss {cwire*cap_scale}
+.ends
+xpd_fb fb_pd vdd 0 pd_input
+
+* ref_clk: clock inputs of the four detector flops, the logic and the restart flop
+.subckt clock_input in vdd vss
+Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
+Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
+Nload2_p x2 in vdd vdd pmos_lvt l=20n nfin=3
+Nload2_n x2 in vss vss nmos_lvt l=20n nfin=3
+Nload3_p x3 in vdd vdd pmos_lvt l=20n nfin=3
+Nload3_n x3 in vss vss nmos_lvt l=20n nfin=3
+Nload4_p x4 in vdd vdd pmos_lvt l=20n nfin=3
+Nload4_n x4 in vss vss nmos_lvt l=20n nfin=3
+c1 x1 vss {cwire*cap_scale}
+c2 x2 vss {cwire*cap_scale}
+c3 x3 vss {cwire*cap_scale}
+c4 x4 vss {cwire*cap_scale}
+cwire in vss {4*cwire*cap_scale}
+.ends
+xpd_ref ref_pd vdd 0 pd_input
+
+.include ../spice/post_divider.sp
+
+.options klu
+.tran 1p 10.5n
+
+.control
+let input_period = 156.25e-12
+set ratio_errors = 0
+set gate_runts = 0
+set gate_leaks = 0
+
+let index = 0
+while index < 3
+  if index = 0
+    alterparam r1 = 0
+    alterparam r0 = 0
+  end
+  if index = 1
+    alterparam r1 = 0
+    alterparam r0 = 1
+  end
+  if index = 2
+    alterparam r1 = 1
+    alterparam r0 = 0
+  end
+  reset
+  run
+  let divide = 2^index
+  let out_period = divide*156.25e-12
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let low = 0.1*supply
+
+  * periods from 1 ns to 4 ns, each exactly divide input periods
+  let errors = 0
+  let cursor = 1e-9
+  let previous = -1
+  while cursor < 4e-9
+    let edge = -1
+    meas tran edge when v(clk_out)=$&half rise=1 td=$&cursor
+    if edge < 0
+      let errors = errors + 1
+      break
+    end
+    if previous > 0
+      let deviation = abs((edge - previous)/out_period - 1)
+      if deviation > 0.05
+        let errors = errors + 1
+      end
+    end
+    let previous = edge
+    let cursor = edge + 1e-12
+  end
+
+  * delay from the dl_out rising edge just before a clk_out rising edge
+  let out_edge = -1
+  let in_edge = -1
+  meas tran out_edge when v(clk_out)=$&half rise=1 td=2e-9
+  let search = out_edge - input_period
+  meas tran in_edge when v(dl_out)=$&half rise=1 td=$&search
+  if out_edge < 0 or in_edge < 0
+    echo "post_divider: no clk_out edge for the delay"
+    quit 1
+  end
+  let delay = (out_edge - in_edge)/1e-12
+
+  * input periods from restart release to the first output edge
+  let release = -1
+  let first_out = -1
+  meas tran release when v(restart)=$&half fall=1
+  meas tran first_out when v(clk_out)=$&half rise=1 td=$&release
+  if release < 0 or first_out < 0
+    echo "post_divider: no first edge after restart"
+    quit 1
+  end
+  let first = (first_out - release)/input_period
+
+  * runt search across the two gate windows, and pulses that leak while the gate is off
+  let runts = 0
+  let leaks = 0
+  let cursor = 4e-9
+  while cursor < 9e-9
+    let start_low = -1
+    let end_low = -1
+    let rise_half = -1
+    let fall_half = -1
+    meas tran start_low when v(clk_out)=$&low rise=1 td=$&cursor
+    meas tran end_low when v(clk_out)=$&low fall=1 td=$&start_low
+    meas tran rise_half when v(clk_out)=$&half rise=1 td=$&start_low
+    if start_low < 0 or end_low < 0 or rise_half < 0
+      let runts = runts + 1
+      break
+    end
+    let first_off = 4.35e-9 + out_period + 100e-12
+    let second_off = 6.93e-9 + out_period + 100e-12
+    if start_low > first_off and start_low < 6.07e-9
+      let leaks = leaks + 1
+    end
+    if start_low > second_off and start_low < 8.68e-9
+      let leaks = leaks + 1
+    end
+    if rise_half > end_low
+      let runts = runts + 1
+    else
+      meas tran fall_half when v(clk_out)=$&half fall=1 td=$&rise_half
+      if fall_half - rise_half < 0.4*out_period
+        let runts = runts + 1
+      end
+    end
+    let cursor = end_low + 1e-12
+  end
+
+  if index = 0
+    let ref_rise = -1
+    let pd_rise = -1
+    let fb_rise = -1
+    meas tran ref_rise when v(ref_in)=$&half rise=1 td=2e-9
+    meas tran pd_rise when v(ref_pd)=$&half rise=1 td=$&ref_rise
+    meas tran fb_rise when v(fb_pd)=$&half rise=1 td=$&in_edge
+    if ref_rise < 0 or pd_rise < 0 or fb_rise < 0
+      echo "post_divider: reference or replica edge missing"
+      quit 1
+    end
+    let skew = (out_edge - (fb_rise - (pd_rise - ref_rise)))/1e-12
+    let reference_delay = (pd_rise - ref_rise)/1e-12
+    let replica_delay = (fb_rise - in_edge)/1e-12
+    echo "reference_delay_ps = $&reference_delay"
+    echo "replica_delay_ps = $&replica_delay"
+    echo "replica_skew_ps = $&skew"
+  end
+  if index = 0
+    set delay_0 = "$&delay"
+    set first_0 = "$&first"
+  end
+  if index = 1
+    set delay_1 = "$&delay"
+    set first_1 = "$&first"
+  end
+  if index = 2
+    set delay_2 = "$&delay"
+    set first_2 = "$&first"
+  end
+  let total = $ratio_errors + errors
+  set ratio_errors = "$&total"
+  let total = $gate_runts + runts
+  set gate_runts = "$&total"
+  let total = $gate_leaks + leaks
+  set gate_leaks = "$&total"
+  let index = index + 1
+end
+
+let delays = vector(3)
+let delays[0] = $delay_0
+let delays[1] = $delay_1
+let delays[2] = $delay_2
+let mode_skew = vecmax(delays) - vecmin(delays)
+echo "ratio_errors = $ratio_errors"
+echo "delay_div1_ps = $delay_0"
+echo "delay_div2_ps = $delay_1"
+echo "delay_div4_ps = $delay_2"
+echo "mode_skew_ps = $&mode_skew"
+echo "first_edge_div1_cycles = $first_0"
+echo "first_edge_div2_cycles = $first_1"
+echo "first_edge_div4_cycles = $first_2"
+echo "gate_runts = $gate_runts"
+echo "gate_leaks = $gate_leaks"
+.endc
+
+.end

@@ -1,0 +1,95 @@
+rotational frequency detector bench, divided clock 5 % fast and 5 % slow
+
+* parameters
+.param cwire=0.15f cap_scale=1 res_scale=1
+.param tref=2.5n
+.param tfast={tref/1.05}
+.param tslow={tref/0.95}
+
+* supply
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* sources, each behind 50 ohm and an inverter, so the pulses are written inverted
+vref ref_src 0 pulse({vdd} 0 0.1n 20p 20p {tref/2-20p} {tref})
+rref ref_src ref_drv 50
+Nrefp ref_clk ref_drv vdd vdd pmos_lvt l=20n nfin=4
+Nrefn ref_clk ref_drv 0 0 nmos_lvt l=20n nfin=4
+
+vfi fi_src 0 pulse({vdd} 0 0.5n 20p 20p {tfast/2-20p} {tfast})
+rfi fi_src fi_drv 50
+Nfip fb_i_fast fi_drv vdd vdd pmos_lvt l=20n nfin=2
+Nfin fb_i_fast fi_drv 0 0 nmos_lvt l=20n nfin=2
+vfq fq_src 0 pulse({vdd} 0 {0.5n+tfast/4} 20p 20p {tfast/2-20p} {tfast})
+rfq fq_src fq_drv 50
+Nfqp fb_q_fast fq_drv vdd vdd pmos_lvt l=20n nfin=2
+Nfqn fb_q_fast fq_drv 0 0 nmos_lvt l=20n nfin=2
+
+vsi si_src 0 pulse({vdd} 0 0.5n 20p 20p {tslow/2-20p} {tslow})
+rsi si_src si_drv 50
+Nsip fb_i_slow si_drv vdd vdd pmos_lvt l=20n nfin=2
+Nsin fb_i_slow si_drv 0 0 nmos_lvt l=20n nfin=2
+vsq sq_src 0 pulse({vdd} 0 {0.5n+tslow/4} 20p 20p {tslow/2-20p} {tslow})
+rsq sq_src sq_drv 50
+Nsqp fb_q_slow sq_drv vdd vdd pmos_lvt l=20n nfin=2
+Nsqn fb_q_slow sq_drv 0 0 nmos_lvt l=20n nfin=2
+
+* DUT
+xfast ref_clk fb_i_fast fb_q_fast up_fast dn_fast vdd 0 rfd
+xslow ref_clk fb_i_slow fb_q_slow up_slow dn_slow vdd 0 rfd
+
+* load, the logic's input bridge
+cupf up_fast 0 {0.5f*cap_scale}
+cdnf dn_fast 0 {0.5f*cap_scale}
+cups up_slow 0 {0.5f*cap_scale}
+cdns dn_slow 0 {0.5f*cap_scale}
+
+.options klu
+.tran 1.25n 91n 0 2p uic
+
+* measures
+* up and dn are read in the middle of each reference cycle, as the logic would at the next
+* rising edge. The first two edges are skipped because the previous-sample flops start empty.
+.control
+run
+linearize v(vdd) v(up_fast) v(dn_fast) v(up_slow) v(dn_slow)
+let threshold = mean(v(vdd)) / 2
+let last = length(time) - 1
+let counts = vector(4) * 0
+let cycle = 2
+while cycle < 36
+  let index = 2 * cycle + 1
+  if index > last
+    break
+  end
+  if v(up_fast)[index] > threshold
+    let counts[0] = counts[0] + 1
+  end
+  if v(dn_fast)[index] > threshold
+    let counts[1] = counts[1] + 1
+  end
+  if v(up_slow)[index] > threshold
+    let counts[2] = counts[2] + 1
+  end
+  if v(dn_slow)[index] > threshold
+    let counts[3] = counts[3] + 1
+  end
+  let cycle = cycle + 1
+end
+if cycle = 36
+  let up_fast = counts[0]
+  let dn_fast = counts[1]
+  let up_slow = counts[2]
+  let dn_slow = counts[3]
+  let direction_errors = up_fast + dn_slow
+  echo "up_fast = $&up_fast"
+  echo "dn_fast = $&dn_fast"
+  echo "up_slow = $&up_slow"
+  echo "dn_slow = $&dn_slow"
+  echo "direction_errors = $&direction_errors"
+else
+  echo "rfd bench: the run ended at cycle $&cycle, no figures"
+end
+.endc
+.end

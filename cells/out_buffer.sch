@@ -1,0 +1,38 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk_pre}
+C {opin.sym} -400 -280 0 0 {name=p2 lab=clk_out}
+C {iopin.sym} -400 -260 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p4 lab=vss}
+C {pfet.sym} 0 0 0 0 {name=N1 nfin=6}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk_pre}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=mid}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {6 fins: fanout of four into the last stage} 30 40 0 0 0.15 0.15 {}
+C {nfet.sym} 250 0 0 0 {name=N2 nfin=6}
+C {lab_pin.sym} 230 0 0 0 {name=l5 lab=clk_pre}
+C {lab_pin.sym} 270 -30 0 0 {name=l6 lab=mid}
+C {lab_pin.sym} 270 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 270 0 0 0 {name=l8 lab=vss}
+C {pfet.sym} 500 0 0 0 {name=N3 nfin=24}
+C {lab_pin.sym} 480 0 0 0 {name=l9 lab=mid}
+C {lab_pin.sym} 520 -30 0 0 {name=l10 lab=clk_out}
+C {lab_pin.sym} 520 30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 520 0 0 0 {name=l12 lab=vdd}
+T {24 fins: 20 fF tile load with edges near 20 ps} 530 40 0 0 0.15 0.15 {}
+C {nfet.sym} 750 0 0 0 {name=N4 nfin=24}
+C {lab_pin.sym} 730 0 0 0 {name=l13 lab=mid}
+C {lab_pin.sym} 770 -30 0 0 {name=l14 lab=clk_out}
+C {lab_pin.sym} 770 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 770 0 0 0 {name=l16 lab=vss}
+C {capa.sym} 0 500 0 0 {name=C1 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 0 470 0 0 {name=l17 lab=mid}
+C {lab_pin.sym} 0 530 0 0 {name=l18 lab=vss}
+C {capa.sym} 150 500 0 0 {name=C2 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 150 470 0 0 {name=l19 lab=clk_out}
+C {lab_pin.sym} 150 530 0 0 {name=l20 lab=vss}

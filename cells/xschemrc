@@ -1,0 +1,5 @@
+# Corvale leaf cells: own device symbols, then xschem's stock library
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]/devices
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice

@@ -1,0 +1,5 @@
+"""Waveform and timing measurements for the corvale benches."""
+
+from corvale.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

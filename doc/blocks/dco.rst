@@ -1,0 +1,125 @@
+DCO
+===
+
+Design
+------
+
+The DCO is a three-stage ring of large inverters whose nodes carry switched-capacitor banks.
+The first stage is a NAND2 with ``en``, so the ring stops with ``ring1`` high when ``en`` is low.
+A small 4-fin pull-up on ``en`` holds that state, and the NAND's two series nmos devices are
+twice the inverter width so that all three stages drive alike.
+
+The ring devices are 330 fins each. The jitter budget in the architecture (Budgets) asks for at
+least 5 mW in the ring at 6.4 GHz and tt, and in a ring the supply power is nearly independent of
+the load capacitance, because a heavier node only slows the ring down. The fin count is
+therefore set by power, and the highest frequency is then set by a fixed 250 fF capacitor on
+each node. A ring with all capacitors out must still reach 6.60 GHz at ss and 125 °C with
+capacitors +20 %, and with all in it must reach 3.90 GHz at ff and -40 °C with capacitors -20 %.
+With the ring speed ratio we measured between those corners (about 2.0 at a fixed load, plus
+the 1.5 of the capacitor spread) this needs a tuning ratio of about 5.2 at tt, more than the 4.3
+of the frequency plan.
+
+Each ring node has 13 binary-weighted units, 4 coarse and 9 fine. A unit is an ideal capacitor
+from the ring node to a switch node and an nmos switch from there to ``vss``, gated directly by
+the code bit, so a 1 puts the capacitor in. The coarse LSB step is 90 fF and the fine LSB step is
+90/256 fF, so the fine MSB equals the coarse LSB and the full fine span is two coarse LSB.
+
+Switched off, a unit still loads the ring through the switch node's wire (``cwire``) and the
+switch's drain junction and overlap (0.0113 fF a fin, from an AC run at tt), in series with the
+unit capacitor. The on-off step of a capacitor C over an off load Cp is C·C/(C + Cp), so each
+unit capacitor is made larger than its nominal step until that expression equals the step.
+For the fine LSB this means 0.472 fF for a 0.352 fF step. The switches are sized for 4 ps of
+on-resistance times capacitance (5.44 kΩ a fin at tt), with one fin as the minimum.
+
+Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco_dl`` from
+``ring2``. Their first stage puts about 1 fF on the ring.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - en
+     - in
+     - high runs the ring, low stops it with ring1 high
+   * - coarse3 .. coarse0
+     - in
+     - coarse code, 1 switches the capacitor in
+   * - fine8 .. fine0
+     - in
+     - fine code, 1 switches the capacitor in
+   * - dco_fb
+     - out
+     - to the feedback divider's divide-by-two clock
+   * - dco_dl
+     - out
+     - to the delay line input, its replica and the retiming flop clock
+   * - vdd, vss
+     - supply
+     -
+
+The cell has 55 transistors (8 in the ring, 8 in the buffers, 39 switches).
+
+Testbench
+---------
+
+The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source, raises ``en``
+10 ps after start, and loads ``dco_fb`` with two 4-fin gates (the divider's clock input) and
+``dco_dl`` with two 4-fin NAND2 inputs and one 4-fin gate (first element, replica and flop
+clock). The frequency of ``dco_fb`` is measured over 20 rising edges from the fourth, with a
+1 ps step. Each run is one deck, and the run length comes from a linear fit of 1/f against the
+code index between the two extreme codes, which are probed first.
+
+It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383 to 384 in the
+top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
+8 LSB away. One more short run starts the ring with ``en`` high from the operating point.
+The settling and lock benches can call ``sweep`` in ``benches/dco_sweep.py`` to find preset
+codes at their own corner.
+
+Results
+-------
+
+Schematic, from ``signoff sim build/dco/cfg.toml dco --corner tt`` (125 °C) and the same
+command with ``--at temp=-40``.
+
+.. list-table:: Figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - 125 °C
+     - -40 °C
+   * - fmin_ghz
+     - 1.937
+     - 2.167
+   * - fmax_ghz
+     - 10.585
+     - 11.921
+   * - tuning_ratio
+     - 5.47
+     - 5.50
+   * - overlap_pct
+     - 52.5
+     - 52.5
+   * - fine_lsb_min_pct
+     - 0.0204
+     - 0.0203
+   * - fine_lsb_max_pct
+     - 0.0726
+     - 0.0748
+   * - fine_step_worst_lsb
+     - 1.82
+     - 1.68
+   * - power_mw (code nearest 6.4 GHz)
+     - 5.32 (at 6.415 GHz, code 2/197)
+     - 5.81 (at 6.404 GHz, code 2/384)
+
+Each temperature took about 10 minutes (9 min 48 s at -40 °C). The 25 °C point of tt was not
+run, and neither were ss and ff. At -40 °C the DCO draws 5.81 mW at 6.4 GHz, over the 5.5 mW
+budget for the DCO and its buffers, while the ring keeps more than 5 mW at both temperatures.
+The fine gain near 6.4 GHz is 3.83 MHz a LSB at 125 °C and 3.53 MHz at -40 °C.
+
+The worst fine step is measured in units of the band's mean LSB. In the top band the
+frequency falls by a factor of 1.46 across the fine range, and since the local LSB follows f²,
+the local LSB at fine code 128 is already 1.2 mean LSB. The remaining excess at the top band's
+carries (about 0.5 to 0.75 local LSB, less at -40 °C) has not been traced yet.

@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each entry is a failure met while building the blocks and closing the loop, with its cause and
+the fix that was made. Results that are still short of a limit are listed in ``signoff/pending``.
+
+Closed loop
+-----------
+
+Two Verilated libraries in one ngspice run crashed it. The settling run first had the feedback
+divider as a second d_cosim library next to the logic, and ngspice stopped with a segmentation
+fault as soon as both were loaded, because every library that ``vlnggen`` builds exports the same
+``Vlng`` class symbols. The behavioural divider in the settling run is now two XSPICE ``d_fdiv``
+counters on the DCO edges, with their delay fitted to the transistor divider at the run's corner.
+
+The first behavioural DCO was a quadrature pair held on the unit circle. Trapezoidal integration
+of a rotation loses phase in proportion to the square of the step, so at a 3 ps step it ran about
+1200 ppm slow, which is more than the delay-line controller can follow. The DCO now integrates its
+phase with ``idt`` from zero, which is exact for a ramp, and it ran at 6.40000 GHz at both a 1 ps
+and a 3 ps step. An earlier version of that integrator held the phase on a capacitor alone, so the
+operating point put 6.4e9 V on it and the output ran 5 % fast. The ``idt`` form starts at zero.
+
+The first settling run stepped the wrong way at its first decision. The phase detector compares
+only on the reference edge after a cycle with ``sample`` high, and the logic read early and late
+on that same edge, so the first decision used the detector's power-up state and every later one
+used the comparison from the decision before. ``sample`` is now asserted one cycle earlier, the
+decision reads the detector a cycle after its compared edge, and the behavioural detector of the
+logic testbench gates its comparisons by ``sample`` as the transistor one does.
+
+``clk_out`` is held low until the logic has seen its first reference edge, so the short runs that
+place the reference phase before the main run found no output edges. They now time ``fb_pd``,
+the undivided replica that the detector sees, and the reference edge is placed against
+``ref_pd`` with the reference buffer's delay taken from the same run.
+
+The settling run cost about 18 s of CPU time for each nanosecond at a 2 ps step with 804
+transistors, which put a 350 ns run near 105 minutes. It now uses a 3 ps step (52 steps a DCO
+cycle) and stops 138 reference cycles after the first reference edge, since the lock flag needs at
+least 32 decisions after the last pair of steps in one direction and the window needs 40 more
+cycles. At a 3 ps step the replica path read about 1.3 % slower than at 2 ps.
+
+DCO
+---
+
+Decks aborted with undefined ``cwire``, since the signoff header sets only ``vdd``,
+``cap_scale`` and ``res_scale``. The sweep decks now set the defaults before including the
+header, and a later ``.param`` wins in ngspice.
+
+With a 2 ps step the fast corner at -40 °C stopped with "Timestep too small" at node ``vdd``
+at random times, with every option we tried (gear, reltol 1e-4, trtol, abstol, rshunt,
+gmin). With a 1 ps step it runs, so the sweep uses 1 ps.
+
+The first sizing (340-fin ring, 82.8 fF coarse LSB) gave 5.5 to 5.6 mW at tt, over the 5.5 mW
+budget, and 4.01 GHz at ff and -40 °C with everything in, over the 3.90 GHz limit. The tuning
+ratio shrinks at ff because the devices' own capacitance does not scale with ``cap_scale``.
+The ring was cut to 330 fins and the coarse LSB raised to 90 fF.
+
+The log check first also treated "singular matrix" and "failed" as failures. Both appear in
+warnings of the operating-point search (gmin stepping failed, then source stepping
+completed) at -40 °C, so the check now looks only for errors, time-step failures, aborts and
+missing measures.
+
+Delay line and phase detector
+-----------------------------
+
+The operating point of the line bench did not converge (gmin and source stepping both failed,
+then NaN on the supply). The 40 static stages leave the middle nodes of the off nfet stacks held
+only by leakage, and the dynamic flop nodes float at DC. A shunt of 10 Gohm on every node
+(``.options rshunt=1e10``, 70 pA at 0.7 V) fixed it. Closed-loop decks holding the line will
+need the same option.
+
+The first span measurement gave 98 ps at tt. The bench took the first ``dl_out`` edge after the
+launch edge, but at code 39 the delay is longer than a period, so it picked an earlier edge. The
+bench now traces the launched edge node by node along the forward and return chains.
+
+The window bench's control script first used ``>`` for a comparison, which ngspice reads as
+output redirection. It now uses ``gt``, ``lt`` and ``eq``.
+
+Feedback divider and rotational detector
+----------------------------------------
+
+The first divider run failed at the operating point (singular matrix, then every node NaN). The TSPC output nodes float while the clock is low, so the DC solution has no unique answer. The benches now start the transient with uic, and the supply then ramps through rsup and cdec in about 25 ps. A run that contains these cells needs uic or initial conditions on the dynamic nodes.
+
+The detector bench first sampled up and dn with meas inside a loop and treated a value below zero as a failed measure. A settled low output reads a few microvolts below zero, so every run was rejected, and each meas also printed a line that looked like a figure. The bench now linearizes the outputs on the 1.25 ns print grid and reads them by index.
+
+Post-divider and buffers
+------------------------
+
+The first output mux was an AOI22 of the latch outputs with dl_out and
+dl_out_b. Worked by hand, it glitches when both latches hold 0: after dl_out
+falls and before dl_out_b rises, both clocked pmos devices conduct and q pulls
+up. It was replaced before simulation by two clocked inverters sharing q, which
+only float q in that window.
+
+In the first simulation the divide-by-4 delay was 1.7 ps shorter than the others.
+The ratio select passed q_b through a transmission gate in divide by 1 and 2,
+so q_b carried the select node only in those ratios. The feedback is now read
+from fall_b, which holds the same value during the low phase, and the mode skew
+fell to 0.33 ps.
+
+The same run gave a replica skew of +3.4 ps, because the replica's q and q_b
+lacked the core's latch loads. Tied-off devices of matching fins moved it to
+-1.4 ps.
+
+The latch nodes are dynamic, so they float at the DC operating point. ngspice
+reaches it by source stepping after gmin stepping fails, which it reports as
+warnings.
+
+Logic
+-----
+
+Stale decisions. With a decision every two cycles, the second decision after a
+step still reads the detector from before that step was applied, because the
+break code lands a cycle and a half after the decision. Under a steady phase
+drift every step then came as a pair, which restarts the lock count on every
+crossing of the window and doubles the jitter. The slot after a step is now
+skipped (sample stays low), so every decision sees the last step. The cost is a
+slew rate of one element per four cycles, 1400 ppm with 14 ps elements at
+6.4 GHz but only 750 ppm with 7.5 ps elements, under the 900 ppm frequency
+residual allowed by the architecture (Budgets, delay line). This is open.
+
+Handshake too slow on one edge. A req that rises and falls on rising edges
+only needs two cycles per application, so make and break took four cycles and
+could not follow a decision every two. req now falls on the falling edge.
+
+vlnggen context. The shim frees its VerilatedContext when setup returns, and
+$fopen in the wrapper crashed ngspice with a double free. The wrapper installs
+a fresh context through $c before it opens the presets file.
+
+Reset without an edge. In event-driven simulation a reset that is low from
+time zero never fires the strobe-domain registers, which see no clock in reset,
+so sel and turn stayed unknown in the first reset test (560 unknown bits). The
+d_cosim library is built with --x-initial-edge, and the reset test starts rst_n
+unknown before it falls, as a power-up does.

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and each fault below was
+shown with a concrete failing case. The fixes are in the architecture that this design follows. The last
+column names the test or run that covers the fault today. Where that test is not built yet the table says
+so, and the item stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RATE held N/2 in three bits, so N = 16 stored 0, was refused, and 6.4 GHz could never be set.
+     - high
+     - RATE.n[4:0] holds N itself. The divider takes nsel[1:0] = N/2 - 5.
+     - The logic testbench drives every N from 10 to 16 through the presets and checks nsel. Writes of bad
+       values through the register file are not built yet.
+   * - 2
+     - From +5.4 % at tt the first gear overshoots, the sampled phase dithers across one quadrant boundary,
+       and the 64-cycle quiet gap never comes, so the loop stays in gear 32 or 8.
+     - high
+     - One quadrant of hysteresis in the frequency filter, and a gear drop on the first reversal with 64 quiet
+       cycles as the fallback.
+     - The logic testbench's sweep of start errors from -11 % to +11 %, which lists every case that does not
+       reach gear 1. The relock rows of the model are not built yet.
+   * - 3
+     - Calibration against the reference fails for most reference phases at ff and N = 10, misreads M under
+       frequency drift, and sees P·M elements at divide by 2 and 4.
+     - high
+     - Calibration compares dl_out with the line's own zero-code replica dl_ref, and the controller's
+       feedback is an undivided replica of the post-divider path.
+     - dl_ref and the calibration input of the phase detector are built. The calibration sequence, the
+       delay_wrap row and the model's calibration cases are not built yet.
+   * - 4
+     - A binary search with a one-sided error and a 64-cycle count leaves the fine code at its range edge,
+       so loss of lock repeats.
+     - medium
+     - Count bands c and c+1 over 256 cycles and keep the nearer one, hand the fine code to the next band at
+       1/8 and 7/8 of its range, and run the background count over 512 cycles with a one-count guard.
+     - The band hand-off is in the frequency filter and in the logic testbench. The band search, the
+       background count and the model's band-edge cases are not built yet.
+   * - 5
+     - Lock needs at least 74 reference cycles, so a 40-cycle transistor run cannot show it, and a longer one
+       takes over an hour a corner.
+     - high
+     - Two runs: ``settle`` with a behavioural DCO and divider fitted at its corner, and ``lock`` with every
+       analog block in transistors for ten reference cycles, started in lock. Loss of lock is armed only
+       after lock.
+     - Rows settle_tt and lock_tt. The rows at ss and ff are run and listed as pending.
+   * - 6
+     - A tuning ratio of 3.0 cannot cover ff at -40 °C and ss at 125 °C with ±20 % capacitors, and small fine
+       units lose most of their weight to the switch node.
+     - high
+     - Tuning ratio of at least 4.3, fine units sized for their real step, and the worst fine step reported by
+       the DCO bench.
+     - Rows dco_low, dco_high and dco_overlap, and the DCO bench's fine_step_worst_lsb.
+   * - 7
+     - A forward NAND2 driving two gates plus a return NAND2 is 31.6 ps at ss, so deterministic jitter
+       reaches 77 ps.
+     - high
+     - Three NAND2 gates per element sized for delay, aiming at 20 ps at ss while staying at least 7.5 ps at ff.
+     - Row delay_span and the element delay printed by the delay-line bench and by the closed-loop runs.
+   * - 8
+     - At ss and 125 °C the ring runs at 1.96 mW and its random jitter reaches 5.0 to 5.9 ps.
+     - high
+     - At least 5 mW in the ring at tt, the budget worked at ss and 125 °C, and flicker taken from ``.noise``.
+     - Row jitter_rand, not built yet. The DCO bench prints the ring's power.
+   * - 9
+     - 80 retiming flops and a buffer on each code bit bring the transistor loop to about 3800 devices.
+     - medium
+     - One strobe retimed to the DCO applies each code change, and code bits enter through bridges with the
+       logic cell's rise time.
+     - The device count and CPU minutes that ``settle`` and ``lock`` print, recorded in the README.
+   * - 10
+     - A frequency step in gear 1 takes about 3.8 µs on transistors.
+     - medium
+     - The agreement bench steps the fine code by 4 LSB with the frequency loop frozen.
+     - Rows model_phase_step and model_freq_step, not built yet.
+
+Second review of the plan
+-------------------------
+
+These cases came from a second reading of the plan and the specification, with no simulation. Each one
+that holds is entered here with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At divide by 2 the restart, launched from the reference's falling edge through corner-dependent
+       delays, can be captured one DCO edge early or late. The output then sits 156 ps off while the
+       detector, which watches the undivided replica, reports lock.
+     - high
+     - The logic only arms the restart. The post-divider takes the rising edge of ref_pd with fb_pd's falling
+       edges and starts a fixed DCO count later.
+     - Not built yet: the restart sequence and a transistor bench at ratios 2 and 4.
+   * - 2
+     - One strobe timed at the line input cannot switch every element while its inputs are steady, because an
+       edge is always passing one of any M neighbouring elements.
+     - medium
+     - Send the strobe down a matched copy of the forward path, so that each element's control changes at a
+       fixed phase of its own input.
+     - Not built yet: the matched strobe path and a bench of every code step and wrap at 4.0 and 6.4 GHz.
+   * - 3
+     - M is never updated after lock, so a 15 % slowdown of the elements with supply and temperature makes
+       each wrap miss by about 35 ps and trips loss of lock.
+     - high
+     - A second delay line repeats the calibration while the first one tracks, and wraps use the updated M.
+     - Not built yet.
+   * - 4
+     - No run exercises the transistor rotational detector, so swapped fb_i and fb_q would pass every row.
+     - high
+     - A transistor bench of the detector at ±1 % frequency error that counts pulses of each direction.
+     - The rfd bench and its direction row. The ±25 % cases and the divider driving the detector for each N
+       are not built yet.
+   * - 5
+     - The jitter runs can end without a single wrap, so a wrap that drops or adds an edge passes both
+       jitter rows.
+     - high
+     - Preset the delay code near each end with a small frequency offset, so that a wrap in each direction
+       falls inside the window, and fail the run on a missing wrap or a changed edge count.
+     - Not built yet.
+   * - 6
+     - After loss of lock the search runs with clk_out live, so the tile can be clocked up to 22 % fast.
+     - high
+     - Gate clk_out before any search or calibration, whatever started it, and release it only through the
+       post-divider restart after lock, with free_run as the documented exception.
+     - Not built yet: the sequencer and its logic testbench case.
