@@ -26,9 +26,9 @@ def main():
             if point in measured:
                 continue
             # 1/f is close to linear in the switched capacitance, so the two extremes give each
-            # run its length; the estimate came within 7 % at tt
+            # run its length; the estimate came within 7 % at tt, and the margin covers a slower start at ss
             period = lower + (upper - lower) * code_index(*point) / code_index(15, 511)
-            stop = 0.1 + 1.12 * 25 * period * 1e9
+            stop = 0.5 + 1.2 * 25 * period * 1e9
             measured[point] = sweep([point], folder, header, netlist, stop_ns=stop, power=True)[0]
 
     # extremes, with the run length found by probing

@@ -107,7 +107,7 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
     high from the operating point). The frequency is taken over periods rising edges of dco_fb
     from the fourth on, with a step of at most step_ps.
 
-    stop_ns is the transient length. Left as None, a 3 ns run first finds the rough period and
+    stop_ns is the transient length. Left as None, a 5 ns run first finds the rough period and
     the length follows from it. Any ngspice error, time-step failure or missing measure raises
     RuntimeError. With power=True the list holds (frequency, supply power in W) pairs.
     """
@@ -118,8 +118,8 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
         length = stop_ns
         if length is None:
             probe = _run(folder, f"probe_c{coarse}_f{fine}",
-                         _deck(coarse, fine, header, netlist, 4, 2, step_ps, en_from_dc, first=2))
-            length = 0.1 + 1.1 * (periods + 5) / probe["freq"] * 1e9
+                         _deck(coarse, fine, header, netlist, 5, 2, step_ps, en_from_dc, first=2))
+            length = 0.5 + 1.2 * (periods + 5) / probe["freq"] * 1e9
         result = _run(folder, f"dco_c{coarse}_f{fine}",
                       _deck(coarse, fine, header, netlist, f"{length:.3f}", periods, step_ps, en_from_dc))
         results.append((result["freq"], result["power"]) if power else result["freq"])

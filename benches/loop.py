@@ -286,10 +286,13 @@ def edges_of(wave, name, level, edge="rise"):
     return waveform.crossings(wave["time"], wave[name], level, edge)
 
 
-def tap_at(wave, times):
-    """Delay tap just before each time, from the count of turn bits (turn[i] = 1 for i >= tap)."""
-    kturn = np.interp(np.asarray(times) - 20e-12, wave["time"], wave["v(kturn)"])
-    return np.rint(ELEMENTS - kturn).astype(int)
+def codes_at(wave, times):
+    """Make and break taps just before each time: the sel count (sel[i] = 1 for i < tap) and the
+    tap that the turn bits give (turn[i] = 1 for i >= tap). The two agree once a change is done."""
+    before = np.asarray(times) - 20e-12
+    sel = np.rint(np.interp(before, wave["time"], wave["v(ksel)"])).astype(int)
+    turn = ELEMENTS - np.rint(np.interp(before, wave["time"], wave["v(kturn)"])).astype(int)
+    return sel, turn
 
 
 def analyse_settle(wave, ref_first, vdd, figures):
@@ -321,35 +324,42 @@ def analyse_settle(wave, ref_first, vdd, figures):
 def analyse_lock(wave, ref_first, vdd, element, figures):
     out = edges_of(wave, "v(clk_out)", vdd / 2)
     ref = edges_of(wave, "v(ref_in)", vdd / 2)
-    ref = ref[ref > ref_first - 50e-12]
+    # clk_out is released by the logic at the first reference edge, so the ten cycles are
+    # counted from the second one
+    ref = ref[ref > ref_first + 0.5 * REF_PERIOD]
     cycles = SETTINGS["lock"]["cycles"]
     if len(ref) < cycles + 1:
-        raise LoopError(f"only {len(ref)} reference edges in the run")
+        raise LoopError(f"only {len(ref)} reference edges after the first in the run")
     ref = ref[:cycles + 1]
-    counts = timing.edge_counts(out, ref[::2])
+    # Windows of two reference cycles, shifted by half an output period so that an aligned
+    # output edge never sits on a window edge
+    counts = timing.edge_counts(out, ref[::2] + 0.5 * DIVIDE / TARGET_HZ)
     expected = 2 * N // DIVIDE
     offsets = timing.offsets(out, ref, period=DIVIDE / TARGET_HZ)
-    taps = tap_at(wave, ref)
     good = True
     if np.any(counts != expected):
         print(f"edge counts per two reference cycles {counts.tolist()}, expected {expected}")
         good = False
-    corrections = [index for index in range(1, len(taps)) if taps[index] != taps[index - 1]]
+
+    # A correction is a change of the settled tap between reference edges where make and
+    # break agree. Its sign is right when the tap moves against the offset (an early output,
+    # negative offset, needs more delay) and the output edge moves the same way as the tap.
+    sel, turn = codes_at(wave, ref)
+    settled = [index for index in range(len(ref)) if sel[index] == turn[index]]
+    corrections = [(first, second) for first, second in zip(settled, settled[1:]) if sel[second] != sel[first]]
     figures["corrections"] = len(corrections)
     if not corrections:
         print("no correction in the run")
         good = False
-    for index in corrections:
-        step = taps[index] - taps[index - 1]
-        before, after = offsets[index - 1], offsets[index]
-        toward_zero = np.sign(after - before) == -np.sign(before) and abs(after) < abs(before)
-        # An early output (negative offset) needs more delay, so the tap must rise
-        if np.sign(step) != -np.sign(before) or not toward_zero:
-            print(f"correction at reference edge {index}: tap {taps[index - 1]} to {taps[index]}, "
+    for first, second in corrections:
+        step = sel[second] - sel[first]
+        before, after = offsets[first], offsets[second]
+        if np.sign(step) != -np.sign(before) or np.sign(after - before) != np.sign(step):
+            print(f"correction between reference edges {first} and {second}: tap {sel[first]} to {sel[second]}, "
                   f"offset {before * 1e12:.1f} ps to {after * 1e12:.1f} ps")
             good = False
-    settled = offsets[corrections[-1]:] if corrections else offsets
-    figures["offset_ps"] = float(np.mean(settled)) * 1e12
+    last = corrections[-1][1] if corrections else 0
+    figures["offset_ps"] = float(np.mean(offsets[last:])) * 1e12
     figures["start_error_elements"] = offsets[0] / element
     span = out[(out >= ref[0]) & (out <= ref[-1])]
     figures["dj_pp_ps"] = timing.dj_pp(span) * 1e12
@@ -380,24 +390,38 @@ def main():
         fit["divider_delay"], figures["divider_q_lag_ps"] = divider_delay(folder / "divider", header, netlist)
         figures["divider_delay_ps"] = fit["divider_delay"] * 1e12
 
-    # Phase of the fed-back replica at three taps before the reference arrives. clk_out itself
-    # is gated until the logic sees its first reference edge, so fb_pd stands in for it.
+    # Fine code trimmed in the loop's own deck, where the supply sags under the whole IP's
+    # current. clk_out is gated until the logic sees its first reference edge, so the short
+    # runs before the reference time fb_pd, the replica that the detector sees.
     start = settings["ref_start"]
     error = settings["error"]
-    low_tap = START_TAP - int(np.ceil(error))
-    edges, buffer_delays = {}, []
-    for tap in (START_TAP, low_tap, low_tap + 1):
+
+    def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
         write_presets(folder, presets)
-        run_ngspice(folder, f"phase_tap{tap}", deck(kind, presets, fit, start, start + 0.1e-9))
+        run_ngspice(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
         if len(found) < 4:
             raise LoopError(f"fb_pd has {len(found)} edges before the reference at tap {tap}")
-        edges[tap] = found
+        return found, wave
+
+    found, _ = replica_edges(START_TAP, "trim")
+    in_loop = float(np.diff(found).mean())
+    gain = fit["slope"] + 2 * fit["curve"] * fit["fine"]
+    trimmed = int(np.clip(round(fit["fine"] + (1 / TARGET_HZ - in_loop) / gain), 0, 511))
+    figures["fine_trim"] = trimmed - fit["fine"]
+    fit["fine"] = trimmed
+    figures["fine"] = trimmed
+
+    low_tap = START_TAP - int(np.ceil(error))
+    edges, buffer_delays = {}, []
+    for tap in (START_TAP, low_tap, low_tap + 1):
+        edges[tap], wave = replica_edges(tap, f"phase_tap{tap}")
         buffer_delays.append(edges_of(wave, "v(ref_pd)", vdd / 2)[-1] - edges_of(wave, "v(ref_in)", vdd / 2)[-1])
     period = float(np.mean([np.diff(found).mean() for found in edges.values()]))
+    figures["dco_loop_ppm"] = (1 / period / TARGET_HZ - 1) * 1e6
     # The two last edges may come from neighbouring DCO edges; the added delay is under one period
     element = np.mod(edges[START_TAP][-1] - edges[low_tap][-1], period) / (START_TAP - low_tap)
     if element <= 0:
@@ -415,7 +439,7 @@ def main():
     ref_first = aligned + np.ceil((start - aligned) / period) * period
 
     presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
-    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
+    stop = ref_first + (settings["cycles"] + (kind == "lock")) * REF_PERIOD + 0.2e-9
     write_presets(folder, presets)
     before = cpu_minutes()
     text = deck(kind, presets, fit, ref_first, stop)
