@@ -65,7 +65,7 @@ def main():
         min(511, fine + 8) - max(0, fine - 8))
 
     # start with en tied high from the operating point
-    sweep([(0, 0)], folder, header, netlist, stop_ns=3, en_from_dc=True)
+    sweep([(0, 0)], folder, header, netlist, stop_ns=6, en_from_dc=True)
 
     overlaps = []
     for band in range(15):

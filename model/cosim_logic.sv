@@ -42,12 +42,6 @@ module cosim_logic (
     int fd, count;
     int coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in;
 
-`ifdef VERILATOR
-    // The vlnggen shim frees its VerilatedContext when setup returns, and both
-    // $fopen and $fatal go through the thread's context. Give them a live one.
-    $c("Verilated::threadContextp(new VerilatedContext);");
-`endif
-
     fd = $fopen("corvale_presets.txt", "r");
     if (fd == 0) begin
       $display("cosim_logic: cannot open corvale_presets.txt in the working folder");

@@ -36,6 +36,7 @@ module corvale_freq_filter (
   } dir_e;
 
   logic       up_q, dn_q;
+  logic [1:0] primed_q;
   dir_e       last_q, last_d;
   logic       back_q, back_d;
   logic [3:0] coarse_q, coarse_d;
@@ -58,13 +59,17 @@ module corvale_freq_filter (
   endfunction
 
   // Detector levels
+  // The detector's previous-sample flops hold no real sample until two reference
+  // edges have passed, so its levels are ignored at the first two edges.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      up_q <= 1'b0;
-      dn_q <= 1'b0;
+      up_q     <= 1'b0;
+      dn_q     <= 1'b0;
+      primed_q <= '0;
     end else begin
-      up_q <= up_i;
-      dn_q <= dn_i;
+      up_q     <= up_i && primed_q == 2'd2;
+      dn_q     <= dn_i && primed_q == 2'd2;
+      primed_q <= (primed_q == 2'd2) ? primed_q : primed_q + 2'd1;
     end
   end
 

@@ -51,4 +51,11 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 
 ## Status
 
-STATUS_TEXT
+The loop locks at the typical corner in both closed-loop runs. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
+
+- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, so the rows of `settle` and `lock` at every corner have no ff figure yet. The slow corner runs.
+- The band search, calibration, the start-up sequencer, the register file and the C bring-up code are not built. The logic starts from preset codes.
+- The behavioural loop model, the agreement bench, the random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built, so their rows have no bench.
+- One planted slip is in place (fb_i and fb_q swapped at the rotational detector). The other three that the specification asks for wait for the parts they test.
+
+The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the review.
