@@ -38,6 +38,22 @@ cycle) and stops 138 reference cycles after the first reference edge, since the 
 least 32 decisions after the last pair of steps in one direction and the window needs 40 more
 cycles. At a 3 ps step the replica path read about 1.3 % slower than at 2 ps.
 
+The first full settling run at tt never raised the lock flag. The output drifted by about 2 ps a
+reference cycle, about 800 ppm, so the controller often stepped at two decisions in a row and the
+lock count restarted. The fit alone leaves at most half a fine LSB, 290 ppm in that band. The rest
+came from the frequency filter: the rotational detector's previous-sample flops hold no real
+sample until two reference edges have passed, and the filter took the detector's first levels as a
+quarter turn and stepped the fine code by one LSB at random. The filter now ignores the detector's
+levels at the first two reference edges after reset.
+
+ngspice's d_cosim shim creates the Verilator context inside its setup function and frees it when
+setup returns, while the model keeps using it. The wrapper first worked around the crash of
+``$fopen`` by installing a second context, but the model's own context was still freed. The logic
+library is now built with a copy of the shim, made at build time outside the sources, that keeps
+the context alive, and the wrapper's workaround is gone. Note also that rebuilding a d_cosim library
+while a run has it loaded crashes that run (a bus error or an illegal instruction), so long runs
+and rebuilds must not overlap.
+
 DCO
 ---
 
@@ -123,8 +139,9 @@ only needs two cycles per application, so make and break took four cycles and
 could not follow a decision every two. req now falls on the falling edge.
 
 vlnggen context. The shim frees its VerilatedContext when setup returns, and
-$fopen in the wrapper crashed ngspice with a double free. The wrapper installs
-a fresh context through $c before it opens the presets file.
+$fopen in the wrapper crashed ngspice with a double free. The wrapper first
+installed a fresh context through $c; the library is now built with a shim that
+keeps its context alive (see Closed loop above).
 
 Reset without an edge. In event-driven simulation a reset that is low from
 time zero never fires the strobe-domain registers, which see no clock in reset,

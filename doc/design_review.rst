@@ -55,7 +55,8 @@ First review of the plan
      - Two runs: ``settle`` with a behavioural DCO and divider fitted at its corner, and ``lock`` with every
        analog block in transistors for ten reference cycles, started in lock. Loss of lock is armed only
        after lock.
-     - Rows settle_tt and lock_tt. The rows at ss and ff are run and listed as pending.
+     - Rows settle_tt and lock_tt, and the rows of both runs at every corner (those at ff are pending,
+       because ngspice stops there with a time-step failure).
    * - 6
      - A tuning ratio of 3.0 cannot cover ff at -40 °C and ss at 125 °C with ±20 % capacitors, and small fine
        units lose most of their weight to the switch node.
@@ -126,8 +127,9 @@ that holds is entered here with what was done about it.
      - No run exercises the transistor rotational detector, so swapped fb_i and fb_q would pass every row.
      - high
      - A transistor bench of the detector at ±1 % frequency error that counts pulses of each direction.
-     - The rfd bench and its direction row. The ±25 % cases and the divider driving the detector for each N
-       are not built yet.
+     - The rfd bench at ±5 % and its row rfd_direction, and the planted slip rfd_swapped_iq that swaps
+       fb_i and fb_q and must fail that row. The ±25 % cases and the divider driving the detector for
+       each N are not built yet.
    * - 5
      - The jitter runs can end without a single wrap, so a wrap that drops or adds an edge passes both
        jitter rows.

@@ -224,8 +224,8 @@ Not done
 --------
 
 * The line bench at ss 125 C.
-* The detector window at ss and ff, calibration mode (``cal`` high) and the ``sample`` gating in
-  simulation.
+* The detector window at ss and ff, and calibration mode (``cal`` high). The ``sample`` gating
+  runs in the closed-loop runs but has no bench of its own.
 * Centring the detector window.
 * Steps and wraps at other codes, frequencies and corners, and at codes where the change lands on a
   moving input.

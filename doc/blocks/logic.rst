@@ -46,7 +46,7 @@ coarse         out   4      DCO coarse code
 fine           out   9      DCO fine code
 sel, turn      out   40     delay-line thermometer codes
 req            out   1      a waiting code is ready
-sample         out   1      high in the cycle that ends with a decision
+sample         out   1      high in the cycle before the compared reference edge
 cal            out   1      0 (calibration not built)
 lock           out   1      lock
 loss_of_lock   out   1      sticky, armed by lock
@@ -77,7 +77,8 @@ reversing step already uses the finer gear. Sixty-four cycles without a step
 also drop the gear. The gear never rises again in this cut.
 
 A higher code switches capacitance in, so up lowers the fine code and dn raises
-it. A step that takes the fine code above 448 moves the coarse code up one band
+it. The detector's levels are ignored at the first two reference edges after
+reset, because its previous-sample flops hold no real sample until then. A step that takes the fine code above 448 moves the coarse code up one band
 and the fine code down by 256 on the same edge, and one below 64 does the
 reverse. In the end bands the fine code stops at 0 or 511, and the filter
 reports saturation, which clears lock and sets loss_of_lock once lock has been
@@ -86,8 +87,10 @@ seen.
 Delay-line controller
 ---------------------
 
-A decision is taken every second reference cycle from early and late as they
-stand at the rising edge. Early (the output edge comes too early) raises the tap
+A decision is taken every second reference cycle. sample is asserted in the
+cycle before the compared reference edge, the phase detector compares on that
+edge, and the decision reads early and late at the next rising edge, once the
+detector's flops have settled. Early (the output edge comes too early) raises the tap
 by one element and late lowers it. The tap stays inside 0 to 39. A step down
 from tap 0 wraps up to tap M, and a step up from tap 39 wraps down to 39 - M,
 so each wrap lands inside the line as long as 1 <= M <= 39. With M outside that
@@ -121,6 +124,18 @@ without a synchronizer, because the line returns it 0.1 to 0.3 ns after req,
 far from either edge. The strobe-domain registers alternate between the make
 and the break code on successive strobes.
 
+Rules for the parts not built yet
+---------------------------------
+
+Two rules from the review of the plan bind the sequencer and calibration when
+they are added. clk_out must be gated before any search or calibration,
+whatever started it (a rate change or a loss of lock), and released only
+through the post-divider restart after lock, with free_run as the one
+documented exception. M must not stay fixed after lock: a second line repeats
+the calibration while the first one tracks, and wraps use the updated M, since
+a 15 % slowdown with supply and temperature makes a wrap by the old M miss by
+several elements.
+
 Lock detector
 -------------
 
@@ -134,13 +149,13 @@ set until reset. Lock can assert again afterwards.
 Port order in d_cosim
 ---------------------
 
-The generated outputs.h lists the 8-bit port ahead of the 32-bit ones. A d_cosim
+The generated outputs.h lists the 10-bit port ahead of the 32-bit ones. A d_cosim
 instance of cosim_logic is written with every port most significant bit first:
 
 ::
 
    a_logic [ref_clk rst_n up dn early late strobe spare]
-   + [lock lol gate restart nsel1 nsel0 gear1 gear0
+   + [lock lol gate restart nsel1 nsel0 ratio1 ratio0 gear1 gear0
    +  sel31 ... sel0  turn31 ... turn0
    +  sel39 ... sel32 turn39 ... turn32 coarse3 ... coarse0 fine8 ... fine0 req cal sample]
    + logic_model

@@ -67,6 +67,15 @@ latch's setup window can give a short pulse on q. This happens only while the
 output is gated, unless the register bit that keeps the output running during
 relock is set.
 
+A restart timed by the logic alone is not enough at divide by 2 and 4. With N
+even, the reference's falling edge has the same phase against the DCO edges as
+its rising edge, and the clock-tree and output-cell delays move with corner, so
+the restart can be taken one DCO edge early or late while the detector, which
+watches the undivided replica, still reports lock. The rule for the next
+version is that the logic only arms the restart, and the post-divider takes the
+rising edge of ref_pd with falling edges of fb_pd and starts a fixed DCO count
+later. That circuit and its bench at ratios 2 and 4 are not built yet.
+
 The gate follows the flop. gate is latched while q is low and ANDed with q
 (a latch and a NOR of q_b and gate_b), so a gate change at any phase only takes
 effect between output pulses. clk_pre therefore never carries a runt, and the
