@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import MeasurementError  # noqa: E402
 from corvale import timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
+from logic_deck import logic_lines, write_presets  # noqa: E402
 
 REF_PERIOD = 2.5e-9
 N, RATIO_CODE, DIVIDE = 16, 0, 1
@@ -23,7 +24,6 @@ TARGET_HZ = N / REF_PERIOD
 ELEMENTS = 40
 START_TAP = 20
 BRIDGE_RISE = "15p"
-LOGIC_DELAY = "15p"
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|unable to open|double free|segmentation", re.I | re.M)
 
@@ -178,33 +178,6 @@ N2 y a vss vss nmos_lvt l=20n nfin=3
 
 
 # Deck
-
-def logic_lines():
-    """The logic in d_cosim, with bridges on both sides. Node lists are most significant bit first."""
-    sel = [f"sel{index}" for index in range(ELEMENTS)]
-    turn = [f"turn{index}" for index in range(ELEMENTS)]
-    inputs = ["ref_clk", "rst_n", "up", "dn", "early", "late", "strobe"]
-    # Port order of the Verilated wrapper: ctl, sel_lo, turn_lo, hi
-    outputs = (["lock", "loss_of_lock", "gate", "restart", "nsel1", "nsel0", "ratio1", "ratio0", "gear1", "gear0"]
-               + sel[31::-1] + turn[31::-1] + sel[39:31:-1] + turn[39:31:-1]
-               + ["coarse3", "coarse2", "coarse1", "coarse0"] + [f"fine{index}" for index in range(8, -1, -1)]
-               + ["req", "cal", "sample"])
-    digital_in = [name + "_d" for name in inputs]
-    digital_out = [name + "_d" for name in outputs]
-    return [".model logic_adc adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p",
-            f".model logic_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RISE} t_fall={BRIDGE_RISE}",
-            f".model logic_model d_cosim simulation=\"{ROOT}/build/logic/cosim_logic.so\" delay={LOGIC_DELAY}",
-            ".model spare_low d_pulldown",
-            f"a_logic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_adc",
-            "a_spare spare_d spare_low",
-            f"a_logic [{' '.join(digital_in)} spare_d] [{' '.join(digital_out)}] logic_model",
-            f"a_logic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_dac"]
-
-
-def write_presets(folder, presets):
-    values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], N, RATIO_CODE)
-    (folder / "corvale_presets.txt").write_text(" ".join(map(str, values)) + "\n")
-
 
 def deck(kind, presets, fit, ref_first, stop):
     step = SETTINGS[kind]["step"]
@@ -398,7 +371,7 @@ def main():
 
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
-        write_presets(folder, presets)
+        write_presets(folder, presets, N, RATIO_CODE)
         run_ngspice(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
@@ -440,7 +413,7 @@ def main():
 
     presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
     stop = ref_first + (settings["cycles"] + (kind == "lock")) * REF_PERIOD + 0.2e-9
-    write_presets(folder, presets)
+    write_presets(folder, presets, N, RATIO_CODE)
     before = cpu_minutes()
     text = deck(kind, presets, fit, ref_first, stop)
     run_ngspice(folder, kind, text)
