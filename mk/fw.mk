@@ -8,9 +8,10 @@ FW_TB_SV := model/corvale_fw_master.sv fw/test/corvale_regs_fake.sv fw/test/fw_m
 FW_COSIM_SV := fw/test/fw_cosim.sv model/corvale_fw_master.sv fw/test/corvale_regs_fake.sv
 FW_NGSPICE_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
-.PHONY: fw fw-regs fw-check fw-test fw-harness fw-cosim
+.PHONY: fw fw-regs fw-check fw-test fw-harness fw-cosim check
 
 all: fw
+check: fw-check
 fw: fw-check fw-test fw-harness fw-cosim
 
 # Register header
