@@ -1,8 +1,7 @@
-// Register-port master that runs the C bring-up scenario (fw/corvale_dpi.c) through DPI.
-// The C code runs as a coroutine, and every rising reference edge resumes it once: the
-// edge completes the access on the bus, hands the value read to the C code, and drives
-// the next access for the following cycle. A DPI call cannot wait, so one register access
-// is exactly one reference cycle. Reset restarts the scenario from the beginning.
+// Register-port master that runs the C bring-up scenario of fw/corvale_dpi.c through DPI.
+// The C code runs as a coroutine, because a DPI call cannot wait. Every rising reference
+// edge resumes it once: the edge completes the access on the bus, hands the value read to
+// the C code, and drives the next access for the following cycle. Reset restarts the scenario.
 
 `timescale 1ps / 1fs
 
