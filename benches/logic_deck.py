@@ -1,4 +1,4 @@
-"""The loop logic in an ngspice deck: d_cosim instance, bridges and presets file."""
+"""The loop logic in an ngspice deck: d_cosim instance, bridges, boot clock and presets file."""
 
 from pathlib import Path
 
@@ -7,14 +7,25 @@ ELEMENTS = 40
 BRIDGE_RISE = "15p"
 LOGIC_DELAY = "15p"
 
+# The wrapper writes the presets through the register port on ten boot pulses,
+# 50 ps wide every 100 ps from 1.05 ns (rst_n rises at 1.02 ns), so the tap
+# reaches the line by about 1.7 ns and CTRL.start lands at 1.95 ns, before the
+# reference starts near 3 ns.
+BOOT_PULSE = "pulse(0 {vdd} 1.045n 10p 10p 40p 100p 10)"
+
 
 def logic_lines():
-    """The logic in d_cosim, with bridges on both sides. Node lists are most significant bit first."""
+    """The logic in d_cosim, with bridges on both sides. Node lists are most significant bit first.
+
+    The logic's divider reset and DCO enable come out on div_rst_logic and dco_en, so a deck
+    that drives div_rst and en from sources keeps them until it takes the logic's own.
+    """
     sel = [f"sel{index}" for index in range(ELEMENTS)]
     turn = [f"turn{index}" for index in range(ELEMENTS)]
-    inputs = ["ref_clk", "rst_n", "up", "dn", "early", "late", "strobe"]
+    inputs = ["ref_clk", "rst_n", "up", "dn", "early", "late", "strobe", "fb_i", "boot"]
     # Port order of the Verilated wrapper: ctl, sel_lo, turn_lo, hi
-    outputs = (["lock", "loss_of_lock", "gate", "restart", "nsel1", "nsel0", "ratio1", "ratio0", "gear1", "gear0"]
+    outputs = (["lock", "loss_of_lock", "gate", "restart", "nsel1", "nsel0", "ratio1", "ratio0",
+                "gear2", "gear1", "gear0", "dco_en", "div_rst_logic", "cal_fail"]
                + sel[31::-1] + turn[31::-1] + sel[39:31:-1] + turn[39:31:-1]
                + ["coarse3", "coarse2", "coarse1", "coarse0"] + [f"fine{index}" for index in range(8, -1, -1)]
                + ["req", "cal", "sample"])
@@ -23,10 +34,9 @@ def logic_lines():
     return [".model logic_adc adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p",
             f".model logic_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RISE} t_fall={BRIDGE_RISE}",
             f".model logic_model d_cosim simulation=\"{ROOT}/build/logic/cosim_logic.so\" delay={LOGIC_DELAY}",
-            ".model spare_low d_pulldown",
+            f"vboot boot 0 {BOOT_PULSE}",
             f"a_logic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_adc",
-            "a_spare spare_d spare_low",
-            f"a_logic [{' '.join(digital_in)} spare_d] [{' '.join(digital_out)}] logic_model",
+            f"a_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic_model",
             f"a_logic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_dac"]
 
 

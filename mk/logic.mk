@@ -1,9 +1,11 @@
 # Loop logic: d_cosim library, port-order smoke run, testbench, reset test
 
-LOGIC_RTL := rtl/corvale_freq_filter.sv rtl/corvale_delay_ctrl.sv rtl/corvale_tap_apply.sv \
-  rtl/corvale_lock_detect.sv rtl/corvale_logic.sv
+LOGIC_RTL := rtl/corvale_regs.sv rtl/corvale_sequencer.sv rtl/corvale_fb_counter.sv \
+  rtl/corvale_band_search.sv rtl/corvale_freq_filter.sv rtl/corvale_delay_ctrl.sv \
+  rtl/corvale_tap_apply.sv rtl/corvale_calibration.sv rtl/corvale_m_track.sv \
+  rtl/corvale_count_check.sv rtl/corvale_lock_detect.sv rtl/corvale_logic.sv
 LOGIC_DIR := $(BUILD)/logic
-LOGIC_SMOKE_PRESETS := 5 300 37 20 2 14 1
+LOGIC_SMOKE_PRESETS := 5 300 37 20 3 14 1
 
 .PHONY: logic-cosim logic-smoke
 
@@ -27,7 +29,7 @@ $(LOGIC_DIR)/cosim_logic.so: model/cosim_logic.sv $(LOGIC_RTL)
 	cd $(LOGIC_DIR)/cosim && ngspice -- vlnggen --x-initial-edge --top-module cosim_logic \
 	  $(abspath model/cosim_logic.sv) $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1
 	@test -f $(LOGIC_DIR)/cosim/.so || { echo "vlnggen built no library, see $(LOGIC_DIR)/cosim/vlnggen.log"; exit 1; }
-	@grep -q 'VL_DATA(8,ana_in,7,0)' $(LOGIC_DIR)/cosim/_obj_dir/inputs.h
+	@grep -q 'VL_DATA(16,ana_in,8,0)' $(LOGIC_DIR)/cosim/_obj_dir/inputs.h
 	@diff <(grep VL_DATA $(LOGIC_DIR)/cosim/_obj_dir/outputs.h | cut -d, -f2) \
 	  <(printf 'ctl\nsel_lo\nturn_lo\nhi\n') > /dev/null || \
 	  { echo "cosim_logic output order changed, update model/cosim_logic.sv and the decks"; exit 1; }
@@ -39,9 +41,12 @@ logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	echo "$(LOGIC_SMOKE_PRESETS)" > $(LOGIC_DIR)/smoke/corvale_presets.txt
 	cd $(LOGIC_DIR)/smoke && ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1
 	grep '^time' $(LOGIC_DIR)/smoke/smoke.log
-	grep -q '^time 9 ns (reset): tap 37 (sel) 37 (turn), coarse 5, fine 300, gear 2, nsel 2$$' $(LOGIC_DIR)/smoke/smoke.log
-	grep -q '^time 20 ns: tap 38 (sel) 37 (turn), coarse 5, fine 300, gate and restart flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
-	grep -q '^time 65 ns: tap 21 (sel) 21 (turn), lock flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 0.9 ns (reset): tap 0 (sel) 0 (turn), coarse 8, fine 256, gear 0, nsel 3, flags 0, dco_en div_rst cal_fail 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 2.6 ns (boot): tap 37 (sel) 37 (turn), coarse 5, fine 300, gear 3, nsel 2, ratio 1, flags 0, dco_en div_rst cal_fail 6$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 6 ns: tap 37 (sel) 37 (turn), flags 1, dco_en div_rst cal_fail 4$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 9 ns: tap 37 (sel) 37 (turn), flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 11.2 ns: tap 38 (sel) 37 (turn), flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 65 ns: tap 23 (sel) 23 (turn), coarse 5, gear 3, flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
 	rm -rf $(LOGIC_DIR)/smoke_missing && mkdir -p $(LOGIC_DIR)/smoke_missing
 	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke_missing/cosim_logic.so
 	cd $(LOGIC_DIR)/smoke_missing && ! ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1

@@ -2,31 +2,44 @@
 //
 // Ports stay at 32 bits or fewer because the shim tests bits with (1 << i).
 // The presets come from corvale_presets.txt in the simulator's working folder,
-// one line "coarse fine delay m gear n ratio" in decimal.
+// one line "coarse fine delay m gear n ratio" in decimal, and the wrapper
+// writes them through the register port on a boot clock, ten pulses on
+// ana_in[0] that are ORed into the reference before it starts. The last pulse
+// writes CTRL with enable, start and preset, so the first reference edge is the
+// first edge after start.
 //
-// The generated outputs.h lists ctl, sel_lo, turn_lo, hi, since the 10-bit
+// The generated outputs.h lists ctl, sel_lo, turn_lo, hi, since the 14-bit
 // port comes ahead of the 32-bit ones. A d_cosim node list takes the ports in
 // that order, each most significant bit first:
-//   inputs  [ref_clk rst_n up dn early late strobe spare]
-//   outputs [ctl[9:0] sel_lo[31:0] turn_lo[31:0] hi[31:0]]
-//     ctl = lock loss_of_lock gate restart nsel[1] nsel[0] ratio[1] ratio[0] gear[1] gear[0]
+//   inputs  [ref_clk rst_n up dn early late strobe fb_clk boot]
+//   outputs [ctl[13:0] sel_lo[31:0] turn_lo[31:0] hi[31:0]]
+//     ctl = lock loss_of_lock gate restart nsel[1] nsel[0] ratio[1] ratio[0]
+//           gear[2] gear[1] gear[0] dco_en div_rst cal_fail
 //     hi  = sel[39:32] turn[39:32] coarse[3:0] fine[8:0] req cal sample
 
 `timescale 1ps / 1fs
 
 module cosim_logic (
-  input  logic [7:0]  ana_in,
+  input  logic [8:0]  ana_in,
   output logic [31:0] sel_lo,
   output logic [31:0] turn_lo,
   output logic [31:0] hi,
-  output logic [9:0]  ctl
+  output logic [13:0] ctl
 );
+
+  localparam int BootPulses = 10;
+  localparam int PresetGear = 3;
+
+  logic        ref_clk, rst_n, fb_clk, boot, clk;
+  logic        write;
+  logic [2:0]  addr;
+  logic [15:0] wdata, rdata;
+  logic [4:0]  boot_count_q;
 
   logic [3:0]  preset_coarse;
   logic [8:0]  preset_fine;
   logic [5:0]  preset_delay;
   logic [5:0]  preset_m;
-  logic [1:0]  preset_gear;
   logic [4:0]  n;
   logic [1:0]  ratio;
 
@@ -34,7 +47,16 @@ module cosim_logic (
   logic [8:0]  fine;
   logic [39:0] sel, turn;
   logic        req, sample, cal, lock, loss_of_lock, gate, restart;
-  logic [1:0]  nsel, ratio_out, gear;
+  logic        dco_en, div_rst, cal_fail;
+  logic [1:0]  nsel, ratio_out;
+  logic [2:0]  gear;
+  logic        unused_rdata;
+
+  assign ref_clk = ana_in[8];
+  assign rst_n   = ana_in[7];
+  assign fb_clk  = ana_in[1];
+  assign boot    = ana_in[0];
+  assign clk     = ref_clk | boot;
 
   // Presets file
   // A missing or short file stops the run, so a deck never runs on defaults.
@@ -56,8 +78,9 @@ module cosim_logic (
       $fatal(1, "cosim_logic: presets file unreadable");
     end
 
+    // A preset start always runs in gear index 3 (1 LSB), so the file must say so
     if (coarse_in < 0 || coarse_in > 15 || fine_in < 0 || fine_in > 511 || delay_in < 0 ||
-        delay_in > 39 || m_in < 1 || m_in > 39 || gear_in < 0 || gear_in > 3 || n_in < 10 ||
+        delay_in > 39 || m_in < 1 || m_in > 39 || gear_in != PresetGear || n_in < 10 ||
         n_in > 16 || n_in % 2 != 0 || ratio_in < 0 || ratio_in > 2) begin
       $display("cosim_logic: preset out of range: %0d %0d %0d %0d %0d %0d %0d", coarse_in,
                fine_in, delay_in, m_in, gear_in, n_in, ratio_in);
@@ -68,48 +91,111 @@ module cosim_logic (
     preset_fine   = 9'(fine_in);
     preset_delay  = 6'(delay_in);
     preset_m      = 6'(m_in);
-    preset_gear   = 2'(gear_in);
     n             = 5'(n_in);
     ratio         = 2'(ratio_in);
     $display("cosim_logic: presets coarse %0d fine %0d delay %0d m %0d gear %0d n %0d ratio %0d",
              coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in);
   end
 
+  // Boot writes
+  // Edges 1 and 2 release the logic's reset. DELAY goes first so that the tap
+  // reaches the line well before the reference starts, CTRL.enable next so that
+  // the DCO runs and the line returns strobes, and CTRL.start on the last edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      boot_count_q <= '0;
+    end else if (boot_count_q != 5'(BootPulses)) begin
+      boot_count_q <= boot_count_q + 5'd1;
+    end
+  end
+
+  always_comb begin
+    write = 1'b1;
+    addr  = 3'd0;
+    wdata = '0;
+    case (boot_count_q)
+      5'd2: begin
+        addr  = 3'd5;
+        wdata = {2'd0, preset_m, 2'd0, preset_delay};
+      end
+      5'd3: begin
+        addr  = 3'd0;
+        wdata = 16'h0001;
+      end
+      5'd4: begin
+        addr  = 3'd3;
+        wdata = {12'd0, preset_coarse};
+      end
+      5'd5: begin
+        addr  = 3'd4;
+        wdata = {3'd0, preset_fine, 4'd0};
+      end
+      5'd6: begin
+        addr  = 3'd1;
+        wdata = {6'd0, ratio, 3'd0, n};
+      end
+      5'd9: begin
+        addr  = 3'd0;
+        wdata = 16'h000b;
+      end
+      default: write = 1'b0;
+    endcase
+  end
+
+  // Boot clock checks
+  // A reference edge before the boot writes end, or a boot pulse after them,
+  // would shift every restart and gate edge, so either stops the run.
+  always_ff @(posedge ref_clk) begin
+    if (rst_n && boot_count_q != 5'(BootPulses)) begin
+      $display("cosim_logic: reference edge after %0d of %0d boot pulses", boot_count_q,
+               BootPulses);
+      $fatal(1, "cosim_logic: reference started before the register writes ended");
+    end
+  end
+
+  always_ff @(posedge boot) begin
+    if (rst_n && boot_count_q == 5'(BootPulses)) begin
+      $fatal(1, "cosim_logic: more than ten boot pulses");
+    end
+  end
+
   corvale_logic u_logic (
-    .clk_ref      (ana_in[7]),
-    .rst_n        (ana_in[6]),
-    .up           (ana_in[5]),
-    .dn           (ana_in[4]),
-    .early        (ana_in[3]),
-    .late         (ana_in[2]),
-    .strobe       (ana_in[1]),
-    .preset_coarse(preset_coarse),
-    .preset_fine  (preset_fine),
-    .preset_delay (preset_delay),
-    .preset_m     (preset_m),
-    .preset_gear  (preset_gear),
-    .preset_load  (1'b1),
-    .n            (n),
-    .ratio        (ratio),
-    .coarse       (coarse),
-    .fine         (fine),
-    .sel          (sel),
-    .turn         (turn),
-    .req          (req),
-    .sample       (sample),
-    .cal          (cal),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .gate         (gate),
-    .restart      (restart),
-    .nsel         (nsel),
-    .ratio_out    (ratio_out),
-    .gear         (gear)
+    .clk_ref     (clk),
+    .rst_n       (rst_n),
+    .fb_clk      (fb_clk),
+    .up          (ana_in[6]),
+    .dn          (ana_in[5]),
+    .early       (ana_in[4]),
+    .late        (ana_in[3]),
+    .strobe      (ana_in[2]),
+    .reg_write   (write),
+    .reg_addr    (addr),
+    .reg_wdata   (wdata),
+    .reg_rdata   (rdata),
+    .dco_en      (dco_en),
+    .coarse      (coarse),
+    .fine        (fine),
+    .sel         (sel),
+    .turn        (turn),
+    .req         (req),
+    .sample      (sample),
+    .cal         (cal),
+    .nsel        (nsel),
+    .ratio_out   (ratio_out),
+    .div_rst     (div_rst),
+    .restart     (restart),
+    .gate        (gate),
+    .lock        (lock),
+    .loss_of_lock(loss_of_lock),
+    .cal_fail    (cal_fail),
+    .gear        (gear)
   );
 
-  assign sel_lo  = sel[31:0];
-  assign turn_lo = turn[31:0];
-  assign hi      = {sel[39:32], turn[39:32], coarse, fine, req, cal, sample};
-  assign ctl     = {lock, loss_of_lock, gate, restart, nsel, ratio_out, gear};
+  assign unused_rdata = ^rdata;
+  assign sel_lo       = sel[31:0];
+  assign turn_lo      = turn[31:0];
+  assign hi           = {sel[39:32], turn[39:32], coarse, fine, req, cal, sample};
+  assign ctl          = {lock, loss_of_lock, gate, restart, nsel, ratio_out, gear, dco_en, div_rst,
+                         cal_fail};
 
 endmodule

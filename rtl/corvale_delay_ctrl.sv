@@ -1,12 +1,11 @@
 // Delay-line controller, reference side.
 //
 // Every second reference cycle the controller reads early and late from the
-// phase detector and steps the tap by one element, wrapping by M at either end.
-// Each change goes out as two waiting codes (make, then break) through the
-// req/strobe handshake. sample is asserted in the cycle before the compared
-// reference edge, and the decision reads the detector one cycle later, once its
-// flops have settled. The slot after a step is skipped, because the detector
-// cannot see that step before the next edge would be compared.
+// phase detector and steps the tap by one element. At either end a step wraps
+// by M and still makes the step that was asked for, so a wrap costs no
+// decision. Each change goes out as two waiting codes (make, then break)
+// through the req/strobe handshake, and the slot after a step is skipped,
+// because the detector cannot see that step before the next compared edge.
 
 module corvale_delay_ctrl (
   input  logic       clk_i,
@@ -14,60 +13,72 @@ module corvale_delay_ctrl (
   input  logic       early_i,
   input  logic       late_i,
   input  logic       strobe_i,
+  input  logic       run_i,
+  input  logic       sweep_i,
+  input  logic       load_tap_i,
+  input  logic [5:0] tap_i,
+  input  logic       load_m_i,
   input  logic [5:0] m_i,
-  input  logic       preset_load_i,
-  input  logic [5:0] preset_delay_i,
   output logic       sample_o,
   output logic       req_o,
   output logic [5:0] make_sel_o,
   output logic [5:0] make_turn_o,
   output logic [5:0] tap_o,
+  output logic [5:0] m_o,
   output logic       decision_o,
+  output logic       early_o,
+  output logic       late_o,
   output logic       step_up_o,
-  output logic       step_down_o
+  output logic       step_down_o,
+  output logic       wrap_o
 );
 
   localparam logic [5:0] TapTop = 6'd39;
 
   logic [5:0] tap_q, tap_d;
+  logic [5:0] m_q;
   logic [5:0] make_sel_q, make_sel_d;
   logic [5:0] make_turn_q, make_turn_d;
   logic [2:0] wait_q, wait_d;
   logic       sample_q;
   logic [1:0] todo_q, todo_d;
   logic       raise_q, lower_q;
-  logic       decision_q, step_up_q, step_down_q;
+  logic       decision_q, early_q, late_q, step_up_q, step_down_q, wrap_q;
 
-  logic       decide, want_up, want_down, change;
-  logic       m_usable;
+  logic       decide, want_up, want_down, wrap, change, raise;
+  logic [1:0] todo_left;
+  logic       todo_odd;
   logic [5:0] tap_next;
-  logic [5:0] reset_tap;
-
-  assign reset_tap = (preset_load_i && preset_delay_i <= TapTop) ? preset_delay_i : '0;
-  assign m_usable  = m_i != '0 && m_i <= TapTop;
 
   assign req_o  = raise_q ^ lower_q;
-  assign decide = wait_q == 3'd1 && todo_q == '0 && !req_o;
+  assign raise  = todo_q != '0 && !req_o && !strobe_i;
+  assign todo_left = raise ? todo_q - 2'd1 : todo_q;
+  assign todo_odd  = todo_left[0];
+  assign decide = (run_i || sweep_i) && wait_q == 3'd1 && todo_q == '0 && !req_o;
 
   // Step and wrap
-  // The tap stays in 0..39. A step down from 0 wraps up to M and a step up
-  // from 39 wraps down to 39 - M, so both need 1 <= M <= 39.
+  // Up from 39 lands on 40 - M and down from 0 on M - 1, one element on from
+  // the same phase one DCO period away. A sweep steps up on every decision and
+  // stops at 39.
   always_comb begin
-    want_up   = decide && early_i && !late_i;
-    want_down = decide && late_i && !early_i;
+    want_up   = decide && (sweep_i || (early_i && !late_i));
+    want_down = decide && !sweep_i && late_i && !early_i;
+    wrap      = 1'b0;
     tap_next  = tap_q;
 
     if (want_up) begin
       if (tap_q != TapTop) begin
         tap_next = tap_q + 6'd1;
-      end else if (m_usable) begin
-        tap_next = tap_q - m_i;
+      end else if (!sweep_i) begin
+        tap_next = 6'd40 - m_q;
+        wrap     = 1'b1;
       end
     end else if (want_down) begin
       if (tap_q != '0) begin
         tap_next = tap_q - 6'd1;
-      end else if (m_usable) begin
-        tap_next = m_i;
+      end else begin
+        tap_next = m_q - 6'd1;
+        wrap     = 1'b1;
       end
     end
 
@@ -75,50 +86,69 @@ module corvale_delay_ctrl (
   end
 
   // Decision slots and waiting codes
+  // A load that lands between the make and break transfers of a change keeps
+  // the transfer count odd, so the strobe side stays in step with make/break.
   always_comb begin
     tap_d       = tap_q;
     make_sel_d  = make_sel_q;
     make_turn_d = make_turn_q;
-    todo_d      = todo_q;
+    todo_d      = todo_left;
     wait_d      = wait_q;
 
-    if (wait_q != 3'd1) begin
+    // Idle slots wait one cycle short of a decision, so that the first one
+    // reads the reference edge after run rises.
+    if (load_tap_i) begin
+      wait_d = 3'd3;
+    end else if (!run_i && !sweep_i) begin
+      wait_d = 3'd2;
+    end else if (wait_q != 3'd1) begin
       wait_d = wait_q - 3'd1;
     end else if (decide) begin
       wait_d = (want_up || want_down) ? 3'd4 : 3'd2;
     end
 
-    if (change) begin
+    if (load_tap_i) begin
+      tap_d       = tap_i;
+      make_sel_d  = tap_i;
+      make_turn_d = tap_i;
+      todo_d      = todo_odd ? 2'd3 : 2'd2;
+    end else if (change) begin
       tap_d       = tap_next;
       make_sel_d  = tap_next > tap_q ? tap_next : tap_q;
       make_turn_d = tap_next > tap_q ? tap_q : tap_next;
       todo_d      = 2'd2;
-    end else if (todo_q != '0 && !req_o && !strobe_i) begin
-      todo_d = todo_q - 2'd1;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      tap_q       <= reset_tap;
-      make_sel_q  <= reset_tap;
-      make_turn_q <= reset_tap;
+      tap_q       <= '0;
+      m_q         <= 6'd20;
+      make_sel_q  <= '0;
+      make_turn_q <= '0;
       wait_q      <= 3'd3;
       sample_q    <= 1'b0;
       todo_q      <= '0;
       decision_q  <= 1'b0;
+      early_q     <= 1'b0;
+      late_q      <= 1'b0;
       step_up_q   <= 1'b0;
       step_down_q <= 1'b0;
+      wrap_q      <= 1'b0;
     end else begin
       tap_q       <= tap_d;
+      m_q         <= load_m_i ? m_i : m_q;
       make_sel_q  <= make_sel_d;
       make_turn_q <= make_turn_d;
       wait_q      <= wait_d;
       sample_q    <= wait_d == 3'd2;
       todo_q      <= todo_d;
       decision_q  <= decide;
-      step_up_q   <= want_up;
-      step_down_q <= want_down;
+      early_q     <= decide && early_i;
+      late_q      <= decide && late_i;
+      step_up_q   <= want_up && change;
+      step_down_q <= want_down && change;
+      wrap_q      <= wrap;
     end
   end
 
@@ -130,7 +160,7 @@ module corvale_delay_ctrl (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       raise_q <= 1'b0;
-    end else if (todo_q != '0 && !req_o && !strobe_i) begin
+    end else if (raise) begin
       raise_q <= ~raise_q;
     end
   end
@@ -147,8 +177,12 @@ module corvale_delay_ctrl (
   assign make_sel_o  = make_sel_q;
   assign make_turn_o = make_turn_q;
   assign tap_o       = tap_q;
+  assign m_o         = m_q;
   assign decision_o  = decision_q;
+  assign early_o     = early_q;
+  assign late_o      = late_q;
   assign step_up_o   = step_up_q;
   assign step_down_o = step_down_q;
+  assign wrap_o      = wrap_q;
 
 endmodule

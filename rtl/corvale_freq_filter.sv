@@ -1,33 +1,46 @@
 // Frequency filter of the DCO loop.
 //
 // Quarter turns from the rotational detector (up: DCO slow, dn: DCO fast) pass
-// through one quadrant of hysteresis and step the fine code by the gear, where a
-// higher code means more capacitance and a lower frequency. The gear runs 32, 8,
-// 2, 1 LSB and drops on a reversal of step direction or after 64 quiet cycles.
-// Past 7/8 or below 1/8 of the fine range the code is handed to the next band.
+// through one quadrant of hysteresis and step a fine code with four fractional
+// bits by the gear, where a higher code means more capacitance and a lower
+// frequency. A first-order sigma-delta modulator on the reference dithers the
+// integer fine output with the fraction, and past 1/8 or 7/8 of the fine range
+// the code is handed to the next band on one reference edge.
 
 module corvale_freq_filter (
-  input  logic       clk_i,
-  input  logic       rst_ni,
-  input  logic       up_i,
-  input  logic       dn_i,
-  input  logic       preset_load_i,
-  input  logic [3:0] preset_coarse_i,
-  input  logic [8:0] preset_fine_i,
-  input  logic [1:0] preset_gear_i,
-  output logic [3:0] coarse_o,
-  output logic [8:0] fine_o,
-  output logic [1:0] gear_o,
-  output logic       saturated_o
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        up_i,
+  input  logic        dn_i,
+  input  logic        run_i,
+  input  logic        load_i,
+  input  logic [3:0]  load_coarse_i,
+  input  logic [12:0] load_code_i,
+  input  logic [2:0]  load_gear_i,
+  output logic [3:0]  coarse_o,
+  output logic [8:0]  fine_o,
+  output logic [12:0] code_o,
+  output logic [2:0]  gear_o,
+  output logic        saturated_o
 );
 
-  localparam logic [3:0] CoarseTop = 4'd15;
-  localparam logic signed [11:0] FineTop = 12'sd511;
-  localparam logic signed [11:0] HandUp = 12'sd448;
-  localparam logic signed [11:0] HandDown = 12'sd64;
-  localparam logic signed [11:0] BandFine = 12'sd256;
-  localparam logic [5:0] QuietLast = 6'd63;
-  localparam logic [1:0] GearFinest = 2'd3;
+  // Fine code in 1/16 LSB
+  localparam logic [3:0]  CoarseTop = 4'd15;
+  localparam logic [14:0] CodeTop   = 15'd8176;
+  localparam logic [14:0] HandUp    = 15'd7168;
+  localparam logic [14:0] HandDown  = 15'd1024;
+  localparam logic [14:0] BandCode  = 15'd4096;
+
+  // Gear indices 0..5 step 32, 8, 2, 1, 1/4 and 1/16 LSB
+  localparam logic [2:0] GearQuietFloor = 3'd2;
+  localparam logic [2:0] GearFinest     = 3'd5;
+
+  // Quiet limits are 1/(8s) reference cycles for a gear of s as a fraction of
+  // frequency. We take one fine LSB as 600 ppm (tt at 6.4 GHz), so gear 32 waits
+  // 6 cycles and gear 8 waits 26. Gear 2 would wait 104, but the quiet drop stops
+  // at gear 2.
+  localparam logic [4:0] QuietGear32 = 5'd6;
+  localparam logic [4:0] QuietGear8  = 5'd26;
 
   typedef enum logic [1:0] {
     DirNone,
@@ -35,34 +48,47 @@ module corvale_freq_filter (
     DirDown
   } dir_e;
 
-  logic       up_q, dn_q;
-  logic [1:0] primed_q;
-  dir_e       last_q, last_d;
-  logic       back_q, back_d;
-  logic [3:0] coarse_q, coarse_d;
-  logic [8:0] fine_q, fine_d;
-  logic [1:0] gear_q, gear_d;
-  logic [5:0] quiet_q, quiet_d;
-  logic       saturated_q, saturated_d;
+  logic        up_q, dn_q;
+  logic [1:0]  primed_q;
+  dir_e        last_q, last_d;
+  logic        back_q, back_d;
+  logic [3:0]  coarse_q, coarse_d;
+  logic [12:0] code_q, code_d;
+  logic [8:0]  fine_q;
+  logic [3:0]  sigma_q;
+  logic [2:0]  gear_q, gear_d;
+  logic [4:0]  quiet_q, quiet_d;
+  logic        saturated_q, saturated_d;
 
-  dir_e       turn, step;
-  logic [5:0] step_size;
-  logic signed [11:0] fine_next;
+  dir_e        turn, step;
+  logic [9:0]  step_size;
+  logic [14:0] code_next;
+  logic        below_zero;
+  logic [12:0] load_code;
+  logic [4:0]  sigma_sum;
+  logic [8:0]  fine_sum;
 
-  function automatic logic [5:0] gear_lsb(logic [1:0] index);
+  function automatic logic [9:0] gear_step(logic [2:0] index);
     case (index)
-      2'd0:    return 6'd32;
-      2'd1:    return 6'd8;
-      2'd2:    return 6'd2;
-      default: return 6'd1;
+      3'd0:    return 10'd512;
+      3'd1:    return 10'd128;
+      3'd2:    return 10'd32;
+      3'd3:    return 10'd16;
+      3'd4:    return 10'd4;
+      default: return 10'd1;
     endcase
   endfunction
 
   // Detector levels
-  // The detector's previous-sample flops hold no real sample until two reference
-  // edges have passed, so its levels are ignored at the first two edges.
+  // The detector's previous-sample flops hold no real sample until two
+  // reference edges have passed, so its levels are ignored for two edges after
+  // a load.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      up_q     <= 1'b0;
+      dn_q     <= 1'b0;
+      primed_q <= '0;
+    end else if (load_i) begin
       up_q     <= 1'b0;
       dn_q     <= 1'b0;
       primed_q <= '0;
@@ -90,7 +116,7 @@ module corvale_freq_filter (
       turn = DirNone;
     end
 
-    if (turn != DirNone) begin
+    if (run_i && turn != DirNone) begin
       if (last_q == DirNone || (turn == last_q && !back_q)) begin
         step   = turn;
         back_d = 1'b0;
@@ -110,83 +136,124 @@ module corvale_freq_filter (
   end
 
   // Gear
+  // A reversal drops one gear. A quiet spell drops gears 32 and 8 only. In the
+  // fine gears a step in the same direction as the last one raises one gear, so
+  // a band hand-off that misses by a few LSB is pulled in quickly.
   always_comb begin
     gear_d  = gear_q;
-    quiet_d = quiet_q + 6'd1;
+    quiet_d = (quiet_q == '1) ? quiet_q : quiet_q + 5'd1;
 
-    if (step != DirNone) begin
+    if (!run_i) begin
       quiet_d = '0;
-      if (last_q != DirNone && step != last_q && gear_q != GearFinest) begin
-        gear_d = gear_q + 2'd1;
-      end
-    end else if (quiet_q == QuietLast) begin
+    end else if (step != DirNone) begin
       quiet_d = '0;
-      if (gear_q != GearFinest) begin
-        gear_d = gear_q + 2'd1;
+      if (last_q != DirNone && step != last_q) begin
+        if (gear_q != GearFinest) begin
+          gear_d = gear_q + 3'd1;
+        end
+      end else if (last_q == step && gear_q > GearQuietFloor) begin
+        gear_d = gear_q - 3'd1;
       end
+    end else if ((gear_q == 3'd0 && quiet_q >= QuietGear32) ||
+                 (gear_q == 3'd1 && quiet_q >= QuietGear8)) begin
+      quiet_d = '0;
+      gear_d  = gear_q + 3'd1;
     end
   end
 
   // Fine step with band hand-off
-  // The reversing step already uses the finer gear.
-  always_comb begin
-    step_size   = gear_lsb(gear_d);
-    coarse_d    = coarse_q;
-    fine_d      = fine_q;
-    saturated_d = saturated_q;
-    fine_next   = $signed({3'b000, fine_q});
+  // The step that changes the gear already uses the new gear. code_next is
+  // two's complement, so bit 14 set means below zero.
+  assign step_size  = gear_step(gear_d);
+  assign code_next  = (step == DirUp)   ? {2'b00, code_q} - {5'd0, step_size} :
+                      (step == DirDown) ? {2'b00, code_q} + {5'd0, step_size} :
+                                          {2'b00, code_q};
+  assign below_zero = code_next[14];
 
-    if (step == DirUp) begin
-      fine_next = $signed({3'b000, fine_q}) - $signed({6'b000000, step_size});
-    end else if (step == DirDown) begin
-      fine_next = $signed({3'b000, fine_q}) + $signed({6'b000000, step_size});
-    end
+  always_comb begin
+    coarse_d    = coarse_q;
+    code_d      = code_q;
+    saturated_d = saturated_q;
 
     if (step != DirNone) begin
       saturated_d = 1'b0;
-      if (fine_next > HandUp && coarse_q != CoarseTop) begin
+      if (below_zero) begin
+        if (coarse_q != '0) begin
+          coarse_d = coarse_q - 4'd1;
+          code_d   = 13'(code_next + BandCode);
+        end else begin
+          code_d      = '0;
+          saturated_d = 1'b1;
+        end
+      end else if (code_next > HandUp && coarse_q != CoarseTop) begin
         coarse_d = coarse_q + 4'd1;
-        fine_d   = 9'(fine_next - BandFine);
-      end else if (fine_next < HandDown && coarse_q != 4'd0) begin
+        code_d   = 13'(code_next - BandCode);
+      end else if (code_next < HandDown && coarse_q != '0) begin
         coarse_d = coarse_q - 4'd1;
-        fine_d   = 9'(fine_next + BandFine);
-      end else if (fine_next > FineTop) begin
-        fine_d      = 9'(FineTop);
-        saturated_d = 1'b1;
-      end else if (fine_next < 12'sd0) begin
-        fine_d      = '0;
+        code_d   = 13'(code_next + BandCode);
+      end else if (code_next > CodeTop) begin
+        code_d      = 13'(CodeTop);
         saturated_d = 1'b1;
       end else begin
-        fine_d = 9'(fine_next);
+        code_d = 13'(code_next);
       end
     end
   end
 
-  // The preset ports are the reset value of the codes, so the DCO sees the
-  // preset code while rst_ni is low. They must be steady during reset.
+  // Loaded codes keep the integer part at 511 or under
+  assign load_code = ({2'b00, load_code_i} > CodeTop) ? 13'(CodeTop) : load_code_i;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       last_q      <= DirNone;
       back_q      <= 1'b0;
-      coarse_q    <= preset_load_i ? preset_coarse_i : 4'd8;
-      fine_q      <= preset_load_i ? preset_fine_i : 9'd256;
-      gear_q      <= preset_load_i ? preset_gear_i : 2'd0;
+      coarse_q    <= 4'd8;
+      code_q      <= 13'd4096;
+      gear_q      <= 3'd0;
+      quiet_q     <= '0;
+      saturated_q <= 1'b0;
+    end else if (load_i) begin
+      last_q      <= DirNone;
+      back_q      <= 1'b0;
+      coarse_q    <= load_coarse_i;
+      code_q      <= load_code;
+      gear_q      <= (load_gear_i > GearFinest) ? GearFinest : load_gear_i;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
     end else begin
       last_q      <= last_d;
       back_q      <= back_d;
       coarse_q    <= coarse_d;
-      fine_q      <= fine_d;
+      code_q      <= code_d;
       gear_q      <= gear_d;
       quiet_q     <= quiet_d;
       saturated_q <= saturated_d;
     end
   end
 
+  // Sigma-delta modulator
+  // The output register takes the next code, so a hand-off reaches coarse and
+  // fine on the same edge. The integer part never passes 511 with a fraction,
+  // so the sum stays under 512.
+  logic [12:0] code_out;
+  assign code_out  = load_i ? load_code : code_d;
+  assign sigma_sum = {1'b0, sigma_q} + {1'b0, code_out[3:0]};
+  assign fine_sum  = code_out[12:4] + {8'd0, sigma_sum[4]};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sigma_q <= '0;
+      fine_q  <= 9'd256;
+    end else begin
+      sigma_q <= sigma_sum[3:0];
+      fine_q  <= fine_sum;
+    end
+  end
+
   assign coarse_o    = coarse_q;
   assign fine_o      = fine_q;
+  assign code_o      = code_q;
   assign gear_o      = gear_q;
-  assign saturated_o = saturated_q;
+  assign saturated_o = saturated_q && (coarse_q == '0 || coarse_q == CoarseTop);
 
 endmodule

@@ -1,24 +1,28 @@
 // Lock detector.
 //
-// Lock is asserted once the frequency filter is in gear 2 or 1 and the delay
-// controller has taken 32 decisions in a row without two consecutive steps in
-// one direction. After lock, four consecutive steps in one direction or fine
-// saturation in the last band clear lock and set the sticky loss_of_lock.
+// Lock is asserted once the frequency filter is in gear 2 or finer and the
+// delay-line controller has taken 16 decisions without two consecutive steps in
+// one direction. Loss of lock is armed only while locked: four consecutive steps
+// in one direction, fine saturation in the last band or a failed background
+// count clear lock and the decision count, and give a one-cycle loss pulse.
 
 module corvale_lock_detect (
   input  logic       clk_i,
   input  logic       rst_ni,
-  input  logic [1:0] gear_i,
+  input  logic       enable_i,
+  input  logic [2:0] gear_i,
   input  logic       decision_i,
   input  logic       step_up_i,
   input  logic       step_down_i,
   input  logic       saturated_i,
+  input  logic       count_fail_i,
   output logic       lock_o,
-  output logic       loss_of_lock_o
+  output logic       loss_o
 );
 
-  localparam logic [5:0] QuietDecisions = 6'd32;
+  localparam logic [4:0] LockDecisions = 5'd16;
   localparam logic [2:0] LossRun = 3'd4;
+  localparam logic [2:0] GearLock = 3'd2;
 
   typedef enum logic [1:0] {
     LastHold,
@@ -28,13 +32,13 @@ module corvale_lock_detect (
 
   last_e      last_q, last_d;
   logic [2:0] run_q, run_d;
-  logic [5:0] count_q, count_d;
+  logic [4:0] count_q, count_d;
   logic       lock_q, lock_d;
   logic       loss_q, loss_d;
 
   last_e      this_step;
 
-  // Step runs and quiet count
+  // Step runs and decision count
   always_comb begin
     last_d  = last_q;
     run_d   = run_q;
@@ -60,8 +64,8 @@ module corvale_lock_detect (
 
       if (this_step != LastHold && this_step == last_q) begin
         count_d = '0;
-      end else if (count_q != QuietDecisions) begin
-        count_d = count_q + 6'd1;
+      end else if (count_q != LockDecisions) begin
+        count_d = count_q + 5'd1;
       end
     end
   end
@@ -69,12 +73,12 @@ module corvale_lock_detect (
   // Lock and loss of lock
   always_comb begin
     lock_d = lock_q;
-    loss_d = loss_q;
+    loss_d = 1'b0;
 
-    if (lock_q && (run_d == LossRun || saturated_i)) begin
+    if (lock_q && (run_d == LossRun || saturated_i || count_fail_i)) begin
       lock_d = 1'b0;
       loss_d = 1'b1;
-    end else if (gear_i >= 2'd2 && count_d == QuietDecisions && run_d != LossRun) begin
+    end else if (!lock_q && gear_i >= GearLock && count_d == LockDecisions) begin
       lock_d = 1'b1;
     end
   end
@@ -86,16 +90,22 @@ module corvale_lock_detect (
       count_q <= '0;
       lock_q  <= 1'b0;
       loss_q  <= 1'b0;
+    end else if (!enable_i) begin
+      last_q  <= LastHold;
+      run_q   <= '0;
+      count_q <= '0;
+      lock_q  <= 1'b0;
+      loss_q  <= 1'b0;
     end else begin
       last_q  <= last_d;
-      run_q   <= run_d;
-      count_q <= count_d;
+      run_q   <= loss_d ? '0 : run_d;
+      count_q <= loss_d ? '0 : count_d;
       lock_q  <= lock_d;
       loss_q  <= loss_d;
     end
   end
 
-  assign lock_o         = lock_q;
-  assign loss_of_lock_o = loss_q;
+  assign lock_o = lock_q;
+  assign loss_o = loss_q;
 
 endmodule

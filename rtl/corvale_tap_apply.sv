@@ -4,12 +4,12 @@
 // (sel up to the longer tap, turn from the shorter one), so both paths are
 // enabled, and the second loads the break code of the new tap alone. The
 // waiting codes come from reference-domain registers that are steady from a
-// reference cycle before each req.
+// reference cycle before each req. Reset gives tap 0, and a preset tap arrives
+// as an ordinary change.
 
 module corvale_tap_apply (
   input  logic        strobe_i,
   input  logic        rst_ni,
-  input  logic [5:0]  reset_tap_i,
   input  logic [5:0]  make_sel_i,
   input  logic [5:0]  make_turn_i,
   input  logic [5:0]  tap_i,
@@ -24,15 +24,15 @@ module corvale_tap_apply (
   function automatic logic [39:0] below(logic [5:0] tap);
     logic [39:0] code;
     for (int i = 0; i < 40; i++) begin
-      code[i] = i < int'(tap);
+      code[i] = 6'(i) < tap;
     end
     return code;
   endfunction
 
   always_ff @(posedge strobe_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      sel_q    <= below(reset_tap_i);
-      turn_q   <= ~below(reset_tap_i);
+      sel_q    <= '0;
+      turn_q   <= '1;
       second_q <= 1'b0;
     end else if (!second_q) begin
       sel_q    <= below(make_sel_i);
