@@ -10,7 +10,7 @@
 * sources
 vclk clk_a 0 pulse(0 {vdd} 2.99n 20p 20p 1.23n 2.5n)
 vrst rst_a 0 pwl(0 0 1n 0 1.02n {vdd})
-vboot boot_a 0 pulse(0 {vdd} 1.045n 10p 10p 40p 100p 10)
+vboot boot_a 0 pulse(0 {vdd} 1.045n 5p 5p 20p 50p 10)
 vearly early_a 0 {vdd}
 vzero zero_a 0 0
 

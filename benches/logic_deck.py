@@ -8,13 +8,19 @@ BRIDGE_RISE = "15p"
 LOGIC_DELAY = "15p"
 
 # The wrapper writes the presets through the register port on ten boot pulses,
-# 50 ps wide every 100 ps from 1.05 ns (rst_n rises at 1.02 ns), so the tap
-# reaches the line by about 1.7 ns and CTRL.start lands at 1.95 ns, before the
-# reference starts near 3 ns.
-BOOT_PULSE = "pulse(0 {vdd} 1.045n 10p 10p 40p 100p 10)"
+# 25 ps wide every 50 ps, which must start after rst_n rises and end before the
+# first reference edge. From 1.045 ns, DELAY is taken at 1.145 ns (the tap
+# reaches the line one strobe round trip after 1.245 ns), COARSE and FINE reach
+# the DCO by 1.31 ns, CTRL.enable is taken at 1.295 ns and CTRL.start at 1.495 ns.
+BOOT_START = 1.045e-9
+BOOT_PERIOD = 50e-12
 
 
-def logic_lines():
+def boot_source(start=BOOT_START):
+    return f"vboot boot 0 pulse(0 {{vdd}} {start:.4e} 5p 5p 20p {BOOT_PERIOD:.4e} 10)"
+
+
+def logic_lines(boot_start=BOOT_START):
     """The logic in d_cosim, with bridges on both sides. Node lists are most significant bit first.
 
     The logic's divider reset and DCO enable come out on div_rst_logic and dco_en, so a deck
@@ -34,7 +40,7 @@ def logic_lines():
     return [".model logic_adc adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p",
             f".model logic_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RISE} t_fall={BRIDGE_RISE}",
             f".model logic_model d_cosim simulation=\"{ROOT}/build/logic/cosim_logic.so\" delay={LOGIC_DELAY}",
-            f"vboot boot 0 {BOOT_PULSE}",
+            boot_source(boot_start),
             f"a_logic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_adc",
             f"a_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic_model",
             f"a_logic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_dac"]

@@ -98,9 +98,10 @@ module cosim_logic (
   end
 
   // Boot writes
-  // Edges 1 and 2 release the logic's reset. DELAY goes first so that the tap
-  // reaches the line well before the reference starts, CTRL.enable next so that
-  // the DCO runs and the line returns strobes, and CTRL.start on the last edge.
+  // Edges 1 and 2 release the logic's reset. DELAY goes first, because the tap
+  // needs a strobe round trip, then COARSE and FINE, and CTRL.enable once the
+  // codes are in place, so that a DCO on dco_en starts on them. CTRL.start goes
+  // on the last edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       boot_count_q <= '0;
@@ -119,16 +120,16 @@ module cosim_logic (
         wdata = {2'd0, preset_m, 2'd0, preset_delay};
       end
       5'd3: begin
-        addr  = 3'd0;
-        wdata = 16'h0001;
-      end
-      5'd4: begin
         addr  = 3'd3;
         wdata = {12'd0, preset_coarse};
       end
-      5'd5: begin
+      5'd4: begin
         addr  = 3'd4;
         wdata = {3'd0, preset_fine, 4'd0};
+      end
+      5'd5: begin
+        addr  = 3'd0;
+        wdata = 16'h0001;
       end
       5'd6: begin
         addr  = 3'd1;

@@ -27,7 +27,6 @@ module corvale_delay_ctrl (
   output logic [5:0] m_o,
   output logic       decision_o,
   output logic       early_o,
-  output logic       late_o,
   output logic       step_up_o,
   output logic       step_down_o,
   output logic       wrap_o
@@ -43,7 +42,7 @@ module corvale_delay_ctrl (
   logic       sample_q;
   logic [1:0] todo_q, todo_d;
   logic       raise_q, lower_q;
-  logic       decision_q, early_q, late_q, step_up_q, step_down_q, wrap_q;
+  logic       decision_q, early_q, step_up_q, step_down_q, wrap_q;
 
   logic       decide, want_up, want_down, wrap, change, raise;
   logic [1:0] todo_left;
@@ -131,7 +130,6 @@ module corvale_delay_ctrl (
       todo_q      <= '0;
       decision_q  <= 1'b0;
       early_q     <= 1'b0;
-      late_q      <= 1'b0;
       step_up_q   <= 1'b0;
       step_down_q <= 1'b0;
       wrap_q      <= 1'b0;
@@ -145,7 +143,6 @@ module corvale_delay_ctrl (
       todo_q      <= todo_d;
       decision_q  <= decide;
       early_q     <= decide && early_i;
-      late_q      <= decide && late_i;
       step_up_q   <= want_up && change;
       step_down_q <= want_down && change;
       wrap_q      <= wrap;
@@ -180,7 +177,6 @@ module corvale_delay_ctrl (
   assign m_o         = m_q;
   assign decision_o  = decision_q;
   assign early_o     = early_q;
-  assign late_o      = late_q;
   assign step_up_o   = step_up_q;
   assign step_down_o = step_down_q;
   assign wrap_o      = wrap_q;

@@ -45,7 +45,6 @@ module corvale_logic (
   logic        rst_meta_q, rst_sync_q;
 
   logic        enable, start, free_run, preset, rate_change;
-  logic [4:0]  n;
   logic [1:0]  ratio;
   logic [3:0]  preset_coarse;
   logic [12:0] preset_code;
@@ -68,8 +67,7 @@ module corvale_logic (
   logic        tap_load, m_load;
   logic [5:0]  tap_value, m_value, tap, m;
   logic [5:0]  make_sel, make_turn;
-  logic        decision, decided_early, decided_late, step_up, step_down, wrap;
-  logic        unused_late;
+  logic        decision, decided_early, step_up, step_down, wrap;
 
   logic        cal_done, cal_failed;
   logic [5:0]  cal_m;
@@ -108,7 +106,6 @@ module corvale_logic (
     .start_o        (start),
     .free_run_o     (free_run),
     .preset_o       (preset),
-    .n_o            (n),
     .nsel_o         (nsel),
     .ratio_o        (ratio),
     .rate_change_o  (rate_change),
@@ -259,7 +256,6 @@ module corvale_logic (
     .m_o        (m),
     .decision_o (decision),
     .early_o    (decided_early),
-    .late_o     (decided_late),
     .step_up_o  (step_up),
     .step_down_o(step_down),
     .wrap_o     (wrap)
@@ -327,6 +323,5 @@ module corvale_logic (
 
   assign ratio_out   = ratio;
   assign dco_en      = enable;
-  assign unused_late = ^{decided_late, n};
 
 endmodule

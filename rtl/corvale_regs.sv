@@ -25,7 +25,6 @@ module corvale_regs (
   output logic        start_o,
   output logic        free_run_o,
   output logic        preset_o,
-  output logic [4:0]  n_o,
   output logic [1:0]  nsel_o,
   output logic [1:0]  ratio_o,
   output logic        rate_change_o,
@@ -161,7 +160,6 @@ module corvale_regs (
   assign start_o         = start_q;
   assign free_run_o      = free_run_q;
   assign preset_o        = preset_q;
-  assign n_o             = n_q;
   assign nsel_o          = nsel_q;
   assign ratio_o         = ratio_q;
   assign rate_change_o   = rate_change_q;
