@@ -6,7 +6,12 @@
 // by the line. Every flop resets to a constant, and codes are loaded
 // synchronously.
 
-module corvale_logic (
+module corvale_logic #(
+  // Lowest coarse code (fastest band) the band search may count. It stays at 0,
+  // every band, until the feedback divider's upper limit is measured at every
+  // corner.
+  parameter int LowestBand = 0
+) (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        fb_clk,
@@ -157,7 +162,9 @@ module corvale_logic (
     .count_o   (fb_count)
   );
 
-  corvale_band_search u_band_search (
+  corvale_band_search #(
+    .LowestBand(LowestBand)
+  ) u_band_search (
     .clk_i   (clk_ref),
     .rst_ni  (rst_sync_q),
     .start_i (search_start),
