@@ -35,6 +35,8 @@ $(LOGIC_DIR)/cosim_logic.so: model/cosim_logic.sv $(LOGIC_RTL)
 	  { echo "cosim_logic output order changed, update model/cosim_logic.sv and the decks"; exit 1; }
 	cp $(LOGIC_DIR)/cosim/.so $@
 
+# The smoke run reads every output back. A missing presets file and a boot clock
+# one pulse short must both stop the run.
 logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	rm -rf $(LOGIC_DIR)/smoke && mkdir -p $(LOGIC_DIR)/smoke
 	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke/cosim_logic.so
@@ -51,3 +53,10 @@ logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke_missing/cosim_logic.so
 	cd $(LOGIC_DIR)/smoke_missing && ! ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1
 	grep -q 'cannot open corvale_presets.txt' $(LOGIC_DIR)/smoke_missing/smoke.log
+	rm -rf $(LOGIC_DIR)/smoke_short && mkdir -p $(LOGIC_DIR)/smoke_short
+	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke_short/cosim_logic.so
+	echo "$(LOGIC_SMOKE_PRESETS)" > $(LOGIC_DIR)/smoke_short/corvale_presets.txt
+	sed 's/ 50p 10)$$/ 50p 9)/' benches/cosim_smoke.sp > $(LOGIC_DIR)/smoke_short/short.sp
+	! cmp -s benches/cosim_smoke.sp $(LOGIC_DIR)/smoke_short/short.sp
+	cd $(LOGIC_DIR)/smoke_short && ! ngspice -b short.sp > smoke.log 2>&1
+	grep -q 'reference started before the register writes ended' $(LOGIC_DIR)/smoke_short/smoke.log

@@ -145,7 +145,9 @@ module cosim_logic (
 
   // Boot clock checks
   // A reference edge before the boot writes end, or a boot pulse after them,
-  // would shift every restart and gate edge, so either stops the run.
+  // would shift every restart and gate edge, so either stops the run. The checks
+  // read rst_n as data, which is fine in a model.
+  /* verilator lint_off SYNCASYNCNET */
   always_ff @(posedge ref_clk) begin
     if (rst_n && boot_count_q != 5'(BootPulses)) begin
       $display("cosim_logic: reference edge after %0d of %0d boot pulses", boot_count_q,
@@ -159,6 +161,7 @@ module cosim_logic (
       $fatal(1, "cosim_logic: more than ten boot pulses");
     end
   end
+  /* verilator lint_on SYNCASYNCNET */
 
   corvale_logic u_logic (
     .clk_ref     (clk),
