@@ -43,7 +43,7 @@ logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	echo "$(LOGIC_SMOKE_PRESETS)" > $(LOGIC_DIR)/smoke/corvale_presets.txt
 	cd $(LOGIC_DIR)/smoke && ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1
 	grep '^time' $(LOGIC_DIR)/smoke/smoke.log
-	grep -q '^time 0.9 ns (reset): tap 0 (sel) 0 (turn), coarse 8, fine 256, gear 0, nsel 3, flags 0, dco_en div_rst cal_fail 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 0.9 ns (reset): tap 0 (sel) 0 (turn), coarse 0, fine 0, gear 0, nsel 3, flags 0, dco_en div_rst cal_fail 2$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 2.6 ns (boot): tap 37 (sel) 37 (turn), coarse 5, fine 300, gear 3, nsel 2, ratio 1, flags 0, dco_en div_rst cal_fail 6$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 6 ns: tap 37 (sel) 37 (turn), flags 1, dco_en div_rst cal_fail 4$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 9 ns: tap 37 (sel) 37 (turn), flags 2$$' $(LOGIC_DIR)/smoke/smoke.log

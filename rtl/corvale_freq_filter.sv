@@ -207,8 +207,8 @@ module corvale_freq_filter (
     if (!rst_ni) begin
       last_q      <= DirNone;
       back_q      <= 1'b0;
-      coarse_q    <= 4'd8;
-      code_q      <= 13'd4096;
+      coarse_q    <= 4'd0;
+      code_q      <= 13'd0;
       gear_q      <= 3'd0;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
@@ -243,7 +243,7 @@ module corvale_freq_filter (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       sigma_q <= '0;
-      fine_q  <= 9'd256;
+      fine_q  <= 9'd0;
     end else begin
       sigma_q <= sigma_sum[3:0];
       fine_q  <= fine_sum;

@@ -83,6 +83,9 @@ module corvale_regs (
     end
   end
 
+  // The preset codes reset with every switched capacitor of the DCO out, so a
+  // preset only switches capacitors in. A capacitor switched out leaves its
+  // bottom plate floating, and the ring then takes nanoseconds to settle.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       enable_q      <= 1'b0;
@@ -95,8 +98,8 @@ module corvale_regs (
       rate_change_q <= 1'b0;
       loss_q        <= 1'b0;
       bad_write_q   <= 1'b0;
-      coarse_q      <= 4'd8;
-      code_q        <= 13'd4096;
+      coarse_q      <= 4'd0;
+      code_q        <= 13'd0;
       tap_q         <= 6'd0;
       m_q           <= 6'd20;
     end else begin
