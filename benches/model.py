@@ -1,0 +1,568 @@
+#!/usr/bin/env python3
+"""Behavioural loop model: block fits at this corner, then the model's own runs. `bands` fits the DCO alone."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corvale import MeasurementError  # noqa: E402
+from corvale import ngspice, waveform  # noqa: E402
+
+REF_MHZ = 400.0
+BANDS = 16
+FINE_TOP = 511
+HAND_OFF = (64, 448)
+RANGE_GHZ = (3.90, 6.60)
+TOLERANCE = 0.005
+TAPS = 40
+COST_PER_DEVICE_POINT = 4.5 * 14e-6
+
+# DCO codes of the band-table run: every coarse bit alone, the fine span, and a band inside
+# 3.9 to 6.6 GHz with both fine ends to check the fit. A capacitor switched off leaves its
+# bottom plate floating, and the period creeps for about a nanosecond after, so each code
+# settles 1.4 ns before its periods are taken.
+DCO_CODES = ((0, 0), (0, 511), (1, 0), (2, 0), (4, 0), (7, 0), (7, 511), (8, 0))
+CHECK_CODES = ((7, 0), (7, 511))
+DCO_SEGMENT = 2.6e-9
+DCO_SETTLE = 1.4e-9
+LINE_TAP = 9
+
+LIBRARY = ROOT / "build/model/corvale_model.so"
+DCO_OSDI = ROOT / "build/model/dco_table.osdi"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def estimate(name, devices, points):
+    minutes = devices * points * COST_PER_DEVICE_POINT / 60
+    print(f"# {name}: about {devices} devices x {points:.0f} points, estimate {minutes:.1f} CPU min", file=sys.stderr)
+
+
+# DCO band table from the transistor ring
+
+DCO_LOADS = """\
+.subckt model_gate_load a vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=4
+N2 y a vss vss nmos_lvt l=20n nfin=4
+C1 y vss {cwire*cap_scale}
+.ends
+.subckt model_nand_load a vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=4
+N2 y vdd vdd vdd pmos_lvt l=20n nfin=4
+N3 y a mid vss nmos_lvt l=20n nfin=4
+N4 mid vdd vss vss nmos_lvt l=20n nfin=4
+C1 y vss {cwire*cap_scale}
+C2 mid vss {cwire*cap_scale}
+.ends
+"""
+
+
+def dco_deck(header, netlist, codes):
+    names = [f"coarse{index}" for index in (3, 2, 1, 0)] + [f"fine{index}" for index in range(8, -1, -1)]
+    levels = [bits(coarse, 4) + bits(fine, 9) for coarse, fine in codes]
+    sources = []
+    for column, name in enumerate(names):
+        points = [f"0 {{vdd*{levels[0][column]}}}"]
+        for index in range(1, len(codes)):
+            if levels[index][column] != levels[index - 1][column]:
+                start = index * DCO_SEGMENT
+                points.append(f"{start:.4e} {{vdd*{levels[index - 1][column]}}}")
+                points.append(f"{start + 15e-12:.4e} {{vdd*{levels[index][column]}}}")
+        sources.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    stop = len(codes) * DCO_SEGMENT
+    return f"""model fit: dco band table, {len(codes)} codes of {DCO_SEGMENT * 1e9:.1f} ns
+.include {header}
+.include {netlist}
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+vload vload 0 {{vdd}}
+
+* codes, each held for one segment
+ven en 0 pwl(0 0 10p 0 30p {{vdd}})
+{chr(10).join(sources)}
+
+* dco with the divider clock input and the delay line as loads
+xdut en {' '.join(names)} dco_fb dco_dl vdd 0 dco
+{DCO_LOADS}
+xfb1 dco_fb vload 0 model_gate_load
+xfb2 dco_fb vload 0 model_gate_load
+xdl1 dco_dl vload 0 model_nand_load
+xdl2 dco_dl vload 0 model_nand_load
+xdl3 dco_dl vload 0 model_gate_load
+
+.options klu
+.control
+set num_threads=1
+tran 1p {stop:.4e} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata dco_codes.txt v(dco_fb)
+echo run_done
+.endc
+.end
+"""
+
+
+def segment_periods(time, value, vdd, codes):
+    """Mean period of each code's segment, from rising crossings after the settling time."""
+    rises = waveform.crossings(time, value, vdd / 2, "rise")
+    periods = {}
+    for index, code in enumerate(codes):
+        start = index * DCO_SEGMENT + DCO_SETTLE
+        inside = rises[(rises > start) & (rises < (index + 1) * DCO_SEGMENT)]
+        if len(inside) < 3:
+            raise MeasurementError(f"code {code}: {len(inside)} rising edges in its segment, need 3")
+        periods[code] = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return periods
+
+
+def fit_dco(periods):
+    """Band table from the measured periods of DCO_CODES.
+
+    The period is taken as T0 + X + a X^2 / T0, where X adds a weight for each coarse bit and
+    the fine gain times the fine code, as for a ring whose delay follows its switched capacitance.
+    The single-bit codes give the weights for each curvature a, and a is chosen so that the
+    check codes come out best. Returns the period at fine 0 and the
+    period per fine LSB of every band, and the worst error of the fit at the check codes.
+    """
+    needed = set(DCO_CODES)
+    missing = needed - set(periods)
+    if missing:
+        raise MeasurementError(f"DCO periods missing for codes {sorted(missing)}")
+    values = {code: float(periods[code]) for code in needed}
+    if any(not math.isfinite(value) or value <= 0 for value in values.values()):
+        raise MeasurementError("DCO periods must be positive numbers")
+    base = values[(0, 0)]
+
+    def solve(curve):
+        def added(period):
+            excess = period - base
+            if abs(curve) < 1e-9:
+                return excess
+            root = 1 + 4 * curve * excess / base
+            if root < 0:
+                return None
+            return (math.sqrt(root) - 1) * base / (2 * curve)
+
+        weights = [added(values[(1 << bit, 0)]) for bit in range(4)]
+        fine_span = added(values[(0, 511)])
+        if any(weight is None for weight in weights) or fine_span is None:
+            return None
+
+        def period(coarse, fine):
+            x = sum(weight for bit, weight in enumerate(weights) if coarse >> bit & 1) + fine_span * fine / FINE_TOP
+            return base + x + curve * x * x / base
+
+        error = max(abs(period(*code) / values[code] - 1) for code in CHECK_CODES)
+        return error, period
+
+    best = None
+    for curve in np.linspace(-0.5, 0.5, 2001):
+        found = solve(float(curve))
+        if found and (best is None or found[0] < best[0]):
+            best = found
+    if best is None:
+        raise MeasurementError("no band table fits the measured DCO periods")
+    error, period = best
+    table = [(period(band, 0), (period(band, FINE_TOP) - period(band, 0)) / FINE_TOP) for band in range(BANDS)]
+    return table, error
+
+
+def unreached_mhz(table, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1], hand_off=HAND_OFF):
+    """Width of low..high that no band reaches with its fine code inside the hand-off range.
+
+    The fastest and the slowest band keep their outer fine ends, since no band lies beyond them.
+    table holds (period at fine 0, period per fine LSB) for each band, in seconds.
+    """
+    if len(table) != BANDS:
+        raise MeasurementError(f"band table has {len(table)} bands, expected {BANDS}")
+    for band, entry in enumerate(table):
+        if len(entry) != 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in entry):
+            raise MeasurementError(f"band {band}: entry {entry!r} is not two numbers")
+        if entry[0] <= 0 or entry[1] <= 0:
+            raise MeasurementError(f"band {band}: period and fine step must be positive")
+    fastest = min(range(BANDS), key=lambda band: table[band][0])
+    slowest = max(range(BANDS), key=lambda band: table[band][0] + FINE_TOP * table[band][1])
+    spans = []
+    for band, (period, step) in enumerate(table):
+        first = 0 if band == fastest else hand_off[0]
+        last = FINE_TOP if band == slowest else hand_off[1]
+        spans.append((1e-9 / (period + last * step), 1e-9 / (period + first * step)))
+    spans.sort()
+    missing, reached = 0.0, low_ghz
+    for bottom, top in spans:
+        if bottom > reached:
+            missing += max(0.0, min(bottom, high_ghz) - reached)
+        reached = max(reached, top)
+        if reached >= high_ghz:
+            break
+    missing += max(0.0, high_ghz - reached)
+    return missing * 1e3
+
+
+def code_for(table, frequency):
+    """Band and fine code nearest the middle of the fine range that give frequency (Hz)."""
+    best = None
+    for band, (period, step) in enumerate(table):
+        fine = (1 / frequency - period) / step
+        if 0 <= fine <= FINE_TOP and (best is None or abs(fine - 256) < abs(best[1] - 256)):
+            best = (band, fine)
+    if best is None:
+        raise ModelError(f"no band reaches {frequency / 1e9:.3f} GHz")
+    return best[0], int(round(best[1]))
+
+
+def measure_dco(folder, header, netlist, vdd):
+    text = dco_deck(header, netlist, DCO_CODES)
+    estimate("dco band table", 70, len(DCO_CODES) * DCO_SEGMENT / 1e-12)
+    ngspice.run(folder, "dco_codes", text)
+    wave = waveform.read_wrdata(folder / "dco_codes.txt")
+    return segment_periods(wave["time"], wave["v(dco_fb)"], vdd, DCO_CODES)
+
+
+# Delay element and the zero-code path from a short line
+
+def line_deck(header, netlist):
+    def chain(prefix, tap, source):
+        lines = []
+        for index in range(tap + 1):
+            sel = "vdd" if index < tap else "0"
+            turn = "vdd" if index == tap else "0"
+            forward_in = source if index == 0 else f"{prefix}f{index}"
+            return_in = "vdd" if index == tap else f"{prefix}r{index + 1}"
+            lines.append(f"x{prefix}e{index} {forward_in} {sel} {turn} {return_in} {prefix}f{index + 1} "
+                         f"{prefix}r{index} vdd 0 dl_element")
+        lines.append(f"x{prefix}out {prefix}r0 {prefix}_out vdd 0 dl_output")
+        lines.append(f"x{prefix}load {prefix}_out vdd 0 dl_load")
+        return "\n".join(lines)
+
+    return f"""model fit: delay element and zero-code path
+.include {header}
+.include {netlist}
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* one rising and one falling edge, 50 ohm and 20 ps, through a buffer like the DCO's
+vclk clk_src 0 pwl(0 0 50p 0 70p {{vdd}} 650p {{vdd}} 670p 0)
+rclk clk_src clk_in 50
+Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
+Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
+
+* the first {LINE_TAP + 1} elements at tap {LINE_TAP}, and the tap-0 path; elements past a tap are static
+{chain("a", LINE_TAP, "dco_dl")}
+{chain("b", 0, "dco_dl")}
+
+.options klu rshunt=1e10
+.control
+set num_threads=1
+tran 1p 1.3n 0 1p
+meas tran in_rise when v(dco_dl)={{vdd/2}} fall=1
+meas tran in_fall when v(dco_dl)={{vdd/2}} rise=1
+meas tran a_rise when v(a_out)={{vdd/2}} fall=1
+meas tran a_fall when v(a_out)={{vdd/2}} rise=1
+meas tran b_rise when v(b_out)={{vdd/2}} fall=1
+meas tran b_fall when v(b_out)={{vdd/2}} rise=1
+echo "result long = $&a_rise $&a_fall"
+echo "result zero = $&b_rise $&b_fall"
+echo "result input = $&in_rise $&in_fall"
+echo run_done
+.endc
+.end
+"""
+
+
+def measure_line(folder, header, netlist):
+    estimate("delay element", (LINE_TAP + 2) * 12 + 30, 1300)
+    log = ngspice.run(folder, "line", line_deck(header, netlist))
+    found = {}
+    for key in ("long", "zero", "input"):
+        match = re.search(rf"^result {key} = (\S+) (\S+)\s*$", log, re.M)
+        if not match:
+            raise ModelError(f"line run: result {key} missing")
+        found[key] = np.array([float(value) for value in match.groups()])
+    delay_long = float(np.mean(found["long"] - found["input"]))
+    delay_zero = float(np.mean(found["zero"] - found["input"]))
+    element = (delay_long - delay_zero) / LINE_TAP
+    if not 2e-12 < element < 100e-12 or delay_zero <= 0:
+        raise ModelError(f"line run: element {element * 1e12:.2f} ps, zero path {delay_zero * 1e12:.2f} ps")
+    return element, delay_zero
+
+
+# Model deck and trace
+
+def write_values(folder, element, zero, steps):
+    lines = [f"tap {tap} {(zero + tap * element) * 1e12:.4f}" for tap in range(TAPS)]
+    lines += [f"zero_delay {zero * 1e12:.4f}",
+              "replica_delay 0",
+              "ref_delay 0",
+              f"window {element * 1e12:.4f}",
+              "centre 0"]
+    lines += [f"step {' '.join(str(value) for value in step)}" for step in steps]
+    (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
+
+
+def model_deck(vdd, table, shift, step, stop):
+    params = " ".join(f"period_{band}={period:.6e} slope_{band}={slope:.6e}"
+                      for band, (period, slope) in enumerate(table))
+    codes = ["c3", "c2", "c1", "c0"] + [f"f{index}" for index in range(8, -1, -1)]
+    digital = ["done", "dist", "en"] + codes
+    return f"""corvale behavioural loop
+* DCO, Verilog-A, with the band table fitted at this corner
+.model dco_fit corvale_dco_table vdd={vdd} shift={shift:.6e} {params}
+ndco dco en dist {' '.join(codes)} dco_fit
+
+* the rest of the loop and its logic in one Verilated library; node lists are MSB first
+.model to_logic adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
+.model loop_logic d_cosim simulation="{LIBRARY}" delay=1p
+.model spare_low d_pulldown
+a_dco [dco] [dco_d] to_logic
+a_spare spare_d spare_low
+a_logic [dco_d spare_d] [{' '.join(name + '_d' for name in digital)}] loop_logic
+a_codes [{' '.join(name + '_d' for name in digital)}] [{' '.join(digital)}] from_logic
+
+.control
+set num_threads=1
+pre_osdi {DCO_OSDI}
+stop when v(done) gt {vdd / 2}
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
+echo run_done
+.endc
+.end
+"""
+
+
+def read_trace(path):
+    """Reference-cycle rows and events of corvale_trace.txt."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read the trace ({error.strerror})") from None
+    rows, events = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] in ("write", "disturb", "done"):
+                values = [float(word) for word in words[1:]]
+                if len(values) != {"write": 3, "disturb": 2, "done": 1}[words[0]]:
+                    raise ValueError
+                events.append((words[0], *values))
+            else:
+                values = [float(word) for word in words]
+                if len(values) != 10:
+                    raise ValueError
+                rows.append(values)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is garbled: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} reference cycles in the trace")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise from row to row")
+    names = ("time_ns", "lock", "loss_of_lock", "cal_fail", "gate", "gear", "coarse", "fine", "tap", "dco_mhz")
+    return {name: data[:, index] for index, name in enumerate(names)}, events
+
+
+def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLERANCE, hold_ns=200.0):
+    """Time from start_ns until lock is high and the frequency within tolerance, to end_ns.
+
+    Both must hold from that time to end_ns, and for at least hold_ns, so that a pass
+    through the target on the way is not taken for the end of the relock.
+    """
+    time_ns, lock, mhz = (np.asarray(values, dtype=float) for values in (time_ns, lock, mhz))
+    if not (len(time_ns) == len(lock) == len(mhz)):
+        raise MeasurementError("time, lock and frequency differ in length")
+    inside = (time_ns >= start_ns) & (time_ns <= end_ns)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start_ns} and {end_ns} ns")
+    times = time_ns[inside]
+    good = (lock[inside] > 0.5) & (np.abs(mhz[inside] / target_mhz - 1) <= tolerance)
+    if not good[-1]:
+        raise MeasurementError(f"not locked within {tolerance:.1%} of {target_mhz:.0f} MHz by {end_ns:.0f} ns")
+    bad = np.flatnonzero(~good)
+    first = bad[-1] + 1 if len(bad) else 0
+    if times[-1] - times[first] < hold_ns:
+        raise MeasurementError(f"held for {times[-1] - times[first]:.0f} ns only, under {hold_ns:.0f} ns")
+    return times[first] - start_ns
+
+
+def step_bandwidth(time_ns, mhz, step_ns, end_ns, settle_ns=12.5, average=8):
+    """Bandwidth (MHz) from the frequency loop's answer to a DCO step at step_ns.
+
+    The frequency before the step is the reference level. The error is averaged over `average`
+    samples. Its first average after the trace's frequency window has filled (settle_ns) is the
+    step size, and the time constant is the time from there until the error falls to 1/e of it.
+    """
+    time_ns, mhz = np.asarray(time_ns, dtype=float), np.asarray(mhz, dtype=float)
+    if len(time_ns) != len(mhz):
+        raise MeasurementError("time and frequency differ in length")
+    before = mhz[(time_ns > step_ns - 200) & (time_ns < step_ns)]
+    after_mask = (time_ns >= step_ns + settle_ns) & (time_ns <= end_ns)
+    if len(before) < 8 or np.count_nonzero(after_mask) < 2 * average:
+        raise MeasurementError("too few samples around the frequency step")
+    error = mhz[after_mask] - float(np.mean(before))
+    times = time_ns[after_mask]
+    smooth = np.convolve(error, np.ones(average) / average, mode="valid")
+    initial = smooth[0]
+    if abs(initial) < 1e-6 * float(np.mean(before)):
+        raise MeasurementError("no frequency step seen")
+    below = np.flatnonzero(smooth * np.sign(initial) <= abs(initial) / math.e)
+    if not len(below):
+        raise MeasurementError(f"the error did not fall to 1/e of the step by {end_ns:.0f} ns")
+    crossing = below[0]
+    # crossing time by linear interpolation between averaged samples, each centred in its span
+    centres = np.convolve(times, np.ones(average) / average, mode="valid")
+    level = abs(initial) / math.e
+    if crossing == 0:
+        raise MeasurementError("the error fell to 1/e within the first averaged sample")
+    high, low = smooth[crossing - 1] * np.sign(initial), smooth[crossing] * np.sign(initial)
+    when = centres[crossing - 1] + (centres[crossing] - centres[crossing - 1]) * (high - level) / (high - low)
+    tau_ns = when - centres[0]
+    if tau_ns <= 0:
+        raise MeasurementError("time constant not positive")
+    return 1e3 / (2 * math.pi * tau_ns)
+
+
+def lock_losses(time_ns, lock, start_ns, end_ns):
+    """Falls of the lock flag between start_ns and end_ns."""
+    time_ns, lock = np.asarray(time_ns, dtype=float), np.asarray(lock, dtype=float)
+    inside = (time_ns >= start_ns) & (time_ns <= end_ns)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start_ns} and {end_ns} ns")
+    flags = lock[inside] > 0.5
+    return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
+
+
+def run_model(folder, name, vdd, table, shift, step, stop, values):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_values(folder, *values)
+    trace = folder / "corvale_trace.txt"
+    trace.unlink(missing_ok=True)
+    estimate(name, 20, stop / step)
+    try:
+        ngspice.run(folder, name, model_deck(vdd, table, shift, step, stop))
+    except ngspice.SimulationError as error:
+        log = folder / f"{name}.log"
+        said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
+        raise ModelError(f"{error}{': ' + said[0] if said else ''}") from None
+    return read_trace(trace)
+
+
+def events_of(events, kind):
+    return [event for event in events if event[0] == kind]
+
+
+# Runs
+
+RATE, CTRL = 1, 0
+AT, AFTER, LOCKED = 0, 1, 2
+WRITE, DISTURB, FINISH = 0, 1, 2
+
+
+def relock_script(hold_ns, disturb_ns):
+    return [(AT, 20, WRITE, RATE, 10),
+            (AFTER, 0, WRITE, CTRL, 0b11),
+            (LOCKED, 200, WRITE, RATE, 16),
+            (LOCKED, hold_ns, DISTURB, 0, 0),
+            (AFTER, disturb_ns, DISTURB, 0, 0),
+            (AFTER, disturb_ns, WRITE, RATE, 10),
+            (LOCKED, 500, FINISH, 0, 0)]
+
+
+def loop_runs(folder, vdd, table, element, zero, figures):
+    step = min(5e-12, element / 2)
+    hold_ns, disturb_ns = 20000.0, 4000.0
+    band, fine = code_for(table, 6.4e9)
+    slope = table[band][1]
+    shift = 2 * slope / (table[band][0] + fine * slope)
+    figures["disturbance_ppm"] = shift * 1e6
+    stop = (8000 + 10000 + hold_ns + 2 * disturb_ns + 10000 + 1000) * 1e-9
+    trace, events = run_model(folder / "relock", "relock", vdd, table, shift, step, stop,
+                              (element, zero, relock_script(hold_ns, disturb_ns)))
+    writes = events_of(events, "write")
+    disturbs = events_of(events, "disturb")
+    done = events_of(events, "done")
+    if len(writes) != 4 or len(disturbs) != 2 or not done:
+        raise ModelError(f"the relock run stopped early: {len(writes)} writes, {len(disturbs)} disturbances, "
+                         f"{'done' if done else 'not done'}")
+    time_ns, lock, mhz = trace["time_ns"], trace["lock"], trace["dco_mhz"]
+    start, up, down = writes[1][1], writes[2][1], writes[3][1]
+    figures["cold_lock_us"] = settle_time(time_ns, lock, mhz, start, up, 10 * REF_MHZ) / 1e3
+    figures["relock_up_us"] = settle_time(time_ns, lock, mhz, up, disturbs[0][1], 16 * REF_MHZ) / 1e3
+    figures["relock_down_us"] = settle_time(time_ns, lock, mhz, down, done[0][1], 10 * REF_MHZ) / 1e3
+    locked_at = up + figures["relock_up_us"] * 1e3
+    figures["hold_losses"] = lock_losses(time_ns, lock, locked_at, disturbs[0][1])
+    bandwidths = [step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1]),
+                  step_bandwidth(time_ns, mhz, disturbs[1][1], down)]
+    figures["fll_bandwidth_slower_mhz"] = bandwidths[0]
+    figures["fll_bandwidth_faster_mhz"] = bandwidths[1]
+    figures["fll_bandwidth_mhz"] = max(bandwidths)
+    figures["disturbance_losses"] = lock_losses(time_ns, lock, disturbs[0][1], down)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands"))
+    mode = parser.parse_args().mode
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set; run through signoff") from None
+    figures = {}
+    before = ngspice.cpu_minutes()
+
+    periods = measure_dco(folder / "dco", header, netlist, vdd)
+    table, fit_error = fit_dco(periods)
+    figures["dco_fit_error_pct"] = fit_error * 100
+    figures["unreached_mhz"] = unreached_mhz(table)
+    for band, (period, slope) in enumerate(table):
+        figures[f"band{band}_fine0_ghz"] = 1e-9 / period
+        figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
+    if mode == "loop":
+        for needed in (LIBRARY, DCO_OSDI):
+            if not needed.exists():
+                raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
+        element, zero = measure_line(folder / "line", header, netlist)
+        figures["element_ps"] = element * 1e12
+        figures["zero_path_ps"] = zero * 1e12
+        loop_runs(folder, vdd, table, element, zero, figures)
+    figures["cpu_minutes"] = ngspice.cpu_minutes() - before
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasurementError, ngspice.SimulationError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

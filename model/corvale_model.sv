@@ -1,0 +1,190 @@
+// Behavioural Corvale loop around corvale_logic, for ngspice through d_cosim.
+//
+// The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1]. The
+// reference, the feedback divider, the frequency and phase detectors, the delay
+// line and a register master run here, with delays fitted to the transistor
+// blocks and read from corvale_model.txt at start-up. Each reference cycle is
+// written to corvale_trace.txt with the DCO frequency over the last 10 ns.
+`timescale 1ps / 1fs
+
+module corvale_model (
+  input  logic [1:0]  ana_in,
+  output logic [15:0] ana_out
+);
+
+  localparam real RefPeriod = 2500.0;
+  localparam int Steps = 16;
+  localparam int Rises = 256;
+  localparam real FrequencyWindow = 10000.0;
+
+  // Fitted values and the run's script
+  real tap_delay[40];
+  real zero_delay, replica_delay, ref_delay, window, centre, strobe_delay;
+  int  step_count;
+  int  step_wait_kind[Steps];
+  real step_wait[Steps];
+  int  step_action[Steps];
+  int  step_address[Steps];
+  int  step_data[Steps];
+  int  trace_fd;
+
+  logic clk_ref = 1'b0;
+  logic rst_n = 1'b0;
+  logic dco, fb_i, fb_q, up, dn, early, late, strobe;
+  logic reg_write;
+  logic [2:0] reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic dco_en, req, sample, cal, div_rst, restart, gate, lock, loss_of_lock, cal_fail;
+  logic [3:0] coarse;
+  logic [8:0] fine;
+  logic [39:0] sel, turn;
+  logic [1:0] nsel, ratio_out;
+  logic [2:0] gear;
+  logic disturb, done;
+  int taken, tap;
+  real line_delay, error;
+
+  assign dco = ana_in[1];
+
+  // Start-up file
+  function automatic void stop(string message);
+    $display("corvale_model: %s", message);
+    $fatal(1, "corvale_model: %s", message);
+  endfunction
+
+  initial begin : read_values
+    int fd, index, taps, wait_kind, action, address, data;
+    string line;
+    logic [8*24-1:0] name;
+    real value, wait_ns;
+    logic [4:0] seen;
+
+    taps = 0;
+    seen = '0;
+    step_count = 0;
+    fd = $fopen("corvale_model.txt", "r");
+    if (fd == 0) stop("cannot open corvale_model.txt in the working folder");
+    while ($fgets(line, fd) > 0) begin
+      if ($sscanf(line, "%s", name) != 1) continue;
+      if (name == "tap") begin
+        if ($sscanf(line, "%s %d %f", name, index, value) != 3 || index < 0 || index > 39 || value <= 0.0)
+          stop({"bad line in corvale_model.txt: ", line});
+        tap_delay[index] = value;
+        taps++;
+      end else if (name == "step") begin
+        if ($sscanf(line, "%s %d %f %d %d %d", name, wait_kind, wait_ns, action, address, data) != 6 ||
+            wait_kind < 0 || wait_kind > 2 || action < 0 || action > 2 || step_count >= Steps)
+          stop({"bad line in corvale_model.txt: ", line});
+        step_wait_kind[step_count] = wait_kind;
+        step_wait[step_count]      = wait_ns;
+        step_action[step_count]    = action;
+        step_address[step_count]   = address;
+        step_data[step_count]      = data;
+        step_count++;
+      end else begin
+        if ($sscanf(line, "%s %f", name, value) != 2) stop({"bad line in corvale_model.txt: ", line});
+        case (name)
+          "zero_delay":    begin zero_delay = value;    seen[0] = 1'b1; end
+          "replica_delay": begin replica_delay = value; seen[1] = 1'b1; end
+          "ref_delay":     begin ref_delay = value;     seen[2] = 1'b1; end
+          "window":        begin window = value;        seen[3] = 1'b1; end
+          "centre":        begin centre = value;        seen[4] = 1'b1; end
+          default: stop({"unknown name in corvale_model.txt: ", line});
+        endcase
+      end
+    end
+    $fclose(fd);
+    if (taps != 40) stop("corvale_model.txt must give all 40 tap delays");
+    if (seen != '1) stop("corvale_model.txt lacks one of zero_delay replica_delay ref_delay window centre");
+    if (step_count == 0 || step_action[step_count - 1] != 2) stop("the script in corvale_model.txt must end with a finish step");
+    for (int i = 1; i < 40; i++) begin
+      if (tap_delay[i] <= tap_delay[i - 1]) stop("tap delays in corvale_model.txt must rise with the tap");
+    end
+    strobe_delay = 60.0;
+    trace_fd = $fopen("corvale_trace.txt", "w");
+    if (trace_fd == 0) stop("cannot write corvale_trace.txt");
+    $fdisplay(trace_fd, "# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz");
+  end
+
+  // Reference and reset
+  always #(RefPeriod / 2.0) clk_ref = ~clk_ref;
+  initial #(2.0 * RefPeriod + 100.0) rst_n = 1'b1;
+
+  // Analog blocks
+  fb_divider_model u_divider (
+    .dco(dco), .nsel(nsel), .rst(div_rst), .fb_i(fb_i), .fb_q(fb_q));
+
+  rfd_model u_rfd (.ref_clk(clk_ref), .fb_i(fb_i), .fb_q(fb_q), .up(up), .dn(dn));
+
+  delay_line_model u_line (
+    .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe_delay(strobe_delay),
+    .strobe(strobe), .line_delay(line_delay), .tap(tap));
+
+  pd_model u_pd (
+    .ref_clk(clk_ref), .dco(dco), .sample(sample), .cal(cal), .line_delay(line_delay),
+    .ref_delay(ref_delay), .replica_delay(replica_delay), .zero_delay(zero_delay), .window(window),
+    .centre(centre), .early(early), .late(late), .error(error));
+
+  // Logic
+  corvale_logic u_logic (
+    .clk_ref(clk_ref), .rst_n(rst_n), .fb_clk(fb_i), .up(up), .dn(dn), .early(early), .late(late),
+    .strobe(strobe), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .dco_en(dco_en), .coarse(coarse), .fine(fine), .sel(sel), .turn(turn),
+    .req(req), .sample(sample), .cal(cal), .nsel(nsel), .ratio_out(ratio_out), .div_rst(div_rst),
+    .restart(restart), .gate(gate), .lock(lock), .loss_of_lock(loss_of_lock), .cal_fail(cal_fail),
+    .gear(gear));
+
+  // Register master
+  model_master #(.Steps(Steps)) u_master (
+    .clk_ref(clk_ref), .lock(lock), .count(step_count), .wait_kind(step_wait_kind), .wait_ns(step_wait),
+    .action(step_action), .address(step_address), .data(step_data), .reg_write(reg_write),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .disturb(disturb), .done(done), .taken(taken));
+
+  // Trace
+  real  rises[Rises];
+  int   rise_count = 0;
+  logic disturbed = 1'b0;
+
+  always @(posedge dco) begin
+    rises[rise_count % Rises] = $realtime;
+    rise_count++;
+  end
+
+  // Least-squares slope of the rising edges over the window, since single edges
+  // carry up to one analog time step of bridge jitter
+  function automatic real dco_mhz();
+    int first, n;
+    real sum_k, sum_t, sum_kk, sum_kt, t0, slope;
+    first = rise_count - 1;
+    while (first > 0 && first > rise_count - Rises &&
+           rises[(first - 1) % Rises] > $realtime - FrequencyWindow) first--;
+    n = rise_count - first;
+    if (n < 4) return 0.0;
+    t0 = rises[first % Rises];
+    sum_k = 0.0; sum_t = 0.0; sum_kk = 0.0; sum_kt = 0.0;
+    for (int k = 0; k < n; k++) begin
+      sum_k  += real'(k);
+      sum_t  += rises[(first + k) % Rises] - t0;
+      sum_kk += real'(k) * real'(k);
+      sum_kt += real'(k) * (rises[(first + k) % Rises] - t0);
+    end
+    slope = (real'(n) * sum_kt - sum_k * sum_t) / (real'(n) * sum_kk - sum_k * sum_k);
+    return 1.0e6 / slope;
+  endfunction
+
+  always @(posedge clk_ref) begin
+    if (reg_write) $fdisplay(trace_fd, "write %0.4f %0d %0d", $realtime / 1000.0, reg_addr, reg_wdata);
+    if (disturb != disturbed) $fdisplay(trace_fd, "disturb %0.4f %0d", $realtime / 1000.0, disturb);
+    if (done) $fdisplay(trace_fd, "done %0.4f", $realtime / 1000.0);
+    disturbed = disturb;
+    $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0.4f", $realtime / 1000.0, lock,
+              loss_of_lock, cal_fail, gate, gear, coarse, fine, tap, dco_mhz());
+    $fflush(trace_fd);
+  end
+
+  logic unused;
+  assign unused = ^{ana_in[0], reg_rdata, restart, ratio_out, taken};
+
+  assign ana_out = {done, disturb, dco_en, coarse, fine};
+
+endmodule

@@ -1,0 +1,33 @@
+// Delay line: path delay of the selected tap and the strobe retimed to the DCO
+`timescale 1ps / 1fs
+
+module delay_line_model (
+  input  logic        dco,
+  input  logic [39:0] sel,
+  input  logic [39:0] turn,
+  input  logic        req,
+  input  real         tap_delay[40],
+  input  real         strobe_delay,
+  output logic        strobe,
+  output real         line_delay,
+  output int          tap
+);
+
+  initial strobe = 1'b0;
+
+  always @(posedge dco) strobe <= #(strobe_delay) req;
+
+  // The edge turns at the lowest element with turn set. During a make code the
+  // path still turns there, so the delay follows turn alone.
+  always_comb begin
+    tap = 39;
+    for (int i = 39; i >= 0; i--) begin
+      if (turn[i]) tap = i;
+    end
+    line_delay = tap_delay[tap];
+  end
+
+  logic unused_sel;
+  assign unused_sel = ^sel;
+
+endmodule

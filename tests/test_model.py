@@ -1,0 +1,223 @@
+"""Measurements of the loop model bench."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import model  # noqa: E402
+from corvale import MeasurementError  # noqa: E402
+
+
+# Band table: a ring whose period is linear in its switched capacitance
+
+UNIT = 10e-12
+FINE_UNITS = 2.0
+
+
+def linear_periods(weights=(1, 2, 4, 8), base=80e-12, curve=0.0):
+    def period(coarse, fine):
+        x = sum(weight for bit, weight in enumerate(weights) if coarse >> bit & 1) * UNIT
+        x += FINE_UNITS * UNIT * fine / model.FINE_TOP
+        return base + x + curve * x * x / base
+    return period
+
+
+def test_fit_recovers_a_linear_ring():
+    period = linear_periods()
+    table, error = model.fit_dco({code: period(*code) for code in model.DCO_CODES})
+    assert error < 1e-6
+    for band in range(model.BANDS):
+        assert table[band][0] == pytest.approx(period(band, 0), rel=1e-6)
+        assert table[band][1] == pytest.approx(FINE_UNITS * UNIT / model.FINE_TOP, rel=1e-6)
+
+
+def test_fit_recovers_curvature():
+    period = linear_periods(curve=0.1)
+    table, error = model.fit_dco({code: period(*code) for code in model.DCO_CODES})
+    assert error < 1e-4
+    assert table[12][0] == pytest.approx(period(12, 0), rel=1e-3)
+
+
+def test_fit_rejects_missing_and_bad_periods():
+    period = linear_periods()
+    periods = {code: period(*code) for code in model.DCO_CODES}
+    del periods[(4, 0)]
+    with pytest.raises(MeasurementError):
+        model.fit_dco(periods)
+    periods[(4, 0)] = float("nan")
+    with pytest.raises(MeasurementError):
+        model.fit_dco(periods)
+
+
+def table_of(period):
+    return [(period(band, 0), (period(band, model.FINE_TOP) - period(band, 0)) / model.FINE_TOP)
+            for band in range(model.BANDS)]
+
+
+def test_healthy_table_reaches_every_frequency():
+    # 80 ps plus 10 ps a coarse LSB spans 12.5 GHz down to 4.3 GHz, so cover 4.4 to 6.6 GHz
+    table = table_of(linear_periods())
+    assert model.unreached_mhz(table, 4.4, 6.6) == 0
+
+
+def test_light_coarse_bit_leaves_a_known_gap():
+    # Bit 1 weighs one LSB: band 3 ends at fine 448, 2 + 1.75 LSB, and band 4 starts at fine 64,
+    # 4 + 0.25 LSB.
+    # 7 to 9 GHz holds this gap alone; the next is at 8 LSB, near 6.1 GHz.
+    table = table_of(linear_periods(weights=(1, 1, 4, 8)))
+    top = 1e-9 / (80e-12 + (2 + FINE_UNITS * 448 / 511) * UNIT)
+    bottom = 1e-9 / (80e-12 + (4 + FINE_UNITS * 64 / 511) * UNIT)
+    assert model.unreached_mhz(table, 7.0, 9.0) == pytest.approx((top - bottom) * 1e3, rel=1e-6)
+    # the same gap whatever the order of the bands
+    assert model.unreached_mhz(table[::-1], 7.0, 9.0) == pytest.approx((top - bottom) * 1e3, rel=1e-6)
+
+
+def test_range_beyond_the_table_is_unreached():
+    table = table_of(linear_periods())
+    fastest = 1e-9 / 80e-12
+    assert model.unreached_mhz(table, 4.4, fastest + 1.0) == pytest.approx(1e3, rel=1e-6)
+
+
+def test_bad_table_is_refused():
+    table = table_of(linear_periods())
+    with pytest.raises(MeasurementError):
+        model.unreached_mhz(table[:15])
+    with pytest.raises(MeasurementError):
+        model.unreached_mhz(table[:15] + [(float("nan"), 1e-14)])
+    with pytest.raises(MeasurementError):
+        model.unreached_mhz(table[:15] + [(-1e-10, 1e-14)])
+
+
+# Segment periods from a waveform
+
+def test_segment_periods_known_answer():
+    codes = model.DCO_CODES[:2]
+    time = np.arange(0, 2 * model.DCO_SEGMENT, 0.5e-12)
+    frequency = np.where(time < model.DCO_SEGMENT, 5e9, 4e9)
+    phase = np.cumsum(frequency) * 0.5e-12
+    wave = 0.35 - 0.35 * np.cos(2 * math.pi * phase)
+    periods = model.segment_periods(time, wave, 0.7, codes)
+    assert periods[codes[0]] == pytest.approx(200e-12, rel=1e-3)
+    assert periods[codes[1]] == pytest.approx(250e-12, rel=1e-3)
+
+
+def test_segment_periods_needs_edges():
+    codes = model.DCO_CODES[:1]
+    time = np.arange(0, model.DCO_SEGMENT, 1e-12)
+    with pytest.raises(MeasurementError):
+        model.segment_periods(time, np.zeros_like(time), 0.7, codes)
+
+
+# Relock time
+
+def relock_trace(lock_ns=3000.0, frequency_ns=2000.0, target=6400.0, start=4000.0):
+    time = np.arange(0, 8000, 2.5)
+    mhz = np.where(time < 1000 + frequency_ns, start, target * 1.001)
+    lock = (time >= 1000 + lock_ns).astype(float)
+    return time, lock, mhz
+
+
+def test_settle_time_takes_the_later_of_lock_and_frequency():
+    time, lock, mhz = relock_trace(lock_ns=3000, frequency_ns=2000)
+    assert model.settle_time(time, lock, mhz, 1000, 8000, 6400) == pytest.approx(3000)
+    time, lock, mhz = relock_trace(lock_ns=2000, frequency_ns=3000)
+    assert model.settle_time(time, lock, mhz, 1000, 8000, 6400) == pytest.approx(3000)
+
+
+def test_settle_time_ignores_a_pass_through_the_target():
+    time, lock, mhz = relock_trace()
+    mhz[(time > 1500) & (time < 1600)] = 6400
+    lock[(time > 1500) & (time < 1600)] = 1
+    assert model.settle_time(time, lock, mhz, 1000, 8000, 6400) == pytest.approx(3000)
+
+
+def test_settle_time_fails_when_never_settled():
+    time, lock, mhz = relock_trace()
+    with pytest.raises(MeasurementError):
+        model.settle_time(time, lock, mhz * 1.01, 1000, 8000, 6400)
+    with pytest.raises(MeasurementError):
+        model.settle_time(time, lock, mhz, 1000, 3950, 6400)
+    with pytest.raises(MeasurementError):
+        model.settle_time(time[:5], lock, mhz, 1000, 8000, 6400)
+
+
+# Bandwidth from a frequency step
+
+def step_trace(tau_ns, step_mhz, noise_mhz=0.0):
+    time = np.arange(0, 20000, 2.5)
+    mhz = np.full_like(time, 6400.0)
+    after = time >= 5000
+    mhz[after] += step_mhz * np.exp(-(time[after] - 5000) / tau_ns)
+    mhz += noise_mhz * np.random.default_rng(1).standard_normal(len(time))
+    return time, mhz
+
+
+@pytest.mark.parametrize("step", [-4.0, 4.0])
+def test_bandwidth_known_answer_both_signs(step):
+    time, mhz = step_trace(1000.0, step, noise_mhz=0.05)
+    bandwidth = model.step_bandwidth(time, mhz, 5000, 20000)
+    assert bandwidth == pytest.approx(1e3 / (2 * math.pi * 1000.0), rel=0.03)
+
+
+def test_bandwidth_needs_a_step_and_its_decay():
+    time, mhz = step_trace(1000.0, 0.0)
+    with pytest.raises(MeasurementError):
+        model.step_bandwidth(time, mhz, 5000, 20000)
+    time, mhz = step_trace(1e6, 4.0)
+    with pytest.raises(MeasurementError):
+        model.step_bandwidth(time, mhz, 5000, 20000)
+
+
+# Losses of lock
+
+def test_lock_losses_counts_falls_inside_the_window():
+    time = np.arange(0, 100, 1.0)
+    lock = np.ones_like(time)
+    lock[20:25] = 0
+    lock[60:61] = 0
+    assert model.lock_losses(time, lock, 0, 99) == 2
+    assert model.lock_losses(time, lock, 30, 99) == 1
+    assert model.lock_losses(time, lock, 30, 50) == 0
+    with pytest.raises(MeasurementError):
+        model.lock_losses(time, lock, 200, 300)
+
+
+# Trace file
+
+GOOD_TRACE = """# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz
+write 20.0000 1 10
+1.2500 0 0 0 0 0 0 0 0 0.0000
+3.7500 1 0 0 1 3 5 256 20 6400.1000
+disturb 5.0 1
+done 6.25
+"""
+
+
+def test_trace_reads_rows_and_events(tmp_path):
+    path = tmp_path / "corvale_trace.txt"
+    path.write_text(GOOD_TRACE)
+    trace, events = model.read_trace(path)
+    assert trace["dco_mhz"][1] == pytest.approx(6400.1)
+    assert trace["fine"][1] == 256
+    assert [event[0] for event in events] == ["write", "disturb", "done"]
+
+
+def test_trace_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.read_trace(tmp_path / "absent.txt")
+    path = tmp_path / "corvale_trace.txt"
+    path.write_text(GOOD_TRACE.replace("6400.1000", "6400.1000 7"))
+    with pytest.raises(MeasurementError):
+        model.read_trace(path)
+    path.write_text(GOOD_TRACE.replace("6400.1000", "nan"))
+    with pytest.raises(MeasurementError):
+        model.read_trace(path)
+    path.write_text(GOOD_TRACE.replace("write 20.0000 1 10", "write 20.0000 1"))
+    with pytest.raises(MeasurementError):
+        model.read_trace(path)
