@@ -40,7 +40,7 @@ module corvale_model (
   logic [39:0] sel, turn;
   logic [1:0] nsel, ratio_out;
   logic [2:0] gear;
-  logic disturb, done;
+  logic disturb, finish, done;
   int taken, tap;
   real line_delay, error;
 
@@ -138,7 +138,8 @@ module corvale_model (
   model_master #(.Steps(Steps)) u_master (
     .clk_ref(clk_ref), .lock(lock), .count(step_count), .wait_kind(step_wait_kind), .wait_ns(step_wait),
     .action(step_action), .address(step_address), .data(step_data), .reg_write(reg_write),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .disturb(disturb), .done(done), .taken(taken));
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .disturb(disturb), .finish(finish), .done(done),
+    .taken(taken));
 
   // Trace
   real  rises[Rises];
@@ -175,7 +176,7 @@ module corvale_model (
   always @(posedge clk_ref) begin
     if (reg_write) $fdisplay(trace_fd, "write %0.4f %0d %0d", $realtime / 1000.0, reg_addr, reg_wdata);
     if (disturb != disturbed) $fdisplay(trace_fd, "disturb %0.4f %0d", $realtime / 1000.0, disturb);
-    if (done) $fdisplay(trace_fd, "done %0.4f", $realtime / 1000.0);
+    if (finish && !done) $fdisplay(trace_fd, "done %0.4f", $realtime / 1000.0);
     disturbed = disturb;
     $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0.4f", $realtime / 1000.0, lock,
               loss_of_lock, cal_fail, gate, gear, coarse, fine, tap, dco_mhz());

@@ -48,7 +48,7 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
     parameter real slope_15 = 0.05e-12;
 
     integer coarse;
-    real fine, base, slope, period, running;
+    real fine, base, slope, period, running, remaining;
 
     analog begin
         coarse = 8 * (V(c3) > vdd / 2) + 4 * (V(c2) > vdd / 2) + 2 * (V(c1) > vdd / 2) + (V(c0) > vdd / 2);
@@ -80,6 +80,13 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
         // Phase in cycles, starting where the output is lowest. It only ramps, and trapezoidal
         // integration of a ramp is exact, so the frequency does not depend on the time step.
         V(phase) <+ idt(running / period, 0.75);
+
+        // Bound the step so that a time point falls just past each crossing of vdd/2. The
+        // bridge to the logic then stamps every edge within 0.05 ps, with about two points a cycle.
+        if (running > 0.5) begin
+            remaining = (floor(2 * V(phase) + 1) / 2 - V(phase)) * period;
+            $bound_step(remaining + 0.05e-12);
+        end
 
         V(out) <+ vdd * (0.5 + 0.5 * tanh(sharpness * sin(2 * `M_PI * V(phase))));
     end

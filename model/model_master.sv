@@ -16,6 +16,7 @@ module model_master #(
   output logic [2:0]  reg_addr,
   output logic [15:0] reg_wdata,
   output logic        disturb,
+  output logic        finish,
   output logic        done,
   output int          taken
 );
@@ -38,6 +39,7 @@ module model_master #(
     reg_addr  = '0;
     reg_wdata = '0;
     disturb   = 1'b0;
+    finish    = 1'b0;
     done      = 1'b0;
     taken     = 0;
   end
@@ -51,8 +53,10 @@ module model_master #(
     else if (locked_since < 0.0) locked_since = now_ns;
     held_ns = (locked_since < 0.0) ? -1.0 : now_ns - locked_since;
 
+    // done follows finish by a cycle, so that the trace records the finish before the run stops
     reg_write <= 1'b0;
-    if (taken < count && !done) begin
+    done      <= finish;
+    if (taken < count && !finish) begin
       case (wait_kind[taken])
         At:      ready = now_ns >= wait_ns[taken];
         After:   ready = now_ns - last_step >= wait_ns[taken];
@@ -67,7 +71,7 @@ module model_master #(
             reg_wdata <= 16'(data[taken]);
           end
           Disturb: disturb <= !disturb;
-          default: done <= 1'b1;
+          default: finish <= 1'b1;
         endcase
         last_step = now_ns;
         taken++;
