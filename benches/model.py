@@ -36,6 +36,10 @@ DCO_SETTLE = 1.4e-9
 LINE_TAP = 9
 
 LIBRARY = ROOT / "build/model/corvale_model.so"
+SHORT_LIBRARY = ROOT / "build/model/corvale_model_short.so"
+# The short-line firmware case gives the line this element delay, so that 39 elements
+# span 117 ps, under one 6.4 GHz period, and calibration must fail.
+SHORT_ELEMENT = 3e-12
 DCO_OSDI = ROOT / "build/model/dco_table.osdi"
 
 
@@ -312,18 +316,19 @@ def measure_line(folder, header, netlist):
 
 # Model deck and trace
 
-def write_values(folder, element, zero, steps):
+def write_values(folder, element, zero, steps, master=0):
     lines = [f"tap {tap} {(zero + tap * element) * 1e12:.4f}" for tap in range(TAPS)]
     lines += [f"zero_delay {zero * 1e12:.4f}",
               "replica_delay 0",
               "ref_delay 0",
               f"window {element * 1e12:.4f}",
-              "centre 0"]
+              "centre 0",
+              f"master {master}"]
     lines += [f"step {' '.join(str(value) for value in step)}" for step in steps]
     (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
 
 
-def model_deck(vdd, table, shift, step, stop):
+def model_deck(vdd, table, shift, step, stop, library=LIBRARY):
     params = " ".join(f"period_{band}={period:.6e} slope_{band}={slope:.6e}"
                       for band, (period, slope) in enumerate(table))
     codes = ["c3", "c2", "c1", "c0"] + [f"f{index}" for index in range(8, -1, -1)]
@@ -336,7 +341,7 @@ ndco dco en dist {' '.join(codes)} dco_fit
 * the rest of the loop and its logic in one Verilated library; node lists are MSB first
 .model to_logic adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
-.model loop_logic d_cosim simulation="{LIBRARY}" delay=1p
+.model loop_logic d_cosim simulation="{library}" delay=1p
 .model spare_low d_pulldown
 a_dco [dco] [dco_d] to_logic
 a_spare spare_d spare_low
@@ -354,6 +359,9 @@ echo run_done
 """
 
 
+EVENT_SIZES = {"write": 3, "disturb": 2, "step": 3, "done": 2}
+
+
 def read_trace(path):
     """Reference-cycle rows and events of corvale_trace.txt."""
     path = Path(path)
@@ -367,9 +375,9 @@ def read_trace(path):
         if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] in ("write", "disturb", "done"):
+            if words[0] in EVENT_SIZES:
                 values = [float(word) for word in words[1:]]
-                if len(values) != {"write": 3, "disturb": 2, "done": 1}[words[0]]:
+                if len(values) != EVENT_SIZES[words[0]]:
                     raise ValueError
                 events.append((words[0], *values))
             else:
@@ -460,19 +468,22 @@ def lock_losses(time_ns, lock, start_ns, end_ns):
     return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
 
 
-def run_model(folder, name, vdd, table, shift, step, stop, values):
+def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY):
     folder.mkdir(parents=True, exist_ok=True)
     write_values(folder, *values)
     trace = folder / "corvale_trace.txt"
     trace.unlink(missing_ok=True)
-    estimate(name, 20, stop / step)
+    # The DCO bounds the step to about two points a cycle, and a point costs about 50 us here
+    points = 2.5 * stop * 6.4e9
+    print(f"# {name}: up to {stop * 1e6:.0f} us, about {points:.0f} points, "
+          f"estimate {points * 50e-6 / 60:.1f} CPU min", file=sys.stderr)
     try:
-        ngspice.run(folder, name, model_deck(vdd, table, shift, step, stop))
+        log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library))
     except ngspice.SimulationError as error:
         log = folder / f"{name}.log"
         said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
         raise ModelError(f"{error}{': ' + said[0] if said else ''}") from None
-    return read_trace(trace)
+    return read_trace(trace) + (log,)
 
 
 def events_of(events, kind):
@@ -481,6 +492,7 @@ def events_of(events, kind):
 
 # Runs
 
+MAX_STEP = 50e-12
 RATE, CTRL = 1, 0
 AT, AFTER, LOCKED = 0, 1, 2
 WRITE, DISTURB, FINISH = 0, 1, 2
@@ -497,15 +509,14 @@ def relock_script(hold_ns, disturb_ns):
 
 
 def loop_runs(folder, vdd, table, element, zero, figures):
-    step = min(5e-12, element / 2)
     hold_ns, disturb_ns = 20000.0, 4000.0
     band, fine = code_for(table, 6.4e9)
     slope = table[band][1]
     shift = 2 * slope / (table[band][0] + fine * slope)
     figures["disturbance_ppm"] = shift * 1e6
     stop = (8000 + 10000 + hold_ns + 2 * disturb_ns + 10000 + 1000) * 1e-9
-    trace, events = run_model(folder / "relock", "relock", vdd, table, shift, step, stop,
-                              (element, zero, relock_script(hold_ns, disturb_ns)))
+    trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop,
+                                 (element, zero, relock_script(hold_ns, disturb_ns)))
     writes = events_of(events, "write")
     disturbs = events_of(events, "disturb")
     done = events_of(events, "done")
@@ -525,6 +536,22 @@ def loop_runs(folder, vdd, table, element, zero, figures):
     figures["fll_bandwidth_faster_mhz"] = bandwidths[1]
     figures["fll_bandwidth_mhz"] = max(bandwidths)
     figures["disturbance_losses"] = lock_losses(time_ns, lock, disturbs[0][1], down)
+
+
+def firmware_runs(folder, vdd, table, element, zero, figures):
+    """The C bring-up scenario on the fitted line, then its short-line case, where calibration must fail."""
+    failures = 0
+    for name, library, line in (("firmware", LIBRARY, element), ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
+        _, events, log = run_model(folder / name, name, vdd, table, 0.0, 90e-6, (line, zero, [], 1), library)
+        done = events_of(events, "done")
+        if not done:
+            raise ModelError(f"{name}: the bring-up scenario did not finish")
+        for line_text in log.splitlines():
+            if line_text.startswith("corvale_fw:"):
+                print(f"# {name}: {line_text}", file=sys.stderr)
+        figures[f"{name}_failures"] = int(done[0][2])
+        failures += int(done[0][2])
+    figures["firmware_failures"] = failures
 
 
 def main():
@@ -548,13 +575,14 @@ def main():
         figures[f"band{band}_fine0_ghz"] = 1e-9 / period
         figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
     if mode == "loop":
-        for needed in (LIBRARY, DCO_OSDI):
+        for needed in (LIBRARY, SHORT_LIBRARY, DCO_OSDI):
             if not needed.exists():
                 raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
         element, zero = measure_line(folder / "line", header, netlist)
         figures["element_ps"] = element * 1e12
         figures["zero_path_ps"] = zero * 1e12
         loop_runs(folder, vdd, table, element, zero, figures)
+        firmware_runs(folder, vdd, table, element, zero, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -14,20 +14,27 @@ $(MODEL_DIR)/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@ > $(MODEL_DIR)/$*.log 2>&1 || { cat $(MODEL_DIR)/$*.log; exit 1; }
 
-model-cosim: $(MODEL_DIR)/corvale_model.so
+model-cosim: $(MODEL_DIR)/corvale_model.so $(MODEL_DIR)/corvale_model_short.so
 
-# Built with --timing, so that the shim hands Verilator the analog time and $realtime
-# stamps each DCO edge. The shim copy keeps its VerilatedContext alive, as in logic.mk.
-$(MODEL_DIR)/corvale_model.so: $(MODEL_SV) $(MODEL_RTL)
-	rm -rf $(MODEL_DIR)/cosim && mkdir -p $(MODEL_DIR)/cosim
-	cp -r $(MODEL_SHIM) $(MODEL_DIR)/cosim/src
+# Two libraries: the normal one, and one built with CORVALE_SHORT_LINE, whose firmware
+# master expects calibration to fail on the short line that benches/model.py then gives it.
+# Both are built with --timing, so that the shim hands Verilator the analog time and
+# $$realtime stamps each DCO edge. The shim copy keeps its VerilatedContext alive, as in
+# logic.mk, and fw_relink (fw.mk) adds the firmware's DPI objects that vlnggen leaves out.
+MODEL_DEFINES_corvale_model :=
+MODEL_DEFINES_corvale_model_short := -DCORVALE_SHORT_LINE
+
+$(MODEL_DIR)/%.so: $(MODEL_SV) $(MODEL_RTL) model/corvale_fw_master.sv $(FW_DPI_C) $(FW_HEADERS)
+	rm -rf $(MODEL_DIR)/$*_build && mkdir -p $(MODEL_DIR)/$*_build
+	cp -r $(MODEL_SHIM) $(MODEL_DIR)/$*_build/src
 	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	  $(MODEL_DIR)/cosim/src/verilator_shim.cpp
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(MODEL_DIR)/cosim/src/verilator_shim.cpp
-	cd $(MODEL_DIR)/cosim && ngspice -- vlnggen --timing -Wno-fatal -Werror-WIDTH --top-module corvale_model \
-	  $(abspath $(MODEL_SV)) $(abspath $(MODEL_RTL)) > vlnggen.log 2>&1
-	@test -f $(MODEL_DIR)/cosim/.so || { echo "vlnggen built no library, see $(MODEL_DIR)/cosim/vlnggen.log"; exit 1; }
-	@grep -q 'VL_DATA(8,ana_in,1,0)' $(MODEL_DIR)/cosim/_obj_dir/inputs.h
-	@grep -q 'VL_DATA(16,ana_out,15,0)' $(MODEL_DIR)/cosim/_obj_dir/outputs.h || \
+	  $(MODEL_DIR)/$*_build/src/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(MODEL_DIR)/$*_build/src/verilator_shim.cpp
+	cd $(MODEL_DIR)/$*_build && ngspice -- vlnggen --timing -Wno-fatal -Werror-WIDTH $(MODEL_DEFINES_$*) \
+	  --top-module corvale_model $(abspath $(MODEL_SV)) $(abspath $(MODEL_RTL)) $(FW_VLNGGEN_ARGS) > vlnggen.log 2>&1
+	@test -f $(MODEL_DIR)/$*_build/_obj_dir/corvale_dpi.o || \
+	  { echo "vlnggen built no library, see $(MODEL_DIR)/$*_build/vlnggen.log"; exit 1; }
+	@grep -q 'VL_DATA(8,ana_in,1,0)' $(MODEL_DIR)/$*_build/_obj_dir/inputs.h
+	@grep -q 'VL_DATA(16,ana_out,15,0)' $(MODEL_DIR)/$*_build/_obj_dir/outputs.h || \
 	  { echo "corvale_model ports changed, update benches/model.py"; exit 1; }
-	cp $(MODEL_DIR)/cosim/.so $@
+	$(call fw_relink,$(MODEL_DIR)/$*_build,$@)

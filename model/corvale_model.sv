@@ -3,8 +3,9 @@
 // The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1]. The
 // reference, the feedback divider, the frequency and phase detectors, the delay
 // line and a register master run here, with delays fitted to the transistor
-// blocks and read from corvale_model.txt at start-up. Each reference cycle is
-// written to corvale_trace.txt with the DCO frequency over the last 10 ns.
+// blocks and read from corvale_model.txt at start-up. The register port is
+// driven by the file's script or by the C bring-up code (master 1). Each
+// reference cycle is written to corvale_trace.txt with the DCO frequency.
 `timescale 1ps / 1fs
 
 module corvale_model (
@@ -27,20 +28,25 @@ module corvale_model (
   int  step_address[Steps];
   int  step_data[Steps];
   int  trace_fd;
+  int  use_firmware;
 
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
   logic dco, fb_i, fb_q, up, dn, early, late, strobe;
-  logic reg_write;
-  logic [2:0] reg_addr;
-  logic [15:0] reg_wdata, reg_rdata;
+  logic reg_write, script_write, fw_write;
+  logic [2:0] reg_addr, script_addr, fw_addr;
+  logic [15:0] reg_wdata, reg_rdata, script_wdata, fw_wdata;
+  logic fw_rst_n, fw_done, rate_write;
+  logic [7:0] fw_failures;
+  logic [3:0] fw_step;
   logic dco_en, req, sample, cal, div_rst, restart, gate, lock, loss_of_lock, cal_fail;
   logic [3:0] coarse;
   logic [8:0] fine;
   logic [39:0] sel, turn;
   logic [1:0] nsel, ratio_out;
   logic [2:0] gear;
-  logic disturb, finish, done;
+  logic disturb, finish, done, script_finish, script_done;
+  logic fw_finished = 1'b0;
   int taken, tap;
   real line_delay, error;
 
@@ -57,7 +63,7 @@ module corvale_model (
     string line;
     logic [8*24-1:0] name;
     real value, wait_ns;
-    logic [4:0] seen;
+    logic [5:0] seen;
 
     taps = 0;
     seen = '0;
@@ -89,14 +95,17 @@ module corvale_model (
           "ref_delay":     begin ref_delay = value;     seen[2] = 1'b1; end
           "window":        begin window = value;        seen[3] = 1'b1; end
           "centre":        begin centre = value;        seen[4] = 1'b1; end
+          "master":        begin use_firmware = int'(value); seen[5] = 1'b1; end
           default: stop({"unknown name in corvale_model.txt: ", line});
         endcase
       end
     end
     $fclose(fd);
     if (taps != 40) stop("corvale_model.txt must give all 40 tap delays");
-    if (seen != '1) stop("corvale_model.txt lacks one of zero_delay replica_delay ref_delay window centre");
-    if (step_count == 0 || step_action[step_count - 1] != 2) stop("the script in corvale_model.txt must end with a finish step");
+    if (seen != '1) stop("corvale_model.txt lacks one of zero_delay replica_delay ref_delay window centre master");
+    if (use_firmware != 0 && use_firmware != 1) stop("master in corvale_model.txt must be 0 (script) or 1 (firmware)");
+    if (use_firmware == 0 && (step_count == 0 || step_action[step_count - 1] != 2))
+      stop("the script in corvale_model.txt must end with a finish step");
     for (int i = 1; i < 40; i++) begin
       if (tap_delay[i] <= tap_delay[i - 1]) stop("tap delays in corvale_model.txt must rise with the tap");
     end
@@ -134,17 +143,35 @@ module corvale_model (
     .restart(restart), .gate(gate), .lock(lock), .loss_of_lock(loss_of_lock), .cal_fail(cal_fail),
     .gear(gear));
 
-  // Register master
+  // Register masters
+  // The firmware master stays in reset in a scripted run, so its C scenario never starts.
   model_master #(.Steps(Steps)) u_master (
-    .clk_ref(clk_ref), .lock(lock), .count(step_count), .wait_kind(step_wait_kind), .wait_ns(step_wait),
-    .action(step_action), .address(step_address), .data(step_data), .reg_write(reg_write),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .disturb(disturb), .finish(finish), .done(done),
-    .taken(taken));
+    .clk_ref(clk_ref), .lock(lock), .count(use_firmware == 0 ? step_count : 0), .wait_kind(step_wait_kind),
+    .wait_ns(step_wait), .action(step_action), .address(step_address), .data(step_data),
+    .reg_write(script_write), .reg_addr(script_addr), .reg_wdata(script_wdata), .disturb(disturb),
+    .finish(script_finish), .done(script_done), .taken(taken));
+
+  assign fw_rst_n = rst_n && use_firmware == 1;
+
+  corvale_fw_master u_firmware (
+    .clk_ref(clk_ref), .rst_n(fw_rst_n), .reg_rdata(reg_rdata), .reg_write(fw_write), .reg_addr(fw_addr),
+    .reg_wdata(fw_wdata), .fw_done(fw_done), .fw_failures(fw_failures), .fw_step(fw_step),
+    .rate_write(rate_write));
+
+  assign reg_write = use_firmware == 1 ? fw_write : script_write;
+  assign reg_addr  = use_firmware == 1 ? fw_addr : script_addr;
+  assign reg_wdata = use_firmware == 1 ? fw_wdata : script_wdata;
+
+  always @(posedge clk_ref) fw_finished <= fw_done;
+
+  assign finish = use_firmware == 1 ? fw_done : script_finish;
+  assign done   = use_firmware == 1 ? fw_finished : script_done;
 
   // Trace
   real  rises[Rises];
   int   rise_count = 0;
   logic disturbed = 1'b0;
+  logic [3:0] last_step = '0;
 
   always @(posedge dco) begin
     rises[rise_count % Rises] = $realtime;
@@ -176,7 +203,9 @@ module corvale_model (
   always @(posedge clk_ref) begin
     if (reg_write) $fdisplay(trace_fd, "write %0.4f %0d %0d", $realtime / 1000.0, reg_addr, reg_wdata);
     if (disturb != disturbed) $fdisplay(trace_fd, "disturb %0.4f %0d", $realtime / 1000.0, disturb);
-    if (finish && !done) $fdisplay(trace_fd, "done %0.4f", $realtime / 1000.0);
+    if (fw_step != last_step) $fdisplay(trace_fd, "step %0.4f %0d %0d", $realtime / 1000.0, fw_step, fw_failures);
+    if (finish && !done) $fdisplay(trace_fd, "done %0.4f %0d", $realtime / 1000.0, fw_failures);
+    last_step = fw_step;
     disturbed = disturb;
     $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0.4f", $realtime / 1000.0, lock,
               loss_of_lock, cal_fail, gate, gear, coarse, fine, tap, dco_mhz());
@@ -184,7 +213,7 @@ module corvale_model (
   end
 
   logic unused;
-  assign unused = ^{ana_in[0], reg_rdata, restart, ratio_out, taken};
+  assign unused = ^{ana_in[0], restart, ratio_out, taken, rate_write};
 
   assign ana_out = {done, disturb, dco_en, coarse, fine};
 

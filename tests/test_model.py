@@ -195,7 +195,8 @@ write 20.0000 1 10
 1.2500 0 0 0 0 0 0 0 0 0.0000
 3.7500 1 0 0 1 3 5 256 20 6400.1000
 disturb 5.0 1
-done 6.25
+step 5.5 1 0
+done 6.25 0
 """
 
 
@@ -205,7 +206,7 @@ def test_trace_reads_rows_and_events(tmp_path):
     trace, events = model.read_trace(path)
     assert trace["dco_mhz"][1] == pytest.approx(6400.1)
     assert trace["fine"][1] == 256
-    assert [event[0] for event in events] == ["write", "disturb", "done"]
+    assert [event[0] for event in events] == ["write", "disturb", "step", "done"]
 
 
 def test_trace_missing_or_garbled_fails(tmp_path):
