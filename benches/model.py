@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural loop model: block fits at this corner, then the model's own runs. `bands` fits the DCO alone."""
+"""Behavioural loop model: block fits at this corner, then the model's runs. `bands` fits the DCO alone, `sweep` starts cold at every N and ratio."""
 
 import argparse
 import math
@@ -338,14 +338,17 @@ def model_deck(vdd, table, shift, step, stop, library=LIBRARY):
 .model dco_fit corvale_dco_table vdd={vdd} shift={shift:.6e} {params}
 ndco dco en dist {' '.join(codes)} dco_fit
 
+* reference, 400 MHz with 1 fs edges, so that each crossing sits on a breakpoint
+vref ref 0 pulse(0 {vdd} 1.25n 1f 1f 1.25n 2.5n)
+
 * the rest of the loop and its logic in one Verilated library; node lists are MSB first
 .model to_logic adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .model loop_logic d_cosim simulation="{library}" delay=1p
-.model spare_low d_pulldown
+.model ref_bridge adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
 a_dco [dco] [dco_d] to_logic
-a_spare spare_d spare_low
-a_logic [dco_d spare_d] [{' '.join(name + '_d' for name in digital)}] loop_logic
+a_ref [ref] [ref_d] ref_bridge
+a_logic [dco_d ref_d] [{' '.join(name + '_d' for name in digital)}] loop_logic
 a_codes [{' '.join(name + '_d' for name in digital)}] [{' '.join(digital)}] from_logic
 
 .control
@@ -509,12 +512,13 @@ def relock_script(hold_ns, disturb_ns):
 
 
 def loop_runs(folder, vdd, table, element, zero, figures):
-    hold_ns, disturb_ns = 20000.0, 4000.0
+    hold_ns, disturb_ns = 20000.0, 8000.0
     band, fine = code_for(table, 6.4e9)
     slope = table[band][1]
-    shift = 2 * slope / (table[band][0] + fine * slope)
+    # One fine LSB: two already passes the controller's tracking rate at tt
+    shift = slope / (table[band][0] + fine * slope)
     figures["disturbance_ppm"] = shift * 1e6
-    stop = (8000 + 10000 + hold_ns + 2 * disturb_ns + 10000 + 1000) * 1e-9
+    stop = (8000 + 12000 + hold_ns + 2 * disturb_ns + 12000 + 1000) * 1e-9
     trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop,
                                  (element, zero, relock_script(hold_ns, disturb_ns)))
     writes = events_of(events, "write")
@@ -554,9 +558,27 @@ def firmware_runs(folder, vdd, table, element, zero, figures):
     figures["firmware_failures"] = failures
 
 
+def cold_sweep(folder, vdd, table, element, zero, figures):
+    """Start from cold at every N and ratio and give the time to lock at the target."""
+    for n in (10, 12, 14, 16):
+        for ratio_code, divide in enumerate((1, 2, 4)):
+            name = f"cold_n{n}_p{divide}"
+            script = [(AT, 20, WRITE, RATE, ratio_code << 8 | n),
+                      (AFTER, 0, WRITE, CTRL, 0b11),
+                      (LOCKED, 500, FINISH, 0, 0)]
+            trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, (element, zero, script))
+            writes, done = events_of(events, "write"), events_of(events, "done")
+            if len(writes) != 2 or not done:
+                figures[f"{name}_us"] = float("nan")
+                print(f"# {name}: no lock within 15 us", file=sys.stderr)
+                continue
+            figures[f"{name}_us"] = settle_time(trace["time_ns"], trace["lock"], trace["dco_mhz"], writes[1][1],
+                                                done[0][1], n * REF_MHZ) / 1e3
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands"))
+    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep"))
     mode = parser.parse_args().mode
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -574,15 +596,18 @@ def main():
     for band, (period, slope) in enumerate(table):
         figures[f"band{band}_fine0_ghz"] = 1e-9 / period
         figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
-    if mode == "loop":
+    if mode != "bands":
         for needed in (LIBRARY, SHORT_LIBRARY, DCO_OSDI):
             if not needed.exists():
                 raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
         element, zero = measure_line(folder / "line", header, netlist)
         figures["element_ps"] = element * 1e12
         figures["zero_path_ps"] = zero * 1e12
+    if mode == "loop":
         loop_runs(folder, vdd, table, element, zero, figures)
         firmware_runs(folder, vdd, table, element, zero, figures)
+    elif mode == "sweep":
+        cold_sweep(folder, vdd, table, element, zero, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

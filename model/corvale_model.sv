@@ -1,8 +1,8 @@
 // Behavioural Corvale loop around corvale_logic, for ngspice through d_cosim.
 //
-// The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1]. The
-// reference, the feedback divider, the frequency and phase detectors, the delay
-// line and a register master run here, with delays fitted to the transistor
+// The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1], the
+// reference as ana_in[0]. The feedback divider, the frequency and phase
+// detectors, the delay line and a register master run here, with delays fitted to the transistor
 // blocks and read from corvale_model.txt at start-up. The register port is
 // driven by the file's script or by the C bring-up code (master 1). Each
 // reference cycle is written to corvale_trace.txt with the DCO frequency.
@@ -13,14 +13,13 @@ module corvale_model (
   output logic [15:0] ana_out
 );
 
-  localparam real RefPeriod = 2500.0;
   localparam int Steps = 16;
   localparam int Rises = 256;
   localparam real FrequencyWindow = 10000.0;
 
   // Fitted values and the run's script
   real tap_delay[40];
-  real zero_delay, replica_delay, ref_delay, window, centre, strobe_delay;
+  real zero_delay, replica_delay, ref_delay, window, centre;
   int  step_count;
   int  step_wait_kind[Steps];
   real step_wait[Steps];
@@ -30,8 +29,9 @@ module corvale_model (
   int  trace_fd;
   int  use_firmware;
 
-  logic clk_ref = 1'b0;
+  logic clk_ref;
   logic rst_n = 1'b0;
+  int   ref_edges = 0;
   logic dco, fb_i, fb_q, up, dn, early, late, strobe;
   logic reg_write, script_write, fw_write;
   logic [2:0] reg_addr, script_addr, fw_addr;
@@ -50,7 +50,11 @@ module corvale_model (
   int taken, tap;
   real line_delay, error;
 
-  assign dco = ana_in[1];
+  // Every event here starts at an input edge. A change that an internal delay made
+  // between two analog time points would make d_cosim cut the step and drop the
+  // inputs queued in it, and a DCO edge would be lost.
+  assign dco     = ana_in[1];
+  assign clk_ref = ana_in[0];
 
   // Start-up file
   function automatic void stop(string message);
@@ -109,15 +113,16 @@ module corvale_model (
     for (int i = 1; i < 40; i++) begin
       if (tap_delay[i] <= tap_delay[i - 1]) stop("tap delays in corvale_model.txt must rise with the tap");
     end
-    strobe_delay = 60.0;
     trace_fd = $fopen("corvale_trace.txt", "w");
     if (trace_fd == 0) stop("cannot write corvale_trace.txt");
     $fdisplay(trace_fd, "# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz");
   end
 
-  // Reference and reset
-  always #(RefPeriod / 2.0) clk_ref = ~clk_ref;
-  initial #(2.0 * RefPeriod + 100.0) rst_n = 1'b1;
+  // Reset for the first two reference cycles
+  always @(negedge clk_ref) begin
+    ref_edges++;
+    if (ref_edges == 2) rst_n = 1'b1;
+  end
 
   // Analog blocks
   fb_divider_model u_divider (
@@ -126,8 +131,7 @@ module corvale_model (
   rfd_model u_rfd (.ref_clk(clk_ref), .fb_i(fb_i), .fb_q(fb_q), .up(up), .dn(dn));
 
   delay_line_model u_line (
-    .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe_delay(strobe_delay),
-    .strobe(strobe), .line_delay(line_delay), .tap(tap));
+    .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe(strobe), .line_delay(line_delay), .tap(tap));
 
   pd_model u_pd (
     .ref_clk(clk_ref), .dco(dco), .sample(sample), .cal(cal), .line_delay(line_delay),
@@ -213,7 +217,7 @@ module corvale_model (
   end
 
   logic unused;
-  assign unused = ^{ana_in[0], restart, ratio_out, taken, rate_write};
+  assign unused = ^{restart, ratio_out, taken, rate_write};
 
   assign ana_out = {done, disturb, dco_en, coarse, fine};
 

@@ -48,7 +48,7 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
     parameter real slope_15 = 0.05e-12;
 
     integer coarse;
-    real fine, base, slope, period, running, remaining;
+    real fine, base, slope, period, running, half, since;
 
     analog begin
         coarse = 8 * (V(c3) > vdd / 2) + 4 * (V(c2) > vdd / 2) + 2 * (V(c1) > vdd / 2) + (V(c0) > vdd / 2);
@@ -81,11 +81,18 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
         // integration of a ramp is exact, so the frequency does not depend on the time step.
         V(phase) <+ idt(running / period, 0.75);
 
-        // Bound the step so that a time point falls just past each crossing of vdd/2. The
-        // bridge to the logic then stamps every edge within 0.05 ps, with about two points a cycle.
+        // Bound the step so that a time point falls 0.05 ps past each crossing of vdd/2. The
+        // bridge to the logic then stamps every edge within 0.05 ps, with about two points a
+        // cycle. A point that a breakpoint puts right on a crossing sits inside the bridge's
+        // dead band, so the next one is taken 0.05 ps later instead of half a cycle, to avoid
+        // losing the pulse.
         if (running > 0.5) begin
-            remaining = (floor(2 * V(phase) + 1) / 2 - V(phase)) * period;
-            $bound_step(remaining + 0.05e-12);
+            half = 2 * V(phase) - floor(2 * V(phase));
+            since = half * period / 2;
+            if (since < 0.02e-12)
+                $bound_step(0.05e-12);
+            else
+                $bound_step((1 - half) * period / 2 + 0.05e-12);
         end
 
         V(out) <+ vdd * (0.5 + 0.5 * tanh(sharpness * sin(2 * `M_PI * V(phase))));

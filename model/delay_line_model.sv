@@ -7,7 +7,6 @@ module delay_line_model (
   input  logic [39:0] turn,
   input  logic        req,
   input  real         tap_delay[40],
-  input  real         strobe_delay,
   output logic        strobe,
   output real         line_delay,
   output int          tap
@@ -15,7 +14,7 @@ module delay_line_model (
 
   initial strobe = 1'b0;
 
-  always @(posedge dco) strobe <= #(strobe_delay) req;
+  always @(posedge dco) strobe <= req;
 
   // The edge turns at the lowest element with turn set. During a make code the
   // path still turns there, so the delay follows turn alone.

@@ -51,7 +51,9 @@ module model_master #(
     now_ns = $realtime / 1000.0;
     if (!lock) locked_since = -1.0;
     else if (locked_since < 0.0) locked_since = now_ns;
-    held_ns = (locked_since < 0.0) ? -1.0 : now_ns - locked_since;
+    // Lock counts only from the last step on, since it can stay up for a few cycles after
+    // a restarting write
+    held_ns = (locked_since < 0.0) ? -1.0 : now_ns - ((locked_since > last_step) ? locked_since : last_step);
 
     // done follows finish by a cycle, so that the trace records the finish before the run stops
     reg_write <= 1'b0;
