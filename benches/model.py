@@ -25,13 +25,13 @@ TOLERANCE = 0.005
 TAPS = 40
 COST_PER_DEVICE_POINT = 4.5 * 14e-6
 
-# DCO codes of the band-table run: every coarse bit alone, the fine span, and a band inside
-# 3.9 to 6.6 GHz with both fine ends to check the fit. A capacitor switched off leaves its
-# bottom plate floating, and the period creeps for about a nanosecond after, so each code
-# settles 1.4 ns before its periods are taken.
+# DCO codes of the band-table run: every coarse bit alone, the fine span, and one band with
+# both fine ends to check the fit. A capacitor switched off leaves its bottom plate floating,
+# and the period creeps for about a nanosecond after, so each code settles 1.4 ns before its
+# periods are taken. The slow codes get a longer segment, since they run near 1.8 GHz at ss.
 DCO_CODES = ((0, 0), (0, 511), (1, 0), (2, 0), (4, 0), (7, 0), (7, 511), (8, 0))
+DCO_SEGMENTS = (2.6e-9,) * 5 + (3.6e-9,) * 3
 CHECK_CODES = ((7, 0), (7, 511))
-DCO_SEGMENT = 2.6e-9
 DCO_SETTLE = 1.4e-9
 LINE_TAP = 9
 
@@ -78,17 +78,17 @@ C2 mid vss {cwire*cap_scale}
 def dco_deck(header, netlist, codes):
     names = [f"coarse{index}" for index in (3, 2, 1, 0)] + [f"fine{index}" for index in range(8, -1, -1)]
     levels = [bits(coarse, 4) + bits(fine, 9) for coarse, fine in codes]
+    starts = segment_starts(len(codes))
     sources = []
     for column, name in enumerate(names):
         points = [f"0 {{vdd*{levels[0][column]}}}"]
         for index in range(1, len(codes)):
             if levels[index][column] != levels[index - 1][column]:
-                start = index * DCO_SEGMENT
-                points.append(f"{start:.4e} {{vdd*{levels[index - 1][column]}}}")
-                points.append(f"{start + 15e-12:.4e} {{vdd*{levels[index][column]}}}")
+                points.append(f"{starts[index]:.4e} {{vdd*{levels[index - 1][column]}}}")
+                points.append(f"{starts[index] + 15e-12:.4e} {{vdd*{levels[index][column]}}}")
         sources.append(f"v{name} {name} 0 pwl({' '.join(points)})")
-    stop = len(codes) * DCO_SEGMENT
-    return f"""model fit: dco band table, {len(codes)} codes of {DCO_SEGMENT * 1e9:.1f} ns
+    stop = starts[-1]
+    return f"""model fit: dco band table, {len(codes)} codes
 .include {header}
 .include {netlist}
 .param cwire=0.15f
@@ -125,13 +125,18 @@ echo run_done
 """
 
 
+def segment_starts(count):
+    """Start of each code's segment, and the end of the last, in seconds."""
+    return np.concatenate(([0.0], np.cumsum(DCO_SEGMENTS[:count])))
+
+
 def segment_periods(time, value, vdd, codes):
     """Mean period of each code's segment, from rising crossings after the settling time."""
     rises = waveform.crossings(time, value, vdd / 2, "rise")
+    starts = segment_starts(len(codes))
     periods = {}
     for index, code in enumerate(codes):
-        start = index * DCO_SEGMENT + DCO_SETTLE
-        inside = rises[(rises > start) & (rises < (index + 1) * DCO_SEGMENT)]
+        inside = rises[(rises > starts[index] + DCO_SETTLE) & (rises < starts[index + 1])]
         if len(inside) < 3:
             raise MeasurementError(f"code {code}: {len(inside)} rising edges in its segment, need 3")
         periods[code] = (inside[-1] - inside[0]) / (len(inside) - 1)
@@ -236,7 +241,7 @@ def code_for(table, frequency):
 
 def measure_dco(folder, header, netlist, vdd):
     text = dco_deck(header, netlist, DCO_CODES)
-    estimate("dco band table", 70, len(DCO_CODES) * DCO_SEGMENT / 1e-12)
+    estimate("dco band table", 70, sum(DCO_SEGMENTS) / 1e-12)
     ngspice.run(folder, "dco_codes", text)
     wave = waveform.read_wrdata(folder / "dco_codes.txt")
     return segment_periods(wave["time"], wave["v(dco_fb)"], vdd, DCO_CODES)

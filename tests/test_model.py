@@ -98,8 +98,9 @@ def test_bad_table_is_refused():
 
 def test_segment_periods_known_answer():
     codes = model.DCO_CODES[:2]
-    time = np.arange(0, 2 * model.DCO_SEGMENT, 0.5e-12)
-    frequency = np.where(time < model.DCO_SEGMENT, 5e9, 4e9)
+    first = model.DCO_SEGMENTS[0]
+    time = np.arange(0, first + model.DCO_SEGMENTS[1], 0.5e-12)
+    frequency = np.where(time < first, 5e9, 4e9)
     phase = np.cumsum(frequency) * 0.5e-12
     wave = 0.35 - 0.35 * np.cos(2 * math.pi * phase)
     periods = model.segment_periods(time, wave, 0.7, codes)
@@ -109,7 +110,7 @@ def test_segment_periods_known_answer():
 
 def test_segment_periods_needs_edges():
     codes = model.DCO_CODES[:1]
-    time = np.arange(0, model.DCO_SEGMENT, 1e-12)
+    time = np.arange(0, model.DCO_SEGMENTS[0], 1e-12)
     with pytest.raises(MeasurementError):
         model.segment_periods(time, np.zeros_like(time), 0.7, codes)
 

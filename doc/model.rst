@@ -1,0 +1,104 @@
+Behavioural loop model
+======================
+
+Design
+------
+
+The model is one ngspice deck with two parts. The DCO is a Verilog-A phase integrator
+(``model/dco_table.va``, compiled by OpenVAF) that holds a period at fine code 0 and a period per
+fine LSB for each of the 16 bands, and integrates 1/period into a phase. Its output is a smooth
+rail-to-rail wave of that phase. Everything else runs in one Verilated d_cosim library
+(``model/corvale_model.sv``): the feedback divider, the rotational detector, the delay line, the
+phase detector, the product logic ``corvale_logic`` and two register masters, a scripted one and
+the C bring-up code through ``model/corvale_fw_master.sv``. The library reads its fitted delays and
+its script from ``corvale_model.txt`` at start-up and stops with a message naming the file when a
+line is missing or garbled.
+
+Two things keep the deck both fast and exact in time. The DCO bounds the simulator's step
+(``$bound_step``) so that a time point falls 0.05 ps past every crossing of vdd/2, which gives about
+two points a DCO cycle and stamps each edge to within 0.05 ps at the bridge. All events in the
+library start at an input edge (the DCO clock or the 400 MHz reference, both from ngspice), because
+a change made by an internal delay between two time points makes d_cosim cut the step and drop the
+inputs queued in it. With the reference generated inside the library, a DCO edge was lost about
+once every 3 µs, which showed as a 2.3 % frequency glitch in the trace.
+
+The blocks in the library compute their timing from the DCO edge times (``$realtime``) rather than
+scheduling delays:
+
+=================  ==============================================================================
+Block              Model
+=================  ==============================================================================
+fb_divider         counts DCO half periods over 2N, I high for N of them and Q N/2 later
+rfd                samples I and Q on the reference, flags a quarter turn up or down
+delay_line         path delay of the lowest tap with ``turn`` set, strobe is ``req`` retimed on the DCO
+pd                 fb_pd edge nearest ref_pd, early or late outside a window of one element;
+                   in calibration dl_out against dl_ref, both from the same DCO edge
+=================  ==============================================================================
+
+The post-divider, the gate and the output buffer are not modelled, since no figure of the model
+uses ``clk_out``. The replica, reference-buffer and divider delays are taken as zero and the
+detector window as one element centred on zero. They only move the phase at which the controller
+holds, not the loop's dynamics.
+
+Fit at each corner
+------------------
+
+The bench measures two blocks at its own corner through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` before it runs the model.
+
+The DCO runs once with its code changed every 2.6 ns (3.6 ns for the three slowest codes): (0, 0), (0, 511), (1, 0), (2, 0), (4, 0),
+(7, 0), (7, 511) and (8, 0) as (coarse, fine). The periods are taken over the last 1.2 ns of each
+code, because a capacitor switched off leaves its bottom plate floating and the period creeps for
+about a nanosecond. The ring's period is close to linear in its switched capacitance, so it is fitted
+as T0 + X + a·X²/T0, where X adds one weight for each coarse bit and the fine gain times the fine
+code. The single-bit codes give the weights, and the curvature a is chosen so that band 7 at both
+fine ends comes out best (0.39 % at tt). The band table then follows for all 16 bands.
+
+A short line of ten elements at tap 9 and a copy at tap 0 give the element delay and the zero-code
+path from one rising and one falling edge. Elements past a tap are static, so the short line
+loads the path as the whole line does.
+
+Runs and figures
+----------------
+
+The relock run starts from cold at N = 10, writes N = 16 once lock has held 200 ns, holds 20 µs,
+steps the DCO period by one fine LSB for 8 µs each way, and writes N = 10 again. A relock time runs
+from the RATE write until the lock flag is high and the frequency is within 0.5 % of the target,
+both holding to the next step. The frequency is the least-squares slope of the DCO edges over the
+last 10 ns. The bandwidth is 1/(2πτ), where τ is the time for the frequency error to fall to 1/e
+of the one-LSB step, and the larger of the two directions is reported. One LSB is used because
+two LSB (1100 ppm at tt) already exceed what the delay-line controller can follow, and lock is lost.
+
+The firmware runs the scenario of the bring-up code (its own README has the steps) on the fitted
+line, and then the short-line case in a library built with ``CORVALE_SHORT_LINE``, where the element
+is set to 3 ps so that 39 elements span 117 ps, under one 6.4 GHz period. The figure is the sum of
+the failures that the C code counts in both runs, and a run that does not reach its end fails.
+
+=============================  ===========================================  ========  ========  ========
+Figure                         Meaning                                      tt        ss        ff
+=============================  ===========================================  ========  ========  ========
+model.relock_up_us             4.0 to 6.4 GHz                               RESULT_TT_UP
+model.relock_down_us           6.4 to 4.0 GHz
+model.fll_bandwidth_mhz        frequency loop, one-LSB step
+model.firmware_failures        C bring-up code, both runs
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz
+model.cold_lock_us             cold start at 4.0 GHz (no limit)
+model.cpu_minutes              whole bench, fits included
+=============================  ===========================================  ========  ========  ========
+
+Band reach and its planted slip
+-------------------------------
+
+Bench ``model_bands`` runs the DCO fit alone and prints ``unreached_mhz``, the width of 3.90 to
+6.60 GHz that no band reaches with its fine code between 1/8 and 7/8 of its range (the hand-off
+points), with the outer fine ends allowed in the fastest and slowest bands. With binary weights each
+carry steps one coarse LSB, and the hand-off range spans 1.5 of them, so neighbouring bands overlap
+by half an LSB. The fault ``dco_coarse_weight`` gives the three coarse-1 capacitors the coarse-0
+value, so every carry into coarse bit 2 steps two LSB and leaves a gap of half an LSB. At tt the
+fit then shows 387 MHz unreached, against 0 MHz for the design.
+
+Longer runs
+-----------
+
+``make model-sweep`` fits the model at tt and starts it from cold at every N and post-divide ratio.
+Its output is kept in ``doc/model_sweep_tt.txt``.
