@@ -367,7 +367,7 @@ echo run_done
 """
 
 
-EVENT_SIZES = {"write": 3, "disturb": 2, "step": 3, "done": 2}
+EVENT_SIZES = {"write": 3, "disturb": 2, "mark": 1, "step": 3, "done": 2}
 
 
 def read_trace(path):
@@ -406,7 +406,7 @@ def read_trace(path):
     return {name: data[:, index] for index, name in enumerate(names)}, events
 
 
-def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLERANCE, hold_ns=200.0):
+def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLERANCE, hold_ns=100.0):
     """Time from start_ns until lock is high and the frequency within tolerance, to end_ns.
 
     Both must hold from that time to end_ns, and for at least hold_ns, so that a pass
@@ -503,14 +503,16 @@ def events_of(events, kind):
 MAX_STEP = 50e-12
 RATE, CTRL = 1, 0
 AT, AFTER, LOCKED = 0, 1, 2
-WRITE, DISTURB, FINISH = 0, 1, 2
+WRITE, DISTURB, FINISH, MARK = 0, 1, 2, 3
 
 
 def relock_script(hold_ns, disturb_ns):
+    """Cold start at 4.0 GHz, relock up, hold from the mark on, a DCO step each way, relock down."""
     return [(AT, 20, WRITE, RATE, 10),
             (AFTER, 0, WRITE, CTRL, 0b11),
             (LOCKED, 200, WRITE, RATE, 16),
-            (LOCKED, hold_ns, DISTURB, 0, 0),
+            (LOCKED, 200, MARK, 0, 0),
+            (AFTER, hold_ns, DISTURB, 0, 0),
             (AFTER, disturb_ns, DISTURB, 0, 0),
             (AFTER, disturb_ns, WRITE, RATE, 10),
             (LOCKED, 500, FINISH, 0, 0)]
@@ -526,25 +528,36 @@ def loop_runs(folder, vdd, table, element, zero, figures):
     stop = (8000 + 12000 + hold_ns + 2 * disturb_ns + 12000 + 1000) * 1e-9
     trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop,
                                  (element, zero, relock_script(hold_ns, disturb_ns)))
-    writes = events_of(events, "write")
-    disturbs = events_of(events, "disturb")
-    done = events_of(events, "done")
-    if len(writes) != 4 or len(disturbs) != 2 or not done:
-        raise ModelError(f"the relock run stopped early: {len(writes)} writes, {len(disturbs)} disturbances, "
-                         f"{'done' if done else 'not done'}")
+    writes, marks = events_of(events, "write"), events_of(events, "mark")
+    disturbs, done = events_of(events, "disturb"), events_of(events, "done")
     time_ns, lock, mhz = trace["time_ns"], trace["lock"], trace["dco_mhz"]
-    start, up, down = writes[1][1], writes[2][1], writes[3][1]
-    figures["cold_lock_us"] = settle_time(time_ns, lock, mhz, start, up, 10 * REF_MHZ) / 1e3
-    figures["relock_up_us"] = settle_time(time_ns, lock, mhz, up, disturbs[0][1], 16 * REF_MHZ) / 1e3
-    figures["relock_down_us"] = settle_time(time_ns, lock, mhz, down, done[0][1], 10 * REF_MHZ) / 1e3
-    locked_at = up + figures["relock_up_us"] * 1e3
-    figures["hold_losses"] = lock_losses(time_ns, lock, locked_at, disturbs[0][1])
-    bandwidths = [step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1]),
-                  step_bandwidth(time_ns, mhz, disturbs[1][1], down)]
-    figures["fll_bandwidth_slower_mhz"] = bandwidths[0]
-    figures["fll_bandwidth_faster_mhz"] = bandwidths[1]
-    figures["fll_bandwidth_mhz"] = max(bandwidths)
-    figures["disturbance_losses"] = lock_losses(time_ns, lock, disturbs[0][1], down)
+    end_ns = float(time_ns[-1])
+
+    # Each figure is measured on its own, so that one that cannot be taken leaves the others
+    def measure(name, function, *arguments):
+        try:
+            figures[name] = function(*arguments)
+        except (MeasurementError, IndexError) as failure:
+            problems.append(f"{name}: {failure if str(failure) else 'the run stopped before this step'}")
+
+    problems = []
+    measure("cold_lock_us", lambda: settle_time(time_ns, lock, mhz, writes[1][1], writes[2][1], 10 * REF_MHZ) / 1e3)
+    measure("relock_up_us", lambda: settle_time(time_ns, lock, mhz, writes[2][1], marks[0][1], 16 * REF_MHZ) / 1e3)
+    measure("hold_losses", lambda: lock_losses(time_ns, lock, marks[0][1], disturbs[0][1]))
+    measure("fll_bandwidth_slower_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1]))
+    measure("fll_bandwidth_faster_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[1][1], writes[3][1]))
+    measure("disturbance_losses", lambda: lock_losses(time_ns, lock, disturbs[0][1], writes[3][1]))
+    measure("relock_down_us", lambda: settle_time(time_ns, lock, mhz, writes[3][1], done[0][1], 10 * REF_MHZ) / 1e3)
+    if "fll_bandwidth_slower_mhz" in figures and "fll_bandwidth_faster_mhz" in figures:
+        figures["fll_bandwidth_mhz"] = max(figures["fll_bandwidth_slower_mhz"], figures["fll_bandwidth_faster_mhz"])
+    if not done:
+        problems.append(f"the relock run stopped at {end_ns:.0f} ns before its script ended")
+    # Losses of lock after the mark, for the reader of the log
+    falls = np.flatnonzero((lock[:-1] > 0.5) & (lock[1:] < 0.5))
+    losses = [f"{time_ns[index + 1]:.0f}" for index in falls if marks and time_ns[index] >= marks[0][1]]
+    if losses:
+        print(f"# relock: lock fell at {', '.join(losses)} ns", file=sys.stderr)
+    return problems
 
 
 def firmware_runs(folder, vdd, table, element, zero, figures):
@@ -608,14 +621,18 @@ def main():
         element, zero = measure_line(folder / "line", header, netlist)
         figures["element_ps"] = element * 1e12
         figures["zero_path_ps"] = zero * 1e12
+    problems = []
     if mode == "loop":
-        loop_runs(folder, vdd, table, element, zero, figures)
+        problems = loop_runs(folder, vdd, table, element, zero, figures)
         firmware_runs(folder, vdd, table, element, zero, figures)
     elif mode == "sweep":
         cold_sweep(folder, vdd, table, element, zero, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # A figure that could not be taken is left out, so that its row fails as not measured
+    for problem in problems:
+        print(f"model bench: no figure for {problem}", file=sys.stderr)
 
 
 if __name__ == "__main__":

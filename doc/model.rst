@@ -61,10 +61,11 @@ loads the path as the whole line does.
 Runs and figures
 ----------------
 
-The relock run starts from cold at N = 10, writes N = 16 once lock has held 200 ns, holds 20 µs,
-steps the DCO period by one fine LSB for 8 µs each way, and writes N = 10 again. A relock time runs
-from the RATE write until the lock flag is high and the frequency is within 0.5 % of the target,
-both holding to the next step. The frequency is the least-squares slope of the DCO edges over the
+The relock run starts from cold at N = 10 and writes N = 16 once lock has held 200 ns. Once lock
+has held 200 ns at 6.4 GHz it holds for 20 µs, then steps the DCO period by one fine LSB for 8 µs
+each way, and writes N = 10 again. A relock time runs from the RATE write until the lock flag is
+high and the frequency is within 0.5 % of the target, both holding to the next step, so a later
+loss of lock counts in the hold figure rather than in the relock time. The frequency is the least-squares slope of the DCO edges over the
 last 10 ns. The bandwidth is 1/(2πτ), where τ is the time for the frequency error to fall to 1/e
 of the one-LSB step, and the larger of the two directions is reported. One LSB is used because
 two LSB (1100 ppm at tt) already exceed what the delay-line controller can follow, and lock is lost.

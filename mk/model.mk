@@ -19,7 +19,7 @@ model-cosim: $(MODEL_DIR)/corvale_model.so $(MODEL_DIR)/corvale_model_short.so
 # Two libraries: the normal one, and one built with CORVALE_SHORT_LINE, whose firmware
 # master expects calibration to fail on the short line that benches/model.py then gives it.
 # Both are built with --timing, so that the shim hands Verilator the analog time and
-# $$realtime stamps each DCO edge. The shim copy keeps its VerilatedContext alive, as in
+# $realtime stamps each DCO edge. The shim copy keeps its VerilatedContext alive, as in
 # logic.mk, and fw_relink (fw.mk) adds the firmware's DPI objects that vlnggen leaves out.
 MODEL_DEFINES_corvale_model :=
 MODEL_DEFINES_corvale_model_short := -DCORVALE_SHORT_LINE

@@ -1,11 +1,11 @@
 // Behavioural Corvale loop around corvale_logic, for ngspice through d_cosim.
 //
 // The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1], the
-// reference as ana_in[0]. The feedback divider, the frequency and phase
-// detectors, the delay line and a register master run here, with delays fitted to the transistor
-// blocks and read from corvale_model.txt at start-up. The register port is
-// driven by the file's script or by the C bring-up code (master 1). Each
-// reference cycle is written to corvale_trace.txt with the DCO frequency.
+// reference as ana_in[0]. The feedback divider, the frequency and phase detectors
+// and the delay line run here with delays fitted to the transistor blocks, read
+// from corvale_model.txt at start-up. The register port is driven by the file's
+// script or by the C bring-up code (master 1), and each reference cycle goes to
+// corvale_trace.txt with the DCO frequency.
 `timescale 1ps / 1fs
 
 module corvale_model (
@@ -45,7 +45,7 @@ module corvale_model (
   logic [39:0] sel, turn;
   logic [1:0] nsel, ratio_out;
   logic [2:0] gear;
-  logic disturb, finish, done, script_finish, script_done;
+  logic disturb, mark, finish, done, script_finish, script_done;
   logic fw_finished = 1'b0;
   int taken, tap;
   real line_delay, error;
@@ -83,7 +83,7 @@ module corvale_model (
         taps++;
       end else if (name == "step") begin
         if ($sscanf(line, "%s %d %f %d %d %d", name, wait_kind, wait_ns, action, address, data) != 6 ||
-            wait_kind < 0 || wait_kind > 2 || action < 0 || action > 2 || step_count >= Steps)
+            wait_kind < 0 || wait_kind > 2 || action < 0 || action > 3 || step_count >= Steps)
           stop({"bad line in corvale_model.txt: ", line});
         step_wait_kind[step_count] = wait_kind;
         step_wait[step_count]      = wait_ns;
@@ -131,7 +131,8 @@ module corvale_model (
   rfd_model u_rfd (.ref_clk(clk_ref), .fb_i(fb_i), .fb_q(fb_q), .up(up), .dn(dn));
 
   delay_line_model u_line (
-    .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe(strobe), .line_delay(line_delay), .tap(tap));
+    .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe(strobe),
+    .line_delay(line_delay), .tap(tap));
 
   pd_model u_pd (
     .ref_clk(clk_ref), .dco(dco), .sample(sample), .cal(cal), .line_delay(line_delay),
@@ -153,7 +154,7 @@ module corvale_model (
     .clk_ref(clk_ref), .lock(lock), .count(use_firmware == 0 ? step_count : 0), .wait_kind(step_wait_kind),
     .wait_ns(step_wait), .action(step_action), .address(step_address), .data(step_data),
     .reg_write(script_write), .reg_addr(script_addr), .reg_wdata(script_wdata), .disturb(disturb),
-    .finish(script_finish), .done(script_done), .taken(taken));
+    .mark(mark), .finish(script_finish), .done(script_done), .taken(taken));
 
   assign fw_rst_n = rst_n && use_firmware == 1;
 
@@ -207,6 +208,7 @@ module corvale_model (
   always @(posedge clk_ref) begin
     if (reg_write) $fdisplay(trace_fd, "write %0.4f %0d %0d", $realtime / 1000.0, reg_addr, reg_wdata);
     if (disturb != disturbed) $fdisplay(trace_fd, "disturb %0.4f %0d", $realtime / 1000.0, disturb);
+    if (mark) $fdisplay(trace_fd, "mark %0.4f", $realtime / 1000.0);
     if (fw_step != last_step) $fdisplay(trace_fd, "step %0.4f %0d %0d", $realtime / 1000.0, fw_step, fw_failures);
     if (finish && !done) $fdisplay(trace_fd, "done %0.4f %0d", $realtime / 1000.0, fw_failures);
     last_step = fw_step;

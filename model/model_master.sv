@@ -16,6 +16,7 @@ module model_master #(
   output logic [2:0]  reg_addr,
   output logic [15:0] reg_wdata,
   output logic        disturb,
+  output logic        mark,
   output logic        finish,
   output logic        done,
   output int          taken
@@ -30,6 +31,7 @@ module model_master #(
   localparam int Write = 0;
   localparam int Disturb = 1;
   localparam int Finish = 2;
+  localparam int Mark = 3;
 
   real locked_since = -1.0;
   real last_step = 0.0;
@@ -39,6 +41,7 @@ module model_master #(
     reg_addr  = '0;
     reg_wdata = '0;
     disturb   = 1'b0;
+    mark      = 1'b0;
     finish    = 1'b0;
     done      = 1'b0;
     taken     = 0;
@@ -57,6 +60,7 @@ module model_master #(
 
     // done follows finish by a cycle, so that the trace records the finish before the run stops
     reg_write <= 1'b0;
+    mark      <= 1'b0;
     done      <= finish;
     if (taken < count && !finish) begin
       case (wait_kind[taken])
@@ -73,6 +77,7 @@ module model_master #(
             reg_wdata <= 16'(data[taken]);
           end
           Disturb: disturb <= !disturb;
+          Mark:    mark <= 1'b1;
           default: finish <= 1'b1;
         endcase
         last_step = now_ns;
