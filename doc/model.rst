@@ -52,7 +52,7 @@ code, because a capacitor switched off leaves its bottom plate floating and the 
 about a nanosecond. The ring's period is close to linear in its switched capacitance, so it is fitted
 as T0 + X + a·X²/T0, where X adds one weight for each coarse bit and the fine gain times the fine
 code. The single-bit codes give the weights, and the curvature a is chosen so that band 7 at both
-fine ends comes out best (0.39 % at tt). The band table then follows for all 16 bands.
+fine ends comes out best (0.39 % at tt, 0.37 % at ss and 0.39 % at ff). The band table then follows for all 16 bands.
 
 A short line of ten elements at tap 9 and a copy at tap 0 give the element delay and the zero-code
 path from one rising and one falling edge. Elements past a tap are static, so the short line
@@ -75,17 +75,28 @@ line, and then the short-line case in a library built with ``CORVALE_SHORT_LINE`
 is set to 3 ps so that 39 elements span 117 ps, under one 6.4 GHz period. The figure is the sum of
 the failures that the C code counts in both runs, and a run that does not reach its end fails.
 
-=============================  ===========================================  ========  ========  ========
-Figure                         Meaning                                      tt        ss        ff
-=============================  ===========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                               RESULT_TT_UP
-model.relock_down_us           6.4 to 4.0 GHz
-model.fll_bandwidth_mhz        frequency loop, one-LSB step
-model.firmware_failures        C bring-up code, both runs
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz
-model.cold_lock_us             cold start at 4.0 GHz (no limit)
-model.cpu_minutes              whole bench, fits included
-=============================  ===========================================  ========  ========  ========
+The figures below come from ``signoff sim signoff/corvale.toml model`` at each corner (model
+fitted to the schematic blocks at that corner).
+
+=============================  =========================================  ========  ========  ========
+Figure                         Meaning                                    tt        ss        ff
+=============================  =========================================  ========  ========  ========
+model.relock_up_us             4.0 to 6.4 GHz                             3.28      2.78      4.21
+model.relock_down_us           6.4 to 4.0 GHz                             3.02      3.16      5.87
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.145     0.209     0.104
+model.firmware_failures        C bring-up code, both runs                 0         0         0
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         1         0
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           2.61      3.04      5.70
+model.element_ps               element delay of the fit                   10.5      14.9      7.74
+model.cpu_minutes              whole bench, fits included                 4.7       4.5       5.0
+=============================  =========================================  ========  ========  ========
+
+The loss of lock at ss is a finding of the model, not of the fit. Lock is declared in gear 2, and
+at ss 6.4 GHz lies in band 0 at fine code 76, where a fine LSB is about 900 ppm. The first quarter
+turn after lock came 8.8 µs later in the same direction as the one before, so no reversal dropped
+the gear, and its 2-LSB step moved the DCO by 1800 ppm. The delay-line controller follows one
+element per four reference cycles (14.9 ps in 10 ns, 1490 ppm at ss), so it stepped four times in a
+row and lock was lost.
 
 Band reach and its planted slip
 -------------------------------
@@ -94,9 +105,11 @@ Bench ``model_bands`` runs the DCO fit alone and prints ``unreached_mhz``, the w
 6.60 GHz that no band reaches with its fine code between 1/8 and 7/8 of its range (the hand-off
 points), with the outer fine ends allowed in the fastest and slowest bands. With binary weights each
 carry steps one coarse LSB, and the hand-off range spans 1.5 of them, so neighbouring bands overlap
-by half an LSB. The fault ``dco_coarse_weight`` gives the three coarse-1 capacitors the coarse-0
-value, so every carry into coarse bit 2 steps two LSB and leaves a gap of half an LSB. At tt the
-fit then shows 387 MHz unreached, against 0 MHz for the design.
+by half an LSB. The fault ``dco_coarse_weight`` enters the three coarse-0 capacitors in
+attofarads, so each odd band sits on the even band below it and two LSB under the one above, with
+a gap of half an LSB between their hand-off ranges. Across the corners and both temperatures the
+fit then leaves 387 to 815 MHz unreached, against 0 MHz for the design. The row is checked at both ends of the temperature range, since
+the bands move with the ring's speed.
 
 Longer runs
 -----------
