@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural loop model: block fits at this corner, then the model's runs. `bands` fits the DCO alone, `sweep` starts cold at every N and ratio."""
+"""Loop model bench: fit the blocks at this corner and run the model (modes bands and sweep)."""
 
 import argparse
 import math
@@ -481,10 +481,10 @@ def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY):
     write_values(folder, *values)
     trace = folder / "corvale_trace.txt"
     trace.unlink(missing_ok=True)
-    # The DCO bounds the step to about two points a cycle, and a point costs about 50 us here
-    points = 2.5 * stop * 6.4e9
-    print(f"# {name}: up to {stop * 1e6:.0f} us, about {points:.0f} points, "
-          f"estimate {points * 50e-6 / 60:.1f} CPU min", file=sys.stderr)
+    # The DCO bounds the step to about two points a cycle; the relock run at tt took about
+    # 3.5 CPU seconds a simulated microsecond
+    print(f"# {name}: up to {stop * 1e6:.0f} us, estimate at most {stop * 1e6 * 3.5 / 60:.1f} CPU min",
+          file=sys.stderr)
     try:
         log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library))
     except ngspice.SimulationError as error:

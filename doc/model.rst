@@ -82,13 +82,14 @@ fitted to the schematic blocks at that corner).
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
 model.relock_up_us             4.0 to 6.4 GHz                             3.28      2.78      4.21
-model.relock_down_us           6.4 to 4.0 GHz                             3.02      3.16      5.87
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.145     0.209     0.104
+model.relock_down_us           6.4 to 4.0 GHz                             3.02      3.16      5.86
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.145     0.209     0.095
 model.firmware_failures        C bring-up code, both runs                 0         0         0
 model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         1         0
 model.cold_lock_us             cold start at 4.0 GHz (no limit)           2.61      3.04      5.70
 model.element_ps               element delay of the fit                   10.5      14.9      7.74
-model.cpu_minutes              whole bench, fits included                 4.7       4.5       5.0
+model.disturbance_losses       losses of lock over both one-LSB steps     0         0         1
+model.cpu_minutes              whole bench, fits included                 4.2       4.5       5.5
 =============================  =========================================  ========  ========  ========
 
 The loss of lock at ss is a finding of the model, not of the fit. Lock is declared in gear 2, and
