@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model bench: fit the blocks at this corner and run the model (modes bands and sweep)."""
+"""Loop model bench: fit the blocks at this corner and run the model (modes bands, sweep, drift)."""
 
 import argparse
 import math
@@ -333,16 +333,22 @@ def write_values(folder, element, zero, steps, master=0):
     (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
 
 
-def model_deck(vdd, table, shift, step, stop, library=LIBRARY):
+def model_deck(vdd, table, shift, step, stop, library=LIBRARY, drift=None):
     params = " ".join(f"period_{band}={period:.6e} slope_{band}={slope:.6e}"
                       for band, (period, slope) in enumerate(table))
     codes = ["c3", "c2", "c1", "c0"] + [f"f{index}" for index in range(8, -1, -1)]
     digital = ["done", "dist", "en"] + codes
+    # A drift run drives dist from a ramp of (time, share of shift) points instead of the logic
+    ramp = ""
+    if drift:
+        digital[1] = "dist_unused"
+        points = " ".join(f"{time:.4e} {share * vdd:.5f}" for time, share in drift)
+        ramp = f"\n* DCO drift\nvdrift dist 0 pwl({points})\n"
     return f"""corvale behavioural loop
 * DCO, Verilog-A, with the band table fitted at this corner
 .model dco_fit corvale_dco_table vdd={vdd} shift={shift:.6e} {params}
 ndco dco en dist {' '.join(codes)} dco_fit
-
+{ramp}
 * reference, 400 MHz with 1 fs edges, so that each crossing sits on a breakpoint
 vref ref 0 pulse(0 {vdd} 1.25n 1f 1f 1.25n 2.5n)
 
@@ -476,7 +482,7 @@ def lock_losses(time_ns, lock, start_ns, end_ns):
     return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
 
 
-def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY):
+def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY, drift=None):
     folder.mkdir(parents=True, exist_ok=True)
     write_values(folder, *values)
     trace = folder / "corvale_trace.txt"
@@ -486,7 +492,7 @@ def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY):
     print(f"# {name}: up to {stop * 1e6:.0f} us, estimate at most {stop * 1e6 * 3.5 / 60:.1f} CPU min",
           file=sys.stderr)
     try:
-        log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library))
+        log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library, drift))
     except ngspice.SimulationError as error:
         log = folder / f"{name}.log"
         said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
@@ -594,9 +600,43 @@ def cold_sweep(folder, vdd, table, element, zero, figures):
                                                 done[0][1], n * REF_MHZ) / 1e3
 
 
+def drift_run(folder, vdd, table, element, zero, figures):
+    """A slow DCO drift that carries the fine code across the upper hand-off at 6.4 GHz.
+
+    The loop starts in lock from preset codes, with the DCO made faster than the table so that
+    6.4 GHz needs fine code 420. The period then shrinks by 2 % over 40 us, like a ring cooling,
+    and the fine code must pass 448 and hand over to the next band.
+    """
+    band, _ = code_for(table, 6.4e9)
+    period, slope = table[band]
+    shift = 156.25e-12 / (period + 420 * slope) - 1
+    target = 2.5 * shift
+    drift = [(0, shift / target), (2e-6, shift / target), (42e-6, (shift - 0.02) / target)]
+    taps = int(round(156.25e-12 / element))
+    script = [(AT, 20, WRITE, RATE, 16),
+              (AFTER, 0, WRITE, 3, band),
+              (AFTER, 0, WRITE, 4, 420 << 4),
+              (AFTER, 0, WRITE, 5, taps << 8 | 20),
+              (AFTER, 0, WRITE, CTRL, 0b1011),
+              (AT, 46000, FINISH, 0, 0)]
+    trace, events, _ = run_model(folder / "drift", "drift", vdd, table, target, 48e-6,
+                                 (element, zero, script), drift=drift)
+    time_ns, lock = trace["time_ns"], trace["lock"]
+    first = np.flatnonzero(lock > 0.5)
+    if not len(first):
+        raise ModelError("drift run: no lock from the preset codes")
+    start = time_ns[first[0]]
+    figures["drift_first_lock_ns"] = start
+    figures["drift_losses"] = lock_losses(time_ns, lock, start, time_ns[-1])
+    after = time_ns >= start
+    figures["drift_hand_offs"] = int(np.count_nonzero(np.diff(trace["coarse"][after]) != 0))
+    error = np.abs(trace["dco_mhz"][after] / 6400 - 1)
+    figures["drift_worst_error_ppm"] = float(error.max()) * 1e6
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep"))
+    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep", "drift"))
     mode = parser.parse_args().mode
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -627,6 +667,8 @@ def main():
         firmware_runs(folder, vdd, table, element, zero, figures)
     elif mode == "sweep":
         cold_sweep(folder, vdd, table, element, zero, figures)
+    elif mode == "drift":
+        drift_run(folder, vdd, table, element, zero, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -116,4 +116,11 @@ Longer runs
 -----------
 
 ``make model-sweep`` fits the model at tt and starts it from cold at every N and post-divide ratio.
-Its output is kept in ``doc/model_sweep_tt.txt``.
+``make model-drift`` starts it in lock at 6.4 GHz from preset codes, with the DCO made faster than
+the table so that the target needs fine code 420, and then shrinks the period by 2 % over 40 µs,
+like a ring cooling. The fine code must pass the hand-off at 448 and move to the next band. The
+outputs are kept in ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
+
+From cold every N locked at tt, in 2.6 µs (N = 10), 3.8 µs (12), 4.1 µs (14) and 3.4 µs (16).
+The ratio does not change these times, because the model has no post-divider and lock is taken
+on the undivided replica.

@@ -13,7 +13,8 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
     parameter real shift = 0 from (-0.5:0.5);
 
     // Period at fine code 0 and period added per fine LSB, one pair a band.
-    // shift stretches the period while dist is high, for a frequency step.
+    // The period is stretched by shift times V(dist)/vdd: a step when the logic drives dist,
+    // a drift when a ramp source does.
     parameter real period_0 = 100e-12 from (0:inf);
     parameter real period_1 = 110e-12 from (0:inf);
     parameter real period_2 = 120e-12 from (0:inf);
@@ -75,7 +76,7 @@ module corvale_dco_table(out, en, dist, c3, c2, c1, c0, f8, f7, f6, f5, f4, f3, 
             14: begin base = period_14; slope = slope_14; end
             15: begin base = period_15; slope = slope_15; end
         endcase
-        period = (base + slope * fine) * (1 + shift * (V(dist) > vdd / 2));
+        period = (base + slope * fine) * (1 + shift * V(dist) / vdd);
 
         // Phase in cycles, starting where the output is lowest. It only ramps, and trapezoidal
         // integration of a ramp is exact, so the frequency does not depend on the time step.
