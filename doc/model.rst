@@ -124,3 +124,11 @@ outputs are kept in ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
 From cold every N locked at tt, in 2.6 µs (N = 10), 3.8 µs (12), 4.1 µs (14) and 3.4 µs (16).
 The ratio does not change these times, because the model has no post-divider and lock is taken
 on the undivided replica.
+
+The drift run at tt handed the code from band 2 at fine 448 to band 3 at fine 193, 28.8 µs into
+the run, and lock was lost 33 ns later. The band step is not exactly 256 fine LSB, so the loop
+landed about 1000 ppm fast in gear 2 and then stepped 2 LSB (1100 ppm), while the delay-line
+controller follows at most one element per four reference cycles (10.5 ps in 10 ns, 1050 ppm).
+Two more losses followed in band 3 (three in all), each ending in a full search. The drift of
+500 ppm a microsecond is far faster than any temperature change, so the hand-off error, not the
+drift rate, is what this run shows.
