@@ -35,13 +35,15 @@ $(LOGIC_DIR)/cosim_logic.so: model/cosim_logic.sv $(LOGIC_RTL)
 	  { echo "cosim_logic output order changed, update model/cosim_logic.sv and the decks"; exit 1; }
 	cp $(LOGIC_DIR)/cosim/.so $@
 
+# The smoke run reads every output back. A missing presets file and a boot clock
+# one pulse short must both stop the run.
 logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	rm -rf $(LOGIC_DIR)/smoke && mkdir -p $(LOGIC_DIR)/smoke
 	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke/cosim_logic.so
 	echo "$(LOGIC_SMOKE_PRESETS)" > $(LOGIC_DIR)/smoke/corvale_presets.txt
 	cd $(LOGIC_DIR)/smoke && ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1
 	grep '^time' $(LOGIC_DIR)/smoke/smoke.log
-	grep -q '^time 0.9 ns (reset): tap 0 (sel) 0 (turn), coarse 8, fine 256, gear 0, nsel 3, flags 0, dco_en div_rst cal_fail 2$$' $(LOGIC_DIR)/smoke/smoke.log
+	grep -q '^time 0.9 ns (reset): tap 0 (sel) 0 (turn), coarse 0, fine 0, gear 0, nsel 3, flags 0, dco_en div_rst cal_fail 2$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 2.6 ns (boot): tap 37 (sel) 37 (turn), coarse 5, fine 300, gear 3, nsel 2, ratio 1, flags 0, dco_en div_rst cal_fail 6$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 6 ns: tap 37 (sel) 37 (turn), flags 1, dco_en div_rst cal_fail 4$$' $(LOGIC_DIR)/smoke/smoke.log
 	grep -q '^time 9 ns: tap 37 (sel) 37 (turn), flags 2$$' $(LOGIC_DIR)/smoke/smoke.log
@@ -51,3 +53,10 @@ logic-smoke: $(LOGIC_DIR)/cosim_logic.so benches/cosim_smoke.sp
 	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke_missing/cosim_logic.so
 	cd $(LOGIC_DIR)/smoke_missing && ! ngspice -b $(abspath benches/cosim_smoke.sp) > smoke.log 2>&1
 	grep -q 'cannot open corvale_presets.txt' $(LOGIC_DIR)/smoke_missing/smoke.log
+	rm -rf $(LOGIC_DIR)/smoke_short && mkdir -p $(LOGIC_DIR)/smoke_short
+	ln -s ../cosim_logic.so $(LOGIC_DIR)/smoke_short/cosim_logic.so
+	echo "$(LOGIC_SMOKE_PRESETS)" > $(LOGIC_DIR)/smoke_short/corvale_presets.txt
+	sed 's/ 50p 10)$$/ 50p 9)/' benches/cosim_smoke.sp > $(LOGIC_DIR)/smoke_short/short.sp
+	! cmp -s benches/cosim_smoke.sp $(LOGIC_DIR)/smoke_short/short.sp
+	cd $(LOGIC_DIR)/smoke_short && ! ngspice -b short.sp > smoke.log 2>&1
+	grep -q 'reference started before the register writes ended' $(LOGIC_DIR)/smoke_short/smoke.log

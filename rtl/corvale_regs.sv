@@ -25,7 +25,6 @@ module corvale_regs (
   output logic        start_o,
   output logic        free_run_o,
   output logic        preset_o,
-  output logic [4:0]  n_o,
   output logic [1:0]  nsel_o,
   output logic [1:0]  ratio_o,
   output logic        rate_change_o,
@@ -84,6 +83,9 @@ module corvale_regs (
     end
   end
 
+  // The preset codes reset with every switched capacitor of the DCO out, so a
+  // preset only switches capacitors in. A capacitor switched out leaves its
+  // bottom plate floating, and the ring then takes nanoseconds to settle.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       enable_q      <= 1'b0;
@@ -96,8 +98,8 @@ module corvale_regs (
       rate_change_q <= 1'b0;
       loss_q        <= 1'b0;
       bad_write_q   <= 1'b0;
-      coarse_q      <= 4'd8;
-      code_q        <= 13'd4096;
+      coarse_q      <= 4'd0;
+      code_q        <= 13'd0;
       tap_q         <= 6'd0;
       m_q           <= 6'd20;
     end else begin
@@ -161,7 +163,6 @@ module corvale_regs (
   assign start_o         = start_q;
   assign free_run_o      = free_run_q;
   assign preset_o        = preset_q;
-  assign n_o             = n_q;
   assign nsel_o          = nsel_q;
   assign ratio_o         = ratio_q;
   assign rate_change_o   = rate_change_q;
