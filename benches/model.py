@@ -435,38 +435,45 @@ def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLE
     return times[first] - start_ns
 
 
-def step_bandwidth(time_ns, mhz, step_ns, end_ns, settle_ns=12.5, average=8):
-    """Bandwidth (MHz) from the frequency loop's answer to a DCO step at step_ns.
+def step_bandwidth(time_ns, mhz, step_ns, end_ns, step_mhz, average=32, hold_ns=500.0, window_ns=10.0):
+    """Bandwidth (MHz) from the frequency loop's answer to a DCO step of step_mhz at step_ns.
 
-    The frequency before the step is the reference level. The error is averaged over `average`
-    samples. Its first average after the trace's frequency window has filled (settle_ns) is the
-    step size, and the time constant is the time from there until the error falls to 1/e of it.
+    The frequency before the step is the reference level, and the error after it is averaged
+    over `average` samples, which spans two periods of the sigma-delta dither. The time constant
+    runs from the step, plus half the trace's frequency window, until the error's magnitude falls
+    to 1/e of the step and stays there for hold_ns. For a first-order loop that is the usual time
+    constant; a first correction that overshoots, or a brief dip while the error changes sign,
+    does not count until the loop has settled.
     """
     time_ns, mhz = np.asarray(time_ns, dtype=float), np.asarray(mhz, dtype=float)
     if len(time_ns) != len(mhz):
         raise MeasurementError("time and frequency differ in length")
+    if not math.isfinite(step_mhz) or step_mhz == 0:
+        raise MeasurementError("the step size must be a number other than zero")
     before = mhz[(time_ns > step_ns - 200) & (time_ns < step_ns)]
-    after_mask = (time_ns >= step_ns + settle_ns) & (time_ns <= end_ns)
+    after_mask = (time_ns >= step_ns) & (time_ns <= end_ns)
     if len(before) < 8 or np.count_nonzero(after_mask) < 2 * average:
         raise MeasurementError("too few samples around the frequency step")
     error = mhz[after_mask] - float(np.mean(before))
-    times = time_ns[after_mask]
-    smooth = np.convolve(error, np.ones(average) / average, mode="valid")
-    initial = smooth[0]
-    if abs(initial) < 1e-6 * float(np.mean(before)):
+    smooth = np.abs(np.convolve(error, np.ones(average) / average, mode="valid"))
+    centres = np.convolve(time_ns[after_mask], np.ones(average) / average, mode="valid")
+    level = abs(step_mhz) / math.e
+    if smooth.max() < 2 * level:
         raise MeasurementError("no frequency step seen")
-    below = np.flatnonzero(smooth * np.sign(initial) <= abs(initial) / math.e)
-    if not len(below):
-        raise MeasurementError(f"the error did not fall to 1/e of the step by {end_ns:.0f} ns")
-    crossing = below[0]
+    above = smooth > level
+    last = None
+    for index in np.flatnonzero(above[:-1] & ~above[1:]):
+        later = np.flatnonzero(above[index + 1:])
+        quiet_until = centres[index + 1 + later[0]] if len(later) else centres[-1]
+        if quiet_until - centres[index + 1] >= hold_ns:
+            last = index
+            break
+    if last is None:
+        raise MeasurementError(f"the error did not stay under 1/e of the step for {hold_ns:.0f} ns by {end_ns:.0f} ns")
     # crossing time by linear interpolation between averaged samples, each centred in its span
-    centres = np.convolve(times, np.ones(average) / average, mode="valid")
-    level = abs(initial) / math.e
-    if crossing == 0:
-        raise MeasurementError("the error fell to 1/e within the first averaged sample")
-    high, low = smooth[crossing - 1] * np.sign(initial), smooth[crossing] * np.sign(initial)
-    when = centres[crossing - 1] + (centres[crossing] - centres[crossing - 1]) * (high - level) / (high - low)
-    tau_ns = when - centres[0]
+    high, low = smooth[last], smooth[last + 1]
+    when = centres[last] + (centres[last + 1] - centres[last]) * (high - level) / (high - low)
+    tau_ns = when - step_ns - window_ns / 2
     if tau_ns <= 0:
         raise MeasurementError("time constant not positive")
     return 1e3 / (2 * math.pi * tau_ns)
@@ -550,8 +557,9 @@ def loop_runs(folder, vdd, table, element, zero, figures):
     measure("cold_lock_us", lambda: settle_time(time_ns, lock, mhz, writes[1][1], writes[2][1], 10 * REF_MHZ) / 1e3)
     measure("relock_up_us", lambda: settle_time(time_ns, lock, mhz, writes[2][1], marks[0][1], 16 * REF_MHZ) / 1e3)
     measure("hold_losses", lambda: lock_losses(time_ns, lock, marks[0][1], disturbs[0][1]))
-    measure("fll_bandwidth_slower_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1]))
-    measure("fll_bandwidth_faster_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[1][1], writes[3][1]))
+    step_mhz = 16 * REF_MHZ * shift
+    measure("fll_bandwidth_slower_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1], step_mhz))
+    measure("fll_bandwidth_faster_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[1][1], writes[3][1], step_mhz))
     measure("disturbance_losses", lambda: lock_losses(time_ns, lock, disturbs[0][1], writes[3][1]))
     measure("relock_down_us", lambda: settle_time(time_ns, lock, mhz, writes[3][1], done[0][1], 10 * REF_MHZ) / 1e3)
     if "fll_bandwidth_slower_mhz" in figures and "fll_bandwidth_faster_mhz" in figures:

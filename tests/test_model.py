@@ -162,17 +162,31 @@ def step_trace(tau_ns, step_mhz, noise_mhz=0.0):
 @pytest.mark.parametrize("step", [-4.0, 4.0])
 def test_bandwidth_known_answer_both_signs(step):
     time, mhz = step_trace(1000.0, step, noise_mhz=0.05)
-    bandwidth = model.step_bandwidth(time, mhz, 5000, 20000)
+    bandwidth = model.step_bandwidth(time, mhz, 5000, 20000, step)
     assert bandwidth == pytest.approx(1e3 / (2 * math.pi * 1000.0), rel=0.03)
+
+
+def test_bandwidth_waits_for_an_overshoot_to_settle():
+    # the first correction overshoots to the other side, and the error only decays from 6000 ns,
+    # so the time constant is 1000 ns to the decay and 500 ns of it, less half the 10 ns window
+    time, mhz = step_trace(1000.0, 4.0)
+    after = (time >= 5100) & (time < 6000)
+    mhz[after] = 6400.0 - 4.0
+    later = time >= 6000
+    mhz[later] = 6400.0 - 4.0 * np.exp(-(time[later] - 6000) / 500.0)
+    bandwidth = model.step_bandwidth(time, mhz, 5000, 20000, 4.0)
+    assert bandwidth == pytest.approx(1e3 / (2 * math.pi * 1495.0), rel=0.03)
 
 
 def test_bandwidth_needs_a_step_and_its_decay():
     time, mhz = step_trace(1000.0, 0.0)
     with pytest.raises(MeasurementError):
-        model.step_bandwidth(time, mhz, 5000, 20000)
+        model.step_bandwidth(time, mhz, 5000, 20000, 4.0)
     time, mhz = step_trace(1e6, 4.0)
     with pytest.raises(MeasurementError):
-        model.step_bandwidth(time, mhz, 5000, 20000)
+        model.step_bandwidth(time, mhz, 5000, 20000, 4.0)
+    with pytest.raises(MeasurementError):
+        model.step_bandwidth(time, mhz, 5000, 20000, float("nan"))
 
 
 # Losses of lock
