@@ -636,10 +636,11 @@ def drift_run(folder, vdd, table, element, zero, figures):
     start = time_ns[first[0]]
     figures["drift_first_lock_ns"] = start
     figures["drift_losses"] = lock_losses(time_ns, lock, start, time_ns[-1])
-    after = time_ns >= start
-    figures["drift_hand_offs"] = int(np.count_nonzero(np.diff(trace["coarse"][after]) != 0))
-    error = np.abs(trace["dco_mhz"][after] / 6400 - 1)
-    figures["drift_worst_error_ppm"] = float(error.max()) * 1e6
+    # Band changes and frequency error while locked, so that searches after a loss are left out
+    locked = (lock[:-1] > 0.5) & (lock[1:] > 0.5)
+    figures["drift_hand_offs"] = int(np.count_nonzero(locked & (np.diff(trace["coarse"]) != 0)))
+    error = np.abs(trace["dco_mhz"][1:][locked] / 6400 - 1)
+    figures["drift_worst_locked_error_ppm"] = float(error.max()) * 1e6
 
 
 def main():

@@ -66,8 +66,10 @@ has held 200 ns at 6.4 GHz it holds for 20 µs, then steps the DCO period by one
 each way, and writes N = 10 again. A relock time runs from the RATE write until the lock flag is
 high and the frequency is within 0.5 % of the target, both holding to the next step, so a later
 loss of lock counts in the hold figure rather than in the relock time. The frequency is the least-squares slope of the DCO edges over the
-last 10 ns. The bandwidth is 1/(2πτ), where τ is the time for the frequency error to fall to 1/e
-of the one-LSB step, and the larger of the two directions is reported. One LSB is used because
+last 10 ns. The bandwidth is 1/(2πτ), where τ is the time for the frequency error, averaged over
+80 ns (two periods of the sigma-delta dither), to fall to 1/e of the one-LSB step and stay there
+for 500 ns. The larger of the two directions is reported. At ss the first correction came 25 ns
+after the step, in gear 2, and overshot to the other side, so τ there is the time to settle. One LSB is used because
 two LSB (1100 ppm at tt) already exceed what the delay-line controller can follow, and lock is lost.
 
 The firmware runs the scenario of the bring-up code (its own README has the steps) on the fitted
@@ -81,15 +83,15 @@ fitted to the schematic blocks at that corner).
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             3.28      2.78      4.21
-model.relock_down_us           6.4 to 4.0 GHz                             3.02      3.16      5.86
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.145     0.209     0.095
+model.relock_up_us             4.0 to 6.4 GHz                             3.37      2.77      4.11
+model.relock_down_us           6.4 to 4.0 GHz                             3.04      3.16      5.88
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.142     0.203     0.046
 model.firmware_failures        C bring-up code, both runs                 0         0         0
 model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         1         0
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           2.61      3.04      5.70
+model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           3.28      3.03      5.86
 model.element_ps               element delay of the fit                   10.5      14.9      7.74
-model.disturbance_losses       losses of lock over both one-LSB steps     0         0         1
-model.cpu_minutes              whole bench, fits included                 4.2       4.5       5.5
+model.cpu_minutes              whole bench, fits included                 4.3       4.1       5.8
 =============================  =========================================  ========  ========  ========
 
 The loss of lock at ss is a finding of the model, not of the fit. Lock is declared in gear 2, and
@@ -126,7 +128,7 @@ The ratio does not change these times, because the model has no post-divider and
 on the undivided replica.
 
 The drift run at tt handed the code from band 2 at fine 448 to band 3 at fine 193, 28.8 µs into
-the run, and lock was lost 33 ns later. The band step is not exactly 256 fine LSB, so the loop
+the run, and lock was lost 33 ns later (the worst error while locked was 2050 ppm). The band step is not exactly 256 fine LSB, so the loop
 landed about 1000 ppm fast in gear 2 and then stepped 2 LSB (1100 ppm), while the delay-line
 controller follows at most one element per four reference cycles (10.5 ps in 10 ns, 1050 ppm).
 Two more losses followed in band 3 (three in all), each ending in a full search. The drift of
