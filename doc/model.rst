@@ -123,7 +123,7 @@ the table so that the target needs fine code 420, and then shrinks the period by
 like a ring cooling. The fine code must pass the hand-off at 448 and move to the next band. The
 outputs are kept in ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
 
-From cold every N locked at tt, in 2.6 µs (N = 10), 3.8 µs (12), 4.1 µs (14) and 3.4 µs (16).
+From cold every N locked at tt, in 3.3 µs (N = 10), 3.7 µs (12), 4.2 µs (14) and 3.4 µs (16).
 The ratio does not change these times, because the model has no post-divider and lock is taken
 on the undivided replica.
 
