@@ -1,0 +1,694 @@
+#!/usr/bin/env python3
+"""Loop model bench: fit the blocks at this corner and run the model (modes bands, sweep, drift)."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corvale import MeasurementError  # noqa: E402
+from corvale import ngspice, waveform  # noqa: E402
+
+REF_MHZ = 400.0
+BANDS = 16
+FINE_TOP = 511
+HAND_OFF = (64, 448)
+RANGE_GHZ = (3.90, 6.60)
+TOLERANCE = 0.005
+TAPS = 40
+COST_PER_DEVICE_POINT = 4.5 * 14e-6
+
+# DCO codes of the band-table run: every coarse bit alone, the fine span, and one band with
+# both fine ends to check the fit. A capacitor switched off leaves its bottom plate floating,
+# and the period creeps for about a nanosecond after, so each code settles 1.4 ns before its
+# periods are taken. The slow codes get a longer segment, since they run near 1.8 GHz at ss.
+DCO_CODES = ((0, 0), (0, 511), (1, 0), (2, 0), (4, 0), (7, 0), (7, 511), (8, 0))
+DCO_SEGMENTS = (2.6e-9,) * 5 + (3.6e-9,) * 3
+CHECK_CODES = ((7, 0), (7, 511))
+DCO_SETTLE = 1.4e-9
+LINE_TAP = 9
+
+LIBRARY = ROOT / "build/model/corvale_model.so"
+SHORT_LIBRARY = ROOT / "build/model/corvale_model_short.so"
+# The short-line firmware case gives the line this element delay, so that 39 elements
+# span 117 ps, under one 6.4 GHz period, and calibration must fail.
+SHORT_ELEMENT = 3e-12
+DCO_OSDI = ROOT / "build/model/dco_table.osdi"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def estimate(name, devices, points):
+    minutes = devices * points * COST_PER_DEVICE_POINT / 60
+    print(f"# {name}: about {devices} devices x {points:.0f} points, estimate {minutes:.1f} CPU min", file=sys.stderr)
+
+
+# DCO band table from the transistor ring
+
+DCO_LOADS = """\
+.subckt model_gate_load a vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=4
+N2 y a vss vss nmos_lvt l=20n nfin=4
+C1 y vss {cwire*cap_scale}
+.ends
+.subckt model_nand_load a vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=4
+N2 y vdd vdd vdd pmos_lvt l=20n nfin=4
+N3 y a mid vss nmos_lvt l=20n nfin=4
+N4 mid vdd vss vss nmos_lvt l=20n nfin=4
+C1 y vss {cwire*cap_scale}
+C2 mid vss {cwire*cap_scale}
+.ends
+"""
+
+
+def dco_deck(header, netlist, codes):
+    names = [f"coarse{index}" for index in (3, 2, 1, 0)] + [f"fine{index}" for index in range(8, -1, -1)]
+    levels = [bits(coarse, 4) + bits(fine, 9) for coarse, fine in codes]
+    starts = segment_starts(len(codes))
+    sources = []
+    for column, name in enumerate(names):
+        points = [f"0 {{vdd*{levels[0][column]}}}"]
+        for index in range(1, len(codes)):
+            if levels[index][column] != levels[index - 1][column]:
+                points.append(f"{starts[index]:.4e} {{vdd*{levels[index - 1][column]}}}")
+                points.append(f"{starts[index] + 15e-12:.4e} {{vdd*{levels[index][column]}}}")
+        sources.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    stop = starts[-1]
+    return f"""model fit: dco band table, {len(codes)} codes
+.include {header}
+.include {netlist}
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+vload vload 0 {{vdd}}
+
+* codes, each held for one segment
+ven en 0 pwl(0 0 10p 0 30p {{vdd}})
+{chr(10).join(sources)}
+
+* dco with the divider clock input and the delay line as loads
+xdut en {' '.join(names)} dco_fb dco_dl vdd 0 dco
+{DCO_LOADS}
+xfb1 dco_fb vload 0 model_gate_load
+xfb2 dco_fb vload 0 model_gate_load
+xdl1 dco_dl vload 0 model_nand_load
+xdl2 dco_dl vload 0 model_nand_load
+xdl3 dco_dl vload 0 model_gate_load
+
+.options klu
+.control
+set num_threads=1
+tran 1p {stop:.4e} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata dco_codes.txt v(dco_fb)
+echo run_done
+.endc
+.end
+"""
+
+
+def segment_starts(count):
+    """Start of each code's segment, and the end of the last, in seconds."""
+    return np.concatenate(([0.0], np.cumsum(DCO_SEGMENTS[:count])))
+
+
+def segment_periods(time, value, vdd, codes):
+    """Mean period of each code's segment, from rising crossings after the settling time."""
+    rises = waveform.crossings(time, value, vdd / 2, "rise")
+    starts = segment_starts(len(codes))
+    periods = {}
+    for index, code in enumerate(codes):
+        inside = rises[(rises > starts[index] + DCO_SETTLE) & (rises < starts[index + 1])]
+        if len(inside) < 3:
+            raise MeasurementError(f"code {code}: {len(inside)} rising edges in its segment, need 3")
+        periods[code] = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return periods
+
+
+def fit_dco(periods):
+    """Band table from the measured periods of DCO_CODES.
+
+    The period is taken as T0 + X + a X^2 / T0, where X adds a weight for each coarse bit and
+    the fine gain times the fine code, as for a ring whose delay follows its switched capacitance.
+    The single-bit codes give the weights for each curvature a, and a is chosen so that the
+    check codes come out best. Returns the period at fine 0 and the
+    period per fine LSB of every band, and the worst error of the fit at the check codes.
+    """
+    needed = set(DCO_CODES)
+    missing = needed - set(periods)
+    if missing:
+        raise MeasurementError(f"DCO periods missing for codes {sorted(missing)}")
+    values = {code: float(periods[code]) for code in needed}
+    if any(not math.isfinite(value) or value <= 0 for value in values.values()):
+        raise MeasurementError("DCO periods must be positive numbers")
+    base = values[(0, 0)]
+
+    def solve(curve):
+        def added(period):
+            excess = period - base
+            if abs(curve) < 1e-9:
+                return excess
+            root = 1 + 4 * curve * excess / base
+            if root < 0:
+                return None
+            return (math.sqrt(root) - 1) * base / (2 * curve)
+
+        weights = [added(values[(1 << bit, 0)]) for bit in range(4)]
+        fine_span = added(values[(0, 511)])
+        if any(weight is None for weight in weights) or fine_span is None:
+            return None
+
+        def period(coarse, fine):
+            x = sum(weight for bit, weight in enumerate(weights) if coarse >> bit & 1) + fine_span * fine / FINE_TOP
+            return base + x + curve * x * x / base
+
+        error = max(abs(period(*code) / values[code] - 1) for code in CHECK_CODES)
+        return error, period
+
+    best = None
+    for curve in np.linspace(-0.5, 0.5, 2001):
+        found = solve(float(curve))
+        if found and (best is None or found[0] < best[0]):
+            best = found
+    if best is None:
+        raise MeasurementError("no band table fits the measured DCO periods")
+    error, period = best
+    table = [(period(band, 0), (period(band, FINE_TOP) - period(band, 0)) / FINE_TOP) for band in range(BANDS)]
+    return table, error
+
+
+def unreached_mhz(table, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1], hand_off=HAND_OFF):
+    """Width of low..high that no band reaches with its fine code inside the hand-off range.
+
+    The fastest and the slowest band keep their outer fine ends, since no band lies beyond them.
+    table holds (period at fine 0, period per fine LSB) for each band, in seconds.
+    """
+    if len(table) != BANDS:
+        raise MeasurementError(f"band table has {len(table)} bands, expected {BANDS}")
+    for band, entry in enumerate(table):
+        if len(entry) != 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in entry):
+            raise MeasurementError(f"band {band}: entry {entry!r} is not two numbers")
+        if entry[0] <= 0 or entry[1] <= 0:
+            raise MeasurementError(f"band {band}: period and fine step must be positive")
+    fastest = min(range(BANDS), key=lambda band: table[band][0])
+    slowest = max(range(BANDS), key=lambda band: table[band][0] + FINE_TOP * table[band][1])
+    spans = []
+    for band, (period, step) in enumerate(table):
+        first = 0 if band == fastest else hand_off[0]
+        last = FINE_TOP if band == slowest else hand_off[1]
+        spans.append((1e-9 / (period + last * step), 1e-9 / (period + first * step)))
+    spans.sort()
+    missing, reached = 0.0, low_ghz
+    for bottom, top in spans:
+        if bottom > reached:
+            missing += max(0.0, min(bottom, high_ghz) - reached)
+        reached = max(reached, top)
+        if reached >= high_ghz:
+            break
+    missing += max(0.0, high_ghz - reached)
+    return missing * 1e3
+
+
+def code_for(table, frequency):
+    """Band and fine code nearest the middle of the fine range that give frequency (Hz)."""
+    best = None
+    for band, (period, step) in enumerate(table):
+        fine = (1 / frequency - period) / step
+        if 0 <= fine <= FINE_TOP and (best is None or abs(fine - 256) < abs(best[1] - 256)):
+            best = (band, fine)
+    if best is None:
+        raise ModelError(f"no band reaches {frequency / 1e9:.3f} GHz")
+    return best[0], int(round(best[1]))
+
+
+def measure_dco(folder, header, netlist, vdd):
+    text = dco_deck(header, netlist, DCO_CODES)
+    estimate("dco band table", 70, sum(DCO_SEGMENTS) / 1e-12)
+    ngspice.run(folder, "dco_codes", text)
+    wave = waveform.read_wrdata(folder / "dco_codes.txt")
+    return segment_periods(wave["time"], wave["v(dco_fb)"], vdd, DCO_CODES)
+
+
+# Delay element and the zero-code path from a short line
+
+def line_deck(header, netlist):
+    def chain(prefix, tap, source):
+        lines = []
+        for index in range(tap + 1):
+            sel = "vdd" if index < tap else "0"
+            turn = "vdd" if index == tap else "0"
+            forward_in = source if index == 0 else f"{prefix}f{index}"
+            return_in = "vdd" if index == tap else f"{prefix}r{index + 1}"
+            lines.append(f"x{prefix}e{index} {forward_in} {sel} {turn} {return_in} {prefix}f{index + 1} "
+                         f"{prefix}r{index} vdd 0 dl_element")
+        lines.append(f"x{prefix}out {prefix}r0 {prefix}_out vdd 0 dl_output")
+        lines.append(f"x{prefix}load {prefix}_out vdd 0 dl_load")
+        return "\n".join(lines)
+
+    return f"""model fit: delay element and zero-code path
+.include {header}
+.include {netlist}
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* one rising and one falling edge, 50 ohm and 20 ps, through a buffer like the DCO's
+vclk clk_src 0 pwl(0 0 50p 0 70p {{vdd}} 650p {{vdd}} 670p 0)
+rclk clk_src clk_in 50
+Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
+Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
+
+* the first {LINE_TAP + 1} elements at tap {LINE_TAP}, and the tap-0 path; elements past a tap are static
+{chain("a", LINE_TAP, "dco_dl")}
+{chain("b", 0, "dco_dl")}
+
+.options klu rshunt=1e10
+.control
+set num_threads=1
+tran 1p 1.3n 0 1p
+meas tran in_rise when v(dco_dl)={{vdd/2}} fall=1
+meas tran in_fall when v(dco_dl)={{vdd/2}} rise=1
+meas tran a_rise when v(a_out)={{vdd/2}} fall=1
+meas tran a_fall when v(a_out)={{vdd/2}} rise=1
+meas tran b_rise when v(b_out)={{vdd/2}} fall=1
+meas tran b_fall when v(b_out)={{vdd/2}} rise=1
+echo "result long = $&a_rise $&a_fall"
+echo "result zero = $&b_rise $&b_fall"
+echo "result input = $&in_rise $&in_fall"
+echo run_done
+.endc
+.end
+"""
+
+
+def measure_line(folder, header, netlist):
+    estimate("delay element", (LINE_TAP + 2) * 12 + 30, 1300)
+    log = ngspice.run(folder, "line", line_deck(header, netlist))
+    found = {}
+    for key in ("long", "zero", "input"):
+        match = re.search(rf"^result {key} = (\S+) (\S+)\s*$", log, re.M)
+        if not match:
+            raise ModelError(f"line run: result {key} missing")
+        found[key] = np.array([float(value) for value in match.groups()])
+    delay_long = float(np.mean(found["long"] - found["input"]))
+    delay_zero = float(np.mean(found["zero"] - found["input"]))
+    element = (delay_long - delay_zero) / LINE_TAP
+    if not 2e-12 < element < 100e-12 or delay_zero <= 0:
+        raise ModelError(f"line run: element {element * 1e12:.2f} ps, zero path {delay_zero * 1e12:.2f} ps")
+    return element, delay_zero
+
+
+# Model deck and trace
+
+def write_values(folder, element, zero, steps, master=0):
+    lines = [f"tap {tap} {(zero + tap * element) * 1e12:.4f}" for tap in range(TAPS)]
+    lines += [f"zero_delay {zero * 1e12:.4f}",
+              "replica_delay 0",
+              "ref_delay 0",
+              f"window {element * 1e12:.4f}",
+              "centre 0",
+              f"master {master}"]
+    lines += [f"step {' '.join(str(value) for value in step)}" for step in steps]
+    (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
+
+
+def model_deck(vdd, table, shift, step, stop, library=LIBRARY, drift=None):
+    params = " ".join(f"period_{band}={period:.6e} slope_{band}={slope:.6e}"
+                      for band, (period, slope) in enumerate(table))
+    codes = ["c3", "c2", "c1", "c0"] + [f"f{index}" for index in range(8, -1, -1)]
+    digital = ["done", "dist", "en"] + codes
+    # A drift run drives dist from a ramp of (time, share of shift) points instead of the logic
+    ramp = ""
+    if drift:
+        digital[1] = "dist_unused"
+        points = " ".join(f"{time:.4e} {share * vdd:.5f}" for time, share in drift)
+        ramp = f"\n* DCO drift\nvdrift dist 0 pwl({points})\n"
+    return f"""corvale behavioural loop
+* DCO, Verilog-A, with the band table fitted at this corner
+.model dco_fit corvale_dco_table vdd={vdd} shift={shift:.6e} {params}
+ndco dco en dist {' '.join(codes)} dco_fit
+{ramp}
+* reference, 400 MHz with 1 fs edges, so that each crossing sits on a breakpoint
+vref ref 0 pulse(0 {vdd} 1.25n 1f 1f 1.25n 2.5n)
+
+* the rest of the loop and its logic in one Verilated library; node lists are MSB first
+.model to_logic adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
+.model loop_logic d_cosim simulation="{library}" delay=1p
+.model ref_bridge adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
+a_dco [dco] [dco_d] to_logic
+a_ref [ref] [ref_d] ref_bridge
+a_logic [dco_d ref_d] [{' '.join(name + '_d' for name in digital)}] loop_logic
+a_codes [{' '.join(name + '_d' for name in digital)}] [{' '.join(digital)}] from_logic
+
+.control
+set num_threads=1
+pre_osdi {DCO_OSDI}
+stop when v(done) gt {vdd / 2}
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
+echo run_done
+.endc
+.end
+"""
+
+
+EVENT_SIZES = {"write": 3, "disturb": 2, "mark": 1, "step": 3, "done": 2}
+
+
+def read_trace(path):
+    """Reference-cycle rows and events of corvale_trace.txt."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read the trace ({error.strerror})") from None
+    rows, events = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] in EVENT_SIZES:
+                values = [float(word) for word in words[1:]]
+                if len(values) != EVENT_SIZES[words[0]]:
+                    raise ValueError
+                events.append((words[0], *values))
+            else:
+                values = [float(word) for word in words]
+                if len(values) != 10:
+                    raise ValueError
+                rows.append(values)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is garbled: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} reference cycles in the trace")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise from row to row")
+    names = ("time_ns", "lock", "loss_of_lock", "cal_fail", "gate", "gear", "coarse", "fine", "tap", "dco_mhz")
+    return {name: data[:, index] for index, name in enumerate(names)}, events
+
+
+def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLERANCE, hold_ns=100.0):
+    """Time from start_ns until lock is high and the frequency within tolerance, to end_ns.
+
+    Both must hold from that time to end_ns, and for at least hold_ns, so that a pass
+    through the target on the way is not taken for the end of the relock.
+    """
+    time_ns, lock, mhz = (np.asarray(values, dtype=float) for values in (time_ns, lock, mhz))
+    if not (len(time_ns) == len(lock) == len(mhz)):
+        raise MeasurementError("time, lock and frequency differ in length")
+    inside = (time_ns >= start_ns) & (time_ns <= end_ns)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start_ns} and {end_ns} ns")
+    times = time_ns[inside]
+    good = (lock[inside] > 0.5) & (np.abs(mhz[inside] / target_mhz - 1) <= tolerance)
+    if not good[-1]:
+        raise MeasurementError(f"not locked within {tolerance:.1%} of {target_mhz:.0f} MHz by {end_ns:.0f} ns")
+    bad = np.flatnonzero(~good)
+    first = bad[-1] + 1 if len(bad) else 0
+    if times[-1] - times[first] < hold_ns:
+        raise MeasurementError(f"held for {times[-1] - times[first]:.0f} ns only, under {hold_ns:.0f} ns")
+    return times[first] - start_ns
+
+
+def step_bandwidth(time_ns, mhz, step_ns, end_ns, step_mhz, average=32, hold_ns=500.0, window_ns=10.0):
+    """Bandwidth (MHz) from the frequency loop's answer to a DCO step of step_mhz at step_ns.
+
+    The frequency before the step is the reference level, and the error after it is averaged
+    over `average` samples, which spans two periods of the sigma-delta dither. The time constant
+    runs from the step, plus half the trace's frequency window, until the error's magnitude falls
+    to 1/e of the step and stays there for hold_ns. For a first-order loop that is the usual time
+    constant; a first correction that overshoots, or a brief dip while the error changes sign,
+    does not count until the loop has settled.
+    """
+    time_ns, mhz = np.asarray(time_ns, dtype=float), np.asarray(mhz, dtype=float)
+    if len(time_ns) != len(mhz):
+        raise MeasurementError("time and frequency differ in length")
+    if not math.isfinite(step_mhz) or step_mhz == 0:
+        raise MeasurementError("the step size must be a number other than zero")
+    before = mhz[(time_ns > step_ns - 200) & (time_ns < step_ns)]
+    after_mask = (time_ns >= step_ns) & (time_ns <= end_ns)
+    if len(before) < 8 or np.count_nonzero(after_mask) < 2 * average:
+        raise MeasurementError("too few samples around the frequency step")
+    error = mhz[after_mask] - float(np.mean(before))
+    smooth = np.abs(np.convolve(error, np.ones(average) / average, mode="valid"))
+    centres = np.convolve(time_ns[after_mask], np.ones(average) / average, mode="valid")
+    level = abs(step_mhz) / math.e
+    if smooth.max() < 2 * level:
+        raise MeasurementError("no frequency step seen")
+    above = smooth > level
+    last = None
+    for index in np.flatnonzero(above[:-1] & ~above[1:]):
+        later = np.flatnonzero(above[index + 1:])
+        quiet_until = centres[index + 1 + later[0]] if len(later) else centres[-1]
+        if quiet_until - centres[index + 1] >= hold_ns:
+            last = index
+            break
+    if last is None:
+        raise MeasurementError(f"the error did not stay under 1/e of the step for {hold_ns:.0f} ns by {end_ns:.0f} ns")
+    # crossing time by linear interpolation between averaged samples, each centred in its span
+    high, low = smooth[last], smooth[last + 1]
+    when = centres[last] + (centres[last + 1] - centres[last]) * (high - level) / (high - low)
+    tau_ns = when - step_ns - window_ns / 2
+    if tau_ns <= 0:
+        raise MeasurementError("time constant not positive")
+    return 1e3 / (2 * math.pi * tau_ns)
+
+
+def lock_losses(time_ns, lock, start_ns, end_ns):
+    """Falls of the lock flag between start_ns and end_ns."""
+    time_ns, lock = np.asarray(time_ns, dtype=float), np.asarray(lock, dtype=float)
+    inside = (time_ns >= start_ns) & (time_ns <= end_ns)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start_ns} and {end_ns} ns")
+    flags = lock[inside] > 0.5
+    return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
+
+
+def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY, drift=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_values(folder, *values)
+    trace = folder / "corvale_trace.txt"
+    trace.unlink(missing_ok=True)
+    # The DCO bounds the step to about two points a cycle; the relock run at tt took about
+    # 3.5 CPU seconds a simulated microsecond
+    print(f"# {name}: up to {stop * 1e6:.0f} us, estimate at most {stop * 1e6 * 3.5 / 60:.1f} CPU min",
+          file=sys.stderr)
+    try:
+        log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library, drift))
+    except ngspice.SimulationError as error:
+        log = folder / f"{name}.log"
+        said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
+        raise ModelError(f"{error}{': ' + said[0] if said else ''}") from None
+    return read_trace(trace) + (log,)
+
+
+def events_of(events, kind):
+    return [event for event in events if event[0] == kind]
+
+
+# Runs
+
+MAX_STEP = 50e-12
+RATE, CTRL = 1, 0
+AT, AFTER, LOCKED = 0, 1, 2
+WRITE, DISTURB, FINISH, MARK = 0, 1, 2, 3
+
+
+def relock_script(hold_ns, disturb_ns):
+    """Cold start at 4.0 GHz, relock up, hold from the mark on, a DCO step each way, relock down."""
+    return [(AT, 20, WRITE, RATE, 10),
+            (AFTER, 0, WRITE, CTRL, 0b11),
+            (LOCKED, 200, WRITE, RATE, 16),
+            (LOCKED, 200, MARK, 0, 0),
+            (AFTER, hold_ns, DISTURB, 0, 0),
+            (AFTER, disturb_ns, DISTURB, 0, 0),
+            (AFTER, disturb_ns, WRITE, RATE, 10),
+            (LOCKED, 500, FINISH, 0, 0)]
+
+
+def loop_runs(folder, vdd, table, element, zero, figures):
+    hold_ns, disturb_ns = 20000.0, 8000.0
+    band, fine = code_for(table, 6.4e9)
+    slope = table[band][1]
+    # One fine LSB: two already passes the controller's tracking rate at tt
+    shift = slope / (table[band][0] + fine * slope)
+    figures["disturbance_ppm"] = shift * 1e6
+    stop = (8000 + 12000 + hold_ns + 2 * disturb_ns + 12000 + 1000) * 1e-9
+    trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop,
+                                 (element, zero, relock_script(hold_ns, disturb_ns)))
+    writes, marks = events_of(events, "write"), events_of(events, "mark")
+    disturbs, done = events_of(events, "disturb"), events_of(events, "done")
+    time_ns, lock, mhz = trace["time_ns"], trace["lock"], trace["dco_mhz"]
+    end_ns = float(time_ns[-1])
+
+    # Each figure is measured on its own, so that one that cannot be taken leaves the others
+    def measure(name, function, *arguments):
+        try:
+            figures[name] = function(*arguments)
+        except (MeasurementError, IndexError) as failure:
+            problems.append(f"{name}: {failure if str(failure) else 'the run stopped before this step'}")
+
+    problems = []
+    measure("cold_lock_us", lambda: settle_time(time_ns, lock, mhz, writes[1][1], writes[2][1], 10 * REF_MHZ) / 1e3)
+    measure("relock_up_us", lambda: settle_time(time_ns, lock, mhz, writes[2][1], marks[0][1], 16 * REF_MHZ) / 1e3)
+    measure("hold_losses", lambda: lock_losses(time_ns, lock, marks[0][1], disturbs[0][1]))
+    step_mhz = 16 * REF_MHZ * shift
+    measure("fll_bandwidth_slower_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[0][1], disturbs[1][1], step_mhz))
+    measure("fll_bandwidth_faster_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[1][1], writes[3][1], step_mhz))
+    measure("disturbance_losses", lambda: lock_losses(time_ns, lock, disturbs[0][1], writes[3][1]))
+    measure("relock_down_us", lambda: settle_time(time_ns, lock, mhz, writes[3][1], done[0][1], 10 * REF_MHZ) / 1e3)
+    if "fll_bandwidth_slower_mhz" in figures and "fll_bandwidth_faster_mhz" in figures:
+        figures["fll_bandwidth_mhz"] = max(figures["fll_bandwidth_slower_mhz"], figures["fll_bandwidth_faster_mhz"])
+    if not done:
+        problems.append(f"the relock run stopped at {end_ns:.0f} ns before its script ended")
+    # Losses of lock after the mark, for the reader of the log
+    falls = np.flatnonzero((lock[:-1] > 0.5) & (lock[1:] < 0.5))
+    losses = [f"{time_ns[index + 1]:.0f}" for index in falls if marks and time_ns[index] >= marks[0][1]]
+    if losses:
+        print(f"# relock: lock fell at {', '.join(losses)} ns", file=sys.stderr)
+    return problems
+
+
+def firmware_runs(folder, vdd, table, element, zero, figures):
+    """The C bring-up scenario on the fitted line, then its short-line case, where calibration must fail."""
+    failures = 0
+    for name, library, line in (("firmware", LIBRARY, element), ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
+        _, events, log = run_model(folder / name, name, vdd, table, 0.0, 90e-6, (line, zero, [], 1), library)
+        done = events_of(events, "done")
+        if not done:
+            raise ModelError(f"{name}: the bring-up scenario did not finish")
+        for line_text in log.splitlines():
+            if line_text.startswith("corvale_fw:"):
+                print(f"# {name}: {line_text}", file=sys.stderr)
+        figures[f"{name}_failures"] = int(done[0][2])
+        failures += int(done[0][2])
+    figures["firmware_failures"] = failures
+
+
+def cold_sweep(folder, vdd, table, element, zero, figures):
+    """Start from cold at every N and ratio and give the time to lock at the target."""
+    for n in (10, 12, 14, 16):
+        for ratio_code, divide in enumerate((1, 2, 4)):
+            name = f"cold_n{n}_p{divide}"
+            script = [(AT, 20, WRITE, RATE, ratio_code << 8 | n),
+                      (AFTER, 0, WRITE, CTRL, 0b11),
+                      (LOCKED, 500, FINISH, 0, 0)]
+            trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, (element, zero, script))
+            writes, done = events_of(events, "write"), events_of(events, "done")
+            if len(writes) != 2 or not done:
+                figures[f"{name}_us"] = float("nan")
+                print(f"# {name}: no lock within 15 us", file=sys.stderr)
+                continue
+            figures[f"{name}_us"] = settle_time(trace["time_ns"], trace["lock"], trace["dco_mhz"], writes[1][1],
+                                                done[0][1], n * REF_MHZ) / 1e3
+
+
+def drift_run(folder, vdd, table, element, zero, figures):
+    """A slow DCO drift that carries the fine code across the upper hand-off at 6.4 GHz.
+
+    The loop starts in lock from preset codes, with the DCO made faster than the table so that
+    6.4 GHz needs fine code 420. The period then shrinks by 2 % over 40 us, like a ring cooling,
+    and the fine code must pass 448 and hand over to the next band.
+    """
+    band, _ = code_for(table, 6.4e9)
+    period, slope = table[band]
+    shift = 156.25e-12 / (period + 420 * slope) - 1
+    target = 2.5 * shift
+    drift = [(0, shift / target), (2e-6, shift / target), (42e-6, (shift - 0.02) / target)]
+    taps = int(round(156.25e-12 / element))
+    script = [(AT, 20, WRITE, RATE, 16),
+              (AFTER, 0, WRITE, 3, band),
+              (AFTER, 0, WRITE, 4, 420 << 4),
+              (AFTER, 0, WRITE, 5, taps << 8 | 20),
+              (AFTER, 0, WRITE, CTRL, 0b1011),
+              (AT, 46000, FINISH, 0, 0)]
+    trace, events, _ = run_model(folder / "drift", "drift", vdd, table, target, 48e-6,
+                                 (element, zero, script), drift=drift)
+    time_ns, lock = trace["time_ns"], trace["lock"]
+    first = np.flatnonzero(lock > 0.5)
+    if not len(first):
+        raise ModelError("drift run: no lock from the preset codes")
+    start = time_ns[first[0]]
+    figures["drift_first_lock_ns"] = start
+    figures["drift_losses"] = lock_losses(time_ns, lock, start, time_ns[-1])
+    # Band changes and frequency error while locked, so that searches after a loss are left out
+    locked = (lock[:-1] > 0.5) & (lock[1:] > 0.5)
+    figures["drift_hand_offs"] = int(np.count_nonzero(locked & (np.diff(trace["coarse"]) != 0)))
+    error = np.abs(trace["dco_mhz"][1:][locked] / 6400 - 1)
+    figures["drift_worst_locked_error_ppm"] = float(error.max()) * 1e6
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep", "drift"))
+    mode = parser.parse_args().mode
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set; run through signoff") from None
+    figures = {}
+    before = ngspice.cpu_minutes()
+
+    periods = measure_dco(folder / "dco", header, netlist, vdd)
+    table, fit_error = fit_dco(periods)
+    figures["dco_fit_error_pct"] = fit_error * 100
+    figures["unreached_mhz"] = unreached_mhz(table)
+    for band, (period, slope) in enumerate(table):
+        figures[f"band{band}_fine0_ghz"] = 1e-9 / period
+        figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
+    if mode != "bands":
+        for needed in (LIBRARY, SHORT_LIBRARY, DCO_OSDI):
+            if not needed.exists():
+                raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
+        element, zero = measure_line(folder / "line", header, netlist)
+        figures["element_ps"] = element * 1e12
+        figures["zero_path_ps"] = zero * 1e12
+    problems = []
+    if mode == "loop":
+        problems = loop_runs(folder, vdd, table, element, zero, figures)
+        firmware_runs(folder, vdd, table, element, zero, figures)
+    elif mode == "sweep":
+        cold_sweep(folder, vdd, table, element, zero, figures)
+    elif mode == "drift":
+        drift_run(folder, vdd, table, element, zero, figures)
+    figures["cpu_minutes"] = ngspice.cpu_minutes() - before
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # A figure that could not be taken is left out, so that its row fails as not measured
+    for problem in problems:
+        print(f"model bench: no figure for {problem}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasurementError, ngspice.SimulationError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
