@@ -1,6 +1,6 @@
 post_divider testbench: 6.4 GHz dl_out, ratios 1, 2 and 4, gate and feedback replica
 
-.param cwire=0.15f cap_scale=1 res_scale=1
+.param cwire=0.15f
 .param period=156.25p
 .param r1=0 r0=0
 
@@ -16,24 +16,26 @@ Ndl_p dl_out dl_drive vdd vdd pmos_lvt l=20n nfin=4
 Ndl_n dl_out dl_drive 0 0 nmos_lvt l=20n nfin=4
 cdl dl_out 0 {cwire*cap_scale}
 
-* logic outputs: ratio, restart released at 0.31 ns, gate off and on twice at unrelated phases
+* logic outputs: ratio, restart high before the first reference edge, gate off and on twice at unrelated phases.
+* armed starts low, as it is after any slot with restart low, so the first slot clears run and the second sets it.
 vr1 ratio1_src 0 {r1*vdd}
 vr0 ratio0_src 0 {r0*vdd}
 rr1 ratio1_src ratio1 50
 rr0 ratio0_src ratio0 50
-vrestart restart_src 0 pwl(0 {vdd} 310p {vdd} 330p 0)
+vrestart restart_src 0 pwl(0 0 110p 0 125p {vdd})
+.ic v(xdut.xrestart.armed)=0
 rrestart restart_src restart 50
-vgate gate_src 0 pwl(0 {vdd} 4330p {vdd} 4350p 0 6070p 0 6090p {vdd} 6910p {vdd} 6930p 0 8680p 0 8700p {vdd})
+vgate gate_src 0 pwl(0 {vdd} 6830p {vdd} 6850p 0 8570p 0 8590p {vdd} 9410p {vdd} 9430p 0 11180p 0 11200p {vdd})
 rgate gate_src gate 50
 
 * reference path, to measure the delay that the replica cancels
-vref ref_src 0 pulse(0 {vdd} 200p 20p 20p 1230p 2.5n)
+vref ref_src 0 pulse(0 {vdd} 700p 20p 20p 1230p 2.5n)
 rref ref_src ref_in 50
 xref ref_in ref_clk ref_pd vdd 0 ref_buffer
 xclk ref_clk vdd 0 clock_input
 
 * device under test and the tile's output buffer
-xdut dl_out ratio1 ratio0 restart gate clk_pre fb_pd vdd 0 post_divider
+xdut dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider
 xout clk_pre clk_out vdd 0 out_buffer
 cload clk_out 0 {20f*cap_scale}
 
@@ -49,7 +51,7 @@ cwire in vss {cwire*cap_scale}
 .ends
 xpd_fb fb_pd vdd 0 pd_input
 
-* ref_clk: clock inputs of the four detector flops, the logic and the restart flop
+* ref_clk: clock inputs of the four detector flops and the logic
 .subckt clock_input in vdd vss
 Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
 Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
@@ -70,7 +72,7 @@ xpd_ref ref_pd vdd 0 pd_input
 .include ../spice/post_divider.sp
 
 .options klu
-.tran 1p 10.5n
+.tran 1p 13n
 
 .control
 let input_period = 156.25e-12
@@ -100,11 +102,11 @@ while index < 3
   let half = supply/2
   let low = 0.1*supply
 
-  * periods from 1 ns to 4 ns, each exactly divide input periods
+  * periods from 4 ns to 6.2 ns, each exactly divide input periods
   let errors = 0
-  let cursor = 1e-9
+  let cursor = 4e-9
   let previous = -1
-  while cursor < 4e-9
+  while cursor < 6.2e-9
     let edge = -1
     meas tran edge when v(clk_out)=$&half rise=1 td=$&cursor
     if edge < 0
@@ -124,7 +126,7 @@ while index < 3
   * delay from the dl_out rising edge just before a clk_out rising edge
   let out_edge = -1
   let in_edge = -1
-  meas tran out_edge when v(clk_out)=$&half rise=1 td=2e-9
+  meas tran out_edge when v(clk_out)=$&half rise=1 td=4.5e-9
   let search = out_edge - input_period
   meas tran in_edge when v(dl_out)=$&half rise=1 td=$&search
   if out_edge < 0 or in_edge < 0
@@ -133,10 +135,10 @@ while index < 3
   end
   let delay = (out_edge - in_edge)/1e-12
 
-  * input periods from restart release to the first output edge
+  * input periods from the second reference edge to the first output edge
   let release = -1
   let first_out = -1
-  meas tran release when v(restart)=$&half fall=1
+  meas tran release when v(ref_in)=$&half rise=2
   meas tran first_out when v(clk_out)=$&half rise=1 td=$&release
   if release < 0 or first_out < 0
     echo "post_divider: no first edge after restart"
@@ -147,8 +149,8 @@ while index < 3
   * runt search across the two gate windows, and pulses that leak while the gate is off
   let runts = 0
   let leaks = 0
-  let cursor = 4e-9
-  while cursor < 9e-9
+  let cursor = 6.5e-9
+  while cursor < 11.5e-9
     let start_low = -1
     let end_low = -1
     let rise_half = -1
@@ -160,12 +162,12 @@ while index < 3
       let runts = runts + 1
       break
     end
-    let first_off = 4.35e-9 + out_period + 100e-12
-    let second_off = 6.93e-9 + out_period + 100e-12
-    if start_low > first_off and start_low < 6.07e-9
+    let first_off = 6.85e-9 + out_period + 100e-12
+    let second_off = 9.43e-9 + out_period + 100e-12
+    if start_low > first_off and start_low < 8.57e-9
       let leaks = leaks + 1
     end
-    if start_low > second_off and start_low < 8.68e-9
+    if start_low > second_off and start_low < 11.18e-9
       let leaks = leaks + 1
     end
     if rise_half > end_low

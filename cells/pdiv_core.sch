@@ -7,7 +7,7 @@ E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=dl_out}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=ratio1}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ratio0}
-C {ipin.sym} -400 -240 0 0 {name=p4 lab=restart}
+C {ipin.sym} -400 -240 0 0 {name=p4 lab=run}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=gate}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=clk_pre}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=dl_out_b}
@@ -56,17 +56,6 @@ C {lab_pin.sym} 1730 0 0 0 {name=l29 lab=ratio0}
 C {lab_pin.sym} 1770 -30 0 0 {name=l30 lab=bypass}
 C {lab_pin.sym} 1770 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1770 0 0 0 {name=l32 lab=vss}
-C {pfet.sym} 0 300 0 0 {name=N9 nfin=2}
-C {lab_pin.sym} -20 300 0 0 {name=l33 lab=restart}
-C {lab_pin.sym} 20 270 0 0 {name=l34 lab=restart_b}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
-T {2 fins: static or slow logic} 30 340 0 0 0.15 0.15 {}
-C {nfet.sym} 250 300 0 0 {name=N10 nfin=2}
-C {lab_pin.sym} 230 300 0 0 {name=l37 lab=restart}
-C {lab_pin.sym} 270 270 0 0 {name=l38 lab=restart_b}
-C {lab_pin.sym} 270 330 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 270 300 0 0 {name=l40 lab=vss}
 C {nfet.sym} 500 300 0 0 {name=N11 nfin=2}
 C {lab_pin.sym} 480 300 0 0 {name=l41 lab=ratio1}
 C {lab_pin.sym} 520 270 0 0 {name=l42 lab=select_b}
@@ -96,11 +85,11 @@ C {lab_pin.sym} 1520 300 0 0 {name=l60 lab=vss}
 T {3 fins: settles inside half a 6.4 GHz period} 1530 340 0 0 0.15 0.15 {}
 C {nfet.sym} 1750 300 0 0 {name=N16 nfin=3}
 C {lab_pin.sym} 1730 300 0 0 {name=l61 lab=bypass}
-C {lab_pin.sym} 1770 270 0 0 {name=l62 lab=lr_n1}
+C {lab_pin.sym} 1770 270 0 0 {name=l62 lab=lr_n2}
 C {lab_pin.sym} 1770 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1770 300 0 0 {name=l64 lab=vss}
 C {nfet.sym} 0 600 0 0 {name=N17 nfin=3}
-C {lab_pin.sym} -20 600 0 0 {name=l65 lab=restart_b}
+C {lab_pin.sym} -20 600 0 0 {name=l65 lab=run}
 C {lab_pin.sym} 20 570 0 0 {name=l66 lab=lr_n1}
 C {lab_pin.sym} 20 630 0 0 {name=l67 lab=lr_n2}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vss}
@@ -120,8 +109,8 @@ C {lab_pin.sym} 770 570 0 0 {name=l78 lab=lr_p1}
 C {lab_pin.sym} 770 630 0 0 {name=l79 lab=lr_p2}
 C {lab_pin.sym} 770 600 0 0 {name=l80 lab=vdd}
 C {pfet.sym} 1000 600 0 0 {name=N21 nfin=3}
-C {lab_pin.sym} 980 600 0 0 {name=l81 lab=restart_b}
-C {lab_pin.sym} 1020 570 0 0 {name=l82 lab=lr_p2}
+C {lab_pin.sym} 980 600 0 0 {name=l81 lab=run}
+C {lab_pin.sym} 1020 570 0 0 {name=l82 lab=lr_p1}
 C {lab_pin.sym} 1020 630 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1020 600 0 0 {name=l84 lab=vdd}
 C {pfet.sym} 1250 600 0 0 {name=N22 nfin=3}
@@ -318,9 +307,6 @@ C {lab_pin.sym} 300 2330 0 0 {name=l230 lab=vss}
 C {capa.sym} 450 2300 0 0 {name=C4 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 450 2270 0 0 {name=l231 lab=bypass}
 C {lab_pin.sym} 450 2330 0 0 {name=l232 lab=vss}
-C {capa.sym} 600 2300 0 0 {name=C5 value="\{cwire*cap_scale\}"}
-C {lab_pin.sym} 600 2270 0 0 {name=l233 lab=restart_b}
-C {lab_pin.sym} 600 2330 0 0 {name=l234 lab=vss}
 C {capa.sym} 750 2300 0 0 {name=C6 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 750 2270 0 0 {name=l235 lab=select_b}
 C {lab_pin.sym} 750 2330 0 0 {name=l236 lab=vss}
@@ -408,4 +394,4 @@ C {lab_pin.sym} 4800 2330 0 0 {name=l290 lab=vss}
 T {q = dl_out ? rise : fall. Both latch nodes are steady while selected, so q has one path from dl_out_b in every ratio.} -400 2420 0 0 0.2 0.2 {}
 T {Divide by 1 loads rise = 1, fall = 0. Divide by 2 loads rise = not q, divide by 4 loads rise = not last (q one rising edge older).} -400 2460 0 0 0.2 0.2 {}
 T {Both are read from fall_b, which holds q through the low phase, so the ratio does not change the load on q or q_b.} -400 2500 0 0 0.2 0.2 {}
-T {restart loads rise = 0 and, one edge later, last = 0, so the first rising edge after release sets q.} -400 2540 0 0 0.2 0.2 {}
+T {run low loads rise = 0 in every ratio, so q and, one edge later, last stay low. The first rising edge after run rises sets q.} -400 2540 0 0 0.2 0.2 {}

@@ -31,10 +31,10 @@ vdd, vss      supply
 Post-divider
 ------------
 
-The post-divider is a SPICE level (post_divider) over three leaves: the divider
-core (pdiv_core), the replica of its output path (pdiv_replica) and the copy of
-the ref_pd path (pdiv_refcopy). The replica also uses an out_buffer instance
-loaded with 20 fF, like clk_out.
+The post-divider is a SPICE level (post_divider) over four leaves: the divider
+core (pdiv_core), the restart (pdiv_restart), the replica of the core's output
+path (pdiv_replica) and the copy of the ref_pd path (pdiv_refcopy). The replica
+also uses an out_buffer instance loaded with 20 fF, like clk_out.
 
 The retiming element is a double-edge flop built from two dynamic latches and a
 clocked output mux. The rise latch (rise_b) is transparent while dl_out is low
@@ -59,22 +59,12 @@ low phase. Ratio code 3 runs as divide by 4. The divide-by-2 and divide-by-4
 feedback (q and last) is taken from fall_b rather than q_b, so the ratio switch
 does not change the load on the output path.
 
-restart is synchronous. While it is high the rise latch loads 0 and, one edge
-later, the last flop clears, so the first rising dl_out edge after restart falls
-gives the first rising edge of q in every ratio. The logic times the release to
-pick that edge. restart is not synchronised to dl_out, so a release within the
-latch's setup window can give a short pulse on q. This happens only while the
-output is gated, unless the register bit that keeps the output running during
-relock is set.
-
-A restart timed by the logic alone is not enough at divide by 2 and 4. With N
-even, the reference's falling edge has the same phase against the DCO edges as
-its rising edge, and the clock-tree and output-cell delays move with corner, so
-the restart can be taken one DCO edge early or late while the detector, which
-watches the undivided replica, still reports lock. The rule for the next
-version is that the logic only arms the restart, and the post-divider takes the
-rising edge of ref_pd with falling edges of fb_pd and starts a fixed DCO count
-later. That circuit and its bench at ratios 2 and 4 are not built yet.
+The rise latch has one more input, run, from pdiv_restart. While run is low the
+rise latch loads 0 in every ratio, so q stops low after the pulse in progress
+and last clears one edge later. The first rising dl_out edge after run rises
+gives the first rising edge of q. run only changes just after a rising dl_out
+edge, while the rise latch is closed, so q never carries a short pulse when
+run moves.
 
 The gate follows the flop. gate is latched while q is low and ANDed with q
 (a latch and a NOR of q_b and gate_b), so a gate change at any phase only takes
@@ -90,13 +80,75 @@ replica's q and q_b stand for the core's latch loads on those nodes. When the
 detector lines up fb_pd with ref_pd, the reference buffer's delay cancels and
 clk_out at the pin lines up with ref_in at the pin.
 
+Restart
+~~~~~~~
+
+At divide by 2 and 4 the divider's phase must be set against the reference,
+because the detector only sees the undivided replica. A divider that starts one
+DCO edge early or late puts every clk_out edge 156 ps off at 6.4 GHz while the
+loop still reports lock. We therefore take the phase from ref_pd and fb_pd
+themselves, which the detector holds within its window of each other, and never
+from a logic-timed edge.
+
+pdiv_restart samples ref_pd on every falling edge of fb_pd, half a DCO period
+clear of the aligned rising edges, and passes the sample down three flops
+clocked by fb_pd's rising edge. When the sample changes from 0 to 1, seen2 and
+not seen3 are both high for one fb_pd period, two periods after the aligned
+edge. We call this the slot. Two flops clocked from dl_out_b (about 25 ps after
+dl_out at tt) act only on slots:
+
+- armed takes the value of restart at every slot.
+- run takes the value of armed at every slot where restart is high, and keeps
+  its value otherwise.
+
+The first slot after restart rises therefore clears run and sets armed, and the
+next slot, one reference cycle later, sets run. run stays low for a whole
+reference cycle before that, so q and last are both cleared in every ratio. The
+slot is taken on the dl_out edge three DCO periods after the aligned edge
+(E0 + 3T), and the core gives its first q edge on the next one (E0 + 4T). Four
+DCO periods is a whole number of output periods at divide by 1, 2 and 4, so the
+output is in phase with the aligned edge, and because 2N/P is an integer an
+output edge falls on every second reference edge from then on. run keeps its
+value when restart falls, so the logic can drop restart after two reference
+cycles or hold it. A new restart goes through the clear and the set again.
+
+For example, at N = 16 and divide by 4, the logic raises restart 50 ps after
+reference edge R0. The slot of R0 clears run, the slot of R1 sets it, and the
+first q edge is E0 + 4T after R1, so the first clk_out edge comes 20 DCO
+periods after R0, within the detector's window of the output grid. The logic
+opens the gate two reference cycles after restart rises (R2), after that first
+edge, and from then on clk_out has an edge on every reference edge.
+
+The fb_pd side uses true single-phase clock flops. The two flops on the dl_out
+side are static master-slave flops, because a single-phase flop's output dips
+for a few picoseconds at its clock edge while it holds a one, and run feeds back
+into its own input gate and drives the core.
+
+The design rests on three timing rules:
+
+- ref_pd's rising edge must lie within about a third of a DCO period of
+  fb_pd's, which is true once the controller holds. The logic only raises
+  restart then.
+- restart must settle within two and a half DCO periods of the reference edge
+  that launches it (390 ps at 6.4 GHz), so that it never moves near a slot, and
+  must stay high until the second slot.
+- The slot crosses from fb_pd to the dl_out side through one flop, so fb_pd's
+  delay behind dl_out (the replica delay, 51 ps at tt and 72 ps at ss) plus a
+  flop and two gates must fit in one DCO period. The dl_out-side clock is
+  delayed by three small inverters to sit in the middle of the slot.
+
+ref_pd and fb_pd each drive one 2-fin inverter in pdiv_restart, so the loads
+that the phase detector's balance depends on stay equal. The clock inverter on
+dl_out_b is a common path of the core and the replica.
+
 ===========  =========  ==================================================
 Port         Direction  Function
 ===========  =========  ==================================================
 dl_out       in         delay line output, 4.0 to 6.4 GHz
 ratio1, 0    in         0, 1, 2 divide by 1, 2, 4 (3 runs as divide by 4)
-restart      in         active high, synchronous load of the start state
+restart      in         high arms the restart (a level, from the logic)
 gate         in         0 holds clk_pre low between pulses
+ref_pd       in         reference from ref_buffer, sampled by the restart
 clk_pre      out        divided clock to out_buffer
 fb_pd        out        undivided replica to the phase detector
 vdd, vss     supply
