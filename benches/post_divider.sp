@@ -16,14 +16,12 @@ Ndl_p dl_out dl_drive vdd vdd pmos_lvt l=20n nfin=4
 Ndl_n dl_out dl_drive 0 0 nmos_lvt l=20n nfin=4
 cdl dl_out 0 {cwire*cap_scale}
 
-* logic outputs: ratio, restart high before the first reference edge, gate off and on twice at unrelated phases.
-* armed starts low, as it is after any slot with restart low, so the first slot clears run and the second sets it.
+* logic outputs: ratio, restart high before the first reference edge, gate off and on twice at unrelated phases
 vr1 ratio1_src 0 {r1*vdd}
 vr0 ratio0_src 0 {r0*vdd}
 rr1 ratio1_src ratio1 50
 rr0 ratio0_src ratio0 50
-vrestart restart_src 0 pwl(0 0 110p 0 125p {vdd})
-.ic v(xdut.xrestart.armed)=0
+vrestart restart_src 0 pwl(0 0 500p 0 515p {vdd})
 rrestart restart_src restart 50
 vgate gate_src 0 pwl(0 {vdd} 6830p {vdd} 6850p 0 8570p 0 8590p {vdd} 9410p {vdd} 9430p 0 11180p 0 11200p {vdd})
 rgate gate_src gate 50

@@ -80,8 +80,8 @@ save v(ref_in) v(ref_pd) v(fb_pd) v(dl_out) v(clk_out) v(restart) v(xdut.run) v(
 + v(xdut.xrestart.start_b) v(xdut.xrestart.dl_ck)
 
 * place ref_pd: fb_pd's edge and the ref_src to ref_pd delay, from a short first run
-tran 1p 1.1n
-let half = v(vdd)[0]/2
+tran 1p 1.1n 0 1p uic
+let half = v(vdd)[length(time)-1]/2
 let fb_edge = -1
 let pd_edge = -1
 meas tran fb_edge when v(fb_pd)=$&half rise=1 td=650p
@@ -119,14 +119,14 @@ foreach divide 2 4
     let td_new = $fb_edge + $place*1e-12 - $ref_path
     alterparam ref_td = $&td_new
     reset
-    tran 1p $&stop_time
+    tran 1p $&stop_time 0 1p uic
     if time[length(time)-1] < stop_time - 1e-12
       echo "restart: run ended early"
       quit 1
     end
     let out_period = $divide*dco
-    let half = v(vdd)[0]/2
-    let low = 0.1*v(vdd)[0]
+    let half = v(vdd)[length(time)-1]/2
+    let low = 0.1*v(vdd)[length(time)-1]
 
     * placement reached, reference edge and the release of run at the second slot
     let ref_edge = -1
@@ -173,13 +173,14 @@ foreach divide 2 4
     let late_margin = (take - pulse)/1e-12
     let early_margin = (pulse - take + dco)/1e-12
 
-    * clk_out: nothing until four DCO periods after the third reference edge, then one edge
-    * each output period to the end, through the fall of restart, and no short pulse
+    * clk_out from 0.3 ns, once the supply is up: nothing until four DCO periods after the third
+    * reference edge, then one edge each output period to the end, through the fall of restart,
+    * and no short pulse
     let errors = 0
     let first = -1
     let after = -1
     let previous = -1
-    let cursor = 0
+    let cursor = 300e-12
     let count = 0
     while cursor < stop_time
       let edge = -1
@@ -216,7 +217,7 @@ foreach divide 2 4
 
     * pulses that pass 10 % of the supply but not half of it
     let low_count = 0
-    let cursor = 0
+    let cursor = 300e-12
     while cursor < stop_time
       let edge = -1
       meas tran edge when v(clk_out)=$&low rise=1 td=$&cursor

@@ -97,7 +97,8 @@ not seen3 are both high for one fb_pd period, two periods after the aligned
 edge. We call this the slot. Two flops clocked from dl_out_b (about 25 ps after
 dl_out at tt) act only on slots:
 
-- armed takes the value of restart at every slot.
+- armed is set by a slot while restart is high, and cleared whenever restart
+  is low.
 - run takes the value of armed at every slot where restart is high, and keeps
   its value otherwise.
 
@@ -115,7 +116,7 @@ cycles or hold it. A new restart goes through the clear and the set again.
 For example, at N = 16 and divide by 4, the logic raises restart 50 ps after
 reference edge R0. The slot of R0 clears run, the slot of R1 sets it, and the
 first q edge is E0 + 4T after R1, so the first clk_out edge comes 20 DCO
-periods after R0, within the detector's window of the output grid. The logic
+periods after R0, give or take the detector's window. The logic
 opens the gate two reference cycles after restart rises (R2), after that first
 edge, and from then on clk_out has an edge on every reference edge.
 
@@ -126,16 +127,17 @@ into its own input gate and drives the core.
 
 The design rests on three timing rules:
 
-- ref_pd's rising edge must lie within about a third of a DCO period of
-  fb_pd's, which is true once the controller holds. The logic only raises
-  restart then.
+- ref_pd's rising edge must lie well inside half a DCO period of fb_pd's,
+  which is true once the controller holds. The logic only raises restart then.
+  The bench places it 15 ps either side.
 - restart must settle within two and a half DCO periods of the reference edge
   that launches it (390 ps at 6.4 GHz), so that it never moves near a slot, and
   must stay high until the second slot.
 - The slot crosses from fb_pd to the dl_out side through one flop, so fb_pd's
   delay behind dl_out (the replica delay, 51 ps at tt and 72 ps at ss) plus a
-  flop and two gates must fit in one DCO period. The dl_out-side clock is
-  delayed by three small inverters to sit in the middle of the slot.
+  flop and three gates must fit in one DCO period. The dl_out-side clock comes
+  through three small inverters, so that it samples near the middle of the
+  slot.
 
 ref_pd and fb_pd each drive one 2-fin inverter in pdiv_restart, so the loads
 that the phase detector's balance depends on stay equal. The clock inverter on
@@ -174,44 +176,46 @@ Device counts
 Block                                         Devices
 ============================================  =======
 ref_buffer                                    8
-pdiv_core                                     56
+pdiv_core                                     54
+pdiv_restart                                  106
 pdiv_replica                                  17
 out_buffer (each)                             4
 pdiv_refcopy                                  4
-post_divider level (core, replica branch)     81
-ref_buffer, post_divider and out_buffer       93
+post_divider level (core, restart, replica)   185
+ref_buffer, post_divider and out_buffer       197
 ============================================  =======
 
 Results
 -------
 
 All figures are from the schematic at tt (0.70 V, 25 C), from
-``signoff sim`` of each testbench at the typical corner only. dl_out comes from
-a 4-fin inverter driven at 6.4 GHz, the reference from 50 ohm with 20 ps edges,
-and ref_pd and fb_pd each drive a 2-fin flop input and a 2-fin element input
-(an assumed equivalent of the phase detector's inputs).
+``signoff sim`` of each testbench at the typical corner only. In the
+post_divider testbench dl_out comes from a 4-fin inverter driven at 6.4 GHz,
+the reference from 50 ohm with 20 ps edges, and ref_pd and fb_pd each drive a
+2-fin flop input and a 2-fin element input (an assumed equivalent of the phase
+detector's inputs).
 
-=======================================  ========  ===========
-Figure                                   Value     Testbench
-=======================================  ========  ===========
-ref_in to ref_pd, rising                 9.1 ps    ref_buffer
-ref_in to ref_pd, falling                9.8 ps    ref_buffer
-ref_in to ref_clk, rising                11.9 ps   ref_buffer
-ref_pd rise / fall (10 to 90 %)          6.5 / 5.2 ps   ref_buffer
-ref_clk rise / fall (10 to 90 %)         8.6 / 7.6 ps   ref_buffer
-ratio errors (1, 2, 4)                   0         post_divider
-dl_out to clk_out, divide by 1, 2, 4     39.4, 39.7, 39.8 ps  post_divider
-mode skew                                0.33 ps   post_divider
-replica skew (divide by 1)               -1.4 ps   post_divider
-first output edge after restart          0.46 to 0.47 input periods  post_divider
-gate runts, pulses while gated           0, 0      post_divider
-clk_pre to clk_out, rising               18.3 ps   out_buffer
-clk_out rise / fall (10 to 90 %, 20 fF)  20.6 / 17.0 ps  out_buffer
-=======================================  ========  ===========
+=======================================  ===================  ============
+Figure                                   Value                Testbench
+=======================================  ===================  ============
+ref_in to ref_pd, rising                 9.1 ps               ref_buffer
+ref_in to ref_pd, falling                9.8 ps               ref_buffer
+ref_in to ref_clk, rising                11.9 ps              ref_buffer
+ref_pd rise / fall (10 to 90 %)          6.5 / 5.2 ps         ref_buffer
+ref_clk rise / fall (10 to 90 %)         8.6 / 7.6 ps         ref_buffer
+ratio errors (1, 2, 4)                   0                    post_divider
+dl_out to clk_out, divide by 1, 2, 4     39.7, 40.0, 40.0 ps  post_divider
+mode skew                                0.36 ps              post_divider
+replica skew (divide by 1)               -1.5 ps              post_divider
+first output edge after 2nd ref_in edge  3.97 DCO periods     post_divider
+gate runts, pulses while gated           0, 0                 post_divider
+clk_pre to clk_out, rising               18.3 ps              out_buffer
+clk_out rise / fall (10 to 90 %, 20 fF)  20.6 / 17.0 ps       out_buffer
+=======================================  ===================  ============
 
 The replica skew is clk_out's rising edge minus (fb_pd's rising edge minus the
 ref_in to ref_pd delay) for the same dl_out edge. A negative value means the
-replica is slow, so the loop would place clk_out 1.4 ps early. The budget for
+replica is slow, so the loop would place clk_out 1.5 ps early. The budget for
 replica and reference buffer mismatch is 8 ps.
 
 The gate test switches gate off and on twice in each ratio, at phases not
@@ -220,12 +224,44 @@ without reaching 50 %, or whose high time at 50 % is under 0.4 of the output
 period. A leak is a pulse that starts more than one output period after gate
 falls and before it rises again.
 
+The restart testbench runs N = 16 at divide by 2 and 4. dl_out comes from the
+delay line's output stage (dl_output) driven at 6.4 GHz through a 2-fin
+inverter, and the phase detector itself loads ref_pd, fb_pd and dl_out. A short
+first run measures fb_pd's edge and the reference path, and each case then
+places ref_pd's rising edge 15 ps before or 15 ps after fb_pd's. That covers
+both ends of the detector's window (-15 to +1 ps with 6.4 GHz feedback at tt)
+with either sign. restart is high for two reference cycles from 50 ps after the
+second reference edge, and falls while clk_out runs. The gate opens between the
+slot that clears run and the one that sets it, so the first clk_out edge is the
+restart's own. The offset is the first clk_out edge against the grid of output
+periods that starts at ref_in's edge, and an edge error is a clk_out edge
+before the first one that is due, a period that is not the output period, a
+short pulse, or an output that stops.
+
+==================================================  ================  =========
+Figure                                              Value             Testbench
+==================================================  ================  =========
+first clk_out edge after the first ref_in edge      36.09 / 35.90 T   restart
+offset of that edge from the output grid            +14.3 / -15.7 ps  restart
+largest offset (row limit 78 ps)                    15.7 ps           restart
+edge errors, four cases                             0                 restart
+slot after the previous / before the sampling edge  66 / 90 ps        restart
+run after / before the dl_out edges around it       34 / 122 ps       restart
+==================================================  ================  =========
+
+The first two rows give ref_pd 15 ps before / after fb_pd, and divide by 2 and
+4 gave the same figures to 0.02 ps. T is the DCO period. The offset follows the
+placement, with the replica skew added, which is what the loop gives once the
+detector holds. A capture one DCO edge early or late
+would show as an offset near 156 ps and as 35 or 37 periods.
+
 Not done
 --------
 
-Only tt was run. The ss and ff corners, both temperature ends, the crossings,
-mismatch and doubled wire loads have not been simulated for these blocks, so
-the replica skew across corners and the hold time of the dynamic nodes at
-125 C are not yet measured. The phase detector's real input load was not
-available and is represented by two 2-fin inverters. Metastability of restart
-and gate against dl_out has not been simulated.
+Only tt is recorded here. The ss and ff corners, both temperature ends, the
+crossings, mismatch and doubled wire loads have not been simulated for these
+blocks, so the replica skew across corners and the hold time of the dynamic
+nodes at 125 C are not yet measured. The post_divider testbench represents the
+phase detector's input load by two 2-fin inverters. Metastability of gate
+against dl_out, and of restart when it changes near a slot, has not been
+simulated, and the restart testbench runs 6.4 GHz only.
