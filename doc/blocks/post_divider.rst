@@ -188,8 +188,8 @@ ref_buffer, post_divider and out_buffer       197
 Results
 -------
 
-All figures are from the schematic at tt (0.70 V, 25 C), from
-``signoff sim`` of each testbench at the typical corner only. In the
+Figures are from the schematic at tt (0.70 V, 25 C), from ``signoff sim`` of
+each testbench, unless a corner is named. In the
 post_divider testbench dl_out comes from a 4-fin inverter driven at 6.4 GHz,
 the reference from 50 ohm with 20 ps edges, and ref_pd and fb_pd each drive a
 2-fin flop input and a 2-fin element input (an assumed equivalent of the phase
@@ -255,13 +255,30 @@ placement, with the replica skew added, which is what the loop gives once the
 detector holds. A capture one DCO edge early or late
 would show as an offset near 156 ps and as 35 or 37 periods.
 
+The restart testbench was also run at ss (0.665 V, 125 C) and ff (0.735 V,
+-40 C). The margins were the same in all four cases of a corner, and every case
+gave its first clk_out edge 36 DCO periods after the first reference edge, as at
+tt.
+
+======  ==============  ===========  ====================  ===================
+Corner  Largest offset  Edge errors  Slot after / before   run after / before
+======  ==============  ===========  ====================  ===================
+tt      15.7 ps         0            66 / 90 ps            34 / 122 ps
+ss      17.7 ps         0            99 / 58 ps            48 / 108 ps
+ff      15.3 ps         0            48 / 108 ps           26 / 130 ps
+======  ==============  ===========  ====================  ===================
+
+At ss the slot reaches the start flop 58 ps before its sampling edge, since
+fb_pd trails dl_out by the replica delay. At ff run rises 26 ps after the dl_out
+edge that closes the rise latch, which is the hold side of the same crossing.
+
 Not done
 --------
 
-Only tt is recorded here. The ss and ff corners, both temperature ends, the
-crossings, mismatch and doubled wire loads have not been simulated for these
-blocks, so the replica skew across corners and the hold time of the dynamic
-nodes at 125 C are not yet measured. The post_divider testbench represents the
+Apart from the restart testbench at ss and ff, only tt is recorded here. The
+other testbenches at ss and ff, the crossings, mismatch and doubled wire loads
+have not been simulated for these blocks, so the replica skew across corners
+and the hold time of the dynamic nodes at 125 C are not yet measured. The post_divider testbench represents the
 phase detector's input load by two 2-fin inverters. Metastability of gate
 against dl_out, and of restart when it changes near a slot, has not been
 simulated, and the restart testbench runs 6.4 GHz only.
