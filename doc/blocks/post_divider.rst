@@ -94,8 +94,8 @@ pdiv_restart samples ref_pd on every falling edge of fb_pd, half a DCO period
 clear of the aligned rising edges, and passes the sample down three flops
 clocked by fb_pd's rising edge. When the sample changes from 0 to 1, seen2 and
 not seen3 are both high for one fb_pd period, two periods after the aligned
-edge. We call this the slot. Two flops clocked from dl_out_b (about 25 ps after
-dl_out at tt) act only on slots:
+edge. We call this the slot. Two flops clocked from dl_out_b through three
+small inverters act only on slots:
 
 - armed is set by a slot while restart is high, and cleared whenever restart
   is low.
@@ -135,9 +135,8 @@ The design rests on three timing rules:
   must stay high until the second slot.
 - The slot crosses from fb_pd to the dl_out side through one flop, so fb_pd's
   delay behind dl_out (the replica delay, 51 ps at tt and 72 ps at ss) plus a
-  flop and three gates must fit in one DCO period. The dl_out-side clock comes
-  through three small inverters, so that it samples near the middle of the
-  slot.
+  flop and three gates must fit in one DCO period. The inverters on the
+  dl_out side delay its clock, so that it samples near the middle of the slot.
 
 ref_pd and fb_pd each drive one 2-fin inverter in pdiv_restart, so the loads
 that the phase detector's balance depends on stay equal. The clock inverter on
