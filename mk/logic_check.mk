@@ -1,14 +1,58 @@
-# Logic testbench, reset test, synthesis and the figures for signoff
+# Logic lint, testbench, reset test, grid, synthesis and the figures for signoff
 
-.PHONY: logic-bench logic-reset logic-yosys
+LOGIC_MODELS := $(sort $(wildcard tb/models/*.sv))
+LOGIC_TB := $(LOGIC_MODELS) tb/logic_tb.sv
 
-# Closed-loop testbench in Icarus. Every case runs a fixed number of reference
-# cycles and the bench stops itself at a cycle limit, so a missing summary line
-# means a crash or a time-out.
-logic-bench: $(LOGIC_RTL) $(wildcard tb/models/*.sv) tb/logic_tb.sv
+# Width warnings are errors, every other warning is shown in the log
+LOGIC_LINT := verilator --lint-only -Wall -Wno-fatal -Werror-WIDTH -Werror-WIDTHEXPAND \
+  -Werror-WIDTHTRUNC -Werror-WIDTHCONCAT
+
+# The behavioural models and benches use blocking timing code on purpose
+LOGIC_LINT_TB := --timing -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-ZERODLY -Wno-TIMESCALEMOD -Wno-LATCH
+
+# Stock ASAP7 flow libraries: sequential, simple and inverter/buffer cells at tt
+ASAP7_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+ASAP7_VT ?= RVT
+ASAP7_TAG := $(patsubst %VT,%,$(ASAP7_VT))
+LOGIC_SEQ_LIB := $(ASAP7_NLDM)/asap7sc7p5t_SEQ_$(ASAP7_VT)_TT_nldm_220123.lib
+LOGIC_LIBERTY := $(LOGIC_SEQ_LIB) $(ASAP7_NLDM)/asap7sc7p5t_SIMPLE_$(ASAP7_VT)_TT_nldm_211120.lib.gz \
+  $(ASAP7_NLDM)/asap7sc7p5t_INVBUF_$(ASAP7_VT)_TT_nldm_220122.lib.gz
+LOGIC_DONT_USE := -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7*
+LOGIC_SYNTH := $(foreach lib,$(LOGIC_LIBERTY),read_liberty -lib $(lib);) \
+  read_slang $(LOGIC_RTL) --top corvale_logic; synth -top corvale_logic -flatten; \
+  dfflibmap -liberty $(LOGIC_SEQ_LIB) $(LOGIC_DONT_USE); \
+  abc $(foreach lib,$(LOGIC_LIBERTY),-liberty $(lib)) $(LOGIC_DONT_USE); opt_clean; \
+  hilomap -hicell TIEHIx1_ASAP7_75t_$(ASAP7_TAG) H -locell TIELOx1_ASAP7_75t_$(ASAP7_TAG) L; \
+  tee -o $(LOGIC_DIR)/yosys/stat.txt stat; tee -o $(LOGIC_DIR)/yosys/check.txt check -mapped
+
+.PHONY: logic-lint logic-bench logic-reset logic-grid logic-yosys logic-report
+
+# Verilator lint of the RTL, each model and both benches
+logic-lint: $(LOGIC_RTL) $(LOGIC_TB) tb/reset_tb.sv
+	@mkdir -p $(LOGIC_DIR)/lint
+	@rm -f $(LOGIC_DIR)/lint/*.log
+	@$(LOGIC_LINT) --top-module corvale_logic $(LOGIC_RTL) > $(LOGIC_DIR)/lint/rtl.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/lint/rtl.log; echo "lint of the RTL failed"; exit 1; }
+	@for model in $(LOGIC_MODELS); do \
+	  $(LOGIC_LINT) $(LOGIC_LINT_TB) --top-module $$(basename $$model .sv) $$model \
+	    > $(LOGIC_DIR)/lint/$$(basename $$model .sv).log 2>&1 || \
+	    { cat $(LOGIC_DIR)/lint/$$(basename $$model .sv).log; echo "lint of $$model failed"; exit 1; }; \
+	done
+	@$(LOGIC_LINT) $(LOGIC_LINT_TB) --top-module reset_tb $(LOGIC_RTL) tb/reset_tb.sv \
+	  > $(LOGIC_DIR)/lint/reset_tb.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/lint/reset_tb.log; echo "lint of the reset test failed"; exit 1; }
+	@$(LOGIC_LINT) $(LOGIC_LINT_TB) --top-module logic_tb $(LOGIC_RTL) $(LOGIC_TB) \
+	  > $(LOGIC_DIR)/lint/logic_tb.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/lint/logic_tb.log; echo "lint of the testbench failed"; exit 1; }
+	@grep -h '^%Warning' $(LOGIC_DIR)/lint/*.log | sort -u || true
+	@echo "lint: $$(grep -h '^%Warning' $(LOGIC_DIR)/lint/*.log | wc -l) warnings, no width warning"
+
+# Closed-loop testbench in Icarus. The bench stops itself at a cycle limit, so a
+# missing summary line means a crash or a time-out.
+logic-bench: logic-lint
 	mkdir -p $(LOGIC_DIR)/bench
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/bench/logic_tb.vvp -s logic_tb \
-	  $(LOGIC_RTL) $(wildcard tb/models/*.sv) tb/logic_tb.sv
+	  $(LOGIC_RTL) $(LOGIC_TB)
 	vvp -n $(LOGIC_DIR)/bench/logic_tb.vvp > $(LOGIC_DIR)/bench/logic_tb.log 2>&1; \
 	  status=$$?; cat $(LOGIC_DIR)/bench/logic_tb.log; test $$status -eq 0
 	@grep -q '^misses = [0-9][0-9]*$$' $(LOGIC_DIR)/bench/logic_tb.log || \
@@ -16,36 +60,79 @@ logic-bench: $(LOGIC_RTL) $(wildcard tb/models/*.sv) tb/logic_tb.sv
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/bench/logic_tb.log || \
 	  { echo "logic bench failed or printed no failures line"; exit 1; }
 
-logic-reset: $(LOGIC_RTL) tb/reset_tb.sv
+logic-reset: logic-lint
 	mkdir -p $(LOGIC_DIR)/reset
-	iverilog -g2012 -o $(LOGIC_DIR)/reset/reset_tb.vvp -s reset_tb $(LOGIC_RTL) tb/reset_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/reset/reset_tb.vvp -s reset_tb \
+	  $(LOGIC_RTL) tb/reset_tb.sv
 	vvp -n $(LOGIC_DIR)/reset/reset_tb.vvp > $(LOGIC_DIR)/reset/reset_tb.log 2>&1; \
 	  status=$$?; cat $(LOGIC_DIR)/reset/reset_tb.log; test $$status -eq 0
 	@grep -q '^reset_unknowns = 0$$' $(LOGIC_DIR)/reset/reset_tb.log || \
 	  { echo "reset test found unknown outputs or printed no count"; exit 1; }
 
-# One synthesis pass for a cell count; the flow itself lives under flow/
-logic-yosys: $(LOGIC_RTL)
-	mkdir -p $(LOGIC_DIR)/yosys
-	yosys -q -p "read_slang $(LOGIC_RTL) --top corvale_logic; synth -top corvale_logic; \
-	  tee -o $(LOGIC_DIR)/yosys/stat.txt stat" > $(LOGIC_DIR)/yosys/yosys.log 2>&1
-	grep -E '^ +[0-9]+ cells$$' $(LOGIC_DIR)/yosys/stat.txt
+# Every N and ratio from cold at tt, recorded in doc/logic_grid.rst, failures too
+logic-grid: logic-lint
+	mkdir -p $(LOGIC_DIR)/grid
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/grid/logic_tb.vvp -s logic_tb \
+	  $(LOGIC_RTL) $(LOGIC_TB)
+	vvp -n $(LOGIC_DIR)/grid/logic_tb.vvp +grid > $(LOGIC_DIR)/grid/grid.log 2>&1; \
+	  status=$$?; cat $(LOGIC_DIR)/grid/grid.log; test $$status -eq 0
+	@test $$(grep -c '^grid: ' $(LOGIC_DIR)/grid/grid.log) -eq 12 || \
+	  { echo "the grid run printed fewer than 12 rows"; exit 1; }
+	@grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_DIR)/grid/grid.log || \
+	  { echo "the grid run printed no failures line"; exit 1; }
+	@{ echo ".. Generated by make logic-grid from the logic testbench (tb/logic_tb.sv +grid); do not edit."; \
+	  echo; echo "Cold start over every N and ratio"; echo "================================="; echo; \
+	  echo "Each row is one cold start at the typical corner (10.8 ps elements, 600 ppm fine step"; \
+	  echo "at 6.4 GHz, 1.8 LSB carry): reset, a RATE write, then enable and start. The relock"; \
+	  echo "time runs from the start write to the lock flag, the error is the mean DCO frequency"; \
+	  echo "over the last 1024 reference cycles, and the windows are 40 windows of two reference"; \
+	  echo "cycles checked for 2N/P output edges and an edge within 40 ps of the reference."; \
+	  echo; echo "=== ===== ============= ========= =========== ============ ========"; \
+	  echo "N   Ratio Relock cycles Relock us Error (ppm) Bad windows  Failures"; \
+	  echo "=== ===== ============= ========= =========== ============ ========"; \
+	  awk '/^grid: / { printf "%-3s %-5s %-13s %-9s %-11s %-12s %s\n", $$2, $$3, $$4, $$5, $$6, $$7, $$8 }' \
+	    $(LOGIC_DIR)/grid/grid.log; \
+	  echo "=== ===== ============= ========= =========== ============ ========"; \
+	  echo; grep '^failures = ' $(LOGIC_DIR)/grid/grid.log | sed 's/^/Total: /'; \
+	  grep '^FAIL ' $(LOGIC_DIR)/grid/grid.log | sed 's/^/- /' ; } > doc/logic_grid.rst
+	@echo "wrote doc/logic_grid.rst"
 
-# Figures for signoff's logic bench. It exits non-zero only when a run crashed or
-# printed no summary, so that a failed self-check reaches signoff as a figure.
-.PHONY: logic-report
-logic-report: $(LOGIC_RTL) $(wildcard tb/models/*.sv) tb/logic_tb.sv tb/reset_tb.sv
-	@mkdir -p $(LOGIC_DIR)/report
+# Synthesis against the kit's Liberty; an unmapped cell fails
+logic-yosys: $(LOGIC_RTL)
+	@test -f $(LOGIC_SEQ_LIB) || { echo "no ASAP7 Liberty at $(ASAP7_NLDM)"; exit 1; }
+	mkdir -p $(LOGIC_DIR)/yosys
+	yosys -q -l $(LOGIC_DIR)/yosys/yosys.log -p "$(LOGIC_SYNTH)" > /dev/null 2>&1 || \
+	  { tail -20 $(LOGIC_DIR)/yosys/yosys.log; echo "synthesis did not run"; exit 1; }
+	@grep -E '^ +[0-9]+ cells$$' $(LOGIC_DIR)/yosys/stat.txt
+	@! grep 'unmapped internal cell' $(LOGIC_DIR)/yosys/check.txt || \
+	  { echo "unmapped cells after mapping to $(ASAP7_VT) ASAP7 cells"; exit 1; }
+	@echo "every cell mapped to $(ASAP7_VT) ASAP7 cells"
+
+# Figures for signoff's logic bench. It exits non-zero only when a run could not
+# be built or finish or printed no summary, so that a failed self-check reaches
+# signoff as a figure.
+logic-report: $(LOGIC_RTL) $(LOGIC_TB) tb/reset_tb.sv
+	@mkdir -p $(LOGIC_DIR)/report $(LOGIC_DIR)/yosys
+	@$(MAKE) -s logic-lint > $(LOGIC_DIR)/report/lint.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/report/lint.log >&2; echo "lint failed" >&2; exit 1; }
 	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/report/logic_tb.vvp -s logic_tb \
-	  $(LOGIC_RTL) $(wildcard tb/models/*.sv) tb/logic_tb.sv > $(LOGIC_DIR)/report/build.log 2>&1
-	@iverilog -g2012 -o $(LOGIC_DIR)/report/reset_tb.vvp -s reset_tb $(LOGIC_RTL) tb/reset_tb.sv \
-	  >> $(LOGIC_DIR)/report/build.log 2>&1
-	@vvp -n $(LOGIC_DIR)/report/logic_tb.vvp > $(LOGIC_DIR)/report/logic_tb.log 2>&1
-	@vvp -n $(LOGIC_DIR)/report/reset_tb.vvp > $(LOGIC_DIR)/report/reset_tb.log 2>&1
-	@grep -E '^(failures|misses) = [0-9]+$$' $(LOGIC_DIR)/report/logic_tb.log | sed 's/^/logic bench: /' >&2
-	@grep -E '^(failures|misses) = [0-9]+$$' $(LOGIC_DIR)/report/logic_tb.log | wc -l | grep -qx 2 || \
+	  $(LOGIC_RTL) $(LOGIC_TB) > $(LOGIC_DIR)/report/build.log 2>&1 && \
+	  iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/report/reset_tb.vvp -s reset_tb \
+	  $(LOGIC_RTL) tb/reset_tb.sv >> $(LOGIC_DIR)/report/build.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/report/build.log >&2; echo "the benches did not build" >&2; exit 1; }
+	@vvp -n $(LOGIC_DIR)/report/logic_tb.vvp > $(LOGIC_DIR)/report/logic_tb.log 2>&1 || true
+	@vvp -n $(LOGIC_DIR)/report/reset_tb.vvp > $(LOGIC_DIR)/report/reset_tb.log 2>&1 || true
+	@grep -E '^(FAIL|MISS) ' $(LOGIC_DIR)/report/logic_tb.log | sed 's/^/logic bench: /' >&2 || true
+	@test $$(grep -cE '^(failures|misses) = [0-9]+$$' $(LOGIC_DIR)/report/logic_tb.log) -eq 2 || \
 	  { echo "logic bench printed no summary, see $(LOGIC_DIR)/report/logic_tb.log" >&2; exit 1; }
-	@grep -cx 'reset_unknowns = [0-9]*' $(LOGIC_DIR)/report/reset_tb.log | grep -qx 1 || \
+	@test $$(grep -cx 'reset_unknowns = [0-9]*' $(LOGIC_DIR)/report/reset_tb.log) -eq 1 || \
 	  { echo "reset test printed no count, see $(LOGIC_DIR)/report/reset_tb.log" >&2; exit 1; }
+	@test -f $(LOGIC_SEQ_LIB) || { echo "no ASAP7 Liberty at $(ASAP7_NLDM)" >&2; exit 1; }
+	@yosys -q -l $(LOGIC_DIR)/yosys/yosys.log -p "$(LOGIC_SYNTH)" > /dev/null 2>&1 || \
+	  { echo "synthesis did not run, see $(LOGIC_DIR)/yosys/yosys.log" >&2; exit 1; }
+	@grep -qE '^ +[0-9]+ cells$$' $(LOGIC_DIR)/yosys/stat.txt || \
+	  { echo "synthesis printed no cell count" >&2; exit 1; }
 	@grep -E '^(failures|misses) = [0-9]+$$' $(LOGIC_DIR)/report/logic_tb.log
 	@grep -E '^reset_unknowns = [0-9]+$$' $(LOGIC_DIR)/report/reset_tb.log
+	@grep -E '^ +[0-9]+ cells$$' $(LOGIC_DIR)/yosys/stat.txt | awk '{ print "synth_cells = " $$1 }'
+	@echo "synth_unmapped = $$(grep -c 'unmapped internal cell' $(LOGIC_DIR)/yosys/check.txt)"

@@ -1,102 +1,144 @@
-// Closed-loop testbench of corvale_logic around behavioural analog blocks
+// Closed-loop testbench of corvale_logic, driven through its register port
 `timescale 1ps / 1fs
 
 module logic_tb;
 
   localparam real RefPeriod = 2500.0;
-  localparam real Element = 14.0;
-  localparam real ZeroPath = 40.0;
-  localparam int LockBudget = 800;
-  localparam int SweepBudget = 4000;
-  localparam int RateBudget = 600;
-  localparam int RateWindows = 40;
-  localparam int CycleLimit = 250000;
+  localparam real RefFrequency = 400.0e6;
+  localparam int CycleLimit = 400000;
+  localparam int LockBudget = 4000;
+  localparam int GateBudget = 256;
+  localparam int ErrorWindow = 1024;
+  localparam real ErrorLimitPpm = 500.0;
+  localparam real CalErrorLimitPpm = 10000.0;
+  localparam real AlignLimit = 40.0;
+  localparam int OutputWindows = 40;
+  localparam int HoldCycles = 20000;
+  localparam int ResidualWindow = 32;
+  localparam real Carry = 1.8;
+  localparam real TrackingRatioMin = 2.0;
 
-  // Stimulus and presets
-  logic       clk_ref = 1'b0;
-  logic       rst_n;
-  logic       clear = 1'b1;
-  logic [3:0] preset_coarse = '0;
-  logic [8:0] preset_fine = '0;
-  logic [5:0] preset_delay = '0;
-  logic [5:0] preset_m = 6'd11;
-  logic [1:0] preset_gear = '0;
-  logic       preset_load = 1'b1;
-  logic [4:0] n = 5'd16;
-  logic [1:0] ratio = '0;
+  localparam logic [2:0] AddrCtrl = 3'd0;
+  localparam logic [2:0] AddrRate = 3'd1;
+  localparam logic [2:0] AddrStatus = 3'd2;
+  localparam logic [2:0] AddrCoarse = 3'd3;
+  localparam logic [2:0] AddrFine = 3'd4;
+  localparam logic [2:0] AddrDelay = 3'd5;
+  localparam logic [15:0] CtrlEnable = 16'h0001;
+  localparam logic [15:0] CtrlStart = 16'h0002;
+  localparam logic [15:0] CtrlFreeRun = 16'h0004;
+  localparam logic [15:0] CtrlPreset = 16'h0008;
+  localparam logic [15:0] StatusLock = 16'h0001;
+  localparam logic [15:0] StatusLoss = 16'h0002;
+  localparam logic [15:0] StatusCalFail = 16'h0004;
+  localparam logic [15:0] StatusBadWrite = 16'h0008;
 
-  // DUT outputs and analog nets
+  // Register port and DUT outputs
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [2:0]  reg_addr = AddrStatus;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic        dco_en;
   logic [3:0]  coarse;
   logic [8:0]  fine;
   logic [39:0] sel, turn;
-  logic        req, sample, cal, lock, loss_of_lock, gate, restart;
-  logic [1:0]  nsel, ratio_out, gear;
-  logic        up, dn, early, late, strobe;
-  logic        dco, fb_i, fb_q, dl_out, clk_out;
-  real         phase_error;
+  logic        req, sample, cal, div_rst, restart, gate, lock, loss_of_lock, cal_fail;
+  logic [1:0]  nsel, ratio_out;
+  logic [2:0]  gear;
 
-  int failures = 0;
-  int misses = 0;
-  int cycle = 0;
-  int case_cycle = 0;
-  int out_edges = 0;
-  int previous_tap = -1;
-  int wraps_up = 0;
-  int wraps_down = 0;
-  real last_strobe_rise = -1.0;
+  // Analog nets
+  logic up, dn, early, late, strobe;
+  logic dco, fb_i, fb_q, dl_out, dl_ref, clk_out;
+  real  phase_error;
+
+  // Bookkeeping
+  int     failures = 0;
+  int     misses = 0;
+  int     cycle = 0;
+  string  case_name = "power-up";
+  string  reported[$];
+  logic   free_run_expected = 1'b0;
+  logic   quiet = 1'b1;
+  logic   preset_running = 1'b0;
+  int     gate_unlocked = 0;
+  int     lock_rises = 0;
+  int     loss_rises = 0;
+  logic   lock_seen = 1'b0;
+  logic   loss_seen = 1'b0;
+  int     out_edges = 0;
+  logic   recording = 1'b0;
+  real    out_rise[64];
+  int     out_rise_count = 0;
+  real    last_out_edge = -1.0;
+  int     previous_tap = -1;
+  int     wraps_up = 0;
+  int     wraps_down = 0;
+  real    worst_wrap = 0.0;
+  real    last_strobe_rise = -1.0;
+  int     band_restart = 0;
+  int     last_lock_cycle = -1;
+  real    last_error_ppm = 0.0;
+  int     last_bad_windows = -1;
+  int     coarse_min = 15;
+  int     coarse_max = 0;
+  int     case_wraps = 0;
+  real    corner_element = 10.8;
 
   always #(RefPeriod / 2.0) clk_ref = ~clk_ref;
 
   corvale_logic u_dut (
-    .clk_ref      (clk_ref),
-    .rst_n        (rst_n),
-    .up           (up),
-    .dn           (dn),
-    .early        (early),
-    .late         (late),
-    .strobe       (strobe),
-    .preset_coarse(preset_coarse),
-    .preset_fine  (preset_fine),
-    .preset_delay (preset_delay),
-    .preset_m     (preset_m),
-    .preset_gear  (preset_gear),
-    .preset_load  (preset_load),
-    .n            (n),
-    .ratio        (ratio),
-    .coarse       (coarse),
-    .fine         (fine),
-    .sel          (sel),
-    .turn         (turn),
-    .req          (req),
-    .sample       (sample),
-    .cal          (cal),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .gate         (gate),
-    .restart      (restart),
-    .nsel         (nsel),
-    .ratio_out    (ratio_out),
-    .gear         (gear)
+    .clk_ref     (clk_ref),
+    .rst_n       (rst_n),
+    .fb_clk      (fb_i),
+    .up          (up),
+    .dn          (dn),
+    .early       (early),
+    .late        (late),
+    .strobe      (strobe),
+    .reg_write   (reg_write),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
+    .dco_en      (dco_en),
+    .coarse      (coarse),
+    .fine        (fine),
+    .sel         (sel),
+    .turn        (turn),
+    .req         (req),
+    .sample      (sample),
+    .cal         (cal),
+    .nsel        (nsel),
+    .ratio_out   (ratio_out),
+    .div_rst     (div_rst),
+    .restart     (restart),
+    .gate        (gate),
+    .lock        (lock),
+    .loss_of_lock(loss_of_lock),
+    .cal_fail    (cal_fail),
+    .gear        (gear)
   );
 
   corvale_dco_model u_dco (
+    .en    (dco_en),
     .coarse(coarse),
     .fine  (fine),
     .clk   (dco)
   );
 
   corvale_divider_model u_divider (
-    .dco(dco),
-    .n  (n),
-    .i  (fb_i),
-    .q  (fb_q)
+    .dco (dco),
+    .nsel(nsel),
+    .rst (div_rst),
+    .i   (fb_i),
+    .q   (fb_q)
   );
 
   corvale_rfd_model u_rfd (
     .ref_clk(clk_ref),
     .i      (fb_i),
     .q      (fb_q),
-    .clear  (clear),
     .up     (up),
     .dn     (dn)
   );
@@ -106,15 +148,18 @@ module logic_tb;
     .sel   (sel),
     .turn  (turn),
     .req   (req),
-    .clear (clear),
+    .cal   (cal),
     .strobe(strobe),
-    .dl_out(dl_out)
+    .dl_out(dl_out),
+    .dl_ref(dl_ref)
   );
 
   corvale_pd_model u_pd (
     .ref_clk(clk_ref),
+    .dl_ref (dl_ref),
     .fb     (dl_out),
     .sample (sample),
+    .cal    (cal),
     .early  (early),
     .late   (late),
     .error  (phase_error)
@@ -122,238 +167,1000 @@ module logic_tb;
 
   corvale_post_divider_model u_post_divider (
     .dl_out (dl_out),
+    .ref_pd (clk_ref),
     .ratio  (ratio_out),
     .restart(restart),
     .gate   (gate),
     .clk_out(clk_out)
   );
 
+  // Failures and misses
+  // A check that keeps failing counts once a case, so one fault does not hide
+  // the others in the printout.
   task automatic fail(input string message);
     failures++;
-    if (failures <= 30) begin
-      $display("FAIL cycle %0d: %s", case_cycle, message);
-    end
+    if (failures <= 80) $display("FAIL %s, cycle %0d: %s", case_name, cycle, message);
   endtask
 
-  // Cycle counts and limit
+  task automatic fail_once(input string tag, input string message);
+    foreach (reported[k]) begin
+      if (reported[k] == {case_name, ":", tag}) return;
+    end
+    reported.push_back({case_name, ":", tag});
+    fail(message);
+  endtask
+
+  task automatic miss(input string message);
+    misses++;
+    $display("MISS %s: %s", case_name, message);
+  endtask
+
+  function automatic real absolute(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real target_frequency(input int n_value);
+    return RefFrequency * real'(n_value);
+  endfunction
+
+  function automatic logic [15:0] rate_word(input int n_value, input int r);
+    return {6'd0, 2'(r), 3'd0, 5'(n_value)};
+  endfunction
+
+  // Cycle count and limit
   always @(posedge clk_ref) begin
     cycle++;
-    case_cycle++;
     if (cycle > CycleLimit) begin
-      $display("logic_tb: cycle limit of %0d reached", CycleLimit);
+      $display("logic_tb: cycle limit of %0d reached in %s", CycleLimit, case_name);
       $finish;
     end
   end
 
-  always @(posedge clk_out) out_edges++;
+  // Lock, gate and gear rules
+  always @(posedge clk_ref) begin
+    if (lock === 1'b1 && !lock_seen) lock_rises++;
+    if (loss_of_lock === 1'b1 && !loss_seen) loss_rises++;
+    lock_seen = lock === 1'b1;
+    loss_seen = loss_of_lock === 1'b1;
+    if (lock === 1'b1 && gear < 3'd2) begin
+      fail_once("gear", $sformatf("lock asserted in gear index %0d", gear));
+    end
+    if (lock === 1'b1) preset_running = 1'b0;
+    if (gate === 1'b1 && lock !== 1'b1 && !free_run_expected && !preset_running && !quiet) begin
+      gate_unlocked++;
+      if (gate_unlocked > 4) fail_once("gate", "gate open for more than four cycles without lock");
+    end else begin
+      gate_unlocked = 0;
+    end
+    if (!quiet && (^{lock, loss_of_lock, cal_fail, gate, restart, coarse, fine, gear}) === 1'bx) begin
+      fail_once("unknown", $sformatf("%0t unknown on lock %b loss %b cal_fail %b gate %b restart %b coarse %b fine %b gear %b",
+                                     $realtime, lock, loss_of_lock, cal_fail, gate, restart, coarse, fine, gear));
+    end
+    if (band_restart > 0) begin
+      band_restart--;
+      if (band_restart == 0) begin
+        coarse_min = int'(coarse);
+        coarse_max = int'(coarse);
+      end
+    end
+    if (int'(coarse) < coarse_min) coarse_min = int'(coarse);
+    if (int'(coarse) > coarse_max) coarse_max = int'(coarse);
+  end
+
+  // Lock only with the frequency inside the controller's tracking rate, taken
+  // over the 32 cycles before the lock flag rises
+  longint lock_rises_at[33];
+  real    lock_times_at[33];
+  int     lock_snapshot = 0;
+  real    worst_lock_error = 0.0;
+  logic   lock_previous = 1'b0;
+
+  always @(posedge clk_ref) begin : lock_check
+    int  newest, oldest, n_value;
+    real error, limit;
+    newest = lock_snapshot % 33;
+    oldest = (lock_snapshot + 1) % 33;
+    lock_rises_at[newest] = u_dco.rises;
+    lock_times_at[newest] = u_dco.last_rise;
+    lock_snapshot++;
+    if (lock === 1'b1 && !lock_previous && !quiet && lock_snapshot > 33 &&
+        lock_rises_at[newest] - lock_rises_at[oldest] > 1) begin
+      n_value = 2 * int'(nsel) + 10;
+      error = 1.0e6 * absolute(real'(lock_rises_at[newest] - lock_rises_at[oldest]) * 1.0e12 /
+                               (lock_times_at[newest] - lock_times_at[oldest]) /
+                               target_frequency(n_value) - 1.0);
+      limit = 1.0e6 * u_line.element / (2.0 * RefPeriod);
+      if (error > worst_lock_error) worst_lock_error = error;
+      if (error > limit) begin
+        fail_once("false lock", $sformatf("lock rose with %0.0f ppm frequency error over 32 cycles, over the tracking rate of %0.0f ppm",
+                                          error, limit));
+      end
+    end
+    lock_previous = lock === 1'b1;
+  end
+
+  // Output edges, runt pulses
+  // A pulse may come from the setting before or after a change, so the
+  // shorter of the two half periods sets the limit.
+  real half_at_edge = 78.0;
+
+  always @(clk_out) begin : output_edges
+    real width, minimum, half;
+    int  ratio_now;
+    if ($realtime > 0.0) begin
+      width     = $realtime - last_out_edge;
+      ratio_now = 1 << ratio_out;
+      half      = real'(ratio_now) * u_dco.half_period;
+      minimum   = 0.6 * ((half < half_at_edge) ? half : half_at_edge);
+      if (!quiet && last_out_edge >= 0.0 && width < minimum) begin
+        fail_once("runt", $sformatf("clk_out pulse of %0.1f ps (at least %0.1f ps)", width,
+                                    minimum));
+      end
+      last_out_edge = $realtime;
+      half_at_edge  = half;
+      if (clk_out === 1'b1) begin
+        out_edges++;
+        if (recording) begin
+          out_rise[out_rise_count % 64] = $realtime;
+          out_rise_count++;
+        end
+      end
+    end
+  end
+
+  function automatic real nearest_out_rise(input real when);
+    real best;
+    best = 1.0e9;
+    for (int k = 0; k < 64 && k < out_rise_count; k++) begin
+      if (absolute(out_rise[k] - when) < best) best = absolute(out_rise[k] - when);
+    end
+    return best;
+  endfunction
 
   always @(posedge strobe) last_strobe_rise = $realtime;
 
-  // Self-checks on the code
-  // Every state of sel and turn must be thermometer codes with a turning point
-  // the signal can reach, and a make state may only span one element or M.
+  // Delay-line codes
+  // Every state must be a pair of thermometer codes with a reachable turning
+  // point, and it may change only on a strobe. While the output runs, a make
+  // state must hold the running tap, and a break state moves the tap by one
+  // element or wraps from an end by M with the requested step made as well.
   always @(sel or turn) begin : code_check
-    int span;
+    int  span, step, m;
+    real period, wrap_error;
     #0;
+    if (quiet) disable code_check;
     if (!u_line.path_ok) begin
-      fail($sformatf("gap in the delay path, sel tap %0d turn tap %0d", u_line.sel_tap,
-                     u_line.turn_tap));
+      fail_once("path", $sformatf("gap in the delay path, sel tap %0d turn tap %0d",
+                                  u_line.sel_tap, u_line.turn_tap));
     end
     for (int i = 0; i < 40; i++) begin
       if (sel[i] != (i < u_line.sel_tap) || turn[i] != (i >= u_line.turn_tap)) begin
-        fail("sel or turn is not a thermometer code");
+        fail_once("thermometer", "sel or turn is not a thermometer code");
         break;
       end
     end
-    span = u_line.sel_tap - u_line.turn_tap;
-    if (span != 0 && span != 1 && span != int'(preset_m)) begin
-      fail($sformatf("make state spans %0d elements", span));
-    end
     if (rst_n && $realtime != last_strobe_rise) begin
-      fail("code changed away from a strobe edge");
+      fail_once("strobe", "code changed away from a strobe edge");
     end
-    if (span == 0 && rst_n) begin
-      if (previous_tap >= 0 && u_line.sel_tap != previous_tap + 1 &&
-          u_line.sel_tap != previous_tap - 1 &&
-          !(previous_tap == 0 && u_line.sel_tap == int'(preset_m)) &&
-          !(previous_tap == 39 && u_line.sel_tap == 39 - int'(preset_m))) begin
-        fail($sformatf("tap moved from %0d to %0d", previous_tap, u_line.sel_tap));
+    span = u_line.sel_tap - u_line.turn_tap;
+    if (span == 0) begin
+      if (previous_tap >= 0 && (gate === 1'b1 || lock === 1'b1)) begin
+        step = u_line.sel_tap - previous_tap;
+        if (step > 1 && previous_tap == 0) begin
+          m = u_line.sel_tap + 1;
+          wraps_up++;
+          case_wraps++;
+        end else if (step < -1 && previous_tap == 39) begin
+          m = 40 - u_line.sel_tap;
+          wraps_down++;
+          case_wraps++;
+        end else begin
+          m = 0;
+          if (step > 1 || step < -1) begin
+            fail_once("tap", $sformatf("tap moved from %0d to %0d", previous_tap,
+                                       u_line.sel_tap));
+          end
+        end
+        if (m != 0) begin
+          period     = 1.0e12 / u_dco.frequency(coarse, fine);
+          wrap_error = absolute(real'(m) - period / u_line.element);
+          if (wrap_error > worst_wrap) worst_wrap = wrap_error;
+          if (wrap_error > 1.0) begin
+            fail_once("wrap", $sformatf("wrap by M = %0d where a period is %0.2f elements",
+                                        m, period / u_line.element));
+          end
+        end
       end
-      if (previous_tap == 0 && u_line.sel_tap == int'(preset_m)) wraps_up++;
-      if (previous_tap == 39 && u_line.sel_tap == 39 - int'(preset_m)) wraps_down++;
       previous_tap = u_line.sel_tap;
+    end else if (gate === 1'b1 && previous_tap >= 0 && u_line.turn_tap != previous_tap &&
+                 u_line.sel_tap != previous_tap) begin
+      fail_once("make", $sformatf("make state %0d..%0d does not hold the running tap %0d",
+                                  u_line.turn_tap, u_line.sel_tap, previous_tap));
     end
   end
 
-  always @(posedge clk_ref) begin
-    if (lock && gear < 2'd2) begin
-      fail($sformatf("lock asserted in gear index %0d", gear));
+  // Register port, as firmware drives it
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_ref);
+    reg_write = 1'b0;
+    reg_addr  = AddrStatus;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+    reg_addr = AddrStatus;
+  endtask
+
+  // Corners
+  // Each corner has its fine step at 6.4 GHz, and the corner cases place
+  // 6.4 GHz in the middle of the 1.8 LSB carry onto fine bit carry_bit of one
+  // band. The other cases run at tt with 6.4 GHz at fine code 200.3, off the carry and between two codes.
+  task automatic set_element(input real value);
+    u_line.set_element(value);
+    u_pd.window = value;
+  endtask
+
+  task automatic set_corner(input string name, input logic on_carry);
+    real ppm, step, x;
+    int  band, bit_index;
+    if (name == "ss") begin
+      corner_element = 15.0;
+      ppm = 906.0;
+      band = 0;
+      bit_index = 7;
+    end else if (name == "ff") begin
+      corner_element = 7.0;
+      ppm = 330.0;
+      band = 6;
+      bit_index = 8;
+    end else begin
+      corner_element = 10.8;
+      ppm = 600.0;
+      band = 2;
+      bit_index = 8;
     end
-  end
+    step = ppm * 256.0e-6;
+    if (on_carry) begin
+      x = (256.0 * real'(band) + real'(1 << bit_index) - 1.0 + Carry / 2.0) / 256.0;
+    end else begin
+      x = real'(band) + 200.3 / 256.0;
+    end
+    u_dco.gain          = step / (1.0 - step * x);
+    u_dco.top_frequency = 6.4e9 * (1.0 + u_dco.gain * x);
+    u_dco.carry         = Carry;
+    u_dco.carry_bit     = bit_index;
+    u_dco.coarse_weight = 256.0;
+    u_dco.scale         = 1.0;
+    set_element(corner_element);
+  endtask
 
-  function automatic real target_frequency(input int n_value);
-    return 400.0e6 * real'(n_value);
-  endfunction
-
-  function automatic int period_elements(input int n_value);
-    return int'(1.0e12 / target_frequency(n_value) / Element);
-  endfunction
-
-  // Band position x = coarse + fine / 256 that gives f with scale 1
-  function automatic real band_position(input real frequency);
-    return (u_dco.TopFrequency / frequency - 1.0) / u_dco.CoarseStep;
-  endfunction
-
-  // Restart the loop from presets. The first DCO edge leaves the line
-  // phase_elements ahead of a reference edge, and reset is released two
-  // reference cycles later at a falling edge.
-  task automatic start_case(input int c, input int f, input int d, input int m, input int g,
-                            input int n_value, input int r, input real scale,
-                            input real phase_elements);
-    real aligned;
-    rst_n      = 1'b0;
-    clear      = 1'b1;
-    u_dco.run  = 1'b0;
-    repeat (4) @(posedge clk_ref);
-    preset_coarse = 4'(c);
-    preset_fine   = 9'(f);
-    preset_delay  = 6'(d);
-    preset_m      = 6'(m);
-    preset_gear   = 2'(g);
-    n             = 5'(n_value);
-    ratio         = 2'(r);
-    u_dco.scale   = scale;
-    previous_tap  = -1;
-    aligned       = $realtime + 4.0 * RefPeriod;
-    u_dco.first_edge = aligned - ZeroPath - Element * real'(d) - Element * phase_elements;
-    u_dco.run = 1'b1;
-    @(posedge clk_ref);
-    clear = 1'b0;
+  // Reset and start
+  // The bench resets the logic between cases while the output runs, which a
+  // tile never does, so the output and code checks rest until it is released.
+  task automatic power_up;
+    quiet     = 1'b1;
+    rst_n     = 1'b0;
+    reg_write = 1'b0;
+    free_run_expected = 1'b0;
+    preset_running = 1'b0;
     repeat (4) @(posedge clk_ref);
     @(negedge clk_ref);
-    rst_n      = 1'b1;
-    case_cycle = 0;
+    rst_n = 1'b1;
+    previous_tap = -1;
+    repeat (2) @(posedge clk_ref);
+    quiet = 1'b0;
   endtask
 
-  // Case (a): N = 16, divide by 1, presets in gear 1, five elements early
-  task automatic case_lock;
-    real x;
-    int  c, f, m, lock_cycle;
-    x = band_position(target_frequency(16));
-    c = int'($floor(x - 0.5));
-    f = int'((x - real'(c)) * 256.0);
-    m = period_elements(16);
-    start_case(c, f, 20, m, 3, 16, 0, 1.0, 5.0);
+  task automatic begin_case(input string name);
+    case_name  = name;
+    case_wraps = 0;
+    coarse_min = 15;
+    coarse_max = 0;
+  endtask
+
+  // Band the search should hand to the loop: nearest at fine 256, or -1 on a near tie
+  function automatic int nearest_band(input int n_value);
+    real best, second, error;
+    int  band;
+    best   = 1.0e9;
+    second = 1.0e9;
+    band   = -1;
+    for (int c = 0; c < 16; c++) begin
+      error = absolute(u_dco.frequency(4'(c), 9'd256) / target_frequency(n_value) - 1.0);
+      if (error < best) begin
+        second = best;
+        best   = error;
+        band   = c;
+      end else if (error < second) begin
+        second = error;
+      end
+    end
+    return (second < 1.2 * best) ? -1 : band;
+  endfunction
+
+  // Wait for lock; with search set, also check the band handed to the loop,
+  // taken when the fine code first leaves 256 after holding it for 64 cycles.
+  task automatic wait_lock(input int n_value, input logic search, output int lock_cycle);
+    int  expected, held, chosen;
+    real start_error;
+    expected   = nearest_band(n_value);
+    held       = 0;
+    chosen     = -1;
     lock_cycle = -1;
-    while (case_cycle < LockBudget) begin
+    for (int k = 1; k <= LockBudget; k++) begin
       @(posedge clk_ref);
-      if (lock && lock_cycle < 0) lock_cycle = case_cycle;
-      if (lock_cycle >= 0 && !lock) fail("lock dropped in case a");
-      if (loss_of_lock) fail("loss_of_lock set in case a");
+      if (chosen < 0 && held >= 64 && fine != 9'd256) begin
+        chosen = int'(coarse);
+        start_error = u_dco.frequency(coarse, 9'd256) / target_frequency(n_value) - 1.0;
+      end
+      held = (fine == 9'd256) ? held + 1 : 0;
+      if (lock === 1'b1) begin
+        lock_cycle = k;
+        break;
+      end
     end
-    if (lock_cycle < 0) fail("case a did not lock");
-    $display("case a: N 16, divide by 1, coarse %0d fine %0d tap 20 M %0d, lock at cycle %0d, tap %0d, phase error %0.1f ps",
-             c, f, m, lock_cycle, u_line.sel_tap, phase_error);
-  endtask
-
-  // Case (b): frequency start error from -11 % to +11 % in gear 32
-  task automatic case_sweep;
-    real x, start_error, measured_error, final_error, worst_error;
-    int  c, m, gear_cycle, worst_gear_cycle;
-    x = band_position(target_frequency(16));
-    c = int'($floor(x - 0.5));
-    m = period_elements(16);
-    worst_gear_cycle = 0;
-    worst_error = 0.0;
-    $display("sweep: N 16, start coarse %0d fine 256, gear 32, budget %0d cycles", c, SweepBudget);
-    $display("sweep: start_error_pct gear1_cycle final_error_pct coarse fine");
-    for (int k = -22; k <= 22; k++) begin
-      start_error = 0.005 * real'(k);
-      u_dco.scale = 1.0;
-      start_case(c, 256, 20, m, 0, 16, 0,
-                 target_frequency(16) * (1.0 + start_error) / u_dco.frequency(4'(c), 9'd256), 0.0);
-      measured_error = u_dco.frequency(coarse, fine) / target_frequency(16) - 1.0;
-      if ($abs(measured_error - start_error) > 1.0e-6) begin
-        fail($sformatf("sweep start error %+0.4f %% instead of %+0.4f %%", 100.0 * measured_error,
-                       100.0 * start_error));
-      end
-      gear_cycle = -1;
-      while (case_cycle < SweepBudget) begin
-        @(posedge clk_ref);
-        if (gear == 2'd3 && gear_cycle < 0) gear_cycle = case_cycle;
-      end
-      final_error = u_dco.frequency(coarse, fine) / target_frequency(16) - 1.0;
-      if (gear_cycle < 0) begin
-        misses++;
-        $display("sweep: %+6.1f miss %+8.4f %0d %0d", 100.0 * start_error, 100.0 * final_error,
-                 coarse, fine);
+    if (search) begin
+      if (chosen < 0) begin
+        miss("the loop never left fine code 256, so the band choice was not seen");
       end else begin
-        $display("sweep: %+6.1f %5d %+8.4f %0d %0d", 100.0 * start_error, gear_cycle,
-                 100.0 * final_error, coarse, fine);
-        if (gear_cycle > worst_gear_cycle) worst_gear_cycle = gear_cycle;
+        $display("%s: band search handed band %0d to the loop (nearest %0d), start error %0.2f %%",
+                 case_name, chosen, expected, 100.0 * start_error);
+        if (expected >= 0 && chosen != expected) begin
+          fail($sformatf("band search handed band %0d, the nearest at fine 256 is %0d", chosen,
+                         expected));
+        end
       end
-      if ($abs(final_error) > $abs(worst_error)) worst_error = final_error;
     end
-    $display("sweep summary: 45 cases, misses %0d, latest gear 1 at cycle %0d, worst final error %+0.4f %%",
-             misses, worst_gear_cycle, 100.0 * worst_error);
+    last_lock_cycle = lock_cycle;
+    if (lock_cycle < 0) begin
+      fail($sformatf("no lock within %0d reference cycles", LockBudget));
+      $display("%s: relock time over %0d cycles", case_name, LockBudget);
+    end else begin
+      $display("%s: relock time %0d cycles (%0.2f us)", case_name, lock_cycle,
+               real'(lock_cycle) * RefPeriod * 1.0e-6);
+    end
   endtask
 
-  // Case (c): every N and ratio from presets, two elements late
-  task automatic case_rates;
+  task automatic cold_start(input int n_value, input int r, input logic [15:0] extra,
+                            output int lock_cycle);
+    power_up();
+    write_register(AddrRate, rate_word(n_value, r));
+    write_register(AddrCtrl, CtrlEnable | CtrlStart | extra);
+    wait_lock(n_value, 1'b1, lock_cycle);
+  endtask
+
+  // Preset start in gear 1 from a band position x = coarse + fine / 256
+  task automatic preset_start(input int n_value, input int r, input real x, input int tap,
+                              output int lock_cycle);
+    int  c, f, m;
+    c = int'($floor(x));
+    if (c > 15) c = 15;
+    f = int'((x - real'(c)) * 4096.0);
+    if (f > 511 * 16) f = 511 * 16;
+    m = int'(1.0e12 / target_frequency(n_value) / u_line.element);
+    power_up();
+    write_register(AddrCoarse, 16'(c));
+    write_register(AddrFine, 16'(f));
+    write_register(AddrDelay, {2'd0, 6'(m), 2'd0, 6'(tap)});
+    write_register(AddrRate, rate_word(n_value, r));
+
+    // A preset start runs the output from the preset codes, before lock, as the
+    // closed-loop runs need
+    preset_running = 1'b1;
+    write_register(AddrCtrl, CtrlEnable | CtrlStart | CtrlPreset);
+    band_restart = 2;
+    wait_lock(n_value, 1'b0, lock_cycle);
+  endtask
+
+  // Mean frequency error over the last ErrorWindow cycles of a case
+  task automatic measure_error(input int n_value, input int cycles, output real error_ppm);
+    longint rises;
+    real    start;
+    @(posedge clk_ref);
+    rises = u_dco.rises;
+    start = u_dco.last_rise;
+    repeat (cycles) @(posedge clk_ref);
+    if (u_dco.rises - rises < 2) begin
+      error_ppm = -1.0e6;
+    end else begin
+      error_ppm = 1.0e6 * (real'(u_dco.rises - rises) * 1.0e12 / (u_dco.last_rise - start) /
+                           target_frequency(n_value) - 1.0);
+    end
+  endtask
+
+  task automatic final_error(input int n_value, input real limit_ppm);
+    real error_ppm;
+    measure_error(n_value, ErrorWindow, error_ppm);
+    last_error_ppm = error_ppm;
+    $display("%s: final frequency error %0.1f ppm (limit %0.0f ppm, mean of the last %0d cycles)",
+             case_name, error_ppm, limit_ppm, ErrorWindow);
+    if (!(absolute(error_ppm) <= limit_ppm)) begin
+      fail($sformatf("final frequency error %0.1f ppm over %0.0f ppm", error_ppm, limit_ppm));
+    end
+  endtask
+
+  // Locked output: the gate opens, 2N/P edges in every two-cycle window, and
+  // one edge within AlignLimit of one of its two reference edges
+  task automatic check_output(input int n_value, input int r);
+    int  expected, count, bad_count, bad_align;
+    real half, first, second, worst;
+    logic [15:0] data;
+    for (int k = 0; k < GateBudget && gate !== 1'b1; k++) @(posedge clk_ref);
+    last_bad_windows = OutputWindows;
+    if (gate !== 1'b1) begin
+      fail($sformatf("gate still low %0d cycles after lock", GateBudget));
+      miss("output edges and alignment not checked, the gate never opened");
+      return;
+    end
+    if (nsel != 2'(n_value / 2 - 5)) fail($sformatf("nsel %0d for N %0d", nsel, n_value));
+    if (ratio_out != 2'(r)) fail($sformatf("ratio_out %0d for ratio code %0d", ratio_out, r));
+    read_register(AddrRate, data);
+    if (data[4:0] != 5'(n_value) || data[9:8] != 2'(r)) begin
+      fail($sformatf("RATE reads N %0d ratio code %0d", data[4:0], data[9:8]));
+    end
+    repeat (16) @(posedge clk_ref);
+    expected  = (2 * n_value) >> r;
+    half      = 0.5e12 / target_frequency(n_value);
+    bad_count = 0;
+    bad_align = 0;
+    worst     = 0.0;
+    recording = 1'b1;
+    @(posedge clk_ref);
+    #(half);
+    for (int w = 0; w < OutputWindows; w++) begin
+      count = out_edges;
+      @(posedge clk_ref);
+      first = $realtime;
+      #(half);
+      @(posedge clk_ref);
+      second = $realtime;
+      #(half);
+      if (out_edges - count != expected) bad_count++;
+      first  = nearest_out_rise(first);
+      second = nearest_out_rise(second);
+      if (second < first) first = second;
+      if (first > worst) worst = first;
+      if (first > AlignLimit) bad_align++;
+    end
+    recording = 1'b0;
+    $display("%s: %0d of %0d windows without %0d edges, %0d without an edge within %0.0f ps of the reference, worst %0.1f ps",
+             case_name, bad_count, OutputWindows, expected, bad_align, AlignLimit, worst);
+    last_bad_windows = bad_count + bad_align;
+    if (bad_count != 0) fail($sformatf("%0d windows without %0d edges", bad_count, expected));
+    if (bad_align != 0) fail($sformatf("%0d windows without an aligned edge", bad_align));
+  endtask
+
+  task automatic expect_status(input logic [15:0] mask, input logic [15:0] value,
+                               input string what);
+    logic [15:0] data;
+    read_register(AddrStatus, data);
+    if ((data & mask) != value) begin
+      fail($sformatf("STATUS reads %04h, expected %s", data, what));
+    end
+  endtask
+
+  // Cases
+
+  task automatic case_cold(input int n_value, input int r);
+    int lock_cycle, losses;
+    begin_case($sformatf("cold N %0d ratio %0d", n_value, 1 << r));
+    cold_start(n_value, r, 16'h0000, lock_cycle);
+    losses = loss_rises;
+    if (lock_cycle < 0) begin
+      miss("no lock, so the output and M were not checked");
+    end else begin
+      expect_status(StatusLock | StatusLoss | StatusCalFail, StatusLock, "lock alone");
+      check_m(n_value);
+      check_output(n_value, r);
+    end
+    final_error(n_value, ErrorLimitPpm);
+    held_since(losses);
+  endtask
+
+  // Calibration: M within one element of a DCO period
+  task automatic check_m(input int n_value);
+    logic [15:0] data;
+    real         elements;
+    read_register(AddrDelay, data);
+    elements = 1.0e12 / target_frequency(n_value) / u_line.element;
+    $display("%s: M reads %0d for %0.2f elements a period", case_name, data[13:8], elements);
+    if (absolute(real'(data[13:8]) - elements) > 1.0) begin
+      fail($sformatf("M reads %0d for %0.2f elements a period", data[13:8], elements));
+    end
+  endtask
+
+  // Lock, once reached, must hold to the end of the case
+  task automatic held_since(input int losses);
+    if (loss_rises != losses) begin
+      fail($sformatf("%0d losses of lock after the first lock", loss_rises - losses));
+    end
+  endtask
+
+  // Start errors left by the search, by moving the whole band table
+  task automatic case_search_sweep;
+    int lock_cycle, losses;
+    for (int k = -4; k <= 4; k++) begin
+      begin_case($sformatf("search sweep scale %0.3f", 1.0 + 0.025 * real'(k)));
+      set_corner("tt", 1'b0);
+      u_dco.scale = 1.0 + 0.025 * real'(k);
+      cold_start(16, 0, 16'h0000, lock_cycle);
+      losses = loss_rises;
+      final_error(16, ErrorLimitPpm);
+      held_since(losses);
+    end
+    set_corner("tt", 1'b0);
+  endtask
+
+  // Start errors in gear 1 from preset codes, which the gear must rise to pull in
+  task automatic case_preset_sweep;
+    int  lock_cycle, losses;
     real x;
-    int  c, f, m, lock_cycle, expected, count, bad_windows;
+    int  offsets[6] = '{-48, -16, -4, 4, 16, 48};
+    foreach (offsets[k]) begin
+      begin_case($sformatf("preset sweep %0d LSB", offsets[k]));
+      x = u_dco.position(target_frequency(16)) + real'(offsets[k]) / 256.0;
+      preset_start(16, 0, x, 20, lock_cycle);
+      losses = loss_rises;
+      $display("%s: start error %0.3f %%", case_name,
+               100.0 * (u_dco.position_frequency(x) / target_frequency(16) - 1.0));
+      final_error(16, ErrorLimitPpm);
+      held_since(losses);
+    end
+  endtask
+
+  // A line too short for one 4.0 GHz period. The band search and the frequency
+  // loop have run by then, so the error over the 256 cycles before cal_fail must
+  // be under 1 %. The DCO may be parked afterwards.
+  task automatic case_calibration_fails;
+    int     edges, flagged, lock_cycle;
+    longint rises[5];
+    real    times[5];
+    real    error_ppm;
+    begin_case("calibration fails");
+    set_element(6.0);
+    power_up();
+    write_register(AddrRate, rate_word(10, 0));
+    write_register(AddrCtrl, CtrlEnable | CtrlStart);
+    edges     = out_edges;
+    flagged   = -1;
+    error_ppm = 1.0e6;
+    for (int k = 1; k <= 6000; k++) begin
+      @(posedge clk_ref);
+      if (k % 64 == 0) begin
+        for (int j = 4; j > 0; j--) begin
+          rises[j] = rises[j - 1];
+          times[j] = times[j - 1];
+        end
+        rises[0] = u_dco.rises;
+        times[0] = u_dco.last_rise;
+      end
+      if (cal_fail === 1'b1 && flagged < 0) begin
+        flagged = k;
+        if (k >= 320 && rises[0] - rises[4] > 1) begin
+          error_ppm = 1.0e6 * (real'(rises[0] - rises[4]) * 1.0e12 / (times[0] - times[4]) /
+                               target_frequency(10) - 1.0);
+        end
+      end
+      if (lock === 1'b1) fail_once("lock", "lock asserted with a line shorter than a period");
+    end
+    $display("%s: line of 39 x 6.0 ps for a 250 ps period, cal_fail at cycle %0d, %0d clk_out edges",
+             case_name, flagged, out_edges - edges);
+    if (flagged < 0) fail("cal_fail never asserted");
+    if (out_edges != edges) fail($sformatf("%0d clk_out edges after a failed calibration",
+                                           out_edges - edges));
+    expect_status(StatusCalFail | StatusLock, StatusCalFail, "cal_fail without lock");
+    $display("%s: frequency error %0.1f ppm over the 256 cycles before cal_fail (limit %0.0f ppm)",
+             case_name, error_ppm, CalErrorLimitPpm);
+    if (!(absolute(error_ppm) <= CalErrorLimitPpm)) begin
+      fail($sformatf("frequency error %0.1f ppm before cal_fail", error_ppm));
+    end
+
+    begin_case("calibration recovers");
+    set_element(corner_element);
+    write_register(AddrCtrl, CtrlEnable | CtrlStart);
+    wait_lock(10, 1'b0, lock_cycle);
+    if (lock_cycle >= 0) begin
+      expect_status(StatusCalFail | StatusLock, StatusLock, "lock without cal_fail");
+      check_output(10, 0);
+    end else begin
+      miss("no lock after the line was mended, so the output was not checked");
+    end
+    final_error(10, ErrorLimitPpm);
+  endtask
+
+  // Refused writes keep the running setting
+  task automatic case_refused;
+    int lock_cycle;
+    logic [15:0] data;
+    int words[4][2] = '{'{15, 0}, '{8, 0}, '{18, 0}, '{16, 3}};
+    begin_case("refused writes");
+    cold_start(16, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock, so the refused writes were not tried in lock");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (64) @(posedge clk_ref);
+    foreach (words[k]) begin
+      write_register(AddrRate, rate_word(words[k][0], words[k][1]));
+      repeat (8) @(posedge clk_ref);
+      read_register(AddrStatus, data);
+      if (!data[3]) fail($sformatf("N %0d ratio code %0d not flagged", words[k][0], words[k][1]));
+      read_register(AddrRate, data);
+      if (data[4:0] != 5'd16 || data[9:8] != 2'd0) begin
+        fail($sformatf("RATE reads N %0d ratio %0d after refusing N %0d ratio code %0d",
+                       data[4:0], data[9:8], words[k][0], words[k][1]));
+      end
+      if (nsel != 2'd3 || ratio_out != 2'd0) begin
+        fail($sformatf("nsel %0d ratio_out %0d after refusing N %0d ratio code %0d", nsel,
+                       ratio_out, words[k][0], words[k][1]));
+      end
+      repeat (200) @(posedge clk_ref);
+      if (lock !== 1'b1 || gate !== 1'b1) fail($sformatf("lock or gate fell after refusing N %0d",
+                                                   words[k][0]));
+      write_register(AddrStatus, StatusBadWrite);
+      read_register(AddrStatus, data);
+      if (data[3]) fail("bad_write did not clear on a write of 1");
+      $display("%s: N %0d ratio code %0d refused, N 16 ratio 1 kept", case_name, words[k][0],
+               words[k][1]);
+    end
+    final_error(16, ErrorLimitPpm);
+  endtask
+
+  // Both end bands: lock near the end, drift the DCO past it so the fine code
+  // saturates, and check that lock does not come back while it is saturated,
+  // then drift back and relock
+  task automatic case_end_band(input logic top);
+    int   lock_cycle, n_value, rises, reads;
+    real  x, start_scale, end_scale;
+    logic [15:0] data;
+    begin_case(top ? "end band 15" : "end band 0");
+    n_value = top ? 10 : 16;
+    x = top ? 16.9 : 0.05;
+    u_dco.scale = target_frequency(n_value) * (1.0 + u_dco.gain * x) / u_dco.top_frequency;
+    cold_start(n_value, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock near the end band, so saturation was not reached from lock");
+      final_error(n_value, ErrorLimitPpm);
+      set_corner("tt", 1'b0);
+      return;
+    end
+    repeat (256) @(posedge clk_ref);
+    start_scale = u_dco.scale;
+    end_scale   = start_scale * (top ? 1.03 : 0.97);
+    for (int k = 1; k <= 4000; k++) begin
+      @(posedge clk_ref);
+      u_dco.scale = start_scale + (end_scale - start_scale) * real'(k) / 4000.0;
+    end
+    $display("%s: after the drift coarse %0d fine %0d, loss_of_lock %0d", case_name, coarse,
+             fine, loss_of_lock);
+    if (loss_rises == 0 && loss_of_lock !== 1'b1) fail("no loss of lock at the end of the range");
+    rises = lock_rises;
+    reads = 0;
+    for (int k = 0; k < 64; k++) begin
+      repeat (32) @(posedge clk_ref);
+      read_register(AddrStatus, data);
+      if (data[0]) reads++;
+    end
+    $display("%s: out of range for 2048 cycles, %0d lock rises, STATUS.lock read 1 %0d times of 64",
+             case_name, lock_rises - rises, reads);
+    if (lock_rises != rises || reads != 0) fail("lock came back with the DCO out of range");
+    u_dco.scale = start_scale;
+    write_register(AddrStatus, StatusLoss);
+    wait_lock(n_value, 1'b0, lock_cycle);
+    if (lock_cycle >= 0) check_output(n_value, 0);
+    final_error(n_value, ErrorLimitPpm);
+    set_corner("tt", 1'b0);
+  endtask
+
+  // Band hand-off whose coarse step misses 256 fine LSB by 2 %. A preset
+  // start at fine 440 with the target at fine 456 of the same band makes the
+  // loop step up through 448, where the code moves to the next band.
+  task automatic case_hand_off;
+    int lock_cycle, losses, band;
+    begin_case("hand-off 2 % short");
+    band = 2;
+    u_dco.coarse_weight = 256.0 * 1.02;
+    u_dco.scale = target_frequency(16) * (1.0 + u_dco.gain * (u_dco.capacitance(4'(band), 9'd456) / 256.0)) /
+                  u_dco.top_frequency;
+    losses = loss_rises;
+    preset_start(16, 0, real'(band) + 440.0 / 256.0, 20, lock_cycle);
+    repeat (1024) @(posedge clk_ref);
+    $display("%s: coarse %0d to %0d, fine %0d, %0d losses of lock", case_name, band, coarse, fine,
+             loss_rises - losses);
+    if (int'(coarse) != band + 1) fail($sformatf("coarse %0d after the hand-off, expected %0d",
+                                                 coarse, band + 1));
+    if (lock !== 1'b1) fail("not locked 1024 cycles after the hand-off");
+    if (loss_rises != losses) fail("loss of lock around the hand-off");
+    if (coarse_min < band || coarse_max > band + 1) begin
+      fail($sformatf("bands %0d to %0d reached the DCO, a search ran", coarse_min, coarse_max));
+    end
+    final_error(16, ErrorLimitPpm);
+    set_corner("tt", 1'b0);
+  endtask
+
+  // Relock with free_run: clk_out keeps running near its rate throughout
+  task automatic case_free_run;
+    int  lock_cycle, losses, held_band, count, bad, worst;
+    begin_case("relock with free_run");
+    cold_start(16, 0, CtrlFreeRun, lock_cycle);
+    free_run_expected = 1'b1;
+    if (lock_cycle < 0) begin
+      miss("no lock before the relock");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (256) @(posedge clk_ref);
+    held_band  = int'(coarse);
+    coarse_min = held_band;
+    coarse_max = held_band;
+    losses     = loss_rises;
+    u_dco.scale = u_dco.scale * 1.015;
+    bad   = 0;
+    worst = 0;
+    lock_cycle = -1;
+    for (int k = 0; k < LockBudget / 8; k++) begin
+      count = out_edges;
+      repeat (8) @(posedge clk_ref);
+      count = out_edges - count - 8 * 16;
+      if (count < 0) count = -count;
+      if (count > worst) worst = count;
+      if (count > 3) bad++;
+      if (loss_rises != losses && lock === 1'b1 && lock_cycle < 0) lock_cycle = 8 * (k + 1);
+    end
+    $display("%s: DCO 1.5 %% fast, %0d losses of lock, bands %0d to %0d (held %0d), worst window %0d edges off 128, relock by cycle %0d",
+             case_name, loss_rises - losses, coarse_min, coarse_max, held_band, worst, lock_cycle);
+    if (loss_rises == losses) miss("the step did not cause a loss of lock, so no relock was seen");
+    if (bad != 0) fail($sformatf("%0d windows of 8 cycles more than 3 edges off 128", bad));
+    if (coarse_min < held_band - 1 || coarse_max > held_band + 1) begin
+      fail("a band more than one away from the held band reached the DCO");
+    end
+    if (lock !== 1'b1) fail("not locked again");
+    final_error(16, ErrorLimitPpm);
+    free_run_expected = 1'b0;
+  endtask
+
+  // Elements slowing by 15 % over 10 us after lock. A DCO wander of 150 ppm
+  // with a period of 4000 cycles, a tenth of the tracking rate, moves the phase
+  // by about three DCO periods, so the line wraps in both directions during and
+  // after the slowdown and every wrap shows whether M followed.
+  task automatic case_slowdown;
+    int  lock_cycle, losses, wraps_before;
+    logic [15:0] data;
+    real period, base;
+    begin_case("elements 15 % slower");
+    cold_start(16, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock before the slowdown");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (256) @(posedge clk_ref);
+    losses     = loss_rises;
+    case_wraps = 0;
+    base       = u_dco.scale;
+    for (int k = 1; k <= 8000; k++) begin
+      @(posedge clk_ref);
+      if (k <= 4000) set_element(corner_element * (1.0 + 0.15 * real'(k) / 4000.0));
+      if (k == 4000) wraps_before = case_wraps;
+      u_dco.scale = base * (1.0 + 150.0e-6 * $sin(6.283185307 * real'(k) / 4000.0));
+      if (lock !== 1'b1) fail_once("held", "lock fell during the slowdown");
+    end
+    u_dco.scale = base;
+    period = 1.0e12 / target_frequency(16);
+    read_register(AddrDelay, data);
+    $display("%s: %0d wraps, %0d after the slowdown, M reads %0d for %0.2f elements a period, worst wrap %0.2f elements, %0d losses",
+             case_name, case_wraps, case_wraps - wraps_before, data[13:8],
+             period / u_line.element, worst_wrap, loss_rises - losses);
+    if (loss_rises != losses || lock !== 1'b1) fail("loss of lock during the slowdown");
+    if (case_wraps - wraps_before < 2) begin
+      miss("fewer than two wraps after the slowdown, so M tracking was not seen");
+    end else if (absolute(real'(data[13:8]) - period / u_line.element) > 1.0) begin
+      fail($sformatf("M reads %0d for %0.2f elements a period", data[13:8],
+                     period / u_line.element));
+    end
+    final_error(16, ErrorLimitPpm);
+    set_element(corner_element);
+  endtask
+
+  // Loss of lock: clk_out gated from the loss until the relock
+  task automatic case_loss;
+    int lock_cycle, edges, loss_cycle;
+    begin_case("loss of lock");
+    cold_start(16, 1, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock before the loss");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (256) @(posedge clk_ref);
+    u_dco.scale = u_dco.scale * 1.02;
+    loss_cycle = -1;
+    for (int k = 1; k <= 400 && loss_cycle < 0; k++) begin
+      @(posedge clk_ref);
+      if (loss_of_lock === 1'b1) loss_cycle = k;
+    end
+    if (loss_cycle < 0) begin
+      fail("no loss of lock after a 2 % step");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (4) @(posedge clk_ref);
+    edges = out_edges;
+    lock_cycle = -1;
+    for (int k = 1; k <= LockBudget; k++) begin
+      @(posedge clk_ref);
+      if (lock === 1'b1) begin
+        lock_cycle = k + 4;
+        break;
+      end
+    end
+    $display("%s: loss after %0d cycles, %0d clk_out edges until lock, relock time %0d cycles",
+             case_name, loss_cycle, out_edges - edges, lock_cycle);
+    if (out_edges != edges) fail("clk_out ran between the loss and the relock");
+    if (lock_cycle < 0) begin
+      fail("no relock after the loss");
+    end else begin
+      expect_status(StatusLoss | StatusLock, StatusLoss | StatusLock, "lock with loss_of_lock sticky");
+      write_register(AddrStatus, StatusLoss);
+      expect_status(StatusLoss, 16'h0000, "loss_of_lock cleared");
+      check_output(16, 1);
+    end
+    final_error(16, ErrorLimitPpm);
+  endtask
+
+  // Rate changes down and up, each relocking with clk_out gated
+  task automatic case_rates;
+    int lock_cycle, edges;
+    int steps[3][2] = '{'{10, 2}, '{14, 1}, '{16, 0}};
+    begin_case("rate change from N 16 ratio 1");
+    cold_start(16, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock before the rate changes");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (256) @(posedge clk_ref);
+    foreach (steps[k]) begin
+      begin_case($sformatf("rate change to N %0d ratio %0d", steps[k][0], 1 << steps[k][1]));
+      write_register(AddrRate, rate_word(steps[k][0], steps[k][1]));
+      repeat (4) @(posedge clk_ref);
+      edges = out_edges;
+      wait_lock(steps[k][0], 1'b0, lock_cycle);
+      if (out_edges != edges) fail($sformatf("%0d clk_out edges during the relock",
+                                             out_edges - edges));
+      if (lock_cycle >= 0) check_output(steps[k][0], steps[k][1]);
+      else miss("no relock, so the output was not checked");
+      final_error(steps[k][0], ErrorLimitPpm);
+      repeat (128) @(posedge clk_ref);
+    end
+  endtask
+
+  // Each corner's element and fine step with a 1.8 LSB carry at the lock point:
+  // hold for HoldCycles with no loss, and find the worst mean residual over
+  // ResidualWindow cycles against the tracking rate of one element per two cycles
+  task automatic case_corner(input string name);
+    int     lock_cycle, losses, drops, windows;
+    real    residual, worst, tracking, ratio_value, start;
+    longint rises;
+    begin_case($sformatf("corner %s hold", name));
+    set_corner(name, 1'b1);
+    $display("%s: element %0.1f ps, fine step %0.0f ppm at 6.4 GHz, carry %0.1f LSB at fine bit %0d",
+             case_name, corner_element, 1.0e6 * u_dco.gain / 256.0 * 6.4e9 / u_dco.top_frequency,
+             Carry, u_dco.carry_bit);
+    cold_start(16, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock, so the hold was not run");
+      final_error(16, ErrorLimitPpm);
+      set_corner("tt", 1'b0);
+      return;
+    end
+    losses  = loss_rises;
+    worst   = 0.0;
+    windows = 0;
+    @(posedge clk_ref);
+    rises = u_dco.rises;
+    start = u_dco.last_rise;
+    for (int k = 0; k < HoldCycles / ResidualWindow; k++) begin
+      drops = loss_rises;
+      repeat (ResidualWindow) @(posedge clk_ref);
+      residual = 1.0e6 * (real'(u_dco.rises - rises) * 1.0e12 / (u_dco.last_rise - start) /
+                          target_frequency(16) - 1.0);
+      rises = u_dco.rises;
+      start = u_dco.last_rise;
+      if (lock !== 1'b1) fail_once("held", "lock fell during the hold");
+      if (lock === 1'b1 && loss_rises == drops) begin
+        windows++;
+        if (absolute(residual) > worst) worst = absolute(residual);
+      end
+    end
+    tracking    = 1.0e6 * corner_element / (2.0 * RefPeriod);
+    ratio_value = (worst > 0.0) ? tracking / worst : 0.0;
+    $display("%s: %0d cycles held, %0d losses of lock, worst residual %0.0f ppm over %0d locked windows of %0d cycles, tracking %0.0f ppm, ratio %0.2f",
+             case_name, HoldCycles, loss_rises - losses, worst, windows, ResidualWindow, tracking,
+             ratio_value);
+    if (windows == 0) miss("no locked window, so the residual was not measured");
+    if (loss_rises != losses) fail($sformatf("%0d losses of lock during the hold",
+                                             loss_rises - losses));
+    if (ratio_value < TrackingRatioMin) begin
+      fail($sformatf("tracking ratio %0.2f under %0.1f", ratio_value, TrackingRatioMin));
+    end
+    final_error(16, ErrorLimitPpm);
+    set_corner("tt", 1'b0);
+  endtask
+
+  // Every N and ratio from cold, for the grid target
+  task automatic run_grid;
+    int earlier;
     for (int n_value = 10; n_value <= 16; n_value += 2) begin
       for (int r = 0; r <= 2; r++) begin
-        x = band_position(target_frequency(n_value));
-        c = int'($floor(x - 0.5));
-        f = int'((x - real'(c)) * 256.0);
-        m = period_elements(n_value);
-        start_case(c, f, 20, m, 3, n_value, r, 1.0, -2.0);
-        lock_cycle = -1;
-        while (case_cycle < RateBudget && lock_cycle < 0) begin
-          @(posedge clk_ref);
-          if (lock) lock_cycle = case_cycle;
-        end
-        if (nsel != 2'(n_value / 2 - 5)) fail($sformatf("nsel %0d for N %0d", nsel, n_value));
-        if (ratio_out != 2'(r)) fail($sformatf("ratio_out %0d for ratio %0d", ratio_out, r));
-        if (!gate) fail("gate low after a preset start");
-
-        // Output edges in windows of two reference cycles, from half a DCO
-        // period after a rising reference edge
-        expected    = 2 * n_value / (1 << r);
-        bad_windows = 0;
-        if (lock_cycle < 0) begin
-          fail($sformatf("N %0d ratio %0d did not lock in %0d cycles", n_value, r, RateBudget));
-        end else begin
-          @(posedge clk_ref);
-          #(0.5e12 / target_frequency(n_value));
-          for (int w = 0; w < RateWindows; w++) begin
-            count = out_edges;
-            @(posedge clk_ref);
-            @(posedge clk_ref);
-            #(0.5e12 / target_frequency(n_value));
-            if (out_edges - count != expected) bad_windows++;
-          end
-          if (bad_windows != 0) begin
-            fail($sformatf("N %0d ratio %0d: %0d of %0d windows without %0d edges", n_value, r,
-                           bad_windows, RateWindows, expected));
-          end
-          if (!lock || loss_of_lock) fail($sformatf("N %0d ratio %0d lost lock", n_value, r));
-        end
-        $display("case c: N %0d ratio %0d nsel %0d M %0d lock at cycle %0d, %0d edges a window, %0d bad windows",
-                 n_value, r, nsel, m, lock_cycle, expected, bad_windows);
+        earlier          = failures;
+        last_lock_cycle  = -1;
+        last_bad_windows = OutputWindows;
+        case_cold(n_value, r);
+        $display("grid: %0d %0d %0d %0.2f %0.1f %0d %0d", n_value, 1 << r, last_lock_cycle,
+                 real'(last_lock_cycle) * RefPeriod * 1.0e-6, last_error_ppm, last_bad_windows,
+                 failures - earlier);
       end
     end
   endtask
 
-  initial begin
-    case_lock();
-    case_rates();
-    case_sweep();
+  task automatic run_case(input string name);
+    if (name == "cold16_1") case_cold(16, 0);
+    else if (name == "cold16_2") case_cold(16, 1);
+    else if (name == "cold16_4") case_cold(16, 2);
+    else if (name == "cold10_1") case_cold(10, 0);
+    else if (name == "cold10_2") case_cold(10, 1);
+    else if (name == "cold10_4") case_cold(10, 2);
+    else if (name == "search") case_search_sweep();
+    else if (name == "preset") case_preset_sweep();
+    else if (name == "calibration") case_calibration_fails();
+    else if (name == "refused") case_refused();
+    else if (name == "band0") case_end_band(1'b0);
+    else if (name == "band15") case_end_band(1'b1);
+    else if (name == "handoff") case_hand_off();
+    else if (name == "freerun") case_free_run();
+    else if (name == "slowdown") case_slowdown();
+    else if (name == "loss") case_loss();
+    else if (name == "rates") case_rates();
+    else if (name == "tt") case_corner("tt");
+    else if (name == "ss") case_corner("ss");
+    else if (name == "ff") case_corner("ff");
+    else begin
+      case_name = name;
+      fail("no such case");
+    end
+  endtask
 
-    // A wrap check that saw no wrap proves nothing
-    $display("wraps checked: %0d up, %0d down", wraps_up, wraps_down);
-    if (wraps_up == 0 || wraps_down == 0) fail("no wrap in one direction was exercised");
+  // +only=NAME runs one case, +grid the grid of N and ratio
+  string only;
+  string names[20] = '{"cold16_1", "cold16_2", "cold16_4", "cold10_1", "cold10_2", "cold10_4",
+                       "search", "preset", "calibration", "refused", "band0", "band15",
+                       "handoff", "freerun", "slowdown", "loss", "rates", "tt", "ss", "ff"};
+
+  initial begin
+    set_corner("tt", 1'b0);
+    if ($test$plusargs("grid")) begin
+      run_grid();
+    end else if ($value$plusargs("only=%s", only)) begin
+      run_case(only);
+    end else begin
+      foreach (names[k]) run_case(names[k]);
+
+      // A wrap check that saw no wrap proves nothing
+      case_name = "whole run";
+      $display("wraps checked: %0d up, %0d down, worst wrap error %0.2f elements", wraps_up,
+               wraps_down, worst_wrap);
+      $display("worst frequency error at a lock flag: %0.0f ppm", worst_lock_error);
+      if (wraps_up == 0 || wraps_down == 0) fail("no wrap in one direction was exercised");
+    end
+    $display("cycles = %0d", cycle);
     $display("failures = %0d", failures);
     $display("misses = %0d", misses);
     $finish;

@@ -1,65 +1,81 @@
-// Reset test of corvale_logic: no output may be x or z after reset
+// Reset test of corvale_logic: no output bit may be unknown in or after reset
 `timescale 1ps / 1fs
 
 module reset_tb;
 
   localparam real RefPeriod = 2500.0;
+  localparam int OutputBits = 16 + 1 + 4 + 9 + 40 + 40 + 3 + 2 + 2 + 6 + 3;
 
   logic        clk_ref = 1'b0;
   logic        rst_n;
+  logic [2:0]  reg_addr = 3'd0;
+  logic [15:0] reg_rdata;
+  logic        dco_en;
   logic [3:0]  coarse;
   logic [8:0]  fine;
   logic [39:0] sel, turn;
-  logic        req, sample, cal, lock, loss_of_lock, gate, restart;
-  logic [1:0]  nsel, ratio_out, gear;
-  logic [99:0] outputs;
+  logic        req, sample, cal;
+  logic [1:0]  nsel, ratio_out;
+  logic        div_rst, restart, gate, lock, loss_of_lock, cal_fail;
+  logic [2:0]  gear;
+  logic [OutputBits-1:0] outputs;
   int          unknowns = 0;
+  int          checked = 0;
 
   always #(RefPeriod / 2.0) clk_ref = ~clk_ref;
 
-  // Detector inputs held low and strobe tied to req, as a line would return it
+  // Detectors quiet, no divided clock, strobe returned from req as a line would
   corvale_logic u_dut (
-    .clk_ref      (clk_ref),
-    .rst_n        (rst_n),
-    .up           (1'b0),
-    .dn           (1'b0),
-    .early        (1'b0),
-    .late         (1'b0),
-    .strobe       (req),
-    .preset_coarse(4'd5),
-    .preset_fine  (9'd300),
-    .preset_delay (6'd20),
-    .preset_m     (6'd11),
-    .preset_gear  (2'd3),
-    .preset_load  (1'b1),
-    .n            (5'd16),
-    .ratio        (2'd0),
-    .coarse       (coarse),
-    .fine         (fine),
-    .sel          (sel),
-    .turn         (turn),
-    .req          (req),
-    .sample       (sample),
-    .cal          (cal),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .gate         (gate),
-    .restart      (restart),
-    .nsel         (nsel),
-    .ratio_out    (ratio_out),
-    .gear         (gear)
+    .clk_ref     (clk_ref),
+    .rst_n       (rst_n),
+    .fb_clk      (1'b0),
+    .up          (1'b0),
+    .dn          (1'b0),
+    .early       (1'b0),
+    .late        (1'b0),
+    .strobe      (req),
+    .reg_write   (1'b0),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (16'h0000),
+    .reg_rdata   (reg_rdata),
+    .dco_en      (dco_en),
+    .coarse      (coarse),
+    .fine        (fine),
+    .sel         (sel),
+    .turn        (turn),
+    .req         (req),
+    .sample      (sample),
+    .cal         (cal),
+    .nsel        (nsel),
+    .ratio_out   (ratio_out),
+    .div_rst     (div_rst),
+    .restart     (restart),
+    .gate        (gate),
+    .lock        (lock),
+    .loss_of_lock(loss_of_lock),
+    .cal_fail    (cal_fail),
+    .gear        (gear)
   );
 
-  assign outputs = {coarse, fine, sel, turn, req, sample, cal, lock, loss_of_lock, gate, restart,
-                    nsel, ratio_out, gear};
+  assign outputs = {reg_rdata, dco_en, coarse, fine, sel, turn, req, sample, cal, nsel, ratio_out,
+                    div_rst, restart, gate, lock, loss_of_lock, cal_fail, gear};
 
+  // Every output bit, with reg_rdata read at every address
+  // Bits are compared against 0 and 1 one by one, since $isunknown on a wide
+  // concatenation misread in one Icarus run of the logic testbench.
   task automatic count_unknowns(input string phase);
-    int count = 0;
-    for (int i = 0; i < $bits(outputs); i++) begin
-      if ($isunknown(outputs[i])) count++;
-    end
-    if (count != 0) begin
-      $display("reset_tb: %0d unknown output bits %s: %b", count, phase, outputs);
+    int count;
+    count = 0;
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = 3'(address);
+      #1;
+      for (int i = 0; i < OutputBits; i++) begin
+        if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+      end
+      checked += OutputBits;
+      if (count != 0) begin
+        $display("reset_tb: unknown output bits %s, address %0d: %b", phase, address, outputs);
+      end
     end
     unknowns += count;
   endtask
@@ -68,15 +84,17 @@ module reset_tb;
   // which see no clock in reset, get their reset edge as in a real power-up.
   initial begin
     #1 rst_n = 1'b0;
+    count_unknowns("at the reset edge");
     repeat (4) @(posedge clk_ref);
     count_unknowns("in reset");
     @(negedge clk_ref);
     rst_n = 1'b1;
-    repeat (6) begin
+    repeat (8) begin
       @(posedge clk_ref);
       #(RefPeriod / 4.0);
       count_unknowns("after release");
     end
+    $display("reset_tb: %0d output bits a check, %0d bits checked", OutputBits, checked);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end

@@ -1,14 +1,17 @@
 Loop logic
 ==========
 
-The logic closes both loops in the 400 MHz reference domain. The frequency
-filter turns quarter turns from the rotational detector into fine-code steps,
-and the delay-line controller turns early and late from the phase detector
-into single-element steps of the delay tap. The new tap reaches the line
-through a req/strobe handshake, so the code registers change only on the
-strobe that the line retimes to the DCO. Lock detection watches both. This
-first cut starts from preset codes. Band search, calibration, the sequencer and
-the register file are not built yet.
+The logic runs both loops of Corvale in the 400 MHz reference domain. Firmware
+drives it only through a small register port. A start runs a band search that
+counts the divided DCO clock, then the frequency loop, which turns quarter turns
+from the rotational detector into fine-code steps, then a calibration of M (the
+number of delay elements in one DCO period), and then the delay-line controller,
+which turns early and late from the phase detector into one-element steps of the
+delay tap. Once the controller holds, the logic arms the post-divider restart and
+opens the output gate. The band-search counter runs on fb_clk and the delay-line
+code registers load on the strobe that the line returns; everything else runs on
+clk_ref. Every flop resets to a constant and preset codes load synchronously,
+because the only ASAP7 flop with asynchronous controls is a set-reset flop.
 
 Modules
 -------
@@ -16,188 +19,221 @@ Modules
 ===================== ==========================================================
 Module                Contents
 ===================== ==========================================================
-corvale_freq_filter   quadrant hysteresis, gears, fine steps, band hand-off
-corvale_delay_ctrl    decision slots, step and wrap, waiting codes, req
+corvale_regs          register file, refused writes, sticky status bits
+corvale_sequencer     start-up and relock sequence, restart and gate
+corvale_fb_counter    fb_clk counter, Gray-coded into the reference domain
+corvale_band_search   binary search over the coarse bands, nearer of two bands
+corvale_freq_filter   quadrant hysteresis, gears, fractional fine code,
+                      sigma-delta, band hand-off
+corvale_delay_ctrl    decisions, steps and wraps by M, make and break codes
 corvale_tap_apply     sel and turn registers clocked by strobe
-corvale_lock_detect   decision count, lock, sticky loss of lock
-corvale_logic         top level, start-up, nsel and ratio
+corvale_calibration   sweep of the tap against dl_ref for M
+corvale_m_track       M from the decisions that follow each wrap
+corvale_count_check   background count of fb_clk over 512 cycles in lock
+corvale_lock_detect   decision count, lock and loss of lock
+corvale_logic         top level
 ===================== ==========================================================
 
-Ports of corvale_logic
-----------------------
+Ports
+-----
 
-============== ===== ====== =====================================================
-Port           Dir   Width  Use
-============== ===== ====== =====================================================
-clk_ref        in    1      400 MHz reference
-rst_n          in    1      asynchronous reset, active low
-up, dn         in    1      quarter turns (up: DCO slow), sampled on the rising edge
-early, late    in    1      phase detector levels, sampled on the rising edge
-strobe         in    1      req retimed to the DCO by the line
-preset_coarse  in    4      coarse code at reset
-preset_fine    in    9      fine code at reset
-preset_delay   in    6      tap k at reset (0 to 39)
-preset_m       in    6      elements per DCO period (1 to 39)
-preset_gear    in    2      0, 1, 2, 3 for 32, 8, 2, 1 LSB
-preset_load    in    1      start from the presets
-n              in    5      N itself (even, 10 to 16)
-ratio          in    2      0, 1, 2 for divide by 1, 2, 4
-coarse         out   4      DCO coarse code
-fine           out   9      DCO fine code
-sel, turn      out   40     delay-line thermometer codes
-req            out   1      a waiting code is ready
-sample         out   1      high in the cycle before the compared reference edge
-cal            out   1      0 (calibration not built)
-lock           out   1      lock
-loss_of_lock   out   1      sticky, armed by lock
-gate           out   1      clk_out may run
-restart        out   1      one-cycle pulse, launched on a falling edge
-nsel           out   2      N/2 - 5
-ratio_out      out   2      ratio
-gear           out   2      gear index, for debug
-============== ===== ====== =====================================================
+============ ===== ====== ==========================================================
+Port         Dir   Width  Use
+============ ===== ====== ==========================================================
+clk_ref      in    1      400 MHz reference
+rst_n        in    1      reset, asserted asynchronously, active low
+fb_clk       in    1      divided DCO clock fb_i, for the band-search counter
+up, dn       in    1      quarter turns from the rotational detector (up: DCO slow)
+early, late  in    1      phase detector outputs
+strobe       in    1      req retimed to the DCO by the line
+reg_write    in    1      register write strobe, sampled on clk_ref
+reg_addr     in    3      register address
+reg_wdata    in    16     write data
+reg_rdata    out   16     read data of reg_addr, combinational
+dco_en       out   1      DCO enable
+coarse       out   4      DCO coarse code
+fine         out   9      DCO fine code after the sigma-delta modulator
+sel, turn    out   40     delay-line thermometer codes
+req          out   1      a waiting code is ready for the strobe
+sample       out   1      compare on the next reference edge
+cal          out   1      detector compares dl_out with dl_ref
+nsel         out   2      N/2 - 5 for the feedback divider
+ratio_out    out   2      post-divider ratio code
+div_rst      out   1      holds the feedback divider
+restart      out   1      arms the post-divider restart (a level)
+gate         out   1      clk_out enable
+lock         out   1      lock
+loss_of_lock out   1      sticky loss of lock
+cal_fail     out   1      calibration found no crossing
+gear         out   3      gear index 0 to 5 (32, 8, 2, 1, 1/4, 1/16 LSB), for debug
+============ ===== ====== ==========================================================
 
-The codes (coarse, fine, gear and the tap with its sel and turn) take the
-preset ports as their reset value, so the DCO and the line see the preset
-codes while rst_n is low. The presets must be steady during reset. Yosys maps
-these registers to flops with an asynchronous load (111 of them), which an
-ASAP7 mapping has to build from set/reset flops.
+Registers
+---------
 
-Frequency filter
-----------------
+======= ======== ================================================================
+Address Register Fields
+======= ======== ================================================================
+0x0     CTRL     [0] enable, [1] start (self-clearing, reads 0), [2] free_run,
+                 [3] preset
+0x1     RATE     [4:0] N (even, 10 to 16), [9:8] ratio code (0, 1, 2 for
+                 divide by 1, 2, 4)
+0x2     STATUS   [0] lock, [1] loss_of_lock (sticky), [2] cal_fail,
+                 [3] bad_write (sticky), [7:4] state; a 1 written to bit 1 or 3
+                 clears it
+0x3     COARSE   [3:0] coarse code
+0x4     FINE     [12:4] integer fine code, [3:0] fraction
+0x5     DELAY    [5:0] tap, [13:8] M
+======= ======== ================================================================
 
-We keep the direction of the last step and one bit that says the phase sits a
-quarter turn behind it. A turn in the direction of the last step steps again,
-unless it only returns the phase to where that step was issued. A turn the other
-way is remembered, and a second one steps that way. A phase that dithers on a
-quadrant boundary therefore gives no steps at all.
+COARSE, FINE and DELAY are presets when written and read back the running codes.
+A RATE write of an odd N, an N outside 10 to 16 or ratio code 3 is refused: it
+sets bad_write and the running setting stays. A good RATE write while enabled
+starts a relock at the new rate with clk_out gated.
 
-A step of direction opposite to the last one drops the gear first, so the
-reversing step already uses the finer gear. Sixty-four cycles without a step
-also drop the gear. The gear never rises again in this cut.
+Operation
+---------
 
-A higher code switches capacitance in, so up lowers the fine code and dn raises
-it. The detector's levels are ignored at the first two reference edges after
-reset, because its previous-sample flops hold no real sample until then. A step that takes the fine code above 448 moves the coarse code up one band
-and the fine code down by 256 on the same edge, and one below 64 does the
-reverse. In the end bands the fine code stops at 0 or 511, and the filter
-reports saturation, which clears lock and sets loss_of_lock once lock has been
-seen.
+Firmware writes RATE and then CTRL with enable and start. The band search counts
+fb_clk over 64 reference cycles a band and finds the band by binary search, then
+counts the band found and its neighbour over 256 cycles each and keeps the
+nearer, with the fine code at 256. The frequency loop then closes through the
+rotational detector, starting in gear 32 LSB. The gear drops on a reversal, and a
+quiet spell drops it down to gear 2 only. Gears 1, 1/4 and 1/16 are entered only
+on a reversal, and two pulses in one direction there raise the gear again. The
+fine code carries four fractional bits, which a first-order sigma-delta
+modulator on the reference turns into a dither of the integer code. Past 7/8 or
+1/8 of the fine range the coarse code moves one band and the fine code 256 LSB
+the other way on the same edge.
 
-Delay-line controller
----------------------
+In gear 2 the sequencer starts calibration: the detector compares the line's
+output with dl_ref and the tap sweeps up until the added delay crosses one DCO
+period, which gives M. If the sweep reaches tap 39 first, cal_fail is set and
+the output stays gated. Tracking then takes a decision every second reference
+cycle and steps the tap by one element on early or late. At either end it wraps
+by M and still makes the step that was asked for, so from tap 0 a step down lands
+on M - 1 and from tap 39 a step up on 40 - M. Each change goes to the line as a
+make code and then a break code, so no edge is lost or added.
 
-A decision is taken every second reference cycle. sample is asserted in the
-cycle before the compared reference edge, the phase detector compares on that
-edge, and the decision reads early and late at the next rising edge, once the
-detector's flops have settled. Early (the output edge comes too early) raises the tap
-by one element and late lowers it. The tap stays inside 0 to 39. A step down
-from tap 0 wraps up to tap M, and a step up from tap 39 wraps down to 39 - M,
-so each wrap lands inside the line as long as 1 <= M <= 39. With M outside that
-range the controller holds at the end instead of wrapping.
+Lock is set in gear 2 or finer once the controller has taken 16 decisions
+without two consecutive steps in one direction. After lock, four steps in a row
+in one direction, a saturated fine code in an end band or a background count of
+fb_clk over 512 cycles off by more than 0.5 % plus one count clear lock and the
+decision count and set loss_of_lock. The sequencer then gates clk_out and
+searches again. With free_run set, a relock first resumes from the held band and
+M in gear 8 with clk_out running, and falls back to a gated search only if that
+fails. A preset start (enable, start and preset) loads COARSE, FINE and DELAY and
+tracks from them in gear 1 with the output running, which is how the closed-loop
+transistor runs start.
 
-Every change goes out as two codes. The make code has sel set below the longer
-tap and turn set from the shorter one, so both paths conduct, and the break code
-is the new tap alone. For a step up from k this sets sel[k] and then clears
-turn[k], and for a wrap down by M it sets turn[k-M..k-1] and then clears
-sel[k-M..k-1]. The line model and the bench check that every state seen on sel
-and turn is a pair of thermometer codes whose turning point the signal can
-reach.
+Tracking against the frequency residual
+---------------------------------------
 
-The handshake runs as follows, with the decision on rising edge E0.
+The controller can follow a frequency error of one element per two reference
+cycles. It must stay at least twice the worst residual that the frequency loop
+leaves, at every corner. We take the worst residual as one fine step across the
+worst carry (1.8 LSB) at 6.4 GHz, which is where the loop can sit one code away
+from the target with the fraction still to settle, and the testbench also
+measures it directly.
 
-========== ====================================================================
-Edge       Action
-========== ====================================================================
-E0         decision, tap and make code registered
-E1 rise    req rises (the make code has been steady for one cycle)
-E1 + 0.2   strobe rises and loads the make code
-E1 fall    strobe seen high, req falls
-E2 rise    req rises again (the break code has been steady since E0)
-E2 + 0.2   strobe rises and loads the break code
-E2 fall    req falls
-========== ====================================================================
+========================================= ========== ========== ========== =========================================================
+Figure                                    tt         ss         ff         Source
+========================================= ========== ========== ========== =========================================================
+Element delay                             10.8 ps    15.0 ps    7.0 ps     tt, ss: element in the loop, transistor lock run (README
+                                                                           results); ff: shortest element at ff and -40 C,
+                                                                           delay_line bench (delay-line document)
+Fine step at 6.4 GHz                      600 ppm    906 ppm    330 ppm    DCO bench: 3.83 MHz a LSB at tt and 125 C (DCO document);
+                                                                           ss and ff as the architecture's frequency plan quotes them
+Carry step                                1.8 LSB    1.8 LSB    1.8 LSB    DCO bench, worst fine step 1.67 to 1.84 LSB (README results)
+Fine step at the carry                    1080 ppm   1631 ppm   594 ppm    the two rows above
+Decision rate                             one element per two reference cycles     the architecture's delay-line plan
+Tracking rate                             2160 ppm   3000 ppm   1400 ppm   element / 5 ns
+Tracking ratio, estimate                  2.0        1.84       2.36       tracking rate / fine step at the carry
+Worst residual, testbench                 RESIDUAL_TT RESIDUAL_SS RESIDUAL_FF worst mean error over 32-cycle windows in lock, logic
+                                                                           testbench corner cases
+Tracking ratio, testbench                 RATIO_TT   RATIO_SS   RATIO_FF   tracking rate / worst residual, testbench
+========================================= ========== ========== ========== =========================================================
 
-req is the XOR of a rising-edge toggle and a falling-edge toggle, so it can rise
-and fall within one cycle without a glitch. strobe is sampled on both edges
-without a synchronizer, because the line returns it 0.1 to 0.3 ns after req,
-far from either edge. The strobe-domain registers alternate between the make
-and the break code on successive strobes.
-
-Rules for the parts not built yet
----------------------------------
-
-Two rules from the review of the plan bind the sequencer and calibration when
-they are added. clk_out must be gated before any search or calibration,
-whatever started it (a rate change or a loss of lock), and released only
-through the post-divider restart after lock, with free_run as the one
-documented exception. M must not stay fixed after lock: a second line repeats
-the calibration while the first one tracks, and wraps use the updated M, since
-a 15 % slowdown with supply and temperature makes a wrap by the old M miss by
-several elements.
-
-Lock detector
--------------
-
-A decision counts as a step in the direction it asked for, wraps and held ends
-included. Two steps in one direction on consecutive decisions restart the count
-of 32, and a decision that holds breaks the run. Lock is asserted when the count
-reaches 32 in gear 2 or 1. Once locked, four consecutive steps in one direction
-(or fine saturation in an end band) clear lock and set loss_of_lock, which stays
-set until reset. Lock can assert again afterwards.
-
-Port order in d_cosim
----------------------
-
-The generated outputs.h lists the 10-bit port ahead of the 32-bit ones. A d_cosim
-instance of cosim_logic is written with every port most significant bit first:
-
-::
-
-   a_logic [ref_clk rst_n up dn early late strobe spare]
-   + [lock lol gate restart nsel1 nsel0 ratio1 ratio0 gear1 gear0
-   +  sel31 ... sel0  turn31 ... turn0
-   +  sel39 ... sel32 turn39 ... turn32 coarse3 ... coarse0 fine8 ... fine0 req cal sample]
-   + logic_model
-   .model logic_model d_cosim simulation="./cosim_logic.so" delay=15p
-
-The presets come from corvale_presets.txt in the working folder (one line
-``coarse fine delay m gear n ratio``), and the run stops if the file is missing,
-short or out of range. The smoke deck reads back coarse 5, fine 300, tap 37,
-gear 2 and nsel 2 from the bridged outputs, and with early held high it sees the
-tap step to 38 and 39 and wrap down by M = 20.
+The estimate misses the ratio of 2 at ss (1.84). A full carry step is the
+residual only while the loop sits one code off in gear 1; with the fraction the
+mean residual falls to about 1/16 LSB, and the testbench's worst window in lock
+shows what the loop actually leaves.
 
 Testbench
 ---------
 
-The testbench closes both loops around behavioural blocks: a DCO whose
-frequency follows a binary-weighted band table (a coarse LSB 22 % of frequency
-at code 0 and 4.6 % at the far end, a fine LSB 0.086 % to 0.018 %), a divider by
-N with I and Q, a rotational detector, a line of 40 elements of 14 ps with a
-40 ps zero-code path and the strobe retimed to the DCO, a phase detector with
-a one-element window, and the post-divider. Every case runs a fixed number of
-reference cycles. Throughout, the bench checks that sel and turn only change on
-a strobe edge and always leave a path, that a tap moves by one element or wraps
-by M from an end (559 wraps were seen in the last run), and that lock never
-asserts in gear 32 or 8.
+The testbench (tb/logic_tb.sv) drives corvale_logic only through its register
+port, as firmware would, and closes both loops around SystemVerilog models in
+tb/models:
 
-=============================================== ===============================================================
-Case                                            Result of the last run
-=============================================== ===============================================================
-a: N 16, divide by 1, gear 1, 5 elements early  lock at cycle 94, held to cycle 800
-b: 45 start errors from -11 % to +11 %, gear 32 no miss, gear 1 at cycle 152 to 322, final error within 0.049 %
-c: N 10 to 16 at every ratio, 2 elements late   lock at cycle 76 to 80, 2N/P edges in all 40 windows
-=============================================== ===============================================================
+- a DCO with binary-weighted coarse and fine banks, f = F0 / (1 + k C / 256), with
+  a coarse LSB of 256 fine LSB (or 2 % more for the hand-off case) and one fine
+  bit weighing 0.8 LSB too much, so the step onto it is 1.8 LSB;
+- the feedback divider by N with I and Q a quarter period apart, and its reset;
+- the rotational detector (four flops, direction from the quadrant change);
+- a delay line of 40 elements with a 40 ps zero-code path, dl_ref, and the strobe
+  retimed to the DCO, in which edges keep the delay of the path they entered and
+  a wrap up sends the last period out again on the longer path;
+- the phase detector with a one-element window, comparing on the reference edge
+  after sample, or dl_out against dl_ref in calibration;
+- the post-divider by 1, 2 or 4 with its retiming flop, the restart armed by the
+  logic and taken from ref_pd on falling dl_out edges, and the gate latched while
+  the output is low.
 
-In case b the fine code starts at 256 and the budget is 4000 cycles.
+Each corner sets the element delay and the fine step at 6.4 GHz from the table
+above. The corner cases place 6.4 GHz in the middle of the 1.8 LSB carry, and
+the other cases run at tt with 6.4 GHz at fine code 200.3 of band 2.
 
-The first sweep computed each case's DCO scale from a frequency that still
-carried the previous case's scale, so the printed start errors were wrong
-(the case at 0 % ended 100 LSB away from its start). The bench now resets the
-scale first and checks the start frequency of every case.
+Throughout every case the testbench checks that sel and turn are thermometer
+codes with a reachable turning point and change only on a strobe, that a make
+state holds the running tap while the output runs, that the tap moves by one
+element or wraps from an end, that every wrap lands within one element of a DCO
+period, that lock never rises in gear 32 or 8 nor with a mean frequency error
+over the last 32 cycles above the tracking rate, that the gate is never open for
+more than four cycles without lock (except with free_run, or from a preset start
+until its first lock), that no output bit is unknown and that clk_out has no
+pulse shorter than 0.6 of its half period. Every case ends with the mean DCO
+frequency over its last 1024 reference cycles, printed and held to 500 ppm, and
+prints its relock time. A relock may take at most 4000 reference cycles
+(10 us, the specification's relock limit).
 
-The cases run in Icarus (``make logic-bench``, about 3.5 minutes). The reset
-test (``make logic-reset``) releases reset with the detectors quiet and finds no
-unknown output bit. One Yosys pass over the RTL gives 1069 generic cells,
-of which 111 are the asynchronous-load flops of the preset codes. No calibration
-case is in the bench yet, because calibration is not built.
+RESULTS_TABLE
+
+The testbench prints every failure (FAIL) and every check it could not reach
+(MISS, with the reason) and ends with ``failures = N`` and ``misses = N``. It
+stops itself at 400,000 reference cycles, so a missing summary means a crash or
+a time-out. A miss is counted on top of the failure that caused it, so the
+failure count alone gates.
+
+RTL_FINDINGS
+
+Running
+-------
+
+========================= =======================================================
+Command                   What it does
+========================= =======================================================
+make logic-lint           Verilator lint of the RTL, every model and both
+                          benches, width warnings fatal, other warnings printed
+make logic-bench          lint, then the testbench in Icarus (about CPU_TIME)
+make logic-reset          lint, then the reset test
+make logic-grid           every N and ratio from cold, written to
+                          doc/logic_grid.rst
+make logic-yosys          synthesis against the ASAP7 RVT Liberty, fails on any
+                          unmapped cell
+make logic-report         testbench, reset test and synthesis for signoff's
+                          logic bench
+========================= =======================================================
+
+``vvp -n build/logic/bench/logic_tb.vvp +only=NAME`` runs one case (cold16_1,
+search, preset, calibration, refused, band0, band15, handoff, freerun, slowdown,
+loss, rates, tt, ss, ff and the other cold starts).
+
+The reset test (tb/reset_tb.sv) holds the detectors quiet, returns req as strobe
+and checks all 126 output bits, with reg_rdata read at every address, at the
+reset edge, after four cycles in reset and over eight cycles after release.
+RESET_RESULT
+
+One Yosys pass reads the RTL with read_slang, maps flops with dfflibmap and logic
+with abc against the ASAP7 RVT sequential, simple and inverter/buffer libraries at
+tt (the stock flow's default threshold), and runs check -mapped. YOSYS_RESULT

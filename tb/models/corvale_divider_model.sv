@@ -3,23 +3,34 @@
 
 module corvale_divider_model (
   input  logic       dco,
-  input  logic [4:0] n,
+  input  logic [1:0] nsel,
+  input  logic       rst,
   output logic       i,
   output logic       q
 );
 
   int count = 0;
+  int n;
 
   initial begin
     i = 1'b0;
     q = 1'b0;
   end
 
+  always @(posedge rst) begin
+    count = 0;
+    i = 1'b0;
+    q = 1'b0;
+  end
+
   // count runs over 2N DCO half periods, and Q lags I by N/2 of them
   always @(dco) begin
-    count = (count + 1) % (2 * int'(n));
-    i = count < int'(n);
-    q = ((count - int'(n) / 2 + 2 * int'(n)) % (2 * int'(n))) < int'(n);
+    if (rst !== 1'b1) begin
+      n = 2 * int'(nsel) + 10;
+      count = (count + 1) % (2 * n);
+      i = count < n;
+      q = ((count - n / 2 + 2 * n) % (2 * n)) < n;
+    end
   end
 
 endmodule

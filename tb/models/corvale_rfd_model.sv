@@ -5,23 +5,19 @@ module corvale_rfd_model (
   input  logic ref_clk,
   input  logic i,
   input  logic q,
-  input  logic clear,
   output logic up,
   output logic dn
 );
 
   localparam real ClockToQ = 20.0;
 
-  logic [1:0] previous;
+  logic [1:0] previous = 2'd0;
   logic [1:0] quadrant;
-  logic       valid = 1'b0;
 
   initial begin
     up = 1'b0;
     dn = 1'b0;
   end
-
-  always @(posedge clear) valid = 1'b0;
 
   // Quadrants 0..3 follow (I, Q) = 10, 11, 01, 00 as the divided phase advances.
   // An advance means the DCO is fast (dn), a retreat that it is slow (up).
@@ -32,15 +28,9 @@ module corvale_rfd_model (
       2'b01:   quadrant = 2'd2;
       default: quadrant = 2'd3;
     endcase
-    if (valid && !clear) begin
-      up <= #(ClockToQ) (quadrant - previous) == 2'd3;
-      dn <= #(ClockToQ) (quadrant - previous) == 2'd1;
-    end else begin
-      up <= #(ClockToQ) 1'b0;
-      dn <= #(ClockToQ) 1'b0;
-    end
+    up <= #(ClockToQ) (quadrant - previous) == 2'd3;
+    dn <= #(ClockToQ) (quadrant - previous) == 2'd1;
     previous = quadrant;
-    valid    = !clear;
   end
 
 endmodule
