@@ -87,12 +87,13 @@ logic-grid: logic-lint
 	  echo "time runs from the start write to the lock flag, the error is the mean DCO frequency"; \
 	  echo "over the last 1024 reference cycles, and the windows are 40 windows of two reference"; \
 	  echo "cycles checked for 2N/P output edges and an edge within 40 ps of the reference."; \
-	  echo; echo "=== ===== ============= ========= =========== ============ ========"; \
-	  echo "N   Ratio Relock cycles Relock us Error (ppm) Bad windows  Failures"; \
-	  echo "=== ===== ============= ========= =========== ============ ========"; \
-	  awk '/^grid: / { printf "%-3s %-5s %-13s %-9s %-11s %-12s %s\n", $$2, $$3, $$4, $$5, $$6, $$7, $$8 }' \
+	  echo "M is read from DELAY after lock, next to the elements in one DCO period."; \
+	  echo; echo "=== ===== ============= ========= =========== =========== === ======== ========"; \
+	  echo "N   Ratio Relock cycles Relock us Error (ppm) Bad windows M   Elements Failures"; \
+	  echo "=== ===== ============= ========= =========== =========== === ======== ========"; \
+	  awk '/^grid: / { printf "%-3s %-5s %-13s %-9s %-11s %-11s %-3s %-8s %s\n", $$2, $$3, $$4, $$5, $$6, $$7, $$8, $$9, $$10 }' \
 	    $(LOGIC_DIR)/grid/grid.log; \
-	  echo "=== ===== ============= ========= =========== ============ ========"; \
+	  echo "=== ===== ============= ========= =========== =========== === ======== ========"; \
 	  echo; grep '^failures = ' $(LOGIC_DIR)/grid/grid.log | sed 's/^/Total: /'; \
 	  grep '^FAIL ' $(LOGIC_DIR)/grid/grid.log | sed 's/^/- /' ; } > doc/logic_grid.rst
 	@echo "wrote doc/logic_grid.rst"

@@ -64,6 +64,7 @@ module logic_tb;
   logic   preset_running = 1'b0;
   int     gate_unlocked = 0;
   int     lock_rises = 0;
+  int     lock_falls = 0;
   int     loss_rises = 0;
   logic   lock_seen = 1'b0;
   logic   loss_seen = 1'b0;
@@ -81,6 +82,8 @@ module logic_tb;
   int     last_lock_cycle = -1;
   real    last_error_ppm = 0.0;
   int     last_bad_windows = -1;
+  int     last_m = -1;
+  real    last_elements = 0.0;
   int     coarse_min = 15;
   int     coarse_max = 0;
   int     case_wraps = 0;
@@ -219,6 +222,7 @@ module logic_tb;
   // Lock, gate and gear rules
   always @(posedge clk_ref) begin
     if (lock === 1'b1 && !lock_seen) lock_rises++;
+    if (lock !== 1'b1 && lock_seen) lock_falls++;
     if (loss_of_lock === 1'b1 && !loss_seen) loss_rises++;
     lock_seen = lock === 1'b1;
     loss_seen = loss_of_lock === 1'b1;
@@ -505,6 +509,11 @@ module logic_tb;
         break;
       end
     end
+    // A loop that locks without leaving fine code 256 is still on the band it was handed
+    if (chosen < 0 && lock_cycle >= 0 && fine == 9'd256) begin
+      chosen      = int'(coarse);
+      start_error = u_dco.frequency(coarse, 9'd256) / target_frequency(n_value) - 1.0;
+    end
     if (search) begin
       if (chosen < 0) begin
         miss("the loop never left fine code 256, so the band choice was not seen");
@@ -629,8 +638,9 @@ module logic_tb;
       if (first > AlignLimit) bad_align++;
     end
     recording = 1'b0;
-    $display("%s: %0d of %0d windows without %0d edges, %0d without an edge within %0.0f ps of the reference, worst %0.1f ps",
-             case_name, bad_count, OutputWindows, expected, bad_align, AlignLimit, worst);
+    $display("%s: %0d of %0d windows without %0d edges, %0d without an edge within %0.0f ps of the reference, worst %0.1f ps, detector error %0.1f ps",
+             case_name, bad_count, OutputWindows, expected, bad_align, AlignLimit, worst,
+             phase_error);
     last_bad_windows = bad_count + bad_align;
     if (bad_count != 0) fail($sformatf("%0d windows without %0d edges", bad_count, expected));
     if (bad_align != 0) fail($sformatf("%0d windows without an aligned edge", bad_align));
@@ -651,7 +661,7 @@ module logic_tb;
     int lock_cycle, losses;
     begin_case($sformatf("cold N %0d ratio %0d", n_value, 1 << r));
     cold_start(n_value, r, 16'h0000, lock_cycle);
-    losses = loss_rises;
+    losses = lock_falls;
     if (lock_cycle < 0) begin
       miss("no lock, so the output and M were not checked");
     end else begin
@@ -669,6 +679,8 @@ module logic_tb;
     real         elements;
     read_register(AddrDelay, data);
     elements = 1.0e12 / target_frequency(n_value) / u_line.element;
+    last_m        = int'(data[13:8]);
+    last_elements = elements;
     $display("%s: M reads %0d for %0.2f elements a period", case_name, data[13:8], elements);
     if (absolute(real'(data[13:8]) - elements) > 1.0) begin
       fail($sformatf("M reads %0d for %0.2f elements a period", data[13:8], elements));
@@ -676,9 +688,9 @@ module logic_tb;
   endtask
 
   // Lock, once reached, must hold to the end of the case
-  task automatic held_since(input int losses);
-    if (loss_rises != losses) begin
-      fail($sformatf("%0d losses of lock after the first lock", loss_rises - losses));
+  task automatic held_since(input int drops);
+    if (lock_falls != drops) begin
+      fail($sformatf("lock fell %0d times after the first lock", lock_falls - drops));
     end
   endtask
 
@@ -690,7 +702,7 @@ module logic_tb;
       set_corner("tt", 1'b0);
       u_dco.scale = 1.0 + 0.025 * real'(k);
       cold_start(16, 0, 16'h0000, lock_cycle);
-      losses = loss_rises;
+      losses = lock_falls;
       final_error(16, ErrorLimitPpm);
       held_since(losses);
     end
@@ -706,7 +718,7 @@ module logic_tb;
       begin_case($sformatf("preset sweep %0d LSB", offsets[k]));
       x = u_dco.position(target_frequency(16)) + real'(offsets[k]) / 256.0;
       preset_start(16, 0, x, 20, lock_cycle);
-      losses = loss_rises;
+      losses = lock_falls;
       $display("%s: start error %0.3f %%", case_name,
                100.0 * (u_dco.position_frequency(x) / target_frequency(16) - 1.0));
       final_error(16, ErrorLimitPpm);
@@ -840,7 +852,7 @@ module logic_tb;
     end
     $display("%s: after the drift coarse %0d fine %0d, loss_of_lock %0d", case_name, coarse,
              fine, loss_of_lock);
-    if (loss_rises == 0 && loss_of_lock !== 1'b1) fail("no loss of lock at the end of the range");
+    if (loss_of_lock !== 1'b1) fail("no loss of lock at the end of the range");
     rises = lock_rises;
     reads = 0;
     for (int k = 0; k < 64; k++) begin
@@ -869,15 +881,15 @@ module logic_tb;
     u_dco.coarse_weight = 256.0 * 1.02;
     u_dco.scale = target_frequency(16) * (1.0 + u_dco.gain * (u_dco.capacitance(4'(band), 9'd456) / 256.0)) /
                   u_dco.top_frequency;
-    losses = loss_rises;
     preset_start(16, 0, real'(band) + 440.0 / 256.0, 20, lock_cycle);
+    losses = lock_falls;
     repeat (1024) @(posedge clk_ref);
-    $display("%s: coarse %0d to %0d, fine %0d, %0d losses of lock", case_name, band, coarse, fine,
-             loss_rises - losses);
+    $display("%s: coarse %0d to %0d, fine %0d, lock fell %0d times", case_name, band, coarse,
+             fine, lock_falls - losses);
     if (int'(coarse) != band + 1) fail($sformatf("coarse %0d after the hand-off, expected %0d",
                                                  coarse, band + 1));
     if (lock !== 1'b1) fail("not locked 1024 cycles after the hand-off");
-    if (loss_rises != losses) fail("loss of lock around the hand-off");
+    if (lock_falls != losses) fail("lock fell after the hand-off");
     if (coarse_min < band || coarse_max > band + 1) begin
       fail($sformatf("bands %0d to %0d reached the DCO, a search ran", coarse_min, coarse_max));
     end
@@ -942,7 +954,7 @@ module logic_tb;
       return;
     end
     repeat (256) @(posedge clk_ref);
-    losses     = loss_rises;
+    losses     = lock_falls;
     case_wraps = 0;
     base       = u_dco.scale;
     for (int k = 1; k <= 8000; k++) begin
@@ -955,10 +967,10 @@ module logic_tb;
     u_dco.scale = base;
     period = 1.0e12 / target_frequency(16);
     read_register(AddrDelay, data);
-    $display("%s: %0d wraps, %0d after the slowdown, M reads %0d for %0.2f elements a period, worst wrap %0.2f elements, %0d losses",
+    $display("%s: %0d wraps, %0d after the slowdown, M reads %0d for %0.2f elements a period, worst wrap %0.2f elements, lock fell %0d times",
              case_name, case_wraps, case_wraps - wraps_before, data[13:8],
-             period / u_line.element, worst_wrap, loss_rises - losses);
-    if (loss_rises != losses || lock !== 1'b1) fail("loss of lock during the slowdown");
+             period / u_line.element, worst_wrap, lock_falls - losses);
+    if (lock_falls != losses || lock !== 1'b1) fail("lock fell during the slowdown");
     if (case_wraps - wraps_before < 2) begin
       miss("fewer than two wraps after the slowdown, so M tracking was not seen");
     end else if (absolute(real'(data[13:8]) - period / u_line.element) > 1.0) begin
@@ -1030,9 +1042,16 @@ module logic_tb;
     foreach (steps[k]) begin
       begin_case($sformatf("rate change to N %0d ratio %0d", steps[k][0], 1 << steps[k][1]));
       write_register(AddrRate, rate_word(steps[k][0], steps[k][1]));
+
+      // Lock must fall at once; edges are counted from four cycles on, once
+      // the gate has had time to close glitch-free
       repeat (4) @(posedge clk_ref);
       edges = out_edges;
+      if (lock === 1'b1) fail("lock still set four cycles after a rate change");
       wait_lock(steps[k][0], 1'b0, lock_cycle);
+      if (lock_cycle >= 0) begin
+        $display("%s: relock time from the RATE write %0d cycles", case_name, lock_cycle + 5);
+      end
       if (out_edges != edges) fail($sformatf("%0d clk_out edges during the relock",
                                              out_edges - edges));
       if (lock_cycle >= 0) check_output(steps[k][0], steps[k][1]);
@@ -1061,33 +1080,33 @@ module logic_tb;
       set_corner("tt", 1'b0);
       return;
     end
-    losses  = loss_rises;
+    losses  = lock_falls;
     worst   = 0.0;
     windows = 0;
     @(posedge clk_ref);
     rises = u_dco.rises;
     start = u_dco.last_rise;
     for (int k = 0; k < HoldCycles / ResidualWindow; k++) begin
-      drops = loss_rises;
+      drops = lock_falls;
       repeat (ResidualWindow) @(posedge clk_ref);
       residual = 1.0e6 * (real'(u_dco.rises - rises) * 1.0e12 / (u_dco.last_rise - start) /
                           target_frequency(16) - 1.0);
       rises = u_dco.rises;
       start = u_dco.last_rise;
       if (lock !== 1'b1) fail_once("held", "lock fell during the hold");
-      if (lock === 1'b1 && loss_rises == drops) begin
+      if (lock === 1'b1 && lock_falls == drops) begin
         windows++;
         if (absolute(residual) > worst) worst = absolute(residual);
       end
     end
     tracking    = 1.0e6 * corner_element / (2.0 * RefPeriod);
     ratio_value = (worst > 0.0) ? tracking / worst : 0.0;
-    $display("%s: %0d cycles held, %0d losses of lock, worst residual %0.0f ppm over %0d locked windows of %0d cycles, tracking %0.0f ppm, ratio %0.2f",
-             case_name, HoldCycles, loss_rises - losses, worst, windows, ResidualWindow, tracking,
+    $display("%s: %0d cycles, lock fell %0d times, worst residual %0.0f ppm over %0d locked windows of %0d cycles, tracking %0.0f ppm, ratio %0.2f",
+             case_name, HoldCycles, lock_falls - losses, worst, windows, ResidualWindow, tracking,
              ratio_value);
     if (windows == 0) miss("no locked window, so the residual was not measured");
-    if (loss_rises != losses) fail($sformatf("%0d losses of lock during the hold",
-                                             loss_rises - losses));
+    if (lock_falls != losses) fail($sformatf("lock fell %0d times during the hold",
+                                             lock_falls - losses));
     if (ratio_value < TrackingRatioMin) begin
       fail($sformatf("tracking ratio %0.2f under %0.1f", ratio_value, TrackingRatioMin));
     end
@@ -1103,10 +1122,11 @@ module logic_tb;
         earlier          = failures;
         last_lock_cycle  = -1;
         last_bad_windows = OutputWindows;
+        last_m           = -1;
         case_cold(n_value, r);
-        $display("grid: %0d %0d %0d %0.2f %0.1f %0d %0d", n_value, 1 << r, last_lock_cycle,
-                 real'(last_lock_cycle) * RefPeriod * 1.0e-6, last_error_ppm, last_bad_windows,
-                 failures - earlier);
+        $display("grid: %0d %0d %0d %0.2f %0.1f %0d %0d %0.2f %0d", n_value, 1 << r,
+                 last_lock_cycle, real'(last_lock_cycle) * RefPeriod * 1.0e-6, last_error_ppm,
+                 last_bad_windows, last_m, last_elements, failures - earlier);
       end
     end
   endtask
