@@ -9,7 +9,7 @@ number of delay elements in one DCO period), and then the delay-line controller,
 which turns early and late from the phase detector into one-element steps of the
 delay tap. Once the controller holds, the logic arms the post-divider restart and
 opens the output gate. The band-search counter runs on fb_clk and the delay-line
-code registers load on the strobe that the line returns; everything else runs on
+code registers load on the strobe that the line returns. Everything else runs on
 clk_ref. Every flop resets to a constant and preset codes load synchronously,
 because the only ASAP7 flop with asynchronous controls is a set-reset flop.
 
@@ -79,8 +79,8 @@ Address Register Fields
 0x1     RATE     [4:0] N (even, 10 to 16), [9:8] ratio code (0, 1, 2 for
                  divide by 1, 2, 4)
 0x2     STATUS   [0] lock, [1] loss_of_lock (sticky), [2] cal_fail,
-                 [3] bad_write (sticky), [7:4] state; a 1 written to bit 1 or 3
-                 clears it
+                 [3] bad_write (sticky), [7:4] state. A 1 written to bit 1 or 3
+                 clears that bit
 0x3     COARSE   [3:0] coarse code
 0x4     FINE     [12:4] integer fine code, [3:0] fraction
 0x5     DELAY    [5:0] tap, [13:8] M
@@ -88,7 +88,7 @@ Address Register Fields
 
 COARSE, FINE and DELAY are presets when written and read back the running codes.
 A RATE write of an odd N, an N outside 10 to 16 or ratio code 3 is refused: it
-sets bad_write and the running setting stays. A good RATE write while enabled
+sets bad_write, and the running setting stays. A good RATE write while enabled
 starts a relock at the new rate with clk_out gated.
 
 Operation
@@ -106,7 +106,7 @@ modulator on the reference turns into a dither of the integer code. Past 7/8 or
 1/8 of the fine range the coarse code moves one band and the fine code 256 LSB
 the other way on the same edge.
 
-In gear 2 the sequencer starts calibration: the detector compares the line's
+In gear 2 the sequencer starts calibration. The detector compares the line's
 output with dl_ref and the tap sweeps up until the added delay crosses one DCO
 period, which gives M. If the sweep reaches tap 39 first, cal_fail is set and
 the output stays gated. Tracking then takes a decision every second reference
@@ -139,11 +139,12 @@ measures it directly.
 ========================================= ========== ========== ========== =========================================================
 Figure                                    tt         ss         ff         Source
 ========================================= ========== ========== ========== =========================================================
-Element delay                             10.8 ps    15.0 ps    7.0 ps     tt, ss: element in the loop, transistor lock run (the
-                                                                           project overview's results); ff: shortest element at ff
-                                                                           and -40 C, delay_line bench (delay-line document)
-Fine step at 6.4 GHz                      600 ppm    906 ppm    330 ppm    DCO bench: 3.83 MHz a LSB at tt and 125 C, 598 ppm (DCO document);
-                                                                           ss and ff as the architecture's frequency plan quotes them
+Element delay                             10.8 ps    15.0 ps    7.0 ps     element in the loop at tt and ss, transistor lock run (the
+                                                                           project overview's results), and the shortest element at
+                                                                           ff and -40 C, delay_line bench (delay-line document)
+Fine step at 6.4 GHz                      600 ppm    906 ppm    330 ppm    DCO bench, 3.83 MHz a LSB at tt and 125 C (DCO document),
+                                                                           and at ss and ff as the architecture's frequency plan
+                                                                           quotes it
 Carry step                                1.8 LSB    1.8 LSB    1.8 LSB    DCO bench, worst fine step 1.67 to 1.84 LSB (the project
                                                                            overview's results)
 Fine step at the carry                    1080 ppm   1631 ppm   594 ppm    the two rows above
@@ -233,10 +234,10 @@ Refused writes: N 15, 8 and 18, ratio code 3 each flagged in STATUS.bad_write an
 End band 0: 6.4 GHz at x = 0.05, the DCO     fine code saturates at 0, loss of lock, no lock in the
 then 3 % slower                              2048 cycles after the drift and STATUS.lock 0 in 64
                                              reads, relock after the drift is undone, error -205 ppm;
-                                             fails, lock rose during the drift with 8710 ppm error
+                                             fails, lock rose during the drift with 7029 ppm error
 End band 15: 4.0 GHz at x = 16.9, the DCO    fine code saturates at 511, as above, relock at 1425
 then 3 % faster                              cycles, error -222 ppm; fails, lock rose during the
-                                             drift with 11421 ppm error
+                                             drift with 11891 ppm error
 Hand-off with the coarse step 2 % over 256   preset at fine 440 of band 2, target at fine 456: the
 fine LSB                                     code moves to band 3, fine 196, lock at 563 cycles and
                                              held, error -166 ppm
