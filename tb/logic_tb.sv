@@ -10,7 +10,6 @@ module logic_tb;
   localparam int GateBudget = 256;
   localparam int ErrorWindow = 1024;
   localparam real ErrorLimitPpm = 500.0;
-  localparam real CalErrorLimitPpm = 10000.0;
   localparam real AlignLimit = 40.0;
   localparam int OutputWindows = 40;
   localparam int HoldCycles = 20000;
@@ -727,10 +726,12 @@ module logic_tb;
   endtask
 
   // A line too short for one 4.0 GHz period. The band search and the frequency
-  // loop have run by then, so the error over the 256 cycles before cal_fail must
-  // be under 1 %. The DCO may be parked afterwards.
+  // loop have run by then, so the error over the 256 cycles before cal_fail may
+  // be no worse than the nearest band at fine 256 leaves, plus 500 ppm. The DCO
+  // may be parked afterwards.
   task automatic case_calibration_fails;
-    int     edges, flagged, lock_cycle;
+    int     edges, flagged, lock_cycle, band;
+    real    limit;
     longint rises[5];
     real    times[5];
     real    error_ppm;
@@ -767,9 +768,14 @@ module logic_tb;
     if (out_edges != edges) fail($sformatf("%0d clk_out edges after a failed calibration",
                                            out_edges - edges));
     expect_status(StatusCalFail | StatusLock, StatusCalFail, "cal_fail without lock");
+    band  = nearest_band(10);
+    limit = ErrorLimitPpm;
+    if (band >= 0) begin
+      limit += 1.0e6 * absolute(u_dco.frequency(4'(band), 9'd256) / target_frequency(10) - 1.0);
+    end
     $display("%s: frequency error %0.1f ppm over the 256 cycles before cal_fail (limit %0.0f ppm)",
-             case_name, error_ppm, CalErrorLimitPpm);
-    if (!(absolute(error_ppm) <= CalErrorLimitPpm)) begin
+             case_name, error_ppm, limit);
+    if (!(absolute(error_ppm) <= limit)) begin
       fail($sformatf("frequency error %0.1f ppm before cal_fail", error_ppm));
     end
 
