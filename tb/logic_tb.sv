@@ -235,6 +235,8 @@ module logic_tb;
     end else begin
       gate_unlocked = 0;
     end
+    // A reduction XOR is x when any bit is x or z. $isunknown flagged known
+    // values here under Icarus.
     if (!quiet && (^{lock, loss_of_lock, cal_fail, gate, restart, coarse, fine, gear}) === 1'bx) begin
       fail_once("unknown", $sformatf("%0t unknown on lock %b loss %b cal_fail %b gate %b restart %b coarse %b fine %b gear %b",
                                      $realtime, lock, loss_of_lock, cal_fail, gate, restart, coarse, fine, gear));
@@ -403,7 +405,8 @@ module logic_tb;
   // Corners
   // Each corner has its fine step at 6.4 GHz, and the corner cases place
   // 6.4 GHz in the middle of the 1.8 LSB carry onto fine bit carry_bit of one
-  // band. The other cases run at tt with 6.4 GHz at fine code 200.3, off the carry and between two codes.
+  // band. The other cases run at tt with 6.4 GHz at fine code 200.3, off the
+  // carry and between two codes.
   task automatic set_element(input real value);
     u_line.set_element(value);
     u_pd.window = value;
@@ -832,8 +835,8 @@ module logic_tb;
   endtask
 
   // Both end bands: lock near the end, drift the DCO past it so the fine code
-  // saturates, and check that lock does not come back while it is saturated,
-  // then drift back and relock
+  // saturates, check that lock does not come back while it is saturated, then
+  // restore the DCO and relock
   task automatic case_end_band(input logic top);
     int   lock_cycle, n_value, rises, reads;
     real  x, start_scale, end_scale;

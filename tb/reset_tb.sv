@@ -61,8 +61,8 @@ module reset_tb;
                     div_rst, restart, gate, lock, loss_of_lock, cal_fail, gear};
 
   // Every output bit, with reg_rdata read at every address
-  // Bits are compared against 0 and 1 one by one, since $isunknown on a wide
-  // concatenation misread in one Icarus run of the logic testbench.
+  // Bits are compared against 0 and 1 one by one, since $isunknown flagged
+  // known values in the logic testbench under Icarus.
   task automatic count_unknowns(input string phase);
     int count;
     count = 0;
