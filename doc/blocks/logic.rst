@@ -303,8 +303,8 @@ make logic-bench          lint, then the testbench in Icarus (2 to 3 CPU minutes
 make logic-reset          lint, then the reset test
 make logic-grid           every N and ratio from cold, written to
                           doc/logic_grid.rst
-make logic-yosys          synthesis against the ASAP7 RVT Liberty, fails on any
-                          unmapped cell
+make logic-yosys          synthesis against the ASAP7 RVT Liberty (LVT with
+                          ASAP7_VT=LVT), fails on any unmapped cell
 make logic-report         testbench, reset test and synthesis for signoff's
                           logic bench
 ========================= =======================================================
