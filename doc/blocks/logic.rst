@@ -110,7 +110,8 @@ In gear 2 the sequencer starts calibration. The detector compares the line's
 output with dl_ref and the tap sweeps up until the added delay crosses one DCO
 period, which gives M. If the sweep reaches tap 39 first, cal_fail is set and
 the output stays gated. Tracking then takes a decision every second reference
-cycle and steps the tap by one element on early or late. At either end it wraps
+cycle, or every fourth after a step (see below), and steps the tap by one element
+on early or late. At either end it wraps
 by M and still makes the step that was asked for, so from tap 0 a step down lands
 on M - 1 and from tap 39 a step up on 40 - M. Each change goes to the line as a
 make code and then a break code, so no edge is lost or added.
