@@ -109,7 +109,8 @@ that holds is entered here with what was done about it.
      - high
      - The logic only arms the restart. The post-divider takes the rising edge of ref_pd with fb_pd's falling
        edges and starts a fixed DCO count later.
-     - Not built yet: the restart sequence and a transistor bench at ratios 2 and 4.
+     - The restart bench at divide by 2 and 4 with ref_pd 15 ps either side of fb_pd, rows restart_offset and
+       restart_edges.
    * - 2
      - One strobe timed at the line input cannot switch every element while its inputs are steady, because an
        edge is always passing one of any M neighbouring elements.
@@ -121,8 +122,9 @@ that holds is entered here with what was done about it.
      - M is never updated after lock, so a 15 % slowdown of the elements with supply and temperature makes
        each wrap miss by about 35 ps and trips loss of lock.
      - high
-     - A second delay line repeats the calibration while the first one tracks, and wraps use the updated M.
-     - Not built yet.
+     - M follows supply and temperature from the residual that the decisions after each wrap show.
+     - The logic testbench's case of elements slowing by 15 % over 10 µs. It still reads wraps up to 1.5
+       elements off, so the item stays open.
    * - 4
      - No run exercises the transistor rotational detector, so swapped fb_i and fb_q would pass every row.
      - high
@@ -142,4 +144,109 @@ that holds is entered here with what was done about it.
      - high
      - Gate clk_out before any search or calibration, whatever started it, and release it only through the
        post-divider restart after lock, with free_run as the documented exception.
-     - Not built yet: the sequencer and its logic testbench case.
+     - The logic testbench's loss-of-lock and free_run relock cases.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop (settle and lock met at tt) was read as a design review, with small runs at one corner where a
+doubt needed one. Findings 11 to 21 came from that reading and 22 to 26 from a further reading of the revised
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - One fine LSB is 330 to 906 ppm at 6.4 GHz and a carry steps 1.8 LSB, which the delay line cannot follow
+       in gear 1.
+     - high
+     - Four fractional bits through a first-order sigma-delta, gears down to 1/16 LSB, a wrap that also makes
+       its step, and M tracked after lock. A lock in gear 2 drops the gear to 1.
+     - The logic testbench's corner holds at 7.0, 10.8 and 15 ps elements for 20,000 cycles, and the model's
+       hold_losses row. The tracking ratio is short of 2 (see the logic document), so the item stays open.
+   * - 12
+     - Flops with asynchronous load cannot be mapped on ASAP7.
+     - high
+     - Every flop resets to a constant and presets load synchronously.
+     - ``make logic-yosys`` maps the logic to the kit's Liberty and fails on any unmapped cell (run inside the
+       logic bench). The OpenROAD flow is not built yet.
+   * - 13
+     - The logic testbench cannot fail on a dead frequency loop.
+     - high
+     - Every case ends within a stated frequency error, printed and checked.
+     - The logic testbench's final-error checks and the planted slip band_search_farther.
+   * - 14
+     - Lock toggles at the reference rate when the fine code saturates.
+     - medium
+     - Loss of lock clears the lock count.
+     - The logic testbench's cases at both end bands.
+   * - 15
+     - The reset test drops six outputs.
+     - medium
+     - Every output bit and every register address is checked, and Verilator's width warnings are fatal.
+     - ``make logic-reset`` and the logic bench's reset_unknowns row.
+   * - 16
+     - The detector's window and the replica skew put the offset off centre.
+     - high
+     - Centre the window within 2 ps at every corner, with 6.4 GHz feedback.
+     - Not built yet.
+   * - 17
+     - Deterministic jitter is measured against a fitted line, which hides a frequency error.
+     - high
+     - TIE against the reference grid at the target period.
+     - ``corvale.timing`` and its test with a known frequency error.
+   * - 18
+     - A code change lands on an element in transition at ss.
+     - high
+     - Each change switches an element while its inputs are steady.
+     - Not built yet.
+   * - 19
+     - The fast-corner failure is a NaN in the device model.
+     - high
+     - Step plan and real loads at ff.
+     - Not built yet: the settle and lock rows at ff stay open.
+   * - 20
+     - The settling run costs 70 to 80 CPU minutes a corner.
+     - high
+     - A 1.5-element start and a 16-cycle window after a 16-decision lock flag.
+     - The CPU minutes that each closed-loop run prints, and the wall time and CPU that CI prints.
+   * - 21
+     - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.
+     - medium
+     - The divider bench counts up to the DCO's highest frequency at its corner.
+     - The divider bench's fmax_counted_ghz and count_margin.
+   * - 22
+     - The fractional gears are entered with several LSB of error left, so relock takes 17 to 37 µs at ff.
+     - high
+     - The quiet drop waits 1/(8s) cycles and stops at gear 2, gears 1 and finer are entered on a reversal, and
+       two same-direction steps in one gear raise it.
+     - Rows relock_up and relock_down at every corner (model), and the logic testbench's relock times.
+   * - 23
+     - The post-divider restart samples ref_pd on the aligned edge.
+     - high
+     - The logic arms the restart once the controller holds, and the post-divider samples ref_pd on fb_pd's
+       falling edge and starts a fixed count later.
+     - The restart bench at divide by 2 and 4, rows restart_offset and restart_edges. Its ss and ff figures
+       are printed but not bound yet.
+   * - 24
+     - The CI run-time table cannot close.
+     - high
+     - A 16-decision lock count, a 56-cycle settling run and a 20-cycle agreement run.
+     - CI's printed wall time and each run's printed CPU minutes.
+   * - 25
+     - A four-LSB frequency step drives the controller to its tracking limit.
+     - medium
+     - A two-LSB step in the agreement bench.
+     - Not built yet (the agreement bench).
+   * - 26
+     - free_run shows the band search's probes to the tile.
+     - medium
+     - With free_run a relock resumes from the held band and M in gear 8, and falls back to a gated search only
+       if that fails.
+     - The logic testbench's free_run relock case.

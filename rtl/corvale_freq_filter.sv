@@ -43,6 +43,16 @@ module corvale_freq_filter (
   localparam logic [4:0] QuietGear32 = 5'd6;
   localparam logic [4:0] QuietGear8  = 5'd26;
 
+  // A quarter turn takes 1/(4s) cycles at a residual of s, so two steps one way
+  // closer than that in gears 1, 1/4 and 1/16 mean a residual above the gear
+  function automatic logic [12:0] raise_limit(logic [2:0] index);
+    case (index)
+      3'd3:    return 13'd417;
+      3'd4:    return 13'd1667;
+      default: return 13'd6667;
+    endcase
+  endfunction
+
   typedef enum logic [1:0] {
     DirNone,
     DirUp,
@@ -58,7 +68,7 @@ module corvale_freq_filter (
   logic [8:0]  fine_q;
   logic [3:0]  sigma_q;
   logic [2:0]  gear_q, gear_d;
-  logic        same_q, same_d;
+  logic [12:0] since_q, since_d;
   logic        lock_q;
   logic [4:0]  quiet_q, quiet_d;
   logic        saturated_q, saturated_d;
@@ -140,29 +150,27 @@ module corvale_freq_filter (
 
   // Gear
   // A reversal drops one gear. A quiet spell drops gears 32 and 8 only. In the
-  // fine gears a second step in the same direction within one gear raises one
-  // gear, so a band hand-off that misses by a few LSB is pulled in quickly.
-  // When lock rises in gear 2 the gear drops to 1, because a 2 LSB step at ss
-  // (1800 ppm) is more than the delay-line controller can follow.
+  // fine gears two steps one way closer than a quarter turn at the gear's own
+  // size raise one gear, so a band hand-off that misses by a few LSB is pulled
+  // in quickly while a small residual never is. When lock rises in gear 2 the
+  // gear drops to 1, because a 2 LSB step at ss (1800 ppm) is more than the
+  // delay-line controller can follow.
   always_comb begin
     gear_d  = gear_q;
-    same_d  = same_q;
+    since_d = (since_q == '1) ? since_q : since_q + 13'd1;
     quiet_d = (quiet_q == '1) ? quiet_q : quiet_q + 5'd1;
 
     if (!run_i) begin
       quiet_d = '0;
     end else if (step != DirNone) begin
       quiet_d = '0;
+      since_d = '0;
       if (last_q != DirNone && step != last_q) begin
-        same_d = 1'b0;
         if (gear_q != GearFinest) begin
           gear_d = gear_q + 3'd1;
         end
-      end else if (last_q == step && gear_q > GearQuietFloor) begin
-        same_d = !same_q;
-        if (same_q) begin
-          gear_d = gear_q - 3'd1;
-        end
+      end else if (last_q == step && gear_q > GearQuietFloor && since_q < raise_limit(gear_q)) begin
+        gear_d = gear_q - 3'd1;
       end
     end else if ((gear_q == 3'd0 && quiet_q >= QuietGear32) ||
                  (gear_q == 3'd1 && quiet_q >= QuietGear8)) begin
@@ -171,7 +179,6 @@ module corvale_freq_filter (
     end
 
     if (lock_i && !lock_q && gear_d == GearQuietFloor) begin
-      same_d = 1'b0;
       gear_d = GearQuietFloor + 3'd1;
     end
   end
@@ -225,7 +232,7 @@ module corvale_freq_filter (
       coarse_q    <= 4'd0;
       code_q      <= 13'd0;
       gear_q      <= 3'd0;
-      same_q      <= 1'b0;
+      since_q     <= '1;
       lock_q      <= 1'b0;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
@@ -235,7 +242,7 @@ module corvale_freq_filter (
       coarse_q    <= load_coarse_i;
       code_q      <= load_code;
       gear_q      <= (load_gear_i > GearFinest) ? GearFinest : load_gear_i;
-      same_q      <= 1'b0;
+      since_q     <= '1;
       lock_q      <= lock_i;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
@@ -245,7 +252,7 @@ module corvale_freq_filter (
       coarse_q    <= coarse_d;
       code_q      <= code_d;
       gear_q      <= gear_d;
-      same_q      <= same_d;
+      since_q     <= since_d;
       lock_q      <= lock_i;
       quiet_q     <= quiet_d;
       saturated_q <= saturated_d;
