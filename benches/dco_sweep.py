@@ -1,8 +1,11 @@
 """Frequency of the dco at a list of codes, one ngspice run per code."""
 
 import os
-import re
-import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from corvale import ngspice  # noqa: E402
 
 PORTS = ("en coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
          "dco_fb dco_dl vdd vss")
@@ -24,8 +27,6 @@ C1 y vss {cwire*cap_scale}
 C2 mid vss {cwire*cap_scale}
 .ends
 """
-
-FAILURES = ("error", "timestep too small", "aborted")
 
 
 def _bits(value, width):
@@ -79,21 +80,10 @@ meas tran power avg supply_power from=t_first to=t_last
 let freq = {periods} / (t_last - t_first)
 echo "result freq = $&freq"
 echo "result power = $&power"
+echo run_done
 .endc
 .end
 """
-
-
-def _check(log, name):
-    lowered = log.lower()
-    for word in FAILURES:
-        if word in lowered:
-            line = next(line for line in log.splitlines() if word in line.lower())
-            raise RuntimeError(f"{name}: {line.strip()}")
-    values = dict(re.findall(r"^result (\w+) = ([-+0-9.eE]+)\s*$", log, re.M))
-    if set(values) != {"freq", "power"}:
-        raise RuntimeError(f"{name}: measures missing ({sorted(values)})")
-    return {key: float(value) for key, value in values.items()}
 
 
 def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, en_from_dc=False,
@@ -109,7 +99,7 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
 
     stop_ns is the transient length. Left as None, a 5 ns run first finds the rough period and
     the length follows from it. Any ngspice error, time-step failure or missing measure raises
-    RuntimeError. With power=True the list holds (frequency, supply power in W) pairs.
+    ngspice.SimulationError, a RuntimeError. With power=True the list holds (frequency, supply power in W) pairs.
     """
     os.makedirs(folder, exist_ok=True)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
@@ -127,12 +117,5 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
 
 
 def _run(folder, name, deck):
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck)
-    run = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exit {run.returncode}")
-    return _check(log, name)
+    log = ngspice.run(folder, name, deck)
+    return ngspice.results(log, name, ("freq", "power"))

@@ -1,17 +1,16 @@
 """Delay-line bench: span and element delays, or code steps and wraps with the argument `steps`."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 
 ELEMENTS = 40
-FAILURES = ("error", "timestep too small", "aborted", "solution failed", "interrupted")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -96,6 +95,7 @@ set wr_vecnames
 tran 0.5p {stop:.4e} 0 1p
 linearize
 wrdata {name}.txt {probes}
+echo run_done
 quit
 .endc
 .end
@@ -103,14 +103,8 @@ quit
 
 
 def simulate(name, text):
-    Path(f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path(f"{name}.log").write_text(log)
-    bad = [line for line in log.lower().splitlines()
-           if any(word in line for word in FAILURES) and "model issue" not in line]
-    if result.returncode != 0 or bad or not Path(f"{name}.txt").exists():
-        sys.exit(f"{name}: ngspice failed: {bad[:3] if bad else result.returncode}")
+    Path(f"{name}.txt").unlink(missing_ok=True)
+    ngspice.run(".", name, text)
     wave = read_wrdata(f"{name}.txt")
     return {key[2:-1] if key.startswith("v(") else key: value for key, value in wave.items()}
 
@@ -254,4 +248,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, MeasurementError) as error:
+        sys.exit(f"delay line bench failed: {error}")

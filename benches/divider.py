@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16."""
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from corvale import ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 
 F_REF = 400e6
@@ -60,6 +60,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {wave} v(dco_fb) v(fb_i) v(fb_q)
+echo run_done
 quit
 .endc
 .end
@@ -71,22 +72,13 @@ def simulate(n, folder):
     nsel = n // 2 - 5
     stop = SETTLE_NS + (PERIODS + 1) * n * tdco * 1e9
     wave = folder / f"divider_n{n}.txt"
-    deck = folder / f"divider_n{n}.sp"
-    log = folder / f"divider_n{n}.log"
-    deck.write_text(DECK.format(
+    if wave.exists():
+        wave.unlink()
+    ngspice.run(folder, f"divider_n{n}", DECK.format(
         n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=ROOT, tdco=f"{tdco * 1e12:.4f}p", reset=RESET_NS, reset_end=RESET_NS + 0.02,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
         stop=f"{stop:.3f}", wave=wave))
-    if wave.exists():
-        wave.unlink()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines()
-           if "rror" in line or "aborted" in line or "too small" in line]
-    if result.returncode != 0 or bad or not wave.exists():
-        raise RuntimeError(f"N = {n}: ngspice failed ({result.returncode}): {bad[:3]}")
     data = read_wrdata(wave)
     if data["time"][-1] < 0.999 * stop * 1e-9:
         raise RuntimeError(f"N = {n}: run stopped at {data['time'][-1]:.3e} s")

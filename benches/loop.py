@@ -3,8 +3,6 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import timing, waveform  # noqa: E402
+from corvale import ngspice, timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
 from logic_deck import logic_lines, write_presets  # noqa: E402
 
@@ -24,14 +22,14 @@ TARGET_HZ = N / REF_PERIOD
 ELEMENTS = 40
 START_TAP = 20
 BRIDGE_RISE = "15p"
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                      r"interrupted due to error|no such command|unable to open|double free|segmentation", re.I | re.M)
 
 SETTINGS = {
     # reference start, phase error in elements, reference cycles after the first reference edge
-    "settle": {"ref_start": 3e-9, "error": 5.0, "cycles": 138, "step": "3p"},
-    "lock": {"ref_start": 3e-9, "error": 1.5, "cycles": 10, "step": "2p"},
+    "settle": {"ref_start": 3e-9, "error": 1.5, "cycles": 60, "step": "3p"},
+    "lock": {"ref_start": 3e-9, "error": 1.5, "cycles": 13, "step": "2p"},
 }
+SETTLE_WINDOW = 16
+LOCK_CYCLES = 10
 
 
 class LoopError(RuntimeError):
@@ -40,28 +38,6 @@ class LoopError(RuntimeError):
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-# ngspice
-
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise LoopError(f"{name}: ngspice exit {done.returncode}, see {folder / name}.log")
-    if found := FAILURES.search(log):
-        raise LoopError(f"{name}: ngspice printed '{found[0].strip()}', see {folder / name}.log")
-    if "run_done" not in log:
-        raise LoopError(f"{name}: the transient did not finish, see {folder / name}.log")
-    return log
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 # Device count of the flattened deck
@@ -88,6 +64,13 @@ def transistor_count(texts, top):
         return sum(1 if name is None else count(name) for name in cells.get(cell, []))
 
     return count(top)
+
+
+def time_points(log, name):
+    found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", log, re.M)
+    if not found:
+        raise LoopError(f"{name}: the log gives no count of time points")
+    return int(found[-1])
 
 
 # DCO presets from the transistor ring at this corner
@@ -152,16 +135,16 @@ tran 1p 14n uic
 meas tran t_i when v(fb_i)={{vdd/2}} rise=4
 meas tran t_q when v(fb_q)={{vdd/2}} rise=4
 meas tran t_clk when v(dco_fb)={{vdd/2}} rise=1 td=t_i-{1 / TARGET_HZ:.4e}
-echo "result delay_i = $&t_i $&t_q $&t_clk"
+echo "result t_i = $&t_i"
+echo "result t_q = $&t_q"
+echo "result t_clk = $&t_clk"
 echo run_done
 .endc
 .end
 """
-    log = run_ngspice(folder, "divider_delay", text)
-    found = re.search(r"^result delay_i = (\S+) (\S+) (\S+)", log, re.M)
-    if not found:
-        raise LoopError("divider delay: measures missing")
-    t_i, t_q, t_clk = map(float, found.groups())
+    log = ngspice.run(folder, "divider_delay", text)
+    values = ngspice.results(log, "divider_delay", ("t_i", "t_q", "t_clk"))
+    t_i, t_q, t_clk = values["t_i"], values["t_q"], values["t_clk"]
     # The I edge follows the clock edge that launched it; take the delay modulo the DCO period
     return (t_i - t_clk) % (1 / TARGET_HZ) + 0.0, t_q - t_i
 
@@ -242,11 +225,12 @@ def deck(kind, presets, fit, ref_first, stop):
               ".control"]
     if kind == "settle":
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
-    lines += ["save v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)",
+    probes = "v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(gate) v(restart) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)"
+    lines += [f"save {probes}",
               f"tran {step} {stop:.6e} uic",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata wave.txt v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)",
+              f"wrdata wave.txt {probes}",
               "echo run_done",
               ".endc",
               ".end"]
@@ -255,17 +239,33 @@ def deck(kind, presets, fit, ref_first, stop):
 
 # Measurements
 
+def signal(wave, name):
+    if "time" not in wave or name not in wave:
+        raise MeasurementError(f"the waveform has no {name if 'time' in wave else 'time'}")
+    return wave[name]
+
+
 def edges_of(wave, name, level, edge="rise"):
-    return waveform.crossings(wave["time"], wave[name], level, edge)
+    return waveform.crossings(signal(wave, "time"), signal(wave, name), level, edge)
 
 
 def codes_at(wave, times):
     """Make and break taps just before each time: the sel count (sel[i] = 1 for i < tap) and the
     tap that the turn bits give (turn[i] = 1 for i >= tap). The two agree once a change is done."""
-    before = np.asarray(times) - 20e-12
-    sel = np.rint(np.interp(before, wave["time"], wave["v(ksel)"])).astype(int)
-    turn = ELEMENTS - np.rint(np.interp(before, wave["time"], wave["v(kturn)"])).astype(int)
-    return sel, turn
+    time = signal(wave, "time")
+    before = np.asarray(times, dtype=float) - 20e-12
+    if before.ndim != 1 or not np.all(np.isfinite(before)):
+        raise MeasurementError("code sample times must be a finite list")
+    if len(before) and (before.min() < time[0] or before.max() > time[-1]):
+        raise MeasurementError(f"code samples from {before.min():.9g} to {before.max():.9g} s "
+                               f"fall outside the waveform ({time[0]:.9g} to {time[-1]:.9g} s)")
+    counts = []
+    for name in ("v(ksel)", "v(kturn)"):
+        count = np.rint(np.interp(before, time, signal(wave, name))).astype(int)
+        if np.any((count < 0) | (count > ELEMENTS)):
+            raise MeasurementError(f"{name} counts {count.min()} to {count.max()} bits, outside 0 to {ELEMENTS}")
+        counts.append(count)
+    return counts[0], ELEMENTS - counts[1]
 
 
 def analyse_settle(wave, ref_first, vdd, figures):
@@ -274,41 +274,45 @@ def analyse_settle(wave, ref_first, vdd, figures):
     ref = ref[ref > ref_first - 50e-12]
     rises = edges_of(wave, "v(lock)", vdd / 2, "rise")
     falls = edges_of(wave, "v(lock)", vdd / 2, "fall")
-    window = 40
     if not len(rises):
         print("the lock flag never rose")
         return 0
     lock_time = rises[0]
     figures["lock_cycle"] = int(np.searchsorted(ref, lock_time))
     after = ref[ref > lock_time]
-    if len(after) < window:
-        print(f"the lock flag rose at {lock_time * 1e9:.2f} ns, {len(after)} reference cycles before the end, fewer than {window}")
+    if len(after) < SETTLE_WINDOW:
+        print(f"the lock flag rose at {lock_time * 1e9:.2f} ns, {len(after)} reference cycles before the end, "
+              f"fewer than {SETTLE_WINDOW}")
         return 0
     if np.any(falls > lock_time):
         print(f"the lock flag fell again at {falls[falls > lock_time][0] * 1e9:.2f} ns")
         return 0
-    span = after[:window]
-    in_window = out[(out >= span[0] - 0.5 / TARGET_HZ) & (out <= span[-1] + 0.5 / TARGET_HZ)]
-    figures["offset_ps"] = timing.mean_offset(in_window, span, period=DIVIDE / TARGET_HZ) * 1e12
-    figures["dj_pp_ps"] = timing.dj_pp(in_window) * 1e12
+    span = after[:SETTLE_WINDOW]
+    period = DIVIDE / TARGET_HZ
+    in_window = out[(out >= span[0] - 0.5 * period) & (out <= span[-1] + 0.5 * period)]
+    figures["offset_ps"] = timing.mean_offset(in_window, span, period=period) * 1e12
+    figures["dj_pp_ps"] = timing.dj_pp(in_window, period, span) * 1e12
     return 1
 
 
-def analyse_lock(wave, ref_first, vdd, element, figures):
+def analyse_lock(wave, vdd, element, figures):
     out = edges_of(wave, "v(clk_out)", vdd / 2)
     ref = edges_of(wave, "v(ref_in)", vdd / 2)
-    # clk_out is released by the logic at the first reference edge, so the ten cycles are
-    # counted from the second one
-    ref = ref[ref > ref_first + 0.5 * REF_PERIOD]
-    cycles = SETTINGS["lock"]["cycles"]
-    if len(ref) < cycles + 1:
-        raise LoopError(f"only {len(ref)} reference edges after the first in the run")
-    ref = ref[:cycles + 1]
+    opened = edges_of(wave, "v(gate)", vdd / 2)
+    if not len(opened):
+        print("the output gate never opened")
+        return 0
+    ref = ref[ref > opened[0]]
+    if len(ref) < LOCK_CYCLES + 1:
+        raise LoopError(f"only {len(ref)} reference edges after the gate opened, need {LOCK_CYCLES + 1}")
+    ref = ref[:LOCK_CYCLES + 1]
+    period = DIVIDE / TARGET_HZ
+
     # Windows of two reference cycles, shifted by half an output period so that an aligned
     # output edge never sits on a window edge
-    counts = timing.edge_counts(out, ref[::2] + 0.5 * DIVIDE / TARGET_HZ)
+    counts = timing.edge_counts(out, ref[::2] + 0.5 * period)
     expected = 2 * N // DIVIDE
-    offsets = timing.offsets(out, ref, period=DIVIDE / TARGET_HZ)
+    offsets = timing.offsets(out, ref, period=period)
     good = True
     if np.any(counts != expected):
         print(f"edge counts per two reference cycles {counts.tolist()}, expected {expected}")
@@ -334,10 +338,9 @@ def analyse_lock(wave, ref_first, vdd, element, figures):
     last = corrections[-1][1] if corrections else 0
     figures["offset_ps"] = float(np.mean(offsets[last:])) * 1e12
     figures["start_error_elements"] = offsets[0] / element
-    span = out[(out >= ref[0]) & (out <= ref[-1])]
-    figures["dj_pp_ps"] = timing.dj_pp(span) * 1e12
-    volts = float(os.environ["SIGNOFF_VDD"])
-    figures["power_mw"] = timing.supply_power(wave["time"], wave["i(vsup)"], volts, ref[0], ref[-1]) * 1e3
+    span = out[(out >= ref[0] - 0.5 * period) & (out <= ref[-1] + 0.5 * period)]
+    figures["dj_pp_ps"] = timing.dj_pp(span, period, ref) * 1e12
+    figures["power_mw"] = timing.supply_power(signal(wave, "time"), signal(wave, "i(vsup)"), vdd, ref[0], ref[-1]) * 1e3
     return int(good)
 
 
@@ -372,7 +375,7 @@ def main():
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
         write_presets(folder, presets, N, RATIO_CODE)
-        run_ngspice(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
+        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
@@ -412,22 +415,28 @@ def main():
     ref_first = aligned + np.ceil((start - aligned) / period) * period
 
     presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
-    stop = ref_first + (settings["cycles"] + (kind == "lock")) * REF_PERIOD + 0.2e-9
+    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
     write_presets(folder, presets, N, RATIO_CODE)
-    before = cpu_minutes()
     text = deck(kind, presets, fit, ref_first, stop)
-    run_ngspice(folder, kind, text)
-    figures["cpu_minutes"] = cpu_minutes() - before
+
+    # cost estimate at the step ceiling, from the per-point cost of the settling deck's profile
     texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
     if kind == "lock":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
     figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
+    ceiling = float(settings["step"].rstrip("p")) * 1e-12
+    figures["cpu_estimate_minutes"] = figures["devices"] * stop / ceiling * 4.5 * 14e-6 / 60
+
+    before = ngspice.cpu_minutes()
+    log = ngspice.run(folder, kind, text)
+    figures["cpu_minutes"] = ngspice.cpu_minutes() - before
+    figures["time_points"] = time_points(log, kind)
 
     wave = waveform.read_wrdata(folder / "wave.txt")
     if kind == "settle":
         figures["locked"] = analyse_settle(wave, ref_first, vdd, figures)
     else:
-        figures["locked"] = analyse_lock(wave, ref_first, vdd, element, figures)
+        figures["locked"] = analyse_lock(wave, vdd, element, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,5 +1,6 @@
 """One ngspice batch run and the check of its log, shared by every bench."""
 
+import math
 import re
 import resource
 import subprocess
@@ -9,7 +10,7 @@ __all__ = ["SimulationError", "run", "check_log", "results", "cpu_minutes"]
 
 # ngspice reports most failures on stdout and may still exit 0, so the log is read
 FAILURES = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
     r"interrupted due to error|no such command|unable to open|double free|segmentation|"
     r"solution failed|cannot open",
     re.I | re.M,
@@ -26,7 +27,9 @@ def check_log(log, name, done=DONE):
     """Raise SimulationError when the log shows a failure or lacks the done marker."""
     found = FAILURES.search(log)
     if found:
-        line = next((line for line in log.splitlines() if found[0] in line), found[0])
+        start = log.rfind("\n", 0, found.end() - 1) + 1
+        end = log.find("\n", start)
+        line = log[start:end if end >= 0 else len(log)]
         raise SimulationError(f"{name}: ngspice printed '{line.strip()}'")
     if done and done not in log:
         raise SimulationError(f"{name}: the run did not reach '{done}'")
@@ -61,9 +64,12 @@ def results(log, name, expected):
     values = {}
     for key, value in RESULT.findall(log):
         try:
-            values[key] = float(value)
+            number = float(value)
         except ValueError:
-            raise SimulationError(f"{name}: result {key} is '{value}', not a number") from None
+            number = math.nan
+        if not math.isfinite(number):
+            raise SimulationError(f"{name}: result {key} is '{value}', not a finite number")
+        values[key] = number
     missing = sorted(set(expected) - set(values))
     if missing:
         raise SimulationError(f"{name}: results missing: {', '.join(missing)}")

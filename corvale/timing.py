@@ -43,22 +43,40 @@ def frequency(edges):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def tie(edges, period=None):
-    """Time interval error of every edge against an ideal clock."""
+def tie(edges, period, ref_edges=None):
+    """Time interval error of consecutive edges against a grid of the target period.
+
+    With ref_edges the grid runs through the reference edges, so the mean of the result is the
+    offset from the reference. Without them the grid is centred on the edges, which leaves the
+    peak-to-peak value unchanged. A frequency error shows as a ramp, never fitted out.
+    """
     edges = _edges(edges, 3)
+    period = _period(period)
     index = np.arange(len(edges), dtype=float)
-    if period is None:
-        slope, intercept = np.polyfit(index, edges, 1)
-        ideal = intercept + slope * index
-    else:
-        period = _period(period)
-        ideal = edges.mean() + period * (index - index.mean())
-    return edges - ideal
+    if ref_edges is None:
+        return edges - (edges.mean() + period * (index - index.mean()))
+
+    anchor = _grid_anchor(ref_edges, period)
+    first = anchor + np.round((edges[0] - anchor) / period) * period
+    return edges - (first + period * index)
 
 
-def dj_pp(edges, period=None):
-    """Peak-to-peak time interval error of a noiseless transient."""
-    error = tie(edges, period)
+def _grid_anchor(ref_edges, period):
+    ref_edges = _edges(ref_edges, 1, "reference edges")
+    cycles = np.round((ref_edges - ref_edges[0]) / period)
+    departure = ref_edges - ref_edges[0] - cycles * period
+    worst_index = int(np.argmax(np.abs(departure)))
+    if abs(departure[worst_index]) > period / 8:
+        raise MeasurementError(
+            f"reference edge at {ref_edges[worst_index]:.9g} s is {departure[worst_index]:.3g} s off a grid "
+            f"of {period:.6g} s, so the reference period is not a whole number of periods"
+        )
+    return ref_edges[0] + departure.mean()
+
+
+def dj_pp(edges, period, ref_edges=None):
+    """Peak-to-peak time interval error of a noiseless transient against the target period."""
+    error = tie(edges, period, ref_edges)
     return float(error.max() - error.min())
 
 

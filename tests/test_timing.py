@@ -52,7 +52,6 @@ def test_tie_of_phase_step():
     edges = clock()
     edges[32:] += 10 * PS
 
-    assert dj_pp(edges) == pytest.approx(10 * PS, abs=0.5 * PS)
     assert dj_pp(edges, PERIOD) == pytest.approx(10 * PS, abs=1e-3 * PS)
     assert tie(edges, PERIOD)[0] == pytest.approx(-5 * PS, abs=1e-3 * PS)
 
@@ -63,7 +62,7 @@ def test_tie_of_sinusoidal_phase():
 
     error = tie(edges, PERIOD)
 
-    assert dj_pp(edges) == pytest.approx(8 * PS, abs=0.5 * PS)
+    assert dj_pp(edges, PERIOD) == pytest.approx(8 * PS, abs=1e-3 * PS)
     assert error[0] == pytest.approx(4 * PS, abs=1e-3 * PS)
     assert error[8] == pytest.approx(-4 * PS, abs=1e-3 * PS)
 
@@ -77,9 +76,59 @@ def test_dj_pp_either_order(early, late):
     assert dj_pp(edges, PERIOD) == pytest.approx(4 * PS, abs=1e-3 * PS)
 
 
+@pytest.mark.parametrize("ppm", [900, -900])
+def test_dj_pp_keeps_frequency_error(ppm):
+    # 40 reference cycles at 6.4 GHz, 900 ppm off: 90 ps of drift that a fitted line removes
+    reference = 50 * PS + 2.5e-9 * np.arange(41)
+    edges = 50 * PS + PERIOD / (1 + ppm * 1e-6) * np.arange(640)
+    index = np.arange(640)
+    fitted = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    drift = 639 * PERIOD * ppm * 1e-6 / (1 + ppm * 1e-6)
+
+    error = tie(edges, PERIOD, reference)
+
+    assert np.ptp(fitted) < 0.01 * PS
+    assert dj_pp(edges, PERIOD, reference) == pytest.approx(abs(drift), abs=0.01 * PS)
+    assert dj_pp(edges, PERIOD) == pytest.approx(abs(drift), abs=0.01 * PS)
+    assert error[0] == pytest.approx(0, abs=1e-3 * PS)
+    assert error[-1] == pytest.approx(-drift, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("shift", [12 * PS, -12 * PS])
+def test_tie_against_reference_grid(shift):
+    reference = 50 * PS + 2.5e-9 * np.arange(5)
+    edges = clock(64) + shift
+
+    error = tie(edges, PERIOD, reference)
+
+    assert error == pytest.approx(np.full(64, shift), abs=1e-3 * PS)
+
+
+def test_tie_with_a_late_reference_edge_count():
+    # the output starts one period after the first reference edge; the grid still fits it
+    reference = 50 * PS + 2.5e-9 * np.arange(3)
+    edges = clock(40, start=50 * PS + PERIOD - 3 * PS)
+
+    assert tie(edges, PERIOD, reference) == pytest.approx(np.full(40, -3 * PS), abs=1e-3 * PS)
+
+
+def test_tie_refuses_reference_off_grid():
+    # 2.5 ns is 15.5 periods of 6.2 GHz
+    reference = 2.5e-9 * np.arange(3)
+
+    with pytest.raises(MeasurementError, match="not a whole number of periods"):
+        tie(clock(40), 2.5e-9 / 15.5, reference)
+
+
 def test_tie_refuses_two_edges():
     with pytest.raises(MeasurementError, match="need at least 3"):
-        tie(clock(2))
+        tie(clock(2), PERIOD)
+
+
+@pytest.mark.parametrize("reference", [[], [np.nan], [2e-9, 1e-9]])
+def test_tie_refuses_bad_reference(reference):
+    with pytest.raises(MeasurementError, match="reference edges"):
+        tie(clock(8), PERIOD, reference)
 
 
 def test_tie_refuses_bad_period():
@@ -131,10 +180,22 @@ def test_edge_counts_half_open_windows():
     assert counts.dtype.kind == "i"
 
 
-@pytest.mark.parametrize("boundaries", [[1.0], [0.0, 2.0, 1.0]])
+@pytest.mark.parametrize("boundaries", [[1.0], [0.0, 2.0, 1.0], [0.0, np.nan, 2.0]])
 def test_edge_counts_refuses_bad_boundaries(boundaries):
     with pytest.raises(MeasurementError, match="boundaries"):
         edge_counts([0.5], boundaries)
+
+
+@pytest.mark.parametrize("edges", [[0.5, np.nan, 1.5], [np.inf, 0.5]])
+def test_edge_counts_refuses_missing_values(edges):
+    # a NaN would sort last and drop out of every window without a word
+    with pytest.raises(MeasurementError, match="NaN or infinity"):
+        edge_counts(edges, [0.0, 1.0, 2.0])
+
+
+def test_edge_counts_refuses_two_dimensions():
+    with pytest.raises(MeasurementError, match="one-dimensional"):
+        edge_counts([[0.5, 1.5]], [0.0, 1.0, 2.0])
 
 
 # supply power
