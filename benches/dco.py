@@ -9,10 +9,29 @@ from dco_sweep import sweep  # noqa: E402
 
 TARGET = 6.4e9
 CARRY_BANDS = (0, 7, 15)
+FIRST_EDGE = 4
+PERIODS = 20
 
 
 def code_index(coarse, fine):
     return 256 * coarse + fine
+
+
+def step_ps(period):
+    """Step ceiling in ps of a band-end run for a ring period in s, 100 steps a cycle and at most 3 ps.
+
+    A longer step moves the ring's frequency by a few hundred ppm, far under the margins of the
+    band rows. The fine steps at the carries differ by about 500 ppm, so they keep 1 ps. At ff
+    every run keeps 1 ps, because the ring's buffers have sub-picosecond edges there and a
+    longer step can end in a NaN of the device model.
+
+    The measured window stays at 20 periods from the fourth edge. With capacitors switched out
+    the ring runs fast for its first cycles (0.56 % in 6 periods at coarse 0, fine 0, ss and
+    -40 C), so a shorter window would read the fast bands high.
+    """
+    if os.environ["SIGNOFF_PROCESS"] == "ff":
+        return 1
+    return int(min(3, max(1, period * 1e12 // 100)))
 
 
 def main():
@@ -21,20 +40,29 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     measured = {}
 
-    def run(points):
+    def estimate(point):
+        # 1/f is close to linear in the switched capacitance, so the two extremes give every other
+        # code its period; the estimate came within 7 % at tt
+        return lower + (upper - lower) * code_index(*point) / code_index(15, 511)
+
+    def run(points, fine_step=False):
         for point in points:
             if point in measured:
                 continue
-            # 1/f is close to linear in the switched capacitance, so the two extremes give each
-            # run its length; the estimate came within 7 % at tt, and the margin covers a slower start at ss
-            period = lower + (upper - lower) * code_index(*point) / code_index(15, 511)
-            stop = 0.5 + 1.2 * 25 * period * 1e9
-            measured[point] = sweep([point], folder, header, netlist, stop_ns=stop, power=True)[0]
+            # the band's slowest code sets the step, so a pair of codes in one band shares it
+            step = 1 if fine_step else step_ps(estimate((point[0], 511)))
+            stop = 0.5 + 1.2 * (FIRST_EDGE + PERIODS + 1) * estimate(point) * 1e9
+            measured[point] = sweep([point], folder, header, netlist, stop_ns=stop, periods=PERIODS,
+                                    step_ps=step, power=True)[0]
 
     # extremes, with the run length found by probing
-    for point in ((0, 0), (15, 511)):
-        measured[point] = sweep([point], folder, header, netlist, power=True)[0]
-    lower, upper = 1 / measured[(0, 0)][0], 1 / measured[(15, 511)][0]
+    measured[(0, 0)] = sweep([(0, 0)], folder, header, netlist, periods=PERIODS, power=True)[0]
+    lower = 1 / measured[(0, 0)][0]
+    slowest = 1 if os.environ["SIGNOFF_PROCESS"] == "ff" else 3
+    probe = sweep([(15, 511)], folder, header, netlist, stop_ns=6, periods=2, step_ps=slowest)[0]
+    upper = 1 / probe
+    run([(15, 511)])
+    upper = 1 / measured[(15, 511)][0]
 
     # band ends
     run([(coarse, fine) for coarse in range(16) for fine in (0, 511)])
@@ -44,7 +72,7 @@ def main():
 
     # major carries
     carries = [(coarse, 255) for coarse in CARRY_BANDS] + [(0, 127), (0, 383)]
-    run([(coarse, fine + step) for coarse, fine in carries for step in (0, 1)])
+    run([(coarse, fine + step) for coarse, fine in carries for step in (0, 1)], fine_step=True)
     steps = {(coarse, fine): (measured[(coarse, fine)][0] - measured[(coarse, fine + 1)][0]) / lsb[coarse]
              for coarse, fine in carries}
 
@@ -65,7 +93,7 @@ def main():
         min(511, fine + 8) - max(0, fine - 8))
 
     # start with en tied high from the operating point
-    sweep([(0, 0)], folder, header, netlist, stop_ns=6, en_from_dc=True)
+    sweep([(0, 0)], folder, header, netlist, stop_ns=0.5 + 1.2 * 9 * lower * 1e9, periods=4, en_from_dc=True)
 
     overlaps = []
     for band in range(15):

@@ -1,5 +1,6 @@
 """Frequency of the dco at a list of codes, one ngspice run per code."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,6 +28,16 @@ C1 y vss {cwire*cap_scale}
 C2 mid vss {cwire*cap_scale}
 .ends
 """
+
+
+def whole_steps(stop_ns, step_ps):
+    """Stop time in ns, rounded up to a whole number of steps.
+
+    ngspice can end a transient whose stop time is not a whole number of step ceilings with a
+    time-step failure at the stop time itself (seen at ss and 125 C with a 2 ps ceiling).
+    """
+    steps = math.ceil(round(stop_ns * 1000 / step_ps, 6))
+    return f"{steps * step_ps / 1000:.3f}"
 
 
 def _bits(value, width):
@@ -108,10 +119,10 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
         length = stop_ns
         if length is None:
             probe = _run(folder, f"probe_c{coarse}_f{fine}",
-                         _deck(coarse, fine, header, netlist, 5, 2, step_ps, en_from_dc, first=2))
+                         _deck(coarse, fine, header, netlist, whole_steps(5, step_ps), 2, step_ps, en_from_dc, first=2))
             length = 0.5 + 1.2 * (periods + 5) / probe["freq"] * 1e9
         result = _run(folder, f"dco_c{coarse}_f{fine}",
-                      _deck(coarse, fine, header, netlist, f"{length:.3f}", periods, step_ps, en_from_dc))
+                      _deck(coarse, fine, header, netlist, whole_steps(length, step_ps), periods, step_ps, en_from_dc))
         results.append((result["freq"], result["power"]) if power else result["freq"])
     return results
 

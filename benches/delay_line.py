@@ -92,7 +92,7 @@ cstrobe strobe 0 {{0.5f*cap_scale}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.4e} 0 1p
+tran 0.5p {np.ceil(round(stop * 1e12, 6)) * 1e-12:.4e} 0 1p
 linearize
 wrdata {name}.txt {probes}
 echo run_done

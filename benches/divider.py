@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16."""
+"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16, and the fastest clock it counts."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,14 +8,20 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+from dco_sweep import sweep  # noqa: E402
 
 F_REF = 400e6
 RESET_NS = 3.0
 SETTLE_NS = 6.0
 PERIODS = 4
+
+# Clock rungs above N x 400 MHz, as fractions of the DCO's highest frequency (coarse 0, fine 0)
+RUNGS = (0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6)
+RUNG_PERIODS = 3
+RUNG_SETTLE = 300e-12
 
 DECK = """divider bench, N = {n}
 .include {header}
@@ -24,7 +30,6 @@ DECK = """divider bench, N = {n}
 
 * parameters
 .param cwire=0.15f
-.param tdco={tdco}
 .param tref=2.5n
 
 * supply
@@ -33,7 +38,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 50p
 
 * sources
-vclk clk_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {{tdco/2-20p}} {{tdco}})
+vclk clk_src 0 pwl({clock})
 rclk clk_src clk_in 50
 vref ref_src 0 pulse(0 {{vdd}} 0.3n 20p 20p {{tref/2-20p}} {{tref}})
 rref ref_src ref_clk 50
@@ -67,33 +72,74 @@ quit
 """
 
 
-def simulate(n, folder):
+def clock_points(segments, vdd):
+    """PWL points of a clock of (period, cycles) segments from 0.1 ns, and each segment's start and end.
+
+    Edges are 20 ps as in the reference source, or a quarter period where that is shorter.
+    """
+    points, bounds, time = ["0 0"], [], 0.1e-9
+    for period, cycles in segments:
+        edge = min(20e-12, period / 4)
+        bounds.append((time, time + cycles * period))
+        for _ in range(cycles):
+            points += [f"{time:.6e} 0", f"{time + edge:.6e} {vdd}",
+                       f"{time + period / 2:.6e} {vdd}", f"{time + period / 2 + edge:.6e} 0"]
+            time += period
+    return "\n+ ".join(points), bounds, time
+
+
+def simulate(n, folder, dco_fmax, vdd):
     tdco = 1.0 / (n * F_REF)
     nsel = n // 2 - 5
-    stop = SETTLE_NS + (PERIODS + 1) * n * tdco * 1e9
+    base_stop = SETTLE_NS + (PERIODS + 1) * n * tdco * 1e9
+
+    # N x 400 MHz through the settling and measured periods, then the faster rungs
+    segments = [(tdco, int(np.ceil((base_stop * 1e-9 - 0.1e-9) / tdco)) + 1)]
+    rungs = [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF]
+    segments += [(1 / frequency, RUNG_PERIODS * n) for frequency in rungs]
+    clock, bounds, end = clock_points(segments, vdd)
+    # whole 2 ps steps to the stop, or ngspice can fail on its last step
+    stop = 2 * np.ceil((end * 1e9 + 0.2) * 500) / 1000
+
     wave = folder / f"divider_n{n}.txt"
     if wave.exists():
         wave.unlink()
     ngspice.run(folder, f"divider_n{n}", DECK.format(
         n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, tdco=f"{tdco * 1e12:.4f}p", reset=RESET_NS, reset_end=RESET_NS + 0.02,
+        root=ROOT, clock=clock, reset=RESET_NS, reset_end=RESET_NS + 0.02,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
         stop=f"{stop:.3f}", wave=wave))
     data = read_wrdata(wave)
     if data["time"][-1] < 0.999 * stop * 1e-9:
         raise RuntimeError(f"N = {n}: run stopped at {data['time'][-1]:.3e} s")
-    return n, tdco, data
+    ladder = list(zip(rungs, bounds[1:]))
+    return n, tdco, base_stop * 1e-9, ladder, data
 
 
-def measure(n, tdco, data):
+def counted(n, data, ladder, vdd):
+    """The rungs in order, each with whether every divided period inside it spans N clock periods.
+
+    A divided period counts for a rung when both of its I edges fall inside the rung, the first
+    one a settling time after the rung starts, since an I edge lags the clock edge that
+    launched it.
+    """
+    rise_i = crossings(data["time"], data["v(fb_i)"], vdd / 2, "rise")
+    verdicts = []
+    for frequency, (start, end) in ladder:
+        inside = rise_i[(rise_i >= start + RUNG_SETTLE) & (rise_i < end)]
+        periods = np.diff(inside) * frequency
+        verdicts.append((frequency, len(periods) > 0 and bool(np.all(np.abs(periods - n) <= 0.5))))
+    return verdicts
+
+
+def measure(n, tdco, base_stop, data, vdd):
     time = data["time"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     start = SETTLE_NS * 1e-9
     dco = crossings(time, data["v(dco_fb)"], vdd / 2, "rise")
     rise_i = crossings(time, data["v(fb_i)"], vdd / 2, "rise")
     rise_q = crossings(time, data["v(fb_q)"], vdd / 2, "rise")
-    rise_i = rise_i[rise_i > start]
-    rise_q = rise_q[rise_q > start]
+    rise_i = rise_i[(rise_i > start) & (rise_i < base_stop)]
+    rise_q = rise_q[(rise_q > start) & (rise_q < base_stop)]
     if len(rise_i) < PERIODS or len(rise_q) < PERIODS - 1:
         raise RuntimeError(f"N = {n}: {len(rise_i)} I and {len(rise_q)} Q edges after settling")
 
@@ -130,10 +176,32 @@ def measure(n, tdco, data):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/fb_divider/run")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the DCO's highest frequency here, every capacitor out
+    dco_fmax = sweep([(0, 0)], folder / "dco", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     periods=6)[0]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda n: simulate(n, folder), (10, 12, 14, 16)))
-    results = [measure(*run) for run in runs]
+        runs = list(pool.map(lambda n: simulate(n, folder, dco_fmax, vdd), (10, 12, 14, 16)))
+    results = [measure(n, tdco, base_stop, data, vdd) for n, tdco, base_stop, _, data in runs]
+
+    # highest rung below which every rung counts, at every N
+    highest = []
+    for (n, tdco, _, ladder, data), result in zip(runs, results):
+        if result["period_errors"]:
+            print(f"# N = {n}: miscounts at {n * F_REF / 1e9:.2f} GHz")
+            highest.append(0.0)
+            continue
+        reached = n * F_REF
+        for frequency, good in counted(n, data, ladder, vdd):
+            if not good:
+                print(f"# N = {n}: miscounts at {frequency / 1e9:.2f} GHz")
+                break
+            reached = frequency
+        else:
+            print(f"# N = {n}: counts at every rung up to {reached / 1e9:.2f} GHz")
+        highest.append(reached)
 
     for r in results:
         print(f"# N = {r['n']}: Q after I {r['lag_ui']:.3f} UI (ideal {r['n'] / 4}), "
@@ -144,6 +212,9 @@ def main():
     print(f"period_errors = {sum(r['period_errors'] for r in results)}")
     print(f"delay_i_ps = {last['delay_i'] * 1e12:.2f}")
     print(f"delay_q_ps = {last['delay_q'] * 1e12:.2f}")
+    print(f"dco_fmax_ghz = {dco_fmax / 1e9:.3f}")
+    print(f"fmax_counted_ghz = {min(highest) / 1e9:.3f}")
+    print(f"count_margin = {min(highest) / dco_fmax:.3f}")
 
 
 if __name__ == "__main__":

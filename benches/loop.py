@@ -1,6 +1,7 @@
 """Closed-loop runs at N = 16 and divide by 1: settle (behavioural DCO and divider) and lock (all transistors)."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -162,6 +163,16 @@ N2 y a vss vss nmos_lvt l=20n nfin=3
 
 # Deck
 
+def whole_steps(stop, step):
+    """Stop time in s rounded up to a whole number of step ceilings (step as in "3p").
+
+    ngspice can end a transient whose stop time is not a whole number of step ceilings with a
+    time-step failure at the stop time itself.
+    """
+    ceiling = float(step.rstrip("p")) * 1e-12
+    return math.ceil(round(stop / ceiling, 6)) * ceiling
+
+
 def deck(kind, presets, fit, ref_first, stop):
     step = SETTINGS[kind]["step"]
     lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
@@ -227,7 +238,7 @@ def deck(kind, presets, fit, ref_first, stop):
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
     probes = "v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(gate) v(restart) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)"
     lines += [f"save {probes}",
-              f"tran {step} {stop:.6e} uic",
+              f"tran {step} {whole_steps(stop, step):.6e} uic",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata wave.txt {probes}",

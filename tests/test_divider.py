@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import divider  # noqa: E402
+
+from corvale.waveform import crossings  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+
+
+def parse(text):
+    values = np.array([float(token) for token in text.replace("+", " ").split()])
+    return values[0::2], values[1::2]
+
+
+def test_clock_points_edges_and_bounds():
+    text, bounds, end = divider.clock_points([(100 * PS, 3), (40 * PS, 2)], VDD)
+    time, value = parse(text)
+
+    rises = crossings(time, value, VDD / 2, "rise")
+
+    assert rises == pytest.approx([110e-12, 210e-12, 310e-12, 405e-12, 445e-12], abs=1e-15)
+    assert np.ravel(bounds) == pytest.approx([100e-12, 400e-12, 400e-12, 480e-12], abs=1e-15)
+    assert end == pytest.approx(480e-12, abs=1e-15)
+
+
+def fb_i_wave(edges):
+    time = np.sort(np.concatenate([edges - PS, edges + PS, edges + 30 * PS, edges + 32 * PS, [0.0, 100e-9]]))
+    rising = np.isin(time, edges + PS) | np.isin(time, edges + 30 * PS)
+    return {"time": time, "v(fb_i)": np.where(rising, VDD, 0.0)}
+
+
+def ladder_edges(n, rungs, count, delay=50 * PS, wrong=None):
+    """I edges of a divider that divides by n, or by n - 1 in the rung numbered wrong."""
+    ladder, edges, time = [], [], 10e-9
+    for index, frequency in enumerate(rungs):
+        period = 1 / frequency
+        ladder.append((frequency, (time, time + count * n * period)))
+        divide = n - 1 if index == wrong else n
+        edges += list(time + delay + divide * period * np.arange(count))
+        time += count * n * period
+    return ladder, np.array(edges)
+
+
+@pytest.mark.parametrize("n", [10, 16])
+def test_counted_every_rung(n):
+    ladder, edges = ladder_edges(n, [8e9, 10e9, 12e9], 3)
+
+    verdicts = divider.counted(n, fb_i_wave(edges), ladder, VDD)
+
+    assert [good for _, good in verdicts] == [True, True, True]
+    assert [frequency for frequency, _ in verdicts] == [8e9, 10e9, 12e9]
+
+
+def test_counted_miscount_in_one_rung():
+    ladder, edges = ladder_edges(16, [8e9, 10e9, 12e9], 3, wrong=1)
+
+    verdicts = divider.counted(16, fb_i_wave(edges), ladder, VDD)
+
+    assert [good for _, good in verdicts] == [True, False, True]
+
+
+def test_counted_stopped_output():
+    ladder, edges = ladder_edges(16, [8e9, 10e9, 12e9], 3)
+
+    verdicts = divider.counted(16, fb_i_wave(edges[:4]), ladder, VDD)
+
+    assert [good for _, good in verdicts] == [True, False, False]
