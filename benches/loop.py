@@ -26,9 +26,11 @@ BRIDGE_RISE = "15p"
 
 SETTINGS = {
     # reference start, phase error in elements, reference cycles after the first reference edge
-    "settle": {"ref_start": 3e-9, "error": 1.5, "cycles": 60, "step": "3p"},
-    "lock": {"ref_start": 3e-9, "error": 1.5, "cycles": 13, "step": "2p"},
+    "settle": {"ref_start": 4e-9, "error": 1.5, "cycles": 60, "step": "3p"},
+    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p"},
 }
+# The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
+CODES_SETTLED = 2.3e-9
 SETTLE_WINDOW = 16
 LOCK_CYCLES = 10
 
@@ -236,7 +238,8 @@ def deck(kind, presets, fit, ref_first, stop):
               ".control"]
     if kind == "settle":
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
-    probes = "v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(lock) v(gate) v(restart) v(ksel) v(kturn) i(vsup) v(vdd) v(fb_i) v(fb_q)"
+    probes = ("v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(dco_dl) v(lock) v(gate) v(restart) v(ksel) v(kturn) "
+              "i(vsup) v(vdd) v(fb_i) v(fb_q)")
     lines += [f"save {probes}",
               f"tran {step} {whole_steps(stop, step):.6e} uic",
               "set wr_singlescale",
@@ -374,12 +377,15 @@ def main():
     fit = dco_presets(folder, header, netlist)
     figures.update(coarse=fit["coarse"], fine=fit["fine"], dco_residual_ppm=(fit["frequency"] / TARGET_HZ - 1) * 1e6)
     if kind == "settle":
-        fit["divider_delay"], figures["divider_q_lag_ps"] = divider_delay(folder / "divider", header, netlist)
+        fit["divider_delay"], q_lag = divider_delay(folder / "divider", header, netlist)
+        figures["divider_q_lag_ps"] = q_lag * 1e12
         figures["divider_delay_ps"] = fit["divider_delay"] * 1e12
 
     # Fine code trimmed in the loop's own deck, where the supply sags under the whole IP's
     # current. clk_out is gated until the logic sees its first reference edge, so the short
-    # runs before the reference time fb_pd, the replica that the detector sees.
+    # runs before the reference time fb_pd, the replica that the detector sees, and dco_dl.
+    # The DCO's own edges give the period, because a 3 ps step puts half a picosecond of
+    # scatter on single fb_pd periods after the delay line.
     start = settings["ref_start"]
     error = settings["error"]
 
@@ -392,10 +398,13 @@ def main():
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
         if len(found) < 4:
             raise LoopError(f"fb_pd has {len(found)} edges before the reference at tap {tap}")
-        return found, wave
+        dco = edges_of(wave, "v(dco_dl)", vdd / 2)
+        dco = dco[(dco > CODES_SETTLED) & (dco < start - 0.05e-9)]
+        if len(dco) < 6:
+            raise LoopError(f"dco_dl has {len(dco)} edges between the preset load and the reference")
+        return found, (dco[-1] - dco[0]) / (len(dco) - 1), wave
 
-    found, _ = replica_edges(START_TAP, "trim")
-    in_loop = float(np.diff(found).mean())
+    _, in_loop, _ = replica_edges(START_TAP, "trim")
     gain = fit["slope"] + 2 * fit["curve"] * fit["fine"]
     trimmed = int(np.clip(round(fit["fine"] + (1 / TARGET_HZ - in_loop) / gain), 0, 511))
     figures["fine_trim"] = trimmed - fit["fine"]
@@ -403,11 +412,12 @@ def main():
     figures["fine"] = trimmed
 
     low_tap = START_TAP - int(np.ceil(error))
-    edges, buffer_delays = {}, []
+    edges, periods, buffer_delays = {}, [], []
     for tap in (START_TAP, low_tap, low_tap + 1):
-        edges[tap], wave = replica_edges(tap, f"phase_tap{tap}")
+        edges[tap], dco_period, wave = replica_edges(tap, f"phase_tap{tap}")
+        periods.append(dco_period)
         buffer_delays.append(edges_of(wave, "v(ref_pd)", vdd / 2)[-1] - edges_of(wave, "v(ref_in)", vdd / 2)[-1])
-    period = float(np.mean([np.diff(found).mean() for found in edges.values()]))
+    period = float(np.mean(periods))
     figures["dco_loop_ppm"] = (1 / period / TARGET_HZ - 1) * 1e6
     # The two last edges may come from neighbouring DCO edges; the added delay is under one period
     element = np.mod(edges[START_TAP][-1] - edges[low_tap][-1], period) / (START_TAP - low_tap)
