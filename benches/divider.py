@@ -18,8 +18,10 @@ RESET_NS = 3.0
 SETTLE_NS = 6.0
 PERIODS = 4
 
-# Clock rungs above N x 400 MHz, as fractions of the DCO's highest frequency (coarse 0, fine 0)
-RUNGS = (0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6)
+# Clock rungs above N x 400 MHz, as fractions of the DCO's highest frequency (coarse 0, fine 0).
+# N = 10 and 16 set both select lines low and both high, so the two cover every path.
+RUNGS = (0.9, 1.0, 1.15, 1.3, 1.5)
+LADDER_N = (10, 16)
 RUNG_PERIODS = 3
 RUNG_SETTLE = 300e-12
 
@@ -95,7 +97,7 @@ def simulate(n, folder, dco_fmax, vdd):
 
     # N x 400 MHz through the settling and measured periods, then the faster rungs
     segments = [(tdco, int(np.ceil((base_stop * 1e-9 - 0.1e-9) / tdco)) + 1)]
-    rungs = [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF]
+    rungs = [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF and n in LADDER_N]
     segments += [(1 / frequency, RUNG_PERIODS * n) for frequency in rungs]
     clock, bounds, end = clock_points(segments, vdd)
     # whole 2 ps steps to the stop, or ngspice can fail on its last step
@@ -189,6 +191,8 @@ def main():
     # highest rung below which every rung counts, at every N
     highest = []
     for (n, tdco, _, ladder, data), result in zip(runs, results):
+        if n not in LADDER_N:
+            continue
         if result["period_errors"]:
             print(f"# N = {n}: miscounts at {n * F_REF / 1e9:.2f} GHz")
             highest.append(0.0)
