@@ -26,7 +26,7 @@ BRIDGE_RISE = "15p"
 
 SETTINGS = {
     # reference start, phase error in elements, reference cycles after the first reference edge
-    "settle": {"ref_start": 4e-9, "error": 1.5, "cycles": 60, "step": "3p"},
+    "settle": {"ref_start": 4e-9, "error": 1.5, "cycles": 66, "step": "3p"},
     "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p"},
 }
 # The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
