@@ -1,8 +1,12 @@
 """Frequency of the dco at a list of codes, one ngspice run per code."""
 
+import math
 import os
-import re
-import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from corvale import ngspice  # noqa: E402
 
 PORTS = ("en coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
          "dco_fb dco_dl vdd vss")
@@ -25,7 +29,15 @@ C2 mid vss {cwire*cap_scale}
 .ends
 """
 
-FAILURES = ("error", "timestep too small", "aborted")
+
+def whole_steps(stop_ns, step_ps):
+    """Stop time in ns, rounded up to a whole number of steps.
+
+    ngspice can end a transient whose stop time is not a whole number of step ceilings with a
+    time-step failure at the stop time itself (seen at ss and 125 C with a 2 ps ceiling).
+    """
+    steps = math.ceil(round(stop_ns * 1000 / step_ps, 6))
+    return f"{steps * step_ps / 1000:.3f}"
 
 
 def _bits(value, width):
@@ -79,21 +91,10 @@ meas tran power avg supply_power from=t_first to=t_last
 let freq = {periods} / (t_last - t_first)
 echo "result freq = $&freq"
 echo "result power = $&power"
+echo run_done
 .endc
 .end
 """
-
-
-def _check(log, name):
-    lowered = log.lower()
-    for word in FAILURES:
-        if word in lowered:
-            line = next(line for line in log.splitlines() if word in line.lower())
-            raise RuntimeError(f"{name}: {line.strip()}")
-    values = dict(re.findall(r"^result (\w+) = ([-+0-9.eE]+)\s*$", log, re.M))
-    if set(values) != {"freq", "power"}:
-        raise RuntimeError(f"{name}: measures missing ({sorted(values)})")
-    return {key: float(value) for key, value in values.items()}
 
 
 def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, en_from_dc=False,
@@ -109,7 +110,7 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
 
     stop_ns is the transient length. Left as None, a 5 ns run first finds the rough period and
     the length follows from it. Any ngspice error, time-step failure or missing measure raises
-    RuntimeError. With power=True the list holds (frequency, supply power in W) pairs.
+    ngspice.SimulationError, a RuntimeError. With power=True the list holds (frequency, supply power in W) pairs.
     """
     os.makedirs(folder, exist_ok=True)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
@@ -118,21 +119,14 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
         length = stop_ns
         if length is None:
             probe = _run(folder, f"probe_c{coarse}_f{fine}",
-                         _deck(coarse, fine, header, netlist, 5, 2, step_ps, en_from_dc, first=2))
+                         _deck(coarse, fine, header, netlist, whole_steps(5, step_ps), 2, step_ps, en_from_dc, first=2))
             length = 0.5 + 1.2 * (periods + 5) / probe["freq"] * 1e9
         result = _run(folder, f"dco_c{coarse}_f{fine}",
-                      _deck(coarse, fine, header, netlist, f"{length:.3f}", periods, step_ps, en_from_dc))
+                      _deck(coarse, fine, header, netlist, whole_steps(length, step_ps), periods, step_ps, en_from_dc))
         results.append((result["freq"], result["power"]) if power else result["freq"])
     return results
 
 
 def _run(folder, name, deck):
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck)
-    run = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exit {run.returncode}")
-    return _check(log, name)
+    log = ngspice.run(folder, name, deck)
+    return ngspice.results(log, name, ("freq", "power"))
