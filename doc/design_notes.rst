@@ -148,3 +148,91 @@ time zero never fires the strobe-domain registers, which see no clock in reset,
 so sel and turn stayed unknown in the first reset test (560 unknown bits). The
 d_cosim library is built with --x-initial-edge, and the reset test starts rst_n
 unknown before it falls, as a power-up does.
+
+Gear 2 at lock. The model lost lock once in its 20 µs hold at ss. Lock is
+reported in gear 2, and at ss 6.4 GHz sits in band 0 where a fine LSB is about
+900 ppm. The next quarter turn came 8.8 µs later in the same direction, so the
+gear did not drop, and its 2 LSB step (1800 ppm) outran the controller's one
+element per four cycles (1490 ppm). The filter now drops gear 2 to gear 1 when
+lock rises. A first version also raised a fine gear on any second step in one
+direction, which threw a 2 LSB step at a 111 ppm residual at tt and lost lock
+there. A fine gear now rises only when two steps in one direction come closer
+than a quarter turn at that gear's own size (417, 1667 and 6667 cycles for
+gears 1, 1/4 and 1/16), since only then is the residual larger than the gear.
+With both rules the model holds at tt, ss and ff.
+
+Presets through the register port. With COARSE reset to band 8, the boot writes
+switched the coarse-3 capacitors out at about 1.3 ns, and the transistor ring
+ran 0.5 % fast for about 6 ns while the floating bottom plates behind the off
+switches settled, which biased the decks' fine trim by about 5 LSB. The codes
+now reset with every capacitor switched out, so a preset only switches
+capacitors in. The same tail will follow a band hand-off that switches
+capacitors out in the closed loop, and a bottom-plate keeper in the DCO would
+remove it.
+
+Lock still reads high after a rate write. The register file raises start and
+the rate change one edge after the write, so lock and cal_fail keep their old
+values for a cycle or two, and a rate change could return ok on the old lock.
+The firmware trusts lock and cal_fail only after STATUS has once read with both
+low. Its unit test and the register fake both delay the flags to cover this.
+
+Synthesis check without the cells. ``check -assert -mapped`` after mapping to
+ASAP7 reported 124 undriven nets, because the Liberty cells had not been read
+and Yosys could not see which ports drive. The make target reads every library
+with ``read_liberty -lib`` first.
+
+Model
+-----
+
+vlnggen leaves DPI code out of the library. The model's library loaded with
+"undefined symbol: corvale_fw_start", yet ngspice exited 0 and every d_cosim
+output read 0, so a firmware count of zero proved nothing. vlnggen passes the C
+files to Verilator, which compiles them, but links the library from the shim
+and ``Vlng__ALL.a`` alone. ``mk/fw.mk`` relinks the library with the objects
+from ``_obj_dir`` and fails on any undefined firmware symbol, and the model
+bench also requires ``fw_done``.
+
+Lost DCO edges. The model's frequency trace showed 2.3 % glitches about every
+3 µs while the reference came from ``#`` delays inside the Verilated library.
+When an internal event changes an output between two analog time points,
+d_cosim cuts the step and drops the inputs queued in it, so a DCO edge was lost.
+The reference now comes from an ngspice pulse source, so every event in the
+library starts at an input edge.
+
+Bridge timing and run cost. With a fixed step the adc_bridge stamped DCO edges
+up to one step late, and a 3 ps step cost about 12 s per simulated µs. The
+Verilog-A DCO now puts one time point 0.05 ps past each crossing with
+``$bound_step``, which brought the cost to about 3.5 CPU s per µs.
+
+Benches
+-------
+
+Stop time off the step grid. ngspice can end a transient with "Timestep too
+small" at the stop time itself when the stop is not a whole number of step
+ceilings (7.309 ns at a 2 ps ceiling failed at ss and 125 °C, 7.310 ns passed).
+Every stop is now rounded up to whole steps.
+
+Short windows read fast bands high. A ring with its capacitors switched out
+runs fast for its first cycles (+0.56 % over 6 periods at coarse 0, fine 0, ss,
+-40 °C). The DCO bench keeps its 20-period window and makes the step cheaper
+instead, on band ends only.
+
+Settling run too short. With a 60-cycle settling run the lock flag rose at
+reference cycle 46 at tt and held, which left 15 cycles for the 16-cycle window,
+so the run printed no offset. A 1.5-element start takes two steps in one
+direction, which restarts the lock count, so lock comes at about cycle 46, not
+40. The run is now 66 cycles. An earlier run never locked because the fine trim
+read scattered fb_pd periods and left the DCO 1360 ppm fast; the trim now times
+the DCO's own edges.
+
+Restart held off when restart fell. The first restart circuit used one flop
+that needed restart to stay high, but the logic's restart is a two-cycle pulse,
+and one slot cannot both clear and start the divider because divide by 4 needs
+run low for two edges first. The restart now acts on two slots: the first clears
+run and sets armed, the next sets run. armed clears whenever restart is low.
+
+Glitch in a single-phase flop. A TSPC start flop dipped its output below half
+the supply for about 3 ps at each clock edge while holding a one, because its
+precharged second stage is still high when the clock rises and run feeds back
+into its own input gate. The two flops on the dl_out side of the restart are
+now static master-slave flops.
