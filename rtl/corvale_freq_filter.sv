@@ -13,6 +13,7 @@ module corvale_freq_filter (
   input  logic        up_i,
   input  logic        dn_i,
   input  logic        run_i,
+  input  logic        lock_i,
   input  logic        load_i,
   input  logic [3:0]  load_coarse_i,
   input  logic [12:0] load_code_i,
@@ -57,6 +58,8 @@ module corvale_freq_filter (
   logic [8:0]  fine_q;
   logic [3:0]  sigma_q;
   logic [2:0]  gear_q, gear_d;
+  logic        same_q, same_d;
+  logic        lock_q;
   logic [4:0]  quiet_q, quiet_d;
   logic        saturated_q, saturated_d;
 
@@ -137,10 +140,13 @@ module corvale_freq_filter (
 
   // Gear
   // A reversal drops one gear. A quiet spell drops gears 32 and 8 only. In the
-  // fine gears a step in the same direction as the last one raises one gear, so
-  // a band hand-off that misses by a few LSB is pulled in quickly.
+  // fine gears a second step in the same direction within one gear raises one
+  // gear, so a band hand-off that misses by a few LSB is pulled in quickly.
+  // When lock rises in gear 2 the gear drops to 1, because a 2 LSB step at ss
+  // (1800 ppm) is more than the delay-line controller can follow.
   always_comb begin
     gear_d  = gear_q;
+    same_d  = same_q;
     quiet_d = (quiet_q == '1) ? quiet_q : quiet_q + 5'd1;
 
     if (!run_i) begin
@@ -148,16 +154,25 @@ module corvale_freq_filter (
     end else if (step != DirNone) begin
       quiet_d = '0;
       if (last_q != DirNone && step != last_q) begin
+        same_d = 1'b0;
         if (gear_q != GearFinest) begin
           gear_d = gear_q + 3'd1;
         end
       end else if (last_q == step && gear_q > GearQuietFloor) begin
-        gear_d = gear_q - 3'd1;
+        same_d = !same_q;
+        if (same_q) begin
+          gear_d = gear_q - 3'd1;
+        end
       end
     end else if ((gear_q == 3'd0 && quiet_q >= QuietGear32) ||
                  (gear_q == 3'd1 && quiet_q >= QuietGear8)) begin
       quiet_d = '0;
       gear_d  = gear_q + 3'd1;
+    end
+
+    if (lock_i && !lock_q && gear_d == GearQuietFloor) begin
+      same_d = 1'b0;
+      gear_d = GearQuietFloor + 3'd1;
     end
   end
 
@@ -210,6 +225,8 @@ module corvale_freq_filter (
       coarse_q    <= 4'd0;
       code_q      <= 13'd0;
       gear_q      <= 3'd0;
+      same_q      <= 1'b0;
+      lock_q      <= 1'b0;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
     end else if (load_i) begin
@@ -218,6 +235,8 @@ module corvale_freq_filter (
       coarse_q    <= load_coarse_i;
       code_q      <= load_code;
       gear_q      <= (load_gear_i > GearFinest) ? GearFinest : load_gear_i;
+      same_q      <= 1'b0;
+      lock_q      <= lock_i;
       quiet_q     <= '0;
       saturated_q <= 1'b0;
     end else begin
@@ -226,6 +245,8 @@ module corvale_freq_filter (
       coarse_q    <= coarse_d;
       code_q      <= code_d;
       gear_q      <= gear_d;
+      same_q      <= same_d;
+      lock_q      <= lock_i;
       quiet_q     <= quiet_d;
       saturated_q <= saturated_d;
     end

@@ -205,6 +205,7 @@ module corvale_logic #(
     .up_i         (up),
     .dn_i         (dn),
     .run_i        (filter_run),
+    .lock_i       (lock),
     .load_i       (filter_load),
     .load_coarse_i(filter_coarse),
     .load_code_i  (filter_code),
