@@ -1,8 +1,9 @@
 // Lock detector.
 //
-// Lock is asserted once the frequency filter is in gear 2 or finer and the
+// Lock is asserted once the frequency filter is in gear 2 or finer, the
 // delay-line controller has taken 16 decisions without two consecutive steps in
-// one direction. Loss of lock is armed only while locked: four consecutive steps
+// one direction, and the rotational detector has given no quarter turn for 255
+// reference cycles. Loss of lock is armed only while locked: four consecutive steps
 // in one direction, fine saturation in the last band or a failed background
 // count clear lock and the decision count, and give a one-cycle loss pulse.
 
@@ -16,13 +17,18 @@ module corvale_lock_detect (
   input  logic       step_down_i,
   input  logic       saturated_i,
   input  logic       count_fail_i,
+  input  logic       quarter_turn_i,
+  input  logic       filter_load_i,
+  input  logic       preset_load_i,
   output logic       lock_o,
-  output logic       loss_o
+  output logic       loss_o,
+  output logic       settled_o
 );
 
   localparam logic [4:0] LockDecisions = 5'd16;
   localparam logic [2:0] LossRun = 3'd4;
   localparam logic [2:0] GearLock = 3'd2;
+  localparam logic [7:0] SettleCycles = 8'd255;
 
   typedef enum logic [1:0] {
     LastHold,
@@ -35,6 +41,9 @@ module corvale_lock_detect (
   logic [4:0] count_q, count_d;
   logic       lock_q, lock_d;
   logic       loss_q, loss_d;
+  logic [1:0] primed_q;
+  logic [7:0] settle_q;
+  logic       settled;
 
   last_e      this_step;
 
@@ -70,6 +79,34 @@ module corvale_lock_detect (
     end
   end
 
+  // Frequency settled
+  // A phase that slides by a third of a DCO period or more per decision makes
+  // the detector's answer alternate, and those steps pass the decision count,
+  // so we also want a quiet rotational detector. No quarter turn in 255 cycles
+  // bounds the frequency error to about 1000 ppm, under the controller's
+  // tracking rate at ff. Preset codes start the spell as settled, so a preset
+  // start with the right codes locks on its decisions alone. Every other load
+  // starts it afresh. The detector is ignored for two edges after a load, as in
+  // the frequency filter.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      primed_q <= '0;
+      settle_q <= SettleCycles;
+    end else if (filter_load_i) begin
+      primed_q <= '0;
+      settle_q <= preset_load_i ? SettleCycles : '0;
+    end else begin
+      primed_q <= (primed_q == 2'd2) ? primed_q : primed_q + 2'd1;
+      if (quarter_turn_i && primed_q == 2'd2) begin
+        settle_q <= '0;
+      end else if (settle_q != SettleCycles) begin
+        settle_q <= settle_q + 8'd1;
+      end
+    end
+  end
+
+  assign settled = settle_q == SettleCycles;
+
   // Lock and loss of lock
   always_comb begin
     lock_d = lock_q;
@@ -78,7 +115,7 @@ module corvale_lock_detect (
     if (lock_q && (run_d == LossRun || saturated_i || count_fail_i)) begin
       lock_d = 1'b0;
       loss_d = 1'b1;
-    end else if (!lock_q && gear_i >= GearLock && count_d == LockDecisions) begin
+    end else if (!lock_q && gear_i >= GearLock && count_d == LockDecisions && settled) begin
       lock_d = 1'b1;
     end
   end
@@ -107,5 +144,6 @@ module corvale_lock_detect (
 
   assign lock_o = lock_q;
   assign loss_o = loss_q;
+  assign settled_o = settled;
 
 endmodule

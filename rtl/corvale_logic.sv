@@ -78,7 +78,7 @@ module corvale_logic #(
   logic [5:0]  cal_m;
   logic        track_load;
   logic [5:0]  track_m;
-  logic        count_fail, loss;
+  logic        count_fail, loss, settled;
 
   // Reset release
   // rst_n is asserted asynchronously and released on the second reference edge.
@@ -136,6 +136,7 @@ module corvale_logic #(
     .cal_fail_i    (cal_failed),
     .gear_i        (gear),
     .hold_i        (decision && !step_up && !step_down),
+    .settled_i     (settled),
     .saturated_i   (saturated),
     .state_o       (state),
     .idle_o        (idle),
@@ -269,10 +270,14 @@ module corvale_logic #(
     .wrap_o     (wrap)
   );
 
-  // The strobe domain resets with rst_n itself: it sees no clock until a req
+  // The strobe domain takes the synchronized reset, which asserts with rst_n
+  // and releases before the first req. A reset that starts low without an edge
+  // still reaches it through the synchronizer, whereas with rst_n itself the
+  // make/break toggle started unknown and every later change ended on its make
+  // code, one element short.
   corvale_tap_apply u_tap_apply (
     .strobe_i   (strobe),
-    .rst_ni     (rst_n),
+    .rst_ni     (rst_sync_q),
     .make_sel_i (make_sel),
     .make_turn_i(make_turn),
     .tap_i      (tap),
@@ -316,17 +321,21 @@ module corvale_logic #(
   );
 
   corvale_lock_detect u_lock_detect (
-    .clk_i       (clk_ref),
-    .rst_ni      (rst_sync_q),
-    .enable_i    (lock_enable),
-    .gear_i      (gear),
-    .decision_i  (decision),
-    .step_up_i   (step_up),
-    .step_down_i (step_down),
-    .saturated_i (saturated),
-    .count_fail_i(count_fail),
-    .lock_o      (lock),
-    .loss_o      (loss)
+    .clk_i         (clk_ref),
+    .rst_ni        (rst_sync_q),
+    .enable_i      (lock_enable),
+    .gear_i        (gear),
+    .decision_i    (decision),
+    .step_up_i     (step_up),
+    .step_down_i   (step_down),
+    .saturated_i   (saturated),
+    .count_fail_i  (count_fail),
+    .quarter_turn_i(up || dn),
+    .filter_load_i (filter_load),
+    .preset_load_i (preset_load || idle),
+    .lock_o        (lock),
+    .loss_o        (loss),
+    .settled_o     (settled)
   );
 
   assign ratio_out   = ratio;

@@ -1,11 +1,12 @@
 // Start-up sequencer.
 //
-// A start runs band search, the frequency loop to gear 2, calibration of M and
-// delay-line tracking until lock, then waits for the controller to hold, arms
-// the post-divider restart for two reference cycles and opens the gate. A
-// preset start skips straight to the restart with the codes as held. Loss of
-// lock gates clk_out and searches again, except with free_run, where the loop
-// first resumes from the held band and M in gear 8 with clk_out running.
+// A start runs band search, the frequency loop to gear 2 and a settled
+// frequency, calibration of M and delay-line tracking until lock, then waits
+// for the controller to hold, arms the post-divider restart for two reference
+// cycles and opens the gate. A preset start skips straight to the restart with
+// the codes as held. Loss of lock gates clk_out and searches again, except with
+// free_run, where the loop first resumes from the held band and M in gear 8
+// with clk_out running.
 
 module corvale_sequencer (
   input  logic       clk_i,
@@ -22,6 +23,7 @@ module corvale_sequencer (
   input  logic       cal_fail_i,
   input  logic [2:0] gear_i,
   input  logic       hold_i,
+  input  logic       settled_i,
   input  logic       saturated_i,
   output logic [3:0] state_o,
   output logic       idle_o,
@@ -109,11 +111,13 @@ module corvale_sequencer (
           end
         end
 
+        // Calibration waits for a settled frequency as well, because M is
+        // rounded against the period it sees
         StFreq: begin
           if (gear_i >= GearTrack) begin
             if (resume_q) begin
               state_d = StTrack;
-            end else begin
+            end else if (settled_i) begin
               state_d   = StCal;
               cal_start = 1'b1;
             end
