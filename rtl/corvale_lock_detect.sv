@@ -2,10 +2,10 @@
 //
 // Lock is asserted once the frequency filter is in gear 2 or finer, the
 // delay-line controller has taken 16 decisions without two consecutive steps in
-// one direction, and the rotational detector has given no quarter turn for 255
-// reference cycles. Loss of lock is armed only while locked: four consecutive steps
-// in one direction, fine saturation in the last band or a failed background
-// count clear lock and the decision count, and give a one-cycle loss pulse.
+// one direction, and the rotational detector shows a settled frequency. Loss of
+// lock is armed only while locked: four consecutive steps in one direction,
+// fine saturation in the last band or a failed background count clear lock and
+// the decision count, and give a one-cycle loss pulse.
 
 module corvale_lock_detect (
   input  logic       clk_i,
@@ -17,7 +17,8 @@ module corvale_lock_detect (
   input  logic       step_down_i,
   input  logic       saturated_i,
   input  logic       count_fail_i,
-  input  logic       quarter_turn_i,
+  input  logic       up_i,
+  input  logic       dn_i,
   input  logic       filter_load_i,
   input  logic       preset_load_i,
   output logic       lock_o,
@@ -28,7 +29,7 @@ module corvale_lock_detect (
   localparam logic [4:0] LockDecisions = 5'd16;
   localparam logic [2:0] LossRun = 3'd4;
   localparam logic [2:0] GearLock = 3'd2;
-  localparam logic [7:0] SettleCycles = 8'd255;
+  localparam logic [7:0] QuietCycles = 8'd255;
 
   typedef enum logic [1:0] {
     LastHold,
@@ -36,14 +37,22 @@ module corvale_lock_detect (
     LastDown
   } last_e;
 
+  typedef enum logic [1:0] {
+    TurnNone,
+    TurnUp,
+    TurnDown
+  } turn_e;
+
   last_e      last_q, last_d;
   logic [2:0] run_q, run_d;
   logic [4:0] count_q, count_d;
   logic       lock_q, lock_d;
   logic       loss_q, loss_d;
   logic [1:0] primed_q;
-  logic [7:0] settle_q;
-  logic       settled;
+  logic [7:0] quiet_q;
+  turn_e      last_turn_q;
+  logic       close_q;
+  logic       turn, settled;
 
   last_e      this_step;
 
@@ -82,30 +91,45 @@ module corvale_lock_detect (
   // Frequency settled
   // A phase that slides by a third of a DCO period or more per decision makes
   // the detector's answer alternate, and those steps pass the decision count,
-  // so we also want a quiet rotational detector. No quarter turn in 255 cycles
-  // bounds the frequency error to about 1000 ppm, under the controller's
-  // tracking rate at ff. Preset codes start the spell as settled, so a preset
-  // start with the right codes locks on its decisions alone. Every other load
-  // starts it afresh. The detector is ignored for two edges after a load, as in
-  // the frequency filter.
+  // so we watch the rotational detector as well. Two quarter turns in one
+  // direction less than 255 cycles apart mean more than about 1000 ppm of
+  // frequency error, and the frequency counts as settled again after 255
+  // cycles without a turn. A single turn, or a turn back across a quadrant
+  // edge, is no evidence, so a preset start with the right codes still locks on
+  // its decisions alone. Every other load starts unsettled. The detector is
+  // ignored for two edges after a load, as in the frequency filter.
+  assign turn = primed_q == 2'd2 && up_i != dn_i;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      primed_q <= '0;
-      settle_q <= SettleCycles;
+      primed_q    <= '0;
+      quiet_q     <= QuietCycles;
+      last_turn_q <= TurnNone;
+      close_q     <= 1'b0;
     end else if (filter_load_i) begin
-      primed_q <= '0;
-      settle_q <= preset_load_i ? SettleCycles : '0;
+      primed_q    <= '0;
+      quiet_q     <= preset_load_i ? QuietCycles : '0;
+      last_turn_q <= TurnNone;
+      close_q     <= !preset_load_i;
     end else begin
       primed_q <= (primed_q == 2'd2) ? primed_q : primed_q + 2'd1;
-      if (quarter_turn_i && primed_q == 2'd2) begin
-        settle_q <= '0;
-      end else if (settle_q != SettleCycles) begin
-        settle_q <= settle_q + 8'd1;
+      if (turn) begin
+        quiet_q <= '0;
+        if (up_i) begin
+          last_turn_q <= TurnUp;
+        end else begin
+          last_turn_q <= TurnDown;
+        end
+        if (last_turn_q != TurnNone) begin
+          close_q <= quiet_q != QuietCycles && up_i == (last_turn_q == TurnUp);
+        end
+      end else if (quiet_q != QuietCycles) begin
+        quiet_q <= quiet_q + 8'd1;
       end
     end
   end
 
-  assign settled = settle_q == SettleCycles;
+  assign settled = quiet_q == QuietCycles || !close_q;
 
   // Lock and loss of lock
   always_comb begin
