@@ -271,10 +271,10 @@ module corvale_logic #(
   );
 
   // The strobe domain takes the synchronized reset, which asserts with rst_n
-  // and releases before the first req. A reset that starts low without an edge
-  // still reaches it through the synchronizer, whereas with rst_n itself the
-  // make/break toggle started unknown and every later change ended on its make
-  // code, one element short.
+  // and releases before the first req. A reset held low from time zero gives
+  // rst_n no edge, and the make/break toggle then started unknown, so every
+  // change ended on its make code, one element short. The synchronizer output
+  // falls on the first reference edge and resets it.
   corvale_tap_apply u_tap_apply (
     .strobe_i   (strobe),
     .rst_ni     (rst_sync_q),
