@@ -100,13 +100,17 @@ counts the band found and its neighbour over 256 cycles each and keeps the
 nearer, with the fine code at 256. The frequency loop then closes through the
 rotational detector, starting in gear 32 LSB. The gear drops on a reversal, and a
 quiet spell drops it down to gear 2 only. Gears 1, 1/4 and 1/16 are entered only
-on a reversal, and two pulses in one direction there raise the gear again. The
+on a reversal, and two pulses in one direction there raise the gear again when
+they come closer than a quarter turn at that gear's size (417, 1667 and 6667
+cycles). When lock rises in gear 2 the gear drops to 1, because a 2 LSB step at
+ss (1800 ppm) is more than the controller can follow. The
 fine code carries four fractional bits, which a first-order sigma-delta
 modulator on the reference turns into a dither of the integer code. Past 7/8 or
 1/8 of the fine range the coarse code moves one band and the fine code 256 LSB
 the other way on the same edge.
 
-In gear 2 the sequencer starts calibration. The detector compares the line's
+In gear 2, once the frequency has settled (no two quarter turns in one direction
+within 255 cycles), the sequencer starts calibration. The detector compares the line's
 output with dl_ref and the tap sweeps up until the added delay crosses one DCO
 period, which gives M. If the sweep reaches tap 39 first, cal_fail is set and
 the output stays gated. Tracking then takes a decision every second reference
@@ -117,7 +121,8 @@ on M - 1 and from tap 39 a step up on 40 - M. Each change goes to the line as a
 make code and then a break code, so no edge is lost or added.
 
 Lock is set in gear 2 or finer once the controller has taken 16 decisions
-without two consecutive steps in one direction. After lock, four steps in a row
+without two consecutive steps in one direction and the frequency has settled as
+above, so alternating steps on a sliding phase never pass as holding. After lock, four steps in a row
 in one direction, a saturated fine code in an end band or a background count of
 fb_clk over 512 cycles off by more than 0.5 % plus one count clear lock and the
 decision count and set loss_of_lock. The sequencer then gates clk_out and
@@ -152,23 +157,23 @@ Fine step at the carry                    1080 ppm   1631 ppm   594 ppm    the t
 Reference cycles a step, at most          2          2          2          the architecture's delay-line plan
 Tracking rate                             2160 ppm   3000 ppm   1400 ppm   element / 5 ns
 Tracking ratio, estimate                  2.0        1.84       2.36       tracking rate / fine step at the carry
-Worst residual, testbench                 537 ppm    819 ppm    294 ppm    worst mean error over 32-cycle windows in lock, logic
+Worst residual, testbench                 689 ppm    820 ppm    294 ppm    worst mean error over 32-cycle windows in lock, logic
                                                                            testbench corner cases
-Tracking ratio, testbench                 4.0        3.7        4.8        tracking rate / worst residual, testbench
+Tracking ratio, testbench                 3.1        3.7        4.8        tracking rate / worst residual, testbench
 ========================================= ========== ========== ========== =========================================================
 
 The estimate misses the ratio of 2 at ss (1.84). A full carry step is the
 residual only while the loop sits one code off in gear 1; with the fraction the
 mean residual falls to about 1/16 LSB, and the testbench's worst window in lock
 shows what the loop actually leaves. The testbench figures come from the corner
-cases of the last run, over the windows in which lock held (11, 59 and 253 of
-625 windows, because lock fell in every corner case, see below).
+cases of the last run, over the windows in which lock held (625, 28 and 625 of
+625 windows, because lock fell in the ss case, see below).
 
 Note that the controller in the RTL steps one element per four reference cycles
 in a run of steps, because it skips the decision after each step until the
 detector can see it. That halves every tracking rate above, and the tracking
-ratios then fall to 1.0, 0.92 and 1.2 by the estimate and 2.0, 1.8 and 2.4 by
-the testbench.
+ratios then fall to 1.0, 0.92 and 1.2 by the estimate and 1.6, 1.8 and 2.4 by
+the testbench, short of 2 at tt and ss.
 
 Testbench
 ---------
@@ -211,86 +216,69 @@ prints its relock time. A relock may take at most 4000 reference cycles
 ============================================ ========================================================
 Case                                         Result of the last run
 ============================================ ========================================================
-Cold start, N 16, divide by 1, 2 and 4       band 2 handed (the nearest, -3.28 %), lock at 1416 to
-                                             1436 cycles (3.6 us), 40 windows of 2N/P edges aligned
-                                             within 6.7 ps, final error 179 ppm; M reads 16 (divide
-                                             by 1) or 15 for 14.47 elements, so divide by 1 fails on
-                                             M and on its first wrap (1.54 elements)
-Cold start, N 10, divide by 1, 2 and 4       band 6 (-2.93 %), lock at 1696 cycles (4.2 us), M 23
-                                             for 23.15, windows aligned within 10.1 ps, final error
-                                             -55 ppm
-Search sweep: band table scaled 0.900 to     start errors -5.7 to +7.9 %, the nearest band handed
-1.100 in nine steps, N 16                    every time, lock at 1263 to 1505 cycles; scales 0.900,
-                                             0.925 and 1.075 fail, lock falls after a gear-2 step and
-                                             the final error is a search probe
-Preset sweep: fine code 4, 16 and 48 LSB     start errors 0.24 to 2.97 %, lock at 77 to 709 cycles;
-either side of the target, gear 1            -16 and +48 LSB fail, lock rises with 8273 and 6824 ppm
-                                             of frequency error and then falls
-Calibration cannot succeed: 39 elements of   cal_fail at cycle 1101, STATUS.cal_fail set, no clk_out
-6.0 ps for a 250 ps period (N 10)            edge in 6000 cycles, error -10,264 ppm before the flag
-                                             (limit 29,803 ppm, the nearest band's own error plus
-                                             500 ppm); with 10.8 ps elements again a new start locks
-                                             at 1594 cycles, final error -53 ppm
+Cold start, N 16, divide by 1, 2 and 4       band 2 handed (the nearest), lock at 1521 cycles
+                                             (3.8 us), M 14 for 14.47 elements, 40 windows of 2N/P
+                                             edges aligned within 6.6 ps, final error 179 ppm
+Cold start, N 10, divide by 1, 2 and 4       lock at 2035 cycles (5.1 us), M 23 for 23.15, windows
+                                             aligned within 6.7 ps, final error 112 ppm
+Search sweep: band table scaled 0.900 to     nearest band handed every time, lock at 1488 to 1805
+1.100 in nine steps, N 16                    cycles, final errors -90 to +319 ppm
+Preset sweep: fine code 4, 16 and 48 LSB     lock at 408 to 919 cycles, final errors -159 to
+either side of the target, gear 1            +156 ppm
+Calibration cannot succeed: 39 elements of   cal_fail set, STATUS.cal_fail set, no clk_out edge,
+6.0 ps for a 250 ps period (N 10)            -581 ppm before the flag; with 10.8 ps elements again
+                                             a new start locks at 2090 cycles, final error 112 ppm
 Refused writes: N 15, 8 and 18, ratio code 3 each flagged in STATUS.bad_write and cleared by a
                                              write of 1, RATE, nsel and ratio_out keep N 16 and
-                                             divide by 1, lock and gate held, final error -148 ppm
-End band 0: 6.4 GHz at x = 0.05, the DCO     fine code saturates at 0, loss of lock, no lock in the
-then 3 % slower                              2048 cycles after the drift and STATUS.lock 0 in 64
-                                             reads, relock at 386 cycles once the DCO is restored,
-                                             error -205 ppm; fails, lock rose during the drift with
-                                             7950 ppm error
-End band 15: 4.0 GHz at x = 16.9, the DCO    first lock at 2310 cycles (5.8 us), fine code saturates
-then 3 % faster                              at 511, as above, relock at 1415 cycles, error -227 ppm;
-                                             fails, lock rose during the drift with 12,003 ppm error
-Hand-off with the coarse step 2 % over 256   preset at fine 440 of band 2, target at fine 456: the
-fine LSB                                     code moves to band 3, fine 196, lock at 563 cycles and
-                                             held, error -166 ppm
-Relock with free_run, DCO 1.5 % fast         one loss of lock, only the held band reaches the DCO,
-                                             no window of 8 cycles more than 2 edges off 128, lock
-                                             again by cycle 520, error -277 ppm
-Elements 15 % slower over 4000 cycles, with  23 wraps (12 after the slowdown); fails, the worst wrap
-a 150 ppm DCO wander                         misses by 1.54 elements and lock falls, M ends at 13
-                                             for 12.58 elements
-Loss of lock, DCO 2 % fast, divide by 2      loss after 49 cycles, no clk_out edge until lock again
-                                             at 997 cycles, loss_of_lock sticky and cleared by a
-                                             write of 1, error 192 ppm
-Rate changes N 16/1 to 10/4, 14/2, 16/1      lock again 1524, 1203 and 982 cycles after each RATE
-                                             write, no clk_out edge in between, errors -9, -52 and
-                                             192 ppm
-Corners tt, ss, ff: 6.4 GHz on the 1.8 LSB   lock at 1005, 991 and 991 cycles; fail, lock falls 21,
-carry, held for 20,000 cycles                19 and 12 times in 20,000 cycles, each time when a
-                                             gear-2 step across the carry outruns the controller
+                                             divide by 1, final error 82 ppm
+End band 0: 6.4 GHz at x = 0.05, the DCO     fine code saturates, no lock rise in the 2048 cycles
+then 3 % slower                              out of range, relock at 373 cycles once the DCO is
+                                             restored, final error -205 ppm
+End band 15: 4.0 GHz at x = 16.9, the DCO    first lock at 2675 cycles (6.7 us), no lock rise out of
+then 3 % faster                              range, relock at 1449 cycles, final error -339 ppm
+Hand-off with the coarse step 2 % over 256   the code moves one band and lock holds
+fine LSB
+Relock with free_run, DCO 1.5 % fast         only the held band reaches the DCO and clk_out keeps
+                                             running
+Elements 15 % slower over 4000 cycles, with  fails: a wrap misses by 1.42 elements (M 14 where a
+a 150 ppm DCO wander                         period is 12.58 elements)
+Loss of lock, DCO 2 % fast, divide by 2      no clk_out edge until lock again, loss_of_lock sticky
+                                             and cleared by a write of 1, final error 75 ppm
+Rate changes N 16/1 to 10/4, 14/2, 16/1      lock again 1622, 1211 and 1230 cycles after each RATE
+                                             write, no clk_out edge in between
+Corners tt, ss, ff: 6.4 GHz on the 1.8 LSB   tt and ff hold 20,000 cycles with no loss of lock; ss
+carry, held for 20,000 cycles                fails, lock falls 13 times when a step across the carry
+                                             (1630 ppm) outruns the controller (1500 ppm at one
+                                             element per four cycles)
 ============================================ ========================================================
 
-Over the whole run the testbench saw 123 wraps up and 84 down, the worst wrap
-missed by 1.54 elements, and the largest frequency error at a rising lock flag
-was 12,003 ppm. The run (``make logic-report`` on the RTL of the last commit)
-printed ``failures = 28`` and ``misses = 0`` after 177,363 reference cycles in
-about 2.5 CPU minutes. The grid over every N and ratio is in the logic grid
-document, generated by ``make logic-grid``.
+Over the whole run the testbench saw 112 wraps up and 150 down, the worst wrap
+missed by 1.42 elements, and the largest frequency error at a rising lock flag
+was 820 ppm. The run (``make logic-report`` on the RTL of this tree) printed
+``failures = 4`` and ``misses = 0`` after 186,930 reference cycles in about
+3.5 CPU minutes. The grid over every N and ratio is in the logic grid document,
+generated by ``make logic-grid``.
 
 Open failures
 -------------
 
-The failures of the last run come from four causes in the RTL:
+The failures of the last run come from two causes in the RTL:
 
 - The controller waits four cycles after each step, so it follows one element per
-  four cycles (1080 ppm at tt) instead of two. A gear-2 step across the 1.8 LSB
-  carry leaves more than that, the controller steps four times in a row and lock
-  falls (corner cases, search sweep at 0.900, 0.925 and 1.075). Deciding every
-  second cycle with the present handshake overshoots instead (a copy of the RTL
-  changed that way never locked in the testbench), so the code has to reach the
-  line sooner after a decision.
-- Calibration reads M 0.5 to 1.5 elements high (16 or 15 for 14.47, 23 or 24 for
-  23.15), because the decision that ends the sweep sees the detector's answer for
-  an earlier tap. A wrap by M = 16 then misses by 1.54 elements.
-- Lock rises with 0.7 to 1.2 % of frequency error. With the phase sliding by about
-  a third of a DCO period per decision, the detector's nearest-edge answer
-  alternates and the steps alternate with it, which the lock count takes as
-  holding. Gear 2 or finer does not bound the residual, because a preset start
-  is in gear 1 at once and quiet drops reach gear 2 before the error is small.
+  four cycles (1500 ppm at ss) instead of two. A fine step across the 1.8 LSB
+  carry at ss leaves more than that, the controller steps four times in a row and
+  lock falls (corner ss hold). Deciding every second cycle with the present
+  handshake overshoots instead (a copy of the RTL changed that way never locked
+  in the testbench), so the code has to reach the line sooner after a decision.
 - M tracking does not keep the wrap error within one element while the elements
-  slow down under a steady phase drift (worst 1.54 elements).
+  slow down under a steady phase drift (worst 1.42 elements).
+
+Two earlier causes are fixed. Calibration read M one element high in the first
+case, because the strobe domain's make and break toggle started unknown under a
+reset held low from time zero, so every change ended on its make code. The
+strobe domain now takes the synchronized reset. Lock rose with up to 1.2 % of
+frequency error, because alternating detector answers on a sliding phase passed
+the lock count. Lock now also waits for a settled frequency.
 
 Running
 -------
