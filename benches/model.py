@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
 from corvale import ngspice, waveform  # noqa: E402
+from dco_sweep import LOADS as DCO_LOADS  # noqa: E402
 
 REF_MHZ = 400.0
 BANDS = 16
@@ -58,21 +59,6 @@ def estimate(name, devices, points):
 
 # DCO band table from the transistor ring
 
-DCO_LOADS = """\
-.subckt model_gate_load a vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=4
-N2 y a vss vss nmos_lvt l=20n nfin=4
-C1 y vss {cwire*cap_scale}
-.ends
-.subckt model_nand_load a vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=4
-N2 y vdd vdd vdd pmos_lvt l=20n nfin=4
-N3 y a mid vss nmos_lvt l=20n nfin=4
-N4 mid vdd vss vss nmos_lvt l=20n nfin=4
-C1 y vss {cwire*cap_scale}
-C2 mid vss {cwire*cap_scale}
-.ends
-"""
 
 
 def dco_deck(header, netlist, codes):
@@ -106,11 +92,11 @@ ven en 0 pwl(0 0 10p 0 30p {{vdd}})
 * dco with the divider clock input and the delay line as loads
 xdut en {' '.join(names)} dco_fb dco_dl vdd 0 dco
 {DCO_LOADS}
-xfb1 dco_fb vload 0 model_gate_load
-xfb2 dco_fb vload 0 model_gate_load
-xdl1 dco_dl vload 0 model_nand_load
-xdl2 dco_dl vload 0 model_nand_load
-xdl3 dco_dl vload 0 model_gate_load
+xfb1 dco_fb vload 0 dco_load_gate
+xfb2 dco_fb vload 0 dco_load_gate
+xdl1 dco_dl vload 0 dco_load_nand
+xdl2 dco_dl vload 0 dco_load_nand
+xdl3 dco_dl vload 0 dco_load_gate
 
 .options klu
 .control

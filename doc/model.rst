@@ -83,23 +83,24 @@ fitted to the schematic blocks at that corner).
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             3.37      2.77      4.11
-model.relock_down_us           6.4 to 4.0 GHz                             3.04      3.16      5.88
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.142     0.203     0.046
+model.relock_up_us             4.0 to 6.4 GHz                             4.02      3.52      5.04
+model.relock_down_us           6.4 to 4.0 GHz                             3.11      3.99      5.98
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.142     0.181     0.063
 model.firmware_failures        C bring-up code, both runs                 0         0         0
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         1         0
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
 model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           3.28      3.03      5.86
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           4.07      3.87      6.09
 model.element_ps               element delay of the fit                   10.5      14.9      7.74
-model.cpu_minutes              whole bench, fits included                 4.3       4.1       5.8
+model.cpu_minutes              whole bench, fits included                 5.2       4.9       6.4
 =============================  =========================================  ========  ========  ========
 
-The loss of lock at ss is a finding of the model, not of the fit. Lock is declared in gear 2, and
-at ss 6.4 GHz lies in band 0 at fine code 76, where a fine LSB is about 900 ppm. The first quarter
-turn after lock came 8.8 µs later in the same direction as the one before, so no reversal dropped
-the gear, and its 2-LSB step moved the DCO by 1800 ppm. The delay-line controller follows one
-element per four reference cycles (14.9 ps in 10 ns, 1490 ppm at ss), so it stepped four times in a
-row and lock was lost.
+An earlier logic lost lock once in the hold at ss. Lock was declared in gear 2, and at ss 6.4 GHz
+lies in band 0 at fine code 76, where a fine LSB is about 900 ppm. The first quarter turn after
+lock came 8.8 µs later in the same direction as the one before, so no reversal dropped the gear,
+and its 2-LSB step moved the DCO by 1800 ppm, more than the delay-line controller follows at one
+element per four reference cycles (14.9 ps in 10 ns, 1490 ppm at ss). The frequency filter now
+drops gear 2 to gear 1 when lock rises, and raises a fine gear only on two steps in one direction
+within a quarter turn at that gear's size, so the hold above keeps lock at every corner.
 
 Band reach and its planted slip
 -------------------------------
