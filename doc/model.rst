@@ -124,14 +124,15 @@ the table so that the target needs fine code 420, and then shrinks the period by
 like a ring cooling. The fine code must pass the hand-off at 448 and move to the next band. The
 outputs are kept in ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
 
-From cold every N locked at tt, in 3.3 µs (N = 10), 3.7 µs (12), 4.2 µs (14) and 3.4 µs (16).
+From cold every N locked at tt, in 4.07 µs (N = 10), 4.58 µs (12), 4.23 µs (14) and 3.36 µs (16).
 The ratio does not change these times, because the model has no post-divider and lock is taken
 on the undivided replica.
 
-The drift run at tt handed the code from band 2 at fine 448 to band 3 at fine 193, 28.8 µs into
-the run, and lock was lost 33 ns later (the worst error while locked was 2050 ppm). The band step is not exactly 256 fine LSB, so the loop
-landed about 1000 ppm fast in gear 2 and then stepped 2 LSB (1100 ppm), while the delay-line
-controller follows at most one element per four reference cycles (10.5 ps in 10 ns, 1050 ppm).
-Two more losses followed in band 3 (three in all), each ending in a full search. The drift of
-500 ppm a microsecond is far faster than any temperature change, so the hand-off error, not the
-drift rate, is what this run shows.
+The drift run at tt lost lock four times, and the code never reached the hand-off. The first loss
+came 21.9 µs into the run in band 2 at fine 440, eight LSB short of the hand-off, in gear 2: at
+500 ppm a microsecond the residual grows by a fine LSB in about a microsecond, so two steps one way
+come within a quarter turn, the gear rises to 2, and a 2 LSB step (1100 ppm at tt) outruns the
+delay-line controller (10.5 ps in 10 ns, 1050 ppm). Each loss ended in a full search that put the
+code back in band 2 or 3 with the same drift still running. The drift of 500 ppm a microsecond is
+far faster than any temperature change, so what this run shows is the controller's tracking rate,
+not a temperature ramp, and the temperature ramp itself stays open.
