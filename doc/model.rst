@@ -132,7 +132,7 @@ The drift run at tt lost lock four times, and the code never reached the hand-of
 came 21.9 µs into the run in band 2 at fine 440, eight LSB short of the hand-off, in gear 2: at
 500 ppm a microsecond the residual grows by a fine LSB in about a microsecond, so two steps one way
 come within a quarter turn, the gear rises to 2, and a 2 LSB step (1100 ppm at tt) outruns the
-delay-line controller (10.5 ps in 10 ns, 1050 ppm). Each loss ended in a full search that put the
-code back in band 2 or 3 with the same drift still running. The drift of 500 ppm a microsecond is
+delay-line controller (10.5 ps in 10 ns, 1050 ppm). Each loss was followed by a new search and
+lock (at 26.0, 31.9, 37.8 and 43.5 µs) with the same drift running. The drift of 500 ppm a µs is
 far faster than any temperature change, so what this run shows is the controller's tracking rate,
 not a temperature ramp, and the temperature ramp itself stays open.
