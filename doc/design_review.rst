@@ -22,32 +22,33 @@ First review of the plan
      - RATE held N/2 in three bits, so N = 16 stored 0, was refused, and 6.4 GHz could never be set.
      - high
      - RATE.n[4:0] holds N itself. The divider takes nsel[1:0] = N/2 - 5.
-     - The logic testbench drives every N from 10 to 16 through the presets and checks nsel. Writes of bad
-       values through the register file are not built yet.
+     - The logic testbench's cold starts at N = 10 and 16, the logic grid over every N and ratio, and its
+       refused writes of N 15, 8 and 18 and ratio code 3 through the register port.
    * - 2
      - From +5.4 % at tt the first gear overshoots, the sampled phase dithers across one quadrant boundary,
        and the 64-cycle quiet gap never comes, so the loop stays in gear 32 or 8.
      - high
      - One quadrant of hysteresis in the frequency filter, and a gear drop on the first reversal with 64 quiet
        cycles as the fallback.
-     - The logic testbench's sweep of start errors from -11 % to +11 %, which lists every case that does not
-       reach gear 1. The relock rows of the model are not built yet.
+     - The logic testbench's search and preset sweeps, each held to a final frequency error, and rows
+       relock_up and relock_down of the model at every corner.
    * - 3
      - Calibration against the reference fails for most reference phases at ff and N = 10, misreads M under
        frequency drift, and sees P·M elements at divide by 2 and 4.
      - high
      - Calibration compares dl_out with the line's own zero-code replica dl_ref, and the controller's
        feedback is an undivided replica of the post-divider path.
-     - dl_ref and the calibration input of the phase detector are built. The calibration sequence, the
-       delay_wrap row and the model's calibration cases are not built yet.
+     - The logic testbench's cold starts at divide by 1, 2 and 4 (M read against the true period) and its
+       case where calibration cannot succeed. The delay_wrap row under mismatch is not built yet.
    * - 4
      - A binary search with a one-sided error and a 64-cycle count leaves the fine code at its range edge,
        so loss of lock repeats.
      - medium
      - Count bands c and c+1 over 256 cycles and keep the nearer one, hand the fine code to the next band at
        1/8 and 7/8 of its range, and run the background count over 512 cycles with a one-count guard.
-     - The band hand-off is in the frequency filter and in the logic testbench. The band search, the
-       background count and the model's band-edge cases are not built yet.
+     - The logic testbench's search sweep (the nearer band handed every time), its hand-off case with the
+       coarse step 2 % off, and the model's drift run across a band edge (make model-drift), which still
+       loses lock and is listed.
    * - 5
      - Lock needs at least 74 reference cycles, so a 40-cycle transistor run cannot show it, and a longer one
        takes over an hour a corner.
@@ -85,7 +86,7 @@ First review of the plan
      - A frequency step in gear 1 takes about 3.8 µs on transistors.
      - medium
      - The agreement bench steps the fine code by 4 LSB with the frequency loop frozen.
-     - Rows model_phase_step and model_freq_step, not built yet.
+     - Rows model_phase_step and model_freq_step, not built yet. The step is now two LSB (finding 25).
 
 Second review of the plan
 -------------------------
