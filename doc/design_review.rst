@@ -47,8 +47,8 @@ First review of the plan
      - Count bands c and c+1 over 256 cycles and keep the nearer one, hand the fine code to the next band at
        1/8 and 7/8 of its range, and run the background count over 512 cycles with a one-count guard.
      - The logic testbench's search sweep (the nearer band handed every time), its hand-off case with the
-       coarse step 2 % off, and the model's drift run across a band edge (make model-drift), which still
-       loses lock and is listed.
+       coarse step 2 % off, and the model's drift run toward a band edge (make model-drift), which loses
+       lock before the hand-off and is listed.
    * - 5
      - Lock needs at least 74 reference cycles, so a 40-cycle transistor run cannot show it, and a longer one
        takes over an hour a corner.
