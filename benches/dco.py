@@ -21,15 +21,15 @@ def step_ps(period):
     """Step ceiling in ps of a band-end run for a ring period in s, 100 steps a cycle and at most 3 ps.
 
     A longer step moves the ring's frequency by a few hundred ppm, far under the margins of the
-    band rows. The fine steps at the carries differ by about 500 ppm, so they keep 1 ps. At ff
-    every run keeps 1 ps, because the ring's buffers have sub-picosecond edges there and a
-    longer step can end in a NaN of the device model.
+    band rows. The fine steps at the carries differ by about 500 ppm, so they keep 1 ps. At tt
+    and ff every run keeps 1 ps, because the ring's buffers have sub-picosecond edges there and
+    a longer step can end in a NaN of the device model (a 3 ps step failed at tt and -40 C).
 
     The measured window stays at 20 periods from the fourth edge. With capacitors switched out
     the ring runs fast for its first cycles (0.56 % in 6 periods at coarse 0, fine 0, ss and
     -40 C), so a shorter window would read the fast bands high.
     """
-    if os.environ["SIGNOFF_PROCESS"] == "ff":
+    if os.environ["SIGNOFF_PROCESS"] != "ss":
         return 1
     return int(min(3, max(1, period * 1e12 // 100)))
 
@@ -58,7 +58,7 @@ def main():
     # extremes, with the run length found by probing
     measured[(0, 0)] = sweep([(0, 0)], folder, header, netlist, periods=PERIODS, power=True)[0]
     lower = 1 / measured[(0, 0)][0]
-    slowest = 1 if os.environ["SIGNOFF_PROCESS"] == "ff" else 3
+    slowest = 3 if os.environ["SIGNOFF_PROCESS"] == "ss" else 1
     probe = sweep([(15, 511)], folder, header, netlist, stop_ns=6, periods=2, step_ps=slowest)[0]
     upper = 1 / probe
     run([(15, 511)])

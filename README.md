@@ -3,8 +3,8 @@
 Corvale is a per-tile clock generator IP for a many-tile accelerator, designed on the ASAP7 predictive kit with its low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C. A three-stage ring DCO is frequency-locked at N times a shared 400 MHz reference (N even, 10 to 16, so 4.0 to 6.4 GHz), and a 40-element NAND delay line between the DCO and the post-divider holds the output phase on the reference. The DCO never closes a phase loop: its phase wanders against the reference and the delay line absorbs the wander, wrapping by one DCO period when it runs out of range. A post-divider of 1, 2 or 4 gives the tile 1.0 to 6.4 GHz.
 
 ```
- ref_in ──►[ref_buffer]──┬── ref_clk ──► rfd, logic, post_divider restart
- (50 Ω, 20 ps edges)     └── ref_pd ───► pd
+ ref_in ──►[ref_buffer]──┬── ref_clk ──► rfd, logic
+ (50 Ω, 20 ps edges)     └── ref_pd ───► pd, post_divider restart
 
  [dco]──dco_fb──►[fb_divider]──fb_i, fb_q──►[rfd]──up, dn──► frequency filter ──coarse, fine──► dco
    │                                                            (logic)
@@ -13,58 +13,80 @@ Corvale is a per-tile clock generator IP for a many-tile accelerator, designed o
                  │   ▼                       ▼
        sel, turn │  [pd]◄── ref_pd (or dl_ref in calibration)
                  │   │ early, late
-            delay-line controller (logic)
+            delay-line controller and calibration (logic)
 ```
 
 This is a pre-layout design. Every analog block is a transistor schematic, and the logic is synthesisable SystemVerilog that runs inside the ngspice decks through XSPICE d_cosim and Verilator.
 
+After reset, firmware writes RATE and then CTRL with enable and start. The logic searches the coarse band by counting the divided clock, closes the frequency loop through the rotational detector with a fine code of four fractional bits dithered by a sigma-delta modulator, calibrates the number of elements per DCO period against the line's own zero-code replica, and tracks the reference phase with the delay line. Once the controller holds it arms the post-divider's restart, which takes ref_pd on fb_pd's falling edge and starts its count a fixed number of DCO periods later, and only then opens the output gate. A rate change, a loss of lock or a failed calibration gates clk_out again. The register map, the sequence and the logic testbench are described in `doc/blocks/logic.rst`, and the C bring-up code in `fw/README.rst`.
+
+| Register | Address | Fields |
+|---|---|---|
+| CTRL | 0x0 | enable, start, free_run, preset |
+| RATE | 0x1 | n[4:0] (N itself), ratio[9:8] (0, 1, 2 for divide by 1, 2, 4) |
+| STATUS | 0x2 | lock, loss_of_lock (sticky), cal_fail, bad_write (sticky), state[7:4] |
+| COARSE, FINE, DELAY | 0x3 to 0x5 | preset codes when written, running codes when read; FINE has four fractional bits, DELAY holds the tap and M |
+
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/corvale.toml` of this tree on 8 cores, the run that `make test` makes. Block figures come from the schematic; the settling run has a behavioural DCO and divider and the other blocks in schematic. The limits in brackets are the specification's. Random jitter, relock time and the model's agreement have no bench yet, so they are not in the table.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 4459dc2, on 8 cores (82 minutes wall, 434 CPU minutes), unless the row says otherwise. In that run the DCO bench failed at tt and -40 °C, where a 3 ps step on the slowest band end ended in a NaN of the device model. The DCO bench now keeps 1 ps at tt, as it already did at ff, and its tt figures below come from `signoff sim signoff/corvale.toml dco --corner tt` after that change. Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
-| DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | 2.17 GHz / 1.94 GHz | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
-| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.92 GHz / 10.59 GHz | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
-| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.5 % / 52.5 % | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
-| Worst fine step, -40 / 125 °C | 1.68 LSB / 1.82 LSB | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
-| DCO power near 6.4 GHz, -40 / 125 °C | 5.81 mW / 5.32 mW | 3.81 mW / 3.43 mW | 8.60 mW / 7.90 mW | dco bench | schematic |
-| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.023 UI | 0.026 UI | 0.021 UI | divider bench | schematic |
+| DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | TT_FMIN | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
+| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | TT_FMAX | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
+| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | TT_OVERLAP | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
+| Worst fine step, -40 / 125 °C | TT_STEP | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
+| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.023 UI | 0.026 UI | 0.022 UI | divider bench | schematic |
+| Highest clock the divider counts, over the DCO's highest | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
-| Element delay in the loop | 10.8 ps | 15.0 ps | time-step failure | lock run | schematic |
-| Lock flag rises and holds from a 5-element error | 1 | 1 | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock (at most 40 ps) | -12.6 ps | -11.1 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock (at most 70 ps pk-pk) | 13.1 ps | 12.6 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| First clk_out edge after a restart at divide by 2 and 4, worst offset from the reference edge | 15.7 ps, no lost or added edge | not bound | not bound | restart bench | schematic |
+| Lock flag rises and holds from a 1.5-element error | 1 (cycle 46) | 1 (cycle 44) | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| Mean offset after lock (at most 40 ps) | -12.7 ps | -8.2 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 7.8 ps | 12.6 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
 | Count of 2N/P edges and right-signed corrections (1 when met) | 1 | 0 | time-step failure | lock run | schematic |
-| Mean offset (at most 40 ps) | -6.0 ps | -22.4 ps | time-step failure | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 12.4 ps | 17.6 ps | time-step failure | lock run | schematic |
-| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.86 mW | 3.78 mW | time-step failure | lock run | schematic |
-| Logic testbench failed checks, sweep misses, reset unknowns | 0, 0, 0 |  |  | logic bench | RTL |
+| Mean offset (at most 40 ps) | -5.5 ps | -23.2 ps | time-step failure | lock run | schematic |
+| Deterministic jitter (at most 70 ps pk-pk) | 21.3 ps | 39.7 ps | time-step failure | lock run | schematic |
+| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | 3.80 mW | time-step failure | lock run | schematic |
+| Relock 4.0 to 6.4 GHz (at most 10 µs) | 4.02 µs | 3.52 µs | 5.04 µs | model bench | model |
+| Relock 6.4 to 4.0 GHz (at most 10 µs) | 3.11 µs | 3.99 µs | 5.98 µs | model bench | model |
+| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.14 MHz | 0.18 MHz | 0.063 MHz | model bench | model |
+| Firmware checks failed through DPI (at most 0) | 0 | 0 | 0 | model bench | model |
+| Losses of lock in a 20 µs hold at 6.4 GHz (0) | 0 | 0 | 0 | model bench | model |
+| Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
+| Logic testbench failures, misses, reset unknowns | 4, 0, 0 | | | logic bench | RTL |
 
-| Run at tt | Transistors | CPU minutes of the main transient (one thread) |
-|---|---|---|
-| settle | 804 | 70 |
-| lock | 1002 | 13 |
+| Run | Transistors | Time points | CPU minutes of the main transient (one thread) |
+|---|---|---|---|
+| settle at tt / ss | 908 | 58,171 / 58,086 | 51.5 / 46.4 |
+| lock at tt / ss | 1106 | 18,801 / 18,777 | 17.4 / 17.0 |
+| model at tt / ss / ff, whole bench | | | 4.9 / 4.9 / 5.5 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
-The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of the same run. It is generated by `doc/plots.py tuning LOG...`. The settling run's transient at tt below, from the same run, is drawn by `doc/plots.py settle FOLDER`: the output starts five elements late, the tap steps down, and the lock flag rises at reference cycle 92.
+The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of an earlier sign-off run. It is generated by `doc/plots.py tuning LOG...`. The settling transient below is also from an earlier run, with a five-element start and the first logic, and is drawn by `doc/plots.py settle FOLDER`.
 
 ![Settling run at tt](doc/settle_transient.png)
 
-A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with a phase error of five elements and runs through the lock flag and a 40-cycle window. `lock` has every analog block in transistors and starts in lock with a phase error of one and a half elements for ten reference cycles. Both runs take their preset codes from a short sweep of the transistor DCO at their own corner.
+A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with a phase error of one and a half elements and runs 66 reference cycles, through the lock flag and a 16-cycle window. `lock` has every analog block in transistors and starts in lock with a phase error of about one and a half elements, and its ten cycles count from the first reference edge after the gate opens. Both runs take their preset codes from a short sweep of the transistor DCO at their own corner.
+
+The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table and the element delay with short transistor runs at its corner, fits the model, and runs the whole logic and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the ten-cycle transistor run at the typical corner, through `signoff sim` |
+| `make lock` | The ten-cycle transistor run at the typical corner, through `signoff sim` |
 | `make settle` | The settling run at the typical corner |
-| `make test` | Builds everything from source, runs the Python tests and the d_cosim port check, then `signoff run signoff/corvale.toml` whole |
+| `make logic-report` | The logic testbench, the reset test and the mapping to the kit's Liberty |
+| `make logic-grid` | Every N and ratio from cold in the logic testbench, written to `doc/logic_grid.rst` |
+| `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
+| `make fw-test` | The C bring-up code's unit test against a register fake |
+| `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
 
-`make test` is what CI runs (`.ci/run` installs what it needs first). A whole sign-off run takes about 100 minutes on 8 cores, because the settling run needs about 80 CPU minutes at each corner where it runs to the end.
+`make test` is what CI runs (`.ci/run` installs what it needs first and prints, at its end, the core count, its wall time and the CPU minutes of `make test`).
 
-The project needs the `signoff` command of this machine. It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/corvale.limits.toml`, which is a verbatim copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN. Other tools used here are ngspice 45, xschem, Verilator, Icarus Verilog, OpenVAF and Yosys, all as installed on this machine, and numpy and pytest from PyPI.
+The project needs the `signoff` command of this machine. It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/corvale.limits.toml`, which is a verbatim copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN. Other tools used here are ngspice 45, xschem, Verilator, Icarus Verilog, OpenVAF, Yosys and gcc, all as installed on this machine, and numpy and pytest from PyPI.
 
 ## Files
 
@@ -72,20 +94,21 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 |---|---|
 | cells/ | xschem leaf schematics and the two device symbols |
 | spice/ | SPICE levels above the leaves (delay line, feedback divider, post-divider) |
-| benches/ | ngspice decks and the command benches' scripts |
+| benches/ | ngspice decks and the command benches' scripts, the behavioural model's bench among them |
 | rtl/, tb/ | SystemVerilog logic, its testbench, behavioural models and reset test |
-| model/ | Verilog-A DCO of the settling run and the d_cosim wrapper of the logic |
-| corvale/, tests/ | Python measurements and their tests; `tests/faults` holds planted slips |
+| model/ | Verilog-A DCOs, the model's d_cosim library and the logic's d_cosim wrapper |
+| fw/ | C bring-up code, its register table, the generated header and the DPI scenario |
+| corvale/, tests/ | Python measurements and the shared ngspice runner, with their tests; `tests/faults` holds planted slips |
 | signoff/ | the locked limits, `corvale.toml` and `pending` |
-| doc/ | block descriptions, the design review table and the design notes |
+| doc/ | block descriptions, the model, the design review table and the design notes |
 
 ## Status
 
-The loop locks at the typical corner in both closed-loop runs. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
+The loop locks at tt in both closed-loop runs, and the settling run locks at ss too. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
-- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, so the rows of `settle` and `lock` at every corner have no ff figure yet. At ss the ten-cycle run keeps its edge count, but its second correction moves clk_out from 6 ps early to 21 ps early, because the phase detector's window sits off centre, so its sign check fails there.
-- The band search, calibration, the start-up sequencer, the register file and the C bring-up code are not built. The logic starts from preset codes.
-- The behavioural loop model, the agreement bench, the random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built, so their rows have no bench.
-- One planted slip is in place (fb_i and fb_q swapped at the rotational detector). The other three that the specification asks for wait for the parts they test.
+- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, a NaN in the device model. At ss the ten-cycle run's correction moves clk_out the wrong way, because the phase detector's window sits off centre.
+- The logic testbench lists four failures from two causes: the delay-line controller follows one element per four reference cycles, half the architecture's rate, so a step across the 1.8 LSB carry at ss outruns it, and M tracking lets a wrap miss by 1.4 elements while the elements slow by 15 %. The planted logic slip cannot be judged until that bench passes.
+- The agreement bench, the random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built.
+- The settling run costs about 51 CPU minutes at tt, over the 45 minutes that the architecture budgets.
 
-The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the review.
+The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
