@@ -236,3 +236,20 @@ the supply for about 3 ps at each clock edge while holding a one, because its
 precharged second stage is still high when the clock rises and run feeds back
 into its own input gate. The two flops on the dl_out side of the restart are
 now static master-slave flops.
+
+Reading the runs
+----------------
+
+The settling transient at tt (README plot, from the clean-clone run) starts 13 ps late, steps the
+tap from 20 to 18 in two steps, and then drifts early at about 0.5 ps a reference cycle, which is
+the DCO's residual of about 200 ppm. The output sits between -19 and -6 ps because the detector
+holds anywhere inside its window, which is off centre (pending item pd_window). The tap steps up
+every 17 cycles or so, and no wrap falls inside the run (pending item wrap_in_window).
+
+The ten-cycle transistor run at ss decided early at -6 ps and stepped from tap 19 to 18, which
+moved clk_out to -21 ps: the same off-centre window, seen from the other side.
+
+The DCO bench failed in the clean-clone run at tt and -40 °C. A change made for run time let the
+slowest band end run at a 3 ps step at every corner but ff, and at tt and -40 °C the first Newton
+attempt across a buffer edge returned a NaN, as the known traps describe for ff. The cheap step is
+kept at ss only, where it ran at both temperatures, and tt is back at 1 ps.

@@ -58,7 +58,7 @@ def settle(folder):
     top.plot(cycles, offsets * 1e12, marker=".", linestyle="-")
     top.axhline(0, color="0.6")
     top.set_ylabel("clk_out - ref_in (ps)")
-    top.set_title("Settling run at tt (behavioural DCO and divider, other blocks schematic)")
+    top.set_title("Settling run at tt (behavioural DCO and divider, other blocks schematic)", fontsize=9)
     bottom.step(cycles, np.rint(tap), where="post", label="delay tap")
     if lock.any():
         first = int(np.argmax(lock))
