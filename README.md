@@ -29,14 +29,14 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 4459dc2, on 8 cores (82 minutes wall, 434 CPU minutes), unless the row says otherwise. In that run the DCO bench failed at tt and -40 °C, where a 3 ps step on the slowest band end ended in a NaN of the device model. The DCO bench now keeps 1 ps at tt, as it already did at ff, and its tt figures below come from `signoff sim signoff/corvale.toml dco --corner tt` after that change. Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 4459dc2, on 8 cores (82 minutes wall, 434 CPU minutes), unless the row says otherwise. In that run the DCO bench failed at tt and -40 °C, where a 3 ps step on the slowest band end ended in a NaN of the device model. The DCO bench now keeps 1 ps at tt, as it already did at ff, and its tt figures below come from `signoff sim signoff/corvale.toml dco --corner tt` after that change (about 20 minutes a temperature on one core, so the bench's time limit is now 60 minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
-| DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | TT_FMIN | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
-| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | TT_FMAX | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
-| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | TT_OVERLAP | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
-| Worst fine step, -40 / 125 °C | TT_STEP | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
+| DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | 2.17 GHz / 1.94 GHz | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
+| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.92 GHz / 10.59 GHz | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
+| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.5 % / 52.5 % | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
+| Worst fine step, -40 / 125 °C | 1.68 LSB / 1.82 LSB | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
 | Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.023 UI | 0.026 UI | 0.022 UI | divider bench | schematic |
 | Highest clock the divider counts, over the DCO's highest | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
