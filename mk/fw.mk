@@ -6,7 +6,6 @@ FW_HEADERS := fw/corvale_fw.h fw/corvale_regs.h
 FW_DPI_C := fw/corvale_dpi.c fw/corvale_fw.c
 FW_TB_SV := model/corvale_fw_master.sv fw/test/corvale_regs_fake.sv fw/test/fw_master_tb.sv
 FW_COSIM_SV := fw/test/fw_cosim.sv model/corvale_fw_master.sv fw/test/corvale_regs_fake.sv
-FW_NGSPICE_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
 .PHONY: fw fw-regs fw-check fw-test fw-harness fw-cosim check
 
@@ -86,13 +85,10 @@ define fw_relink
 	  { echo "$(2) still misses the firmware's symbols"; exit 1; }
 endef
 
-# The same shim fix as the logic library (see mk/logic.mk)
+# The shim fix of the logic library (cosim_shim, mk/logic.mk)
 $(FW_DIR)/fw_cosim.so: $(FW_COSIM_SV) $(FW_DPI_C) $(FW_HEADERS)
 	rm -rf $(FW_DIR)/cosim && mkdir -p $(FW_DIR)/cosim
-	cp -r $(FW_NGSPICE_SHIM) $(FW_DIR)/cosim/src
-	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	  $(FW_DIR)/cosim/src/verilator_shim.cpp
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(FW_DIR)/cosim/src/verilator_shim.cpp
+	$(call cosim_shim,$(FW_DIR)/cosim)
 	cd $(FW_DIR)/cosim && ngspice -- vlnggen -Wall --top-module fw_cosim $(abspath fw/test/fw_cosim.sv) \
 	  $(abspath fw/test/corvale_regs_fake.sv) $(FW_VLNGGEN_ARGS) > vlnggen.log 2>&1
 	@test -f $(FW_DIR)/cosim/_obj_dir/corvale_dpi.o || \

@@ -20,12 +20,17 @@ logic-cosim: $(LOGIC_DIR)/cosim_logic.so
 # so a copy that keeps the context alive is placed there.
 NGSPICE_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
+# $(call cosim_shim,FOLDER) puts the patched shim in FOLDER/src for a vlnggen run there
+define cosim_shim
+	cp -r $(NGSPICE_SHIM) $(1)/src
+	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	  $(1)/src/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(1)/src/verilator_shim.cpp
+endef
+
 $(LOGIC_DIR)/cosim_logic.so: model/cosim_logic.sv $(LOGIC_RTL)
 	rm -rf $(LOGIC_DIR)/cosim && mkdir -p $(LOGIC_DIR)/cosim
-	cp -r $(NGSPICE_SHIM) $(LOGIC_DIR)/cosim/src
-	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	  $(LOGIC_DIR)/cosim/src/verilator_shim.cpp
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(LOGIC_DIR)/cosim/src/verilator_shim.cpp
+	$(call cosim_shim,$(LOGIC_DIR)/cosim)
 	cd $(LOGIC_DIR)/cosim && ngspice -- vlnggen --x-initial-edge --top-module cosim_logic \
 	  $(abspath model/cosim_logic.sv) $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1
 	@test -f $(LOGIC_DIR)/cosim/.so || { echo "vlnggen built no library, see $(LOGIC_DIR)/cosim/vlnggen.log"; exit 1; }

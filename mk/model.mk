@@ -4,7 +4,6 @@ MODEL_DIR := $(BUILD)/model
 MODEL_SV := model/corvale_model.sv model/fb_divider_model.sv model/rfd_model.sv \
   model/delay_line_model.sv model/pd_model.sv model/model_master.sv
 MODEL_RTL = $(wildcard rtl/*.sv)
-MODEL_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
 model: $(MODEL_DIR)/dco.osdi $(MODEL_DIR)/dco_table.osdi
 all: model model-cosim
@@ -26,10 +25,7 @@ MODEL_DEFINES_corvale_model_short := -DCORVALE_SHORT_LINE
 
 $(MODEL_DIR)/%.so: $(MODEL_SV) $(MODEL_RTL) model/corvale_fw_master.sv $(FW_DPI_C) $(FW_HEADERS)
 	rm -rf $(MODEL_DIR)/$*_build && mkdir -p $(MODEL_DIR)/$*_build
-	cp -r $(MODEL_SHIM) $(MODEL_DIR)/$*_build/src
-	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	  $(MODEL_DIR)/$*_build/src/verilator_shim.cpp
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(MODEL_DIR)/$*_build/src/verilator_shim.cpp
+	$(call cosim_shim,$(MODEL_DIR)/$*_build)
 	cd $(MODEL_DIR)/$*_build && ngspice -- vlnggen --timing -Wno-fatal -Werror-WIDTH $(MODEL_DEFINES_$*) \
 	  --top-module corvale_model $(abspath $(MODEL_SV)) $(abspath $(MODEL_RTL)) $(FW_VLNGGEN_ARGS) > vlnggen.log 2>&1
 	@test -f $(MODEL_DIR)/$*_build/_obj_dir/corvale_dpi.o || \
