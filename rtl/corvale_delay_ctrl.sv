@@ -1,11 +1,21 @@
-// Delay-line controller, reference side.
+// Delay-line controller.
 //
-// Every second reference cycle the controller reads early and late from the
-// phase detector and steps the tap by one element. At either end a step wraps
-// by M and still makes the step that was asked for, so a wrap costs no
-// decision. Each change goes out as two waiting codes (make, then break)
-// through the req/strobe handshake, and the slot after a step is skipped,
-// because the detector cannot see that step before the next compared edge.
+// The detector compares the reference with the feedback on every second
+// reference edge, and the controller decides on the falling reference edge
+// after each compare: one element up on early, one down on late, nothing
+// inside the window. At either end a step wraps by M and still makes the step
+// that was asked for, so a wrap costs no decision. Each change goes out as one
+// req/strobe transfer: the strobe's rising edge loads the make code and its
+// falling edge the break code (corvale_tap_apply). A decision on a falling edge
+// raises req on the next rising edge and the break code lands half a reference
+// cycle later, before the next compared edge enters the line, so the
+// controller follows one element every two reference cycles.
+//
+// Clock edges: the decision registers (tap, M, make codes, decision pulses)
+// load on the falling reference edge; sample, the compare marker and req's
+// rising toggle load on the rising edge, so the detector's enable flop, which
+// samples sample on the falling edge, never sees it change there. Every
+// crossing between the two halves is half a reference cycle.
 
 module corvale_delay_ctrl (
   input  logic       clk_i,
@@ -34,31 +44,47 @@ module corvale_delay_ctrl (
 
   localparam logic [5:0] TapTop = 6'd39;
 
-  logic [5:0] tap_q, tap_d;
-  logic [5:0] m_q;
-  logic [5:0] make_sel_q, make_sel_d;
-  logic [5:0] make_turn_q, make_turn_d;
-  logic [2:0] wait_q, wait_d;
-  logic       sample_q;
-  logic [1:0] todo_q, todo_d;
-  logic       raise_q, lower_q;
+  logic       active;
+  // Rising-edge registers
+  logic       sample_q, compared_q, clean_q, raise_q, taken_q;
+  // Falling-edge registers
+  logic [5:0] tap_q, m_q, make_sel_q, make_turn_q;
+  logic       lower_q, asked_q;
   logic       decision_q, early_q, step_up_q, step_down_q, wrap_q;
 
-  logic       decide, want_up, want_down, wrap, change, raise;
-  logic [1:0] todo_left;
-  logic       todo_odd;
+  logic       pending, raise, decide, want_up, want_down, wrap, change;
   logic [5:0] tap_next;
 
-  assign req_o  = raise_q ^ lower_q;
-  assign raise  = todo_q != '0 && !req_o && !strobe_i;
-  assign todo_left = raise ? todo_q - 2'd1 : todo_q;
-  assign todo_odd  = todo_left[0];
-  assign decide = (run_i || sweep_i) && wait_q == 3'd1 && todo_q == '0 && !req_o;
+  assign active  = run_i || sweep_i;
+  assign req_o   = raise_q ^ lower_q;
+  // A transfer is asked on a falling edge (asked toggles) and taken on a
+  // rising edge (taken toggles), so pending is high from the one to the other.
+  assign pending = asked_q ^ taken_q;
+  assign raise   = pending && !req_o && !strobe_i;
 
-  // Step and wrap
+  // Compare slots, rising edge
+  // sample is high in the cycle before each compared edge, every second cycle
+  // while the controller runs or sweeps. clean marks a compare that no change
+  // was waiting for or travelling through, so its answer shows the code in the
+  // line; a preset loaded in between costs that decision.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sample_q   <= 1'b0;
+      compared_q <= 1'b0;
+      clean_q    <= 1'b0;
+    end else begin
+      sample_q   <= active && !sample_q;
+      compared_q <= sample_q;
+      clean_q    <= sample_q && !pending && !req_o;
+    end
+  end
+
+  // Step and wrap, falling edge
   // Up from 39 lands on 40 - M and down from 0 on M - 1, one element on from
   // the same phase one DCO period away. A sweep steps up on every decision and
   // stops at 39.
+  assign decide = active && compared_q && clean_q && !load_tap_i;
+
   always_comb begin
     want_up   = decide && (sweep_i || (early_i && !late_i));
     want_down = decide && !sweep_i && late_i && !early_i;
@@ -84,63 +110,31 @@ module corvale_delay_ctrl (
     change = tap_next != tap_q;
   end
 
-  // Decision slots and waiting codes
-  // A load that lands between the make and break transfers of a change keeps
-  // the transfer count odd, so the strobe side stays in step with make/break.
-  always_comb begin
-    tap_d       = tap_q;
-    make_sel_d  = make_sel_q;
-    make_turn_d = make_turn_q;
-    todo_d      = todo_left;
-    wait_d      = wait_q;
-
-    // Idle slots wait one cycle short of a decision, so that the first one
-    // reads the reference edge after run rises.
-    if (load_tap_i) begin
-      wait_d = 3'd3;
-    end else if (!run_i && !sweep_i) begin
-      wait_d = 3'd2;
-    end else if (wait_q != 3'd1) begin
-      wait_d = wait_q - 3'd1;
-    end else if (decide) begin
-      wait_d = (want_up || want_down) ? 3'd4 : 3'd2;
-    end
-
-    if (load_tap_i) begin
-      tap_d       = tap_i;
-      make_sel_d  = tap_i;
-      make_turn_d = tap_i;
-      todo_d      = todo_odd ? 2'd3 : 2'd2;
-    end else if (change) begin
-      tap_d       = tap_next;
-      make_sel_d  = tap_next > tap_q ? tap_next : tap_q;
-      make_turn_d = tap_next > tap_q ? tap_q : tap_next;
-      todo_d      = 2'd2;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       tap_q       <= '0;
       m_q         <= 6'd20;
       make_sel_q  <= '0;
       make_turn_q <= '0;
-      wait_q      <= 3'd3;
-      sample_q    <= 1'b0;
-      todo_q      <= '0;
+      asked_q     <= 1'b0;
       decision_q  <= 1'b0;
       early_q     <= 1'b0;
       step_up_q   <= 1'b0;
       step_down_q <= 1'b0;
       wrap_q      <= 1'b0;
     end else begin
-      tap_q       <= tap_d;
-      m_q         <= load_m_i ? m_i : m_q;
-      make_sel_q  <= make_sel_d;
-      make_turn_q <= make_turn_d;
-      wait_q      <= wait_d;
-      sample_q    <= wait_d == 3'd2;
-      todo_q      <= todo_d;
+      if (load_m_i) m_q <= m_i;
+      if (load_tap_i) begin
+        tap_q       <= tap_i;
+        make_sel_q  <= tap_i;
+        make_turn_q <= tap_i;
+        asked_q     <= ~asked_q;
+      end else if (change) begin
+        tap_q       <= tap_next;
+        make_sel_q  <= tap_next > tap_q ? tap_next : tap_q;
+        make_turn_q <= tap_next > tap_q ? tap_q : tap_next;
+        asked_q     <= ~asked_q;
+      end
       decision_q  <= decide;
       early_q     <= decide && early_i;
       step_up_q   <= want_up && change;
@@ -150,15 +144,18 @@ module corvale_delay_ctrl (
   end
 
   // Request handshake
-  // req is the XOR of a rising-edge and a falling-edge toggle, so it can rise
-  // and fall within one reference cycle without a glitch. strobe is sampled
-  // without a synchronizer: its edges follow req by 0.1 to 0.3 ns, well away
-  // from both reference edges.
+  // req is the XOR of a rising-edge and a falling-edge toggle: it rises on the
+  // rising reference edge after a change is asked and falls on the falling edge
+  // once strobe has answered. strobe is sampled without a synchronizer: its
+  // edges follow req's by a DCO period and the retiming flop, at most 0.3 ns,
+  // well away from both reference edges.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       raise_q <= 1'b0;
+      taken_q <= 1'b0;
     end else if (raise) begin
       raise_q <= ~raise_q;
+      taken_q <= ~taken_q;
     end
   end
 

@@ -43,13 +43,16 @@ module corvale_freq_filter (
   localparam logic [4:0] QuietGear32 = 5'd6;
   localparam logic [4:0] QuietGear8  = 5'd26;
 
-  // A quarter turn takes 1/(4s) cycles at a residual of s, so two steps one way
-  // closer than that in gears 1, 1/4 and 1/16 mean a residual above the gear
+  // A quarter turn takes 1/(4e) cycles at a residual of e, so two steps one way
+  // closer than 1/(16s) cycles in gears 1, 1/4 and 1/16 mean a residual above
+  // four steps of the gear. A factor of four, not one, because at a 1.8 LSB
+  // carry a step of the next gear up jumps the residual by up to 0.9 LSB past
+  // zero, and a gear that rose on that would cross the carry back and forth.
   function automatic logic [12:0] raise_limit(logic [2:0] index);
     case (index)
-      3'd3:    return 13'd417;
-      3'd4:    return 13'd1667;
-      default: return 13'd6667;
+      3'd3:    return 13'd104;
+      3'd4:    return 13'd417;
+      default: return 13'd1667;
     endcase
   endfunction
 
@@ -150,8 +153,8 @@ module corvale_freq_filter (
 
   // Gear
   // A reversal drops one gear. A quiet spell drops gears 32 and 8 only. In the
-  // fine gears two steps one way closer than a quarter turn at the gear's own
-  // size raise one gear, so a band hand-off that misses by a few LSB is pulled
+  // fine gears two steps one way closer than a quarter turn at four times the
+  // gear's size raise one gear, so a band hand-off that misses by a few LSB is pulled
   // in quickly while a small residual never is. When lock rises in gear 2 the
   // gear drops to 1, because a 2 LSB step at ss (1800 ppm) is more than the
   // delay-line controller can follow.

@@ -29,7 +29,7 @@ module corvale_lock_detect (
   localparam logic [4:0] LockDecisions = 5'd16;
   localparam logic [2:0] LossRun = 3'd4;
   localparam logic [2:0] GearLock = 3'd2;
-  localparam logic [7:0] QuietCycles = 8'd255;
+  localparam logic [8:0] QuietCycles = 9'd511;
 
   typedef enum logic [1:0] {
     LastHold,
@@ -49,7 +49,7 @@ module corvale_lock_detect (
   logic       lock_q, lock_d;
   logic       loss_q, loss_d;
   logic [1:0] primed_q;
-  logic [7:0] quiet_q;
+  logic [8:0] quiet_q;
   turn_e      last_turn_q;
   logic       close_q;
   logic       turn, settled;
@@ -91,12 +91,15 @@ module corvale_lock_detect (
   // Frequency settled
   // A phase that slides by a third of a DCO period or more per decision makes
   // the detector's answer alternate, and those steps pass the decision count,
-  // so we watch the rotational detector as well. Two quarter turns in one
-  // direction less than 255 cycles apart mean more than about 1000 ppm of
-  // frequency error, and the frequency counts as settled again after 255
-  // cycles without a turn. A single turn, or a turn back across a quadrant
-  // edge, is no evidence, so a preset start with the right codes still locks on
-  // its decisions alone. Every other load starts unsettled. The detector is
+  // so we watch the rotational detector as well. After a quarter turn the
+  // phase sits on a quadrant edge, so a second turn either way less than 511
+  // cycles later means more than about 490 ppm of frequency error, under a
+  // quarter of the controller's tracking rate at every corner. A turn back is
+  // evidence too: it follows a fine step that overshot, and says nothing of the
+  // size of what is left. The frequency counts as settled again after 511
+  // cycles without a turn. Only the first turn after a preset load is no
+  // evidence, so a preset start with the right codes still locks on its
+  // decisions alone; every other load starts unsettled. The detector is
   // ignored for two edges after a load, as in the frequency filter.
   assign turn = primed_q == 2'd2 && up_i != dn_i;
 
@@ -121,10 +124,10 @@ module corvale_lock_detect (
           last_turn_q <= TurnDown;
         end
         if (last_turn_q != TurnNone) begin
-          close_q <= quiet_q != QuietCycles && up_i == (last_turn_q == TurnUp);
+          close_q <= quiet_q != QuietCycles;
         end
       end else if (quiet_q != QuietCycles) begin
-        quiet_q <= quiet_q + 8'd1;
+        quiet_q <= quiet_q + 9'd1;
       end
     end
   end

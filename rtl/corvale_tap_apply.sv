@@ -1,11 +1,17 @@
 // Delay-line code registers in the strobe domain.
 //
-// Every code change arrives as two strobes. The first loads the make code
-// (sel up to the longer tap, turn from the shorter one), so both paths are
-// enabled, and the second loads the break code of the new tap alone. The
-// waiting codes come from reference-domain registers that are steady from a
-// reference cycle before each req. Reset gives tap 0, and a preset tap arrives
-// as an ordinary change.
+// Every code change arrives as one strobe pulse. Its rising edge loads the make
+// code (sel up to the longer tap, turn from the shorter one), so both paths are
+// enabled, and its falling edge loads the break code of the new tap alone. The
+// strobe is retimed to the DCO at the line input, so both of its edges fall
+// where the switching element's inputs are steady. The waiting codes come from
+// reference-domain registers that are steady from half a reference cycle
+// before each req edge. Reset gives tap 0, and a preset tap arrives as an
+// ordinary change.
+//
+// Each code is held as the XOR of a rising-edge bank and a falling-edge bank;
+// an edge changes one bank only, so every sel and turn line moves at most once
+// an edge and without a glitch.
 
 module corvale_tap_apply (
   input  logic        strobe_i,
@@ -17,8 +23,7 @@ module corvale_tap_apply (
   output logic [39:0] turn_o
 );
 
-  logic [39:0] sel_q, turn_q;
-  logic        second_q;
+  logic [39:0] sel_rise_q, turn_rise_q, sel_fall_q, turn_fall_q;
 
   // sel[i] = 1 below the tap, turn[i] = 1 from the tap up
   function automatic logic [39:0] below(logic [5:0] tap);
@@ -29,23 +34,29 @@ module corvale_tap_apply (
     return code;
   endfunction
 
+  // Make code on the rising edge
   always_ff @(posedge strobe_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      sel_q    <= '0;
-      turn_q   <= '1;
-      second_q <= 1'b0;
-    end else if (!second_q) begin
-      sel_q    <= below(make_sel_i);
-      turn_q   <= ~below(make_turn_i);
-      second_q <= 1'b1;
+      sel_rise_q  <= '0;
+      turn_rise_q <= '1;
     end else begin
-      sel_q    <= below(tap_i);
-      turn_q   <= ~below(tap_i);
-      second_q <= 1'b0;
+      sel_rise_q  <= below(make_sel_i) ^ sel_fall_q;
+      turn_rise_q <= ~below(make_turn_i) ^ turn_fall_q;
     end
   end
 
-  assign sel_o  = sel_q;
-  assign turn_o = turn_q;
+  // Break code on the falling edge
+  always_ff @(negedge strobe_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sel_fall_q  <= '0;
+      turn_fall_q <= '0;
+    end else begin
+      sel_fall_q  <= below(tap_i) ^ sel_rise_q;
+      turn_fall_q <= ~below(tap_i) ^ turn_rise_q;
+    end
+  end
+
+  assign sel_o  = sel_rise_q ^ sel_fall_q;
+  assign turn_o = turn_rise_q ^ turn_fall_q;
 
 endmodule

@@ -76,7 +76,7 @@ module logic_tb;
   int     wraps_up = 0;
   int     wraps_down = 0;
   real    worst_wrap = 0.0;
-  real    last_strobe_rise = -1.0;
+  real    last_strobe_edge = -1.0;
   int     band_restart = 0;
   int     last_lock_cycle = -1;
   real    last_error_ppm = 0.0;
@@ -322,7 +322,7 @@ module logic_tb;
     return best;
   endfunction
 
-  always @(posedge strobe) last_strobe_rise = $realtime;
+  always @(strobe) last_strobe_edge = $realtime;
 
   // Delay-line codes
   // Every state must be a pair of thermometer codes with a reachable turning
@@ -344,7 +344,7 @@ module logic_tb;
         break;
       end
     end
-    if (rst_n && $realtime != last_strobe_rise) begin
+    if (rst_n && $realtime != last_strobe_edge) begin
       fail_once("strobe", "code changed away from a strobe edge");
     end
     span = u_line.sel_tap - u_line.turn_tap;
