@@ -518,7 +518,9 @@ def relock_script(hold_ns, disturb_ns):
 
 
 def loop_runs(folder, vdd, table, element, zero, figures):
-    hold_ns, disturb_ns = 20000.0, 8000.0
+    # A one-LSB step is corrected in gear 1/4 (a fine gear rises only above four of its steps),
+    # with a time constant of about 4 us at tt and 8 us at ff, so each step gets 20 us
+    hold_ns, disturb_ns = 20000.0, 20000.0
     band, fine = code_for(table, 6.4e9)
     slope = table[band][1]
     # One fine LSB: two already passes the controller's tracking rate at tt

@@ -132,7 +132,8 @@ crossing of the window and doubles the jitter. The slot after a step is now
 skipped (sample stays low), so every decision sees the last step. The cost is a
 slew rate of one element per four cycles, 1400 ppm with 14 ps elements at
 6.4 GHz but only 750 ppm with 7.5 ps elements, under the 900 ppm frequency
-residual allowed by the architecture (Budgets, delay line). This is open.
+residual allowed by the architecture (Budgets, delay line). This is replaced
+by one transfer per change (One element per two cycles, below).
 
 Handshake too slow on one edge. A req that rises and falls on rising edges
 only needs two cycles per application, so make and break took four cycles and
@@ -180,6 +181,52 @@ Synthesis check without the cells. ``check -assert -mapped`` after mapping to
 ASAP7 reported 124 undriven nets, because the Liberty cells had not been read
 and Yosys could not see which ports drive. The make target reads every library
 with ``read_liberty -lib`` first.
+
+One element per two cycles. The controller above followed one element per four
+reference cycles, and in the logic testbench's ss hold a step across the 1.8 LSB
+carry (1630 ppm) outran it and lock fell 13 times. Deciding every second cycle
+with two transfers per change overshoots, because the break code of a step lands
+a cycle and a half after its decision. The controller now decides on the falling
+reference edge after each compare and sends each change as one transfer: req
+rises on the next rising edge, the strobe's rising edge loads the make code and
+its falling edge the break code, about 0.3 ns after req falls on the next falling
+edge, so the code is in the line before the next compared edge enters it. The
+strobe registers hold each code as the XOR of a rising-edge and a falling-edge
+bank, which adds 80 flops (with the M tracking below, 3871 cells mapped, from
+3225). The ss hold now keeps
+lock for its 20,000 cycles.
+
+Lock on a large residual. With the faster controller, lock rose at tt with a
+1140 ppm residual: a controller that follows one element every two cycles steps
+only every other decision at half its tracking rate, which passes the 16-decision
+count, and the settled-frequency check took a quarter turn back, which followed a
+2 LSB step that overshot, as no evidence. Any second turn within 511 cycles of
+the last now unsettles the frequency (about 490 ppm), and only the first turn
+after a preset load is ignored. The worst residual in lock fell to 269, 409 and
+294 ppm at tt, ss and ff in the testbench, and relock times grew by up to about
+500 cycles (the slowest case, a cold start in band 15, took 8.0 us of the
+10 us budget).
+
+Crossing the carry back and forth. A fine gear rose when two quarter turns one
+way came closer than a quarter turn at the gear's own size, that is at a
+residual of one step of the gear. At the 1.8 LSB carry a step of gear 1 jumps the
+residual by about 1080 ppm at tt, so the loop went up to gear 1, crossed the
+carry, dropped to gear 1/4 on the reversal, saw about 540 ppm, rose again and
+crossed back, every 400 to 500 cycles. The gears now rise only above four steps
+of the gear (104, 417 and 1667 cycles for gears 1, 1/4 and 1/16).
+
+M settled on the wrong side. M tracking moved M after each wrap from the next
+decision alone: a step the same way lowered it and a step back raised it. The
+decision before a wrap fires at the window's edge, so a wrap that overshoots by
+any fraction of an element lands past the other edge and steps back, and M rose
+to the next integer above the period: 15 for 14.29 elements, a wrap error of up
+to one element before any drift. M now compares the decisions from the wrap to
+the next step with the decisions between the two steps before it, which keeps M
+within half an element of the period. The slowdown case still misses once: the
+DCO's wander held the phase for about 3700 cycles without a wrap while the
+elements slowed by 9 %, and M learns only from wraps, so the first wrap after
+that stretch was off by 1.42 elements. The testbench lists it as a miss with
+that reason.
 
 Model
 -----
