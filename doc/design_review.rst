@@ -124,8 +124,10 @@ that holds is entered here with what was done about it.
        each wrap miss by about 35 ps and trips loss of lock.
      - high
      - M follows supply and temperature from the residual that the decisions after each wrap show.
-     - The logic testbench's case of elements slowing by 15 % over 10 µs. It still reads wraps up to 1.5
-       elements off, so the item stays open.
+     - The logic testbench's case of elements slowing by 15 % over 10 µs, in which lock holds. M is judged at
+       each wrap against the drift between steps, but learns only at wraps, and the first wrap after about
+       3700 cycles without one misses by 1.42 elements, a listed miss of the testbench, so the item stays
+       open.
    * - 4
      - No run exercises the transistor rotational detector, so swapped fb_i and fb_q would pass every row.
      - high
@@ -168,9 +170,12 @@ plan.
        in gear 1.
      - high
      - Four fractional bits through a first-order sigma-delta, gears down to 1/16 LSB, a wrap that also makes
-       its step, and M tracked after lock. A lock in gear 2 drops the gear to 1.
-     - The logic testbench's corner holds at 7.0, 10.8 and 15 ps elements for 20,000 cycles, and the model's
-       hold_losses row. The tracking ratio is short of 2 (see the logic document), so the item stays open.
+       its step, and M tracked after lock. A lock in gear 2 drops the gear to 1. The controller follows one
+       element every two reference cycles, lock waits for a settled frequency, and a fine gear rises only
+       above four of its steps.
+     - The logic testbench's corner holds at 7.0, 10.8 and 15 ps elements for 20,000 cycles (tracking ratio
+       4.8 or more against the worst residual in lock), and the model's hold_losses row. M tracking keeps one
+       listed miss of the testbench (see the logic document).
    * - 12
      - Flops with asynchronous load cannot be mapped on ASAP7.
      - high
