@@ -213,7 +213,11 @@ residual of one step of the gear. At the 1.8 LSB carry a step of gear 1 jumps th
 residual by about 1080 ppm at tt, so the loop went up to gear 1, crossed the
 carry, dropped to gear 1/4 on the reversal, saw about 540 ppm, rose again and
 crossed back, every 400 to 500 cycles. The gears now rise only above four steps
-of the gear (104, 417 and 1667 cycles for gears 1, 1/4 and 1/16).
+of the gear (104, 417 and 1667 cycles for gears 1, 1/4 and 1/16). The price is a
+slower answer to a small step: the model corrects a one-LSB DCO step in gear 1/4
+instead of gear 1, and its fll_bandwidth at tt fell from 0.14 to 0.03 MHz (model
+bench at tt, before and after the change), so the model's steps now last 20 us
+instead of 8 so that the error settles inside them.
 
 M settled on the wrong side. M tracking moved M after each wrap from the next
 decision alone: a step the same way lowered it and a step back raised it. The
@@ -300,3 +304,14 @@ The DCO bench failed in the clean-clone run at tt and -40 °C. A change made for
 slowest band end run at a 3 ps step at every corner but ff, and at tt and -40 °C the first Newton
 attempt across a buffer edge returned a NaN, as the known traps describe for ff. The cheap step is
 kept at ss only, where it ran at both temperatures, and tt is back at 1 ps.
+
+After the controller moved to one element every two cycles, the settling and ten-cycle runs at tt
+were run again (``signoff sim`` of settle and lock at tt, from a worktree of this tree's logic).
+The settling run starts 13.4 ps late, steps the tap from 20 to 18 in two steps two cycles apart
+(0.4 ps after the first, -9.6 ps after the second), and raises the lock flag at cycle 38 instead
+of 46. The DCO's residual of about 190 ppm then walks the output early by 0.5 ps a cycle, and the
+controller steps up each time the output reaches about -17.5 ps, once every 18 to 24 cycles, so
+the output holds between -17.5 and -5.7 ps (mean -10.1 ps, 13.1 ps peak-to-peak). The window is
+still off centre (pending item pd_window), and no wrap falls inside the run. The ten-cycle run
+starts 14.6 ps late, steps from tap 20 to 19 and 18 two cycles apart (2.6 ps, then -6.2 ps), and
+holds at -5.5 to -6.2 ps, a correction of the right sign each time.
