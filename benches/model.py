@@ -3,6 +3,7 @@
 
 import argparse
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import sys
@@ -305,15 +306,315 @@ def measure_line(folder, header, netlist):
     return element, delay_zero
 
 
+# Detector window, reference buffer and replica path, with the feedback at 6.4 GHz
+
+FEEDBACK_PERIOD = 156.25e-12
+# The reference runs at four feedback periods a cycle, each rising edge at its own skew,
+# so that one run gives a decision at every skew. The first cycle only arms the detector.
+WINDOW_CYCLE = 4 * FEEDBACK_PERIOD
+WINDOW_START = 0.6e-9
+COARSE_SKEWS = tuple(np.arange(0.0, 156e-12, 12e-12))
+FINE_SKEWS = tuple(np.arange(-4.5e-12, 4.6e-12, 1.5e-12))
+EDGE_RESOLUTION = 3e-12
+WINDOW_DEVICES = 290
+
+
+def window_deck(header, netlist, skews, vdd):
+    rises = [WINDOW_START + (index + 1) * WINDOW_CYCLE + skew for index, skew in enumerate(skews)]
+    rises.insert(0, WINDOW_START)
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise - 10e-12:.5e} 0", f"{rise + 10e-12:.5e} {{vdd}}",
+                   f"{rise + WINDOW_CYCLE / 2 - 10e-12:.5e} {{vdd}}", f"{rise + WINDOW_CYCLE / 2 + 10e-12:.5e} 0"]
+    stop = rises[-1] + 0.8 * WINDOW_CYCLE
+    return f"""model fit: detector window, reference buffer and replica path at 6.4 GHz
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/post_divider.sp
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* reference from 50 ohm with 20 ps edges, one skew a cycle, through the reference buffer
+vref ref_src 0 pwl({' '.join(points)})
+rref ref_src ref_in 50
+xrb ref_in ref_clk ref_pd vdd 0 ref_buffer
+xclk ref_clk vdd 0 clock_input
+.subckt clock_input in vdd vss
+Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
+Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
+Nload2_p x2 in vdd vdd pmos_lvt l=20n nfin=3
+Nload2_n x2 in vss vss nmos_lvt l=20n nfin=3
+Nload3_p x3 in vdd vdd pmos_lvt l=20n nfin=3
+Nload3_n x3 in vss vss nmos_lvt l=20n nfin=3
+Nload4_p x4 in vdd vdd pmos_lvt l=20n nfin=3
+Nload4_n x4 in vss vss nmos_lvt l=20n nfin=3
+c1 x1 vss {{cwire*cap_scale}}
+c2 x2 vss {{cwire*cap_scale}}
+c3 x3 vss {{cwire*cap_scale}}
+c4 x4 vss {{cwire*cap_scale}}
+cwire in vss {{4*cwire*cap_scale}}
+.ends
+
+* dl_out at 6.4 GHz from the line's output stage
+vdl dl_src 0 pulse(0 {{vdd}} 100p 20p 20p {FEEDBACK_PERIOD / 2 - 20e-12:.5e} {FEEDBACK_PERIOD:.5e})
+rdl dl_src dl_drive 50
+Ndl_p dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=4
+Ndl_n dl_a dl_drive 0 0 nmos_lvt l=20n nfin=4
+cdl dl_a 0 {{cwire*cap_scale}}
+xdlout dl_a dl_out vdd 0 dl_output
+
+* logic outputs: divide by 1, restart idle, gate open, tracking with a decision every cycle
+vr1 ratio1 0 0
+vr0 ratio0 0 0
+vrestart restart 0 0
+vgate gate_src 0 {{vdd}}
+rgate gate_src gate 50
+vcal cal 0 0
+vsample sample 0 {{vdd}}
+vdlref dl_ref 0 0
+
+* post-divider with its replica, the output buffer and the tile load
+xpdv dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider
+xob clk_pre clk_out vdd 0 out_buffer
+cload clk_out 0 {{20f*cap_scale}}
+
+* detector, with the bridges to the logic as its loads
+xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd
+cearly early 0 {{0.5f*cap_scale}}
+clate late 0 {{0.5f*cap_scale}}
+
+.options klu rshunt=1e10
+.control
+set num_threads=1
+tran 1p {stop:.5e} 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(ref_in) v(ref_pd) v(dl_out) v(fb_pd) v(early) v(late)
+echo run_done
+.endc
+.end
+""", stop
+
+
+def path_delay(launch, arrive, period, start=0.0):
+    """Delay from each launching edge to the edge it causes, as the mean over the run.
+
+    Each arriving edge after start is taken against the last launching edge before it. The first
+    arriving edge of the run, against the first launching edge, decides how many whole periods the
+    path adds, so a delay longer than one period is not folded back.
+    """
+    launch, arrive = np.asarray(launch, dtype=float), np.asarray(arrive, dtype=float)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError("the period must be a positive number")
+    if len(launch) < 2 or not np.all(np.isfinite(launch)) or not np.all(np.isfinite(arrive)):
+        raise MeasurementError("too few launching edges, or edge times that are not numbers")
+    caused = arrive[arrive > launch[0]]
+    later = caused[(caused > start) & (caused < launch[-1])]
+    if len(later) < 2:
+        raise MeasurementError(f"{len(later)} arriving edges after {start * 1e9:.2f} ns, need 2")
+    before = np.searchsorted(launch, later) - 1
+    delays = later - launch[before]
+    if np.ptp(delays) > 0.1 * period:
+        raise MeasurementError(f"path delays spread over {np.ptp(delays) * 1e12:.1f} ps, not one path")
+    delay = float(np.mean(delays))
+    first = caused[0] - launch[0]
+    return delay + period * round((first - delay) / period)
+
+
+def detector_decisions(wave, vdd, start):
+    """Skew of ref_pd against the nearest fb_pd rise at every reference edge after start, with
+    the decision read half a cycle later: +1 early, -1 late, 0 neither, 2 both.
+
+    Both flags come up when a falling fb_pd edge passes between the two flops' sampling times,
+    which the 6.4 GHz feedback puts half a period from the rising edge.
+    """
+    time = wave["time"]
+    ref_pd = waveform.crossings(time, wave["v(ref_pd)"], vdd / 2, "rise")
+    feedback = waveform.crossings(time, wave["v(fb_pd)"], vdd / 2, "rise")
+    ref_pd = ref_pd[(ref_pd > start) & (ref_pd < time[-1] - WINDOW_CYCLE / 2)]
+    if len(ref_pd) < 2 or len(feedback) < 4:
+        raise MeasurementError(f"{len(ref_pd)} reference and {len(feedback)} feedback edges in the window run")
+    samples = []
+    for edge in ref_pd:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        when = edge + WINDOW_CYCLE / 2
+        early = np.interp(when, time, wave["v(early)"]) > vdd / 2
+        late = np.interp(when, time, wave["v(late)"]) > vdd / 2
+        samples.append((edge - nearest, 2 if early and late else int(early) - int(late)))
+    return samples
+
+
+def window_edges(samples, span=FEEDBACK_PERIOD / 3):
+    """Skews (ref_pd minus fb_pd, s) at which late stops and early starts, and the gap around each.
+
+    Decisions beyond span are left out, since there the detector sees a falling or the next
+    rising feedback edge. Inside it, late must lie below every other decision and early above,
+    and both flags at once are refused.
+    """
+    usable = []
+    for sample in samples:
+        if len(sample) != 2 or sample[1] not in (-1, 0, 1, 2) or not math.isfinite(sample[0]):
+            raise MeasurementError(f"bad detector sample {sample!r}")
+        if abs(sample[0]) < span:
+            if sample[1] == 2:
+                raise MeasurementError(f"early and late both high at a skew of {sample[0] * 1e12:.1f} ps")
+            usable.append(sample)
+    late = [skew for skew, decision in usable if decision < 0]
+    neither = [skew for skew, decision in usable if decision == 0]
+    early = [skew for skew, decision in usable if decision > 0]
+    if not late or not early:
+        raise MeasurementError(f"the skews seen gave {len(late)} late and {len(early)} early decisions, need both")
+    if max(late) >= min(neither + early) or max(late + neither) >= min(early):
+        raise MeasurementError("late, neither and early do not follow the skew in order")
+    above_late = min(neither + early)
+    below_early = max(late + neither)
+    low = (max(late) + above_late) / 2
+    high = (below_early + min(early)) / 2
+    return low, high, above_late - max(late), min(early) - below_early
+
+
+def measure_detector(folder, header, netlist, vdd):
+    """Window and centre of the detector (s), and the reference-buffer and replica delays (s)."""
+    text, stop = window_deck(header, netlist, COARSE_SKEWS, vdd)
+    estimate("detector window, coarse", WINDOW_DEVICES, stop / 2e-12)
+    ngspice.run(folder, "window_coarse", text)
+    wave = waveform.read_wrdata(folder / "window.txt")
+    time = wave["time"]
+    start = WINDOW_START + WINDOW_CYCLE / 2
+    ref_in = waveform.crossings(time, wave["v(ref_in)"], vdd / 2, "rise")
+    ref_pd = waveform.crossings(time, wave["v(ref_pd)"], vdd / 2, "rise")
+    dl_out = waveform.crossings(time, wave["v(dl_out)"], vdd / 2, "rise")
+    fb_pd = waveform.crossings(time, wave["v(fb_pd)"], vdd / 2, "rise")
+    ref_delay = path_delay(ref_in, ref_pd, WINDOW_CYCLE)
+    replica_delay = path_delay(dl_out, fb_pd, FEEDBACK_PERIOD, start)
+    samples = detector_decisions(wave, vdd, start)
+
+    # Second run at finer skews around both edges, placed from the first run's own skews
+    low, high, _, _ = window_edges(samples)
+    # The skew seen follows the skew set plus the fixed path difference, modulo one period
+    offsets = np.mod([skew - set_skew for (skew, _), set_skew in zip(samples, COARSE_SKEWS)], FEEDBACK_PERIOD)
+    spread = np.mod(offsets - offsets[0] + FEEDBACK_PERIOD / 2, FEEDBACK_PERIOD) - FEEDBACK_PERIOD / 2
+    if len(samples) != len(COARSE_SKEWS) or np.max(np.abs(spread)) > 2e-12:
+        raise MeasurementError("the coarse window run's skews do not follow the skews it was given")
+    offset = float(offsets[0] + np.mean(spread))
+    skews = [float(np.mod(edge + step - offset, FEEDBACK_PERIOD)) for edge in (low, high) for step in FINE_SKEWS]
+    text, stop = window_deck(header, netlist, skews, vdd)
+    estimate("detector window, fine", WINDOW_DEVICES, stop / 2e-12)
+    ngspice.run(folder, "window_fine", text)
+    samples += detector_decisions(waveform.read_wrdata(folder / "window.txt"), vdd, start)
+    low, high, gap_low, gap_high = window_edges(samples)
+    if max(gap_low, gap_high) > EDGE_RESOLUTION:
+        raise MeasurementError(f"window edges known to {gap_low * 1e12:.1f} and {gap_high * 1e12:.1f} ps only")
+    return dict(window_low=low, window_high=high, window=high - low, centre=(high + low) / 2,
+                ref=ref_delay, replica=replica_delay)
+
+
+# Feedback divider delay, from the ring at its 6.4 GHz code
+
+def divider_deck(header, netlist, coarse, fine):
+    names = [f"coarse{index}" for index in (3, 2, 1, 0)] + [f"fine{index}" for index in range(8, -1, -1)]
+    levels = bits(coarse, 4) + bits(fine, 9)
+    sources = "\n".join(f"v{name} {name} 0 {{vdd*{level}}}" for name, level in zip(names, levels))
+    return f"""model fit: feedback divider delay at 6.4 GHz
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/fb_divider.sp
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+vload vload 0 {{vdd}}
+
+* dco at the code nearest 6.4 GHz, with the delay line as its other load
+ven en 0 pwl(0 0 10p 0 30p {{vdd}})
+{sources}
+xdco en {' '.join(names)} dco_fb dco_dl vdd 0 dco
+{DCO_LOADS}
+xdl1 dco_dl vload 0 dco_load_nand
+xdl2 dco_dl vload 0 dco_load_nand
+xdl3 dco_dl vload 0 dco_load_gate
+
+* divider at N = 10, out of reset at 1 ns
+vn1 nsel1 0 0
+vn0 nsel0 0 0
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
+rrst rst_src rst 50
+xfbd dco_fb nsel1 nsel0 rst fb_i fb_q vdd 0 fb_divider
+
+* the rotational detector as its load, clocked by the reference
+vref ref_src 0 pulse(0 {{vdd}} 0.3n 20p 20p 1.23n 2.5n)
+rref ref_src ref_clk 50
+xrfd ref_clk fb_i fb_q up dn vdd 0 rfd
+
+* The divider's dynamic flops give no operating point, so the run starts from zero as the divider bench does
+.options klu
+.control
+set num_threads=1
+tran 1p {DIVIDER_STOP:.4e} 0 1p uic
+set wr_singlescale
+set wr_vecnames
+wrdata divider.txt v(dco_fb) v(fb_i)
+echo run_done
+.endc
+.end
+"""
+
+
+DIVIDER_STOP = 4.5e-9
+DIVIDER_SETTLE = 1.3e-9
+DIVIDER_DEVICES = 320
+
+
+def divider_delay(time, dco_fb, fb_i, vdd, settle=DIVIDER_SETTLE):
+    """Delay from the dco_fb rise that launches each fb_i rise, modulo the DCO period (s).
+
+    The I flop is clocked by the DCO, so only the phase within one period matters to the detector.
+    """
+    clock = waveform.crossings(time, dco_fb, vdd / 2, "rise")
+    clock = clock[clock > settle / 2]
+    output = waveform.crossings(time, fb_i, vdd / 2, "rise")
+    output = output[output > settle]
+    if len(clock) < 4 or len(output) < 1:
+        raise MeasurementError(f"{len(clock)} dco_fb and {len(output)} fb_i rises after {settle * 1e9:.1f} ns")
+    period = float(np.mean(np.diff(clock)))
+    before = np.searchsorted(clock, output) - 1
+    if np.any(before < 0):
+        raise MeasurementError("an fb_i rise with no dco_fb rise before it")
+    return float(np.mean(np.mod(output - clock[before], period)))
+
+
+def measure_divider(folder, header, netlist, vdd, table):
+    band, fine = code_for(table, 6.4e9)
+    estimate("divider delay", DIVIDER_DEVICES, DIVIDER_STOP / 1e-12)
+    ngspice.run(folder, "divider", divider_deck(header, netlist, band, fine))
+    wave = waveform.read_wrdata(folder / "divider.txt")
+    return divider_delay(wave["time"], wave["v(dco_fb)"], wave["v(fb_i)"], vdd)
+
+
 # Model deck and trace
 
-def write_values(folder, element, zero, steps, master=0):
+FIT_NAMES = ("element", "zero", "replica", "ref", "window", "centre", "divider")
+
+
+def write_values(folder, fit, steps, master=0):
+    """corvale_model.txt from the fitted delays (s) and the run's script."""
+    missing = [name for name in FIT_NAMES if name not in fit]
+    if missing:
+        raise ModelError(f"fitted values lack {', '.join(missing)}")
+    element, zero = fit["element"], fit["zero"]
     lines = [f"tap {tap} {(zero + tap * element) * 1e12:.4f}" for tap in range(TAPS)]
     lines += [f"zero_delay {zero * 1e12:.4f}",
-              "replica_delay 0",
-              "ref_delay 0",
-              f"window {element * 1e12:.4f}",
-              "centre 0",
+              f"replica_delay {fit['replica'] * 1e12:.4f}",
+              f"ref_delay {fit['ref'] * 1e12:.4f}",
+              f"window {fit['window'] * 1e12:.4f}",
+              f"centre {fit['centre'] * 1e12:.4f}",
+              f"divider_delay {fit['divider'] * 1e12:.4f}",
               f"master {master}"]
     lines += [f"step {' '.join(str(value) for value in step)}" for step in steps]
     (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
@@ -360,6 +661,8 @@ echo run_done
 
 
 EVENT_SIZES = {"write": 3, "disturb": 2, "mark": 1, "step": 3, "done": 2}
+TRACE_COLUMNS = ("time_ns", "lock", "loss_of_lock", "cal_fail", "gate", "gear", "coarse", "fine", "tap",
+                 "dco_mhz", "out_mhz")
 
 
 def read_trace(path):
@@ -382,7 +685,7 @@ def read_trace(path):
                 events.append((words[0], *values))
             else:
                 values = [float(word) for word in words]
-                if len(values) != 10:
+                if len(values) != len(TRACE_COLUMNS):
                     raise ValueError
                 rows.append(values)
         except ValueError:
@@ -394,8 +697,7 @@ def read_trace(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not rise from row to row")
-    names = ("time_ns", "lock", "loss_of_lock", "cal_fail", "gate", "gear", "coarse", "fine", "tap", "dco_mhz")
-    return {name: data[:, index] for index, name in enumerate(names)}, events
+    return {name: data[:, index] for index, name in enumerate(TRACE_COLUMNS)}, events
 
 
 def settle_time(time_ns, lock, mhz, start_ns, end_ns, target_mhz, tolerance=TOLERANCE, hold_ns=100.0):
@@ -475,9 +777,9 @@ def lock_losses(time_ns, lock, start_ns, end_ns):
     return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
 
 
-def run_model(folder, name, vdd, table, shift, stop, values, library=LIBRARY, drift=None):
+def run_model(folder, name, vdd, table, shift, stop, fit, steps, master=0, library=LIBRARY, drift=None):
     folder.mkdir(parents=True, exist_ok=True)
-    write_values(folder, *values)
+    write_values(folder, fit, steps, master)
     trace = folder / "corvale_trace.txt"
     trace.unlink(missing_ok=True)
     # The DCO bounds the step to about two points a cycle; the relock run at tt took about
@@ -517,7 +819,7 @@ def relock_script(hold_ns, disturb_ns):
             (LOCKED, 500, FINISH, 0, 0)]
 
 
-def loop_runs(folder, vdd, table, element, zero, figures):
+def loop_runs(folder, vdd, table, fit, figures):
     # A one-LSB step is corrected in gear 1/4 (a fine gear rises only above four of its steps),
     # with a time constant of about 4 us at tt and 8 us at ff, so each step gets 20 us
     hold_ns, disturb_ns = 20000.0, 20000.0
@@ -527,8 +829,8 @@ def loop_runs(folder, vdd, table, element, zero, figures):
     shift = slope / (table[band][0] + fine * slope)
     figures["disturbance_ppm"] = shift * 1e6
     stop = (8000 + 12000 + hold_ns + 2 * disturb_ns + 12000 + 1000) * 1e-9
-    trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop,
-                                 (element, zero, relock_script(hold_ns, disturb_ns)))
+    trace, events, _ = run_model(folder / "relock", "relock", vdd, table, shift, stop, fit,
+                                 relock_script(hold_ns, disturb_ns))
     writes, marks = events_of(events, "write"), events_of(events, "mark")
     disturbs, done = events_of(events, "disturb"), events_of(events, "done")
     time_ns, lock, mhz = trace["time_ns"], trace["lock"], trace["dco_mhz"]
@@ -562,31 +864,102 @@ def loop_runs(folder, vdd, table, element, zero, figures):
     return problems
 
 
-def firmware_runs(folder, vdd, table, element, zero, figures):
-    """The C bring-up scenario on the fitted line, then its short-line case, where calibration must fail."""
+# clk_out in MHz at each setting of the bring-up scenario: the start at 6.4 GHz, then 4.0 GHz,
+# 3.2 GHz at ratio 2, 1.0 GHz at ratio 4 and 6.4 GHz again
+FIRMWARE_MHZ = (6400.0, 4000.0, 3200.0, 1000.0, 6400.0)
+OUT_WINDOW_NS = 40.0
+
+
+def gate_open_for(time_ns, gate):
+    """Time (ns) since the gate last opened at each row, NaN while it is shut."""
+    opened = np.full(len(time_ns), np.nan)
+    since = None
+    for index, (now, flag) in enumerate(zip(time_ns, gate)):
+        if flag > 0.5:
+            since = now if since is None else since
+            opened[index] = now - since
+        else:
+            since = None
+    return opened
+
+
+def clock_mismatches(time_ns, gate, out_mhz, bounds, expected, tolerance=TOLERANCE, settle_ns=OUT_WINDOW_NS + 5):
+    """A message for each setting whose clk_out was never seen or ran off its frequency.
+
+    bounds holds each setting's (start, end) in ns and expected its frequency in MHz. A row counts
+    once the gate has been open for settle_ns, so that the frequency window holds only edges that
+    passed the open gate, and the worst row of the setting is judged.
+    """
+    time_ns, gate, out_mhz = (np.asarray(values, dtype=float) for values in (time_ns, gate, out_mhz))
+    if not (len(time_ns) == len(gate) == len(out_mhz)) or len(time_ns) < 2:
+        raise MeasurementError("time, gate and clk_out frequency differ in length or are empty")
+    if len(bounds) != len(expected):
+        raise MeasurementError(f"{len(bounds)} time spans for {len(expected)} settings")
+    opened = gate_open_for(time_ns, gate)
+    problems = []
+    for (start, end), target in zip(bounds, expected):
+        if not (math.isfinite(target) and target > 0):
+            raise MeasurementError(f"expected frequency {target} is not a positive number")
+        rows = (time_ns >= start) & (time_ns < end) & (opened >= settle_ns)
+        if not np.any(rows):
+            problems.append(f"{target:.0f} MHz: clk_out did not run for {settle_ns:.0f} ns "
+                            f"between {start:.0f} and {end:.0f} ns")
+            continue
+        seen = out_mhz[rows]
+        worst = float(seen[np.argmax(np.abs(seen / target - 1))])
+        if abs(worst / target - 1) > tolerance:
+            problems.append(f"{target:.0f} MHz: clk_out at {worst:.1f} MHz")
+    return problems
+
+
+def firmware_runs(folder, vdd, table, fit, figures):
+    """The C bring-up scenario on the fitted line, then its short-line case, where calibration must fail.
+
+    clk_out must run at each setting that the scenario reaches, and stay shut on the short line.
+    """
     failures = 0
-    for name, library, line in (("firmware", LIBRARY, element), ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
-        _, events, log = run_model(folder / name, name, vdd, table, 0.0, 90e-6, (line, zero, [], 1), library)
+    for name, library, element in (("firmware", LIBRARY, fit["element"]),
+                                   ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
+        trace, events, log = run_model(folder / name, name, vdd, table, 0.0, 100e-6, dict(fit, element=element),
+                                       [], 1, library)
         done = events_of(events, "done")
         if not done:
             raise ModelError(f"{name}: the bring-up scenario did not finish")
         for line_text in log.splitlines():
             if line_text.startswith("corvale_fw:"):
                 print(f"# {name}: {line_text}", file=sys.stderr)
-        figures[f"{name}_failures"] = int(done[0][2])
         failures += int(done[0][2])
+        figures[f"{name}_failures"] = int(done[0][2])
+
+        if library == SHORT_LIBRARY:
+            problems = ["clk_out ran on the short line"] if np.any(trace["gate"] > 0.5) else []
+        else:
+            starts = {int(event[2]): event[1] for event in events_of(events, "step")}
+            starts[0] = 0.0
+            bounds = [(starts.get(step, math.inf), starts.get(step + 1, done[0][1]))
+                      for step in range(len(FIRMWARE_MHZ))]
+            problems = clock_mismatches(trace["time_ns"], trace["gate"], trace["out_mhz"], bounds, FIRMWARE_MHZ)
+            opened = gate_open_for(trace["time_ns"], trace["gate"])
+            for step, (start, end) in enumerate(bounds):
+                rows = (trace["time_ns"] >= start) & (trace["time_ns"] < end) & (opened >= OUT_WINDOW_NS + 5)
+                if np.any(rows):
+                    figures[f"firmware_step{step}_out_mhz"] = float(np.median(trace["out_mhz"][rows]))
+        for problem in problems:
+            print(f"# {name}: {problem}", file=sys.stderr)
+        figures[f"{name}_clock_failures"] = len(problems)
+        failures += len(problems)
     figures["firmware_failures"] = failures
 
 
-def cold_sweep(folder, vdd, table, element, zero, figures):
-    """Start from cold at every N and ratio and give the time to lock at the target."""
+def cold_sweep(folder, vdd, table, fit, figures):
+    """Start from cold at every N and ratio and give the time to lock at the target and clk_out."""
     for n in (10, 12, 14, 16):
         for ratio_code, divide in enumerate((1, 2, 4)):
             name = f"cold_n{n}_p{divide}"
             script = [(AT, 20, WRITE, RATE, ratio_code << 8 | n),
                       (AFTER, 0, WRITE, CTRL, 0b11),
                       (LOCKED, 500, FINISH, 0, 0)]
-            trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, (element, zero, script))
+            trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, fit, script)
             writes, done = events_of(events, "write"), events_of(events, "done")
             if len(writes) != 2 or not done:
                 figures[f"{name}_us"] = float("nan")
@@ -594,39 +967,69 @@ def cold_sweep(folder, vdd, table, element, zero, figures):
                 continue
             figures[f"{name}_us"] = settle_time(trace["time_ns"], trace["lock"], trace["dco_mhz"], writes[1][1],
                                                 done[0][1], n * REF_MHZ) / 1e3
+            figures[f"{name}_out_mhz"] = float(trace["out_mhz"][-1])
 
 
-def drift_run(folder, vdd, table, element, zero, figures):
-    """A slow DCO drift that carries the fine code across the upper hand-off at 6.4 GHz.
+# The drift run starts four fine LSB under the upper hand-off and shrinks the period by
+# 4000 ppm over 70 us, about seven LSB at tt, so the code crosses 448 about halfway through.
+DRIFT_START_FINE = 444
+DRIFT_PPM = 4000.0
+DRIFT_SPAN_US = (4.0, 74.0)
+DRIFT_STOP_US = 80.0
+
+
+def hand_offs(time_ns, lock, coarse, fine):
+    """Band changes while locked, as (time in ns, band before, band after, fine before, fine after)."""
+    time_ns, lock, coarse, fine = (np.asarray(values, dtype=float) for values in (time_ns, lock, coarse, fine))
+    if not (len(time_ns) == len(lock) == len(coarse) == len(fine)):
+        raise MeasurementError("time, lock and codes differ in length")
+    locked = (lock[:-1] > 0.5) & (lock[1:] > 0.5)
+    changes = np.flatnonzero(locked & (np.diff(coarse) != 0))
+    return [(time_ns[index + 1], int(coarse[index]), int(coarse[index + 1]), int(fine[index]), int(fine[index + 1]))
+            for index in changes]
+
+
+def drift_run(folder, vdd, table, fit, figures):
+    """A DCO drift that carries the fine code across the upper hand-off at 6.4 GHz.
 
     The loop starts in lock from preset codes, with the DCO made faster than the table so that
-    6.4 GHz needs fine code 420. The period then shrinks by 2 % over 40 us, like a ring cooling,
+    6.4 GHz needs fine code 444. The period then shrinks steadily, as a ring's does when it cools,
     and the fine code must pass 448 and hand over to the next band.
     """
     band, _ = code_for(table, 6.4e9)
     period, slope = table[band]
-    shift = 156.25e-12 / (period + 420 * slope) - 1
+    shift = 156.25e-12 / (period + DRIFT_START_FINE * slope) - 1
     target = 2.5 * shift
-    drift = [(0, shift / target), (2e-6, shift / target), (42e-6, (shift - 0.02) / target)]
-    taps = int(round(156.25e-12 / element))
+    end = (1 + shift) * (1 - DRIFT_PPM * 1e-6) - 1
+    drift = [(0, shift / target), (DRIFT_SPAN_US[0] * 1e-6, shift / target), (DRIFT_SPAN_US[1] * 1e-6, end / target)]
+    taps = int(round(156.25e-12 / fit["element"]))
     script = [(AT, 20, WRITE, RATE, 16),
               (AFTER, 0, WRITE, 3, band),
-              (AFTER, 0, WRITE, 4, 420 << 4),
+              (AFTER, 0, WRITE, 4, DRIFT_START_FINE << 4),
               (AFTER, 0, WRITE, 5, taps << 8 | 20),
               (AFTER, 0, WRITE, CTRL, 0b1011),
-              (AT, 46000, FINISH, 0, 0)]
-    trace, events, _ = run_model(folder / "drift", "drift", vdd, table, target, 48e-6,
-                                 (element, zero, script), drift=drift)
+              (AT, (DRIFT_STOP_US - 1) * 1e3, FINISH, 0, 0)]
+    trace, events, _ = run_model(folder / "drift", "drift", vdd, table, target, DRIFT_STOP_US * 1e-6, fit, script,
+                                 drift=drift)
     time_ns, lock = trace["time_ns"], trace["lock"]
     first = np.flatnonzero(lock > 0.5)
     if not len(first):
         raise ModelError("drift run: no lock from the preset codes")
     start = time_ns[first[0]]
+    figures["drift_ppm_per_us"] = DRIFT_PPM / (DRIFT_SPAN_US[1] - DRIFT_SPAN_US[0])
     figures["drift_first_lock_ns"] = start
     figures["drift_losses"] = lock_losses(time_ns, lock, start, time_ns[-1])
-    # Band changes and frequency error while locked, so that searches after a loss are left out
+    found = hand_offs(time_ns, lock, trace["coarse"], trace["fine"])
+    figures["drift_hand_offs"] = len(found)
+    for when, before, after, fine_before, fine_after in found:
+        print(f"# hand-off at {when:.1f} ns: band {before} fine {fine_before} to band {after} fine {fine_after}")
+    falls = np.flatnonzero((lock[:-1] > 0.5) & (lock[1:] < 0.5))
+    for index in falls:
+        print(f"# lock lost at {time_ns[index + 1]:.1f} ns in band {int(trace['coarse'][index])} "
+              f"fine {int(trace['fine'][index])} gear {int(trace['gear'][index])}")
+    figures["drift_highest_fine"] = int(np.max(trace["fine"][first[0]:]))
+    # Frequency error while locked, so that searches after a loss are left out
     locked = (lock[:-1] > 0.5) & (lock[1:] > 0.5)
-    figures["drift_hand_offs"] = int(np.count_nonzero(locked & (np.diff(trace["coarse"]) != 0)))
     error = np.abs(trace["dco_mhz"][1:][locked] / 6400 - 1)
     figures["drift_worst_locked_error_ppm"] = float(error.max()) * 1e6
 
@@ -641,31 +1044,48 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise ModelError(f"{missing} is not set; run through signoff") from None
+    if mode != "bands":
+        for needed in (LIBRARY, SHORT_LIBRARY, DCO_OSDI):
+            if not needed.exists():
+                raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
     figures = {}
     before = ngspice.cpu_minutes()
 
-    periods = measure_dco(folder / "dco", header, netlist, vdd)
-    table, fit_error = fit_dco(periods)
+    # Transistor runs, two at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(measure_dco, folder / "dco", header, netlist, vdd)
+        if mode != "bands":
+            detector_job = pool.submit(measure_detector, folder / "detector", header, netlist, vdd)
+            line_job = pool.submit(measure_line, folder / "line", header, netlist)
+        table, fit_error = fit_dco(dco_job.result())
+        if mode != "bands":
+            divider_job = pool.submit(measure_divider, folder / "divider", header, netlist, vdd, table)
+            element, zero = line_job.result()
+            fit = dict(detector_job.result(), element=element, zero=zero, divider=divider_job.result())
+
     figures["dco_fit_error_pct"] = fit_error * 100
     figures["unreached_mhz"] = unreached_mhz(table)
     for band, (period, slope) in enumerate(table):
         figures[f"band{band}_fine0_ghz"] = 1e-9 / period
         figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
     if mode != "bands":
-        for needed in (LIBRARY, SHORT_LIBRARY, DCO_OSDI):
-            if not needed.exists():
-                raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
-        element, zero = measure_line(folder / "line", header, netlist)
-        figures["element_ps"] = element * 1e12
-        figures["zero_path_ps"] = zero * 1e12
+        for name, key in (("element_ps", "element"), ("zero_path_ps", "zero"), ("window_ps", "window"),
+                          ("window_low_ps", "window_low"), ("window_high_ps", "window_high"),
+                          ("centre_ps", "centre"), ("ref_delay_ps", "ref"), ("replica_delay_ps", "replica"),
+                          ("divider_delay_ps", "divider")):
+            figures[name] = fit[key] * 1e12
+
     problems = []
     if mode == "loop":
-        problems = loop_runs(folder, vdd, table, element, zero, figures)
-        firmware_runs(folder, vdd, table, element, zero, figures)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            loop_job = pool.submit(loop_runs, folder, vdd, table, fit, figures)
+            firmware_job = pool.submit(firmware_runs, folder, vdd, table, fit, figures)
+            problems = loop_job.result()
+            firmware_job.result()
     elif mode == "sweep":
-        cold_sweep(folder, vdd, table, element, zero, figures)
+        cold_sweep(folder, vdd, table, fit, figures)
     elif mode == "drift":
-        drift_run(folder, vdd, table, element, zero, figures)
+        drift_run(folder, vdd, table, fit, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,7 +1,7 @@
 # Behavioural models: the settling run's DCO, the loop model's DCO, and the loop model's d_cosim library
 
 MODEL_DIR := $(BUILD)/model
-MODEL_SV := model/corvale_model.sv model/fb_divider_model.sv model/rfd_model.sv \
+MODEL_SV := model/corvale_model.sv model/fb_divider_model.sv model/rfd_model.sv model/post_divider_model.sv \
   model/delay_line_model.sv model/pd_model.sv model/model_master.sv
 MODEL_RTL = $(wildcard rtl/*.sv)
 

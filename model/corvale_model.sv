@@ -1,11 +1,11 @@
 // Behavioural Corvale loop around corvale_logic, for ngspice through d_cosim.
 //
 // The DCO stays in ngspice (Verilog-A) and its clock comes in as ana_in[1], the
-// reference as ana_in[0]. The feedback divider, the frequency and phase detectors
-// and the delay line run here with delays fitted to the transistor blocks, read
-// from corvale_model.txt at start-up. The register port is driven by the file's
-// script or by the C bring-up code (master 1), and each reference cycle goes to
-// corvale_trace.txt with the DCO frequency.
+// reference as ana_in[0]. The feedback divider, the frequency and phase detectors,
+// the delay line and the post-divider run here with delays fitted to the transistor
+// blocks, read from corvale_model.txt at start-up. The register port is driven by the
+// file's script or by the C bring-up code (master 1), and each reference cycle goes to
+// corvale_trace.txt with the DCO and clk_out frequencies.
 `timescale 1ps / 1fs
 
 module corvale_model (
@@ -19,7 +19,7 @@ module corvale_model (
 
   // Fitted values and the run's script
   real tap_delay[40];
-  real zero_delay, replica_delay, ref_delay, window, centre;
+  real zero_delay, replica_delay, ref_delay, window, centre, divider_delay;
   int  step_count;
   int  step_wait_kind[Steps];
   real step_wait[Steps];
@@ -48,7 +48,8 @@ module corvale_model (
   logic disturb, mark, finish, done, script_finish, script_done;
   logic fw_finished = 1'b0;
   int taken, tap;
-  real line_delay, error;
+  real line_delay, error, out_mhz, changed_at;
+  logic [1:0] iq_before;
 
   // Every event here starts at an input edge. A change that an internal delay made
   // between two analog time points would make d_cosim cut the step and drop the
@@ -67,7 +68,7 @@ module corvale_model (
     string line;
     logic [8*24-1:0] name;
     real value, wait_ns;
-    logic [5:0] seen;
+    logic [6:0] seen;
 
     taps = 0;
     seen = '0;
@@ -100,13 +101,16 @@ module corvale_model (
           "window":        begin window = value;        seen[3] = 1'b1; end
           "centre":        begin centre = value;        seen[4] = 1'b1; end
           "master":        begin use_firmware = int'(value); seen[5] = 1'b1; end
+          "divider_delay": begin divider_delay = value; seen[6] = 1'b1; end
           default: stop({"unknown name in corvale_model.txt: ", line});
         endcase
       end
     end
     $fclose(fd);
     if (taps != 40) stop("corvale_model.txt must give all 40 tap delays");
-    if (seen != '1) stop("corvale_model.txt lacks one of zero_delay replica_delay ref_delay window centre master");
+    if (seen != '1) stop("corvale_model.txt lacks one of zero_delay replica_delay ref_delay window centre master divider_delay");
+    if (window < 0.0 || divider_delay < 0.0 || replica_delay < 0.0 || ref_delay < 0.0)
+      stop("corvale_model.txt needs a window and delays that are not negative");
     if (use_firmware != 0 && use_firmware != 1) stop("master in corvale_model.txt must be 0 (script) or 1 (firmware)");
     if (use_firmware == 0 && (step_count == 0 || step_action[step_count - 1] != 2))
       stop("the script in corvale_model.txt must end with a finish step");
@@ -115,7 +119,7 @@ module corvale_model (
     end
     trace_fd = $fopen("corvale_trace.txt", "w");
     if (trace_fd == 0) stop("cannot write corvale_trace.txt");
-    $fdisplay(trace_fd, "# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz");
+    $fdisplay(trace_fd, "# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz out_mhz");
   end
 
   // Reset for the first two reference cycles
@@ -126,9 +130,12 @@ module corvale_model (
 
   // Analog blocks
   fb_divider_model u_divider (
-    .dco(dco), .nsel(nsel), .rst(div_rst), .fb_i(fb_i), .fb_q(fb_q));
+    .dco(dco), .nsel(nsel), .rst(div_rst), .delay(divider_delay), .fb_i(fb_i), .fb_q(fb_q),
+    .changed_at(changed_at), .iq_before(iq_before));
 
-  rfd_model u_rfd (.ref_clk(clk_ref), .fb_i(fb_i), .fb_q(fb_q), .up(up), .dn(dn));
+  rfd_model u_rfd (
+    .ref_clk(clk_ref), .fb_i(fb_i), .fb_q(fb_q), .changed_at(changed_at), .iq_before(iq_before),
+    .up(up), .dn(dn));
 
   delay_line_model u_line (
     .dco(dco), .sel(sel), .turn(turn), .req(req), .tap_delay(tap_delay), .strobe(strobe),
@@ -138,6 +145,10 @@ module corvale_model (
     .ref_clk(clk_ref), .dco(dco), .sample(sample), .cal(cal), .line_delay(line_delay),
     .ref_delay(ref_delay), .replica_delay(replica_delay), .zero_delay(zero_delay), .window(window),
     .centre(centre), .early(early), .late(late), .error(error));
+
+  post_divider_model u_post_divider (
+    .dco(dco), .ref_clk(clk_ref), .ratio(ratio_out), .restart(restart), .gate(gate),
+    .line_delay(line_delay), .ref_delay(ref_delay), .out_mhz(out_mhz));
 
   // Logic
   corvale_logic u_logic (
@@ -213,13 +224,13 @@ module corvale_model (
     if (finish && !done) $fdisplay(trace_fd, "done %0.4f %0d", $realtime / 1000.0, fw_failures);
     last_step = fw_step;
     disturbed = disturb;
-    $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0.4f", $realtime / 1000.0, lock,
-              loss_of_lock, cal_fail, gate, gear, coarse, fine, tap, dco_mhz());
+    $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0.4f %0.4f", $realtime / 1000.0, lock,
+              loss_of_lock, cal_fail, gate, gear, coarse, fine, tap, dco_mhz(), out_mhz);
     $fflush(trace_fd);
   end
 
   logic unused;
-  assign unused = ^{restart, ratio_out, taken, rate_write};
+  assign unused = ^{taken, rate_write};
 
   assign ana_out = {done, disturb, dco_en, coarse, fine};
 

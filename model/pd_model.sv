@@ -1,4 +1,4 @@
-// Phase detector with a window of one element, in tracking and calibration modes
+// Phase detector with its measured window, in tracking and calibration modes
 `timescale 1ps / 1fs
 
 module pd_model (
@@ -43,20 +43,21 @@ module pd_model (
   endfunction
 
   // error > 0 when the compared feedback edge comes before the reference edge
-  function automatic void decide(real value);
+  function automatic void decide(real value, real offset);
     error = value;
-    early = value - centre > window / 2.0;
-    late  = value - centre < -window / 2.0;
+    early = value - offset > window / 2.0;
+    late  = value - offset < -window / 2.0;
   endfunction
 
   // The detector gates its clock on the falling reference edge, so only an edge
   // after a cycle with sample asserted is compared. In calibration dl_out is
-  // compared with dl_ref, and both come from the same DCO edge.
+  // compared with dl_ref, and both come from the same DCO edge. The window's centre was
+  // measured between ref_pd and fb_pd only, so calibration keeps the window centred.
   always @(negedge ref_clk) enabled = sample;
 
   always @(posedge ref_clk) begin
     if (enabled && cal) begin
-      decide(wrap(zero_delay - line_delay, period));
+      decide(wrap(zero_delay - line_delay, period), 0.0);
       pending = 1'b0;
     end else if (enabled) begin
       ref_time = $realtime + ref_delay;
@@ -77,7 +78,7 @@ module pd_model (
         candidate = rises[(written - k) % Depth] + line_delay + replica_delay;
         if (distance(candidate, ref_time) < distance(nearest, ref_time)) nearest = candidate;
       end
-      decide(ref_time - nearest);
+      decide(ref_time - nearest, centre);
       pending = 1'b0;
     end
   end

@@ -2,19 +2,22 @@
 `timescale 1ps / 1fs
 
 module rfd_model (
-  input  logic ref_clk,
-  input  logic fb_i,
-  input  logic fb_q,
-  output logic up,
-  output logic dn
+  input  logic       ref_clk,
+  input  logic       fb_i,
+  input  logic       fb_q,
+  input  real        changed_at,
+  input  logic [1:0] iq_before,
+  output logic       up,
+  output logic       dn
 );
 
   logic [1:0] sample_q = 2'b00;
   logic [1:0] previous_q = 2'b00;
   logic [1:0] present, past;
 
+  // I and Q as they arrive here, a divider delay after the DCO edge that moved them
   always_ff @(posedge ref_clk) begin
-    sample_q   <= {fb_i, fb_q};
+    sample_q   <= ($realtime >= changed_at) ? {fb_i, fb_q} : iq_before;
     previous_q <= sample_q;
   end
 

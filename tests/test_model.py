@@ -205,10 +205,10 @@ def test_lock_losses_counts_falls_inside_the_window():
 
 # Trace file
 
-GOOD_TRACE = """# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz
+GOOD_TRACE = """# time_ns lock loss_of_lock cal_fail gate gear coarse fine tap dco_mhz out_mhz
 write 20.0000 1 10
-1.2500 0 0 0 0 0 0 0 0 0.0000
-3.7500 1 0 0 1 3 5 256 20 6400.1000
+1.2500 0 0 0 0 0 0 0 0 0.0000 0.0000
+3.7500 1 0 0 1 3 5 256 20 6400.1000 3200.0500
 disturb 5.0 1
 step 5.5 1 0
 done 6.25 0
@@ -221,6 +221,7 @@ def test_trace_reads_rows_and_events(tmp_path):
     trace, events = model.read_trace(path)
     assert trace["dco_mhz"][1] == pytest.approx(6400.1)
     assert trace["fine"][1] == 256
+    assert trace["out_mhz"][1] == pytest.approx(3200.05)
     assert [event[0] for event in events] == ["write", "disturb", "step", "done"]
 
 
@@ -228,7 +229,10 @@ def test_trace_missing_or_garbled_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model.read_trace(tmp_path / "absent.txt")
     path = tmp_path / "corvale_trace.txt"
-    path.write_text(GOOD_TRACE.replace("6400.1000", "6400.1000 7"))
+    path.write_text(GOOD_TRACE.replace("3200.0500", "3200.0500 7"))
+    with pytest.raises(MeasurementError):
+        model.read_trace(path)
+    path.write_text(GOOD_TRACE.replace(" 3200.0500", ""))
     with pytest.raises(MeasurementError):
         model.read_trace(path)
     path.write_text(GOOD_TRACE.replace("6400.1000", "nan"))
@@ -237,3 +241,136 @@ def test_trace_missing_or_garbled_fails(tmp_path):
     path.write_text(GOOD_TRACE.replace("write 20.0000 1 10", "write 20.0000 1"))
     with pytest.raises(MeasurementError):
         model.read_trace(path)
+
+
+# Path delays
+
+def test_path_delay_known_answer():
+    launch = np.arange(20) * 156.25e-12
+    assert model.path_delay(launch, launch + 40e-12, 156.25e-12) == pytest.approx(40e-12)
+    assert model.path_delay(launch, launch + 80e-12, 156.25e-12) == pytest.approx(80e-12)
+
+
+def test_path_delay_keeps_whole_periods():
+    launch = np.arange(20) * 156.25e-12
+    # The first arrival belongs to the first launch, so a path longer than a period is kept
+    assert model.path_delay(launch, launch + 190e-12, 156.25e-12) == pytest.approx(190e-12)
+
+
+def test_path_delay_refuses_scattered_or_missing_edges():
+    launch = np.arange(20) * 156.25e-12
+    scattered = launch + 40e-12 + np.where(np.arange(20) % 2, 30e-12, 0.0)
+    with pytest.raises(MeasurementError):
+        model.path_delay(launch, scattered, 156.25e-12)
+    with pytest.raises(MeasurementError):
+        model.path_delay(launch, np.array([]), 156.25e-12)
+    with pytest.raises(MeasurementError):
+        model.path_delay(launch, launch + 40e-12, float("nan"))
+
+
+def test_divider_delay_known_answer():
+    period = 156.25e-12
+    time = np.arange(0, 4e-9, 0.5e-12)
+    clock = np.where(np.mod(time, period) < period / 2, 0.7, 0.0)
+    divided = np.where(np.mod(time - 30e-12, 10 * period) < 5 * period, 0.7, 0.0)
+    divided[time < 30e-12] = 0.0
+    assert model.divider_delay(time, clock, divided, 0.7, settle=1e-9) == pytest.approx(30e-12, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        model.divider_delay(time, clock, np.zeros_like(time), 0.7, settle=1e-9)
+
+
+# Detector window
+
+def decisions(low, high, skews):
+    return [(skew, 1 if skew > high else -1 if skew < low else 0) for skew in skews]
+
+
+def test_window_edges_known_answer():
+    skews = np.arange(-30e-12, 30.1e-12, 1e-12)
+    low, high, gap_low, gap_high = model.window_edges(decisions(-8.2e-12, 5.7e-12, skews))
+    assert low == pytest.approx(-8.5e-12)
+    assert high == pytest.approx(5.5e-12)
+    assert gap_low == pytest.approx(1e-12) and gap_high == pytest.approx(1e-12)
+
+
+def test_window_edges_follow_the_sign_and_order_of_samples():
+    skews = np.arange(-30e-12, 30.1e-12, 1e-12)
+    samples = decisions(-2.5e-12, 17.5e-12, skews)
+    low, high, _, _ = model.window_edges(samples)
+    assert (high + low) / 2 == pytest.approx(7.5e-12)
+    assert model.window_edges(samples[::-1])[:2] == pytest.approx((low, high))
+    # Early and late swapped is a detector of the wrong sign, and is refused
+    with pytest.raises(MeasurementError):
+        model.window_edges([(skew, -decision) for skew, decision in samples])
+
+
+def test_window_edges_leave_out_the_next_feedback_edge():
+    samples = decisions(-5e-12, 5e-12, np.arange(-30e-12, 30.1e-12, 2e-12)) + [(70e-12, -1), (-70e-12, 1)]
+    assert model.window_edges(samples)[:2] == pytest.approx((-5e-12, 5e-12))
+
+
+def test_window_edges_refuse_missing_or_garbled_samples():
+    with pytest.raises(MeasurementError):
+        model.window_edges(decisions(-5e-12, 5e-12, np.arange(-3e-12, 3.1e-12, 1e-12)))
+    with pytest.raises(MeasurementError):
+        model.window_edges([(1e-12, 2), (-1e-12, -1)])
+    with pytest.raises(MeasurementError):
+        model.window_edges([(float("nan"), 1), (-1e-12, -1)])
+
+
+# clk_out at each firmware setting
+
+def clock_rows(segments):
+    """Rows of 2.5 ns from (length in ns, gate, out_mhz) segments."""
+    time, gate, mhz = [], [], []
+    now = 0.0
+    for length, flag, value in segments:
+        for _ in range(int(length / 2.5)):
+            time.append(now)
+            gate.append(flag)
+            mhz.append(value)
+            now += 2.5
+    return np.array(time), np.array(gate), np.array(mhz)
+
+
+def test_clock_mismatches_known_answer():
+    time, gate, mhz = clock_rows([(500, 0, 0.0), (500, 1, 4000.0), (500, 0, 0.0), (500, 1, 1000.0)])
+    assert model.clock_mismatches(time, gate, mhz, [(0, 1000), (1000, 2000)], (4000.0, 1000.0)) == []
+
+
+def test_clock_mismatches_catch_a_factor_of_two_and_a_silent_output():
+    time, gate, mhz = clock_rows([(500, 0, 0.0), (500, 1, 2000.0), (500, 0, 0.0), (500, 0, 0.0)])
+    problems = model.clock_mismatches(time, gate, mhz, [(0, 1000), (1000, 2000)], (1000.0, 1000.0))
+    assert len(problems) == 2
+    assert "2000.0 MHz" in problems[0] and "did not run" in problems[1]
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_clock_mismatches_judge_the_worst_row_in_either_order(bad_first):
+    good = (400, 1, 3200.0)
+    bad = (100, 1, 3250.0)
+    time, gate, mhz = clock_rows([(100, 0, 0.0)] + ([bad, good] if bad_first else [good, bad]))
+    problems = model.clock_mismatches(time, gate, mhz, [(0, 600)], (3200.0,))
+    assert problems == ["3200 MHz: clk_out at 3250.0 MHz"]
+
+
+def test_clock_mismatches_refuse_garbled_input():
+    time, gate, mhz = clock_rows([(500, 1, 4000.0)])
+    with pytest.raises(MeasurementError):
+        model.clock_mismatches(time, gate[:-1], mhz, [(0, 500)], (4000.0,))
+    with pytest.raises(MeasurementError):
+        model.clock_mismatches(time, gate, mhz, [(0, 500)], (4000.0, 1000.0))
+    with pytest.raises(MeasurementError):
+        model.clock_mismatches(time, gate, mhz, [(0, 500)], (float("nan"),))
+
+
+# Band hand-offs in the drift run
+
+def test_hand_offs_counts_band_changes_while_locked():
+    time = np.arange(8) * 2.5
+    lock = np.array([1, 1, 1, 1, 0, 0, 1, 1])
+    coarse = np.array([2, 2, 3, 3, 3, 4, 4, 5])
+    fine = np.array([447, 448, 192, 193, 193, 300, 300, 60])
+    assert model.hand_offs(time, lock, coarse, fine) == [(5.0, 2, 3, 448, 192), (17.5, 4, 5, 300, 60)]
+    with pytest.raises(MeasurementError):
+        model.hand_offs(time, lock[:-1], coarse, fine)

@@ -13,6 +13,7 @@ import model  # noqa: E402
 
 TABLE = [(80e-12 + 12e-12 * band, 0.045e-12) for band in range(model.BANDS)]
 SCRIPT = [(model.AT, 20, model.WRITE, model.RATE, 16), (model.AFTER, 10, model.FINISH, 0, 0)]
+FIT = dict(element=10e-12, zero=30e-12, replica=50e-12, ref=20e-12, window=11e-12, centre=-2e-12, divider=35e-12)
 
 
 def run(folder):
@@ -24,7 +25,7 @@ def run(folder):
 
 
 def test_short_run_writes_its_trace(tmp_path):
-    model.write_values(tmp_path, 10e-12, 30e-12, SCRIPT)
+    model.write_values(tmp_path, FIT, SCRIPT)
     code, log = run(tmp_path)
     assert code == 0, log[-2000:]
     trace, events = model.read_trace(tmp_path / "corvale_trace.txt")
@@ -40,9 +41,10 @@ def test_missing_values_file_stops_the_run(tmp_path):
 
 
 @pytest.mark.parametrize("damage", [("zero_delay 30", "zero_delay x"), ("tap 39 ", "tap 40 "),
-                                    ("master 0", "")])
+                                    ("master 0", ""), ("divider_delay 35", ""),
+                                    ("window 11", "window -11")])
 def test_garbled_values_file_stops_the_run(tmp_path, damage):
-    model.write_values(tmp_path, 10e-12, 30e-12, SCRIPT)
+    model.write_values(tmp_path, FIT, SCRIPT)
     path = tmp_path / "corvale_model.txt"
     text = path.read_text()
     assert damage[0] in text
