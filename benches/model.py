@@ -883,24 +883,34 @@ def gate_open_for(time_ns, gate):
     return opened
 
 
+def setting_rows(time_ns, gate, start, end, settle_ns=OUT_WINDOW_NS + 5):
+    """Rows between start and end (ns) where the gate opened after start and has been open for settle_ns.
+
+    The frequency window then holds only edges that passed the gate at this setting, and not
+    the last edges of the setting before, which run on for a cycle or two after a RATE write.
+    """
+    span = (time_ns >= start) & (time_ns < end)
+    rows = np.zeros(len(time_ns), dtype=bool)
+    rows[span] = gate_open_for(time_ns[span], gate[span]) >= settle_ns
+    return rows
+
+
 def clock_mismatches(time_ns, gate, out_mhz, bounds, expected, tolerance=TOLERANCE, settle_ns=OUT_WINDOW_NS + 5):
     """A message for each setting whose clk_out was never seen or ran off its frequency.
 
-    bounds holds each setting's (start, end) in ns and expected its frequency in MHz. A row counts
-    once the gate has been open for settle_ns, so that the frequency window holds only edges that
-    passed the open gate, and the worst row of the setting is judged.
+    bounds holds each setting's (start, end) in ns and expected its frequency in MHz. The worst
+    row of each setting is judged.
     """
     time_ns, gate, out_mhz = (np.asarray(values, dtype=float) for values in (time_ns, gate, out_mhz))
     if not (len(time_ns) == len(gate) == len(out_mhz)) or len(time_ns) < 2:
         raise MeasurementError("time, gate and clk_out frequency differ in length or are empty")
     if len(bounds) != len(expected):
         raise MeasurementError(f"{len(bounds)} time spans for {len(expected)} settings")
-    opened = gate_open_for(time_ns, gate)
     problems = []
     for (start, end), target in zip(bounds, expected):
         if not (math.isfinite(target) and target > 0):
             raise MeasurementError(f"expected frequency {target} is not a positive number")
-        rows = (time_ns >= start) & (time_ns < end) & (opened >= settle_ns)
+        rows = setting_rows(time_ns, gate, start, end, settle_ns)
         if not np.any(rows):
             problems.append(f"{target:.0f} MHz: clk_out did not run for {settle_ns:.0f} ns "
                             f"between {start:.0f} and {end:.0f} ns")
@@ -939,9 +949,8 @@ def firmware_runs(folder, vdd, table, fit, figures):
             bounds = [(starts.get(step, math.inf), starts.get(step + 1, done[0][1]))
                       for step in range(len(FIRMWARE_MHZ))]
             problems = clock_mismatches(trace["time_ns"], trace["gate"], trace["out_mhz"], bounds, FIRMWARE_MHZ)
-            opened = gate_open_for(trace["time_ns"], trace["gate"])
             for step, (start, end) in enumerate(bounds):
-                rows = (trace["time_ns"] >= start) & (trace["time_ns"] < end) & (opened >= OUT_WINDOW_NS + 5)
+                rows = setting_rows(trace["time_ns"], trace["gate"], start, end)
                 if np.any(rows):
                     figures[f"firmware_step{step}_out_mhz"] = float(np.median(trace["out_mhz"][rows]))
         for problem in problems:
@@ -953,21 +962,24 @@ def firmware_runs(folder, vdd, table, fit, figures):
 
 def cold_sweep(folder, vdd, table, fit, figures):
     """Start from cold at every N and ratio and give the time to lock at the target and clk_out."""
-    for n in (10, 12, 14, 16):
-        for ratio_code, divide in enumerate((1, 2, 4)):
-            name = f"cold_n{n}_p{divide}"
-            script = [(AT, 20, WRITE, RATE, ratio_code << 8 | n),
-                      (AFTER, 0, WRITE, CTRL, 0b11),
-                      (LOCKED, 500, FINISH, 0, 0)]
-            trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, fit, script)
-            writes, done = events_of(events, "write"), events_of(events, "done")
-            if len(writes) != 2 or not done:
-                figures[f"{name}_us"] = float("nan")
-                print(f"# {name}: no lock within 15 us", file=sys.stderr)
-                continue
-            figures[f"{name}_us"] = settle_time(trace["time_ns"], trace["lock"], trace["dco_mhz"], writes[1][1],
-                                                done[0][1], n * REF_MHZ) / 1e3
-            figures[f"{name}_out_mhz"] = float(trace["out_mhz"][-1])
+    def cold(n, ratio_code, divide):
+        name = f"cold_n{n}_p{divide}"
+        script = [(AT, 20, WRITE, RATE, ratio_code << 8 | n),
+                  (AFTER, 0, WRITE, CTRL, 0b11),
+                  (LOCKED, 500, FINISH, 0, 0)]
+        trace, events, _ = run_model(folder / name, name, vdd, table, 0.0, 15e-6, fit, script)
+        writes, done = events_of(events, "write"), events_of(events, "done")
+        if len(writes) != 2 or not done:
+            print(f"# {name}: no lock within 15 us", file=sys.stderr)
+            return {f"{name}_us": float("nan")}
+        return {f"{name}_us": settle_time(trace["time_ns"], trace["lock"], trace["dco_mhz"], writes[1][1],
+                                          done[0][1], n * REF_MHZ) / 1e3,
+                f"{name}_out_mhz": float(trace["out_mhz"][-1])}
+
+    settings = [(n, ratio_code, divide) for n in (10, 12, 14, 16) for ratio_code, divide in enumerate((1, 2, 4))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for found in pool.map(lambda setting: cold(*setting), settings):
+            figures.update(found)
 
 
 # The drift run starts four fine LSB under the upper hand-off and shrinks the period by

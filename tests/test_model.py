@@ -374,3 +374,8 @@ def test_hand_offs_counts_band_changes_while_locked():
     assert model.hand_offs(time, lock, coarse, fine) == [(5.0, 2, 3, 448, 192), (17.5, 4, 5, 300, 60)]
     with pytest.raises(MeasurementError):
         model.hand_offs(time, lock[:-1], coarse, fine)
+
+
+def test_clock_mismatches_skip_the_last_edges_of_the_setting_before():
+    time, gate, mhz = clock_rows([(500, 1, 6400.0), (10, 1, 6400.0), (200, 0, 0.0), (500, 1, 4000.0)])
+    assert model.clock_mismatches(time, gate, mhz, [(0, 500), (500, 1210)], (6400.0, 4000.0)) == []
