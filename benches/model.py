@@ -448,12 +448,12 @@ def detector_decisions(wave, vdd, start):
     return samples
 
 
-def window_edges(samples, span=FEEDBACK_PERIOD / 3):
+def window_edges(samples, span=FEEDBACK_PERIOD / 4):
     """Skews (ref_pd minus fb_pd, s) at which late stops and early starts, and the gap around each.
 
     Decisions beyond span are left out, since there the detector sees a falling or the next
-    rising feedback edge. Inside it, late must lie below every other decision and early above,
-    and both flags at once are refused.
+    rising feedback edge (at ss both flags came up from 50 ps on). Inside it, late must lie below
+    every other decision and early above, and both flags at once are refused.
     """
     usable = []
     for sample in samples:

@@ -9,10 +9,10 @@ The model is one ngspice deck with two parts. The DCO is a Verilog-A phase integ
 fine LSB for each of the 16 bands, and integrates 1/period into a phase. Its output is a smooth
 rail-to-rail wave of that phase. Everything else runs in one Verilated d_cosim library
 (``model/corvale_model.sv``): the feedback divider, the rotational detector, the delay line, the
-phase detector, the product logic ``corvale_logic`` and two register masters, a scripted one and
-the C bring-up code through ``model/corvale_fw_master.sv``. The library reads its fitted delays and
-its script from ``corvale_model.txt`` at start-up and stops with a message naming the file when a
-line is missing or garbled.
+phase detector, the post-divider, the product logic ``corvale_logic`` and two register masters, a
+scripted one and the C bring-up code through ``model/corvale_fw_master.sv``. The library reads its
+fitted delays and its script from ``corvale_model.txt`` at start-up and stops with a message naming
+the file when a line is missing or garbled.
 
 Two things keep the deck both fast and exact in time. The DCO bounds the simulator's step
 (``$bound_step``) so that a time point falls 0.05 ps past every crossing of vdd/2, which gives about
@@ -22,85 +22,158 @@ a change made by an internal delay between two time points makes d_cosim cut the
 inputs queued in it. With the reference generated inside the library, a DCO edge was lost about
 once every 3 µs, which showed as a 2.3 % frequency glitch in the trace.
 
-The blocks in the library compute their timing from the DCO edge times (``$realtime``) rather than
-scheduling delays:
+So no block in the library schedules a delay. Each one computes its timing from the DCO and
+reference edge times (``$realtime``) and the fitted delays:
 
 =================  ==============================================================================
 Block              Model
 =================  ==============================================================================
-fb_divider         counts DCO half periods over 2N, I high for N of them and Q N/2 later
+fb_divider         counts DCO half periods over 2N, I high for N of them and Q N/2 later; the
+                   detector sees each change of I and Q one divider delay after its DCO edge
 rfd                samples I and Q on the reference, flags a quarter turn up or down
 delay_line         path delay of the lowest tap with ``turn`` set, strobe is ``req`` retimed on the DCO
-pd                 fb_pd edge nearest ref_pd, early or late outside a window of one element;
-                   in calibration dl_out against dl_ref, both from the same DCO edge
+pd                 fb_pd edge (DCO edge, line and replica delays) nearest ref_pd (reference edge and
+                   buffer delay), early or late outside the measured window; in calibration dl_out
+                   against dl_ref, both from the same DCO edge, with the window centred
+post_divider       divide by 1, 2 or 4 of the dl_out edges, the armed restart and the gate, and the
+                   frequency of clk_out over the last 40 ns
 =================  ==============================================================================
 
-The post-divider, the gate and the output buffer are not modelled, since no figure of the model
-uses ``clk_out``. The replica, reference-buffer and divider delays are taken as zero and the
-detector window as one element centred on zero. They only move the phase at which the controller
-holds, not the loop's dynamics.
+The post-divider counts dl_out rises, each taken as a DCO rise plus the line delay. When the line
+wraps, that time moves by about one DCO period, and the counter advances by the number of dl_out
+periods it moved (none or two instead of one), so a wrap neither adds nor loses an output edge. A
+restart is armed by a rising ``restart`` and taken at the next reference edge. The dl_out fall that
+first sees ref_pd high may lie in the past by then, because the line delay is longer than the
+reference buffer's, so the counter restarts from zero at that fall and replays the rises since.
+
+In the firmware run the master waits 400 reference cycles (1 µs) before the first access of each
+new step of the scenario, so that clk_out runs at every setting before the next one is written.
+The C code's timeouts count accesses, so the wait does not change them.
 
 Fit at each corner
 ------------------
 
-The bench measures two blocks at its own corner through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` before it runs the model.
+The bench measures the blocks at its own corner through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` before it runs the model. Every run drives a block from the cell that drives it
+in the IP and loads it with the cells that it drives, so no ideal source sits between two blocks.
+The runs go two at a time.
 
-The DCO runs once with its code changed every 2.6 ns (3.6 ns for the three slowest codes): (0, 0), (0, 511), (1, 0), (2, 0), (4, 0),
-(7, 0), (7, 511) and (8, 0) as (coarse, fine). The periods are taken over the last 1.2 ns of each
-code, because a capacitor switched off leaves its bottom plate floating and the period creeps for
-about a nanosecond. The ring's period is close to linear in its switched capacitance, so it is fitted
-as T0 + X + a·X²/T0, where X adds one weight for each coarse bit and the fine gain times the fine
-code. The single-bit codes give the weights, and the curvature a is chosen so that band 7 at both
-fine ends comes out best (0.39 % at tt, 0.37 % at ss and 0.39 % at ff). The band table then follows for all 16 bands.
+=======================  ===================================================  ====================
+Run                      Drivers and loads                                    Gives
+=======================  ===================================================  ====================
+DCO band table           the ring at eight codes, divider and line input      16 bands
+                         stages as loads
+Delay element            ten elements at tap 9 and a copy at tap 0, from a    element, zero path
+                         buffer like the DCO's, into dl_output and dl_load
+Detector, coarse         ref_in (50 Ω, 20 ps) through ref_buffer with the     window (first pass),
+                         flop clocks as ref_clk load; dl_output at 6.4 GHz    reference-buffer and
+                         into the whole post-divider, the output buffer       replica delays
+                         with 20 fF, and the detector
+Detector, fine           the same deck, with the skews placed 1.5 ps apart    window and centre
+                         around both edges found in the first pass
+Divider                  the ring at its 6.4 GHz code into the divider at     divider delay
+                         N = 10, the rotational detector as its load
+=======================  ===================================================  ====================
 
-A short line of ten elements at tap 9 and a copy at tap 0 give the element delay and the zero-code
-path from one rising and one falling edge. Elements past a tap are static, so the short line
-loads the path as the whole line does.
+The DCO runs once with its code changed every 2.6 ns (3.6 ns for the three slowest codes): (0, 0),
+(0, 511), (1, 0), (2, 0), (4, 0), (7, 0), (7, 511) and (8, 0) as (coarse, fine). The periods are
+taken over the last 1.2 ns of each code, because a capacitor switched off leaves its bottom plate
+floating and the period creeps for about a nanosecond. The ring's period is close to linear in its
+switched capacitance, so it is fitted as T0 + X + a·X²/T0, where X adds one weight for each coarse
+bit and the fine gain times the fine code. The single-bit codes give the weights, and the curvature
+a is chosen so that band 7 at both fine ends comes out best. The band table then follows for all 16
+bands.
+
+The detector run keeps dl_out at 6.4 GHz and moves each rising reference edge to its own skew, one
+every four feedback periods (625 ps), so one run gives a decision at every skew. The skew is read
+from the waveform as the ref_pd rise minus the nearest fb_pd rise, both at vdd/2, and the decision
+half a cycle later. The window's low edge is where late stops and its high edge where early starts.
+The first pass steps the skew by 12 ps over a whole feedback period, and the second by 1.5 ps over
+±4.5 ps around each edge, so each edge is known to 1.5 ps. Decisions more than 39 ps (a quarter of
+a period) from the nearest rising edge are left out, since near the falling edge of a 6.4 GHz
+feedback both flops can flag at once (from 50 ps on at ss, where fb_pd is high for only 70 ps). Inside that span a decision with both flags, or decisions out
+of order with the skew, stop the bench. The reference-buffer delay runs from ref_in to ref_pd and
+the replica delay from dl_out to fb_pd, both on rising edges at vdd/2.
+
+The divider delay is the time from a dco_fb rise to the fb_i rise it launches, modulo one DCO
+period. The rotational detector samples a level, so only that phase matters to it.
+
+The fitted values at each corner, from ``signoff sim signoff/corvale.toml model`` (schematic
+blocks at that corner):
+
+=======================  ========  ========  ========
+Value (ps)               tt        ss        ff
+=======================  ========  ========  ========
+element                  10.50     SS_ELEM   FF_ELEM
+zero path                29.37     SS_ZERO   FF_ZERO
+window low edge          -1.44     SS_LOW    FF_LOW
+window high edge         15.13     SS_HIGH   FF_HIGH
+window                   16.57     SS_WIN    FF_WIN
+centre                   6.84      SS_CEN    FF_CEN
+reference buffer         8.69      SS_REF    FF_REF
+replica                  49.31     SS_REP    FF_REP
+divider                  25.51     SS_DIV    FF_DIV
+=======================  ========  ========  ========
+
+Note that the window is more than one element wide and sits off zero towards an early feedback at
+every corner, so the controller holds fb_pd about CENTRE_RANGE before ref_pd. The architecture
+expects a one-element window centred within 2 ps. The window's centre was measured between ref_pd
+and fb_pd only, so calibration, which compares dl_out with dl_ref, keeps the measured width centred
+on zero.
 
 Runs and figures
 ----------------
 
 The relock run starts from cold at N = 10 and writes N = 16 once lock has held 200 ns. Once lock
-has held 200 ns at 6.4 GHz it holds for 20 µs, then steps the DCO period by one fine LSB for 8 µs
+has held 200 ns at 6.4 GHz it holds for 20 µs, then steps the DCO period by one fine LSB for 20 µs
 each way, and writes N = 10 again. A relock time runs from the RATE write until the lock flag is
 high and the frequency is within 0.5 % of the target, both holding to the next step, so a later
-loss of lock counts in the hold figure rather than in the relock time. The frequency is the least-squares slope of the DCO edges over the
-last 10 ns. The bandwidth is 1/(2πτ), where τ is the time for the frequency error, averaged over
-80 ns (two periods of the sigma-delta dither), to fall to 1/e of the one-LSB step and stay there
-for 500 ns. The larger of the two directions is reported. At ss the first correction came 25 ns
-after the step, in gear 2, and overshot to the other side, so τ there is the time to settle. One LSB is used because
-two LSB (1100 ppm at tt) already exceed what the delay-line controller can follow, and lock is lost.
+loss of lock counts in the hold figure rather than in the relock time. The frequency is the
+least-squares slope of the DCO edges over the last 10 ns. The bandwidth is 1/(2πτ), where τ is the
+time for the frequency error, averaged over 32 reference cycles (two periods of the sigma-delta
+dither), to fall to 1/e of the one-LSB step and stay there for 500 ns. The larger of the two
+directions is reported. One LSB is used because two LSB (1100 ppm at tt) already exceed what the
+delay-line controller can follow, and lock is lost.
 
 The firmware runs the scenario of the bring-up code (its own README has the steps) on the fitted
 line, and then the short-line case in a library built with ``CORVALE_SHORT_LINE``, where the element
-is set to 3 ps so that 39 elements span 117 ps, under one 6.4 GHz period. The figure is the sum of
-the failures that the C code counts in both runs, and a run that does not reach its end fails.
+is set to 3 ps so that 39 elements span 117 ps, under one 6.4 GHz period. In the first run clk_out
+must run within 0.5 % of each setting (6.4 GHz, 4.0 GHz, 3.2 GHz at ratio 2, 1.0 GHz at ratio 4
+and 6.4 GHz again), judged from 45 ns after the gate opens at that setting to the next step, and in
+the short-line run the gate must stay shut. The figure is the sum of the failures that the C code
+counts in both runs and the settings whose clk_out was missing or off, and a run that does not
+reach its end fails the bench.
 
-The figures below come from ``signoff sim signoff/corvale.toml model`` at each corner (model
-fitted to the schematic blocks at that corner).
+The relock run and the two firmware runs go two at a time after the fits. The figures below come
+from ``signoff sim signoff/corvale.toml model`` at each corner (model fitted to the schematic
+blocks at that corner).
 
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             4.02      3.52      5.04
-model.relock_down_us           6.4 to 4.0 GHz                             3.11      3.99      5.98
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.142     0.181     0.063
-model.firmware_failures        C bring-up code, both runs                 0         0         0
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
-model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           4.07      3.87      6.09
-model.element_ps               element delay of the fit                   10.5      14.9      7.74
-model.cpu_minutes              whole bench, fits included                 5.2       4.9       6.4
+model.relock_up_us             4.0 to 6.4 GHz                             TT_UP     SS_UP     FF_UP
+model.relock_down_us           6.4 to 4.0 GHz                             TT_DOWN   SS_DOWN   FF_DOWN
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               TT_BW     SS_BW     FF_BW
+model.firmware_failures        C bring-up code and clk_out, both runs     TT_FW     SS_FW     FF_FW
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         TT_HOLD   SS_HOLD   FF_HOLD
+model.disturbance_losses       losses of lock over both one-LSB steps     TT_DIST   SS_DIST   FF_DIST
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           TT_COLD   SS_COLD   FF_COLD
+model.cpu_minutes              whole bench, fits included                 TT_CPU    SS_CPU    FF_CPU
 =============================  =========================================  ========  ========  ========
 
-An earlier logic lost lock once in the hold at ss. Lock was declared in gear 2, and at ss 6.4 GHz
-lies in band 0 at fine code 76, where a fine LSB is about 900 ppm. The first quarter turn after
-lock came 8.8 µs later in the same direction as the one before, so no reversal dropped the gear,
-and its 2-LSB step moved the DCO by 1800 ppm, more than the delay-line controller follows at one
-element per four reference cycles (14.9 ps in 10 ns, 1490 ppm at ss). The frequency filter now
-drops gear 2 to gear 1 when lock rises, and raises a fine gear only on two steps in one direction
-within a quarter turn at that gear's size, so the hold above keeps lock at every corner.
+clk_out in the firmware run, median over each setting (MHz):
+
+=============  ========  ========  ========
+Setting        tt        ss        ff
+=============  ========  ========  ========
+N 16, ratio 1  TT_S0     SS_S0     FF_S0
+N 10, ratio 1  TT_S1     SS_S1     FF_S1
+N 16, ratio 2  TT_S2     SS_S2     FF_S2
+N 10, ratio 4  TT_S3     SS_S3     FF_S3
+N 16, ratio 1  TT_S4     SS_S4     FF_S4
+=============  ========  ========  ========
+
+RELOCK_NOTE
 
 Band reach and its planted slip
 -------------------------------
@@ -112,27 +185,24 @@ carry steps one coarse LSB, and the hand-off range spans 1.5 of them, so neighbo
 by half an LSB. The fault ``dco_coarse_weight`` enters the three coarse-0 capacitors in
 attofarads, so each odd band sits on the even band below it and two LSB under the one above, with
 a gap of half an LSB between their hand-off ranges. Across the corners and both temperatures the
-fit then leaves 387 to 815 MHz unreached, against 0 MHz for the design. The row is checked at both ends of the temperature range, since
-the bands move with the ring's speed.
+fit then leaves 387 to 815 MHz unreached, against 0 MHz for the design. The row is checked at both
+ends of the temperature range, since the bands move with the ring's speed.
 
 Longer runs
 -----------
 
-``make model-sweep`` fits the model at tt and starts it from cold at every N and post-divide ratio.
-``make model-drift`` starts it in lock at 6.4 GHz from preset codes, with the DCO made faster than
-the table so that the target needs fine code 420, and then shrinks the period by 2 % over 40 µs,
-like a ring cooling. The fine code must pass the hand-off at 448 and move to the next band. The
-outputs are kept in ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
+``make model-sweep`` fits the model at tt and starts it from cold at every N and post-divide ratio,
+and ``make model-drift`` runs a DCO drift across a band hand-off. The outputs are kept in
+``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
 
-From cold every N locked at tt, in 4.07 µs (N = 10), 4.58 µs (12), 4.23 µs (14) and 3.36 µs (16).
-The ratio does not change these times, because the model has no post-divider and lock is taken
-on the undivided replica.
+SWEEP_NOTE
 
-The drift run at tt lost lock four times, and the code never reached the hand-off. The first loss
-came 21.9 µs into the run in band 2 at fine 440, eight LSB short of the hand-off, in gear 2: at
-500 ppm a microsecond the residual grows by a fine LSB in about a microsecond, so two steps one way
-come within a quarter turn, the gear rises to 2, and a 2 LSB step (1100 ppm at tt) outruns the
-delay-line controller (10.5 ps in 10 ns, 1050 ppm). Each loss was followed by a new search and
-lock (at 26.0, 31.9, 37.8 and 43.5 µs) with the same drift running. The drift of 500 ppm a µs is
-far faster than any temperature change, so what this run shows is the controller's tracking rate,
-not a temperature ramp, and the temperature ramp itself stays open.
+The drift run starts in lock at 6.4 GHz from preset codes, with the DCO made faster than the table
+so that the target needs fine code 444, four LSB under the upper hand-off at 448. From 4 µs to
+74 µs the period then shrinks steadily by 4000 ppm (57 ppm a µs), as a ring's does when it cools,
+so the loop must raise the fine code past 448, move one band up and take the fine code down by
+256. That is about a tenth of the rate of the earlier stand-in (2 % over 40 µs), which lost lock
+four times before it reached the hand-off. It is still far faster than a die's temperature
+changes, so the run shows the hand-off itself and the tracking margin, not the slowest case.
+
+DRIFT_NOTE
