@@ -319,7 +319,7 @@ EDGE_RESOLUTION = 3e-12
 WINDOW_DEVICES = 290
 
 
-def window_deck(header, netlist, skews, vdd):
+def window_deck(header, netlist, skews):
     rises = [WINDOW_START + (index + 1) * WINDOW_CYCLE + skew for index, skew in enumerate(skews)]
     rises.insert(0, WINDOW_START)
     points = ["0 0"]
@@ -479,7 +479,7 @@ def window_edges(samples, span=FEEDBACK_PERIOD / 4):
 
 def measure_detector(folder, header, netlist, vdd):
     """Window and centre of the detector (s), and the reference-buffer and replica delays (s)."""
-    text, stop = window_deck(header, netlist, COARSE_SKEWS, vdd)
+    text, stop = window_deck(header, netlist, COARSE_SKEWS)
     estimate("detector window, coarse", WINDOW_DEVICES, stop / 2e-12)
     ngspice.run(folder, "window_coarse", text)
     wave = waveform.read_wrdata(folder / "window.txt")
@@ -502,7 +502,7 @@ def measure_detector(folder, header, netlist, vdd):
         raise MeasurementError("the coarse window run's skews do not follow the skews it was given")
     offset = float(offsets[0] + np.mean(spread))
     skews = [float(np.mod(edge + step - offset, FEEDBACK_PERIOD)) for edge in (low, high) for step in FINE_SKEWS]
-    text, stop = window_deck(header, netlist, skews, vdd)
+    text, stop = window_deck(header, netlist, skews)
     estimate("detector window, fine", WINDOW_DEVICES, stop / 2e-12)
     ngspice.run(folder, "window_fine", text)
     samples += detector_decisions(waveform.read_wrdata(folder / "window.txt"), vdd, start)

@@ -104,15 +104,15 @@ blocks at that corner):
 =======================  ========  ========  ========
 Value (ps)               tt        ss        ff
 =======================  ========  ========  ========
-element                  10.50     SS_ELEM   FF_ELEM
-zero path                29.37     SS_ZERO   FF_ZERO
-window low edge          -1.44     SS_LOW    FF_LOW
-window high edge         15.13     SS_HIGH   FF_HIGH
-window                   16.57     SS_WIN    FF_WIN
-centre                   6.84      SS_CEN    FF_CEN
-reference buffer         8.69      SS_REF    FF_REF
-replica                  49.31     SS_REP    FF_REP
-divider                  25.51     SS_DIV    FF_DIV
+element                  10.50     14.89     FF_ELEM
+zero path                29.37     40.67     FF_ZERO
+window low edge          -1.44     -0.62     FF_LOW
+window high edge         15.13     22.04     FF_HIGH
+window                   16.57     22.66     FF_WIN
+centre                   6.84      10.71     FF_CEN
+reference buffer         8.69      10.90     FF_REF
+replica                  49.31     70.33     FF_REP
+divider                  25.51     34.89     FF_DIV
 =======================  ========  ========  ========
 
 Note that the window is more than one element wide and sits off zero towards an early feedback at
@@ -151,14 +151,14 @@ blocks at that corner).
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             TT_UP     SS_UP     FF_UP
-model.relock_down_us           6.4 to 4.0 GHz                             TT_DOWN   SS_DOWN   FF_DOWN
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               TT_BW     SS_BW     FF_BW
-model.firmware_failures        C bring-up code and clk_out, both runs     TT_FW     SS_FW     FF_FW
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         TT_HOLD   SS_HOLD   FF_HOLD
-model.disturbance_losses       losses of lock over both one-LSB steps     TT_DIST   SS_DIST   FF_DIST
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           TT_COLD   SS_COLD   FF_COLD
-model.cpu_minutes              whole bench, fits included                 TT_CPU    SS_CPU    FF_CPU
+model.relock_up_us             4.0 to 6.4 GHz                             TT_UP     4.08      FF_UP
+model.relock_down_us           6.4 to 4.0 GHz                             TT_DOWN   6.60      FF_DOWN
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               TT_BW     0.189     FF_BW
+model.firmware_failures        C bring-up code and clk_out, both runs     TT_FW     0         FF_FW
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         TT_HOLD   0         FF_HOLD
+model.disturbance_losses       losses of lock over both one-LSB steps     TT_DIST   0         FF_DIST
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           TT_COLD   6.47      FF_COLD
+model.cpu_minutes              whole bench, fits included                 TT_CPU    10.4      FF_CPU
 =============================  =========================================  ========  ========  ========
 
 clk_out in the firmware run, median over each setting (MHz):
@@ -166,11 +166,11 @@ clk_out in the firmware run, median over each setting (MHz):
 =============  ========  ========  ========
 Setting        tt        ss        ff
 =============  ========  ========  ========
-N 16, ratio 1  TT_S0     SS_S0     FF_S0
-N 10, ratio 1  TT_S1     SS_S1     FF_S1
-N 16, ratio 2  TT_S2     SS_S2     FF_S2
-N 10, ratio 4  TT_S3     SS_S3     FF_S3
-N 16, ratio 1  TT_S4     SS_S4     FF_S4
+N 16, ratio 1  TT_S0     6399.6     FF_S0
+N 10, ratio 1  TT_S1     4000.4     FF_S1
+N 16, ratio 2  TT_S2     3199.8     FF_S2
+N 10, ratio 4  TT_S3     1000.1     FF_S3
+N 16, ratio 1  TT_S4     6399.6     FF_S4
 =============  ========  ========  ========
 
 RELOCK_NOTE
