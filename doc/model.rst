@@ -98,25 +98,25 @@ the replica delay from dl_out to fb_pd, both on rising edges at vdd/2.
 The divider delay is the time from a dco_fb rise to the fb_i rise it launches, modulo one DCO
 period. The rotational detector samples a level, so only that phase matters to it.
 
-The fitted values at each corner, from ``signoff sim signoff/corvale.toml model`` (schematic
-blocks at that corner):
+The fitted values at each corner, from ``signoff sim signoff/corvale.toml model --corner`` tt
+(0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), schematic blocks at that corner:
 
 =======================  ========  ========  ========
 Value (ps)               tt        ss        ff
 =======================  ========  ========  ========
-element                  10.50     14.89     FF_ELEM
-zero path                29.37     40.67     FF_ZERO
-window low edge          -1.44     -0.62     FF_LOW
-window high edge         15.13     22.04     FF_HIGH
-window                   16.57     22.66     FF_WIN
-centre                   6.84      10.71     FF_CEN
-reference buffer         8.69      10.90     FF_REF
-replica                  49.31     70.33     FF_REP
-divider                  25.51     34.89     FF_DIV
+element                  10.50     14.89     7.74   
+zero path                29.37     40.67     22.23  
+window low edge          -1.44     -0.62     -1.10 
+window high edge         15.13     22.04     10.68  
+window                   16.57     22.66     11.78 
+centre                   6.84      10.71     4.79  
+reference buffer         8.69      10.90     6.96  
+replica                  49.31     70.33     36.22 
+divider                  25.51     34.89     17.66 
 =======================  ========  ========  ========
 
 Note that the window is more than one element wide and sits off zero towards an early feedback at
-every corner, so the controller holds fb_pd about CENTRE_RANGE before ref_pd. The architecture
+every corner, so the controller holds fb_pd between 4.8 ps (ff) and 10.7 ps (ss) before ref_pd. The architecture
 expects a one-element window centred within 2 ps. The window's centre was measured between ref_pd
 and fb_pd only, so calibration, which compares dl_out with dl_ref, keeps the measured width centred
 on zero.
@@ -151,14 +151,14 @@ blocks at that corner).
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             TT_UP     4.08      FF_UP
-model.relock_down_us           6.4 to 4.0 GHz                             TT_DOWN   6.60      FF_DOWN
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               TT_BW     0.189     FF_BW
-model.firmware_failures        C bring-up code and clk_out, both runs     TT_FW     0         FF_FW
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         TT_HOLD   0         FF_HOLD
-model.disturbance_losses       losses of lock over both one-LSB steps     TT_DIST   0         FF_DIST
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           TT_COLD   6.47      FF_COLD
-model.cpu_minutes              whole bench, fits included                 TT_CPU    10.4      FF_CPU
+model.relock_up_us             4.0 to 6.4 GHz                             6.75      4.08      5.43 
+model.relock_down_us           6.4 to 4.0 GHz                             4.58      6.60      7.32   
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0299     0.189     0.0166
+model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0    
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0      
+model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0      
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.56      6.47      7.34   
+model.cpu_minutes              whole bench, fits included                 11.3      10.4      11.8  
 =============================  =========================================  ========  ========  ========
 
 clk_out in the firmware run, median over each setting (MHz):
@@ -166,11 +166,11 @@ clk_out in the firmware run, median over each setting (MHz):
 =============  ========  ========  ========
 Setting        tt        ss        ff
 =============  ========  ========  ========
-N 16, ratio 1  TT_S0     6399.6     FF_S0
-N 10, ratio 1  TT_S1     4000.4     FF_S1
-N 16, ratio 2  TT_S2     3199.8     FF_S2
-N 10, ratio 4  TT_S3     1000.1     FF_S3
-N 16, ratio 1  TT_S4     6399.6     FF_S4
+N 16, ratio 1  6400.7     6399.6     6400.1
+N 10, ratio 1  3999.8     4000.4     3999.9
+N 16, ratio 2  3200.4     3199.8     3200.1
+N 10, ratio 4  999.9     1000.1     1000.0
+N 16, ratio 1  6400.7     6399.6     6400.1
 =============  ========  ========  ========
 
 RELOCK_NOTE
