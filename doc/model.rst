@@ -173,7 +173,13 @@ N 10, ratio 4  999.9     1000.1     1000.0
 N 16, ratio 1  6400.7     6399.6     6400.1
 =============  ========  ========  ========
 
-RELOCK_NOTE
+All five rows are met at every corner. Relock and bandwidth moved a good deal from the figures
+before these measurements (relock up 4.02 µs, relock down 3.11 µs and bandwidth 0.142 MHz at tt),
+but not because of them. A control run at tt on the same fits and the same logic, with the old
+assumptions (a one-element window centred on zero, zero delays), gave 6.74 µs, 4.54 µs and
+0.0299 MHz, against 6.75 µs, 4.58 µs and 0.0299 MHz with the measured values. The change comes
+from the logic: lock now waits for 511 quiet cycles of the rotational detector, and a fine gear
+rises only above four of its steps, so the one-LSB step is corrected more slowly.
 
 Band reach and its planted slip
 -------------------------------
@@ -195,7 +201,10 @@ Longer runs
 and ``make model-drift`` runs a DCO drift across a band hand-off. The outputs are kept in
 ``doc/model_sweep_tt.txt`` and ``doc/model_drift_tt.txt``.
 
-SWEEP_NOTE
+From cold every N locked at tt, in 5.56 µs (N = 10), 6.16 µs (12), 5.55 µs (14) and 6.38 µs (16),
+and clk_out then ran at N × 400 MHz divided by the ratio, within 210 ppm (for example 1399.71 MHz
+at N = 14 and ratio 4). The ratio does not change the lock times, because lock is taken on the
+undivided replica and the ratio acts only after the gate.
 
 The drift run starts in lock at 6.4 GHz from preset codes, with the DCO made faster than the table
 so that the target needs fine code 444, four LSB under the upper hand-off at 448. From 4 µs to
@@ -205,4 +214,20 @@ so the loop must raise the fine code past 448, move one band up and take the fin
 four times before it reached the hand-off. It is still far faster than a die's temperature
 changes, so the run shows the hand-off itself and the tracking margin, not the slowest case.
 
-DRIFT_NOTE
+At tt the fine code climbed one LSB about every 9 µs in gear 1 and reached the hand-off at
+45.0 µs, where band 2 at fine 448 went to band 3 at fine 193. The run has one hand-off and one
+loss of lock. In the fitted table, band 3 at fine 192 is 2200 ppm (4.3 fine LSB) faster than band 2
+at fine 448, so the coarse step misses 256 fine LSB by more than the delay-line controller can
+follow (one 10.5 ps element every two reference cycles, 2100 ppm). The controller stepped four
+times in one direction, and loss of lock was flagged 25 ns after the hand-off, long before the
+frequency loop's first quarter turn at that error (about 110 reference cycles). A full search then
+locked again at 49.8 µs in band 3 at fine 198, and lock held to the end of the run at 79 µs. The
+worst locked error, 2017 ppm, is the jump seen in those 25 ns. The loss comes from the step at the
+hand-off and not from the drift rate, so a slower ramp would lose lock at the same point.
+
+Note that the size of the miss rests on the band table. Its fit is good to 0.39 % at the check
+codes, which is more than the 2200 ppm miss itself, and the fitted misses of the other upward
+hand-offs at tt range from -2800 ppm to +12900 ppm (band 3 to band 4, the carry into the top coarse
+bit). So the run shows how the loop meets a hand-off that misses by more than the controller
+follows, but whether the transistor ring misses by that much at this hand-off needs the step
+measured on the ring itself, with each code held long enough for its period to settle.
