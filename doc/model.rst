@@ -84,16 +84,18 @@ bit and the fine gain times the fine code. The single-bit codes give the weights
 a is chosen so that band 7 at both fine ends comes out best. The band table then follows for all 16
 bands.
 
-The detector run keeps dl_out at 6.4 GHz and moves each rising reference edge to its own skew, one
-every four feedback periods (625 ps), so one run gives a decision at every skew. The skew is read
-from the waveform as the ref_pd rise minus the nearest fb_pd rise, both at vdd/2, and the decision
-half a cycle later. The window's low edge is where late stops and its high edge where early starts.
-The first pass steps the skew by 12 ps over a whole feedback period, and the second by 1.5 ps over
-±4.5 ps around each edge, so each edge is known to 1.5 ps. Decisions more than 39 ps (a quarter of
-a period) from the nearest rising edge are left out, since near the falling edge of a 6.4 GHz
-feedback both flops can flag at once (from 50 ps on at ss, where fb_pd is high for only 70 ps). Inside that span a decision with both flags, or decisions out
-of order with the skew, stop the bench. The reference-buffer delay runs from ref_in to ref_pd and
-the replica delay from dl_out to fb_pd, both on rising edges at vdd/2.
+The detector run keeps dl_out at 6.4 GHz, with dl_output's input driven by a 4-fin inverter as in
+the post-divider bench in place of the last element, and moves each rising reference edge to its own
+skew, one every four feedback periods (625 ps), so one run gives a decision at every skew. The skew
+is read from the waveform as the ref_pd rise minus the nearest fb_pd rise, both at vdd/2, and the
+decision half a cycle later. The window's low edge is where late stops and its high edge where early
+starts. The first pass steps the skew by 12 ps over a whole feedback period, and the second by 1.5
+ps over ±4.5 ps around each edge, so each edge is known to 1.5 ps. Decisions more than 39 ps (a
+quarter of a period) from the nearest rising edge are left out, since near the falling edge of a 6.4
+GHz feedback both flops can flag at once (from 50 ps on at ss, where fb_pd is high for only 70 ps).
+Inside that span a decision with both flags, or decisions out of order with the skew, stop the
+bench. The reference-buffer delay runs from ref_in to ref_pd and the replica delay from dl_out to
+fb_pd, both on rising edges at vdd/2.
 
 The divider delay is the time from a dco_fb rise to the fb_i rise it launches, modulo one DCO
 period. The rotational detector samples a level, so only that phase matters to it.
@@ -104,20 +106,20 @@ The fitted values at each corner, from ``signoff sim signoff/corvale.toml model 
 =======================  ========  ========  ========
 Value (ps)               tt        ss        ff
 =======================  ========  ========  ========
-element                  10.50     14.89     7.74   
-zero path                29.37     40.67     22.23  
-window low edge          -1.44     -0.62     -1.10 
-window high edge         15.13     22.04     10.68  
-window                   16.57     22.66     11.78 
-centre                   6.84      10.71     4.79  
-reference buffer         8.69      10.90     6.96  
-replica                  49.31     70.33     36.22 
-divider                  25.51     34.89     17.66 
+element                  10.50     14.89     7.74
+zero path                29.37     40.67     22.23
+window low edge          -1.44     -0.62     -1.10
+window high edge         15.13     22.04     10.68
+window                   16.57     22.66     11.78
+centre                   6.84      10.71     4.79
+reference buffer         8.69      10.90     6.96
+replica                  49.31     70.33     36.22
+divider                  25.51     34.89     17.66
 =======================  ========  ========  ========
 
 Note that the window is more than one element wide and sits off zero towards an early feedback at
-every corner, so the controller holds fb_pd between 4.8 ps (ff) and 10.7 ps (ss) before ref_pd. The architecture
-expects a one-element window centred within 2 ps. The window's centre was measured between ref_pd
+every corner, so the controller holds fb_pd between 4.8 ps (ff) and 10.7 ps (ss) before ref_pd.
+The architecture expects a one-element window centred within 2 ps. The window's centre was measured between ref_pd
 and fb_pd only, so calibration, which compares dl_out with dl_ref, keeps the measured width centred
 on zero.
 
@@ -151,14 +153,14 @@ blocks at that corner).
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             6.75      4.08      5.43 
-model.relock_down_us           6.4 to 4.0 GHz                             4.58      6.60      7.32   
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0299     0.189     0.0166
-model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0    
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0      
-model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0      
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.56      6.47      7.34   
-model.cpu_minutes              whole bench, fits included                 11.3      10.4      11.8  
+model.relock_up_us             4.0 to 6.4 GHz                             6.75      4.08      5.43
+model.relock_down_us           6.4 to 4.0 GHz                             4.58      6.60      7.32
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0299    0.189     0.0166
+model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0
+model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
+model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.56      6.47      7.34
+model.cpu_minutes              whole bench, fits included                 11.3      10.4      11.8
 =============================  =========================================  ========  ========  ========
 
 clk_out in the firmware run, median over each setting (MHz):
@@ -166,11 +168,11 @@ clk_out in the firmware run, median over each setting (MHz):
 =============  ========  ========  ========
 Setting        tt        ss        ff
 =============  ========  ========  ========
-N 16, ratio 1  6400.7     6399.6     6400.1
-N 10, ratio 1  3999.8     4000.4     3999.9
-N 16, ratio 2  3200.4     3199.8     3200.1
-N 10, ratio 4  999.9     1000.1     1000.0
-N 16, ratio 1  6400.7     6399.6     6400.1
+N 16, ratio 1  6400.7    6399.6    6400.1
+N 10, ratio 1  3999.8    4000.4    3999.9
+N 16, ratio 2  3200.4    3199.8    3200.1
+N 10, ratio 4  999.9     1000.1    1000.0
+N 16, ratio 1  6400.7    6399.6    6400.1
 =============  ========  ========  ========
 
 All five rows are met at every corner. Relock and bandwidth moved a good deal from the figures
