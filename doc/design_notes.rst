@@ -255,6 +255,27 @@ up to one step late, and a 3 ps step cost about 12 s per simulated µs. The
 Verilog-A DCO now puts one time point 0.05 ps past each crossing with
 ``$bound_step``, which brought the cost to about 3.5 CPU s per µs.
 
+Window run at ss. The model's first run of the detector window at ss stopped
+with early and late both high at 49.8 ps of skew. At ss fb_pd at 6.4 GHz is high
+for only about 70 ps, so from about 50 ps of skew its falling edge passes between
+the two flops' sampling times. The window's edges are now taken only from
+decisions within a quarter feedback period (39 ps) of the rising edge.
+
+Clock check counted the old setting. The firmware run's first check of clk_out
+counted four misses at tt, because the last rows of each 6.4 GHz setting ran on
+after the RATE write, and the gate falls a cycle or two later. Each setting is now
+judged only from the gate's opening within that setting, and the firmware master
+waits 1 us between steps so that clk_out runs at each one. The register-fake
+tests of the master were lengthened to match: the d_cosim run lasts 8 us, and the
+slow fake locks 2000 cycles after each write so that its lock checks still fail.
+
+Hand-off on the fitted table. The model's temperature ramp at tt crosses from
+band 2 at fine 448 to band 3 at fine 193 and loses lock 25 ns later, because in
+the fitted table that hand-off lands 2200 ppm fast, more than the controller
+follows. The fitted tables show upward hand-off misses from -2800 to +12900 ppm at
+tt, so the fine span is not two coarse steps in every band. This is open (pending
+item band_hand_off_miss), and the step on the ring itself still has to be measured.
+
 Benches
 -------
 

@@ -60,12 +60,14 @@ define fw_case
 	@grep -qx 'pulse_errors = 0' $(FW_DIR)/$(1).log || { echo "fw harness case $(1): rate_write pulse wrong"; exit 1; }
 endef
 
-# A fake that locks after the timeout must give seven failures: five routines time
-# out and two lock checks fail. The reset case restarts the scenario mid-run.
+# A fake that locks 2000 cycles after each write, past the timeout and past the
+# master's 400-cycle wait before each step, must give seven failures: five
+# routines time out and two lock checks fail. The reset case restarts the
+# scenario mid-run.
 fw-harness: $(FW_DIR)/tb_normal/fw_tb $(FW_DIR)/tb_short/fw_tb
 	$(call fw_case,harness_normal,normal,,0,6)
 	$(call fw_case,harness_short_line,short,,0,1)
-	$(call fw_case,harness_slow_fake,normal,+lock_cycles=300,7,6)
+	$(call fw_case,harness_slow_fake,normal,+lock_cycles=2000,7,6)
 	$(call fw_case,harness_reset,normal,+reset_at=100,0,6)
 	@test "$$(grep -c '^corvale_fw: step 0 init' $(FW_DIR)/harness_reset.log)" -eq 2 || \
 	  { echo "fw harness case harness_reset: the scenario did not restart after reset"; exit 1; }

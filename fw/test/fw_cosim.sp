@@ -1,7 +1,8 @@
 * Firmware master and register-file fake in d_cosim
 
 * Run with ngspice -b from a folder holding fw_cosim.so. The scenario prints its own
-* lines, and the deck reads fw_done, fw_step and fw_failures back at the end.
+* lines, and the deck reads fw_done, fw_step and fw_failures back at the end. The master
+* waits 1 us between steps, so the run lasts 8 us.
 
 .param vdd=0.7
 
@@ -25,14 +26,14 @@ abridge_out [done rate step3 step2 step1 step0 fail7 fail6 fail5 fail4 fail3 fai
 
 .control
 set num_threads=1
-tran 50p 800n
+tran 50p 8000n
 let step_code = (8*v(step3_v) + 4*v(step2_v) + 2*v(step1_v) + v(step0_v))/0.7
 let failures = (128*v(fail7_v) + 64*v(fail6_v) + 32*v(fail5_v) + 16*v(fail4_v) + 8*v(fail3_v)
 + + 4*v(fail2_v) + 2*v(fail1_v) + v(fail0_v))/0.7
 let done_flag = v(done_v)/0.7
-meas tran fw_done find done_flag at=799n
-meas tran fw_step find step_code at=799n
-meas tran fw_failures find failures at=799n
+meas tran fw_done find done_flag at=7999n
+meas tran fw_step find step_code at=7999n
+meas tran fw_failures find failures at=7999n
 echo "fw_done = $&fw_done"
 echo "fw_step = $&fw_step"
 echo "fw_failures = $&fw_failures"
