@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 4459dc2, on 8 cores (82 minutes wall, 434 CPU minutes), unless the row says otherwise. In that run the DCO bench failed at tt and -40 °C, where a 3 ps step on the slowest band end ended in a NaN of the device model. The DCO bench now keeps 1 ps at tt, as it already did at ff, and its tt figures below come from `signoff sim signoff/corvale.toml dco --corner tt` after that change (about 20 minutes a temperature on one core, so the bench's time limit is now 60 minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit ebe251b, on 8 cores (79 minutes wall, 447 CPU minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
@@ -41,36 +41,37 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Highest clock the divider counts, over the DCO's highest | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
 | First clk_out edge after a restart at divide by 2 and 4, worst offset from the reference edge | 15.7 ps, no lost or added edge | not bound | not bound | restart bench | schematic |
-| Lock flag rises and holds from a 1.5-element error | 1 (cycle 46) | 1 (cycle 44) | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock (at most 40 ps) | -12.7 ps | -8.2 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 7.8 ps | 12.6 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| Lock flag rises and holds from a 1.5-element error | 1 (cycle 38) | 1 (cycle 38) | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| Mean offset after lock (at most 40 ps) | -10.1 ps | -8.0 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
+| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 13.1 ps | 7.7 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
 | Count of 2N/P edges and right-signed corrections (1 when met) | 1 | 0 | time-step failure | lock run | schematic |
-| Mean offset (at most 40 ps) | -5.5 ps | -23.2 ps | time-step failure | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 21.3 ps | 39.7 ps | time-step failure | lock run | schematic |
+| Mean offset (at most 40 ps) | -5.8 ps | -21.7 ps | time-step failure | lock run | schematic |
+| Deterministic jitter (at most 70 ps pk-pk) | 21.5 ps | 39.8 ps | time-step failure | lock run | schematic |
 | Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | 3.80 mW | time-step failure | lock run | schematic |
-| Relock 4.0 to 6.4 GHz (at most 10 µs) | 4.02 µs | 3.52 µs | 5.04 µs | model bench | model |
-| Relock 6.4 to 4.0 GHz (at most 10 µs) | 3.11 µs | 3.99 µs | 5.98 µs | model bench | model |
-| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.14 MHz | 0.18 MHz | 0.063 MHz | model bench | model |
+| Relock 4.0 to 6.4 GHz (at most 10 µs) | 6.75 µs | 4.08 µs | 5.43 µs | model bench | model |
+| Relock 6.4 to 4.0 GHz (at most 10 µs) | 4.58 µs | 6.60 µs | 7.32 µs | model bench | model |
+| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.19 MHz | 0.017 MHz | model bench | model |
 | Firmware checks failed through DPI (at most 0) | 0 | 0 | 0 | model bench | model |
 | Losses of lock in a 20 µs hold at 6.4 GHz (0) | 0 | 0 | 0 | model bench | model |
+| Detector window with 6.4 GHz feedback, reference less feedback (the architecture's aim: one element, centred within 2 ps) | -1.4 to +15.1 ps | -0.6 to +22.0 ps | -1.1 to +10.7 ps | model bench | schematic runs inside the model bench |
 | Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
-| Logic testbench failures, misses, reset unknowns | 4, 0, 0 | | | logic bench | RTL |
+| Logic testbench failures, misses (listed), reset unknowns | 0, 1, 0 | | | logic bench | RTL |
 
 | Run | Transistors | Time points | CPU minutes of the main transient (one thread) |
 |---|---|---|---|
-| settle at tt / ss | 908 | 58,171 / 58,086 | 51.5 / 46.4 |
-| lock at tt / ss | 1106 | 18,801 / 18,777 | 17.4 / 17.0 |
-| model at tt / ss / ff, whole bench | | | 4.9 / 4.9 / 5.5 |
+| settle at tt / ss | 908 | 58,164 / 58,076 | 47.6 / 42.0 |
+| lock at tt / ss | 1106 | 18,793 / 18,768 | 17.1 / 16.9 |
+| model at tt / ss / ff, whole bench | | | 10.6 / 10.0 / 11.2 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
-The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of an earlier sign-off run. It is generated by `doc/plots.py tuning LOG...`. The settling transient below comes from the clean-clone run at tt and is drawn by `doc/plots.py settle FOLDER`: the output starts 13 ps late, the tap steps down twice, the lock flag rises, and the DCO's residual of about 200 ppm then walks the output early until the controller steps again.
+The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of an earlier sign-off run. It is generated by `doc/plots.py tuning LOG...`. The settling transient below comes from the clean-clone run of the table, at tt, and is drawn by `doc/plots.py settle FOLDER`: the output starts 13 ps late, the tap steps down twice two cycles apart, the lock flag rises, and the DCO's residual of about 190 ppm then walks the output early until the controller steps up again, once every 18 to 24 cycles.
 
 ![Settling run at tt](doc/settle_transient.png)
 
 A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with a phase error of one and a half elements and runs 66 reference cycles, through the lock flag and a 16-cycle window. `lock` has every analog block in transistors and starts in lock with a phase error of about one and a half elements, and its ten cycles count from the first reference edge after the gate opens. Both runs take their preset codes from a short sweep of the transistor DCO at their own corner.
 
-The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table and the element delay with short transistor runs at its corner, fits the model, and runs the whole logic and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
+The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table, the element delay, the detector's window and the reference-buffer, replica and divider delays with short transistor runs at its corner, fits the model, and runs the whole logic, a post-divider and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
 
 ## Running it
 
@@ -106,9 +107,10 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 
 The loop locks at tt in both closed-loop runs, and the settling run locks at ss too. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
-- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, a NaN in the device model. At ss the ten-cycle run's correction moves clk_out the wrong way, because the phase detector's window sits off centre.
-- The logic testbench lists four failures from two causes: the delay-line controller follows one element per four reference cycles, half the architecture's rate, so a step across the 1.8 LSB carry at ss outruns it, and M tracking lets a wrap miss by 1.4 elements while the elements slow by 15 %. The planted logic slip cannot be judged until that bench passes.
+- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, a NaN in the device model. At ss the ten-cycle run's correction moves clk_out the wrong way, because the phase detector's window sits off centre (the model bench measures it at up to 22 ps towards an early feedback at ss).
+- The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements. The delay-line controller now follows one element every two reference cycles, and the planted logic slip is caught.
+- The model's fitted band tables show band hand-offs that miss by more than the controller follows, and the model's temperature ramp loses lock once just after its hand-off.
 - The agreement bench, the random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built.
-- The settling run costs about 51 CPU minutes at tt, over the 45 minutes that the architecture budgets.
+- The settling run costs about 48 CPU minutes at tt, over the 45 minutes that the architecture budgets.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
