@@ -192,7 +192,7 @@ rises on the next rising edge, the strobe's rising edge loads the make code and
 its falling edge the break code, about 0.3 ns after req falls on the next falling
 edge, so the code is in the line before the next compared edge enters it. The
 strobe registers hold each code as the XOR of a rising-edge and a falling-edge
-bank, which adds 80 flops (with the M tracking below, 3871 cells mapped, from
+bank, which adds 80 flops (with the M tracking below, 3835 cells mapped, from
 3225). The ss hold now keeps
 lock for its 20,000 cycles.
 
@@ -231,6 +231,14 @@ DCO's wander held the phase for about 3700 cycles without a wrap while the
 elements slowed by 9 %, and M learns only from wraps, so the first wrap after
 that stretch was off by 1.42 elements. The testbench lists it as a miss with
 that reason.
+
+Watch cut short on a slow drift. A reading of the M tracking RTL after the
+clean-clone run found that its watch after a wrap ended at the first quiet
+decision whenever D was 128 decisions or more, because the test for twice D
+was written on seven bits with the top bit as an escape. A slow drift (under
+about 17 ppm) then never moved M. The test now compares nine bits. The logic
+testbench gave the same figures before and after, since none of its wraps
+follows so slow a drift, so nothing in it covers this case yet.
 
 Model
 -----

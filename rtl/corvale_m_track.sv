@@ -118,7 +118,7 @@ module corvale_m_track (
               // a step back: e is below zero
               watch_q <= AfterBack;
               since_q <= '0;
-            end else if (since_q > {drift_q[6:0], 1'b0} || drift_q[7]) begin
+            end else if ({1'b0, since_q} > {drift_q, 1'b0}) begin
               // no step for twice D: the drift has slowed, no evidence
               watch_q <= Idle;
             end

@@ -333,4 +333,4 @@ The last run found no unknown bit (``reset_unknowns = 0``).
 One Yosys pass reads the RTL with read_slang, maps flops with dfflibmap and logic
 with abc against the ASAP7 RVT sequential, simple and inverter/buffer libraries at
 tt (the stock flow's default threshold), and runs check -mapped. The last run
-mapped 3871 cells, none unmapped.
+mapped 3835 cells, none unmapped.
