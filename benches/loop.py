@@ -224,8 +224,9 @@ def deck(kind, presets, fit, ref_first, stop):
               + " ".join(f"turn{index}" for index in range(ELEMENTS)) + " req dl_out dl_ref strobe vdd 0 delay_line",
               "xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd",
               "xpdv dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider",
-                            "xob clk_pre clk_out vdd 0 out_buffer",
-              "cload clk_out 0 20f",
+              "xob clk_pre clk_out vdd 0 out_buffer",
+              "* tile load, scaled as the replica's copy of it in the post-divider",
+              "cload clk_out 0 {20f*cap_scale}",
               "",
               "* logic"]
     lines += logic_lines()

@@ -316,7 +316,7 @@ WINDOW_START = 0.6e-9
 COARSE_SKEWS = tuple(np.arange(0.0, 156e-12, 12e-12))
 FINE_SKEWS = tuple(np.arange(-4.5e-12, 4.6e-12, 1.5e-12))
 EDGE_RESOLUTION = 3e-12
-WINDOW_DEVICES = 290
+WINDOW_DEVICES = 294
 
 
 def window_deck(header, netlist, skews):
@@ -479,6 +479,15 @@ def window_edges(samples, span=FEEDBACK_PERIOD / 4):
 
 def measure_detector(folder, header, netlist, vdd):
     """Window and centre of the detector (s), and the reference-buffer and replica delays (s)."""
+    return detector_window(folder, header, netlist, vdd)[0]
+
+
+def detector_window(folder, header, netlist, vdd):
+    """measure_detector's figures, with every (skew, decision) sample and the path offset (s).
+
+    The offset is the skew seen at the detector less the skew set at the sources, modulo one
+    feedback period, so a later run can place its skews at the detector.
+    """
     text, stop = window_deck(header, netlist, COARSE_SKEWS)
     estimate("detector window, coarse", WINDOW_DEVICES, stop / 2e-12)
     ngspice.run(folder, "window_coarse", text)
@@ -509,8 +518,9 @@ def measure_detector(folder, header, netlist, vdd):
     low, high, gap_low, gap_high = window_edges(samples)
     if max(gap_low, gap_high) > EDGE_RESOLUTION:
         raise MeasurementError(f"window edges known to {gap_low * 1e12:.1f} and {gap_high * 1e12:.1f} ps only")
-    return dict(window_low=low, window_high=high, window=high - low, centre=(high + low) / 2,
-                ref=ref_delay, replica=replica_delay)
+    figures = dict(window_low=low, window_high=high, window=high - low, centre=(high + low) / 2,
+                   ref=ref_delay, replica=replica_delay)
+    return figures, samples, offset
 
 
 # Feedback divider delay, from the ring at its 6.4 GHz code

@@ -213,7 +213,7 @@ C {lab_pin.sym} 780 1440 0 0 {name=l153 lab=ref_side}
 C {lab_pin.sym} 820 1410 0 0 {name=l154 lab=clk_n}
 C {lab_pin.sym} 820 1470 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 820 1440 0 0 {name=l156 lab=vdd}
-T {clock gate, 2 fins: one NAND delay that centres the window} 840 1390 0 0 0.2 0.2 {}
+T {clock gate, 2 fins: drives only the clock delay pair} 840 1390 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 1440 0 0 {name=Ngpb nfin=2}
 C {lab_pin.sym} 1180 1440 0 0 {name=l157 lab=enable}
 C {lab_pin.sym} 1220 1410 0 0 {name=l158 lab=clk_n}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 420 2110 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 420 2080 0 0 {name=l216 lab=vss}
 T {late flop, 2 fins: resolves at 6.4 GHz in calibration} 440 2030 0 0 0.2 0.2 {}
 C {nfet.sym} 800 2080 0 0 {name=Nl2 nfin=2}
-C {lab_pin.sym} 780 2080 0 0 {name=l217 lab=clk_n}
+C {lab_pin.sym} 780 2080 0 0 {name=l217 lab=clk_d}
 C {lab_pin.sym} 820 2050 0 0 {name=l218 lab=l_x}
 C {lab_pin.sym} 820 2110 0 0 {name=l219 lab=l_a}
 C {lab_pin.sym} 820 2080 0 0 {name=l220 lab=vss}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1220 2050 0 0 {name=l222 lab=l_x}
 C {lab_pin.sym} 1220 2110 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 1220 2080 0 0 {name=l224 lab=vdd}
 C {pfet.sym} 0 2240 0 0 {name=Nl4 nfin=2}
-C {lab_pin.sym} -20 2240 0 0 {name=l225 lab=clk_n}
+C {lab_pin.sym} -20 2240 0 0 {name=l225 lab=clk_d}
 C {lab_pin.sym} 20 2210 0 0 {name=l226 lab=l_b}
 C {lab_pin.sym} 20 2270 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 20 2240 0 0 {name=l228 lab=vdd}
@@ -312,12 +312,12 @@ C {lab_pin.sym} 420 2210 0 0 {name=l230 lab=l_y}
 C {lab_pin.sym} 420 2270 0 0 {name=l231 lab=l_b}
 C {lab_pin.sym} 420 2240 0 0 {name=l232 lab=vdd}
 C {nfet.sym} 800 2240 0 0 {name=Nl6 nfin=2}
-C {lab_pin.sym} 780 2240 0 0 {name=l233 lab=clk_n}
+C {lab_pin.sym} 780 2240 0 0 {name=l233 lab=clk_d}
 C {lab_pin.sym} 820 2210 0 0 {name=l234 lab=l_y}
 C {lab_pin.sym} 820 2270 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 820 2240 0 0 {name=l236 lab=vss}
 C {pfet.sym} 1200 2240 0 0 {name=Nl7 nfin=2}
-C {lab_pin.sym} 1180 2240 0 0 {name=l237 lab=clk_n}
+C {lab_pin.sym} 1180 2240 0 0 {name=l237 lab=clk_d}
 C {lab_pin.sym} 1220 2210 0 0 {name=l238 lab=l_c}
 C {lab_pin.sym} 1220 2270 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 1220 2240 0 0 {name=l240 lab=vdd}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 820 2590 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 820 2560 0 0 {name=l268 lab=vss}
 T {early flop, 2 fins: as the late flop} 840 2510 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 2560 0 0 {name=Nk2 nfin=2}
-C {lab_pin.sym} 1180 2560 0 0 {name=l269 lab=clk_n}
+C {lab_pin.sym} 1180 2560 0 0 {name=l269 lab=clk_d}
 C {lab_pin.sym} 1220 2530 0 0 {name=l270 lab=k_x}
 C {lab_pin.sym} 1220 2590 0 0 {name=l271 lab=k_a}
 C {lab_pin.sym} 1220 2560 0 0 {name=l272 lab=vss}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 20 2690 0 0 {name=l274 lab=k_x}
 C {lab_pin.sym} 20 2750 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 20 2720 0 0 {name=l276 lab=vdd}
 C {pfet.sym} 400 2720 0 0 {name=Nk4 nfin=2}
-C {lab_pin.sym} 380 2720 0 0 {name=l277 lab=clk_n}
+C {lab_pin.sym} 380 2720 0 0 {name=l277 lab=clk_d}
 C {lab_pin.sym} 420 2690 0 0 {name=l278 lab=k_b}
 C {lab_pin.sym} 420 2750 0 0 {name=l279 lab=vdd}
 C {lab_pin.sym} 420 2720 0 0 {name=l280 lab=vdd}
@@ -378,12 +378,12 @@ C {lab_pin.sym} 820 2690 0 0 {name=l282 lab=k_y}
 C {lab_pin.sym} 820 2750 0 0 {name=l283 lab=k_b}
 C {lab_pin.sym} 820 2720 0 0 {name=l284 lab=vdd}
 C {nfet.sym} 1200 2720 0 0 {name=Nk6 nfin=2}
-C {lab_pin.sym} 1180 2720 0 0 {name=l285 lab=clk_n}
+C {lab_pin.sym} 1180 2720 0 0 {name=l285 lab=clk_d}
 C {lab_pin.sym} 1220 2690 0 0 {name=l286 lab=k_y}
 C {lab_pin.sym} 1220 2750 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 1220 2720 0 0 {name=l288 lab=vss}
 C {pfet.sym} 0 2880 0 0 {name=Nk7 nfin=2}
-C {lab_pin.sym} -20 2880 0 0 {name=l289 lab=clk_n}
+C {lab_pin.sym} -20 2880 0 0 {name=l289 lab=clk_d}
 C {lab_pin.sym} 20 2850 0 0 {name=l290 lab=k_c}
 C {lab_pin.sym} 20 2910 0 0 {name=l291 lab=vdd}
 C {lab_pin.sym} 20 2880 0 0 {name=l292 lab=vdd}
@@ -536,7 +536,35 @@ C {lab_pin.sym} 120 3930 0 0 {name=l392 lab=vss}
 C {capa.sym} 240 3900 0 0 {name=C43 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 240 3870 0 0 {name=l393 lab=k_c}
 C {lab_pin.sym} 240 3930 0 0 {name=l394 lab=vss}
-T {The late flop samples fb_side one NAND after ref_side, the early flop samples it one element plus one NAND later.} -400 -520 0 0 0.25 0.25 {}
-T {Both are clocked by the falling edge of clk_n, so the window spans one element centred on zero skew.} -400 -550 0 0 0.25 0.25 {}
+C {pfet.sym} 0 4080 0 0 {name=Ncd1p nfin=2}
+C {lab_pin.sym} -20 4080 0 0 {name=l395 lab=clk_n}
+C {lab_pin.sym} 20 4050 0 0 {name=l396 lab=clk_p}
+C {lab_pin.sym} 20 4110 0 0 {name=l397 lab=vdd}
+C {lab_pin.sym} 20 4080 0 0 {name=l398 lab=vdd}
+T {2 fins: light load on the clock gate; the pair adds the flops' setup time to the clock} 40 4030 0 0 0.2 0.2 {}
+C {nfet.sym} 400 4080 0 0 {name=Ncd1n nfin=2}
+C {lab_pin.sym} 380 4080 0 0 {name=l399 lab=clk_n}
+C {lab_pin.sym} 420 4050 0 0 {name=l400 lab=clk_p}
+C {lab_pin.sym} 420 4110 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 420 4080 0 0 {name=l402 lab=vss}
+C {pfet.sym} 800 4080 0 0 {name=Ncd2p nfin=4}
+C {lab_pin.sym} 780 4080 0 0 {name=l403 lab=clk_p}
+C {lab_pin.sym} 820 4050 0 0 {name=l404 lab=clk_d}
+C {lab_pin.sym} 820 4110 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 820 4080 0 0 {name=l406 lab=vdd}
+T {4 fins: fanout of four into the eight flop clock gates} 840 4030 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 4080 0 0 {name=Ncd2n nfin=4}
+C {lab_pin.sym} 1180 4080 0 0 {name=l407 lab=clk_p}
+C {lab_pin.sym} 1220 4050 0 0 {name=l408 lab=clk_d}
+C {lab_pin.sym} 1220 4110 0 0 {name=l409 lab=vss}
+C {lab_pin.sym} 1220 4080 0 0 {name=l410 lab=vss}
+C {capa.sym} 360 3900 0 0 {name=C44 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 360 3870 0 0 {name=l411 lab=clk_p}
+C {lab_pin.sym} 360 3930 0 0 {name=l412 lab=vss}
+C {capa.sym} 480 3900 0 0 {name=C45 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 480 3870 0 0 {name=l413 lab=clk_d}
+C {lab_pin.sym} 480 3930 0 0 {name=l414 lab=vss}
+T {The late flop samples fb_side and the early flop fb_late, one element later, on the falling edge of clk_d.} -400 -520 0 0 0.25 0.25 {}
+T {clk_d trails ref_side by one NAND plus the flops' own setup time, so the window is centred on zero skew.} -400 -550 0 0 0.25 0.25 {}
 T {sample is retimed by the enable flop on the falling edge of ref_side and gates the comparison clock,} -400 -580 0 0 0.25 0.25 {}
 T {so early and late are taken on the decision edge alone and hold until the logic samples them.} -400 -610 0 0 0.25 0.25 {}

@@ -117,11 +117,13 @@ replica                  49.31     70.33     36.22
 divider                  25.51     34.89     17.66
 =======================  ========  ========  ========
 
-Note that the window is more than one element wide and sits off zero towards an early feedback at
-every corner, so the controller holds fb_pd between 4.8 ps (ff) and 10.7 ps (ss) before ref_pd.
-The architecture expects a one-element window centred within 2 ps. The window's centre was measured between ref_pd
-and fb_pd only, so calibration, which compares dl_out with dl_ref, keeps the measured width centred
-on zero.
+These runs were made before the detector's clock delay. The window then sat off zero towards an
+early feedback at every corner, so the controller held fb_pd between 4.8 ps (ff) and 10.7 ps (ss)
+before ref_pd. The detector now takes a delayed clock, and the pd bench, which shares this deck,
+puts the centre at -0.8, -0.7 and -1.2 ps at tt, ss and ff. The model bench has not been run again
+since, so the window rows above are the old detector's. The window is still about 1.5 elements
+wide. The centre is measured between ref_pd and fb_pd only, so calibration, which compares dl_out
+with dl_ref, keeps the measured width centred on zero.
 
 Runs and figures
 ----------------

@@ -136,15 +136,22 @@ step and wrap were not run at ss or ff.
 Phase detector
 --------------
 
-``pd`` is a flat leaf of 77 transistors. Two NAND2 multiplexers select ``fb_pd`` and ``ref_pd`` in
+``pd`` is a flat leaf of 81 transistors. Two NAND2 multiplexers select ``fb_pd`` and ``ref_pd`` in
 tracking (``cal`` low) or ``dl_out`` and ``dl_ref`` in calibration, with the same input load on
-every port. The reference side (``ref_side``) passes one more NAND, a clock gate, to become the
-comparison clock, and both comparison flops capture on its falling edge, which is the reference
-side's rising edge. The late flop samples the feedback side (``fb_side``) directly, so it reads
-low (late) when the feedback edge comes more than about one NAND after the reference. The early
-flop samples ``fb_side`` through the matched element (three NAND2 of the line's sizes, with sel,
-turn and return_in tied high), so it reads high (early) when the feedback edge comes more than
-about one NAND before the reference. Between the two thresholds neither output is asserted.
+every port. The reference side (``ref_side``) passes a clock gate (a NAND) and an inverter pair to
+become the comparison clock ``clk_d``, and both comparison flops capture on its falling edge, which
+is the reference side's rising edge. The late flop samples the feedback side (``fb_side``)
+directly, and the early flop samples it through the matched element (three NAND2 of the line's
+sizes, with sel, turn and return_in tied high) as ``fb_late``. Late is asserted when ``fb_side``
+has not risen by the flop's setup time before ``clk_d`` falls, early when ``fb_late`` has. Between
+the two thresholds neither output is asserted.
+
+The clock gate alone puts the clock's edge midway between ``fb_side`` and ``fb_late``. Each flop
+needs its data about 7 ps ahead of the clock at tt, though, so without the inverter pair both
+thresholds sit one setup time towards an early feedback and the window runs from about 0 to one
+width. The pair delays the clock by about that setup time. For example, at tt ``fb_side`` crosses
+11.4 ps after ``fb_pd`` and ``fb_late`` 27.4 ps after it, the midway clock came 19.3 ps after
+``ref_pd``, and the window was -1.4 to +15.1 ps. With ``clk_d`` it is -8.7 to +7.0 ps.
 
 ``sample`` gates the comparison clock. The third flop retimes ``sample`` on the falling edge of
 ``ref_side`` into the enable of the clock gate, so the enable only moves while ``ref_side`` is low
@@ -204,29 +211,52 @@ The span and element delay are the same at 6.4 and 4.0 GHz within 0.05 ps. The r
 7.5 ps aim at ff cold, but the shortest element (7.0 ps) does not. The element at ss 125 C was not
 run in the line bench; the chain study suggests 16 to 17 ps.
 
-.. list-table:: Phase detector, schematic, ``signoff sim ... pd`` at tt (skew of fb_pd against ref_pd)
+.. list-table:: Phase detector, schematic, ``signoff sim ... pd`` (skew of ref_pd less fb_pd, 6.4 GHz feedback)
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - ``window_lo_ps`` (early stops)
-     - -13
-   * - ``window_hi_ps`` (late starts)
-     - 3
+     - tt 25 C
+     - ss 125 C
+     - ff -40 C
+   * - ``window_lo_ps`` (late stops)
+     - -8.67
+     - -12.03
+     - -7.13
+   * - ``window_hi_ps`` (early starts)
+     - 6.99
+     - 10.55
+     - 4.66
+   * - ``window_centre_ps``
+     - -0.84
+     - -0.74
+     - -1.24
+   * - ``window_ps``
+     - 15.66
+     - 22.58
+     - 11.79
    * - ``sign_errors``
      - 0
+     - 0
+     - 0
 
-The window is 16 ps wide (about 1.5 elements at tt) and its centre sits at -5 ps, so it is not yet
-centred. The early path (through the matched element into a flop) is slower than the two NAND
-delays it was meant to add. Resolution is 2 ps near zero.
+The bench drives ``ref_pd`` from the reference buffer and ``fb_pd`` from the post-divider's
+replica, fed with 6.4 GHz from the line's output stage, as in the loop. Each reference cycle
+places one skew, and the decision is read half a cycle later. The window's edges are the
+midpoints between the last late and the first neither decision and between the last neither and
+the first early decision, each known to 0.5 ps. This is the model bench's definition, and the two
+benches share the deck. The sign check covers -39 to +39 ps in 6 ps steps. Beyond a quarter of the
+feedback period the flops begin to see ``fb_pd``'s falling edge, so that range is left out.
+
+The window is about 1.5 line elements wide at every corner. The matched element passes the 1-fin
+turn NAND where the line's element passes the 2-fin forward NAND, which is the likely reason.
 
 Not done
 --------
 
 * The line bench at ss 125 C.
-* The detector window at ss and ff, and calibration mode (``cal`` high). The ``sample`` gating
-  runs in the closed-loop runs but has no bench of its own.
-* Centring the detector window.
+* Calibration mode (``cal`` high), whose comparison moved with the clock delay as well. The
+  ``sample`` gating runs in the closed-loop runs but has no bench of its own.
+* A window one element wide.
 * Steps and wraps at other codes, frequencies and corners, and at codes where the change lands on a
   moving input.
 * The matched strobe path.

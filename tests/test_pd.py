@@ -1,0 +1,72 @@
+"""Sign check and skew placement of the phase-detector bench."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import pd  # noqa: E402
+from corvale import MeasurementError  # noqa: E402
+
+SKEWS = np.arange(-13, 14) * 3e-12
+
+
+def decisions(low, high, skews=SKEWS):
+    return [(skew, 1 if skew > high else -1 if skew < low else 0) for skew in skews]
+
+
+def test_centred_window_has_no_sign_error():
+    assert pd.sign_errors(decisions(-8e-12, 8e-12)) == 0
+
+
+def test_off_centre_window_counts_each_wrong_decision():
+    # A window of 10 to 25 ps calls late at 3, 6 and 9 ps, where the feedback is early
+    assert pd.sign_errors(decisions(10e-12, 25e-12)) == 3
+    assert pd.sign_errors(decisions(-25e-12, -10e-12)) == 3
+
+
+def test_swapped_outputs_fail_everywhere_outside_the_window():
+    swapped = [(skew, -decision) for skew, decision in decisions(-8e-12, 8e-12)]
+    assert pd.sign_errors(swapped) == len(SKEWS) - 5
+    assert pd.sign_errors(swapped[::-1]) == len(SKEWS) - 5
+
+
+def test_both_flags_or_no_decision_far_out_are_errors():
+    samples = decisions(-8e-12, 8e-12)
+    assert pd.sign_errors(samples + [(1e-12, 2)]) == 1
+    assert pd.sign_errors(samples + [(33e-12, 0), (-33e-12, 0)]) == 2
+    # Past a quarter feedback period fb_pd's falling edge is seen, so those skews are left out
+    assert pd.sign_errors(samples + [(60e-12, -1)]) == 0
+
+
+def test_sweep_that_misses_its_reach_or_is_garbled_fails():
+    with pytest.raises(MeasurementError):
+        pd.sign_errors(decisions(-8e-12, 8e-12, np.arange(-20e-12, 20.1e-12, 3e-12)))
+    with pytest.raises(MeasurementError):
+        pd.sign_errors([])
+    with pytest.raises(MeasurementError):
+        pd.sign_errors(decisions(-8e-12, 8e-12) + [(float("nan"), 1)])
+    with pytest.raises(MeasurementError):
+        pd.sign_errors(decisions(-8e-12, 8e-12) + [(1e-12, 3)])
+
+
+def test_placed_skews_land_on_the_targets():
+    offset = 47.3e-12
+    targets = [-39e-12, -3e-12, 0.0, 21e-12]
+    placed = pd.placed_skews(targets, offset)
+    assert all(0 <= skew < pd.model.FEEDBACK_PERIOD for skew in placed)
+    seen = [(np.mod(skew + offset + pd.model.FEEDBACK_PERIOD / 2, pd.model.FEEDBACK_PERIOD)
+             - pd.model.FEEDBACK_PERIOD / 2, 0) for skew in placed]
+    pd.check_placement(seen, targets)
+
+
+def test_placement_refuses_a_shifted_or_short_sweep():
+    targets = [-9e-12, 0.0, 9e-12]
+    with pytest.raises(MeasurementError):
+        pd.check_placement([(skew + 2e-12, 0) for skew in targets], targets)
+    with pytest.raises(MeasurementError):
+        pd.check_placement([(skew, 0) for skew in targets[:2]], targets)
