@@ -91,41 +91,42 @@ bench now traces the launched edge node by node along the forward and return cha
 The window bench's control script first used ``>`` for a comparison, which ngspice reads as
 output redirection. It now uses ``gt``, ``lt`` and ``eq``.
 
-Window off centre. With the loop's 6.4 GHz feedback the detector held anywhere from -1.4 to
-+15.1 ps at tt, -0.6 to +22.0 ps at ss and -1.1 to +10.7 ps at ff (model bench, ref_pd edge time
-less fb_pd edge time, so an early feedback is positive), and the ss lock run stepped the wrong way
-from inside that window. We probed the detector's nodes in the window deck at tt. The clock gate
-put the falling edge of the comparison clock 19.3 ps after ref_pd, exactly midway between the late
-flop's data (fb_side, 11.4 ps after fb_pd) and the early flop's (fb_late, 27.4 ps). But a TSPC flop
-needs its data about 6.4 ps (late flop) and 7.1 ps (early flop) before the clock falls, because its
-first node must discharge through two nfets while the clock is still high. Both thresholds moved by
-that setup time, and the window's centre with them. The other suspects were small. ref_pd and fb_pd
-already carry the same load (the detector's mux and the restart's inverter, 2 fins each), and the
-two flops' setup times differ by only 0.7 ps, which is 0.35 ps of centre.
+Window off centre. With the loop's 6.4 GHz feedback the detector held anywhere from -1.4 to +15.1 ps
+at tt, -0.6 to +22.0 ps at ss and -1.1 to +10.7 ps at ff (model bench, ref_pd edge time less fb_pd
+edge time, so an early feedback is positive), and the ss lock run stepped the wrong way from inside
+that window. We probed the detector's nodes in the window deck at tt. The clock gate put the falling
+edge of the comparison clock 19.3 ps after ref_pd, exactly midway between the late flop's data
+(fb_side, 11.4 ps after fb_pd) and the early flop's (fb_late, 27.4 ps). But a TSPC flop needs its
+data about 6.4 ps (late flop) and 7.1 ps (early flop) before the clock falls, most likely because
+its first node must discharge through two nfets while the clock is still high. Both thresholds moved
+by that setup time, and the window's centre with them. The other suspects were small. ref_pd and
+fb_pd already carry the same load (the detector's mux and the restart's inverter, 2 fins each), and
+the two flops' setup times differ by only 0.7 ps, which is 0.35 ps of centre.
 
 The flops now take clk_d, which is the clock gate's output through an inverter pair (2 and 4 fins).
 The pair adds about one setup time to the clock, and it tracks the setup across the corners because
-it is built from the same devices. We tried first inverters of 1 to 3 fins and second inverters
-of 2 to 6 fins in the window deck. A 1-fin first inverter overshot by 2 to 3 ps at tt. From 2 fins
-up the centre moved by under 0.5 ps, except that a 6-fin second inverter sharpened the clock edge
-and moved the centre 0.3 ps (tt) to 0.4 ps (ff) further negative. The window is now -8.7 to +7.0 ps at tt,
--12.0 to +10.6 ps at ss and -7.1 to +4.7 ps at ff (pd bench, schematic), centred at -0.8, -0.7 and
--1.2 ps. Its width is unchanged at about 1.5 line elements. The detector's matched element took 16.0 ps
-in the probed run against the line's 10.5 ps, and it passes the 1-fin turn NAND where the line's
-element passes the 2-fin forward NAND, which is the likely cause but has not been tried.
+it is built from the same devices. We tried first inverters of 1 to 3 fins and second inverters of
+2 to 6 fins in the window deck. A 1-fin first inverter overshot by 2 to 3 ps at tt. From 2 fins up
+the centre moved by under 0.5 ps, except that a 6-fin second inverter sharpened the clock edge and
+moved the centre 0.3 ps (tt) to 0.4 ps (ff) further negative. The window is now -8.7 to +7.0 ps at
+tt, -12.0 to +10.6 ps at ss and -7.1 to +4.7 ps at ff (pd bench, schematic), centred at -0.8, -0.7
+and -1.2 ps. Its width is unchanged at about 1.5 line elements. The detector's matched element took
+16.0 ps in the probed run against the line's 10.5 ps, and it passes the 1-fin turn NAND where the
+line's element passes the 2-fin forward NAND, which is the likely cause but has not been tried.
 
 The old window deck ran at 400 MHz feedback and read each output with ``meas``, and its sign check
 took a value below zero as a failed measure and counted it as a sign error, which a settled low
-output a few microvolts below zero also is. The pd bench is now a Python command bench on the model bench's deck at
-6.4 GHz. It reads the outputs from the waveform at half the supply, and a missing or short record
-or a skew that landed away from its place stops the run with an error.
+output a few microvolts below zero also is. The pd bench is now a Python command bench on the model
+bench's deck at 6.4 GHz. It reads the outputs from the waveform at half the supply, and a missing or
+short record or a skew that landed away from its place stops the run with an error.
 
-The loop deck loaded clk_out with a bare 20 fF while the replica's copy of the tile load scales
-with ``cap_scale``, so at ss the replica saw 20 % more load than the output. The loop deck now
-scales its tile load as every other bench does. The replica's pin also carries the input of
-pdiv_refcopy (3 fins each side), which clk_out does not. A deck of two output buffers into
-20 fF, one with that input added, put it at 0.12, 0.16 and 0.10 ps of extra replica delay at tt, ss
-and ff.
+The loop deck loaded clk_out with a bare 20 fF while the replica's copy of the tile load scales with
+``cap_scale``, so at ss the replica saw 20 % more load than the output. The loop deck now scales its
+tile load as every other bench does. The replica's pin also carries the input of pdiv_refcopy (3
+fins each side), which clk_out does not. A deck of two output buffers into 20 fF, one with that
+input added, put it at 0.12, 0.16 and 0.10 ps of extra replica delay at tt, ss and ff. The
+post_divider bench at ss gives a replica skew of -3.88 ps (-1.5 ps at tt), so nearly all of the skew
+lies in the paths themselves, and it stays open.
 
 Feedback divider and rotational detector
 ----------------------------------------
@@ -359,8 +360,8 @@ Reading the runs
 The settling transient at tt (README plot, from the clean-clone run) starts 13 ps late, steps the
 tap from 20 to 18 in two steps, and then drifts early at about 0.5 ps a reference cycle, which is
 the DCO's residual of about 200 ppm. The output sits between -19 and -6 ps because the detector
-holds anywhere inside its window, which was off centre then (see Window off centre above). The tap steps up
-every 17 cycles or so, and no wrap falls inside the run (pending item wrap_in_window).
+holds anywhere inside its window, which was off centre then (see Window off centre above). The
+tap steps up every 17 cycles or so, and no wrap falls inside the run (pending item wrap_in_window).
 
 The ten-cycle transistor run at ss decided early at -6 ps and stepped from tap 19 to 18, which
 moved clk_out to -21 ps: the same off-centre window, seen from the other side.
@@ -377,6 +378,6 @@ The settling run starts 13.4 ps late, steps the tap from 20 to 18 in two steps t
 of 46. The DCO's residual of about 190 ppm then walks the output early by 0.5 ps a cycle, and the
 controller steps up each time the output reaches about -17.5 ps, once every 18 to 24 cycles, so
 the output holds between -17.5 and -5.7 ps (mean -10.1 ps, 13.1 ps peak-to-peak). The window was
-still off centre in that run (see Window off centre above), and no wrap falls inside the run. The ten-cycle run
-starts 14.6 ps late, steps from tap 20 to 19 and 18 two cycles apart (2.6 ps, then -6.2 ps), and
+still off centre in that run (see Window off centre above), and no wrap falls inside the run. The
+ten-cycle run starts 14.6 ps late, steps from tap 20 to 19 and 18 two cycles apart (2.6 ps, then -6.2 ps), and
 holds at -5.5 to -6.2 ps, a correction of the right sign each time.

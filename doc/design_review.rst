@@ -201,8 +201,9 @@ plan.
      - The detector's window and the replica skew put the offset off centre.
      - high
      - Centre the window within 2 ps at every corner, with 6.4 GHz feedback.
-     - Rows pd_window_centre and pd_sign at tt, ss and ff. The detector before its clock delay gave
-       6.8 ps at tt on the same bench. The lock rows have not been run again.
+     - Rows pd_window_centre and pd_sign at tt, ss and ff, and the planted slip pd_clock_undelayed,
+       which clocks the flops ahead of the delay (centre 6.1 ps at tt). The lock rows have not been
+       run again.
    * - 17
      - Deterministic jitter is measured against a fitted line, which hides a frequency error.
      - high

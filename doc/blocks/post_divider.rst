@@ -214,8 +214,9 @@ clk_out rise / fall (10 to 90 %, 20 fF)  20.6 / 17.0 ps       out_buffer
 
 The replica skew is clk_out's rising edge minus (fb_pd's rising edge minus the
 ref_in to ref_pd delay) for the same dl_out edge. A negative value means the
-replica is slow, so the loop would place clk_out 1.5 ps early. The budget for
-replica and reference buffer mismatch is 8 ps.
+replica is slow, so the loop would place clk_out 1.5 ps early. At ss the same
+bench gives -3.88 ps. The budget for replica and reference buffer mismatch is
+8 ps.
 
 The gate test switches gate off and on twice in each ratio, at phases not
 related to dl_out. A runt is a clk_out pulse that crosses 10 % of the supply
