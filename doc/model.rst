@@ -120,9 +120,11 @@ divider                  25.51     34.89     17.66
 These runs were made before the detector's clock delay. The window then sat off zero towards an
 early feedback at every corner, so the controller held fb_pd between 4.8 ps (ff) and 10.7 ps (ss)
 before ref_pd. The detector now takes a delayed clock, and the pd bench, which shares this deck,
-puts the centre at -0.8, -0.7 and -1.2 ps at tt, ss and ff. The model bench has not been run again
-since, so the window rows above are the old detector's. The window is still about 1.5 elements
-wide. The centre is measured between ref_pd and fb_pd only, so calibration, which compares dl_out
+puts the centre at -0.8, -0.7 and -1.2 ps at tt, ss and ff. The model bench was run again at tt
+only. There it fits a window of -8.90 to +7.63 ps (centre -0.64 ps), every other fitted value is
+unchanged to 0.01 ps, relock takes 6.75 µs up and 4.57 µs down, and the 20 µs hold keeps lock. The
+window rows above are the old detector's, and ss and ff were not run again. The window is still
+about 1.5 elements wide. The centre is measured between ref_pd and fb_pd only, so calibration, which compares dl_out
 with dl_ref, keeps the measured width centred on zero.
 
 Runs and figures
