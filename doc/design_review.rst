@@ -203,7 +203,7 @@ plan.
      - Centre the window within 2 ps at every corner, with 6.4 GHz feedback.
      - Rows pd_window_centre and pd_sign at tt, ss and ff, and the planted slip pd_clock_undelayed,
        which clocks the flops ahead of the delay (centre 6.1 ps at tt). The lock run at ss, which
-       failed its sign check before, now passes.
+       failed its sign check before, now passes, and so does the one at tt.
    * - 17
      - Deterministic jitter is measured against a fitted line, which hides a frequency error.
      - high
