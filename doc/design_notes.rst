@@ -382,14 +382,14 @@ still off centre in that run (see Window off centre above), and no wrap falls in
 ten-cycle run starts 14.6 ps late, steps from tap 20 to 19 and 18 two cycles apart (2.6 ps, then -6.2 ps), and
 holds at -5.5 to -6.2 ps, a correction of the right sign each time.
 
-With the detector's clock delay in, the ten-cycle run was run again at tt and ss (``signoff sim``
-of lock). At tt fb_pd starts 16.0 ps behind ref_pd, one step from tap 20 to 19 leaves it 4.0 ps
-behind, inside the window, and it drifts to 5.4 ps behind by the last edge. Before the change a
-start 14.6 ps behind took two steps, because the window's low edge sat at -1.4 ps. The run reports
-an offset of +3.2 ps and 12.7 ps peak-to-peak, against -5.8 ps and 21.5 ps in the clean-clone run.
-At ss fb_pd starts 22.5 ps behind ref_pd (1.10 elements), the controller steps from tap 20 to 19
-once, and fb_pd then sits 2.7 ps behind. The DCO's residual of about 340 ppm walks it early by 0.85
-ps a cycle, to 5.6 ps ahead at the last edge, still inside the window, so no second step comes.
-clk_out runs 3.9 ps earlier than that skew alone would put it, which is the replica skew (pending
-item replica_skew). The run reports one correction of the right sign, an offset of -5.0 ps and 26.4
-ps peak-to-peak, against -21.7 ps and 39.8 ps in the clean-clone run.
+With the detector's clock delay in, the ten-cycle run was run again at tt and ss (``signoff sim`` of
+lock). At tt fb_pd starts 16.0 ps behind ref_pd, one step from tap 20 to 19 leaves it 4.0 ps behind,
+inside the window, and it drifts to 5.4 ps behind by the last edge. Before the change the tt run,
+started 14.6 ps late at clk_out, took two steps, because the window's low edge sat at -1.4 ps. The
+run reports an offset of +3.2 ps and 12.7 ps peak-to-peak, against -5.8 ps and 21.5 ps in the
+clean-clone run. At ss fb_pd starts 22.5 ps behind ref_pd (1.10 elements), the controller steps from
+tap 20 to 19 once, and fb_pd then sits 2.7 ps behind. The DCO's residual of about 340 ppm walks it
+early by 0.85 ps a cycle, to 5.6 ps ahead at the last edge, still inside the window, so no second
+step comes. clk_out runs 3.9 ps earlier than that skew alone would put it, which is the replica skew
+(pending item replica_skew). The run reports one correction of the right sign, an offset of -5.0 ps
+and 26.4 ps peak-to-peak, against -21.7 ps and 39.8 ps in the clean-clone run.
