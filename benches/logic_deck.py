@@ -47,5 +47,6 @@ def logic_lines(boot_start=BOOT_START):
 
 
 def write_presets(folder, presets, n, ratio_code):
-    values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], n, ratio_code)
+    values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], n, ratio_code,
+              presets.get("fraction", 0))
     (folder / "corvale_presets.txt").write_text(" ".join(map(str, values)) + "\n")

@@ -21,18 +21,23 @@ REF_PERIOD = 2.5e-9
 N, RATIO_CODE, DIVIDE = 16, 0, 1
 TARGET_HZ = N / REF_PERIOD
 ELEMENTS = 40
-START_TAP = 20
+PROBE_TAP = 20
 BRIDGE_RISE = "15p"
 
 SETTINGS = {
-    # reference start, phase error in elements, reference cycles after the first reference edge
-    "settle": {"ref_start": 4e-9, "error": 1.5, "cycles": 66, "step": "3p"},
-    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p"},
+    # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
+    # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
+    # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
+    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "step": "3p", "drift": 0.2, "tap": None, "wrap": 1},
+    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p", "drift": 0.0, "tap": 0, "wrap": -1},
 }
 # The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
 CODES_SETTLED = 2.3e-9
 SETTLE_WINDOW = 16
 LOCK_CYCLES = 10
+# Reference cycle in the middle of the settling window (lock flag at cycle 38, window 39 to 54),
+# where the drift should carry the tap past the top of the line
+SETTLE_WRAP_CYCLE = 47
 
 
 class LoopError(RuntimeError):
@@ -282,7 +287,46 @@ def codes_at(wave, times):
     return counts[0], ELEMENTS - counts[1]
 
 
-def analyse_settle(wave, ref_first, vdd, figures):
+def wraps(sel, turn, m):
+    """Wraps up and down between settled codes: a change of more than M / 2 taps. A wrap from the
+    top of the line moves the tap down by M - 1 and adds one element of delay, so it counts as up."""
+    settled = [index for index in range(len(sel)) if sel[index] == turn[index]]
+    up = down = 0
+    for first, second in zip(settled, settled[1:]):
+        change = int(sel[second] - sel[first])
+        if change < -m / 2:
+            up += 1
+        elif change > m / 2:
+            down += 1
+    return up, down
+
+
+def wrap_check(wave, ref, m, wrap, figures):
+    """The wrap that the window must hold, from the settled codes at its reference edges."""
+    sel, turn = codes_at(wave, ref)
+    figures["wraps_up"], figures["wraps_down"] = wraps(sel, turn, m)
+    wanted = "wraps_up" if wrap > 0 else "wraps_down"
+    if figures[wanted] == 0:
+        print(f"no wrap {'up' if wrap > 0 else 'down'} in the window (taps {sel.tolist()})")
+        return False
+    return True
+
+
+def edge_check(out, ref, figures):
+    """Output edges in windows of two reference cycles, shifted by half an output period so that
+    an aligned output edge never sits on a window edge."""
+    period = DIVIDE / TARGET_HZ
+    counts = timing.edge_counts(out, ref[::2] + 0.5 * period)
+    expected = 2 * N // DIVIDE
+    figures["edges_lost"] = int(np.sum(np.clip(expected - counts, 0, None)))
+    figures["edges_added"] = int(np.sum(np.clip(counts - expected, 0, None)))
+    if np.any(counts != expected):
+        print(f"edge counts per two reference cycles {counts.tolist()}, expected {expected}")
+        return False
+    return True
+
+
+def analyse_settle(wave, ref_first, vdd, figures, m, wrap):
     out = edges_of(wave, "v(clk_out)", vdd / 2)
     ref = edges_of(wave, "v(ref_in)", vdd / 2)
     ref = ref[ref > ref_first - 50e-12]
@@ -294,9 +338,9 @@ def analyse_settle(wave, ref_first, vdd, figures):
     lock_time = rises[0]
     figures["lock_cycle"] = int(np.searchsorted(ref, lock_time))
     after = ref[ref > lock_time]
-    if len(after) < SETTLE_WINDOW:
+    if len(after) < SETTLE_WINDOW + 1:
         print(f"the lock flag rose at {lock_time * 1e9:.2f} ns, {len(after)} reference cycles before the end, "
-              f"fewer than {SETTLE_WINDOW}")
+              f"fewer than {SETTLE_WINDOW + 1}")
         return 0
     if np.any(falls > lock_time):
         print(f"the lock flag fell again at {falls[falls > lock_time][0] * 1e9:.2f} ns")
@@ -306,10 +350,13 @@ def analyse_settle(wave, ref_first, vdd, figures):
     in_window = out[(out >= span[0] - 0.5 * period) & (out <= span[-1] + 0.5 * period)]
     figures["offset_ps"] = timing.mean_offset(in_window, span, period=period) * 1e12
     figures["dj_pp_ps"] = timing.dj_pp(in_window, period, span) * 1e12
-    return 1
+    good = edge_check(out, after[:SETTLE_WINDOW + 1], figures)
+    if wrap is not None:
+        good &= wrap_check(wave, after[:SETTLE_WINDOW + 1], m, wrap, figures)
+    return int(good)
 
 
-def analyse_lock(wave, vdd, element, figures):
+def analyse_lock(wave, vdd, element, figures, m, wrap):
     out = edges_of(wave, "v(clk_out)", vdd / 2)
     ref = edges_of(wave, "v(ref_in)", vdd / 2)
     opened = edges_of(wave, "v(gate)", vdd / 2)
@@ -321,20 +368,13 @@ def analyse_lock(wave, vdd, element, figures):
         raise LoopError(f"only {len(ref)} reference edges after the gate opened, need {LOCK_CYCLES + 1}")
     ref = ref[:LOCK_CYCLES + 1]
     period = DIVIDE / TARGET_HZ
-
-    # Windows of two reference cycles, shifted by half an output period so that an aligned
-    # output edge never sits on a window edge
-    counts = timing.edge_counts(out, ref[::2] + 0.5 * period)
-    expected = 2 * N // DIVIDE
     offsets = timing.offsets(out, ref, period=period)
-    good = True
-    if np.any(counts != expected):
-        print(f"edge counts per two reference cycles {counts.tolist()}, expected {expected}")
-        good = False
+    good = edge_check(out, ref, figures)
 
     # A correction is a change of the settled tap between reference edges where make and
-    # break agree. Its sign is right when the tap moves against the offset (an early output,
-    # negative offset, needs more delay) and the output edge moves the same way as the tap.
+    # break agree, a wrap counted as the one element that it adds or removes. Its sign is right
+    # when the tap moves against the offset (an early output, negative offset, needs more delay)
+    # and the output edge moves the same way as the tap.
     sel, turn = codes_at(wave, ref)
     settled = [index for index in range(len(ref)) if sel[index] == turn[index]]
     corrections = [(first, second) for first, second in zip(settled, settled[1:]) if sel[second] != sel[first]]
@@ -343,12 +383,18 @@ def analyse_lock(wave, vdd, element, figures):
         print("no correction in the run")
         good = False
     for first, second in corrections:
-        step = sel[second] - sel[first]
+        step = int(sel[second] - sel[first])
+        if step > m / 2:
+            step -= m
+        elif step < -m / 2:
+            step += m
         before, after = offsets[first], offsets[second]
         if np.sign(step) != -np.sign(before) or np.sign(after - before) != np.sign(step):
             print(f"correction between reference edges {first} and {second}: tap {sel[first]} to {sel[second]}, "
                   f"offset {before * 1e12:.1f} ps to {after * 1e12:.1f} ps")
             good = False
+    if wrap is not None:
+        good &= wrap_check(wave, ref, m, wrap, figures)
     last = corrections[-1][1] if corrections else 0
     figures["offset_ps"] = float(np.mean(offsets[last:])) * 1e12
     figures["start_error_elements"] = offsets[0] / element
@@ -387,7 +433,6 @@ def main():
     # The DCO's own edges give the period, because a 3 ps step puts half a picosecond of
     # scatter on single fb_pd periods after the delay line.
     start = settings["ref_start"]
-    error = settings["error"]
 
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
@@ -404,38 +449,54 @@ def main():
             raise LoopError(f"dco_dl has {len(dco)} edges between the preset load and the reference")
         return found, (dco[-1] - dco[0]) / (len(dco) - 1), wave
 
-    _, in_loop, _ = replica_edges(START_TAP, "trim")
+    _, in_loop, _ = replica_edges(PROBE_TAP, "trim")
     gain = fit["slope"] + 2 * fit["curve"] * fit["fine"]
     trimmed = int(np.clip(round(fit["fine"] + (1 / TARGET_HZ - in_loop) / gain), 0, 511))
     figures["fine_trim"] = trimmed - fit["fine"]
     fit["fine"] = trimmed
-    figures["fine"] = trimmed
 
-    low_tap = START_TAP - int(np.ceil(error))
+    # Element, period and buffer delay at the trimmed code, from two taps two elements apart
+    base = settings["tap"] if settings["tap"] is not None else PROBE_TAP
+    start_tap = base
     edges, periods, buffer_delays = {}, [], []
-    for tap in (START_TAP, low_tap, low_tap + 1):
+    for tap in (base, base + 2):
         edges[tap], dco_period, wave = replica_edges(tap, f"phase_tap{tap}")
         periods.append(dco_period)
         buffer_delays.append(edges_of(wave, "v(ref_pd)", vdd / 2)[-1] - edges_of(wave, "v(ref_in)", vdd / 2)[-1])
     period = float(np.mean(periods))
     figures["dco_loop_ppm"] = (1 / period / TARGET_HZ - 1) * 1e6
     # The two last edges may come from neighbouring DCO edges; the added delay is under one period
-    element = np.mod(edges[START_TAP][-1] - edges[low_tap][-1], period) / (START_TAP - low_tap)
+    element = np.mod(edges[base + 2][-1] - edges[base][-1], period) / 2
     if element <= 0:
-        raise LoopError(f"tap {START_TAP} is not later than tap {low_tap} ({element * 1e12:.1f} ps per element)")
+        raise LoopError(f"tap {base + 2} is not later than tap {base} ({element * 1e12:.1f} ps per element)")
     figures["element_ps"] = element * 1e12
     elements_per_period = int(round(period / element))
     figures["m"] = elements_per_period
 
-    # Reference edge that puts ref_pd where fb_pd would sit 'error' elements earlier than at the start tap
-    if error == int(error):
-        aligned = edges[START_TAP - int(error)][-1]
-    else:
-        aligned = edges[START_TAP][-1] - error * element
+    # Fine code with its fraction: on target for lock, and for settle offset so that fb_pd walks
+    # early by the drift, which carries the tap over the top of the line inside the window.
+    # A zero fraction is moved to 1/16 so that the modulator toggles the fine LSB.
+    drift = settings["drift"] * element
+    code = trimmed + (1 / TARGET_HZ - period - drift / N) / gain
+    sixteenths = int(np.clip(round(code * 16), 16, 511 * 16))
+    if sixteenths % 16 == 0:
+        sixteenths += 1
+    fine, fraction = divmod(sixteenths, 16)
+    figures["fine"], figures["fraction"] = fine, fraction
+    figures["drift_elements"] = N * (1 / TARGET_HZ - (period + gain * (sixteenths / 16 - trimmed))) / element
+    if settings["tap"] is None:
+        start_tap = int(round(ELEMENTS - 0.5 + settings["error"] - figures["drift_elements"] * SETTLE_WRAP_CYCLE))
+        if not 2 <= start_tap <= ELEMENTS - 3:
+            raise LoopError(f"a drift of {figures['drift_elements']:.3f} elements a cycle puts the start tap at {start_tap}")
+    figures["start_tap"] = start_tap
+
+    # Reference edge that puts ref_pd 'error' elements before fb_pd at the start tap (early
+    # feedback for a negative error); edges outside the probed taps follow the measured element
+    aligned = edges[base][-1] + (start_tap - base) * element - settings["error"] * element
     aligned -= float(np.mean(buffer_delays))
     ref_first = aligned + np.ceil((start - aligned) / period) * period
 
-    presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
+    presets = dict(coarse=fit["coarse"], fine=fine, fraction=fraction, tap=start_tap, m=elements_per_period, gear=3)
     stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
     write_presets(folder, presets, N, RATIO_CODE)
     text = deck(kind, presets, fit, ref_first, stop)
@@ -455,9 +516,9 @@ def main():
 
     wave = waveform.read_wrdata(folder / "wave.txt")
     if kind == "settle":
-        figures["locked"] = analyse_settle(wave, ref_first, vdd, figures)
+        figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, elements_per_period, settings["wrap"])
     else:
-        figures["locked"] = analyse_lock(wave, vdd, element, figures)
+        figures["locked"] = analyse_lock(wave, vdd, element, figures, elements_per_period, settings["wrap"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

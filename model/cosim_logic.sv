@@ -2,7 +2,7 @@
 //
 // Ports stay at 32 bits or fewer because the shim tests bits with (1 << i).
 // The presets come from corvale_presets.txt in the simulator's working folder,
-// one line "coarse fine delay m gear n ratio" in decimal, and the wrapper
+// one line "coarse fine delay m gear n ratio [fraction]" in decimal, and the wrapper
 // writes them through the register port on a boot clock, ten pulses on
 // ana_in[0] that are ORed into the reference before it starts. The last pulse
 // writes CTRL with enable, start and preset, so the first reference edge is the
@@ -38,6 +38,7 @@ module cosim_logic (
 
   logic [3:0]  preset_coarse;
   logic [8:0]  preset_fine;
+  logic [3:0]  preset_fraction;
   logic [5:0]  preset_delay;
   logic [5:0]  preset_m;
   logic [4:0]  n;
@@ -62,7 +63,7 @@ module cosim_logic (
   // A missing or short file stops the run, so a deck never runs on defaults.
   initial begin
     int fd, count;
-    int coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in;
+    int coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in, fraction_in;
 
     fd = $fopen("corvale_presets.txt", "r");
     if (fd == 0) begin
@@ -70,31 +71,35 @@ module cosim_logic (
       $fatal(1, "cosim_logic: presets file missing");
     end
 
-    count = $fscanf(fd, "%d %d %d %d %d %d %d", coarse_in, fine_in, delay_in, m_in, gear_in,
-                    n_in, ratio_in);
+    // The fine code's fraction in 1/16 LSB is optional and defaults to zero
+    fraction_in = 0;
+    count = $fscanf(fd, "%d %d %d %d %d %d %d %d", coarse_in, fine_in, delay_in, m_in, gear_in,
+                    n_in, ratio_in, fraction_in);
     $fclose(fd);
-    if (count != 7) begin
-      $display("cosim_logic: corvale_presets.txt must hold coarse fine delay m gear n ratio");
+    if (count != 7 && count != 8) begin
+      $display("cosim_logic: corvale_presets.txt must hold coarse fine delay m gear n ratio [fraction]");
       $fatal(1, "cosim_logic: presets file unreadable");
     end
 
     // A preset start always runs in gear index 3 (1 LSB), so the file must say so
     if (coarse_in < 0 || coarse_in > 15 || fine_in < 0 || fine_in > 511 || delay_in < 0 ||
         delay_in > 39 || m_in < 1 || m_in > 39 || gear_in != PresetGear || n_in < 10 ||
-        n_in > 16 || n_in % 2 != 0 || ratio_in < 0 || ratio_in > 2) begin
-      $display("cosim_logic: preset out of range: %0d %0d %0d %0d %0d %0d %0d", coarse_in,
-               fine_in, delay_in, m_in, gear_in, n_in, ratio_in);
+        n_in > 16 || n_in % 2 != 0 || ratio_in < 0 || ratio_in > 2 || fraction_in < 0 ||
+        fraction_in > 15) begin
+      $display("cosim_logic: preset out of range: %0d %0d %0d %0d %0d %0d %0d %0d", coarse_in,
+               fine_in, delay_in, m_in, gear_in, n_in, ratio_in, fraction_in);
       $fatal(1, "cosim_logic: presets out of range");
     end
 
     preset_coarse = 4'(coarse_in);
     preset_fine   = 9'(fine_in);
+    preset_fraction = 4'(fraction_in);
     preset_delay  = 6'(delay_in);
     preset_m      = 6'(m_in);
     n             = 5'(n_in);
     ratio         = 2'(ratio_in);
-    $display("cosim_logic: presets coarse %0d fine %0d delay %0d m %0d gear %0d n %0d ratio %0d",
-             coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in);
+    $display("cosim_logic: presets coarse %0d fine %0d fraction %0d delay %0d m %0d gear %0d n %0d ratio %0d",
+             coarse_in, fine_in, fraction_in, delay_in, m_in, gear_in, n_in, ratio_in);
   end
 
   // Boot writes
@@ -125,7 +130,7 @@ module cosim_logic (
       end
       5'd4: begin
         addr  = 3'd4;
-        wdata = {3'd0, preset_fine, 4'd0};
+        wdata = {3'd0, preset_fine, preset_fraction};
       end
       5'd5: begin
         addr  = 3'd0;
