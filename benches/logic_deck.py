@@ -48,5 +48,5 @@ def logic_lines(boot_start=BOOT_START):
 
 def write_presets(folder, presets, n, ratio_code):
     values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], n, ratio_code,
-              presets.get("fraction", 0))
+              presets["fraction"])
     (folder / "corvale_presets.txt").write_text(" ".join(map(str, values)) + "\n")

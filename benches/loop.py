@@ -435,7 +435,7 @@ def main():
     start = settings["ref_start"]
 
     def replica_edges(tap, name):
-        presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
+        presets = dict(coarse=fit["coarse"], fine=fit["fine"], fraction=0, tap=tap, m=20, gear=3)
         write_presets(folder, presets, N, RATIO_CODE)
         ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
         wave = waveform.read_wrdata(folder / "wave.txt")

@@ -5,7 +5,7 @@ LOGIC_RTL := rtl/corvale_regs.sv rtl/corvale_sequencer.sv rtl/corvale_fb_counter
   rtl/corvale_tap_apply.sv rtl/corvale_calibration.sv rtl/corvale_m_track.sv \
   rtl/corvale_count_check.sv rtl/corvale_lock_detect.sv rtl/corvale_logic.sv
 LOGIC_DIR := $(BUILD)/logic
-LOGIC_SMOKE_PRESETS := 5 300 37 20 3 14 1
+LOGIC_SMOKE_PRESETS := 5 300 37 20 3 14 1 0
 
 .PHONY: logic-cosim logic-smoke
 

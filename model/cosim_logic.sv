@@ -2,9 +2,9 @@
 //
 // Ports stay at 32 bits or fewer because the shim tests bits with (1 << i).
 // The presets come from corvale_presets.txt in the simulator's working folder,
-// one line "coarse fine delay m gear n ratio [fraction]" in decimal, and the wrapper
-// writes them through the register port on a boot clock, ten pulses on
-// ana_in[0] that are ORed into the reference before it starts. The last pulse
+// one line "coarse fine delay m gear n ratio fraction" in decimal (the fine code's
+// fraction in 1/16 LSB), and the wrapper writes them through the register port on a
+// boot clock, ten pulses on ana_in[0] that are ORed into the reference before it starts. The last pulse
 // writes CTRL with enable, start and preset, so the first reference edge is the
 // first edge after start.
 //
@@ -71,13 +71,11 @@ module cosim_logic (
       $fatal(1, "cosim_logic: presets file missing");
     end
 
-    // The fine code's fraction in 1/16 LSB is optional and defaults to zero
-    fraction_in = 0;
     count = $fscanf(fd, "%d %d %d %d %d %d %d %d", coarse_in, fine_in, delay_in, m_in, gear_in,
                     n_in, ratio_in, fraction_in);
     $fclose(fd);
-    if (count != 7 && count != 8) begin
-      $display("cosim_logic: corvale_presets.txt must hold coarse fine delay m gear n ratio [fraction]");
+    if (count != 8) begin
+      $display("cosim_logic: corvale_presets.txt must hold coarse fine delay m gear n ratio fraction");
       $fatal(1, "cosim_logic: presets file unreadable");
     end
 
