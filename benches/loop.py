@@ -28,9 +28,17 @@ SETTINGS = {
     # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
     # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
     # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
-    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "step": "3p", "drift": 0.2, "tap": None, "wrap": 1},
-    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p", "drift": 0.0, "tap": 0, "wrap": -1},
+    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "drift": 0.2, "tap": None, "wrap": 1},
+    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1},
 }
+# Step ceiling by process. At ff and -40 C a 3 ps step lets one Newton attempt of the device
+# model return NaN across an edge (known traps), so the fast corner takes 2 ps.
+STEPS = {"settle": {"ff": "2p"}, "lock": {}}
+DEFAULT_STEPS = {"settle": "3p", "lock": "2p"}
+
+
+def step_of(kind):
+    return STEPS[kind].get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS[kind])
 # The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
 CODES_SETTLED = 2.3e-9
 SETTLE_WINDOW = 16
@@ -181,7 +189,7 @@ def whole_steps(stop, step):
 
 
 def deck(kind, presets, fit, ref_first, stop):
-    step = SETTINGS[kind]["step"]
+    step = step_of(kind)
     lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -506,7 +514,7 @@ def main():
     if kind == "lock":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
     figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
-    ceiling = float(settings["step"].rstrip("p")) * 1e-12
+    ceiling = float(step_of(kind).rstrip("p")) * 1e-12
     figures["cpu_estimate_minutes"] = figures["devices"] * stop / ceiling * 4.5 * 14e-6 / 60
 
     before = ngspice.cpu_minutes()
