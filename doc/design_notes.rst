@@ -61,9 +61,11 @@ Decks aborted with undefined ``cwire``, since the signoff header sets only ``vdd
 ``cap_scale`` and ``res_scale``. The sweep decks now set the defaults before including the
 header, and a later ``.param`` wins in ngspice.
 
-With a 2 ps step the fast corner at -40 °C stopped with "Timestep too small" at node ``vdd``
-at random times, with every option we tried (gear, reltol 1e-4, trtol, abstol, rshunt,
-gmin). With a 1 ps step it runs, so the sweep uses 1 ps.
+With a 2 ps step the fast corner at -40 °C stopped with "Timestep too small" at random times,
+with every option we tried (gear, reltol 1e-4, trtol, abstol, rshunt, gmin). The message names
+``vdd``, but that is only the first node not held by a source. The cause is a NaN that one Newton
+attempt of the BSIM-CMG model returns across a fast edge, after which every retry fails. With a
+1 ps step it runs, so the sweep uses 1 ps.
 
 The first sizing (340-fin ring, 82.8 fF coarse LSB) gave 5.5 to 5.6 mW at tt, over the 5.5 mW
 budget, and 4.01 GHz at ff and -40 °C with everything in, over the 3.90 GHz limit. The tuning
