@@ -319,6 +319,30 @@ precharged second stage is still high when the clock rises and run feeds back
 into its own input gate. The two flops on the dl_out side of the restart are
 now static master-slave flops.
 
+NaN at ff and -40 °C in the closed-loop decks. Both decks stopped at ff with "Timestep too
+small", and the message names whatever node comes first without a source (``vdd``, ``en``). We
+took the failures apart by cutting blocks out of the settling deck's trim run at its 3 ps step.
+The run passed with the delay line's zero-code replica or its output stage removed, and the part
+at fault was ``dl_load``, the dummy that gives ``dl_ref`` the post-divider's input load. It was a
+23-fin inverter whose output drove nothing but its wire, so it made sub-picosecond edges on about
+0.1 fF, which is the case the known traps describe. ``dl_load`` is now the same 23 fins as gate
+capacitors with their drains on the rails. With it the deck powers up at ff, the trim runs pass at
+3 ps (settle) and 2 ps (lock), and the load on ``dl_ref`` keeps its gate area but loses the small
+Miller part of a switching inverter.
+
+That was not the only one. Attempts recorded at ff and -40 °C, each from ``signoff sim`` at ff in a
+worktree of this tree:
+
+- settling run at a 3 ps step: the main run stopped 0.35 ns after the first reference edge
+  (4.43 ns), with no node named.
+- ten-cycle run at a 2 ps step: stopped at 17.8 ns, "trouble with node ven#branch", with the tap
+  at 20 and no fraction on the fine code.
+- ten-cycle run at a 1 ps step: stopped at 10.3 ns, same message. A dump of every node over the
+  last 0.4 ns shows the fine-LSB switch nodes of the DCO (``sw1_fine0``, ``sw2_fine0``) swinging
+  from -0.21 to +0.31 V while the modulator toggles the LSB, and the dynamic nodes of the
+  post-divider 0.14 V above the supply, as expected for those nodes. None of them is proven to be
+  the one.
+
 Reading the runs
 ----------------
 
