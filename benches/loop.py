@@ -28,7 +28,7 @@ SETTINGS = {
     # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
     # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
     # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
-    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "drift": 0.2, "tap": None, "wrap": 1},
+    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "drift": 0.15, "tap": None, "wrap": 1},
     "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1},
 }
 # Step ceiling by process. At ff and -40 C a 3 ps step lets one Newton attempt of the device
