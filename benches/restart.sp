@@ -1,4 +1,4 @@
-post-divider restart: first output edge after restart at divide by 2 and 4, ref_pd at both ends of the detector window
+post-divider restart: first output edge after restart at divide by 2 and 4, 6.4 and 4.0 GHz, ref_pd beyond both ends of the detector window
 
 .param cwire=0.15f
 .param period=156.25p
@@ -10,7 +10,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
-* dl_out: 6.4 GHz through the last element's return NAND (stood for by a 2-fin inverter) and the line's output stage
+* dl_out: 6.4 or 4.0 GHz through the last element's return NAND (stood for by a 2-fin inverter) and the line's output stage
 vdl dl_src 0 pulse({vdd} 0 40p 20p 20p {period/2-20p} {period})
 rdl dl_src dl_in 50
 Ndl_p dl_ret dl_in vdd vdd pmos_lvt l=20n nfin=2
@@ -74,26 +74,8 @@ xclk ref_clk vdd 0 clock_input
 
 .control
 set num_threads=1
-let dco = 156.25e-12
-let stop_time = 8.8e-9
 save v(ref_in) v(ref_pd) v(fb_pd) v(dl_out) v(clk_out) v(restart) v(xdut.run) v(vdd)
 + v(xdut.xrestart.start_b) v(xdut.xrestart.dl_ck)
-
-* place ref_pd: fb_pd's edge and the ref_src to ref_pd delay, from a short first run
-tran 1p 1.1n 0 1p uic
-let half = v(vdd)[length(time)-1]/2
-let fb_edge = -1
-let pd_edge = -1
-meas tran fb_edge when v(fb_pd)=$&half rise=1 td=650p
-meas tran pd_edge when v(ref_pd)=$&half rise=1 td=600p
-if fb_edge < 0 or pd_edge < 0
-  echo "restart: no fb_pd or ref_pd edge in the placing run"
-  quit 1
-end
-let ref_path = pd_edge - 700e-12
-set fb_edge = "$&fb_edge"
-set ref_path = "$&ref_path"
-destroy all
 
 set edge_errors = 0
 set worst_offset = 0
@@ -101,162 +83,201 @@ set worst_setup = 1
 set worst_hold = 1
 set worst_early = 1
 set worst_late = 1
-foreach divide 2 4
-  if $divide = 2
-    alterparam r1 = 0
-    alterparam r0 = 1
-  else
-    alterparam r1 = 1
-    alterparam r0 = 0
+
+* ref_pd is placed 15 ps before and 25 ps after fb_pd. That is beyond both ends of the window
+* that the model measures with 6.4 GHz feedback at every corner (widest at ss, -0.6 to +22.0 ps),
+* and beyond a window of 1.5 ss elements centred on zero.
+foreach ghz 6.4 4.0
+  let dco = 1e-9/$ghz
+  let stop_time = 8.8e-9
+  set tag_ghz = mhz6400
+  if dco > 200e-12
+    set tag_ghz = mhz4000
+    * one more nanosecond, so that divide by 4 shows an edge after restart falls
+    let stop_time = 9.8e-9
   end
-  foreach place -15 15
-    if $place = -15
-      set tag = lead15
-    end
-    if $place = 15
-      set tag = lag15
-    end
-    let td_new = $fb_edge + $place*1e-12 - $ref_path
-    alterparam ref_td = $&td_new
-    reset
-    tran 1p $&stop_time 0 1p uic
-    if time[length(time)-1] < stop_time - 1e-12
-      echo "restart: run ended early"
-      quit 1
-    end
-    let out_period = $divide*dco
-    let half = v(vdd)[length(time)-1]/2
-    let low = 0.1*v(vdd)[length(time)-1]
+  alterparam period = $&dco
+  let ratio_n = 2.5e-9/dco
+  let due = 2*ratio_n + 4
 
-    * placement reached, reference edge and the release of run at the second slot
-    let ref_edge = -1
-    let pd_rise = -1
-    let fb_rise = -1
-    let release = -1
-    meas tran ref_edge when v(ref_in)=$&half rise=1
-    meas tran pd_rise when v(ref_pd)=$&half rise=1
-    let search = pd_rise - 0.5*dco
-    meas tran fb_rise when v(fb_pd)=$&half rise=1 td=$&search
-    let slot_search = ref_edge + 3.75e-9
-    meas tran release when v(xdut.run)=$&half rise=1 td=$&slot_search
-    if ref_edge < 0 or pd_rise < 0 or fb_rise < 0 or release < 0
-      echo "restart: reference, fb_pd or run edge missing"
-      quit 1
-    end
-    let placed = (pd_rise - fb_rise)/1e-12
+  * place ref_pd: fb_pd's edge and the ref_src to ref_pd delay, from a short first run
+  alterparam ref_td = 700p
+  reset
+  tran 1p 1.1n 0 1p uic
+  let half = v(vdd)[length(time)-1]/2
+  let fb_edge = -1
+  let pd_edge = -1
+  meas tran fb_edge when v(fb_pd)=$&half rise=1 td=650p
+  meas tran pd_edge when v(ref_pd)=$&half rise=1 td=600p
+  if fb_edge < 0 or pd_edge < 0
+    echo "restart: no fb_pd or ref_pd edge in the placing run at $ghz GHz"
+    quit 1
+  end
+  let ref_path = pd_edge - 700e-12
+  set fb_edge = "$&fb_edge"
+  set ref_path = "$&ref_path"
+  destroy all
 
-    * run against the dl_out edges on either side
-    let next_in = -1
-    let prev_in = -1
-    meas tran next_in when v(dl_out)=$&half rise=1 td=$&release
-    let search = release - dco
-    meas tran prev_in when v(dl_out)=$&half rise=1 td=$&search
-    if next_in < 0 or prev_in < 0
-      echo "restart: no dl_out edge around run"
-      quit 1
+  foreach divide 2 4
+    if $divide = 2
+      alterparam r1 = 0
+      alterparam r0 = 1
+    else
+      alterparam r1 = 1
+      alterparam r0 = 0
     end
-    if prev_in > release
-      let prev_in = prev_in - dco
-    end
-    let setup = (next_in - release)/1e-12
-    let hold = (release - prev_in)/1e-12
-
-    * the second slot against the start flop's clock edges on either side
-    let pulse = -1
-    let take = -1
-    meas tran pulse when v(xdut.xrestart.start_b)=$&half fall=1 td=$&slot_search
-    meas tran take when v(xdut.xrestart.dl_ck)=$&half rise=1 td=$&pulse
-    if pulse < 0 or take < 0
-      echo "restart: no edge pulse or start clock edge"
-      quit 1
-    end
-    let late_margin = (take - pulse)/1e-12
-    let early_margin = (pulse - take + dco)/1e-12
-
-    * clk_out from 0.3 ns, once the supply is up: nothing until four DCO periods after the third
-    * reference edge, then one edge each output period to the end, through the fall of restart,
-    * and no short pulse
-    let errors = 0
-    let first = -1
-    let after = -1
-    let previous = -1
-    let cursor = 300e-12
-    let count = 0
-    while cursor < stop_time
-      let edge = -1
-      meas tran edge when v(clk_out)=$&half rise=1 td=$&cursor
-      if edge < 0
-        break
+    foreach place -15 25
+      if $place = -15
+        set tag = lead15
       end
-      let fall = -1
-      meas tran fall when v(clk_out)=$&half fall=1 td=$&edge
-      if fall > 0 and fall - edge < 0.4*out_period
+      if $place = 25
+        set tag = lag25
+      end
+      let td_new = $fb_edge + $place*1e-12 - $ref_path
+      alterparam ref_td = $&td_new
+      reset
+      tran 1p $&stop_time 0 1p uic
+      if time[length(time)-1] < stop_time - 1e-12
+        echo "restart: run ended early"
+        quit 1
+      end
+      let out_period = $divide*dco
+      let half = v(vdd)[length(time)-1]/2
+      let low = 0.1*v(vdd)[length(time)-1]
+
+      * placement reached, reference edge and the release of run at the second slot
+      let ref_edge = -1
+      let pd_rise = -1
+      let fb_rise = -1
+      let release = -1
+      meas tran ref_edge when v(ref_in)=$&half rise=1
+      meas tran pd_rise when v(ref_pd)=$&half rise=1
+      let search = pd_rise - 0.5*dco
+      meas tran fb_rise when v(fb_pd)=$&half rise=1 td=$&search
+      let slot_search = ref_edge + 3.75e-9
+      meas tran release when v(xdut.run)=$&half rise=1 td=$&slot_search
+      if ref_edge < 0 or pd_rise < 0 or fb_rise < 0 or release < 0
+        echo "restart: reference, fb_pd or run edge missing"
+        quit 1
+      end
+      let placed = (pd_rise - fb_rise)/1e-12
+
+      * run against the dl_out edges on either side
+      let next_in = -1
+      let prev_in = -1
+      meas tran next_in when v(dl_out)=$&half rise=1 td=$&release
+      let search = release - dco
+      meas tran prev_in when v(dl_out)=$&half rise=1 td=$&search
+      if next_in < 0 or prev_in < 0
+        echo "restart: no dl_out edge around run"
+        quit 1
+      end
+      if prev_in > release
+        let prev_in = prev_in - dco
+      end
+      let setup = (next_in - release)/1e-12
+      let hold = (release - prev_in)/1e-12
+
+      * the second slot against the start flop's clock edges on either side
+      let pulse = -1
+      let take = -1
+      meas tran pulse when v(xdut.xrestart.start_b)=$&half fall=1 td=$&slot_search
+      meas tran take when v(xdut.xrestart.dl_ck)=$&half rise=1 td=$&pulse
+      if pulse < 0 or take < 0
+        echo "restart: no edge pulse or start clock edge"
+        quit 1
+      end
+      let late_margin = (take - pulse)/1e-12
+      let early_margin = (pulse - take + dco)/1e-12
+
+      * clk_out from 0.3 ns, once the supply is up: nothing until four DCO periods after the third
+      * reference edge (2N + 4 periods after the first), then one edge each output period to the
+      * end, through the fall of restart, and no short pulse
+      let errors = 0
+      let first = -1
+      let after = -1
+      let previous = -1
+      let cursor = 300e-12
+      let count = 0
+      while cursor < stop_time
+        let edge = -1
+        meas tran edge when v(clk_out)=$&half rise=1 td=$&cursor
+        if edge < 0
+          break
+        end
+        * the last pulse may still be high at the stop
+        if edge < stop_time - 0.5*out_period - 50e-12
+          let fall = -1
+          meas tran fall when v(clk_out)=$&half fall=1 td=$&edge
+          if fall < 0 or fall - edge < 0.4*out_period
+            let errors = errors + 1
+          end
+        end
+        if first < 0
+          let first = edge
+          let after = (edge - ref_edge)/dco
+          if abs(after - due) > 0.5
+            let errors = errors + 1
+          end
+        else
+          if abs((edge - previous)/out_period - 1) > 0.05
+            let errors = errors + 1
+          end
+        end
+        let previous = edge
+        let count = count + 1
+        let cursor = edge + 1e-12
+      end
+      if first < 0 or previous < stop_time - out_period - 10e-12
         let errors = errors + 1
       end
       if first < 0
-        let first = edge
-        let after = (edge - ref_edge)/dco
-        if abs(after - 36) > 0.5
-          let errors = errors + 1
-        end
-      else
-        if abs((edge - previous)/out_period - 1) > 0.05
-          let errors = errors + 1
-        end
+        let first = ref_edge
       end
-      let previous = edge
-      let count = count + 1
-      let cursor = edge + 1e-12
-    end
-    if first < 0 or previous < stop_time - out_period - 10e-12
-      let errors = errors + 1
-    end
-    if first < 0
-      let first = ref_edge
-    end
 
-    * pulses that pass 10 % of the supply but not half of it
-    let low_count = 0
-    let cursor = 300e-12
-    while cursor < stop_time
-      let edge = -1
-      meas tran edge when v(clk_out)=$&low rise=1 td=$&cursor
-      if edge < 0
-        break
+      * pulses that pass 10 % of the supply but not half of it
+      let low_count = 0
+      let cursor = 300e-12
+      while cursor < stop_time
+        let edge = -1
+        meas tran edge when v(clk_out)=$&low rise=1 td=$&cursor
+        if edge < 0
+          break
+        end
+        let low_count = low_count + 1
+        let cursor = edge + 1e-12
       end
-      let low_count = low_count + 1
-      let cursor = edge + 1e-12
-    end
-    let errors = errors + abs(low_count - count)
+      let errors = errors + abs(low_count - count)
 
-    let offset = first - ref_edge - out_period*floor((first - ref_edge)/out_period + 0.5)
-    let offset_ps = offset/1e-12
-    echo "divide by $divide, ref_pd $&placed ps after fb_pd: first clk_out edge $&after DCO periods after the first ref_in edge, offset $&offset_ps ps, edge pulse $&early_margin ps after and $&late_margin ps before start clock edges, run $&hold ps after and $&setup ps before dl_out edges, $&count edges, $&errors errors"
-    echo "placed_div{$divide}_{$tag}_ps = $&placed"
-    echo "offset_div{$divide}_{$tag}_ps = $&offset_ps"
-    let total = $edge_errors + errors
-    set edge_errors = "$&total"
-    if abs(offset_ps) > $worst_offset
-      let worst = abs(offset_ps)
-      set worst_offset = "$&worst"
+      let offset = first - ref_edge - out_period*floor((first - ref_edge)/out_period + 0.5)
+      let offset_ps = offset/1e-12
+      echo "$ghz GHz, divide by $divide, ref_pd $&placed ps after fb_pd: first clk_out edge $&after DCO periods after the first ref_in edge, offset $&offset_ps ps, edge pulse $&early_margin ps after and $&late_margin ps before start clock edges, run $&hold ps after and $&setup ps before dl_out edges, $&count edges, $&errors errors"
+      echo "placed_{$tag_ghz}_div{$divide}_{$tag}_ps = $&placed"
+      echo "offset_{$tag_ghz}_div{$divide}_{$tag}_ps = $&offset_ps"
+      let total = $edge_errors + errors
+      set edge_errors = "$&total"
+      if abs(offset_ps) > $worst_offset
+        let worst = abs(offset_ps)
+        set worst_offset = "$&worst"
+      end
+      if setup/1e3 < $worst_setup
+        let worst = setup/1e3
+        set worst_setup = "$&worst"
+      end
+      if hold/1e3 < $worst_hold
+        let worst = hold/1e3
+        set worst_hold = "$&worst"
+      end
+      if early_margin/1e3 < $worst_early
+        let worst = early_margin/1e3
+        set worst_early = "$&worst"
+      end
+      if late_margin/1e3 < $worst_late
+        let worst = late_margin/1e3
+        set worst_late = "$&worst"
+      end
+      destroy all
     end
-    if setup/1e3 < $worst_setup
-      let worst = setup/1e3
-      set worst_setup = "$&worst"
-    end
-    if hold/1e3 < $worst_hold
-      let worst = hold/1e3
-      set worst_hold = "$&worst"
-    end
-    if early_margin/1e3 < $worst_early
-      let worst = early_margin/1e3
-      set worst_early = "$&worst"
-    end
-    if late_margin/1e3 < $worst_late
-      let worst = late_margin/1e3
-      set worst_late = "$&worst"
-    end
-    destroy all
   end
 end
 

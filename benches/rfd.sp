@@ -1,7 +1,7 @@
 rotational frequency detector bench, divided clock 5 % fast and 5 % slow
 
 * parameters
-.param cwire=0.15f cap_scale=1 res_scale=1
+.param cwire=0.15f
 .param tref=2.5n
 .param tfast={tref/1.05}
 .param tslow={tref/0.95}

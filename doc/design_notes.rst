@@ -98,6 +98,14 @@ The first divider run failed at the operating point (singular matrix, then every
 
 The detector bench first sampled up and dn with meas inside a loop and treated a value below zero as a failed measure. A settled low output reads a few microvolts below zero, so every run was rejected, and each meas also printed a line that looked like a figure. The bench now linearizes the outputs on the 1.25 ns print grid and reads them by index.
 
+The detector bench set ``cap_scale=1 res_scale=1`` on its own ``.param`` line. signoff puts the corner's header first, and a later ``.param`` wins in ngspice, so the ss and ff runs kept every wire at its typical value. The line now sets cwire only. The same line still stands in pd.sp, out_buffer.sp and ref_buffer.sp and in the divider-delay deck of loop.py (pending item bench_cap_scale). dco_sweep.py sets it before the header, which is harmless.
+
+At ff and -40 °C the divider-driven bench stopped in its first probe with "Timestep too small" 0.15 ns after the first DCO edge, the NaN of the known traps. Loading the stand-in gate outputs with 1 fF instead of the bare wire did not cure it, and a 2 ps step ceiling did. The bench now runs at 2 ps at ff and in the cold, and at 5 ps elsewhere.
+
+The first run of the divider-driven detector bench rejected every case with I and Q edges out of quadrature order. The TSPC outputs glitch while the supply ramps and before the reset has cleared the counter. The bench now takes I and Q edges from the first fb_i rise after the reset.
+
+The divider-driven bench loses two pulses in each 24 % case at N = 10 and 14. At odd N/2 fb_i and fb_q are high for N/2 + 1 DCO periods, so the quadrant where both are low spans 1.5 periods (0.15 turn at N = 10, 0.18 at N = 14), and a 0.24-turn step jumps it. The detector reads a two-quadrant jump as no change, so the range without lost pulses is 15 % at N = 10 and 18 % at N = 14 instead of 25 %. No pulse of the wrong direction was seen. The fix is to run fb_i and fb_q at half duty for odd N/2 by retiming their falling edges one DCO period earlier. It has not been made (pending row rfd_divider_errors).
+
 Post-divider and buffers
 ------------------------
 

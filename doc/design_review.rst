@@ -110,8 +110,8 @@ that holds is entered here with what was done about it.
      - high
      - The logic only arms the restart. The post-divider takes the rising edge of ref_pd with fb_pd's falling
        edges and starts a fixed DCO count later.
-     - The restart bench at divide by 2 and 4 with ref_pd 15 ps either side of fb_pd, rows restart_offset and
-       restart_edges.
+     - The restart bench at divide by 2 and 4, 6.4 and 4.0 GHz, with ref_pd 15 ps before and 25 ps after
+       fb_pd, rows restart_offset and restart_edges at every corner.
    * - 2
      - One strobe timed at the line input cannot switch every element while its inputs are steady, because an
        edge is always passing one of any M neighbouring elements.
@@ -132,9 +132,10 @@ that holds is entered here with what was done about it.
      - No run exercises the transistor rotational detector, so swapped fb_i and fb_q would pass every row.
      - high
      - A transistor bench of the detector at ±1 % frequency error that counts pulses of each direction.
-     - The rfd bench at ±5 % and its row rfd_direction, and the planted slip rfd_swapped_iq that swaps
-       fb_i and fb_q and must fail that row. The ±25 % cases and the divider driving the detector for
-       each N are not built yet.
+     - The rfd bench at ±5 % and its row rfd_direction at every corner, and the planted slip rfd_swapped_iq
+       that swaps fb_i and fb_q and must fail that row. The rfd_divider bench drives the detector from the
+       transistor divider at each N with ±1 % and ±24 % error, rows rfd_divider_direction and
+       rfd_divider_errors. The second stays open, because pulses are lost at 24 % for N = 10 and 14.
    * - 5
      - The jitter runs can end without a single wrap, so a wrap that drops or adds an edge passes both
        jitter rows.
@@ -238,8 +239,8 @@ plan.
      - high
      - The logic arms the restart once the controller holds, and the post-divider samples ref_pd on fb_pd's
        falling edge and starts a fixed count later.
-     - The restart bench at divide by 2 and 4, rows restart_offset and restart_edges. Its ss and ff figures
-       are printed but not bound yet.
+     - The restart bench at divide by 2 and 4, 6.4 and 4.0 GHz, with ref_pd beyond both ends of the
+       detector's window, rows restart_offset and restart_edges at every corner.
    * - 24
      - The CI run-time table cannot close.
      - high

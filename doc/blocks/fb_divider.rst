@@ -60,18 +60,30 @@ The divider bench (benches/divider.py) runs one deck for each N with dco_fb at N
 
 The detector bench (benches/rfd.sp) runs two detectors against one 400 MHz reference, with divided clocks 5 % fast (420 MHz) and 5 % slow (380 MHz) from pulse sources behind inverters. It reads up and dn in the middle of each of 34 reference cycles, after the first two edges, which is where the logic would sample them. About 6.8 quarter turns are expected in each case.
 
-Results at tt, schematic (signoff sim, 0.7 V, 25 °C):
+The divider-driven detector bench (benches/rfd_divider.py) puts the transistor divider in front of the detector. An ideal pulse with 20 ps edges stands for the DCO's ring node and drives a copy of the DCO's isolation buffer stage (12 and 32 fins), so dco_fb has its real edge and load. The reference comes from 50 ohm through ref_buffer. ref_clk also drives a 3-fin inverter for the logic, ref_pd drives the phase detector's and the restart's 2-fin inputs, and up and dn each see 0.5 fF for the logic. Each N runs with the DCO 1 % fast, 1 % slow, 24 % fast and 24 % slow, which is 16 decks a corner.
 
-==========================  ======  ==========================================
-Figure                      Value   Run
-==========================  ======  ==========================================
-quadrature_error_ui         0.023   divider (worst at N = 14, 3.477 periods)
-period_errors               0       divider, every N
-delay_i_ps (N = 16)         22.9    divider
-delay_q_ps (N = 16)         22.7    divider
-up_fast, dn_fast            0, 7    rfd
-up_slow, dn_slow            7, 0    rfd
-direction_errors            0       rfd
-==========================  ======  ==========================================
+A 1 % error moves each sample by only 0.01 turn (25 ps) a cycle, so a quarter turn comes every 25 reference cycles (62.5 ns), and a run of a few cycles would mostly see none. We therefore place the reference. A short probe of each case finds fb_i's first rising edge after the reset, and the reference then starts so that one chosen I or Q edge falls midway between reference edges 3 and 4. Over the eight 1 % cases each of the four edges is crossed once in each direction, and each case expects exactly one pulse. At 24 % the sample moves 0.24 turn a cycle. We avoid 25 % exactly, because every fourth sample would then land on the same phase and the result would hang on where that is. The 24 % cases put one sample 15 ps outside the quadrant where fb_i and fb_q are both low, facing into it, since that quadrant is the narrow one at odd N/2.
 
-The divider bench takes about 3 minutes with two runs at once, and the detector bench about 3.5 minutes. The ss and ff corners were not run.
+Reference edge 0 fills the detector, edges 1 to 6 are the samples, and up and dn are read half a cycle after edges 2 to 6. The expected count is the number of I and Q edges that the samples passed, taken from the waveforms (corvale/rotation.py) between the first and last samples that lie at least 15 ps from every I and Q edge. A pulse against the error's sign, or both outputs high, is a direction error. A shortfall against the expected count is a missing pulse and a surplus is an extra one. The row rfd_divider_direction holds the direction errors at 0, and rfd_divider_errors holds all three together at 0.
+
+Results, schematic (signoff sim at each corner):
+
+==========================  ======  ======  ======  ==========================================
+Figure                      tt      ss      ff      Run
+==========================  ======  ======  ======  ==========================================
+quadrature_error_ui         0.023                   divider (worst at N = 14, 3.477 periods)
+period_errors               0                       divider, every N
+delay_i_ps (N = 16)         22.9                    divider
+delay_q_ps (N = 16)         22.7                    divider
+up_fast, dn_fast            0, 7    0, 7    0, 7    rfd
+up_slow, dn_slow            7, 0    7, 0    7, 0    rfd
+direction_errors            0       0       0       rfd
+pulses at 1 %, right        8 of 8  8 of 8  RFDFF1  rfd_divider, expected and right
+pulses at 24 %, right       24/32   24/32   RFDFF24 rfd_divider, right of expected
+direction_errors            0       0       RFDFFD  rfd_divider
+errors                      8       8       RFDFFE  rfd_divider
+==========================  ======  ======  ======  ==========================================
+
+Every missing pulse is at N = 10 or 14 and 24 %, two in each of those four cases. There fb_i and fb_q are high for 6 of 10 and 8 of 14 DCO periods, so the quadrant where both are low spans only 0.15 turn at N = 10 and 0.18 turn at N = 14. A step of 0.24 turn jumps over it, and the detector sees two quadrants in one cycle, which it reads as no change. N = 12 and 16 have four quarter-turn quadrants and lose nothing. With the present divider the detector therefore counts every quarter turn only up to 15 % error at N = 10 and 18 % at N = 14, although it never gave a pulse of the wrong direction. Whether the loop ever meets an error above 15 % depends on where the band search hands over, which this bench does not cover. The row rfd_divider_errors stays open until fb_i and fb_q run at half duty for odd N/2 (falling one DCO period earlier).
+
+The divider bench takes about 3 minutes with two runs at once, and the detector bench about 2 minutes. The divider-driven bench used 9.5 CPU minutes at tt (4.9 minutes with two decks at once) at a 5 ps step ceiling, about 6,000 time points for a 24 % case at N = 16. The divider bench figures above are from tt only.

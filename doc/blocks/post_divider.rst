@@ -223,49 +223,58 @@ without reaching 50 %, or whose high time at 50 % is under 0.4 of the output
 period. A leak is a pulse that starts more than one output period after gate
 falls and before it rises again.
 
-The restart testbench runs N = 16 at divide by 2 and 4. dl_out comes from the
-delay line's output stage (dl_output) driven at 6.4 GHz through a 2-fin
-inverter, and the phase detector itself loads ref_pd, fb_pd and dl_out. A short
-first run measures fb_pd's edge and the reference path, and each case then
-places ref_pd's rising edge 15 ps before or 15 ps after fb_pd's. That covers
-both ends of the detector's window (-15 to +1 ps with 6.4 GHz feedback at tt)
-with either sign. restart is high for two reference cycles from 50 ps after the
-second reference edge, and falls while clk_out runs. The gate opens between the
-slot that clears run and the one that sets it, so the first clk_out edge is the
-restart's own. The offset is the first clk_out edge against the grid of output
-periods that starts at ref_in's edge, and an edge error is a clk_out edge
-before the first one that is due, a period that is not the output period, a
-short pulse, or an output that stops.
+The restart testbench runs divide by 2 and 4 at 6.4 GHz (N = 16) and 4.0 GHz
+(N = 10). dl_out comes from the delay line's output stage (dl_output), driven
+through a 2-fin inverter, and the phase detector itself loads ref_pd, fb_pd and
+dl_out. At each frequency a short first run measures fb_pd's edge and the
+reference path, and each case then places ref_pd's rising edge 15 ps before or
+25 ps after fb_pd's. That lies beyond both ends of the window that the model
+bench measures with 6.4 GHz feedback at every corner (-1.4 to +15.1 ps at tt,
+-0.6 to +22.0 ps at ss and -1.1 to +10.7 ps at ff, reference less feedback),
+and beyond a window of 1.5 ss elements centred on zero, so the cases still hold
+once the window is centred. restart is high for two reference cycles from 50 ps
+after the second reference edge, and falls while clk_out runs. The gate opens
+between the slot that clears run and the one that sets it, so the first clk_out
+edge is the restart's own. It is due 2N + 4 DCO periods after the first ref_in
+edge (36 at 6.4 GHz and 24 at 4.0 GHz). The offset is the first clk_out edge
+against the grid of output periods that starts at ref_in's edge, and an edge
+error is a clk_out edge before the first one that is due, a first edge more
+than half a DCO period from its due time, a period that is not the output period,
+a short pulse, or an output that stops. The run lasts 8.8 ns at 6.4 GHz and
+9.8 ns at 4.0 GHz, so divide by 4 shows at least one edge after restart falls.
 
-==================================================  ================  =========
-Figure                                              Value             Testbench
-==================================================  ================  =========
-first clk_out edge after the first ref_in edge      36.09 / 35.90 T   restart
-offset of that edge from the output grid            +14.3 / -15.7 ps  restart
-largest offset (row limit 78 ps)                    15.7 ps           restart
-edge errors, four cases                             0                 restart
-slot after the previous / before the sampling edge  66 / 90 ps        restart
-run after / before the dl_out edges around it       34 / 122 ps       restart
-==================================================  ================  =========
+Results at tt, schematic (``signoff sim`` of restart):
 
-The first two rows give ref_pd 15 ps before / after fb_pd, and divide by 2 and
-4 gave the same figures to 0.02 ps. T is the DCO period. The offset follows the
-placement, with the replica skew added, which is what the loop gives once the
-detector holds. A capture one DCO edge early or late
-would show as an offset near 156 ps and as 35 or 37 periods.
+==================================================  ==================  =========
+Figure                                              6.4 GHz / 4.0 GHz   Testbench
+==================================================  ==================  =========
+first clk_out edge, ref_pd 15 ps before fb_pd       36.09 / 24.06 T     restart
+first clk_out edge, ref_pd 25 ps after fb_pd        35.84 / 23.90 T     restart
+offset, ref_pd 15 ps before / 25 ps after fb_pd     +14.3 / -25.7 ps    restart
+slot after the previous / before the sampling edge  66 / 90 ps          restart
+run after / before the dl_out edges around it       34 / 122 ps         restart
+==================================================  ==================  =========
 
-The restart testbench was also run at ss (0.665 V, 125 C) and ff (0.735 V,
--40 C). The margins were the same in all four cases of a corner, and every case
-gave its first clk_out edge 36 DCO periods after the first reference edge, as at
-tt.
+T is the DCO period. Divide by 2 and 4 gave the same figures to 0.03 ps, and the
+offset is the same at both frequencies, because it follows the placement with
+the replica skew added. That is what the loop gives once the detector holds. A
+capture one DCO edge early or late would show as an offset near one DCO period
+(156 or 250 ps) and as a first edge one period off its due time. The slot and
+run rows give the smallest margins over the eight cases. At 4.0 GHz the slot
+lands 183 ps before the sampling edge and run 215 ps before the next dl_out
+edge at tt.
 
-======  ==============  ===========  ====================  ===================
-Corner  Largest offset  Edge errors  Slot after / before   run after / before
-======  ==============  ===========  ====================  ===================
-tt      15.7 ps         0            66 / 90 ps            34 / 122 ps
-ss      17.7 ps         0            99 / 58 ps            48 / 108 ps
-ff      15.3 ps         0            48 / 108 ps           26 / 130 ps
-======  ==============  ===========  ====================  ===================
+The rows restart_offset (at most 78 ps, half a DCO period at 6.4 GHz) and
+restart_edges (0) hold at every corner. Every case of every corner gave its
+first clk_out edge at its due DCO period.
+
+======  ==============  ===========  ====================  ===================  ==========
+Corner  Largest offset  Edge errors  Slot after / before   run after / before   CPU
+======  ==============  ===========  ====================  ===================  ==========
+tt      25.7 ps         0            66 / 90 ps            34 / 122 ps          6.1 min
+ss      27.7 ps         0            95 / 58 ps            48 / 108 ps          6.1 min
+ff      RFFO            0            RFFS                  RFFR                 RFFC
+======  ==============  ===========  ====================  ===================  ==========
 
 At ss the slot reaches the start flop 58 ps before its sampling edge, since
 fb_pd trails dl_out by the replica delay. At ff run rises 26 ps after the dl_out
@@ -280,4 +289,4 @@ have not been simulated for these blocks, so the replica skew across corners
 and the hold time of the dynamic nodes at 125 C are not yet measured. The post_divider testbench represents the
 phase detector's input load by two 2-fin inverters. Metastability of gate
 against dl_out, and of restart when it changes near a slot, has not been
-simulated, and the restart testbench runs 6.4 GHz only.
+simulated.

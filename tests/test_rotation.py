@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from corvale.errors import MeasurementError
+from corvale.rotation import Edges, quadrant_track, tally
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import rfd_divider  # noqa: E402
+
+T_REF = 2.5e-9
+
+
+def divided_clock(error, periods, high=0.5, start=1e-9):
+    """Edges of an ideal divided clock with fb_q a quarter period behind fb_i."""
+    t_fb = T_REF / (1 + error)
+    rise = start + t_fb * np.arange(periods)
+    return Edges(rise, rise + high * t_fb, rise + t_fb / 4, rise + (high + 0.25) * t_fb)
+
+
+def samples(count, start=3.3e-9):
+    return start + T_REF * np.arange(count)
+
+
+# positions
+
+@pytest.mark.parametrize("error, turns", [(0.01, 1), (0.02, 2), (-0.01, -1), (-0.02, -2)])
+def test_track_counts_quarter_turns_with_sign(error, turns):
+    # 100 cycles at 1 % drift one whole turn, so four quarter turns
+    edges = divided_clock(error, 110)
+
+    track = quadrant_track(edges, samples(101))
+
+    assert track[-1] - track[0] == 4 * turns
+
+
+def test_position_steps_at_each_edge():
+    edges = Edges([1e-9, 3e-9], [2e-9], [1.5e-9, 3.5e-9], [2.5e-9])
+
+    positions = edges.position([1.2e-9, 1.7e-9, 2.2e-9, 2.7e-9, 3.2e-9])
+
+    assert list(np.diff(positions)) == [1, 1, 1, 1]
+
+
+def test_distance_to_nearest_edge():
+    edges = Edges([1e-9, 3e-9], [2e-9], [1.5e-9], [2.5e-9])
+
+    assert edges.distance([1.1e-9, 1.45e-9, 2.9e-9]) == pytest.approx([0.1e-9, 0.05e-9, 0.1e-9])
+
+
+def test_swapped_quadrature_fails():
+    t_fb = T_REF / 1.01
+    rise = 1e-9 + t_fb * np.arange(5)
+
+    with pytest.raises(MeasurementError, match="quadrature order"):
+        Edges(rise + t_fb / 4, rise + 0.75 * t_fb, rise, rise + t_fb / 2)
+
+
+def test_sample_outside_edges_fails():
+    edges = divided_clock(0.01, 4)
+
+    with pytest.raises(MeasurementError, match="outside"):
+        quadrant_track(edges, samples(10))
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(MeasurementError):
+        Edges([1e-9, np.nan], [2e-9], [1.5e-9], [2.5e-9])
+    with pytest.raises(MeasurementError):
+        Edges([], [], [], [1e-9])
+
+
+# tally
+
+def test_tally_right_and_wrong_follow_the_error_sign():
+    track = [0, 1, 1, 2, 3]
+    dn = [1, 0, 1, 0]
+    up = [0, 0, 0, 1]
+
+    fast = tally(track, up, dn, 1)
+    slow = tally([-value for value in track], dn, up, -1)
+
+    assert fast == {"expected": 3, "right": 2, "wrong": 1, "missing": 1, "extra": 0}
+    assert slow == {"expected": -3, "right": 2, "wrong": 1, "missing": 1, "extra": 0}
+
+
+def test_tally_counts_a_skipped_quadrant_as_two_missing():
+    result = tally([0, 1, 3, 4], [0, 0, 0], [1, 0, 1], 1)
+
+    assert result["missing"] == 2 and result["wrong"] == 0
+
+
+def test_tally_counts_extra_pulses_and_both_high_as_wrong():
+    assert tally([0, 1, 1], [0, 0], [1, 1], 1)["extra"] == 1
+    assert tally([0, 1, 2], [1, 0], [1, 1], 1)["wrong"] == 1
+
+
+def test_tally_rejects_a_window_without_a_turn_or_of_the_other_sign():
+    with pytest.raises(MeasurementError, match="quarter turns"):
+        tally([0, 0, 0], [0, 0], [0, 0], 1)
+    with pytest.raises(MeasurementError, match="quarter turns"):
+        tally([0, -1, -2], [1, 1], [0, 0], 1)
+
+
+def test_tally_rejects_outputs_of_the_wrong_length():
+    with pytest.raises(MeasurementError, match="outputs"):
+        tally([0, 1, 2], [0], [1, 1], 1)
+
+
+# bench placement
+
+def test_boundaries_at_odd_and_even_half_ratio():
+    assert rfd_divider.boundary_periods(10) == (0.0, 2.5, 6.0, 8.5)
+    assert rfd_divider.boundary_periods(16) == (0.0, 4.0, 8.0, 12.0)
+
+
+@pytest.mark.parametrize("case, target, offset", [((12, 0.01), 1, 12e-12), ((14, -0.24), 0, 15e-12)])
+def test_place_puts_the_sample_at_the_offset(case, target, offset):
+    n, error = case
+    period, _, ready = rfd_divider.timing(n, error)
+    first_rise = 7.3e-9
+
+    ref_start = rfd_divider.place(case, first_rise, target, 4, offset)
+
+    sample = ref_start + rfd_divider.REF_EDGE / 2 + rfd_divider.REF_DELAY + 4 * T_REF
+    edge = first_rise + rfd_divider.boundary_periods(n)[target] * period
+    phase = (sample - edge) % (n * period)
+    assert phase == pytest.approx(offset, abs=1e-15)
+    assert ready <= ref_start + 4 * T_REF + 1e-15
