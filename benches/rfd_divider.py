@@ -15,11 +15,13 @@ from corvale.waveform import crossings, read_wrdata  # noqa: E402
 
 T_REF = 2.5e-9
 DIVIDES = (10, 12, 14, 16)
+# 24 % rather than 25 %, since at 25 % every fourth sample lands on the same phase
 ERRORS = (0.01, -0.01, 0.24, -0.24)
 SOURCE_START = 0.2e-9
 SOURCE_EDGE = 20e-12
 RESET_PERIODS = 9
 REF_EDGE = 20e-12
+# ref_in to ref_clk at tt, only used to aim the samples
 REF_DELAY = 12e-12
 # Reference edge 0 fills the detector. Edges 1 to 6 are the samples, so five outputs are read.
 # The 1 % cases cross their chosen edge between reference edges 3 and 4.

@@ -106,6 +106,8 @@ The first run of the divider-driven detector bench rejected every case with I an
 
 The divider-driven bench loses two pulses in each 24 % case at N = 10 and 14. At odd N/2 fb_i and fb_q are high for N/2 + 1 DCO periods, so the quadrant where both are low spans 1.5 periods (0.15 turn at N = 10, 0.18 at N = 14), and a 0.24-turn step jumps it. The detector reads a two-quadrant jump as no change, so the range without lost pulses is 15 % at N = 10 and 18 % at N = 14 instead of 25 %. No pulse of the wrong direction was seen. The fix is to run fb_i and fb_q at half duty for odd N/2 by retiming their falling edges one DCO period earlier. It has not been made (pending row rfd_divider_errors).
 
+Reading the divider-driven waveforms shows a runt on the output of the other direction in the cycle of a quarter turn. It peaks at 0.38 V at tt (55 % of the supply) and 0.34 V at ss, 40 to 60 ps after the reference edge, while the new sample and the previous one pass through the XOR gates at slightly different times. The logic samples up and dn on the next reference edge, so the runt has settled long before then, but up and dn must never clock or reset anything directly.
+
 Post-divider and buffers
 ------------------------
 
@@ -128,6 +130,12 @@ lacked the core's latch loads. Tied-off devices of matching fins moved it to
 The latch nodes are dynamic, so they float at the DC operating point. ngspice
 reaches it by source stepping after gmin stepping fails, which it reports as
 warnings.
+
+The first restart run at two frequencies repeated the 6.4 GHz figures for 4.0 GHz. It chose the
+period inside ``if $ghz = 6g4`` over the tags 6g4 and 4g0, and the 4.0 GHz period never took
+effect. ngspice reads such tags as numbers (a figure tagged 6g4 came out as 6E+09), so we no
+longer compare them. The deck now loops over 6.4 and 4.0, takes the period as 1 ns / GHz, and tags
+the figures mhz6400 and mhz4000.
 
 Logic
 -----

@@ -66,7 +66,7 @@ A 1 % error moves each sample by only 0.01 turn (25 ps) a cycle, so a quarter tu
 
 Reference edge 0 fills the detector, edges 1 to 6 are the samples, and up and dn are read half a cycle after edges 2 to 6. The expected count is the number of I and Q edges that the samples passed, taken from the waveforms (corvale/rotation.py) between the first and last samples that lie at least 15 ps from every I and Q edge. A pulse against the error's sign, or both outputs high, is a direction error. A shortfall against the expected count is a missing pulse and a surplus is an extra one. The row rfd_divider_direction holds the direction errors at 0, and rfd_divider_errors holds all three together at 0.
 
-Results, schematic (signoff sim at each corner):
+Results, schematic (``signoff sim`` of each bench at each corner):
 
 ==========================  ======  ======  ======  ==========================================
 Figure                      tt      ss      ff      Run
@@ -78,12 +78,12 @@ delay_q_ps (N = 16)         22.7                    divider
 up_fast, dn_fast            0, 7    0, 7    0, 7    rfd
 up_slow, dn_slow            7, 0    7, 0    7, 0    rfd
 direction_errors            0       0       0       rfd
-pulses at 1 %, right        8 of 8  8 of 8  RFDFF1  rfd_divider, expected and right
-pulses at 24 %, right       24/32   24/32   RFDFF24 rfd_divider, right of expected
-direction_errors            0       0       RFDFFD  rfd_divider
-errors                      8       8       RFDFFE  rfd_divider
+pulses at 1 %, right        8 of 8  8 of 8  8 of 8  rfd_divider, expected and right
+pulses at 24 %, right       24/32   24/32   24/32   rfd_divider, right of expected
+direction_errors            0       0       0       rfd_divider
+errors                      8       8       8       rfd_divider
 ==========================  ======  ======  ======  ==========================================
 
 Every missing pulse is at N = 10 or 14 and 24 %, two in each of those four cases. There fb_i and fb_q are high for 6 of 10 and 8 of 14 DCO periods, so the quadrant where both are low spans only 0.15 turn at N = 10 and 0.18 turn at N = 14. A step of 0.24 turn jumps over it, and the detector sees two quadrants in one cycle, which it reads as no change. N = 12 and 16 have four quarter-turn quadrants and lose nothing. With the present divider the detector therefore counts every quarter turn only up to 15 % error at N = 10 and 18 % at N = 14, although it never gave a pulse of the wrong direction. Whether the loop ever meets an error above 15 % depends on where the band search hands over, which this bench does not cover. The row rfd_divider_errors stays open until fb_i and fb_q run at half duty for odd N/2 (falling one DCO period earlier).
 
-The divider bench takes about 3 minutes with two runs at once, and the detector bench about 2 minutes. The divider-driven bench used 9.5 CPU minutes at tt (4.9 minutes with two decks at once) at a 5 ps step ceiling, about 6,000 time points for a 24 % case at N = 16. The divider bench figures above are from tt only.
+The divider bench takes about 3 minutes with two runs at once, and the detector bench about 2 minutes. The divider-driven bench runs two decks at once. It used 9.5 CPU minutes at tt (4.9 minutes of wall time) and 10.0 at ss, at a 5 ps step ceiling with about 6,800 time points for a 24 % case at N = 16. At ff it needs a 2 ps ceiling (see the design notes), about 14,800 points for the same case, and used 15.4 CPU minutes, which is over the 10 minutes a corner that we aim at for a block bench. The divider bench figures above are from tt only.

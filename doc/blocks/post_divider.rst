@@ -250,33 +250,36 @@ Figure                                              6.4 GHz / 4.0 GHz   Testbenc
 ==================================================  ==================  =========
 first clk_out edge, ref_pd 15 ps before fb_pd       36.09 / 24.06 T     restart
 first clk_out edge, ref_pd 25 ps after fb_pd        35.84 / 23.90 T     restart
-offset, ref_pd 15 ps before / 25 ps after fb_pd     +14.3 / -25.7 ps    restart
-slot after the previous / before the sampling edge  66 / 90 ps          restart
-run after / before the dl_out edges around it       34 / 122 ps         restart
+offset, ref_pd 15 ps before fb_pd                   +14.3 / +14.3 ps    restart
+offset, ref_pd 25 ps after fb_pd                    -25.7 / -25.7 ps    restart
 ==================================================  ==================  =========
 
 T is the DCO period. Divide by 2 and 4 gave the same figures to 0.03 ps, and the
 offset is the same at both frequencies, because it follows the placement with
 the replica skew added. That is what the loop gives once the detector holds. A
 capture one DCO edge early or late would show as an offset near one DCO period
-(156 or 250 ps) and as a first edge one period off its due time. The slot and
-run rows give the smallest margins over the eight cases. At 4.0 GHz the slot
-lands 183 ps before the sampling edge and run 215 ps before the next dl_out
-edge at tt.
+(156 or 250 ps) and as a first edge one period off its due time.
 
 The rows restart_offset (at most 78 ps, half a DCO period at 6.4 GHz) and
 restart_edges (0) hold at every corner. Every case of every corner gave its
-first clk_out edge at its due DCO period.
+first clk_out edge at its due DCO period, and the offsets at ss and ff follow
+the placement as at tt (+12.3 / -27.7 ps at ss, +15.3 / -24.7 ps at ff). The
+tt and ss runs printed their per-case figures under numeric names (6E+09), since
+ngspice read the frequency tags as numbers. The deck now uses mhz6400 and
+mhz4000, as in the ff run, and the rows' figures are unaffected.
 
 ======  ==============  ===========  ====================  ===================  ==========
 Corner  Largest offset  Edge errors  Slot after / before   run after / before   CPU
 ======  ==============  ===========  ====================  ===================  ==========
 tt      25.7 ps         0            66 / 90 ps            34 / 122 ps          6.1 min
 ss      27.7 ps         0            95 / 58 ps            48 / 108 ps          6.1 min
-ff      RFFO            0            RFFS                  RFFR                 RFFC
+ff      24.7 ps         0            48 / 108 ps           26 / 130 ps          6.2 min
 ======  ==============  ===========  ====================  ===================  ==========
 
-At ss the slot reaches the start flop 58 ps before its sampling edge, since
+The slot and run columns give the smallest margins over the eight cases of a
+corner. The margins before the next edge are smallest at 6.4 GHz. At 4.0 GHz
+and tt the slot lands 184 ps before the sampling edge and run 215 ps before the
+next dl_out edge. At ss the slot reaches the start flop 58 ps before its sampling edge, since
 fb_pd trails dl_out by the replica delay. At ff run rises 26 ps after the dl_out
 edge that closes the rise latch, which is the hold side of the same crossing.
 
