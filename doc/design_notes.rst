@@ -106,7 +106,7 @@ The first run of the divider-driven detector bench rejected every case with I an
 
 The divider-driven bench loses two pulses in each 24 % case at N = 10 and 14. At odd N/2 fb_i and fb_q are high for N/2 + 1 DCO periods, so the quadrant where both are low spans 1.5 periods (0.15 turn at N = 10, 0.18 at N = 14), and a 0.24-turn step jumps it. The detector reads a two-quadrant jump as no change, so the range without lost pulses is 15 % at N = 10 and 18 % at N = 14 instead of 25 %. No pulse of the wrong direction was seen. The fix is to run fb_i and fb_q at half duty for odd N/2 by retiming their falling edges one DCO period earlier. It has not been made (pending row rfd_divider_errors).
 
-Reading the divider-driven waveforms shows a runt on the output of the other direction in the cycle of a quarter turn. It peaks at 0.38 V at tt (55 % of the supply) and 0.34 V at ss, 40 to 60 ps after the reference edge, while the new sample and the previous one pass through the XOR gates at slightly different times. The logic samples up and dn on the next reference edge, so the runt has settled long before then, but up and dn must never clock or reset anything directly.
+Reading the divider-driven waveforms shows a runt on the output of the other direction in the cycle of a quarter turn, while the new sample and the previous one pass through the XOR gates at slightly different times. It peaks at 0.38 V (55 % of the supply) 42 ps after the reference edge at tt, 0.34 V (51 %) 59 ps after it at ss, and 0.46 V (63 %) 30 ps after it at ff, worst in the N = 10, +1 % case each time. The logic takes up and dn on the next reference edge, just before the outputs move again, so the runt does no harm as long as the logic's own clock reaches its flops less than about 30 ps after ref_clk reaches the detector. A later clock could catch a pulse of the wrong direction. This hold check is not made by any bench yet (pending item rfd_output_runt), and up and dn must never clock or reset anything directly.
 
 Post-divider and buffers
 ------------------------

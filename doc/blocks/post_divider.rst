@@ -264,14 +264,14 @@ The rows restart_offset (at most 78 ps, half a DCO period at 6.4 GHz) and
 restart_edges (0) hold at every corner. Every case of every corner gave its
 first clk_out edge at its due DCO period, and the offsets at ss and ff follow
 the placement as at tt (+12.3 / -27.7 ps at ss, +15.3 / -24.7 ps at ff). The
-tt and ss runs printed their per-case figures under numeric names (6E+09), since
-ngspice read the frequency tags as numbers. The deck now uses mhz6400 and
-mhz4000, as in the ff run, and the rows' figures are unaffected.
+ss run printed its per-case figures under numeric names (6E+09), since ngspice
+read the frequency tags as numbers. The deck now uses mhz6400 and mhz4000, as
+in the tt and ff runs, and the rows' figures are unaffected.
 
 ======  ==============  ===========  ====================  ===================  ==========
 Corner  Largest offset  Edge errors  Slot after / before   run after / before   CPU
 ======  ==============  ===========  ====================  ===================  ==========
-tt      25.7 ps         0            66 / 90 ps            34 / 122 ps          6.1 min
+tt      25.7 ps         0            66 / 90 ps            34 / 122 ps          5.9 min
 ss      27.7 ps         0            95 / 58 ps            48 / 108 ps          6.1 min
 ff      24.7 ps         0            48 / 108 ps           26 / 130 ps          6.2 min
 ======  ==============  ===========  ====================  ===================  ==========
