@@ -129,3 +129,64 @@ def test_place_puts_the_sample_at_the_offset(case, target, offset):
     phase = (sample - edge) % (n * period)
     assert phase == pytest.approx(offset, abs=1e-15)
     assert ready <= ref_start + 4 * T_REF + 1e-15
+
+
+# bench measurement on synthetic waveforms
+
+def synthetic_run(n, error, high=0.5, ref_first=4.3e-9, cycles=8, vdd=0.7, swap=False):
+    """Ideal divided clock, reference and detector outputs on a 1 ps grid."""
+    time = np.arange(0, ref_first + (cycles + 1) * T_REF, 1e-12)
+    t_fb = T_REF / (1 + error)
+    phase = ((time - 2e-9) / t_fb) % 1.0
+    running = time >= 2e-9
+    fb_i = running & (phase < high)
+    fb_q = running & (((phase - 0.25) % 1.0) < high)
+    if swap:
+        fb_i, fb_q = fb_q, fb_i
+    ref_edges = ref_first + T_REF * np.arange(cycles + 1)
+    ref_clk = np.zeros_like(time, dtype=bool)
+    for edge in ref_edges:
+        ref_clk |= (time >= edge) & (time < edge + T_REF / 2)
+
+    # the detector's decode of the previous and present samples, 30 ps after each edge
+    index = np.searchsorted(time, ref_edges)
+    i_s, q_s = fb_i[index], fb_q[index]
+    up = np.zeros_like(time, dtype=bool)
+    dn = np.zeros_like(time, dtype=bool)
+    for k in range(1, len(ref_edges)):
+        parity = i_s[k - 1] ^ q_s[k - 1] ^ i_s[k] ^ q_s[k]
+        direction = i_s[k - 1] ^ q_s[k]
+        span = (time >= ref_edges[k] + 30e-12) & (time < ref_edges[k] + T_REF + 30e-12)
+        up |= span & parity & direction
+        dn |= span & parity & ~direction
+    return {"time": time, "v(fb_i)": vdd * fb_i, "v(fb_q)": vdd * fb_q, "v(ref_clk)": vdd * ref_clk,
+            "v(up)": vdd * up, "v(dn)": vdd * dn}
+
+
+@pytest.mark.parametrize("error", [0.24, -0.24])
+def test_measure_counts_an_ideal_detector_at_half_duty(error):
+    result = rfd_divider.measure((16, error), synthetic_run(16, error), 0.7)
+
+    assert result["wrong"] == 0 and result["missing"] == 0 and result["extra"] == 0
+    assert result["expected"] * np.sign(error) >= 3
+
+
+def test_measure_finds_the_skipped_quadrant_at_six_tenths_duty():
+    # fb_i high for 0.6 of a turn leaves a 0.15-turn low-low quadrant, which a 0.24-turn step
+    # jumps when reference edge 3 sits at 0.80 of a turn
+    ref_first = 2e-9 + 4.80 * T_REF / 1.24 - 3 * T_REF
+    result = rfd_divider.measure((10, 0.24), synthetic_run(10, 0.24, high=0.6, ref_first=ref_first), 0.7)
+
+    assert result["missing"] >= 2 and result["wrong"] == 0
+
+
+def test_measure_rejects_swapped_inputs():
+    with pytest.raises(MeasurementError, match="quadrature order"):
+        rfd_divider.measure((16, 0.24), synthetic_run(16, 0.24, swap=True), 0.7)
+
+
+def test_measure_needs_enough_reference_edges():
+    data = synthetic_run(16, 0.24, cycles=3)
+
+    with pytest.raises(RuntimeError, match="reference edges"):
+        rfd_divider.measure((16, 0.24), data, 0.7)
