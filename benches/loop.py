@@ -133,7 +133,7 @@ def divider_delay(folder, header, netlist):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/fb_divider.sp
-.param cwire=0.15f cap_scale=1 res_scale=1
+.param cwire=0.15f
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p

@@ -1,6 +1,6 @@
 out_buffer testbench: 20 fF tile load at 6.4 GHz
 
-.param cwire=0.15f cap_scale=1 res_scale=1
+.param cwire=0.15f
 .param period=156.25p
 
 * supply

@@ -1,6 +1,6 @@
 ref_buffer testbench: 400 MHz reference from 50 ohm with 20 ps edges
 
-.param cwire=0.15f cap_scale=1 res_scale=1
+.param cwire=0.15f
 .param period=2.5n
 
 * supply
