@@ -142,7 +142,11 @@ that holds is entered here with what was done about it.
      - high
      - Preset the delay code near each end with a small frequency offset, so that a wrap in each direction
        falls inside the window, and fail the run on a missing wrap or a changed edge count.
-     - Not built yet.
+     - The settling run starts near the top of the line with the DCO set fast by 0.15 elements a cycle, so
+       a wrap up falls inside its 16-cycle window, and the ten-cycle run starts at tap 0 with a late output,
+       so its first correction wraps down. Both runs fail on a missing wrap or an edge count other than 2N/P
+       per two reference cycles, and both start with a non-zero fraction on the fine code. Their tests in
+       ``tests/test_loop.py`` cover a wrap before the window, a wrap the wrong way and an added edge.
    * - 6
      - After loss of lock the search runs with clk_out live, so the tile can be clocked up to 22 % fast.
      - high
@@ -219,12 +223,17 @@ plan.
      - The fast-corner failure is a NaN in the device model.
      - high
      - Step plan and real loads at ff.
-     - Not built yet: the settle and lock rows at ff stay open.
+     - The delay line's ``dl_load`` dummy, a 23-fin inverter driving a bare wire, was the first NaN; it is
+       now gate capacitors, and the decks power up and trim at ff. The settling run takes a 2 ps step at
+       ff. The ten-cycle run still stops at ff at 2 ps and at 1 ps (design notes), so its rows at ff stay
+       in ``signoff/pending``.
    * - 20
      - The settling run costs 70 to 80 CPU minutes a corner.
      - high
      - A 1.5-element start and a 16-cycle window after a 16-decision lock flag.
-     - The CPU minutes that each closed-loop run prints, and the wall time and CPU that CI prints.
+     - The CPU minutes that each closed-loop run prints (56 cycles of the settling run took 19.8 CPU
+       minutes at tt and 28.3 at ff's 2 ps step in runs of ``signoff sim``), and the wall time and CPU
+       that CI prints.
    * - 21
      - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.
      - medium
