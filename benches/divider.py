@@ -49,10 +49,13 @@ rrst rst_src rst 50
 vsel1 nsel1 0 {sel1}
 vsel0 nsel0 0 {sel0}
 
-* DCO isolation buffer
-Nbufp dco_fb clk_in vdd vdd pmos_lvt l=20n nfin=4
-Nbufn dco_fb clk_in 0 0 nmos_lvt l=20n nfin=4
-cbuf dco_fb 0 {{0.3f*cap_scale}}
+* the DCO's isolation buffer as the source of dco_fb
+Nbuf1p fb_mid clk_in vdd vdd pmos_lvt l=20n nfin=12
+Nbuf1n fb_mid clk_in 0 0 nmos_lvt l=20n nfin=12
+cbuf1 fb_mid 0 {{cwire*cap_scale}}
+Nbuf2p dco_fb fb_mid vdd vdd pmos_lvt l=20n nfin=32
+Nbuf2n dco_fb fb_mid 0 0 nmos_lvt l=20n nfin=32
+cbuf dco_fb 0 {{cwire*cap_scale}}
 
 * DUT
 xdut dco_fb nsel1 nsel0 rst fb_i fb_q vdd 0 fb_divider

@@ -9,12 +9,13 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
-* delay line output stage as dl_out driver
+* dl_out from the line's output stage, after the last element's return NAND (stood for by a 2-fin inverter)
 vdl dl_src 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
 rdl dl_src dl_drive 50
-Ndl_p dl_out dl_drive vdd vdd pmos_lvt l=20n nfin=4
-Ndl_n dl_out dl_drive 0 0 nmos_lvt l=20n nfin=4
-cdl dl_out 0 {cwire*cap_scale}
+Ndl_p dl_ret dl_drive vdd vdd pmos_lvt l=20n nfin=2
+Ndl_n dl_ret dl_drive 0 0 nmos_lvt l=20n nfin=2
+cdl dl_ret 0 {cwire*cap_scale}
+xdlout dl_ret dl_out vdd 0 dl_output
 
 * logic outputs: ratio, restart high before the first reference edge, gate off and on twice at unrelated phases
 vr1 ratio1_src 0 {r1*vdd}
@@ -70,7 +71,7 @@ xpd_ref ref_pd vdd 0 pd_input
 .include ../spice/post_divider.sp
 
 .options klu
-.tran 1p 13n
+.tran 1p 13n uic
 
 .control
 let input_period = 156.25e-12
