@@ -358,7 +358,9 @@ def analyse_settle(wave, ref_first, vdd, figures, m, wrap):
     span = after[:SETTLE_WINDOW]
     period = DIVIDE / TARGET_HZ
     in_window = out[(out >= span[0] - 0.5 * period) & (out <= span[-1] + 0.5 * period)]
-    figures["offset_ps"] = timing.mean_offset(in_window, span, period=period) * 1e12
+    # The limit is on the offset's size, so offset_ps is the magnitude and the sign is printed apart
+    figures["offset_signed_ps"] = timing.mean_offset(in_window, span, period=period) * 1e12
+    figures["offset_ps"] = abs(figures["offset_signed_ps"])
     figures["dj_pp_ps"] = timing.dj_pp(in_window, period, span) * 1e12
     good = edge_check(out, after[:SETTLE_WINDOW + 1], figures)
     if wrap is not None:
@@ -406,7 +408,8 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
     if wrap is not None:
         good &= wrap_check(wave, ref, m, wrap, figures)
     last = corrections[-1][1] if corrections else 0
-    figures["offset_ps"] = float(np.mean(offsets[last:])) * 1e12
+    figures["offset_signed_ps"] = float(np.mean(offsets[last:])) * 1e12
+    figures["offset_ps"] = abs(figures["offset_signed_ps"])
     figures["start_error_elements"] = offsets[0] / element
     span = out[(out >= ref[0] - 0.5 * period) & (out <= ref[-1] + 0.5 * period)]
     figures["dj_pp_ps"] = timing.dj_pp(span, period, ref) * 1e12

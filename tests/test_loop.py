@@ -86,7 +86,8 @@ def test_lock_correction_of_right_sign():
 
     assert loop.analyse_lock(data, VDD, ELEMENT, figures, 16, None) == 1
     assert figures["corrections"] == 1
-    assert figures["offset_ps"] == pytest.approx(-5, abs=0.01)
+    assert figures["offset_signed_ps"] == pytest.approx(-5, abs=0.01)
+    assert figures["offset_ps"] == pytest.approx(5, abs=0.01)
     assert figures["start_error_elements"] == pytest.approx(-1.5, abs=0.001)
     assert figures["dj_pp_ps"] == pytest.approx(10, abs=0.01)
     assert figures["power_mw"] == pytest.approx(7.0, rel=1e-6)
@@ -100,6 +101,7 @@ def test_lock_late_output_steps_down():
     figures = {}
 
     assert loop.analyse_lock(data, VDD, ELEMENT, figures, 16, None) == 1
+    assert figures["offset_signed_ps"] == pytest.approx(5, abs=0.01)
     assert figures["offset_ps"] == pytest.approx(5, abs=0.01)
     assert figures["start_error_elements"] == pytest.approx(1.5, abs=0.001)
 
@@ -241,7 +243,8 @@ def test_settle_offset_sign(offset):
 
     assert loop.analyse_settle(settle_wave(lambda time: offset, 3e-9 + 40.3 * REF), 3e-9, VDD, figures, 16, None) == 1
     assert figures["lock_cycle"] == 41
-    assert figures["offset_ps"] == pytest.approx(offset / PS, abs=0.01)
+    assert figures["offset_signed_ps"] == pytest.approx(offset / PS, abs=0.01)
+    assert figures["offset_ps"] == pytest.approx(abs(offset) / PS, abs=0.01)
     assert figures["dj_pp_ps"] == pytest.approx(0, abs=0.01)
 
 
@@ -258,7 +261,7 @@ def test_settle_frequency_error_is_jitter(ppm):
 
     assert loop.analyse_settle(settle_wave(drift, lock_at), 3e-9, VDD, figures, 16, None) == 1
     assert figures["dj_pp_ps"] == pytest.approx(15 * REF * 900e-6 / PS, abs=0.2)
-    assert np.sign(figures["offset_ps"]) == -np.sign(ppm)
+    assert np.sign(figures["offset_signed_ps"]) == -np.sign(ppm)
 
 
 def test_settle_lock_never_rises(capsys):
