@@ -71,7 +71,7 @@ xpd_ref ref_pd vdd 0 pd_input
 .include ../spice/post_divider.sp
 
 .options klu
-.tran 1p 13n uic
+.tran 1p 13n
 
 .control
 let input_period = 156.25e-12
