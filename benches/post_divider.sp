@@ -70,7 +70,7 @@ xpd_ref ref_pd vdd 0 pd_input
 
 .include ../spice/post_divider.sp
 
-.options klu
+.options klu rshunt=1e10
 .tran 1p 13n
 
 .control
