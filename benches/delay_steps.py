@@ -1,0 +1,359 @@
+"""Delay-line code steps and wraps with the logic's own timing: `ci` (worst cases) or `sweep` (every code)."""
+
+import json
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from corvale import MeasurementError, ngspice  # noqa: E402
+from corvale.pulses import attribute, pulse_faults, summary  # noqa: E402
+from corvale.waveform import crossings, read_wrdata  # noqa: E402
+
+ELEMENTS = 40
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCIES = (6.4e9, 4.0e9)
+
+# Logic output timing: DFFHQNx1 (LVT) of the ASAP7 Liberty at 10 ps clock slew and 1.44 fF,
+# clock-to-q as the mean of rise and fall, and its 10-90 % output transition.
+# The Liberty corners are TT 0.70 V 25 C, SS 0.63 V 100 C and FF 0.77 V 0 C.
+CLOCK_TO_Q = {"tt": 41.1e-12, "ss": 58.3e-12, "ff": 30.9e-12}
+TRANSITION = {"tt": 20.8e-12, "ss": 31.6e-12, "ff": 15.2e-12}
+
+# Element delay for M and for placing the runs: tt and ff from the delay_line bench, ss from
+# the forward NAND of the strobe review (7.9 ps) doubled.
+ELEMENT = {"tt": 10.5e-12, "ss": 15.9e-12, "ff": 7.8e-12}
+CODE0_DELAY = 40e-12
+
+# Periods from req rising to req falling, and from req falling to the next req
+HOLD_MAKE = 2
+HOLD_BREAK = 2
+
+# Worst cases of the sweep, run in CI at each frequency: start tap and the taps that follow.
+# A wrap is written as its target tap.
+CI_PLANS = {
+    6.4e9: [(8, [9, 8, 18, 19, 18, 28, 29, 28, 39, "wrap_up"]), (1, [0, "wrap_down"])],
+    4.0e9: [(8, [9, 8, 18, 19, 18, 28, 29, 28, 39, "wrap_up"]), (1, [0, "wrap_down"])],
+}
+
+
+def wrap_size(corner, frequency):
+    return int(round(1 / frequency / ELEMENT[corner]))
+
+
+def resolve(taps, m):
+    resolved = []
+    for tap in taps:
+        if tap == "wrap_up":
+            resolved.append(ELEMENTS - m)
+        elif tap == "wrap_down":
+            resolved.append(m - 1)
+        else:
+            resolved.append(tap)
+    return resolved
+
+
+def sweep_plans(m):
+    """Every step k to k+1 and k+1 to k, and both wraps, as runs of at most 20 changes."""
+    walk = list(range(1, ELEMENTS)) + [ELEMENTS - m] + list(range(ELEMENTS - m - 1, -1, -1)) + [m - 1]
+    changes = [(0, walk)]
+    # the steps down between the top and the wrap's target
+    changes.append((ELEMENTS - 1, list(range(ELEMENTS - 2, ELEMENTS - m - 1, -1))))
+    plans = []
+    for start, taps in changes:
+        for first in range(0, len(taps), 20):
+            before = start if first == 0 else taps[first - 1]
+            plans.append((before, taps[first:first + 20]))
+    return plans
+
+
+def code_bits(tap):
+    sel = [1 if i < tap else 0 for i in range(ELEMENTS)]
+    turn = [0 if i < tap else 1 for i in range(ELEMENTS)]
+    return sel, turn
+
+
+def make_bits(old, new):
+    sel, _ = code_bits(max(old, new))
+    _, turn = code_bits(min(old, new))
+    return sel, turn
+
+
+def line_ports():
+    sel = " ".join(f"sel{i}" for i in range(ELEMENTS))
+    turn = " ".join(f"turn{i}" for i in range(ELEMENTS))
+    return f"dco_dl {sel} {turn} req dl_out dl_ref strobe vdd 0"
+
+
+def header(title, frequency):
+    period = 1 / frequency
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+
+.param cwire=0.15f
+
+* supply
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+cdec vdd 0 50p
+
+* clock: 20 ps edges, 50 ohm, then an inverter like the DCO isolation buffer
+vclk clk_src 0 pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+rclk clk_src clk_in 50
+Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
+Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
+cdrv dco_dl 0 {{cwire*cap_scale}}
+"""
+
+
+def control(name, stop, step, probes):
+    return f"""
+* A shunt of 10 Gohm on every node: without it the operating point of the 40 static
+* stages and the dynamic flop nodes fails to converge.
+.options klu rshunt=1e10
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop:.4e} 0 {step:.1e}
+wrdata {name}.txt {probes}
+echo run_done
+quit
+.endc
+.end
+"""
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {{{'vdd' if v else 0}}}" for t, v in points) + ")"
+
+
+def req_times(frequency, first_cycle, count):
+    """req edges half a period after a dco_dl rising edge of the source, so the strobe flop takes
+    each on the rising edge that follows."""
+    period = 1 / frequency
+    rises, falls = [], []
+    for n in range(count):
+        cycle = first_cycle + n * (HOLD_MAKE + HOLD_BREAK)
+        rises.append(50e-12 + cycle * period)
+        falls.append(50e-12 + (cycle + HOLD_MAKE) * period)
+    return rises, falls
+
+
+def strobe_deck(name, frequency, rises, falls, stop):
+    """The strobe flop alone, with element 0 and the replica element on dco_dl as in the line."""
+    points = [(0, 0)]
+    for up, down in zip(rises, falls):
+        points += [(up, 0), (up + 10e-12, 1), (down, 1), (down + 10e-12, 0)]
+    return header(f"strobe timing {name}", frequency) + f"""
+vreq req 0 {pwl(points)}
+xstrobe req dco_dl strobe vdd 0 dl_strobe
+xe0 dco_dl 0 vdd vdd f1 r0 vdd 0 dl_element
+xre dco_dl 0 vdd vdd rf rr vdd 0 dl_element
+xo0 r0 o0 vdd 0 dl_output
+xo1 rr o1 vdd 0 dl_output
+xl0 o0 vdd 0 dl_load
+xl1 o1 vdd 0 dl_load
+cstrobe strobe 0 {{0.5f*cap_scale}}
+cf1 f1 0 {{0.5f*cap_scale}}
+cf2 rf 0 {{0.5f*cap_scale}}
+""" + control(f"{name}_strobe", stop, 1e-12, "v(dco_dl) v(strobe)")
+
+
+def read(name):
+    wave = read_wrdata(f"{name}.txt")
+    return {key[2:-1] if key.startswith("v(") else key: value for key, value in wave.items()}
+
+
+def strobe_edges(wave, vdd, count, start):
+    """Strobe edges after the first req; the flop powers up in either state."""
+    t = wave["time"]
+    rises = crossings(t, wave["strobe"], 0.5 * vdd, "rise")
+    falls = crossings(t, wave["strobe"], 0.5 * vdd, "fall")
+    rises, falls = rises[rises > start], falls[falls > start]
+    if len(rises) != count or len(falls) != count:
+        raise MeasurementError(f"strobe has {len(rises)} rising and {len(falls)} falling edges, expected {count}")
+    return rises, falls
+
+
+def code_sources(start, taps, makes, breaks, corner):
+    """Code bits as ramps: each moves at its strobe edge plus the logic's clock-to-q, with the
+    logic's output transition."""
+    ramp = TRANSITION[corner] / 0.8
+    sel, turn = code_bits(start)
+    level = {f"sel{i}": sel[i] for i in range(ELEMENTS)}
+    level.update({f"turn{i}": turn[i] for i in range(ELEMENTS)})
+    points = {name: [(0.0, value)] for name, value in level.items()}
+
+    def apply(at, bits):
+        sel, turn = bits
+        for i in range(ELEMENTS):
+            for name, value in ((f"sel{i}", sel[i]), (f"turn{i}", turn[i])):
+                if level[name] != value:
+                    middle = at + CLOCK_TO_Q[corner]
+                    points[name] += [(middle - ramp / 2, level[name]), (middle + ramp / 2, value)]
+                    level[name] = value
+
+    old = start
+    for new, make, brk in zip(taps, makes, breaks):
+        apply(make, make_bits(old, new))
+        apply(brk, code_bits(new))
+        old = new
+    lines = []
+    for name, pts in points.items():
+        if len(pts) == 1:
+            lines.append(f"v{name} {name} 0 {{{'vdd' if pts[0][1] else 0}}}")
+        else:
+            lines.append(f"v{name} {name} 0 {pwl(pts)}")
+    return "\n".join(lines)
+
+
+def line_deck(name, frequency, corner, start, taps, rises, falls, makes, breaks, stop, step):
+    points = [(0, 0)]
+    for up, down in zip(rises, falls):
+        points += [(up, 0), (up + 10e-12, 1), (down, 1), (down + 10e-12, 0)]
+    return header(f"delay line steps {name}", frequency) + f"""
+.include {ROOT}/spice/delay_line.sp
+
+* code from the logic, and its request
+{code_sources(start, taps, makes, breaks, corner)}
+vreq req 0 {pwl(points)}
+
+xdl {line_ports()} delay_line
+
+* loads: post-divider clock input, phase detector, the logic's strobe input
+xpost dl_out vdd 0 dl_load
+xpd 0 0 dl_ref dl_out vdd vdd early late vdd 0 pd
+cstrobe strobe 0 {{0.5f*cap_scale}}
+""" + control(name, stop, step, "v(dco_dl) v(dl_out) v(strobe)")
+
+
+def run_plan(name, frequency, corner, vdd, start, taps, step):
+    """One transient: start at a tap, then one code change every four periods."""
+    period = 1 / frequency
+    settle = CODE0_DELAY + start * ELEMENT[corner] * 1.3 + 3 * period
+    first_cycle = int(np.ceil(settle / period))
+    rises, falls = req_times(frequency, first_cycle, len(taps))
+    stop = falls[-1] + HOLD_BREAK * period + CODE0_DELAY + max(taps) * ELEMENT[corner] * 1.3 + 3 * period
+
+    # strobe edges from the flop alone, then checked in the line run
+    ngspice.run(".", f"{name}_strobe", strobe_deck(name, frequency, rises, falls, falls[-1] + 2 * period))
+    makes, breaks = strobe_edges(read(f"{name}_strobe"), vdd, len(taps), rises[0])
+    ngspice.run(".", name, line_deck(name, frequency, corner, start, taps, rises, falls, makes, breaks,
+                                     stop, step))
+    wave = read(name)
+    made, broke = strobe_edges(wave, vdd, len(taps), rises[0])
+    drift = max(np.abs(made - makes).max(), np.abs(broke - breaks).max())
+    if drift > 1.5e-12:
+        raise MeasurementError(f"{name}: strobe in the line run is {drift * 1e12:.2f} ps off the strobe-only run")
+
+    t = wave["time"]
+    window = (rises[0] - period, stop - period)
+    faults = pulse_faults(t, wave["dl_out"], vdd, period, *window)
+    figures = summary(faults, t, wave["dl_out"], vdd, *window)
+
+    # A change at element k reaches dl_out about half the tap's delay after it lands.
+    old = start
+    starts, labels, landing = [], [], []
+    dco = crossings(t, wave["dco_dl"], 0.5 * vdd, "rise")
+    for new, make, brk in zip(taps, makes, breaks):
+        kind = "step" if abs(new - old) == 1 else "wrap"
+        for phase, at in (("make", make), ("break", brk)):
+            land = at + CLOCK_TO_Q[corner]
+            starts.append(land + 0.5 * (CODE0_DELAY + min(old, new) * ELEMENT[corner]))
+            labels.append(f"{kind} {old}->{new} {phase}")
+            landing.append((land - dco[dco < land][-1]) * 1e12)
+        old = new
+    order = np.argsort(starts)
+    starts = list(np.array(starts)[order])
+    labels = [labels[i] for i in order]
+    paired = attribute(faults, starts, labels)
+    return figures, paired, float(np.mean(landing))
+
+
+def corner_name():
+    corner = os.environ.get("SIGNOFF_PROCESS", "")
+    if corner not in CLOCK_TO_Q:
+        sys.exit(f"delay steps bench: unknown process corner '{corner}'")
+    return corner
+
+
+def run_all(plans, vdd, corner, step, tag_prefix=""):
+    results = []
+    for frequency, plan in plans:
+        m = wrap_size(corner, frequency)
+        for index, (start, taps) in enumerate(plan):
+            taps = resolve(taps, m)
+            name = tag_prefix + f"{frequency / 1e9:.1f}".replace(".", "g") + f"_{index}"
+            figures, paired, landing = run_plan(name, frequency, corner, vdd, start, taps, step)
+            results.append({"frequency": frequency, "m": m, "start": start, "taps": taps, "name": name,
+                            "landing_ps": landing, **figures,
+                            "faults": [{"time_ps": f.time * 1e12, "kind": f.kind, "level": f.level,
+                                        "value_ps": f.value * 1e12, "count": f.count, "change": label}
+                                       for f, label in paired]})
+            Path("steps_partial.json").write_text(json.dumps(results, indent=1))
+    return results
+
+
+def report(results):
+    for frequency in FREQUENCIES:
+        rows = [r for r in results if r["frequency"] == frequency]
+        if not rows:
+            continue
+        tag = f"{frequency / 1e9:.1f}".replace(".", "g")
+        print(f"lost_{tag} = {sum(r['lost'] for r in rows)}")
+        print(f"added_{tag} = {sum(r['added'] for r in rows)}")
+        print(f"short_{tag} = {sum(r['short'] for r in rows)}")
+        print(f"narrowest_{tag}_ps = {min(r['narrowest'] for r in rows) * 1e12:.2f}")
+        print(f"wrap_m_{tag} = {rows[0]['m']}")
+    print(f"lost_edges = {sum(r['lost'] for r in results)}")
+    print(f"extra_edges = {sum(r['added'] for r in results)}")
+    print(f"short_pulses = {sum(r['short'] for r in results)}")
+    print(f"narrowest_pulse_ps = {min(r['narrowest'] for r in results) * 1e12:.2f}")
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = corner_name()
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    # A 1 ps step at ff: the bare nodes of the loads can give a NaN at 2 ps there.
+    step = 1e-12 if corner == "ff" else 2e-12
+    began = clock.process_time()
+    if mode == "ci":
+        plans = [(frequency, CI_PLANS[frequency]) for frequency in FREQUENCIES]
+        results = run_all(plans, vdd, corner, step)
+    elif mode == "sweep":
+        frequencies = [float(value) * 1e9 for value in os.environ.get("DELAY_SWEEP_GHZ", "6.4 4.0").split()]
+        parts = os.environ.get("DELAY_SWEEP_PARTS")
+        chosen = os.environ.get("DELAY_SWEEP_PLAN")
+        plans = []
+        for frequency in frequencies:
+            plan = sweep_plans(wrap_size(corner, frequency))
+            if chosen:
+                start, taps = chosen.split(":")
+                plan = [(int(start), [tap if tap.startswith("wrap") else int(tap) for tap in taps.split(",")])]
+            elif parts:
+                plan = [plan[int(index)] for index in parts.split()]
+            plans.append((frequency, plan))
+        results = run_all(plans, vdd, corner, step)
+    else:
+        sys.exit("usage: delay_steps.py ci|sweep")
+    Path("steps_results.json").write_text(json.dumps({"corner": corner, "results": results}, indent=1))
+    for r in results:
+        for fault in r["faults"]:
+            print(f"# {r['name']} {fault['kind']} at {fault['level']:.2f} vdd, {fault['value_ps']:.1f} ps, "
+                  f"t = {fault['time_ps']:.1f} ps, after {fault['change']}")
+    report(results)
+    print(f"cpu_minutes = {(clock.process_time() - began) / 60 + ngspice.cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, MeasurementError) as error:
+        sys.exit(f"delay steps bench failed: {error}")

@@ -1,0 +1,101 @@
+"""Lost, added and short pulses of a clock whose phase is being stepped."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from corvale.errors import MeasurementError
+from corvale.waveform import crossings
+
+__all__ = ["Fault", "pulse_faults", "summary", "attribute"]
+
+LEVELS = (0.25, 0.5, 0.75)
+
+
+@dataclass(frozen=True)
+class Fault:
+    time: float
+    kind: str
+    level: float
+    value: float
+    count: int = 1
+
+
+def pulse_faults(time, value, vdd, period, start, stop, short_fraction=1 / 3, levels=LEVELS):
+    """Faults of a clock of the given period between start and stop, at each level (fraction of vdd).
+
+    A rising-edge interval over 1.5 periods loses round(interval / period) - 1 pulses, one under
+    half a period adds a pulse, and a high or low time under short_fraction of the period is short.
+    """
+    if not (np.isfinite(period) and period > 0):
+        raise MeasurementError(f"period {period} is not a positive number")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply {vdd} is not a positive number")
+    if not stop - start > 4 * period:
+        raise MeasurementError("the window must hold more than four periods")
+    time = np.asarray(time, dtype=float)
+    if len(time) == 0 or time[0] > start or time[-1] < stop:
+        raise MeasurementError("the waveform does not cover the window")
+
+    faults = []
+    for fraction in levels:
+        level = fraction * vdd
+        rises = crossings(time, value, level, "rise")
+        falls = crossings(time, value, level, "fall")
+        rises = rises[(rises >= start) & (rises <= stop)]
+        falls = falls[(falls >= start) & (falls <= stop)]
+        if len(rises) < 3:
+            raise MeasurementError(f"{len(rises)} rising edges at {fraction:.2f} of the supply in the window")
+
+        # periods
+        for begin, interval in zip(rises[:-1], np.diff(rises)):
+            if interval > 1.5 * period:
+                faults.append(Fault(begin + interval, "lost", fraction, interval,
+                                    int(round(interval / period)) - 1))
+            elif interval < 0.5 * period:
+                faults.append(Fault(begin + interval, "added", fraction, interval))
+
+        # high and low times
+        edges = np.concatenate([rises, falls])
+        rising = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+        order = np.argsort(edges)
+        edges, rising = edges[order], rising[order]
+        if np.any(rising[1:] == rising[:-1]):
+            raise MeasurementError("rising and falling crossings do not alternate")
+        for begin, end, high in zip(edges[:-1], edges[1:], rising[:-1]):
+            if end - begin < short_fraction * period:
+                faults.append(Fault(end, "short high" if high else "short low", fraction, end - begin))
+    return sorted(faults, key=lambda fault: fault.time)
+
+
+def summary(faults, time, value, vdd, start, stop, levels=LEVELS):
+    """Worst lost and added counts over the levels, the number of short pulses and the narrowest pulse."""
+    lost = max((sum(f.count for f in faults if f.kind == "lost" and f.level == level) for level in levels),
+               default=0)
+    added = max((sum(1 for f in faults if f.kind == "added" and f.level == level) for level in levels),
+                default=0)
+    short = max((sum(1 for f in faults if f.kind.startswith("short") and f.level == level)
+                 for level in levels), default=0)
+    narrowest = np.inf
+    for fraction in levels:
+        edges = crossings(time, value, fraction * vdd, "both")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) > 1:
+            narrowest = min(narrowest, np.diff(edges).min())
+    if not np.isfinite(narrowest):
+        raise MeasurementError("no pulse in the window")
+    return {"lost": lost, "added": added, "short": short, "narrowest": narrowest}
+
+
+def attribute(faults, starts, labels):
+    """Pair every fault with the label of the last start at or before it."""
+    starts = np.asarray(starts, dtype=float)
+    if len(starts) != len(labels):
+        raise MeasurementError(f"{len(starts)} starts but {len(labels)} labels")
+    if np.any(np.diff(starts) <= 0):
+        raise MeasurementError("starts are not increasing")
+    paired = []
+    for fault in faults:
+        index = np.searchsorted(starts, fault.time, side="right") - 1
+        paired.append((fault, labels[index] if index >= 0 else "before the first change"))
+    return paired
