@@ -2,6 +2,7 @@
 
 import json
 import os
+import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -299,6 +300,15 @@ def run_all(plans, vdd, corner, step, tag_prefix=""):
     return results
 
 
+def source_state():
+    """Commit of the bench and circuit sources, with any files changed since."""
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip()
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "benches", "corvale", "spice",
+                              "cells", "rtl"], capture_output=True, text=True).stdout.split("\n")
+    return {"commit": commit or "unknown", "changed": [line[3:] for line in changed if line.strip()]}
+
+
 def report(results):
     for frequency in FREQUENCIES:
         rows = [r for r in results if r["frequency"] == frequency]
@@ -309,6 +319,8 @@ def report(results):
         print(f"added_{tag} = {sum(r['added'] for r in rows)}")
         print(f"short_{tag} = {sum(r['short'] for r in rows)}")
         print(f"narrowest_{tag}_ps = {min(r['narrowest'] for r in rows) * 1e12:.2f}")
+        print(f"period_min_{tag}_ps = {min(r['period_min'] for r in rows) * 1e12:.2f}")
+        print(f"period_max_{tag}_ps = {max(r['period_max'] for r in rows) * 1e12:.2f}")
         print(f"wrap_m_{tag} = {rows[0]['m']}")
     print(f"lost_edges = {sum(r['lost'] for r in results)}")
     print(f"extra_edges = {sum(r['added'] for r in results)}")
@@ -343,10 +355,11 @@ def main():
         results = run_all(plans, vdd, corner, step)
     else:
         sys.exit("usage: delay_steps.py ci|sweep")
-    Path("steps_results.json").write_text(json.dumps({"corner": corner, "results": results}, indent=1))
+    Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source_state(),
+                                                      "results": results}, indent=1))
     for r in results:
         for fault in r["faults"]:
-            print(f"# {r['name']} {fault['kind']} at {fault['level']:.2f} vdd, {fault['value_ps']:.1f} ps, "
+            print(f"# {r['name']}: {fault['kind']} at {fault['level']:.2f} vdd, {fault['value_ps']:.1f} ps, "
                   f"t = {fault['time_ps']:.1f} ps, after {fault['change']}")
     report(results)
     print(f"cpu_minutes = {(clock.process_time() - began) / 60 + ngspice.cpu_minutes():.2f}")

@@ -22,10 +22,11 @@ class Fault:
 
 
 def pulse_faults(time, value, vdd, period, start, stop, short_fraction=1 / 3, levels=LEVELS):
-    """Faults of a clock of the given period between start and stop, at each level (fraction of vdd).
+    """Faults of a clock of the given period between start and stop.
 
-    A rising-edge interval over 1.5 periods loses round(interval / period) - 1 pulses, one under
-    half a period adds a pulse, and a high or low time under short_fraction of the period is short.
+    At each level (a fraction of vdd), a rising-edge interval over 1.5 periods loses
+    round(interval / period) - 1 pulses and one under half a period adds a pulse. At half the
+    supply, a high or low time under short_fraction of the period is short.
     """
     if not (np.isfinite(period) and period > 0):
         raise MeasurementError(f"period {period} is not a positive number")
@@ -55,6 +56,9 @@ def pulse_faults(time, value, vdd, period, start, stop, short_fraction=1 / 3, le
             elif interval < 0.5 * period:
                 faults.append(Fault(begin + interval, "added", fraction, interval))
 
+        if fraction != 0.5:
+            continue
+
         # high and low times
         edges = np.concatenate([rises, falls])
         rising = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
@@ -69,22 +73,22 @@ def pulse_faults(time, value, vdd, period, start, stop, short_fraction=1 / 3, le
 
 
 def summary(faults, time, value, vdd, start, stop, levels=LEVELS):
-    """Worst lost and added counts over the levels, the number of short pulses and the narrowest pulse."""
+    """Worst lost and added counts over the levels, and at half the supply the number of short
+    pulses, the narrowest pulse and the range of periods."""
     lost = max((sum(f.count for f in faults if f.kind == "lost" and f.level == level) for level in levels),
                default=0)
     added = max((sum(1 for f in faults if f.kind == "added" and f.level == level) for level in levels),
                 default=0)
-    short = max((sum(1 for f in faults if f.kind.startswith("short") and f.level == level)
-                 for level in levels), default=0)
-    narrowest = np.inf
-    for fraction in levels:
-        edges = crossings(time, value, fraction * vdd, "both")
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if len(edges) > 1:
-            narrowest = min(narrowest, np.diff(edges).min())
-    if not np.isfinite(narrowest):
+    short = sum(1 for f in faults if f.kind.startswith("short"))
+    edges = crossings(time, value, 0.5 * vdd, "both")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    rises = crossings(time, value, 0.5 * vdd, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(edges) < 2 or len(rises) < 2:
         raise MeasurementError("no pulse in the window")
-    return {"lost": lost, "added": added, "short": short, "narrowest": narrowest}
+    periods = np.diff(rises)
+    return {"lost": lost, "added": added, "short": short, "narrowest": np.diff(edges).min(),
+            "period_min": periods.min(), "period_max": periods.max()}
 
 
 def attribute(faults, starts, labels):

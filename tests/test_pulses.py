@@ -34,8 +34,9 @@ def test_clean_clock_has_no_fault():
 
     assert faults == []
     assert figures["lost"] == 0 and figures["added"] == 0 and figures["short"] == 0
-    # the 25 % and 75 % levels see the 10 ps ramps
-    assert figures["narrowest"] == pytest.approx(T / 2 - EDGE / 2, abs=1e-15)
+    assert figures["narrowest"] == pytest.approx(T / 2, abs=1e-15)
+    assert figures["period_min"] == pytest.approx(T, abs=1e-15)
+    assert figures["period_max"] == pytest.approx(T, abs=1e-15)
 
 
 def test_missing_pulse_is_one_lost_at_its_place():
@@ -49,7 +50,9 @@ def test_missing_pulse_is_one_lost_at_its_place():
     assert [f.count for f in lost] == [1]
     assert lost[0].time == pytest.approx(100e-12 + 11 * T, abs=1e-15)
     assert lost[0].value == pytest.approx(2 * T, abs=1e-15)
-    assert summary(faults, time, value, VDD, 200e-12, 19 * T)["lost"] == 1
+    figures = summary(faults, time, value, VDD, 200e-12, 19 * T)
+    assert figures["lost"] == 1
+    assert figures["period_max"] == pytest.approx(2 * T, abs=1e-15)
 
 
 def test_two_missing_pulses_count_two():
@@ -73,8 +76,7 @@ def test_extra_narrow_pulse_is_added_and_short():
     assert figures["added"] == 1
     assert figures["lost"] == 0
     assert figures["short"] >= 1
-    # the 23 ps low time before the next rise, seen at 25 % of the supply
-    assert figures["narrowest"] == pytest.approx(T / 2 - 55e-12 - EDGE / 2, abs=1e-15)
+    assert figures["narrowest"] == pytest.approx(T / 2 - 55e-12, abs=1e-15)
     kinds = {f.kind for f in faults if f.level == 0.5}
     assert kinds == {"added", "short high", "short low"}
 
@@ -92,11 +94,11 @@ def test_short_high_and_short_low_are_told_apart():
 
     assert {f.kind for f in high} == {"short high"}
     assert {f.kind for f in low} == {"short low"}
-    assert all(f.value == pytest.approx(40e-12, abs=1e-15) for f in high + low if f.level == 0.5)
+    assert all(f.value == pytest.approx(40e-12, abs=1e-15) for f in high + low)
 
 
 def test_threshold_is_a_third_of_the_period():
-    for width, expected in ((0.28 * T, 1), (0.38 * T, 0)):
+    for width, expected in ((0.32 * T, 1), (0.34 * T, 0)):
         edges = regular(20)
         edges[20] = edges[21] - width
         time, value = clock(edges, 20 * T)
