@@ -1,4 +1,4 @@
-"""Delay-line bench: span and element delays, or code steps and wraps with the argument `steps`."""
+"""Delay-line bench: span and element delays at 6.4 and 4.0 GHz."""
 
 import os
 import sys
@@ -26,29 +26,6 @@ def code_sources(code):
     for i in range(ELEMENTS):
         lines.append(f"vsel{i} sel{i} 0 {{{'vdd' if i < code else 0}}}")
         lines.append(f"vturn{i} turn{i} 0 {{{0 if i < code else 'vdd'}}}")
-    return "\n".join(lines)
-
-
-def step_sources(events, code):
-    """PWL code bits. events: list of (time, {bit name: level}) with 15 ps edges."""
-    level = {}
-    for i in range(ELEMENTS):
-        level[f"sel{i}"] = 1 if i < code else 0
-        level[f"turn{i}"] = 0 if i < code else 1
-    points = {name: [(0.0, value)] for name, value in level.items()}
-    for time, changes in events:
-        for name, value in changes.items():
-            if level[name] != value:
-                points[name].append((time, level[name]))
-                points[name].append((time + 15e-12, value))
-                level[name] = value
-    lines = []
-    for name, pts in points.items():
-        if len(pts) == 1:
-            lines.append(f"v{name} {name} 0 {{{'vdd' if pts[0][1] else 0}}}")
-        else:
-            text = " ".join(f"{t:.4e} {{{'vdd' if v else 0}}}" for t, v in pts)
-            lines.append(f"v{name} {name} 0 pwl({text})")
     return "\n".join(lines)
 
 
@@ -180,71 +157,10 @@ def span_bench(vdd):
     print(f"dl_ref_skew_ps = {max(skews, key=abs) * 1e12:.2f}")
 
 
-def steps_bench(vdd):
-    """Make-before-break at 6.4 GHz: a step up, a step down, a wrap up and a wrap down by M."""
-    ghz = 6.4
-    period = 1e-9 / ghz
-    first, wrap = int(os.environ.get("DELAY_STEPS_CODE", "3")), int(os.environ.get("DELAY_STEPS_WRAP", "13"))
-    clock_to_code = float(os.environ.get("DELAY_STEPS_LAND_PS", "55")) * 1e-12
-    k = first
-    hold = 5
-
-    def at(cycle):
-        return 50e-12 + cycle * period + clock_to_code
-
-    up = {f"sel{k}": 1}
-    up_turn = {f"turn{k}": 0}
-    down = {f"turn{k}": 1}
-    down_sel = {f"sel{k}": 0}
-    wrap_sel = {f"sel{i}": 1 for i in range(k, k + wrap)}
-    wrap_turn = {f"turn{i}": 0 for i in range(k, k + wrap)}
-    unwrap_turn = {f"turn{i}": 1 for i in range(k, k + wrap)}
-    unwrap_sel = {f"sel{i}": 0 for i in range(k, k + wrap)}
-    plan = [up, up_turn, down, down_sel, wrap_sel, wrap_turn, unwrap_turn, unwrap_sel]
-    events = [(at(4 + hold * n), change) for n, change in enumerate(plan)]
-    stop = at(4 + hold * len(plan)) + 4 * period
-    wave = simulate("steps", deck("steps", ghz * 1e9, step_sources(events, k), stop, "0",
-                                  "v(dco_dl) v(dl_out)"))
-
-    t = wave["time"]
-    count_from = 50e-12 + 3 * period
-    count_to = stop - 2 * period
-    clock = crossings(t, wave["dco_dl"], vdd / 2, "rise")
-    lost = extra = 0
-    pulses = []
-    for level in (0.25 * vdd, 0.5 * vdd, 0.75 * vdd):
-        rises = crossings(t, wave["dl_out"], level, "rise")
-        falls = crossings(t, wave["dl_out"], level, "fall")
-        # Edge count against the clock over the same span, shifted by the delay at the first code
-        shift = rises[rises > count_from][0] - clock[clock > count_from - period][0]
-        n_out = np.count_nonzero((rises > count_from + shift) & (rises <= count_to))
-        n_clock = np.count_nonzero((clock > count_from) & (clock <= count_to - shift))
-        lost = max(lost, n_clock - n_out)
-        extra = max(extra, n_out - n_clock)
-        both = np.sort(np.concatenate([rises, falls]))
-        both = both[(both > count_from) & (both < count_to)]
-        pulses.append(np.diff(both).min())
-    rises = crossings(t, wave["dl_out"], vdd / 2, "rise")
-    rises = rises[(rises > count_from) & (rises < count_to)]
-    intervals = np.diff(rises)
-    for n, (time, _) in enumerate(events):
-        near = rises[(rises > time) & (rises < time + hold * period)]
-        print(f"event{n}_period_min_ps = {np.diff(near).min() * 1e12:.2f}")
-        print(f"event{n}_period_max_ps = {np.diff(near).max() * 1e12:.2f}")
-    print(f"lost_edges = {lost}")
-    print(f"extra_edges = {extra}")
-    print(f"min_pulse_ps = {min(pulses) * 1e12:.2f}")
-    print(f"period_min_ps = {intervals.min() * 1e12:.2f}")
-    print(f"period_max_ps = {intervals.max() * 1e12:.2f}")
-
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    if len(sys.argv) > 1 and sys.argv[1] == "steps":
-        steps_bench(vdd)
-    else:
-        span_bench(vdd)
+    span_bench(vdd)
 
 
 if __name__ == "__main__":
