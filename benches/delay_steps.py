@@ -33,11 +33,12 @@ CODE0_DELAY = 40e-12
 HOLD_MAKE = 2
 HOLD_BREAK = 2
 
-# Worst cases of the sweep, run in CI at each frequency: start tap and the taps that follow.
-# A wrap is written as its target tap.
+# Worst cases of the sweep, run in CI at each frequency: start tap and the taps that follow, with
+# a wrap written by its direction. The steps 13 to 14 and 15 to 16 gave the longest periods at ss,
+# and the wrap down from tap 0 lost a pulse at ss and 6.4 GHz.
 CI_PLANS = {
-    6.4e9: [(8, [9, 8, 18, 19, 18, 28, 29, 28, 39, "wrap_up"]), (1, [0, "wrap_down"])],
-    4.0e9: [(8, [9, 8, 18, 19, 18, 28, 29, 28, 39, "wrap_up"]), (1, [0, "wrap_down"])],
+    6.4e9: [(13, [14, 15, 16, 15, 14, 13]), (38, [39, "wrap_up"]), (1, [0, "wrap_down"])],
+    4.0e9: [(13, [14, 15, 16, 15, 14, 13]), (38, [39, "wrap_up"]), (1, [0, "wrap_down"])],
 }
 
 
@@ -336,6 +337,7 @@ def main():
     # A 1 ps step at ff: the bare nodes of the loads can give a NaN at 2 ps there.
     step = 1e-12 if corner == "ff" else 2e-12
     began = clock.process_time()
+    source = source_state()
     if mode == "ci":
         plans = [(frequency, CI_PLANS[frequency]) for frequency in FREQUENCIES]
         results = run_all(plans, vdd, corner, step)
@@ -355,7 +357,7 @@ def main():
         results = run_all(plans, vdd, corner, step)
     else:
         sys.exit("usage: delay_steps.py ci|sweep")
-    Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source_state(),
+    Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source,
                                                       "results": results}, indent=1))
     for r in results:
         for fault in r["faults"]:
