@@ -24,6 +24,10 @@ FREQUENCIES = (6.4e9, 4.0e9)
 CLOCK_TO_Q = {"tt": 41.1e-12, "ss": 58.3e-12, "ff": 30.9e-12}
 TRANSITION = {"tt": 20.8e-12, "ss": 31.6e-12, "ff": 15.2e-12}
 
+# Extra logic delay for studies of the landing time (the clock tree and the code XOR are not in
+# the Liberty figure); CI and the sweep run with none.
+EXTRA_DELAY = float(os.environ.get("DELAY_STEPS_EXTRA_PS", "0")) * 1e-12
+
 # Element delay for M and for placing the runs: tt and ff from the delay_line bench, ss from
 # the forward NAND of the strobe review (7.9 ps) doubled.
 ELEMENT = {"tt": 10.5e-12, "ss": 15.9e-12, "ff": 7.8e-12}
@@ -196,7 +200,7 @@ def code_sources(start, taps, makes, breaks, corner):
         for i in range(ELEMENTS):
             for name, value in ((f"sel{i}", sel[i]), (f"turn{i}", turn[i])):
                 if level[name] != value:
-                    middle = at + CLOCK_TO_Q[corner]
+                    middle = at + CLOCK_TO_Q[corner] + EXTRA_DELAY
                     points[name] += [(middle - ramp / 2, level[name]), (middle + ramp / 2, value)]
                     level[name] = value
 
@@ -265,7 +269,7 @@ def run_plan(name, frequency, corner, vdd, start, taps, step):
     for new, make, brk in zip(taps, makes, breaks):
         kind = "step" if abs(new - old) == 1 else "wrap"
         for phase, at in (("make", make), ("break", brk)):
-            land = at + CLOCK_TO_Q[corner]
+            land = at + CLOCK_TO_Q[corner] + EXTRA_DELAY
             starts.append(land + 0.5 * (CODE0_DELAY + min(old, new) * ELEMENT[corner]))
             labels.append(f"{kind} {old}->{new} {phase}")
             landing.append((land - dco[dco < land][-1]) * 1e12)
@@ -358,6 +362,7 @@ def main():
     else:
         sys.exit("usage: delay_steps.py ci|sweep")
     Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source,
+                                                      "extra_delay_ps": EXTRA_DELAY * 1e12,
                                                       "results": results}, indent=1))
     for r in results:
         for fault in r["faults"]:
