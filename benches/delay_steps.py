@@ -33,8 +33,10 @@ EXTRA_DELAY = float(os.environ.get("DELAY_STEPS_EXTRA_PS", "0")) * 1e-12
 ELEMENT = {"tt": 10.5e-12, "ss": 15.9e-12, "ff": 7.8e-12}
 CODE0_DELAY = 40e-12
 
-# Periods from req rising to req falling, and from req falling to the next req
-HOLD_MAKE = 2
+# Periods from req rising to req falling, and from req falling to the next req. The logic holds
+# the make code for half a reference cycle (8 periods at 6.4 GHz); two periods already carry the
+# make state through the longer tap, and DELAY_STEPS_HOLD_MAKE sets the logic's own hold.
+HOLD_MAKE = int(os.environ.get("DELAY_STEPS_HOLD_MAKE", "2"))
 HOLD_BREAK = 2
 
 # Worst cases of the sweep, run in CI at each frequency: start tap and the taps that follow, with
@@ -363,6 +365,7 @@ def main():
         sys.exit("usage: delay_steps.py ci|sweep")
     Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source,
                                                       "extra_delay_ps": EXTRA_DELAY * 1e12,
+                                                      "hold_make": HOLD_MAKE,
                                                       "results": results}, indent=1))
     for r in results:
         for fault in r["faults"]:
