@@ -91,6 +91,42 @@ bench now traces the launched edge node by node along the forward and return cha
 The window bench's control script first used ``>`` for a comparison, which ngspice reads as
 output redirection. It now uses ``gt``, ``lt`` and ``eq``.
 
+The first step bench placed the code bits at fixed times, 55 ps after a rising ``dco_dl`` edge,
+at tt and 6.4 GHz only, and its wrap by 13 was a mid-line jump from tap 3, not a wrap at either end.
+``benches/delay_steps.py`` now takes the strobe edges from the transistor flop and adds the logic's
+clock-to-q from the kit's Liberty, and it runs every step and the wraps at tap 0 and tap 39.
+
+The first sweep counted high and low times at 25, 50 and 75 % of the supply and flagged eleven
+47 ps high times at ss and 6.4 GHz. They were the dual-tap state of ordinary steps seen at 75 % of
+a slow output edge, 57.8 ps at half the supply. Pulse width is now taken at half the supply, and
+the 25 and 75 % levels only count lost and added pulses.
+
+The wrap down from tap 0 lost a pulse. At ss and 6.4 GHz (M = 10) the interval between two rising
+edges of ``dl_out`` was 288.8 ps right after the break, and at 4.0 GHz the same wrap left an
+82.4 ps low time at ss and a 67.6 ps high time at ff, under a third of the period. Every step and
+the wrap up from tap 39 passed. The cause was the make state, not the moment of the break. With
+every tap from 0 to M - 1 turning, each return net mostly follows its own element's forward input,
+while the long path's content is half a period away in the middle of the chain. Releasing turn0 to
+turn(M - 2) switched the chain to the long path wherever it stood, so a low or high phase was
+dropped before it reached the output (node by node at ss, the return net of element 2 stayed high
+for 183 ps across the phase that the long path would have taken low). Three changes that keep the
+make code were tried in the run folder on the failing wrap at ss, and none fixed it:
+
+* Extra logic delay of 0 to 65 ps in 13 ps steps at 6.4 GHz. Only 39 ps passed. The others lost a
+  pulse or left pulses of 37.8 and 28.5 ps, so no single strobe edge is safe.
+* A keeper in the turn gate of every element (turn_out held low by a 1-fin inverter and two 1-fin
+  devices until forward_in falls), so that each turn bit is released only while its forward input
+  is low. The wrap still lost a pulse at 6.4 GHz (283.7 ps) and now also lost one at 4.0 GHz. The
+  cell was put back as it was.
+* Releasing turn0 200 ps after the other turn bits. The result did not change.
+
+Holding the make code for the logic's own half reference cycle instead of two DCO periods gave the
+same 288.8 ps interval, so the bench's shorter transfer was not the cause either. The fix is in
+``corvale_tap_apply``: a make code towards a longer tap turns only at the old tap below the new
+one, so the return chain carries the long path before the break, and the break of a wrap down is
+turn0 alone. Steps and the wrap up keep their codes. The logic testbench accepts that make code
+only when the running tap is the shorter one.
+
 Feedback divider and rotational detector
 ----------------------------------------
 

@@ -94,44 +94,124 @@ delays for the three NAND widths, before the stack order was changed:
 We took 2, 1, 2. In the line itself the element came out faster than in the study (see the results
 below), so the margin at ff cold is smaller than the study suggested.
 
-Strobe
-------
+Strobe and code timing
+----------------------
 
 ``dl_strobe`` is a C2MOS master-slave flop with its own clock inverter, clocked on the rising edge
 of ``dco_dl``. A TSPC flop was not used here because its output glitches on every clock edge while
-the data is low, and a glitch on ``strobe`` would be taken by the logic as a code update. The logic
-applies each code change about 30 ps after ``strobe`` rises (15 ps output cell and 15 ps bridge
-edge), so at tt the change lands about 57 ps after an edge enters the line. At that moment the edge
-has passed elements 0 to 8 and the next edge is half a period away, so those elements switch with
-steady inputs. The falling clock edge would give the same offset modulo half a period, since both
-edges travel the line.
+the data is low, and a glitch on ``strobe`` would be taken by the logic as a code update.
 
-Note that one strobe timed at the line input cannot keep every element's inputs steady for every
-code. An edge is always passing some element, and at tt that element is near element 10 when the
-code lands. A tap there (or a wrap whose first bit is there) switches while its forward input is
-moving. The known fix is a strobe path matched to the line, so that each element's code change
-travels with the clock edge. It is not built in this version.
+Both edges of ``strobe`` come from rising edges of ``dco_dl``. req rises on a rising reference
+edge and falls on the next falling one, and the flop passes each change on the next rising DCO
+edge. The logic loads the make code on the strobe's rising edge and the break code on its falling
+edge, so every sel and turn bit moves one logic clock-to-q after a strobe edge. The code therefore
+lands at a fixed time after a rising edge enters the line, and only the DCO cycle varies.
 
-Make-before-break
------------------
+.. list-table:: Code landing time (``delay_steps`` runs, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - strobe clock-to-q (ps)
+     - TT_STROBE
+     - 36.1
+     - 15.9
+   * - logic clock-to-q (ps), DFFHQNx1 Liberty
+     - 41.1
+     - 58.3
+     - 30.9
+   * - code at half supply after ``dco_dl`` rises (ps)
+     - TT_LAND
+     - 94.4
+     - 46.8
+
+At ss and 6.4 GHz the code lands 94 ps after a rising edge enters the line, which is 16 ps after
+the falling edge that follows it. With a forward NAND of about 7.9 ps, the edges then sit near
+elements 2, 12, 22 and 32. One strobe at the line input always lands while some element is
+switching, and which one depends on the corner and the frequency.
+
+Code steps and wraps
+--------------------
 
 While two taps are enabled, the return chain is a NAND of two copies of the same waveform, one
 element apart. One output edge follows the shorter tap and the other follows the longer one, so
-the duty cycle moves by about one element and no edge is lost or added. The bench ``delay_steps``
-checks this at 6.4 GHz and tt, starting at code 3 with code changes placed 55 ps after each rising
-edge of ``dco_dl``: a step up (sel3, then turn3), a step down (turn3, then sel3), a wrap up by 13
-(sel3 to sel15, then turn3 to turn15) and a wrap down by 13. Each state is held for five DCO
-periods.
+the duty cycle moves by about one element and no edge is lost or added. A wrap up (from 39 to
+40 - M) enables every tap from 40 - M to 39 in its make state, and its break releases M - 1 sel
+bits at once. A change towards a longer tap enables only the old tap and the new one. For a step
+up this is the thermometer code itself, and for a wrap down (from 0 to M - 1) it means that turn0
+stays set while turn1 to turn(M - 2) stay clear, so the break releases turn0 alone. For example,
+at ss and 6.4 GHz (M = 10) the wrap down goes from sel clear and turn set everywhere, through sel0
+to sel8 set with turn0 and turn9 to turn39 set, to turn0 clear.
 
-The run confirmed the reasoning with one addition. With two taps enabled, the rising edge of
-``dl_out`` moved to the longer tap at once and the falling edge stayed on the shorter one (high
-time 94 ps and low time 63 ps against 78 ps). No edge was lost or added at any of the eight
-changes (counted at 25, 50 and 75 % of the supply). When the turn bits of a wrap up are released,
-one edge of ``dl_out`` arrives about 15 ps early and the next interval is long by the same amount,
-so the shortest pulse seen was 41 ps (at the 25 % or 75 % level) and the output periods ranged from
-110 to 187 ps around the wrap. This is the one-element distortion of the dual-tap state plus the
-wrap's own step. The wrap by 13 was short of a period by 18 ps because M at tt is 15, not 13. The
-step and wrap were not run at ss or ff.
+``benches/delay_steps.py`` runs these changes with the logic's own timing. The strobe flop is the
+transistor cell inside the line. The bench drives req, takes the strobe edges from a short run of
+the flop alone with element 0 and the replica on ``dco_dl``, and moves each code bit as a linear
+ramp centred one logic clock-to-q after its strobe edge. The clock-to-q and the ramp (the 10 to
+90 % transition over 0.8) are those of the kit's DFFHQNx1 (LVT) Liberty at 10 ps clock slew and
+1.44 fF. The bench stops if the strobe in the line run is more than 1.5 ps off the flop-only run.
+The clock tree of the strobe registers and the XOR that merges their banks are not in the figure,
+since the logic has no layout yet. Note that a sweep over every tap samples the landing time
+relative to the passing edge in steps of one forward NAND, so a later landing moves a hazard to
+other taps rather than hiding it.
+
+Each change takes four DCO periods, with req high for two and low for two. The logic holds the make
+code for half a reference cycle (8 periods at 6.4 GHz), but two periods already carry the make
+state through the longer tap, and a run of the failing wrap with the logic's own hold gave the same
+result. M is the DCO period over the element delay, rounded: 15 and 24 at tt, 10 and 16 at ss, 20 and
+32 at ff, at 6.4 and 4.0 GHz. The step is 2 ps, and 1 ps at ff because of the NaN at -40 C.
+
+Lost and added pulses are counted from the intervals between rising edges of ``dl_out`` at 25, 50
+and 75 % of the supply. An interval over 1.5 periods loses pulses and one under half a period adds
+one. A short pulse is a high or low time under a third of the DCO period (52 ps at 6.4 GHz, 83 ps
+at 4.0 GHz) at half the supply. At 75 % of the supply the dual-tap state alone gives 47 ps high
+times at ss and 6.4 GHz, so the width is taken at half the supply only.
+
+``make delay-sweep`` runs every step from k to k + 1 and back (k = 0 to 38) and both wraps, at both
+frequencies and three corners, in transients of up to 20 changes. It writes ``doc/delay_sweep.rst``,
+which names the commit of its runs. The table below is from that file.
+
+.. list-table:: Sweep of every step and both wraps, schematic (``doc/delay_sweep.rst``)
+   :header-rows: 1
+
+   * - Corner
+     - GHz
+     - Lost
+     - Added
+     - Short
+     - Narrowest pulse (ps)
+     - Fault
+SWEEP_ROWS
+
+Every step and both wraps passed at every corner that was run. Note that the narrowest pulse at
+ff and 4.0 GHz (85.4 ps, in the wrap down) is within 3 % of the limit.
+
+The first version of the sweep had the wrap down's make state turn at every element from 0 to
+M - 1, like the wrap up, and that wrap lost a pulse at ss and 6.4 GHz (a 288.8 ps interval) and
+left pulses of 82.4 ps at ss and 67.6 ps at ff at 4.0 GHz. We traced the ss case at 6.4 GHz node
+by node. The break released turn0 to turn8 at 1806 ps. The return net of element 2 then stayed
+high from 1741 to 1924 ps, while the long path alone would have taken it low at about 1768 ps and
+high again at 1846 ps, so one low phase never reached ``dl_out``. With every element turning, each
+return net mostly follows its own forward input, while the long path's content is half a period
+away in the middle of the chain. Releasing the turns switches the chain to the long path wherever
+it stands. With only the two end taps enabled, the return chain between them carries the long
+path during the whole make state, and the break is one bit at element 0, like the break of a step
+up. The design notes list what else was tried.
+
+The CI bench ``delay_steps`` (``benches/delay_steps.py ci``) runs the steps 13 to 16 and back, the
+wrap up from 39 and the wrap down from 0, at both frequencies and every corner, in about CI_CPU CPU
+minutes a corner. The rows ``delay_steps_lost``, ``delay_steps_extra`` and ``delay_steps_short``
+(all at most 0) read it.
+
+.. list-table:: CI bench ``delay_steps``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+CI_ROWS
 
 Phase detector
 --------------
@@ -227,6 +307,4 @@ Not done
 * The detector window at ss and ff, and calibration mode (``cal`` high). The ``sample`` gating
   runs in the closed-loop runs but has no bench of its own.
 * Centring the detector window.
-* Steps and wraps at other codes, frequencies and corners, and at codes where the change lands on a
-  moving input.
-* The matched strobe path.
+* The landing time with the real clock tree and code XOR of the logic, once it has a layout.

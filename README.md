@@ -83,6 +83,7 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make logic-grid` | Every N and ratio from cold in the logic testbench, written to `doc/logic_grid.rst` |
 | `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
 | `make fw-test` | The C bring-up code's unit test against a register fake |
+| `make delay-sweep` | Every delay-line step and both wraps at 6.4 and 4.0 GHz and three corners (about 80 CPU minutes), written to `doc/delay_sweep.rst` |
 | `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first and prints, at its end, the core count, its wall time and the CPU minutes of `make test`).
