@@ -85,13 +85,8 @@ def code_bits(tap):
 
 
 def make_bits(old, new):
-    """Make code of corvale_tap_apply: both taps enabled. When the new tap is the longer one, only
-    the old tap turns below it, so that the return chain already carries the longer path."""
     sel, _ = code_bits(max(old, new))
     _, turn = code_bits(min(old, new))
-    if new > old:
-        _, turn = code_bits(new)
-        turn[old] = 1
     return sel, turn
 
 

@@ -1,7 +1,7 @@
 // Delay-line code registers in the strobe domain.
 //
 // Every code change arrives as one strobe pulse. Its rising edge loads the make
-// code (sel up to the longer tap, turn at the shorter one), so both paths are
+// code (sel up to the longer tap, turn from the shorter one), so both paths are
 // enabled, and its falling edge loads the break code of the new tap alone. The
 // strobe is retimed to the DCO at the line input. The waiting codes come from
 // reference-domain registers that are steady from half a reference cycle
@@ -33,22 +33,6 @@ module corvale_tap_apply (
     return code;
   endfunction
 
-  // Make turn code
-  // Moving to the longer tap, only the old tap turns below it. With every tap
-  // between them turning, a wrap down from tap 0 dropped a dl_out pulse when
-  // its break released them, because the return chain did not yet carry the
-  // longer path. Moving to the shorter tap keeps the thermometer code.
-  function automatic logic [39:0] make_turn(logic [5:0] make_sel, logic [5:0] make_turn_tap,
-                                            logic [5:0] tap);
-    logic [39:0] code;
-    code = ~below(make_turn_tap);
-    if (tap == make_sel) begin
-      code = ~below(make_sel);
-      code[make_turn_tap] = 1'b1;
-    end
-    return code;
-  endfunction
-
   // Make code on the rising edge
   always_ff @(posedge strobe_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -56,7 +40,7 @@ module corvale_tap_apply (
       turn_rise_q <= '1;
     end else begin
       sel_rise_q  <= below(make_sel_i) ^ sel_fall_q;
-      turn_rise_q <= make_turn(make_sel_i, make_turn_i, tap_i) ^ turn_fall_q;
+      turn_rise_q <= ~below(make_turn_i) ^ turn_fall_q;
     end
   end
 

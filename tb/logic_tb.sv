@@ -355,35 +355,23 @@ module logic_tb;
 
   // Delay-line codes
   // Every state must be a pair of thermometer codes with a reachable turning
-  // point, and it may change only on a strobe. A make state towards the longer
-  // tap may instead turn only at the shorter tap below it. While the output
-  // runs, a make state must hold the running tap, and a break state moves the
-  // tap by one element or wraps from an end by M with the requested step made
-  // as well.
+  // point, and it may change only on a strobe. While the output runs, a make
+  // state must hold the running tap, and a break state moves the tap by one
+  // element or wraps from an end by M with the requested step made as well.
   always @(sel or turn) begin : code_check
-    int   span, step, m;
-    real  period, wrap_error;
-    logic thermometer, two_taps;
+    int  span, step, m;
+    real period, wrap_error;
     #0;
     if (quiet) disable code_check;
     if (!u_line.path_ok) begin
       fail_once("path", $sformatf("gap in the delay path, sel tap %0d turn tap %0d",
                                   u_line.sel_tap, u_line.turn_tap));
     end
-    thermometer = 1'b1;
-    two_taps    = 1'b1;
     for (int i = 0; i < 40; i++) begin
-      if (sel[i] != (i < u_line.sel_tap)) begin
-        thermometer = 1'b0;
-        two_taps    = 1'b0;
+      if (sel[i] != (i < u_line.sel_tap) || turn[i] != (i >= u_line.turn_tap)) begin
+        fail_once("thermometer", "sel or turn is not a thermometer code");
+        break;
       end
-      if (turn[i] != (i >= u_line.turn_tap)) thermometer = 1'b0;
-      if (turn[i] != (i == u_line.turn_tap || i >= u_line.sel_tap)) two_taps = 1'b0;
-    end
-    if (!thermometer && !two_taps) begin
-      fail_once("thermometer", "sel or turn is neither a thermometer code nor a two-tap make code");
-    end else if (!thermometer && previous_tap >= 0 && u_line.turn_tap != previous_tap) begin
-      fail_once("thermometer", "two-tap make code towards the shorter tap");
     end
     if (rst_n && $realtime != last_strobe_edge) begin
       fail_once("strobe", "code changed away from a strobe edge");

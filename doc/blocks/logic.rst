@@ -132,11 +132,7 @@ sample, req's rising toggle and the compare marker on the rising edge, so every
 crossing between them is half a reference cycle, and the detector's enable flop,
 which takes sample on the falling edge, never sees it change there. The strobe
 registers hold each code as the XOR of a rising-edge and a falling-edge bank, so
-every sel and turn line moves at most once a strobe edge, without a glitch. A
-make code towards a longer tap turns only at the old tap below the new one (for a
-wrap down from 0, turn0 and turn from M - 1 up), because a wrap down whose make
-state turned at every element in between dropped an output pulse at ss (see the
-delay-line document).
+every sel and turn line moves at most once a strobe edge, without a glitch.
 
 Lock is set in gear 2 or finer once the controller has taken 16 decisions
 without two consecutive steps in one direction and the frequency has settled as
@@ -229,8 +225,7 @@ above. The corner cases place 6.4 GHz in the middle of the 1.8 LSB carry, and
 the other cases run at tt with 6.4 GHz at fine code 200.3 of band 2.
 
 Throughout every case the testbench checks that sel and turn are thermometer
-codes with a reachable turning point (or the two-tap make code while the running
-tap is the shorter one) and change only on a strobe, that a make
+codes with a reachable turning point and change only on a strobe, that a make
 state holds the running tap while the output runs, that the tap moves by one
 element or wraps from an end, that every wrap lands within one element of a DCO
 period, that lock never rises in gear 32 or 8 nor with a mean frequency error
