@@ -119,8 +119,8 @@ that holds is entered here with what was done about it.
      - Send the strobe down a matched copy of the forward path, so that each element's control changes at a
        fixed phase of its own input.
      - ``make delay-sweep`` and the ``delay_steps`` rows. Every step passed without the matched path. The
-       wrap down from tap 0 fails at ss and ff for a reason a matched strobe does not remove (a keeper that
-       releases each turn bit only while its forward input is low still lost the pulse), see finding 18.
+       wrap down from tap 0 fails at ss and ff for a reason that per-element timing did not remove (a keeper
+       that releases each turn bit only while its forward input is low still lost the pulse), see finding 18.
    * - 3
      - M is never updated after lock, so a 15 % slowdown of the elements with supply and temperature makes
        each wrap miss by about 35 ps and trips loss of lock.
@@ -215,7 +215,8 @@ plan.
      - Each change switches an element while its inputs are steady.
      - ``make delay-sweep`` (every step and both wraps at 6.4 and 4.0 GHz) and the rows
        ``delay_steps_lost``, ``delay_steps_extra`` and ``delay_steps_short`` at every corner. Open:
-       every step passes, but the wrap down from tap 0 loses or narrows a pulse at ss and ff.
+       every step and the wrap up pass, but the wrap down from tap 0 loses or narrows a pulse at ss
+       and ff, and four attempted fixes did not pass everywhere (design notes).
    * - 19
      - The fast-corner failure is a NaN in the device model.
      - high

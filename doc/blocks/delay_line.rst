@@ -115,7 +115,7 @@ lands at a fixed time after a rising edge enters the line, and only the DCO cycl
      - ss
      - ff
    * - strobe clock-to-q (ps)
-     - TT_STROBE
+     - 23.5
      - 36.1
      - 15.9
    * - logic clock-to-q (ps), DFFHQNx1 Liberty
@@ -123,7 +123,7 @@ lands at a fixed time after a rising edge enters the line, and only the DCO cycl
      - 58.3
      - 30.9
    * - code at half supply after ``dco_dl`` rises (ps)
-     - TT_LAND
+     - 64.6
      - 94.4
      - 46.8
 
@@ -137,13 +137,10 @@ Code steps and wraps
 
 While two taps are enabled, the return chain is a NAND of two copies of the same waveform, one
 element apart. One output edge follows the shorter tap and the other follows the longer one, so
-the duty cycle moves by about one element and no edge is lost or added. A wrap up (from 39 to
-40 - M) enables every tap from 40 - M to 39 in its make state, and its break releases M - 1 sel
-bits at once. A change towards a longer tap enables only the old tap and the new one. For a step
-up this is the thermometer code itself, and for a wrap down (from 0 to M - 1) it means that turn0
-stays set while turn1 to turn(M - 2) stay clear, so the break releases turn0 alone. For example,
-at ss and 6.4 GHz (M = 10) the wrap down goes from sel clear and turn set everywhere, through sel0
-to sel8 set with turn0 and turn9 to turn39 set, to turn0 clear.
+the duty cycle moves by about one element and no edge is lost or added. A wrap enables every tap
+from the shorter to the longer one in its make state. Its break releases M - 1 sel bits at once
+for a wrap up (from 39 to 40 - M) and M - 1 turn bits for a wrap down (from 0 to M - 1). For
+example, at ss and 6.4 GHz (M = 10) the wrap down sets sel0 to sel8 and then clears turn0 to turn8.
 
 ``benches/delay_steps.py`` runs these changes with the logic's own timing. The strobe flop is the
 transistor cell inside the line. The bench drives req, takes the strobe edges from a short run of
@@ -159,8 +156,8 @@ other taps rather than hiding it.
 Each change takes four DCO periods, with req high for two and low for two. The logic holds the make
 code for half a reference cycle (8 periods at 6.4 GHz), but two periods already carry the make
 state through the longer tap, and a run of the failing wrap with the logic's own hold gave the same
-result. M is the DCO period over the element delay, rounded: 15 and 24 at tt, 10 and 16 at ss, 20 and
-32 at ff, at 6.4 and 4.0 GHz. The step is 2 ps, and 1 ps at ff because of the NaN at -40 C.
+result. M is the DCO period over the element delay, rounded: 15 and 24 at tt, 10 and 16 at ss, 20
+and 32 at ff, at 6.4 and 4.0 GHz. The step is 2 ps, and 1 ps at ff because of the NaN at -40 C.
 
 Lost and added pulses are counted from the intervals between rising edges of ``dl_out`` at 25, 50
 and 75 % of the supply. An interval over 1.5 periods loses pulses and one under half a period adds
@@ -170,7 +167,7 @@ times at ss and 6.4 GHz, so the width is taken at half the supply only.
 
 ``make delay-sweep`` runs every step from k to k + 1 and back (k = 0 to 38) and both wraps, at both
 frequencies and three corners, in transients of up to 20 changes. It writes ``doc/delay_sweep.rst``,
-which names the commit of its runs. The table below is from that file.
+which names the commit of its runs and lists every fault. The table below is taken from that file.
 
 .. list-table:: Sweep of every step and both wraps, schematic (``doc/delay_sweep.rst``)
    :header-rows: 1
@@ -184,34 +181,54 @@ which names the commit of its runs. The table below is from that file.
      - Fault
 SWEEP_ROWS
 
-Every step and both wraps passed at every corner that was run. Note that the narrowest pulse at
-ff and 4.0 GHz (85.4 ps, in the wrap down) is within 3 % of the limit.
+Every step passed at every corner, and so did the wrap up. The wrap down from tap 0 fails. We
+traced the ss case at 6.4 GHz node by node. The break released turn0 to turn8 at 1806 ps. The
+return net of element 2 then stayed high from 1741 to 1924 ps, while the long path alone would
+have taken it low at about 1768 ps and high again at 1846 ps, so one low phase never reached
+``dl_out``. With every element turning, each return net mostly follows its own forward input,
+while the long path's content is half a period away in the middle of the chain. Releasing the
+turns switches the chain to the long path wherever it stands, so a phase is lost or cut short.
+The wrap up releases sel bits instead, while its new tap keeps turning at the bottom of the
+released range, and it passed everywhere.
 
-The first version of the sweep had the wrap down's make state turn at every element from 0 to
-M - 1, like the wrap up, and that wrap lost a pulse at ss and 6.4 GHz (a 288.8 ps interval) and
-left pulses of 82.4 ps at ss and 67.6 ps at ff at 4.0 GHz. We traced the ss case at 6.4 GHz node
-by node. The break released turn0 to turn8 at 1806 ps. The return net of element 2 then stayed
-high from 1741 to 1924 ps, while the long path alone would have taken it low at about 1768 ps and
-high again at 1846 ps, so one low phase never reached ``dl_out``. With every element turning, each
-return net mostly follows its own forward input, while the long path's content is half a period
-away in the middle of the chain. Releasing the turns switches the chain to the long path wherever
-it stands. With only the two end taps enabled, the return chain between them carries the long
-path during the whole make state, and the break is one bit at element 0, like the break of a step
-up. The design notes list what else was tried.
+This is not a matter of the strobe edge. The design notes list four changes that were tried. None
+of them passed at every corner: moving the landing time, releasing each turn bit only while its
+element's forward input is low, releasing turn0 last, and a make code that turns only at the two
+end taps. The last one passed at ss and ff but lost a pulse at tt and 6.4 GHz while the chain
+between the taps settled. The rows ``delay_steps_lost`` and ``delay_steps_short`` therefore stay
+open at ss and ff (``signoff/pending``).
 
 The CI bench ``delay_steps`` (``benches/delay_steps.py ci``) runs the steps 13 to 16 and back, the
-wrap up from 39 and the wrap down from 0, at both frequencies and every corner, in about CI_CPU CPU
-minutes a corner. The rows ``delay_steps_lost``, ``delay_steps_extra`` and ``delay_steps_short``
-(all at most 0) read it.
+wrap up from 39 and the wrap down from 0, at both frequencies and every corner. The rows
+``delay_steps_lost``, ``delay_steps_extra`` and ``delay_steps_short`` (all at most 0) read it.
 
-.. list-table:: CI bench ``delay_steps``, schematic
+.. list-table:: CI bench ``delay_steps``, schematic, at commit c2b9f70
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-CI_ROWS
+   * - ``lost_edges``
+     - 0
+     - 1 (wrap down, 6.4 GHz)
+     - 0
+   * - ``extra_edges``
+     - 0
+     - 0
+     - 0
+   * - ``short_pulses``
+     - 0
+     - 1 (wrap down, 4.0 GHz, 82.4 ps low)
+     - 1 (wrap down, 4.0 GHz, 67.6 ps high)
+   * - ``narrowest_pulse_ps``
+     - 54.64
+     - 57.85
+     - 65.70
+   * - CPU minutes
+     - 3.5
+     - 4.3
+     - 5.6
 
 Phase detector
 --------------
@@ -307,4 +324,5 @@ Not done
 * The detector window at ss and ff, and calibration mode (``cal`` high). The ``sample`` gating
   runs in the closed-loop runs but has no bench of its own.
 * Centring the detector window.
+* A wrap down from tap 0 that keeps every pulse at ss and ff.
 * The landing time with the real clock tree and code XOR of the logic, once it has a layout.
