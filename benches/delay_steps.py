@@ -28,8 +28,8 @@ TRANSITION = {"tt": 20.8e-12, "ss": 31.6e-12, "ff": 15.2e-12}
 # the Liberty figure); CI and the sweep run with none.
 EXTRA_DELAY = float(os.environ.get("DELAY_STEPS_EXTRA_PS", "0")) * 1e-12
 
-# Element delay for M and for placing the runs: tt and ff from the delay_line bench, ss from
-# the forward NAND of the strobe review (7.9 ps) doubled.
+# Element delay for M and for placing the runs: tt and ff from the delay_line bench, ss taken as
+# twice a 7.9 ps forward NAND, since the line bench has not run there.
 ELEMENT = {"tt": 10.5e-12, "ss": 15.9e-12, "ff": 7.8e-12}
 CODE0_DELAY = 40e-12
 
@@ -290,13 +290,13 @@ def corner_name():
     return corner
 
 
-def run_all(plans, vdd, corner, step, tag_prefix=""):
+def run_all(plans, vdd, corner, step):
     results = []
     for frequency, plan in plans:
         m = wrap_size(corner, frequency)
         for index, (start, taps) in enumerate(plan):
             taps = resolve(taps, m)
-            name = tag_prefix + f"{frequency / 1e9:.1f}".replace(".", "g") + f"_{index}"
+            name = f"{frequency / 1e9:.1f}".replace(".", "g") + f"_{index}"
             figures, paired, landing = run_plan(name, frequency, corner, vdd, start, taps, step)
             results.append({"frequency": frequency, "m": m, "start": start, "taps": taps, "name": name,
                             "landing_ps": landing, **figures,

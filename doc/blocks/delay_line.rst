@@ -107,7 +107,7 @@ edge. The logic loads the make code on the strobe's rising edge and the break co
 edge, so every sel and turn bit moves one logic clock-to-q after a strobe edge. The code therefore
 lands at a fixed time after a rising edge enters the line, and only the DCO cycle varies.
 
-.. list-table:: Code landing time (``delay_steps`` runs, schematic)
+.. list-table:: Code landing time (``delay_steps`` runs, schematic, req half a period before the capturing edge)
    :header-rows: 1
 
    * - Figure
