@@ -28,7 +28,6 @@ def main():
     done = [run for run in runs.values() if run]
     if not done:
         sys.exit(f"no sweep results under {folder}")
-    commits = sorted({run["commit"] + (" with changes" if run["changed"] else "") for run in done})
 
     lines = [
         "..",
@@ -38,7 +37,7 @@ def main():
         "Delay-line sweep results",
         "========================",
         "",
-        f"Schematic, ``benches/delay_steps.py sweep`` at commit {', '.join(commits)}. Every step k to k+1 "
+        "Schematic, ``benches/delay_steps.py sweep``, with the commit of each run in the table. Every step k to k+1 "
         "and k+1 to k and both wraps (top to 40 - M and bottom to M - 1) are run. Lost and added pulses "
         "are counted at 25, 50 and 75 % of the supply, and a short pulse is a high or low time under a "
         "third of the DCO period at half the supply.",
@@ -58,11 +57,12 @@ def main():
         "     - Code lands after dco_dl rises (ps)",
         "     - Step (ps)",
         "     - CPU (min)",
+        "     - Commit",
     ]
     faults = []
     for (corner, ghz), run in runs.items():
         if not run:
-            lines += [f"   * - {corner}", f"     - {ghz}", "     - not run"] + ["     -"] * 9
+            lines += [f"   * - {corner}", f"     - {ghz}", "     - not run"] + ["     -"] * 10
             continue
         results = run["results"]
         changes = sum(len(r["taps"]) for r in results)
@@ -73,7 +73,8 @@ def main():
                   f"     - {min(r['narrowest'] for r in results) * 1e12:.1f}",
                   f"     - {min(r['period_min'] for r in results) * 1e12:.1f} to "
                   f"{max(r['period_max'] for r in results) * 1e12:.1f}",
-                  f"     - {landing:.1f}", f"     - {run['step'] * 1e12:.0f}", f"     - {run['cpu_minutes']:.1f}"]
+                  f"     - {landing:.1f}", f"     - {run['step'] * 1e12:.0f}", f"     - {run['cpu_minutes']:.1f}",
+                  f"     - {run['commit']}" + (" with changes" if run["changed"] else "")]
         for r in results:
             for fault in r["faults"]:
                 faults.append((corner, ghz, fault))

@@ -179,9 +179,52 @@ which names the commit of its runs and lists every fault. The table below is tak
      - Short
      - Narrowest pulse (ps)
      - Fault
-SWEEP_ROWS
+   * - tt
+     - 6.4
+     - 0
+     - 0
+     - 0
+     - 54.6
+     - none
+   * - tt
+     - 4.0
+     - 0
+     - 0
+     - 0
+     - 96.7
+     - none
+   * - ss
+     - 6.4
+     - 1
+     - 0
+     - 0
+     - 57.2
+     - lost 288.8 ps after wrap 0->9 break
+   * - ss
+     - 4.0
+     - 0
+     - 0
+     - 1
+     - 82.4
+     - short low 82.4 ps after wrap 0->15 break
+   * - ff
+     - 6.4
+     - 0
+     - 0
+     - 0
+     - 65.3
+     - none
+   * - ff
+     - 4.0
+     - 0
+     - 0
+     - 1
+     - 67.6
+     - short high 67.6 ps after wrap 0->31 break
 
-Every step passed at every corner, and so did the wrap up. The wrap down from tap 0 fails. We
+Every step passed at every corner, and so did the wrap up. The narrowest pulse of a plain step is
+the dual-tap state's, 54.6 ps at tt and 6.4 GHz, which is 5 % over the limit. The wrap down from
+tap 0 fails. We
 traced the ss case at 6.4 GHz node by node. The break released turn0 to turn8 at 1806 ps. The
 return net of element 2 then stayed high from 1741 to 1924 ps, while the long path alone would
 have taken it low at about 1768 ps and high again at 1846 ps, so one low phase never reached
