@@ -245,7 +245,7 @@ The CI bench ``delay_steps`` (``benches/delay_steps.py ci``) runs the steps 13 t
 wrap up from 39 and the wrap down from 0, at both frequencies and every corner. The rows
 ``delay_steps_lost``, ``delay_steps_extra`` and ``delay_steps_short`` (all at most 0) read it.
 
-.. list-table:: CI bench ``delay_steps``, schematic, at commit c2b9f70
+.. list-table:: CI bench ``delay_steps``, schematic, at commit af91a93
    :header-rows: 1
 
    * - Figure
@@ -269,9 +269,9 @@ wrap up from 39 and the wrap down from 0, at both frequencies and every corner. 
      - 57.85
      - 65.70
    * - CPU minutes
-     - 3.5
-     - 4.3
-     - 5.6
+     - 4.0
+     - 4.4
+     - 6.6
 
 Phase detector
 --------------
