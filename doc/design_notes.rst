@@ -101,16 +101,16 @@ The first sweep counted high and low times at 25, 50 and 75 % of the supply and 
 a slow output edge, 57.8 ps at half the supply. Pulse width is now taken at half the supply, and
 the 25 and 75 % levels only count lost and added pulses.
 
-The wrap down from tap 0 loses a pulse, and it is not fixed. At ss and 6.4 GHz (M = 10) the
-interval between two rising edges of ``dl_out`` was 288.8 ps right after the break, and at 4.0 GHz
-the same wrap left an 82.4 ps low time at ss and a 67.6 ps high time at ff, under a third of the
-period. Every step and the wrap up from tap 39 passed. The cause is the make state, not the moment
-of the break. With every tap from 0 to M - 1 turning, each return net mostly follows its own
-element's forward input, while the long path's content is half a period away in the middle of the
-chain. Releasing turn0 to turn(M - 2) switches the chain to the long path wherever it stands, so a
-low or high phase is dropped before it reaches the output (node by node at ss, the return net of
-element 2 stayed high for 183 ps across the phase that the long path would have taken low). Four
-changes were tried on the failing wrap, and none passed everywhere:
+The wrap down from tap 0 loses a pulse, and it is not fixed. At ss and 6.4 GHz (M = 10) the interval
+between two rising edges of ``dl_out`` was 288.8 ps right after the break, and at 4.0 GHz the same
+wrap left an 82.4 ps low time at ss and a 67.6 ps high time at ff, under a third of the period.
+Every step and the wrap up from tap 39 passed. The cause is the make state, not the moment of the
+break. With every tap from 0 to M - 1 turning, each return net mostly follows its own element's
+forward input, while the long path's content is half a period away in the middle of the chain.
+Releasing turn0 to turn(M - 2) switches the chain to the long path wherever it stands, so a low or
+high phase is dropped before it reaches the output (traced node by node at ss with 13 ps of extra
+logic delay, the return net of element 2 stayed high for 183 ps across the phase that the long path
+would have taken low). Four changes were tried on the failing wrap, and none passed everywhere:
 
 * Extra logic delay of 0 to 65 ps in 13 ps steps at ss and 6.4 GHz. Only 39 ps passed. The others
   lost a pulse or left pulses of 37.8 and 28.5 ps, so no single strobe edge is safe.
@@ -123,18 +123,18 @@ changes were tried on the failing wrap, and none passed everywhere:
   the bench at commit 5288f92, with the logic testbench at failures 0 and misses 1). The break is
   then turn0 alone, and the wrap passed at ss and ff at both frequencies, but at ff and 4.0 GHz one
   rising edge came 45.5 ps early (periods of 204.5 and 284.8 ps), and at tt and 6.4 GHz the make
-  itself lost a pulse (a 304.5 ps interval). Clearing turn1 to turn(M - 2) while those elements
-  are idle makes their return nets ring until the chain settles, and that reaches ``dl_out``
-  whenever turn0's gate passes it. The RTL was put back.
+  itself lost a pulse (a 304.5 ps interval). This was not traced node by node. The likely cause
+  is that clearing turn1 to turn(M - 2) while those elements are idle makes their return nets ring
+  until the chain settles, and that reaches ``dl_out`` whenever turn0's gate passes it. The RTL
+  was put back.
 
 Holding the make code for the logic's own half reference cycle instead of two DCO periods gave the
-same 288.8 ps interval, so the bench's shorter transfer is not the cause. The landing study used
-the bench's ``DELAY_STEPS_EXTRA_PS``. The keeper and the late turn0 were edits of the cell and the
-bench that were run and then dropped, and the two-tap make code ran through the committed bench and
-RTL. A fix needs a
-wrap down whose return chain carries the long path before the short tap is released, without
-clearing turn bits at idle elements in one step. That needs more than the two strobe edges that a
-transfer has, or a line that orders the release itself, and it is not built. The rows
+same 288.8 ps interval, so the bench's shorter transfer is not the cause. The landing study used the
+bench's ``DELAY_STEPS_EXTRA_PS``. The keeper and the late turn0 were edits of the cell and the bench
+that were run and then dropped, and the two-tap make code ran through the committed bench and RTL. A
+fix needs a wrap down whose return chain carries the long path before the short tap is released,
+without clearing turn bits at idle elements in one step. That needs more than the two strobe edges
+that a transfer has, or a line that orders the release itself, and it is not built. The rows
 ``delay_steps_lost`` and ``delay_steps_short`` stay open at ss and ff in ``signoff/pending``.
 
 Feedback divider and rotational detector

@@ -223,16 +223,15 @@ which names the commit of its runs and lists every fault. The table below is tak
      - short high 67.6 ps after wrap 0->31 break
 
 Every step passed at every corner, and so did the wrap up. The narrowest pulse of a plain step is
-the dual-tap state's, 54.6 ps at tt and 6.4 GHz, which is 5 % over the limit. The wrap down from
-tap 0 fails. We
-traced the ss case at 6.4 GHz node by node. The break released turn0 to turn8 at 1806 ps. The
-return net of element 2 then stayed high from 1741 to 1924 ps, while the long path alone would
-have taken it low at about 1768 ps and high again at 1846 ps, so one low phase never reached
-``dl_out``. With every element turning, each return net mostly follows its own forward input,
-while the long path's content is half a period away in the middle of the chain. Releasing the
-turns switches the chain to the long path wherever it stands, so a phase is lost or cut short.
-The wrap up releases sel bits instead, while its new tap keeps turning at the bottom of the
-released range, and it passed everywhere.
+the dual-tap state's, 54.6 ps at tt and 6.4 GHz, which is 5 % over the limit. The wrap down from tap
+0 fails. We traced it at ss and 6.4 GHz node by node, in a run with 13 ps of extra logic delay that
+lost the pulse in the same way. The break released turn0 to turn8 at 1806 ps. The return net of
+element 2 then stayed high from 1741 to 1924 ps, while the long path alone would have taken it low
+at about 1768 ps and high again at 1846 ps, so one low phase never reached ``dl_out``. With every
+element turning, each return net mostly follows its own forward input, while the long path's content
+is half a period away in the middle of the chain. Releasing the turns switches the chain to the long
+path wherever it stands, so a phase is lost or cut short. The wrap up releases sel bits instead,
+while its new tap keeps turning at the bottom of the released range, and it passed everywhere.
 
 This is not a matter of the strobe edge. The design notes list four changes that were tried. None
 of them passed at every corner: moving the landing time, releasing each turn bit only while its
