@@ -120,7 +120,7 @@ that holds is entered here with what was done about it.
        fixed phase of its own input.
      - ``make delay-sweep`` and the ``delay_steps`` rows. Every step passed without the matched path. The
        wrap down from tap 0 fails at ss and ff for a reason that per-element timing did not remove (a keeper
-       that releases each turn bit only while its forward input is low still lost the pulse), see finding 18.
+       that releases each turn bit only while its forward input is low still lost the pulse), as the closed-loop review below records.
    * - 3
      - M is never updated after lock, so a 15 % slowdown of the elements with supply and temperature makes
        each wrap miss by about 35 ps and trips loss of lock.
