@@ -3,8 +3,7 @@
 // Every code change arrives as one strobe pulse. Its rising edge loads the make
 // code (sel up to the longer tap, turn from the shorter one), so both paths are
 // enabled, and its falling edge loads the break code of the new tap alone. The
-// strobe is retimed to the DCO at the line input, so both of its edges fall
-// where the switching element's inputs are steady. The waiting codes come from
+// strobe is retimed to the DCO at the line input. The waiting codes come from
 // reference-domain registers that are steady from half a reference cycle
 // before each req edge. Reset gives tap 0, and a preset tap arrives as an
 // ordinary change.
