@@ -31,10 +31,9 @@ SETTINGS = {
     "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "drift": 0.15, "tap": None, "wrap": 1},
     "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1},
 }
-# Step ceiling by process. At ff and -40 C a 3 ps step lets one Newton attempt of the device
-# model return NaN across an edge (known traps), so the fast corner takes 2 ps, and the
-# transistor DCO of the lock run, which failed at 2 ps, takes 1 ps.
-STEPS = {"settle": {"ff": "2p"}, "lock": {"ff": "1p"}}
+# Step ceiling by process. At ff and -40 C a 2 or 3 ps step lets one Newton attempt of the device
+# model return NaN across an edge (known traps), so the fast corner takes 1 ps.
+STEPS = {"settle": {"ff": "1p"}, "lock": {"ff": "1p"}}
 DEFAULT_STEPS = {"settle": "3p", "lock": "2p"}
 
 
