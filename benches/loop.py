@@ -28,7 +28,7 @@ SETTINGS = {
     # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
     # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
     # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
-    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 56, "drift": 0.15, "tap": None, "wrap": 1},
+    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 58, "drift": 0.15, "tap": None, "wrap": 1},
     "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1},
 }
 # Step ceiling by process. At ff and -40 C a 2 or 3 ps step lets one Newton attempt of the device
@@ -43,7 +43,7 @@ def step_of(kind):
 CODES_SETTLED = 2.3e-9
 SETTLE_WINDOW = 16
 LOCK_CYCLES = 10
-# Reference cycle in the middle of the settling window (lock flag at cycle 38, window 39 to 54),
+# Reference cycle in the middle of the settling window (lock flag at cycle 38 to 40, window 39 to 56),
 # where the drift should carry the tap past the top of the line
 SETTLE_WRAP_CYCLE = 47
 
