@@ -236,8 +236,8 @@ plan.
      - The settling run costs 70 to 80 CPU minutes a corner.
      - high
      - A 1.5-element start and a 16-cycle window after a 16-decision lock flag.
-     - The CPU minutes that each closed-loop run prints (56 cycles of the settling run took 19.8 CPU
-       minutes at tt and 28.3 at ff's 2 ps step in runs of ``signoff sim``), and the wall time and CPU
+     - The CPU minutes that each closed-loop run prints (56 cycles of the settling run took 18.5 CPU
+       minutes at tt and 16.7 at ss in runs of ``signoff sim``), and the wall time and CPU
        that CI prints.
    * - 21
      - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.

@@ -69,7 +69,7 @@ The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, f
 
 ![Settling run at tt](doc/settle_transient.png)
 
-A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 56 reference cycles, through the lock flag (cycle 38) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner. At ff the settling run takes a 2 ps step, because a 3 ps step lets the device model return a NaN.
+A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 58 reference cycles, through the lock flag (cycle 38 to 40) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner. At ff the settling run takes a 2 ps step, because a 3 ps step lets the device model return a NaN.
 
 The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table, the element delay, the detector's window and the reference-buffer, replica and divider delays with short transistor runs at its corner, fits the model, and runs the whole logic, a post-divider and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
 
