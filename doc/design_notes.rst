@@ -481,3 +481,18 @@ early by 0.85 ps a cycle, to 5.6 ps ahead at the last edge, still inside the win
 step comes. clk_out runs 3.9 ps earlier than that skew alone would put it, which is the replica skew
 (pending item replica_skew). The run reports one correction of the right sign, an offset of -5.0 ps
 and 26.4 ps peak-to-peak, against -21.7 ps and 39.8 ps in the clean-clone run.
+
+With the centred detector and the wraps placed in the windows, the runs were read again
+(``signoff sim`` of settle at tt and ss and of lock at tt and ss, 56-cycle settling runs). The
+settling run at tt starts 24.5 ps early at tap 31, steps up twice two cycles apart and then once
+every 6 to 8 cycles as the DCO's 0.15 elements a cycle walk the output early, raises the lock flag
+at cycle 38 and wraps from tap 39 to 25 at cycle 48. After lock the output sits between -13.3 and
+-0.1 ps (mean -7.5 ps, 18.7 ps peak-to-peak). The wrap lands about 5 ps short of one element,
+because M is 15 while the period is 14.5 elements, and the next decision steps again. At ss the
+start took three steps in a row (cycles 4, 6 and 8), so the lock count restarted and the flag rose
+at cycle 40, and the wrap from 39 to 30 came at cycle 46 (mean -11.3 ps, 24.6 ps peak-to-peak). With
+the flag at cycle 40 the 16-cycle window ended on the last reference edge of the run, so the run is
+now 58 cycles. The ten-cycle runs start at tap 0 about 1.4 elements late, and the first correction
+wraps down to tap M - 1 (14 at tt, 9 at ss) with no lost or added edge in the loop deck, although the
+delay-step bench loses a pulse on that wrap at ss with the Liberty landing time (pending item
+loop_logic_delay).
