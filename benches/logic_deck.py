@@ -46,6 +46,14 @@ def logic_lines(boot_start=BOOT_START):
             f"a_logic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] logic_dac"]
 
 
-def write_presets(folder, presets, n, ratio_code):
+def write_presets(folder, presets, n, ratio_code, writes=()):
+    """Presets file, and the register writes after the start as (reference edge, address, data).
+
+    A writes file left by an earlier run in the folder is removed, since the wrapper would take it.
+    """
     values = (presets["coarse"], presets["fine"], presets["tap"], presets["m"], presets["gear"], n, ratio_code)
     (folder / "corvale_presets.txt").write_text(" ".join(map(str, values)) + "\n")
+    script = folder / "corvale_writes.txt"
+    script.unlink(missing_ok=True)
+    if writes:
+        script.write_text("".join(f"{edge} {address} {data}\n" for edge, address, data in writes))

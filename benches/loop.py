@@ -28,6 +28,7 @@ SETTINGS = {
     # reference start, phase error in elements, reference cycles after the first reference edge
     "settle": {"ref_start": 4e-9, "error": 1.5, "cycles": 66, "step": "3p"},
     "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "step": "2p"},
+    "agreement": {"ref_start": 4e-9, "error": 1.5, "cycles": 19, "step": "2p"},
 }
 # The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
 CODES_SETTLED = 2.3e-9
@@ -175,8 +176,23 @@ def whole_steps(stop, step):
     return math.ceil(round(stop / ceiling, 6)) * ceiling
 
 
-def deck(kind, presets, fit, ref_first, stop):
-    step = SETTINGS[kind]["step"]
+def reference_source(rises):
+    """PWL reference with 20 ps edges whose rising midpoints fall at the given times (s)."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {{vdd}}",
+                   f"{fall - 10e-12:.6e} {{vdd}}", f"{fall + 10e-12:.6e} 0"]
+    return f"vref ref_src 0 pwl({' '.join(points)})"
+
+
+def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
+    step = step or SETTINGS[kind]["step"]
+    if reference is None:
+        source = (f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
+                  f"{REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})")
+    else:
+        source = reference_source(reference)
     lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -190,7 +206,7 @@ def deck(kind, presets, fit, ref_first, stop):
              "cdec vdd 0 50p",
              "",
              "* reference, 50 ohm source with 20 ps edges",
-             f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p {REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})",
+             source,
              "rref ref_src ref_in 50",
              "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
              "vdrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)",
@@ -233,13 +249,14 @@ def deck(kind, presets, fit, ref_first, stop):
               "* probes: number of sel and turn bits set",
               "bksel ksel 0 v=(" + "+".join(f"v(sel{index})" for index in range(ELEMENTS)) + ")/{vdd}",
               "bkturn kturn 0 v=(" + "+".join(f"v(turn{index})" for index in range(ELEMENTS)) + ")/{vdd}",
+              "bkfine kfine 0 v=(" + "+".join(f"{1 << index}*v(fine{index})" for index in range(9)) + ")/{vdd}",
               "",
               ".options klu",
               ".control"]
     if kind == "settle":
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
     probes = ("v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(dco_dl) v(lock) v(gate) v(restart) v(ksel) v(kturn) "
-              "i(vsup) v(vdd) v(fb_i) v(fb_q)")
+              "v(kfine) i(vsup) v(vdd) v(fb_i) v(fb_q)")
     lines += [f"save {probes}",
               f"tran {step} {whole_steps(stop, step):.6e} uic",
               "set wr_singlescale",
@@ -360,18 +377,18 @@ def analyse_lock(wave, vdd, element, figures):
 
 # Run
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=sorted(SETTINGS))
-    kind = parser.parse_args().kind
+def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=None):
+    """Preset codes, fine trim and reference placement for a transistor run started in lock.
+
+    The reference is placed so that ref_pd falls 'error' elements before fb_pd at the start tap,
+    or, with skew given, skew seconds after it. Returns the DCO fit with the trimmed fine code,
+    the presets, the element delay and DCO period measured in the loop's deck and the first
+    reference edge.
+    """
     settings = SETTINGS[kind]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     for needed in ("build/logic/cosim_logic.so", "build/model/dco.osdi"):
         if not (ROOT / needed).exists():
             raise LoopError(f"{needed} is missing; run make first")
-    figures = {}
 
     # Preset codes for 6.4 GHz from a short sweep of the transistor DCO
     fit = dco_presets(folder, header, netlist)
@@ -392,7 +409,7 @@ def main():
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=tap, m=20, gear=3)
         write_presets(folder, presets, N, RATIO_CODE)
-        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
+        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9, step))
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
@@ -428,7 +445,9 @@ def main():
     figures["m"] = elements_per_period
 
     # Reference edge that puts ref_pd where fb_pd would sit 'error' elements earlier than at the start tap
-    if error == int(error):
+    if skew is not None:
+        aligned = edges[START_TAP][-1] + skew
+    elif error == int(error):
         aligned = edges[START_TAP - int(error)][-1]
     else:
         aligned = edges[START_TAP][-1] - error * element
@@ -436,31 +455,50 @@ def main():
     ref_first = aligned + np.ceil((start - aligned) / period) * period
 
     presets = dict(coarse=fit["coarse"], fine=fit["fine"], tap=START_TAP, m=elements_per_period, gear=3)
-    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
-    write_presets(folder, presets, N, RATIO_CODE)
-    text = deck(kind, presets, fit, ref_first, stop)
+    return dict(fit=fit, presets=presets, element=float(element), period=period, ref_first=float(ref_first))
 
-    # cost estimate at the step ceiling, from the per-point cost of the settling deck's profile
+
+def run_cost(kind, folder, netlist, text, stop, step, figures):
+    """Device count and estimate, then the run itself, with its CPU minutes and time points."""
     texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
-    if kind == "lock":
+    if kind != "settle":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
     figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
-    ceiling = float(settings["step"].rstrip("p")) * 1e-12
+    ceiling = float(step.rstrip("p")) * 1e-12
     figures["cpu_estimate_minutes"] = figures["devices"] * stop / ceiling * 4.5 * 14e-6 / 60
+    print(f"# {kind}: {figures['devices']} devices, {stop / ceiling:.0f} points at the step ceiling, "
+          f"estimate {figures['cpu_estimate_minutes']:.1f} CPU min", file=sys.stderr)
 
     before = ngspice.cpu_minutes()
     log = ngspice.run(folder, kind, text)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     figures["time_points"] = time_points(log, kind)
+    return waveform.read_wrdata(folder / "wave.txt")
 
-    wave = waveform.read_wrdata(folder / "wave.txt")
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=("settle", "lock"))
+    kind = parser.parse_args().kind
+    settings = SETTINGS[kind]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
+
+    started = start_in_lock(kind, folder, header, netlist, vdd, figures)
+    fit, presets, element, ref_first = (started[key] for key in ("fit", "presets", "element", "ref_first"))
+    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
+    write_presets(folder, presets, N, RATIO_CODE)
+    text = deck(kind, presets, fit, ref_first, stop)
+    wave = run_cost(kind, folder, netlist, text, stop, settings["step"], figures)
+
     if kind == "settle":
         figures["locked"] = analyse_settle(wave, ref_first, vdd, figures)
     else:
         figures["locked"] = analyse_lock(wave, vdd, element, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
 
 if __name__ == "__main__":
     try:

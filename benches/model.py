@@ -17,6 +17,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import MeasurementError  # noqa: E402
 from corvale import ngspice, waveform  # noqa: E402
 from dco_sweep import LOADS as DCO_LOADS  # noqa: E402
+import loop  # noqa: E402
+from logic_deck import write_presets  # noqa: E402
 
 REF_MHZ = 400.0
 BANDS = 16
@@ -620,7 +622,7 @@ def write_values(folder, fit, steps, master=0):
     (folder / "corvale_model.txt").write_text("\n".join(lines) + "\n")
 
 
-def model_deck(vdd, table, shift, step, stop, library=LIBRARY, drift=None):
+def model_deck(vdd, table, shift, step, stop, library=LIBRARY, drift=None, reference=None, probe=False):
     params = " ".join(f"period_{band}={period:.6e} slope_{band}={slope:.6e}"
                       for band, (period, slope) in enumerate(table))
     codes = ["c3", "c2", "c1", "c0"] + [f"f{index}" for index in range(8, -1, -1)]
@@ -637,7 +639,7 @@ def model_deck(vdd, table, shift, step, stop, library=LIBRARY, drift=None):
 ndco dco en dist {' '.join(codes)} dco_fit
 {ramp}
 * reference, 400 MHz with 1 fs edges, so that each crossing sits on a breakpoint
-vref ref 0 pulse(0 {vdd} 1.25n 1f 1f 1.25n 2.5n)
+{reference_line(vdd, reference)}
 
 * the rest of the loop and its logic in one Verilated library; node lists are MSB first
 .model to_logic adc_bridge in_low={vdd * 0.4999:.5f} in_high={vdd * 0.5001:.5f} rise_delay=1f fall_delay=1f
@@ -654,10 +656,22 @@ set num_threads=1
 pre_osdi {DCO_OSDI}
 stop when v(done) gt {vdd / 2}
 tran {step:.3e} {stop:.4e} 0 {step:.3e}
+{"set wr_singlescale" + chr(10) + "set wr_vecnames" + chr(10) + "wrdata dco.txt v(dco)" if probe else ""}
 echo run_done
 .endc
 .end
 """
+
+
+def reference_line(vdd, rises=None):
+    """The model's reference: a pulse from 1.25 ns, or 1 fs edges rising at the given times (s)."""
+    if rises is None:
+        return f"vref ref 0 pulse(0 {vdd} 1.25n 1f 1f 1.25n 2.5n)"
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.7e} 0", f"{rise + 1e-15:.7e} {vdd}",
+                   f"{rise + 1.25e-9:.7e} {vdd}", f"{rise + 1.25e-9 + 1e-15:.7e} 0"]
+    return f"vref ref 0 pwl({' '.join(points)})"
 
 
 EVENT_SIZES = {"write": 3, "disturb": 2, "mark": 1, "step": 3, "done": 2}
@@ -777,7 +791,8 @@ def lock_losses(time_ns, lock, start_ns, end_ns):
     return int(np.count_nonzero(flags[:-1] & ~flags[1:]))
 
 
-def run_model(folder, name, vdd, table, shift, stop, fit, steps, master=0, library=LIBRARY, drift=None):
+def run_model(folder, name, vdd, table, shift, stop, fit, steps, master=0, library=LIBRARY, drift=None,
+              step=None, reference=None, probe=False):
     folder.mkdir(parents=True, exist_ok=True)
     write_values(folder, fit, steps, master)
     trace = folder / "corvale_trace.txt"
@@ -787,7 +802,8 @@ def run_model(folder, name, vdd, table, shift, stop, fit, steps, master=0, libra
     print(f"# {name}: up to {stop * 1e6:.0f} us, estimate at most {stop * 1e6 * 3.5 / 60:.1f} CPU min",
           file=sys.stderr)
     try:
-        log = ngspice.run(folder, name, model_deck(vdd, table, shift, MAX_STEP, stop, library, drift))
+        log = ngspice.run(folder, name, model_deck(vdd, table, shift, step or MAX_STEP, stop, library, drift,
+                                                   reference, probe))
     except ngspice.SimulationError as error:
         log = folder / f"{name}.log"
         said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
@@ -1046,9 +1062,202 @@ def drift_run(folder, vdd, table, fit, figures):
     figures["drift_worst_locked_error_ppm"] = float(error.max()) * 1e6
 
 
+
+# Agreement with the transistors: a phase step of four elements, then a fine step of two LSB
+# with the frequency loop frozen, 20 reference edges from the start in each run. Edges are
+# counted from 0 at the first reference edge after the start. The write on edge 1 freezes
+# the frequency loop (CTRL enable, preset and freeze, no start), the reference is four
+# elements later from PHASE_EDGE on, and the FINE write on FINE_EDGE reaches the DCO two
+# edges later, once the filter has loaded it.
+AGREEMENT_EDGES = 20
+PHASE_EDGE = 1
+FINE_EDGE = 10
+PHASE_ELEMENTS = 4
+FINE_STEP = 2
+FREEZE_CTRL = 0b11001
+FINE = 4
+AGREEMENT_STEP = 1e-12
+# The model's boot writes start at its first reference edge after 10 ns (edge 4), so the start
+# is taken on edge 9 and the sequencer acts on edge 10, the model's edge 0
+MODEL_BOOT_NS = 10.0
+MODEL_FIRST_EDGE = 10
+
+
+def tap_array(taps):
+    try:
+        taps = np.asarray(taps, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("taps must be a list of numbers") from None
+    if taps.ndim != 1 or not np.all(np.isfinite(taps)):
+        raise MeasurementError("taps must be a list of numbers")
+    return taps
+
+
+def hold_cycles(taps, step_edge, end_edge):
+    """Reference cycles from the phase step until the controller holds again.
+
+    taps holds the tap at each reference edge. The figure is the number of edges from step_edge
+    to the first edge from which the tap stays the same up to end_edge, and the tap must have
+    held over at least three edges (one compare without a step) before end_edge.
+    """
+    taps = tap_array(taps)
+    if not 0 <= step_edge < end_edge < len(taps):
+        raise MeasurementError(f"edges {step_edge} to {end_edge} do not fit {len(taps)} taps")
+    span = taps[step_edge:end_edge + 1]
+    changed = np.flatnonzero(span != span[-1])
+    if not len(changed):
+        raise MeasurementError("the tap did not move after the phase step")
+    held = int(changed[-1]) + 1
+    if held > end_edge - step_edge - 2:
+        raise MeasurementError(f"the tap still moved on edge {step_edge + held - 1}, within two edges of edge {end_edge}")
+    return held
+
+
+def code_slope(taps, first, last):
+    """Least-squares slope of the tap over edges first to last, in elements per reference cycle."""
+    taps = tap_array(taps)
+    if not 0 <= first < last < len(taps) or last - first < 3:
+        raise MeasurementError(f"edges {first} to {last} do not give a slope from {len(taps)} taps")
+    span = taps[first:last + 1]
+    if np.ptp(span) == 0:
+        raise MeasurementError("the tap did not move after the fine step")
+    return float(np.polyfit(np.arange(first, last + 1), span, 1)[0])
+
+
+def error_pct(model, transistors):
+    """|model - transistors| / |transistors| in percent."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (model, transistors)):
+        raise MeasurementError("both figures must be numbers")
+    if transistors == 0:
+        raise MeasurementError("the transistor figure is zero")
+    return abs(model - transistors) / abs(transistors) * 100
+
+
+def first_change(codes, start):
+    """First edge from start at which the code differs from the one at start."""
+    codes = np.asarray(codes)
+    changed = np.flatnonzero(codes[start:] != codes[start])
+    if not len(changed):
+        raise MeasurementError("the fine code did not change")
+    return start + int(changed[0])
+
+
+def cold_header(header):
+    return bool(re.search(r"^\s*\.temp\s+-", Path(header).read_text(), re.M))
+
+
+def transistor_steps(folder, header, netlist, vdd, fit, figures):
+    """The transistor run started in lock, with both steps. Returns its taps and fine codes at
+    each reference edge and what the model needs of the loop's start."""
+    # ff and -40 C needs a 1 ps step against a NaN in the device model
+    step = "1p" if cold_header(header) else "2p"
+    started = loop.start_in_lock("agreement", folder, header, netlist, vdd, figures, skew=fit["centre"], step=step)
+    presets, element, ref_first = started["presets"], started["element"], started["ref_first"]
+    rises = [ref_first + edge * loop.REF_PERIOD + (PHASE_ELEMENTS * element if edge >= PHASE_EDGE else 0.0)
+             for edge in range(AGREEMENT_EDGES)]
+    writes = [(1, CTRL, FREEZE_CTRL), (FINE_EDGE, FINE, (presets["fine"] + FINE_STEP) << 4)]
+    write_presets(folder, presets, loop.N, loop.RATIO_CODE, writes)
+    stop = loop.whole_steps(rises[-1] + 0.2e-9, step)
+    text = loop.deck("agreement", presets, started["fit"], ref_first, stop, step, reference=rises)
+    wave = loop.run_cost("agreement", folder, netlist, text, stop, step, figures)
+
+    ref = loop.edges_of(wave, "v(ref_in)", vdd / 2)
+    ref = ref[ref > ref_first - 50e-12]
+    if len(ref) != AGREEMENT_EDGES:
+        raise ModelError(f"the transistor run has {len(ref)} reference edges, expected {AGREEMENT_EDGES}")
+    _, taps = loop.codes_at(wave, ref)
+    time = wave["time"]
+    fine = np.rint(np.interp(ref - 20e-12, time, loop.signal(wave, "v(kfine)"))).astype(int)
+    return taps, fine, started
+
+
+def model_steps(folder, vdd, table, fit, started, figures):
+    """The same steps on the model, its DCO at the loop's measured period and its reference placed
+    at the detector's centre at tap 20, as in the transistor run."""
+    presets, element = started["presets"], started["element"]
+    band, fine = presets["coarse"], presets["fine"]
+    shift = started["period"] / (table[band][0] + fine * table[band][1]) - 1
+    figures["model_dco_shift_ppm"] = shift * 1e6
+    period = 2.5e-9
+    grid = [1.25e-9 + edge * period for edge in range(MODEL_FIRST_EDGE + AGREEMENT_EDGES + 3)]
+
+    def script(rises):
+        def before(edge):
+            return (rises[MODEL_FIRST_EDGE + edge - 1] - period / 2) * 1e9
+
+        return [(AT, MODEL_BOOT_NS, WRITE, RATE, loop.N),
+                (AFTER, 0, WRITE, 3, band),
+                (AFTER, 0, WRITE, FINE, fine << 4),
+                (AFTER, 0, WRITE, 5, presets["m"] << 8 | presets["tap"]),
+                (AFTER, 0, WRITE, CTRL, 0b1011),
+                (AT, before(1), WRITE, CTRL, FREEZE_CTRL),
+                (AT, before(FINE_EDGE), WRITE, FINE, (fine + FINE_STEP) << 4),
+                (AT, before(AGREEMENT_EDGES + 1), FINISH, 0, 0)]
+
+    # Probe run to edge 0, for the model DCO's phase
+    start = grid[MODEL_FIRST_EDGE]
+    run_model(folder / "probe", "probe", vdd, table, shift, start + 1e-9, fit, script(grid),
+              drift=[(0.0, 1.0)], step=AGREEMENT_STEP, reference=grid, probe=True)
+    wave = waveform.read_wrdata(folder / "probe" / "dco.txt")
+    rises = waveform.crossings(wave["time"], wave["v(dco)"], vdd / 2, "rise")
+    rises = rises[(rises > start - 1e-9) & (rises < start + 0.5e-9)]
+    if len(rises) < 4:
+        raise ModelError(f"the probe run gives {len(rises)} DCO edges around the start")
+    dco_period = float(np.mean(np.diff(rises)))
+    feedback = rises + fit["zero"] + presets["tap"] * fit["element"] + fit["replica"]
+    skew = start + fit["ref"] - feedback
+    skew = skew[np.argmin(np.abs(skew))]
+    shift_ref = float(np.mod(fit["centre"] - skew + dco_period / 2, dco_period) - dco_period / 2)
+
+    # Steps from edge 0 on, as in the transistor run
+    rises = [time + (shift_ref if index >= MODEL_FIRST_EDGE else 0.0)
+             + (PHASE_ELEMENTS * element if index >= MODEL_FIRST_EDGE + PHASE_EDGE else 0.0)
+             for index, time in enumerate(grid)]
+    trace, events, _ = run_model(folder / "steps", "steps", vdd, table, shift, rises[-1], fit, script(rises),
+                                 drift=[(0.0, 1.0)], step=AGREEMENT_STEP, reference=rises)
+    starts = [event for event in events_of(events, "write") if int(event[2]) == CTRL and int(event[3]) == 0b1011]
+    if not starts or abs(starts[0][1] - rises[MODEL_FIRST_EDGE - 1] * 1e9) > 0.01:
+        raise ModelError("the model's start write was not taken on the edge before its edge 0")
+    rows = []
+    for edge in range(AGREEMENT_EDGES):
+        found = np.flatnonzero(np.abs(trace["time_ns"] - rises[MODEL_FIRST_EDGE + edge] * 1e9) < 0.01)
+        if len(found) != 1:
+            raise ModelError(f"the model trace has no row at its reference edge {edge}")
+        rows.append(found[0])
+    return trace["tap"][rows].astype(int), trace["fine"][rows].astype(int)
+
+
+def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
+    transistor_figures = {}
+    taps, fine, started = transistor_steps(folder / "transistors", header, netlist, vdd, fit, transistor_figures)
+    for name in ("devices", "time_points", "cpu_estimate_minutes", "cpu_minutes", "element_ps", "m",
+                 "fine", "dco_loop_ppm"):
+        figures[f"transistor_{name}"] = transistor_figures[name]
+    model_taps, model_fine = model_steps(folder / "agreement", vdd, table, fit, started, figures)
+    for label, codes in (("taps", taps), ("fine", fine)):
+        print(f"# transistor {label}: {' '.join(map(str, codes))}", file=sys.stderr)
+    for label, codes in (("taps", model_taps), ("fine", model_fine)):
+        print(f"# model {label}: {' '.join(map(str, codes))}", file=sys.stderr)
+
+    # Both fine codes must step on the same edge
+    landed = first_change(fine, 0)
+    if first_change(model_fine, 0) != landed or fine[landed] - fine[0] != FINE_STEP \
+            or model_fine[landed] - model_fine[0] != FINE_STEP:
+        raise ModelError(f"the fine step lands on edge {landed} in the transistors and on edge "
+                         f"{first_change(model_fine, 0)} in the model, or is not {FINE_STEP} LSB")
+    figures["fine_step_edge"] = landed
+    last = AGREEMENT_EDGES - 1
+    figures["transistor_hold_cycles"] = hold_cycles(taps, PHASE_EDGE, landed)
+    figures["model_hold_cycles"] = hold_cycles(model_taps, PHASE_EDGE, landed)
+    figures["transistor_slope_elements"] = code_slope(taps, landed, last)
+    figures["model_slope_elements"] = code_slope(model_taps, landed, last)
+    figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
+    figures["freq_step_error_pct"] = error_pct(figures["model_slope_elements"], figures["transistor_slope_elements"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep", "drift"))
+    parser.add_argument("mode", nargs="?", default="loop", choices=("loop", "bands", "sweep", "drift", "agreement"))
     mode = parser.parse_args().mode
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -1063,8 +1272,8 @@ def main():
     figures = {}
     before = ngspice.cpu_minutes()
 
-    # Transistor runs, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Transistor runs, two at a time, or one at a time ahead of the agreement's long run
+    with ThreadPoolExecutor(max_workers=1 if mode == "agreement" else 2) as pool:
         dco_job = pool.submit(measure_dco, folder / "dco", header, netlist, vdd)
         if mode != "bands":
             detector_job = pool.submit(measure_detector, folder / "detector", header, netlist, vdd)
@@ -1098,6 +1307,8 @@ def main():
         cold_sweep(folder, vdd, table, fit, figures)
     elif mode == "drift":
         drift_run(folder, vdd, table, fit, figures)
+    elif mode == "agreement":
+        agreement_runs(folder, header, netlist, vdd, table, fit, figures)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -1109,6 +1320,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, MeasurementError, ngspice.SimulationError) as failure:
+    except (ModelError, MeasurementError, ngspice.SimulationError, loop.LoopError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,8 @@
 #define CORVALE_CTRL_FREE_RUN_MASK 0x0004u
 #define CORVALE_CTRL_PRESET_SHIFT 3u
 #define CORVALE_CTRL_PRESET_MASK 0x0008u  /* track from COARSE, FINE and DELAY in gear 1 */
+#define CORVALE_CTRL_FREEZE_SHIFT 4u
+#define CORVALE_CTRL_FREEZE_MASK 0x0010u  /* frequency loop held; a FINE write loads the DCO at once */
 
 /* RATE */
 #define CORVALE_RATE_ADDR 0x1u

@@ -6,7 +6,10 @@
 // writes them through the register port on a boot clock, ten pulses on
 // ana_in[0] that are ORed into the reference before it starts. The last pulse
 // writes CTRL with enable, start and preset, so the first reference edge is the
-// first edge after start.
+// first edge after start. An optional corvale_writes.txt in the same folder
+// holds up to four more writes, one line "edge addr data" each in decimal, and
+// the register port takes each on that reference edge, counted from 1 at the
+// first reference edge.
 //
 // The generated outputs.h lists ctl, sel_lo, turn_lo, hi, since the 14-bit
 // port comes ahead of the 32-bit ones. A d_cosim node list takes the ports in
@@ -29,12 +32,19 @@ module cosim_logic (
 
   localparam int BootPulses = 10;
   localparam int PresetGear = 3;
+  localparam int ScriptSize = 4;
 
   logic        ref_clk, rst_n, fb_clk, boot, clk;
   logic        write;
   logic [2:0]  addr;
   logic [15:0] wdata, rdata;
   logic [4:0]  boot_count_q;
+  logic [7:0]  ref_count_q;
+
+  int          script_count;
+  int          script_edge[ScriptSize];
+  int          script_addr[ScriptSize];
+  int          script_data[ScriptSize];
 
   logic [3:0]  preset_coarse;
   logic [8:0]  preset_fine;
@@ -97,6 +107,42 @@ module cosim_logic (
              coarse_in, fine_in, delay_in, m_in, gear_in, n_in, ratio_in);
   end
 
+  // Scripted writes
+  // Edges must rise from line to line and fit the edge counter, and a line that
+  // does not read as three numbers stops the run.
+  initial begin
+    int fd, count, edge_in, addr_in, data_in, last_edge;
+
+    script_count = 0;
+    last_edge = 0;
+    for (int i = 0; i < ScriptSize; i++) begin
+      script_edge[i] = 0;
+      script_addr[i] = 0;
+      script_data[i] = 0;
+    end
+    fd = $fopen("corvale_writes.txt", "r");
+    if (fd != 0) begin
+      while (!$feof(fd)) begin
+        count = $fscanf(fd, "%d %d %d\n", edge_in, addr_in, data_in);
+        if (count == -1) break;
+        if (count != 3 || script_count == ScriptSize || edge_in <= last_edge || edge_in > 255 ||
+            addr_in < 0 || addr_in > 7 || data_in < 0 || data_in > 65535) begin
+          $display("cosim_logic: corvale_writes.txt line %0d is not a rising edge, address and data",
+                   script_count + 1);
+          $fatal(1, "cosim_logic: scripted writes unreadable");
+        end
+        script_edge[script_count] = edge_in;
+        script_addr[script_count] = addr_in;
+        script_data[script_count] = data_in;
+        $display("cosim_logic: write %0d to address %0d on reference edge %0d", data_in, addr_in,
+                 edge_in);
+        last_edge = edge_in;
+        script_count++;
+      end
+      $fclose(fd);
+    end
+  end
+
   // Boot writes
   // Edges 1 and 2 release the logic's reset. DELAY goes first, because the tap
   // needs a strobe round trip, then COARSE and FINE, and CTRL.enable once the
@@ -105,8 +151,11 @@ module cosim_logic (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       boot_count_q <= '0;
+      ref_count_q  <= '0;
     end else if (boot_count_q != 5'(BootPulses)) begin
       boot_count_q <= boot_count_q + 5'd1;
+    end else if (ref_count_q != '1) begin
+      ref_count_q <= ref_count_q + 8'd1;
     end
   end
 
@@ -141,6 +190,16 @@ module cosim_logic (
       end
       default: write = 1'b0;
     endcase
+
+    if (boot_count_q == 5'(BootPulses)) begin
+      for (int i = 0; i < ScriptSize; i++) begin
+        if (i < script_count && int'(ref_count_q) == script_edge[i] - 1) begin
+          write = 1'b1;
+          addr  = 3'(script_addr[i]);
+          wdata = 16'(script_data[i]);
+        end
+      end
+    end
   end
 
   // Boot clock checks

@@ -49,7 +49,7 @@ module corvale_logic #(
 
   logic        rst_meta_q, rst_sync_q;
 
-  logic        enable, start, free_run, preset, rate_change;
+  logic        enable, start, free_run, preset, freeze, fine_write, rate_change;
   logic [1:0]  ratio;
   logic [3:0]  preset_coarse;
   logic [12:0] preset_code;
@@ -111,6 +111,8 @@ module corvale_logic #(
     .start_o        (start),
     .free_run_o     (free_run),
     .preset_o       (preset),
+    .freeze_o       (freeze),
+    .fine_write_o   (fine_write),
     .nsel_o         (nsel),
     .ratio_o        (ratio),
     .rate_change_o  (rate_change),
@@ -178,7 +180,9 @@ module corvale_logic #(
   // Filter loads
   // While idle the codes follow the preset registers, so the DCO runs on them
   // before a start. A search probe or result starts mid-range in gear 32, and a
-  // free-running relock resumes from the held codes in gear 8.
+  // free-running relock resumes from the held codes in gear 8. While CTRL.freeze
+  // holds the frequency loop, a FINE write goes straight to the DCO on the
+  // running band and keeps the gear.
   always_comb begin
     filter_load   = 1'b0;
     filter_coarse = preset_coarse;
@@ -197,6 +201,10 @@ module corvale_logic #(
       filter_gear   = '0;
     end else if (preset_load || idle) begin
       filter_load = 1'b1;
+    end else if (freeze && fine_write && filter_run) begin
+      filter_load   = 1'b1;
+      filter_coarse = coarse;
+      filter_gear   = gear;
     end
   end
 
@@ -205,7 +213,7 @@ module corvale_logic #(
     .rst_ni       (rst_sync_q),
     .up_i         (up),
     .dn_i         (dn),
-    .run_i        (filter_run),
+    .run_i        (filter_run && !freeze),
     .lock_i       (lock),
     .load_i       (filter_load),
     .load_coarse_i(filter_coarse),

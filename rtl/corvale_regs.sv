@@ -4,7 +4,8 @@
 // COARSE, FINE and DELAY read back the running codes. A write that the block
 // cannot take (odd N, N outside 10..16, ratio 3, a tap over 39, M outside
 // 1..39 or an unmapped address) is refused: bad_write is set and the running
-// setting kept. start is a one-cycle pulse one edge after the CTRL write.
+// setting kept. start is a one-cycle pulse one edge after the CTRL write, and
+// fine_write one edge after a FINE write, once FINE holds the new code.
 
 module corvale_regs (
   input  logic        clk_i,
@@ -25,6 +26,8 @@ module corvale_regs (
   output logic        start_o,
   output logic        free_run_o,
   output logic        preset_o,
+  output logic        freeze_o,
+  output logic        fine_write_o,
   output logic [1:0]  nsel_o,
   output logic [1:0]  ratio_o,
   output logic        rate_change_o,
@@ -42,7 +45,7 @@ module corvale_regs (
   localparam logic [2:0] AddrFine   = 3'd4;
   localparam logic [2:0] AddrDelay  = 3'd5;
 
-  logic        enable_q, start_q, free_run_q, preset_q;
+  logic        enable_q, start_q, free_run_q, preset_q, freeze_q, fine_write_q;
   logic [4:0]  n_q;
   logic [1:0]  nsel_q;
   logic [1:0]  write_nsel;
@@ -92,6 +95,8 @@ module corvale_regs (
       start_q       <= 1'b0;
       free_run_q    <= 1'b0;
       preset_q      <= 1'b0;
+      freeze_q      <= 1'b0;
+      fine_write_q  <= 1'b0;
       n_q           <= 5'd16;
       nsel_q        <= 2'd3;
       ratio_q       <= 2'd0;
@@ -105,11 +110,13 @@ module corvale_regs (
     end else begin
       start_q       <= write_i && addr_i == AddrCtrl && wdata_i[1] && wdata_i[0];
       rate_change_q <= write_i && addr_i == AddrRate && rate_ok && enable_q;
+      fine_write_q  <= write_i && addr_i == AddrFine;
 
       if (write_i && addr_i == AddrCtrl) begin
         enable_q   <= wdata_i[0];
         free_run_q <= wdata_i[2];
         preset_q   <= wdata_i[3];
+        freeze_q   <= wdata_i[4];
       end
 
       if (write_i && addr_i == AddrRate && rate_ok) begin
@@ -149,7 +156,7 @@ module corvale_regs (
   // Read port
   always_comb begin
     case (addr_i)
-      AddrCtrl:   rdata_o = {12'd0, preset_q, free_run_q, 1'b0, enable_q};
+      AddrCtrl:   rdata_o = {11'd0, freeze_q, preset_q, free_run_q, 1'b0, enable_q};
       AddrRate:   rdata_o = {6'd0, ratio_q, 3'd0, n_q};
       AddrStatus: rdata_o = {8'd0, state_i, bad_write_q, cal_fail_i, loss_q, lock_i};
       AddrCoarse: rdata_o = {12'd0, coarse_i};
@@ -163,6 +170,8 @@ module corvale_regs (
   assign start_o         = start_q;
   assign free_run_o      = free_run_q;
   assign preset_o        = preset_q;
+  assign freeze_o        = freeze_q;
+  assign fine_write_o    = fine_write_q;
   assign nsel_o          = nsel_q;
   assign ratio_o         = ratio_q;
   assign rate_change_o   = rate_change_q;

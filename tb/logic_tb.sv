@@ -27,6 +27,7 @@ module logic_tb;
   localparam logic [15:0] CtrlStart = 16'h0002;
   localparam logic [15:0] CtrlFreeRun = 16'h0004;
   localparam logic [15:0] CtrlPreset = 16'h0008;
+  localparam logic [15:0] CtrlFreeze = 16'h0010;
   localparam logic [15:0] StatusLock = 16'h0001;
   localparam logic [15:0] StatusLoss = 16'h0002;
   localparam logic [15:0] StatusCalFail = 16'h0004;
@@ -863,6 +864,45 @@ module logic_tb;
     final_error(16, ErrorLimitPpm);
   endtask
 
+  // Freeze: in lock, hold the frequency loop, step the fine code by two LSB
+  // through FINE and check that the code stays there while the delay line
+  // follows, then release the loop and let it pull the frequency back
+  task automatic case_freeze;
+    int lock_cycle, losses, held;
+    logic [15:0] data;
+    logic [8:0]  written;
+    begin_case("freeze");
+    cold_start(16, 0, 16'h0000, lock_cycle);
+    if (lock_cycle < 0) begin
+      miss("no lock, so the frozen loop was not tried");
+      final_error(16, ErrorLimitPpm);
+      return;
+    end
+    repeat (64) @(posedge clk_ref);
+    losses = lock_falls;
+    write_register(AddrCtrl, CtrlEnable | CtrlFreeze);
+    read_register(AddrCtrl, data);
+    if (data[4:0] != 5'b10001) fail($sformatf("CTRL reads %05b after the freeze write", data[4:0]));
+    read_register(AddrFine, data);
+    written = data[12:4] + 9'd2;
+    write_register(AddrFine, {3'd0, written, 4'd0});
+    repeat (4) @(posedge clk_ref);
+    // A two-LSB error gives a quarter turn every few hundred cycles, which a running loop would take
+    held = 0;
+    while (held < 2000 && fine == written) begin
+      @(posedge clk_ref);
+      held++;
+    end
+    if (held < 2000) fail($sformatf("fine code %0d while frozen at %0d", fine, written));
+    if (lock_falls != losses || gate !== 1'b1) fail("lock or gate fell during the two-LSB step");
+    $display("%s: fine code held at %0d for %0d cycles", case_name, written, held);
+    write_register(AddrCtrl, CtrlEnable);
+    repeat (20000) @(posedge clk_ref);
+    read_register(AddrFine, data);
+    if (data[12:4] == written) fail("the fine code did not move after the loop was released");
+    final_error(16, ErrorLimitPpm);
+  endtask
+
   // Both end bands: lock near the end, drift the DCO past it so the fine code
   // saturates, check that lock does not come back while it is saturated, then
   // restore the DCO and relock
@@ -1187,6 +1227,7 @@ module logic_tb;
     else if (name == "slowdown") case_slowdown();
     else if (name == "loss") case_loss();
     else if (name == "rates") case_rates();
+    else if (name == "freeze") case_freeze();
     else if (name == "tt") case_corner("tt");
     else if (name == "ss") case_corner("ss");
     else if (name == "ff") case_corner("ff");
@@ -1198,9 +1239,10 @@ module logic_tb;
 
   // +only=NAME runs one case, +grid the grid of N and ratio
   string only;
-  string names[20] = '{"cold16_1", "cold16_2", "cold16_4", "cold10_1", "cold10_2", "cold10_4",
+  string names[21] = '{"cold16_1", "cold16_2", "cold16_4", "cold10_1", "cold10_2", "cold10_4",
                        "search", "preset", "calibration", "refused", "band0", "band15",
-                       "handoff", "freerun", "slowdown", "loss", "rates", "tt", "ss", "ff"};
+                       "handoff", "freerun", "slowdown", "loss", "rates", "freeze", "tt", "ss",
+                       "ff"};
 
   initial begin
     set_corner("tt", 1'b0);

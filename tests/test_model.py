@@ -379,3 +379,78 @@ def test_hand_offs_counts_band_changes_while_locked():
 def test_clock_mismatches_skip_the_last_edges_of_the_setting_before():
     time, gate, mhz = clock_rows([(500, 1, 6400.0), (10, 1, 6400.0), (200, 0, 0.0), (500, 1, 4000.0)])
     assert model.clock_mismatches(time, gate, mhz, [(0, 500), (500, 1210)], (6400.0, 4000.0)) == []
+
+
+# Agreement: time to hold after the phase step and slope of the tap after the fine step
+
+# Four steps up, one every two edges from edge 2, then a hold; the fine step lands on edge 12
+# and the tap falls by one element every four edges
+AGREEMENT_TAPS = [20, 20, 21, 21, 22, 22, 23, 23, 24, 24, 24, 24, 24, 24, 23, 23, 23, 23, 22, 22]
+
+
+def test_hold_cycles_known_answer():
+    assert model.hold_cycles(AGREEMENT_TAPS, 1, 12) == 7
+
+
+def test_hold_cycles_follow_a_step_down_as_well():
+    mirrored = [40 - tap for tap in AGREEMENT_TAPS]
+    assert model.hold_cycles(mirrored, 1, 12) == 7
+    # a late fifth step is counted, so a factor of two in the response is seen
+    slower = AGREEMENT_TAPS[:10] + [25, 25, 25]
+    assert model.hold_cycles(slower, 1, 12) == 9
+
+
+def test_hold_cycles_refuse_no_response_a_late_hold_and_garbled_taps():
+    with pytest.raises(MeasurementError, match="did not move"):
+        model.hold_cycles([20] * 20, 1, 12)
+    with pytest.raises(MeasurementError, match="still moved"):
+        model.hold_cycles(AGREEMENT_TAPS[:11] + [25, 25], 1, 12)
+    with pytest.raises(MeasurementError, match="do not fit"):
+        model.hold_cycles(AGREEMENT_TAPS[:10], 1, 12)
+    with pytest.raises(MeasurementError, match="numbers"):
+        model.hold_cycles([20.0, math.nan] * 10, 1, 12)
+
+
+def test_code_slope_known_answer_and_sign():
+    line = [30 - 0.25 * edge for edge in range(20)]
+    assert model.code_slope(line, 12, 19) == pytest.approx(-0.25)
+    assert model.code_slope([2 * 20 - tap for tap in line], 12, 19) == pytest.approx(0.25)
+    # the staircase falls two elements over eight edges
+    assert model.code_slope(AGREEMENT_TAPS, 12, 19) == pytest.approx(-0.2857, abs=1e-3)
+
+
+def test_code_slope_refuses_a_flat_code_a_short_span_and_garbled_taps():
+    with pytest.raises(MeasurementError, match="did not move"):
+        model.code_slope([24] * 20, 12, 19)
+    with pytest.raises(MeasurementError, match="slope"):
+        model.code_slope(AGREEMENT_TAPS, 17, 19)
+    with pytest.raises(MeasurementError, match="numbers"):
+        model.code_slope(["a"] * 20, 12, 19)
+
+
+def test_error_pct_known_answer_in_both_orders_and_swapped_sign():
+    assert model.error_pct(7, 8) == pytest.approx(12.5)
+    assert model.error_pct(8, 7) == pytest.approx(14.2857, abs=1e-3)
+    assert model.error_pct(0.25, -0.25) == pytest.approx(200.0)
+    assert model.error_pct(-0.5, -0.25) == pytest.approx(100.0)
+
+
+def test_error_pct_refuses_a_zero_or_missing_figure():
+    with pytest.raises(MeasurementError):
+        model.error_pct(0.2, 0.0)
+    with pytest.raises(MeasurementError):
+        model.error_pct(None, 0.25)
+    with pytest.raises(MeasurementError):
+        model.error_pct(0.2, math.nan)
+
+
+def test_first_change_finds_the_fine_step():
+    assert model.first_change([256] * 12 + [258] * 8, 0) == 12
+    with pytest.raises(MeasurementError):
+        model.first_change([256] * 20, 0)
+
+
+def test_model_reference_places_each_rise():
+    line = model.reference_line(0.7, [1e-9, 3.5e-9])
+    assert line.startswith("vref ref 0 pwl(0 0 1.0000000e-09 0 1.0000010e-09 0.7 2.2500000e-09 0.7")
+    assert model.reference_line(0.7) == "vref ref 0 pulse(0 0.7 1.25n 1f 1f 1.25n 2.5n)"

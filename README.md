@@ -22,7 +22,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 | Register | Address | Fields |
 |---|---|---|
-| CTRL | 0x0 | enable, start, free_run, preset |
+| CTRL | 0x0 | enable, start, free_run, preset, freeze (frequency loop held, a FINE write then goes straight to the DCO) |
 | RATE | 0x1 | n[4:0] (N itself), ratio[9:8] (0, 1, 2 for divide by 1, 2, 4) |
 | STATUS | 0x2 | lock, loss_of_lock (sticky), cal_fail, bad_write (sticky), state[7:4] |
 | COARSE, FINE, DELAY | 0x3 to 0x5 | preset codes when written, running codes when read; FINE has four fractional bits, DELAY holds the tap and M |
