@@ -268,8 +268,10 @@ rclk clk_src clk_in 50
 Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
 Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
 
-* the first {LINE_TAP + 1} elements at tap {LINE_TAP}, and the tap-0 path; elements past a tap are static
+* the first {LINE_TAP + 1} elements at tap {LINE_TAP}, a copy at tap {LINE_TAP - 1}, and the tap-0 path;
+* elements past a tap are static
 {chain("a", LINE_TAP, "dco_dl")}
+{chain("c", LINE_TAP - 1, "dco_dl")}
 {chain("b", 0, "dco_dl")}
 
 .options klu rshunt=1e10
@@ -282,7 +284,10 @@ meas tran a_rise when v(a_out)={{vdd/2}} fall=1
 meas tran a_fall when v(a_out)={{vdd/2}} rise=1
 meas tran b_rise when v(b_out)={{vdd/2}} fall=1
 meas tran b_fall when v(b_out)={{vdd/2}} rise=1
+meas tran c_rise when v(c_out)={{vdd/2}} fall=1
+meas tran c_fall when v(c_out)={{vdd/2}} rise=1
 echo "result long = $&a_rise $&a_fall"
+echo "result short = $&c_rise $&c_fall"
 echo "result zero = $&b_rise $&b_fall"
 echo "result input = $&in_rise $&in_fall"
 echo run_done
@@ -291,21 +296,45 @@ echo run_done
 """
 
 
+def line_delays(found):
+    """Element and zero path (s) from the line run's crossings, both edges averaged, and the
+    rising-edge values that the detector and the post-divider see.
+
+    found holds (time after the clock source rises, time after it falls) for the output at tap
+    LINE_TAP (long), at LINE_TAP - 1 (short) and at tap 0 (zero), and for dco_dl (input). dco_dl
+    rises after the source falls. Each element inverts, so on one edge the even elements and the
+    odd ones differ, and the step from LINE_TAP - 1 to LINE_TAP gives an even element.
+    """
+    missing = [key for key in ("long", "short", "zero", "input") if key not in found]
+    if missing:
+        raise ModelError(f"line run: result {', '.join(missing)} missing")
+    values = {key: np.asarray(found[key], dtype=float) for key in ("long", "short", "zero", "input")}
+    if any(value.shape != (2,) or not np.all(np.isfinite(value)) for value in values.values()):
+        raise ModelError("line run: each result must be two times")
+    delay_long = float(np.mean(values["long"] - values["input"]))
+    delay_zero = float(np.mean(values["zero"] - values["input"]))
+    element = (delay_long - delay_zero) / LINE_TAP
+    rise = {key: float(values[key][1] - values["input"][1]) for key in ("long", "short", "zero")}
+    even = rise["long"] - rise["short"]
+    odd = (rise["short"] - rise["zero"]) / ((LINE_TAP - 1) // 2) - even
+    for name, value in (("element", element), ("even element", even), ("odd element", odd)):
+        if not 2e-12 < value < 100e-12:
+            raise ModelError(f"line run: {name} {value * 1e12:.2f} ps")
+    if delay_zero <= 0 or rise["zero"] <= 0:
+        raise ModelError(f"line run: zero path {delay_zero * 1e12:.2f} ps")
+    return dict(element=element, zero=delay_zero, element_even=even, element_odd=odd, zero_rise=rise["zero"])
+
+
 def measure_line(folder, header, netlist):
-    estimate("delay element", (LINE_TAP + 2) * 12 + 30, 1300)
+    estimate("delay element", (2 * LINE_TAP + 2) * 12 + 30, 1300)
     log = ngspice.run(folder, "line", line_deck(header, netlist))
     found = {}
-    for key in ("long", "zero", "input"):
+    for key in ("long", "short", "zero", "input"):
         match = re.search(rf"^result {key} = (\S+) (\S+)\s*$", log, re.M)
         if not match:
             raise ModelError(f"line run: result {key} missing")
         found[key] = np.array([float(value) for value in match.groups()])
-    delay_long = float(np.mean(found["long"] - found["input"]))
-    delay_zero = float(np.mean(found["zero"] - found["input"]))
-    element = (delay_long - delay_zero) / LINE_TAP
-    if not 2e-12 < element < 100e-12 or delay_zero <= 0:
-        raise ModelError(f"line run: element {element * 1e12:.2f} ps, zero path {delay_zero * 1e12:.2f} ps")
-    return element, delay_zero
+    return line_delays(found)
 
 
 # Detector window, reference buffer and replica path, with the feedback at 6.4 GHz
@@ -601,7 +630,16 @@ def measure_divider(folder, header, netlist, vdd, table):
 
 # Model deck and trace
 
-FIT_NAMES = ("element", "zero", "replica", "ref", "window", "centre", "divider")
+FIT_NAMES = ("element", "zero", "element_even", "element_odd", "zero_rise", "replica", "ref", "window", "centre",
+             "divider")
+
+
+def tap_delays(fit):
+    """Rising-edge path delay (s) at each tap: the zero path and the even and odd elements before it."""
+    delays = [fit["zero_rise"]]
+    for index in range(TAPS - 1):
+        delays.append(delays[-1] + (fit["element_even"] if index % 2 == 0 else fit["element_odd"]))
+    return delays
 
 
 def write_values(folder, fit, steps, master=0):
@@ -609,9 +647,8 @@ def write_values(folder, fit, steps, master=0):
     missing = [name for name in FIT_NAMES if name not in fit]
     if missing:
         raise ModelError(f"fitted values lack {', '.join(missing)}")
-    element, zero = fit["element"], fit["zero"]
-    lines = [f"tap {tap} {(zero + tap * element) * 1e12:.4f}" for tap in range(TAPS)]
-    lines += [f"zero_delay {zero * 1e12:.4f}",
+    lines = [f"tap {tap} {delay * 1e12:.4f}" for tap, delay in enumerate(tap_delays(fit))]
+    lines += [f"zero_delay {fit['zero_rise'] * 1e12:.4f}",
               f"replica_delay {fit['replica'] * 1e12:.4f}",
               f"ref_delay {fit['ref'] * 1e12:.4f}",
               f"window {fit['window'] * 1e12:.4f}",
@@ -944,10 +981,9 @@ def firmware_runs(folder, vdd, table, fit, figures):
     clk_out must run at each setting that the scenario reaches, and stay shut on the short line.
     """
     failures = 0
-    for name, library, element in (("firmware", LIBRARY, fit["element"]),
-                                   ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
-        trace, events, log = run_model(folder / name, name, vdd, table, 0.0, 100e-6, dict(fit, element=element),
-                                       [], 1, library)
+    for name, library, element in (("firmware", LIBRARY, None), ("firmware_short", SHORT_LIBRARY, SHORT_ELEMENT)):
+        line = fit if element is None else dict(fit, element=element, element_even=element, element_odd=element)
+        trace, events, log = run_model(folder / name, name, vdd, table, 0.0, 100e-6, line, [], 1, library)
         done = events_of(events, "done")
         if not done:
             raise ModelError(f"{name}: the bring-up scenario did not finish")
@@ -1204,7 +1240,7 @@ def model_steps(folder, vdd, table, fit, started, figures):
     if len(rises) < 4:
         raise ModelError(f"the probe run gives {len(rises)} DCO edges around the start")
     dco_period = float(np.mean(np.diff(rises)))
-    feedback = rises + fit["zero"] + presets["tap"] * fit["element"] + fit["replica"]
+    feedback = rises + tap_delays(fit)[presets["tap"]] + fit["replica"]
     skew = start + fit["ref"] - feedback
     skew = skew[np.argmin(np.abs(skew))]
     shift_ref = float(np.mod(fit["centre"] - skew + dco_period / 2, dco_period) - dco_period / 2)
@@ -1281,8 +1317,7 @@ def main():
         table, fit_error = fit_dco(dco_job.result())
         if mode != "bands":
             divider_job = pool.submit(measure_divider, folder / "divider", header, netlist, vdd, table)
-            element, zero = line_job.result()
-            fit = dict(detector_job.result(), element=element, zero=zero, divider=divider_job.result())
+            fit = dict(detector_job.result(), **line_job.result(), divider=divider_job.result())
 
     figures["dco_fit_error_pct"] = fit_error * 100
     figures["unreached_mhz"] = unreached_mhz(table)
@@ -1290,7 +1325,8 @@ def main():
         figures[f"band{band}_fine0_ghz"] = 1e-9 / period
         figures[f"band{band}_lsb_ppm"] = slope / period * 1e6
     if mode != "bands":
-        for name, key in (("element_ps", "element"), ("zero_path_ps", "zero"), ("window_ps", "window"),
+        for name, key in (("element_ps", "element"), ("zero_path_ps", "zero"), ("element_even_ps", "element_even"),
+                          ("element_odd_ps", "element_odd"), ("zero_rise_ps", "zero_rise"), ("window_ps", "window"),
                           ("window_low_ps", "window_low"), ("window_high_ps", "window_high"),
                           ("centre_ps", "centre"), ("ref_delay_ps", "ref"), ("replica_delay_ps", "replica"),
                           ("divider_delay_ps", "divider")):

@@ -8,7 +8,7 @@
 // writes CTRL with enable, start and preset, so the first reference edge is the
 // first edge after start. An optional corvale_writes.txt in the same folder
 // holds up to four more writes, one line "edge addr data" each in decimal, and
-// the register port takes each on that reference edge, counted from 1 at the
+// the register port takes each on that reference edge, counted from 0 at the
 // first reference edge.
 //
 // The generated outputs.h lists ctl, sel_lo, turn_lo, hi, since the 14-bit
@@ -114,7 +114,7 @@ module cosim_logic (
     int fd, count, edge_in, addr_in, data_in, last_edge;
 
     script_count = 0;
-    last_edge = 0;
+    last_edge = -1;
     for (int i = 0; i < ScriptSize; i++) begin
       script_edge[i] = 0;
       script_addr[i] = 0;
@@ -125,7 +125,7 @@ module cosim_logic (
       while (!$feof(fd)) begin
         count = $fscanf(fd, "%d %d %d\n", edge_in, addr_in, data_in);
         if (count == -1) break;
-        if (count != 3 || script_count == ScriptSize || edge_in <= last_edge || edge_in > 255 ||
+        if (count != 3 || script_count == ScriptSize || edge_in <= last_edge || edge_in > 254 ||
             addr_in < 0 || addr_in > 7 || data_in < 0 || data_in > 65535) begin
           $display("cosim_logic: corvale_writes.txt line %0d is not a rising edge, address and data",
                    script_count + 1);
@@ -193,7 +193,7 @@ module cosim_logic (
 
     if (boot_count_q == 5'(BootPulses)) begin
       for (int i = 0; i < ScriptSize; i++) begin
-        if (i < script_count && int'(ref_count_q) == script_edge[i] - 1) begin
+        if (i < script_count && int'(ref_count_q) == script_edge[i]) begin
           write = 1'b1;
           addr  = 3'(script_addr[i]);
           wdata = 16'(script_data[i]);

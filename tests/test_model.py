@@ -454,3 +454,47 @@ def test_model_reference_places_each_rise():
     line = model.reference_line(0.7, [1e-9, 3.5e-9])
     assert line.startswith("vref ref 0 pwl(0 0 1.0000000e-09 0 1.0000010e-09 0.7 2.2500000e-09 0.7")
     assert model.reference_line(0.7) == "vref ref 0 pulse(0 0.7 1.25n 1f 1f 1.25n 2.5n)"
+
+
+# Delay element from the line run: both edges averaged, and the rising edge by parity
+
+def line_found(even, odd, zero=30e-12, fall_element=10e-12, start=100e-12):
+    """Crossings of the line run for a rising-edge line of even and odd elements (s)."""
+    def rising(tap):
+        return zero + sum(even if index % 2 == 0 else odd for index in range(tap))
+
+    falling = lambda tap: zero + 2e-12 + fall_element * tap  # noqa: E731
+    taps = {"long": model.LINE_TAP, "short": model.LINE_TAP - 1, "zero": 0}
+    found = {key: np.array([start + falling(tap), 700e-12 + rising(tap)]) for key, tap in taps.items()}
+    found["input"] = np.array([start, 700e-12])
+    return found
+
+
+@pytest.mark.parametrize("even, odd", [(9.3e-12, 12.6e-12), (12.6e-12, 9.3e-12)])
+def test_line_delays_known_answer_in_both_orders(even, odd):
+    delays = model.line_delays(line_found(even, odd))
+    assert delays["element_even"] == pytest.approx(even, abs=1e-15)
+    assert delays["element_odd"] == pytest.approx(odd, abs=1e-15)
+    assert delays["zero_rise"] == pytest.approx(30e-12, abs=1e-15)
+    # taps 0 to 8 hold five even elements and four odd ones
+    rising = (5 * even + 4 * odd) / model.LINE_TAP
+    assert delays["element"] == pytest.approx((rising + 10e-12) / 2, abs=1e-15)
+    taps = model.tap_delays(delays)
+    assert taps[20] - taps[19] == pytest.approx(odd, abs=1e-15)
+    assert taps[21] - taps[20] == pytest.approx(even, abs=1e-15)
+
+
+def test_line_delays_refuse_missing_or_garbled_results():
+    found = line_found(10e-12, 11e-12)
+    del found["short"]
+    with pytest.raises(model.ModelError, match="short"):
+        model.line_delays(found)
+    found = line_found(10e-12, 11e-12)
+    found["long"] = np.array([math.nan, 1e-9])
+    with pytest.raises(model.ModelError, match="two times"):
+        model.line_delays(found)
+    # an output earlier than the tap before it is no element
+    found = line_found(10e-12, 11e-12)
+    found["long"], found["short"] = found["short"], found["long"]
+    with pytest.raises(model.ModelError, match="element"):
+        model.line_delays(found)

@@ -13,7 +13,7 @@ import model  # noqa: E402
 
 TABLE = [(80e-12 + 12e-12 * band, 0.045e-12) for band in range(model.BANDS)]
 SCRIPT = [(model.AT, 20, model.WRITE, model.RATE, 16), (model.AFTER, 10, model.FINISH, 0, 0)]
-FIT = dict(element=10e-12, zero=30e-12, replica=50e-12, ref=20e-12, window=11e-12, centre=-2e-12, divider=35e-12)
+FIT = dict(element=10e-12, zero=30e-12, element_even=10e-12, element_odd=10e-12, zero_rise=30e-12, replica=50e-12, ref=20e-12, window=11e-12, centre=-2e-12, divider=35e-12)
 
 
 def run(folder):
