@@ -284,6 +284,31 @@ follows. The fitted tables show upward hand-off misses from -2800 to +12900 ppm 
 tt, so the fine span is not two coarse steps in every band. This is open (pending
 item band_hand_off_miss), and the step on the ring itself still has to be measured.
 
+No way to step the DCO with the frequency loop held. The agreement bench needs a
+two-LSB step of the fine code with the frequency loop frozen, and the logic had
+neither. FINE is a preset that the filter takes only while idle or at a preset
+start, and a second preset start would also reload the tap and restart the
+post-divider. CTRL bit 4 (freeze) now holds the filter's code and gear, and a
+FINE write while frozen reaches the DCO on the running band two reference edges
+later. The logic testbench's freeze case fails with the filter left running
+(the fine code moved within its 2000 cycles). The d_cosim wrapper of the logic
+takes up to four scripted writes after the boot from ``corvale_writes.txt``.
+
+FINE write one edge early in the transistors. The first agreement run at tt
+stopped on its own check that both fine codes step on the same reference edge:
+edge 11 in the transistors, edge 12 in the model. The wrapper counted its write
+edges from 1 and the bench from 0. The wrapper now counts from 0. Up to the fine
+step the two runs had the same tap at every edge, so the phase step itself agreed.
+
+One element for both parities. In that run the transistor line stepped by 9.4,
+12.5, 9.3 and 12.8 ps from tap 20 to 24, because each element inverts and the
+detector compares rising edges only, so even and odd elements see opposite edges.
+The model took one 10.5 ps element averaged over both edges, and after the phase
+step it held 2.5 ps further from the late edge of the window than the transistors
+did, so after the fine step it stepped one decision later. The line run now adds
+a copy at tap 8, and the model's taps are built from the rising-edge zero path
+and the even and odd elements (8.98 and 12.05 ps at tt).
+
 Benches
 -------
 
@@ -344,3 +369,11 @@ the output holds between -17.5 and -5.7 ps (mean -10.1 ps, 13.1 ps peak-to-peak)
 still off centre (pending item pd_window), and no wrap falls inside the run. The ten-cycle run
 starts 14.6 ps late, steps from tap 20 to 19 and 18 two cycles apart (2.6 ps, then -6.2 ps), and
 holds at -5.5 to -6.2 ps, a correction of the right sign each time.
+
+The agreement run at tt (``signoff sim`` of agreement) started 6.8 ps early at tap 20, against
+the 6.84 ps centre that it aimed for, and the four-element step moved the skew by 42.9 ps. The
+controller stepped on the compares at edges 2, 4, 6 and 8 and held from edge 10 at 4.9 ps early,
+with clk_out 6.5 ps early. After the fine step the skew fell by 2.6 to 3.2 ps a cycle, and the
+controller stepped down once, on the compare at edge 14 (-3.5 ps). The gate opened at edge 3, the
+lock flag stayed low (it needs 16 decisions, more than the run holds), the fine code moved only at
+the FINE write, the analog blocks drew 5.88 mW and vdd sagged to 0.695 V at most.

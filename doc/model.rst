@@ -63,8 +63,9 @@ Run                      Drivers and loads                                    Gi
 =======================  ===================================================  ====================
 DCO band table           the ring at eight codes, divider and line input      16 bands
                          stages as loads
-Delay element            ten elements at tap 9 and a copy at tap 0, from a    element, zero path
-                         buffer like the DCO's, into dl_output and dl_load
+Delay element            ten elements at tap 9 and copies at taps 8 and 0,    element, zero path,
+                         from a buffer like the DCO's, into dl_output and     even and odd elements
+                         dl_load                                              on a rising edge
 Detector, coarse         ref_in (50 Ω, 20 ps) through ref_buffer with the     window (first pass),
                          flop clocks as ref_clk load; dl_output at 6.4 GHz    reference-buffer and
                          into the whole post-divider, the output buffer       replica delays
@@ -99,6 +100,14 @@ fb_pd, both on rising edges at vdd/2.
 
 The divider delay is the time from a dco_fb rise to the fb_i rise it launches, modulo one DCO
 period. The rotational detector samples a level, so only that phase matters to it.
+
+Each element inverts, so on a rising edge at the line input the even elements see one edge and the
+odd ones the other, and their delays differ. The detector and the post-divider use rising edges
+only, so the model's tap delays are built from the rising-edge zero path and the even and odd
+elements (the step from tap 8 to tap 9 gives an even element). At tt they are 8.98 and 12.05 ps,
+against 10.50 ps for the element averaged over both edges. The model bench figures in this document
+were made before the split, with every tap built from the averaged element, and that bench has not
+been run again since (pending item model_rising_taps).
 
 The fitted values at each corner, from ``signoff sim signoff/corvale.toml model --corner`` tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), schematic blocks at that corner:
@@ -233,3 +242,75 @@ hand-offs at tt range from -2800 ppm to +12900 ppm (band 3 to band 4, the carry 
 bit). So the run shows how the loop meets a hand-off that misses by more than the controller
 follows, but whether the transistor ring misses by that much at this hand-off needs the step
 measured on the ring itself, with each code held long enough for its period to settle.
+
+Agreement with the transistors
+------------------------------
+
+Bench ``agreement`` (``python3 benches/model.py agreement``) fits the model as bench ``model`` does
+and then compares it with a run of the whole IP on transistors. The transistor run starts in lock
+the way the lock run does: preset codes from a short sweep of the ring, the fine code trimmed in
+the loop's own deck, and the reference placed so that ref_pd falls the detector's measured centre
+after fb_pd at tap 20. Reference edges are counted from 0 at the first edge after the start, and
+the run ends after edge 19, so it has 20 in all. The script is the same in both runs:
+
+=========  =====================================================================================
+Edge       Event
+=========  =====================================================================================
+1          CTRL written with enable, preset and freeze (no start), so the frequency loop is held
+1 on       reference four elements later (four times the element measured in the loop's deck)
+10         FINE written two LSB above the preset, taken by the filter on edge 11
+12 on      the DCO runs at the new code (the fine code read before edge 12 is the new one)
+=========  =====================================================================================
+
+The bench fails unless both fine codes change on the same edge and by exactly two LSB. The model's
+reference is placed the same way, at the detector's centre after the model DCO's own edges, which
+a short probe run gives. Its DCO period at the preset code is set to the period that the loop's
+deck measured, because the band table's fit error (0.39 % at its check codes at tt) is more than
+the two-LSB step itself. Both model runs take a 1 ps step, so every edge is timed to well under an
+element. Note that ngspice raises the bridges' 1 fs delays to 1 ps, on the reference and the DCO
+alike, so the trace rows fall 1 ps after their edges.
+
+The figures are defined on the tap read just before each reference edge (from the ``turn`` bits in
+the transistor run, from the trace in the model):
+
+- The time to hold is the number of reference cycles from edge 1 to the first edge from which the
+  tap keeps its value up to edge 12. The tap must have held for at least three edges (one compare
+  without a step) before edge 12, or the bench fails.
+- The slope is the least-squares slope of the tap over edges 12 to 19, in elements per reference
+  cycle.
+- Each error is \|model − transistors\| / \|transistors\| × 100.
+
+Results from ``signoff sim signoff/corvale.toml agreement --corner tt`` (model fitted to the
+schematic blocks at tt, against the schematic of the whole IP):
+
+=================  =======  =========  =========  ======================
+Figure             Model    Schematic  Error (%)  Row figure
+=================  =======  =========  =========  ======================
+time to hold       9        9          0          phase_step_error_pct
+(cycles)
+slope (elements    -0.143   -0.190     25         freq_step_error_pct
+per cycle)
+=================  =======  =========  =========  ======================
+
+The transistor run had 1106 devices and 26,444 time points at a 2 ps ceiling and took 10.9 CPU
+minutes (30.1 estimated from the known per-point cost), and the whole bench with its fits took 18.7
+CPU minutes. The taps at each edge were:
+
+===========  ===========================================================
+Run          Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 23 23
+===========  ===========================================================
+
+The phase step agrees decision for decision. The frequency step does not: the model takes its
+first step down one decision (two cycles) later. In the transistor run the controller compares on
+even edges. After the phase step it held fb_pd 4.9 ps early (the window at tt runs from -1.4 to
++15.1 ps), because its four steps added 9.4, 12.5, 9.3 and 12.8 ps (43.9 ps in all), against
+42.1 ps for the model's rising-edge elements. After the fine step the skew fell by 2.8 ps a cycle
+in the transistors (about 570 ppm per LSB), against 655 ppm per LSB in the model's band table, and
+at the compare on edge 14 it stood at -3.5 ps, 2.1 ps past the late edge.
+
+Note that eight edges after the fine step hold only one or two steps at half the controller's
+tracking rate, so one decision earlier or later moves the slope by 25 to 33 %. The row therefore
+turns on a few picoseconds of the hold position and on the fine gain, and it is not met at tt.
