@@ -309,6 +309,16 @@ did, so after the fine step it stepped one decision later. The line run now adds
 a copy at tap 8, and the model's taps are built from the rising-edge zero path
 and the even and odd elements (8.98 and 12.05 ps at tt).
 
+Phase step at ss lands near half a DCO period. The agreement run at ss stopped
+because the transistor tap was still moving on edge 11. Four elements are 61 ps
+at ss, and with the window's centre at 10.7 ps the skew after the step was 72 to
+73 ps. The transistor detector answered late there, as its window run at ss
+showed from about 50 ps on, and the controller removed five elements to meet the
+DCO edge before, where the model added four. This is open: the model's detector
+needs the transistor detector's answer beyond a quarter period, or the bench a
+phase step that stays clear of it at every corner (pending item
+corvale:spec:model_phase_step).
+
 Benches
 -------
 

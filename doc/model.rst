@@ -304,13 +304,35 @@ model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 23 23
 ===========  ===========================================================
 
 The phase step agrees decision for decision. The frequency step does not: the model takes its
-first step down one decision (two cycles) later. In the transistor run the controller compares on
-even edges. After the phase step it held fb_pd 4.9 ps early (the window at tt runs from -1.4 to
-+15.1 ps), because its four steps added 9.4, 12.5, 9.3 and 12.8 ps (43.9 ps in all), against
-42.1 ps for the model's rising-edge elements. After the fine step the skew fell by 2.8 ps a cycle
-in the transistors (about 570 ppm per LSB), against 655 ppm per LSB in the model's band table, and
-at the compare on edge 14 it stood at -3.5 ps, 2.1 ps past the late edge.
+first step down one decision (two cycles) later. In both runs the controller compares on even
+edges. The transistor run held fb_pd 4.9 ps early after the phase step (the window at tt runs from
+-1.4 to +15.1 ps). The model, run again from its own deck with the DCO written out, held at 8.7 ps.
+Its four steps added 41.6 ps against 43.9 ps on transistors (9.4, 12.5, 9.3 and 12.8 ps), and
+while it held, its phase moved 0.1 ps a cycle early where the transistors' moved 0.15 ps a cycle
+late, about 100 ppm apart (the DCO period is trimmed before the reference starts, see pending item
+loop_trim). After the fine step both skews fell by 2.7 to 2.8 ps a cycle, so the fine gain agrees.
+At the compare on edge 14 the transistors saw -3.5 ps and stepped, while the model saw +1.1 ps and
+stepped on edge 16 at -4.3 ps.
 
 Note that eight edges after the fine step hold only one or two steps at half the controller's
 tracking rate, so one decision earlier or later moves the slope by 25 to 33 %. The row therefore
-turns on a few picoseconds of the hold position and on the fine gain, and it is not met at tt.
+turns on a few picoseconds of the hold position, and it is not met at tt.
+
+At ss (0.665 V, 125 °C) the bench stopped without figures. The element is 15.3 ps in the loop, so
+the phase step is 61.0 ps, and with the window's centre at 10.7 ps the skew became 72 to 73 ps,
+close to half the 156 ps DCO period. There the transistor detector answered late, since fb_pd's
+falling edge passes between its sampling flops from about 50 ps of skew at ss (see the design
+notes), and the controller removed five elements from tap 20 to 15 to meet the DCO edge before.
+The model compares with the nearest rising edge alone, answered early and added four elements.
+The transistor tap was still moving on edge 11, so the bench refused the time to hold. The taps
+were:
+
+===========  ===========================================================
+Run (ss)     Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 19 19 18 18 17 17 16 16 15 15 15 15 14 14 14 14
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
+===========  ===========================================================
+
+So at ss the model's detector lacks the late answer that the transistor detector gives beyond about
+50 ps, and a four-element step at ss reaches it.

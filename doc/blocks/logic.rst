@@ -165,8 +165,9 @@ Setting freeze holds the frequency loop: the filter takes no quarter turn and
 keeps its code and gear, while the delay-line controller goes on tracking. A
 FINE write while frozen goes straight to the DCO on the running band (the
 filter loads it on the second reference edge after the write), which lets
-firmware trim or step the DCO open-loop. Clearing freeze hands the code back to
-the loop. Note that a loop frozen during a band search or before gear 2 stays
+firmware trim or step the DCO open-loop. The lock detector takes such a write
+as a load, so the frequency counts as unsettled for 511 cycles after it, and a
+lock flag already up stays up. Clearing freeze hands the code back to the loop. Note that a loop frozen during a band search or before gear 2 stays
 where it is, so freeze belongs to a locked loop or a preset start. The agreement
 bench uses it for its two-LSB step, and the logic testbench's freeze case holds a
 two-LSB step for 2000 cycles in lock and checks that the loop pulls the
