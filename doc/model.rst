@@ -249,8 +249,8 @@ Agreement with the transistors
 Bench ``agreement`` (``python3 benches/model.py agreement``) fits the model as bench ``model`` does
 and then compares it with a run of the whole IP on transistors. The transistor run starts in lock
 the way the lock run does: preset codes from a short sweep of the ring, the fine code trimmed in
-the loop's own deck, and the reference placed so that ref_pd falls the detector's measured centre
-after fb_pd at tap 20. Reference edges are counted from 0 at the first edge after the start, and
+the loop's own deck, and the reference placed so that ref_pd follows fb_pd at tap 20 by the
+detector's measured centre. Reference edges are counted from 0 at the first edge after the start, and
 the run ends after edge 19, so it has 20 in all. The script is the same in both runs:
 
 =========  =====================================================================================
@@ -306,11 +306,12 @@ model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 23 23
 The phase step agrees decision for decision. The frequency step does not: the model takes its
 first step down one decision (two cycles) later. In both runs the controller compares on even
 edges. The transistor run held fb_pd 4.9 ps early after the phase step (the window at tt runs from
--1.4 to +15.1 ps). The model, run again from its own deck with the DCO written out, held at 8.7 ps.
+-1.4 to +15.1 ps). The model held at 8.7 ps (its deck from the bench run, run again by hand with
+the DCO written out).
 Its four steps added 41.6 ps against 43.9 ps on transistors (9.4, 12.5, 9.3 and 12.8 ps), and
 while it held, its phase moved 0.1 ps a cycle early where the transistors' moved 0.15 ps a cycle
-late, about 100 ppm apart (the DCO period is trimmed before the reference starts, see pending item
-loop_trim). After the fine step both skews fell by 2.7 to 2.8 ps a cycle, so the fine gain agrees.
+late, about 100 ppm apart. The model takes its DCO period from the loop's deck before the
+reference starts, so a change once the reference runs (pending item loop_trim) is not in it. After the fine step both skews fell by 2.7 to 2.8 ps a cycle, so the fine gain agrees.
 At the compare on edge 14 the transistors saw -3.5 ps and stepped, while the model saw +1.1 ps and
 stepped on edge 16 at -4.3 ps.
 
