@@ -1150,13 +1150,16 @@ def hold_cycles(taps, step_edge, end_edge):
 
 
 def code_slope(taps, first, last):
-    """Least-squares slope of the tap over edges first to last, in elements per reference cycle."""
+    """Least-squares slope of the tap over edges first to last, in elements per reference cycle.
+
+    A tap that never moves gives 0, which error_pct refuses only as the transistor figure.
+    """
     taps = tap_array(taps)
     if not 0 <= first < last < len(taps) or last - first < 3:
         raise MeasurementError(f"edges {first} to {last} do not give a slope from {len(taps)} taps")
     span = taps[first:last + 1]
     if np.ptp(span) == 0:
-        raise MeasurementError("the tap did not move after the fine step")
+        return 0.0
     return float(np.polyfit(np.arange(first, last + 1), span, 1)[0])
 
 

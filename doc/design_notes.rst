@@ -319,6 +319,12 @@ needs the transistor detector's answer beyond a quarter period, or the bench a
 phase step that stays clear of it at every corner (pending item
 corvale:spec:model_phase_step).
 
+Flat model tap refused at ff. The agreement run at ff stopped after its
+transistor run because the model's tap did not move after the fine step and the
+slope check refused a flat tap, so the phase step, which agreed, printed no figure
+either. A flat tap is a slope of 0, a failure of the row and not of the
+measurement, so the slope now gives 0 and only a transistor slope of 0 is refused.
+
 Benches
 -------
 

@@ -337,3 +337,20 @@ model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
 
 So at ss the model's detector lacks the late answer that the transistor detector gives beyond about
 50 ps, and a four-element step at ss reaches it.
+
+At ff (0.735 V, -40 °C) the transistor run took a 1 ps step and ran to its end (52,277 time
+points, about 21.5 minutes of one core from the deck's and the log's file times). The phase step
+agreed tap for tap again. After the fine step the transistors stepped down on the compare at edge
+14 (-2.7 ps against a late edge of -1.1 ps), and the model did not step by edge 19. The bench then
+stopped, because its slope check refused a tap that did not move, so it printed no figure at ff.
+Worked by hand from the taps that the bench printed, the time to hold is 9 cycles in both (0 %)
+and the slopes are 0 in the model against -0.190 on transistors (100 %). The slope check now
+gives 0 for a tap that does not move and refuses only a transistor slope of 0, but ff has not been
+run again with it.
+
+===========  ===========================================================
+Run (ff)     Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
+===========  ===========================================================

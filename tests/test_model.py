@@ -419,9 +419,15 @@ def test_code_slope_known_answer_and_sign():
     assert model.code_slope(AGREEMENT_TAPS, 12, 19) == pytest.approx(-0.2857, abs=1e-3)
 
 
-def test_code_slope_refuses_a_flat_code_a_short_span_and_garbled_taps():
-    with pytest.raises(MeasurementError, match="did not move"):
-        model.code_slope([24] * 20, 12, 19)
+def test_code_slope_of_a_flat_code_is_zero_and_fails_only_as_the_reference():
+    flat = model.code_slope([24] * 20, 12, 19)
+    assert flat == 0.0
+    assert model.error_pct(flat, -0.19) == pytest.approx(100.0)
+    with pytest.raises(MeasurementError, match="zero"):
+        model.error_pct(-0.19, flat)
+
+
+def test_code_slope_refuses_a_short_span_and_garbled_taps():
     with pytest.raises(MeasurementError, match="slope"):
         model.code_slope(AGREEMENT_TAPS, 17, 19)
     with pytest.raises(MeasurementError, match="numbers"):
