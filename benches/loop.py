@@ -28,13 +28,16 @@ SETTINGS = {
     # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
     # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
     # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
-    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 58, "drift": 0.15, "tap": None, "wrap": 1},
-    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1},
+    # fraction: a non-zero fraction on the fine code, or the trimmed integer code alone.
+    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 58, "drift": 0.15, "tap": None, "wrap": 1, "fraction": True},
+    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1, "fraction": True},
+    "agreement": {"ref_start": 4e-9, "error": 1.5, "cycles": 19, "drift": 0.0, "tap": PROBE_TAP, "wrap": None,
+                  "fraction": False},
 }
 # Step ceiling by process. At ff and -40 C a 2 or 3 ps step lets one Newton attempt of the device
 # model return NaN across an edge (known traps), so the fast corner takes 1 ps.
-STEPS = {"settle": {"ff": "1p"}, "lock": {"ff": "1p"}}
-DEFAULT_STEPS = {"settle": "3p", "lock": "2p"}
+STEPS = {"settle": {"ff": "1p"}, "lock": {"ff": "1p"}, "agreement": {"ff": "1p"}}
+DEFAULT_STEPS = {"settle": "3p", "lock": "2p", "agreement": "2p"}
 
 
 def step_of(kind):
@@ -188,8 +191,23 @@ def whole_steps(stop, step):
     return math.ceil(round(stop / ceiling, 6)) * ceiling
 
 
-def deck(kind, presets, fit, ref_first, stop):
-    step = step_of(kind)
+def reference_source(rises):
+    """PWL reference with 20 ps edges whose rising midpoints fall at the given times (s)."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {{vdd}}",
+                   f"{fall - 10e-12:.6e} {{vdd}}", f"{fall + 10e-12:.6e} 0"]
+    return f"vref ref_src 0 pwl({' '.join(points)})"
+
+
+def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
+    step = step or step_of(kind)
+    if reference is None:
+        source = (f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
+                  f"{REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})")
+    else:
+        source = reference_source(reference)
     lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -203,7 +221,7 @@ def deck(kind, presets, fit, ref_first, stop):
              "cdec vdd 0 50p",
              "",
              "* reference, 50 ohm source with 20 ps edges",
-             f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p {REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})",
+             source,
              "rref ref_src ref_in 50",
              "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
              "vdrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)",
@@ -247,13 +265,14 @@ def deck(kind, presets, fit, ref_first, stop):
               "* probes: number of sel and turn bits set",
               "bksel ksel 0 v=(" + "+".join(f"v(sel{index})" for index in range(ELEMENTS)) + ")/{vdd}",
               "bkturn kturn 0 v=(" + "+".join(f"v(turn{index})" for index in range(ELEMENTS)) + ")/{vdd}",
+              "bkfine kfine 0 v=(" + "+".join(f"{1 << index}*v(fine{index})" for index in range(9)) + ")/{vdd}",
               "",
               ".options klu",
               ".control"]
     if kind == "settle":
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
     probes = ("v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(dco_dl) v(lock) v(gate) v(restart) v(ksel) v(kturn) "
-              "i(vsup) v(vdd) v(fb_i) v(fb_q)")
+              "v(kfine) i(vsup) v(vdd) v(fb_i) v(fb_q)")
     lines += [f"save {probes}",
               f"tran {step} {whole_steps(stop, step):.6e} uic",
               "set wr_singlescale",
@@ -418,18 +437,18 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
 
 # Run
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=sorted(SETTINGS))
-    kind = parser.parse_args().kind
+def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=None):
+    """Preset codes, fine trim and reference placement for a transistor run started in lock.
+
+    The reference is placed so that ref_pd falls 'error' elements before fb_pd at the start tap,
+    or, with skew given, skew seconds after it. Returns the DCO fit with the trimmed fine code,
+    the presets, the element delay and DCO period measured in the loop's deck and the first
+    reference edge.
+    """
     settings = SETTINGS[kind]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     for needed in ("build/logic/cosim_logic.so", "build/model/dco.osdi"):
         if not (ROOT / needed).exists():
             raise LoopError(f"{needed} is missing; run make first")
-    figures = {}
 
     # Preset codes for 6.4 GHz from a short sweep of the transistor DCO
     fit = dco_presets(folder, header, netlist)
@@ -449,7 +468,7 @@ def main():
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], fraction=0, tap=tap, m=20, gear=3)
         write_presets(folder, presets, N, RATIO_CODE)
-        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9))
+        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9, step))
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
@@ -490,8 +509,8 @@ def main():
     # A zero fraction is moved to 1/16 so that the modulator toggles the fine LSB.
     drift = settings["drift"] * element
     code = trimmed + (1 / TARGET_HZ - period - drift / N) / gain
-    sixteenths = int(np.clip(round(code * 16), 16, 511 * 16))
-    if sixteenths % 16 == 0:
+    sixteenths = int(np.clip(round(code * 16), 16, 511 * 16)) if settings["fraction"] else 16 * trimmed
+    if settings["fraction"] and sixteenths % 16 == 0:
         sixteenths += 1
     fine, fraction = divmod(sixteenths, 16)
     figures["fine"], figures["fraction"] = fine, fraction
@@ -503,37 +522,60 @@ def main():
     figures["start_tap"] = start_tap
 
     # Reference edge that puts ref_pd 'error' elements before fb_pd at the start tap (early
-    # feedback for a negative error); edges outside the probed taps follow the measured element
-    aligned = edges[base][-1] + (start_tap - base) * element - settings["error"] * element
+    # feedback for a negative error), or skew seconds after it; edges outside the probed taps
+    # follow the measured element
+    aligned = edges[base][-1] + (start_tap - base) * element
+    aligned += skew if skew is not None else -settings["error"] * element
     aligned -= float(np.mean(buffer_delays))
     ref_first = aligned + np.ceil((start - aligned) / period) * period
 
     presets = dict(coarse=fit["coarse"], fine=fine, fraction=fraction, tap=start_tap, m=elements_per_period, gear=3)
-    stop = ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9
-    write_presets(folder, presets, N, RATIO_CODE)
-    text = deck(kind, presets, fit, ref_first, stop)
+    return dict(fit=fit, presets=presets, element=float(element), period=period, ref_first=float(ref_first),
+                m=elements_per_period)
 
-    # cost estimate at the step ceiling, from the per-point cost of the settling deck's profile
+
+def run_cost(kind, folder, netlist, text, stop, step, figures):
+    """Device count and estimate, then the run itself, with its CPU minutes and time points."""
     texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
-    if kind == "lock":
+    if kind != "settle":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
     figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
-    ceiling = float(step_of(kind).rstrip("p")) * 1e-12
+    ceiling = float(step.rstrip("p")) * 1e-12
     figures["cpu_estimate_minutes"] = figures["devices"] * stop / ceiling * 4.5 * 14e-6 / 60
+    print(f"# {kind}: {figures['devices']} devices, {stop / ceiling:.0f} points at the step ceiling, "
+          f"estimate {figures['cpu_estimate_minutes']:.1f} CPU min", file=sys.stderr)
 
     before = ngspice.cpu_minutes()
     log = ngspice.run(folder, kind, text)
     figures["cpu_minutes"] = ngspice.cpu_minutes() - before
     figures["time_points"] = time_points(log, kind)
+    return waveform.read_wrdata(folder / "wave.txt")
 
-    wave = waveform.read_wrdata(folder / "wave.txt")
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=("settle", "lock"))
+    kind = parser.parse_args().kind
+    settings = SETTINGS[kind]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
+
+    started = start_in_lock(kind, folder, header, netlist, vdd, figures)
+    fit, presets, element, ref_first, m = (started[key] for key in ("fit", "presets", "element", "ref_first", "m"))
+    step = step_of(kind)
+    stop = whole_steps(ref_first + settings["cycles"] * REF_PERIOD + 0.2e-9, step)
+    write_presets(folder, presets, N, RATIO_CODE)
+    text = deck(kind, presets, fit, ref_first, stop, step)
+    wave = run_cost(kind, folder, netlist, text, stop, step, figures)
+
     if kind == "settle":
-        figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, elements_per_period, settings["wrap"])
+        figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, m, settings["wrap"])
     else:
-        figures["locked"] = analyse_lock(wave, vdd, element, figures, elements_per_period, settings["wrap"])
+        figures["locked"] = analyse_lock(wave, vdd, element, figures, m, settings["wrap"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
 
 if __name__ == "__main__":
     try:

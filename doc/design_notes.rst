@@ -385,6 +385,47 @@ follows. The fitted tables show upward hand-off misses from -2800 to +12900 ppm 
 tt, so the fine span is not two coarse steps in every band. This is open (pending
 item band_hand_off_miss), and the step on the ring itself still has to be measured.
 
+No way to step the DCO with the frequency loop held. The agreement bench needs a
+two-LSB step of the fine code with the frequency loop frozen, and the logic had
+neither. FINE is a preset that the filter takes only while idle or at a preset
+start, and a second preset start would also reload the tap and restart the
+post-divider. CTRL bit 4 (freeze) now holds the filter's code and gear, and a
+FINE write while frozen reaches the DCO on the running band two reference edges
+later. The logic testbench's freeze case fails with the filter left running
+(the fine code moved within its 2000 cycles). The d_cosim wrapper of the logic
+takes up to four scripted writes after the boot from ``corvale_writes.txt``.
+
+FINE write one edge early in the transistors. The first agreement run at tt
+stopped on its own check that both fine codes step on the same reference edge:
+edge 11 in the transistors, edge 12 in the model. The wrapper counted its write
+edges from 1 and the bench from 0. The wrapper now counts from 0. Up to the fine
+step the two runs had the same tap at every edge, so the phase step itself agreed.
+
+One element for both parities. In that run the transistor line stepped by 9.4,
+12.5, 9.3 and 12.8 ps from tap 20 to 24, because each element inverts and the
+detector compares rising edges only, so even and odd elements see opposite edges.
+The model took one 10.5 ps element averaged over both edges, and after the phase
+step it held 2.5 ps further from the late edge of the window than the transistors
+did, so after the fine step it stepped one decision later. The line run now adds
+a copy at tap 8, and the model's taps are built from the rising-edge zero path
+and the even and odd elements (8.98 and 12.05 ps at tt).
+
+Phase step at ss lands near half a DCO period. The agreement run at ss stopped
+because the transistor tap was still moving on edge 11. Four elements are 61 ps
+at ss, and with the window's centre at 10.7 ps the skew after the step was 72 to
+73 ps. The transistor detector answered late there, as its window run at ss
+showed from about 50 ps on, and the controller removed five elements to meet the
+DCO edge before, where the model added four. This is open: the model's detector
+needs the transistor detector's answer beyond a quarter period, or the bench a
+phase step that stays clear of it at every corner (pending item
+corvale:spec:model_phase_step).
+
+Flat model tap refused at ff. The agreement run at ff stopped after its
+transistor run because the model's tap did not move after the fine step and the
+slope check refused a flat tap, so the phase step, which agreed, printed no figure
+either. A flat tap is a slope of 0, a failure of the row and not of the
+measurement, so the slope now gives 0 and only a transistor slope of 0 is refused.
+
 Benches
 -------
 
@@ -496,3 +537,11 @@ now 58 cycles. The ten-cycle runs start at tap 0 about 1.4 elements late, and th
 wraps down to tap M - 1 (14 at tt, 9 at ss) with no lost or added edge in the loop deck, although the
 delay-step bench loses a pulse on that wrap at ss with the Liberty landing time (pending item
 loop_logic_delay).
+
+The agreement run at tt (``signoff sim`` of agreement) started 6.8 ps early at tap 20, against
+the 6.84 ps centre that it aimed for, and the four-element step moved the skew by 42.9 ps. The
+controller stepped on the compares at edges 2, 4, 6 and 8 and held from edge 10 at 4.9 ps early,
+with clk_out 6.5 ps early. After the fine step the skew fell by 2.6 to 3.2 ps a cycle, and the
+controller stepped down once, on the compare at edge 14 (-3.5 ps). The gate opened at edge 3, the
+lock flag stayed low (it needs 16 decisions, more than the run holds), the fine code moved only at
+the FINE write, the analog blocks drew 5.88 mW and vdd sagged to 0.695 V at most.

@@ -63,8 +63,9 @@ Run                      Drivers and loads                                    Gi
 =======================  ===================================================  ====================
 DCO band table           the ring at eight codes, divider and line input      16 bands
                          stages as loads
-Delay element            ten elements at tap 9 and a copy at tap 0, from a    element, zero path
-                         buffer like the DCO's, into dl_output and dl_load
+Delay element            ten elements at tap 9 and copies at taps 8 and 0,    element, zero path,
+                         from a buffer like the DCO's, into dl_output and     even and odd elements
+                         dl_load                                              on a rising edge
 Detector, coarse         ref_in (50 Ω, 20 ps) through ref_buffer with the     window (first pass),
                          flop clocks as ref_clk load; dl_output at 6.4 GHz    reference-buffer and
                          into the whole post-divider, the output buffer       replica delays
@@ -99,6 +100,14 @@ fb_pd, both on rising edges at vdd/2.
 
 The divider delay is the time from a dco_fb rise to the fb_i rise it launches, modulo one DCO
 period. The rotational detector samples a level, so only that phase matters to it.
+
+Each element inverts, so on a rising edge at the line input the even elements see one edge and the
+odd ones the other, and their delays differ. The detector and the post-divider use rising edges
+only, so the model's tap delays are built from the rising-edge zero path and the even and odd
+elements (the step from tap 8 to tap 9 gives an even element). At tt they are 8.98 and 12.05 ps,
+against 10.50 ps for the element averaged over both edges. The model bench figures in this document
+were made before the split, with every tap built from the averaged element, and that bench has not
+been run again since (pending item model_rising_taps).
 
 The fitted values at each corner, from ``signoff sim signoff/corvale.toml model --corner`` tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), schematic blocks at that corner:
@@ -237,3 +246,115 @@ hand-offs at tt range from -2800 ppm to +12900 ppm (band 3 to band 4, the carry 
 bit). So the run shows how the loop meets a hand-off that misses by more than the controller
 follows, but whether the transistor ring misses by that much at this hand-off needs the step
 measured on the ring itself, with each code held long enough for its period to settle.
+
+Agreement with the transistors
+------------------------------
+
+Bench ``agreement`` (``python3 benches/model.py agreement``) fits the model as bench ``model`` does
+and then compares it with a run of the whole IP on transistors. The transistor run starts in lock
+the way the lock run does: preset codes from a short sweep of the ring, the fine code trimmed in
+the loop's own deck, and the reference placed so that ref_pd follows fb_pd at tap 20 by the
+detector's measured centre. Reference edges are counted from 0 at the first edge after the start, and
+the run ends after edge 19, so it has 20 in all. The script is the same in both runs:
+
+=========  =====================================================================================
+Edge       Event
+=========  =====================================================================================
+1          CTRL written with enable, preset and freeze (no start), so the frequency loop is held
+1 on       reference four elements later (four times the element measured in the loop's deck)
+10         FINE written two LSB above the preset, taken by the filter on edge 11
+12 on      the DCO runs at the new code (the fine code read before edge 12 is the new one)
+=========  =====================================================================================
+
+The bench fails unless both fine codes change on the same edge and by exactly two LSB. The model's
+reference is placed the same way, at the detector's centre after the model DCO's own edges, which
+a short probe run gives. Its DCO period at the preset code is set to the period that the loop's
+deck measured, because the band table's fit error (0.39 % at its check codes at tt) is more than
+the two-LSB step itself. Both model runs take a 1 ps step, so every edge is timed to well under an
+element. Note that ngspice raises the bridges' 1 fs delays to 1 ps, on the reference and the DCO
+alike, so the trace rows fall 1 ps after their edges.
+
+The figures are defined on the tap read just before each reference edge (from the ``turn`` bits in
+the transistor run, from the trace in the model):
+
+- The time to hold is the number of reference cycles from edge 1 to the first edge from which the
+  tap keeps its value up to edge 12. The tap must have held for at least three edges (one compare
+  without a step) before edge 12, or the bench fails.
+- The slope is the least-squares slope of the tap over edges 12 to 19, in elements per reference
+  cycle.
+- Each error is \|model − transistors\| / \|transistors\| × 100.
+
+Results from ``signoff sim signoff/corvale.toml agreement --corner tt`` (model fitted to the
+schematic blocks at tt, against the schematic of the whole IP):
+
+=================  =======  =========  =========  ======================
+Figure             Model    Schematic  Error (%)  Row figure
+=================  =======  =========  =========  ======================
+time to hold       9        9          0          phase_step_error_pct
+(cycles)
+slope (elements    -0.143   -0.190     25         freq_step_error_pct
+per cycle)
+=================  =======  =========  =========  ======================
+
+The transistor run had 1106 devices and 26,444 time points at a 2 ps ceiling and took 10.9 CPU
+minutes (30.1 estimated from the known per-point cost), and the whole bench with its fits took 18.7
+CPU minutes. The taps at each edge were:
+
+===========  ===========================================================
+Run          Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 23 23
+===========  ===========================================================
+
+The phase step agrees decision for decision. The frequency step does not: the model takes its
+first step down one decision (two cycles) later. In both runs the controller compares on even
+edges. The transistor run held fb_pd 4.9 ps early after the phase step (the window at tt runs from
+-1.4 to +15.1 ps). The model held at 8.7 ps (its deck from the bench run, run again by hand with
+the DCO written out).
+Its four steps added 41.6 ps against 43.9 ps on transistors (9.4, 12.5, 9.3 and 12.8 ps), and
+while it held, its phase moved 0.1 ps a cycle early where the transistors' moved 0.15 ps a cycle
+late, about 100 ppm apart. The model takes its DCO period from the loop's deck before the
+reference starts, so a change once the reference runs (pending item loop_trim) is not in it. After the fine step both skews fell by 2.7 to 2.8 ps a cycle, so the fine gain agrees.
+At the compare on edge 14 the transistors saw -3.5 ps and stepped, while the model saw +1.1 ps and
+stepped on edge 16 at -4.3 ps.
+
+Note that eight edges after the fine step hold only one or two steps at half the controller's
+tracking rate, so one decision earlier or later moves the slope by 25 to 33 %. The row therefore
+turns on a few picoseconds of the hold position, and it is not met at tt.
+
+At ss (0.665 V, 125 °C) the bench stopped without figures. The element is 15.3 ps in the loop, so
+the phase step is 61.0 ps, and with the window's centre at 10.7 ps the skew became 72 to 73 ps,
+close to half the 156 ps DCO period. There the transistor detector answered late, since fb_pd's
+falling edge passes between its sampling flops from about 50 ps of skew at ss (see the design
+notes), and the controller removed five elements from tap 20 to 15 to meet the DCO edge before.
+The model compares with the nearest rising edge alone, answered early and added four elements.
+The transistor tap was still moving on edge 11, so the bench refused the time to hold. The taps
+were:
+
+===========  ===========================================================
+Run (ss)     Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 19 19 18 18 17 17 16 16 15 15 15 15 14 14 14 14
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
+===========  ===========================================================
+
+So at ss the model's detector lacks the late answer that the transistor detector gives beyond about
+50 ps, and a four-element step at ss reaches it.
+
+At ff (0.735 V, -40 °C) the transistor run took a 1 ps step and ran to its end (52,277 time
+points, about 21.5 minutes of one core from the deck's and the log's file times). The phase step
+agreed tap for tap again. After the fine step the transistors stepped down on the compare at edge
+14 (-2.7 ps against a late edge of -1.1 ps), and the model did not step by edge 19. The bench then
+stopped, because its slope check refused a tap that did not move, so it printed no figure at ff.
+Worked by hand from the taps that the bench printed, the time to hold is 9 cycles in both (0 %)
+and the slopes are 0 in the model against -0.190 on transistors (100 %). The slope check now
+gives 0 for a tap that does not move and refuses only a transistor slope of 0, but ff has not been
+run again with it.
+
+===========  ===========================================================
+Run (ff)     Tap at edges 0 to 19
+===========  ===========================================================
+schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
+model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
+===========  ===========================================================
