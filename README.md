@@ -106,12 +106,14 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 
 ## Status
 
-The loop locks at tt in both closed-loop runs, and the settling run locks at ss too. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
+Both closed-loop runs lock at tt and ss with a wrap inside their windows, and the settling run's fast corner now runs at a 1 ps step. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
-- At ff and -40 °C both closed-loop runs stop with an ngspice time-step failure, a NaN in the device model. At ss the ten-cycle run's correction moved clk_out the wrong way in the clean-clone run, because the phase detector's window sat off centre (up to 22 ps towards an early feedback at ss in the table's model bench). The detector has since been given a delayed comparison clock, and its own bench (`signoff sim signoff/corvale.toml pd`, schematic, 6.4 GHz feedback) puts the window's centre at -0.8, -0.7 and -1.2 ps at tt, ss and ff. The ten-cycle run then passes at ss as well as tt (`signoff sim signoff/corvale.toml lock`: one correction of the right sign at each, offset -5.0 ps and 26.4 ps pk-pk at ss, +3.2 ps and 12.7 ps pk-pk at tt), but the table above is still the clean-clone run's, and the settling run has not been repeated.
-- The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements. The delay-line controller now follows one element every two reference cycles, and the planted logic slip is caught.
-- The model's fitted band tables show band hand-offs that miss by more than the controller follows, and the model's temperature ramp loses lock once just after its hand-off.
-- The agreement bench, the random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built.
-- The settling run costs about 48 CPU minutes at tt, over the 45 minutes that the architecture budgets.
+- At ff and -40 °C the ten-cycle transistor run stops on a NaN of the device model at a 2 ps and at a 1 ps step. The first NaN came from the delay line's `dl_load` dummy, which is now mended, and the attempts since are in the design notes.
+- The wrap down from tap 0 loses a pulse at ss and leaves a short one at ss and ff in the delay-step bench, which lands the code with the kit's flop timing. Every single step and the wrap up are clean at every corner.
+- The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
+- The agreement bench holds the phase step at tt but misses the frequency-step slope by 25 % there, and gives no figure at ss, where four elements take the skew near half a DCO period.
+- The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
+- The model's fitted band tables show band hand-offs that miss by more than the controller follows.
+- The random-jitter estimate, the delay line's mismatch bench, the OpenROAD flow of the logic, the doubled wire-load run and the crossing runs are not built or not run yet.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
