@@ -545,3 +545,13 @@ with clk_out 6.5 ps early. After the fine step the skew fell by 2.6 to 3.2 ps a 
 controller stepped down once, on the compare at edge 14 (-3.5 ps). The gate opened at edge 3, the
 lock flag stayed low (it needs 16 decisions, more than the run holds), the fine code moved only at
 the FINE write, the analog blocks drew 5.88 mW and vdd sagged to 0.695 V at most.
+
+The settling run at ff and -40 °C finishes at a 1 ps step (49.2 CPU minutes, ``signoff sim``), but
+its lock flag never rises. The taps step in pairs two cycles apart (30 and 32, 38 and 40, 46 and
+48, 54 and 56), and the first step of each pair moves the output by only 4.4 ps where the element
+averages 7.8 ps, so the output is still outside the window at the next decision and the lock
+count starts again. Alternate taps of the line differ because an edge crosses even and odd
+elements with opposite polarity. The run's drift of 0.15 elements a cycle (466 ppm at ff) makes the
+pairs regular. This is open (``settle_corners`` in ``signoff/pending``). The settling run's cost is
+now inside the budget: 22.1 CPU minutes at tt and 16.7 at ss at a 3 ps step, and 49.2 at ff's 1 ps
+step, against a budget of 35 and 55.
