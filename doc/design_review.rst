@@ -229,16 +229,17 @@ plan.
      - high
      - Step plan and real loads at ff.
      - The delay line's ``dl_load`` dummy, a 23-fin inverter driving a bare wire, was the first NaN; it is
-       now gate capacitors, and the decks power up and trim at ff. The settling run takes a 2 ps step at
-       ff. The ten-cycle run still stops at ff at 2 ps and at 1 ps (design notes), so its rows at ff stay
-       in ``signoff/pending``.
+       now gate capacitors, and the decks power up and trim at ff. The settling run takes a 1 ps step at
+       ff and finishes, since it stopped on a NaN at 3 ps and, once, at 2 ps. It does not lock there (the
+       alternating element delay, design notes). The ten-cycle run still stops at ff at 2 ps and at 1 ps,
+       so its rows at ff stay in ``signoff/pending``.
    * - 20
      - The settling run costs 70 to 80 CPU minutes a corner.
      - high
      - A 1.5-element start and a 16-cycle window after a 16-decision lock flag.
-     - The CPU minutes that each closed-loop run prints (56 cycles of the settling run took 18.5 CPU
-       minutes at tt and 16.7 at ss in runs of ``signoff sim``), and the wall time and CPU
-       that CI prints.
+     - The CPU minutes that each closed-loop run prints (the settling run took 22.1 CPU minutes at tt
+       and 16.7 at ss at a 3 ps step, and 49.2 at ff's 1 ps step, in runs of ``signoff sim``), and the
+       wall time and CPU that CI prints.
    * - 21
      - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.
      - medium
@@ -261,12 +262,15 @@ plan.
      - The CI run-time table cannot close.
      - high
      - A 16-decision lock count, a 56-cycle settling run and a 20-cycle agreement run.
-     - CI's printed wall time and each run's printed CPU minutes.
+     - CI's printed wall time and each run's printed CPU minutes. The settling run is 58 cycles, because
+       at ss its lock flag rose at cycle 40.
    * - 25
      - A four-LSB frequency step drives the controller to its tracking limit.
      - medium
      - A two-LSB step in the agreement bench.
-     - Not built yet (the agreement bench).
+     - Bench ``agreement``, rows model_phase_step and model_freq_step, with the frequency loop frozen
+       through CTRL.freeze. The phase step agrees at tt (0 %), the slope misses by 25 % there, and ss
+       gives no figure (``signoff/pending``).
    * - 26
      - free_run shows the band search's probes to the tile.
      - medium
