@@ -86,7 +86,8 @@ First review of the plan
      - A frequency step in gear 1 takes about 3.8 µs on transistors.
      - medium
      - The agreement bench steps the fine code by 4 LSB with the frequency loop frozen.
-     - Rows model_phase_step and model_freq_step, not built yet. The step is now two LSB (finding 25).
+     - Rows model_phase_step and model_freq_step of bench ``agreement``, with the step now two LSB
+       (finding 25). Both stand in ``signoff/pending``.
 
 Second review of the plan
 -------------------------
