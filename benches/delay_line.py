@@ -29,17 +29,10 @@ def code_sources(code):
     return "\n".join(lines)
 
 
-def deck(name, frequency, sources, stop, req, probes):
+def supply_and_clock(frequency):
+    """Supply and the dco_dl clock, shared with the delay-step bench."""
     period = 1.0 / frequency
-    return f"""delay line {name}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/delay_line.sp
-
-* parameters
-.param cwire=0.15f
-
-* supply
+    return f"""* supply
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
@@ -50,7 +43,20 @@ rclk clk_src clk_in 50
 Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
 Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
 cdrv dco_dl 0 {{cwire*cap_scale}}
+"""
 
+
+def deck(name, frequency, sources, stop, req, probes):
+    period = 1.0 / frequency
+    return f"""delay line {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/delay_line.sp
+
+* parameters
+.param cwire=0.15f
+
+{supply_and_clock(frequency)}
 * code and request
 {sources}
 vreq req 0 {req}

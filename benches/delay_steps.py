@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.pulses import attribute, pulse_faults, summary  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+from delay_line import line_ports, supply_and_clock  # noqa: E402
 
 ELEMENTS = 40
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,32 +91,14 @@ def make_bits(old, new):
     return sel, turn
 
 
-def line_ports():
-    sel = " ".join(f"sel{i}" for i in range(ELEMENTS))
-    turn = " ".join(f"turn{i}" for i in range(ELEMENTS))
-    return f"dco_dl {sel} {turn} req dl_out dl_ref strobe vdd 0"
-
-
 def header(title, frequency):
-    period = 1 / frequency
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 
 .param cwire=0.15f
 
-* supply
-vsup vsup 0 {{vdd}}
-rsup vsup vdd 0.5
-cdec vdd 0 50p
-
-* clock: 20 ps edges, 50 ohm, then an inverter like the DCO isolation buffer
-vclk clk_src 0 pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
-rclk clk_src clk_in 50
-Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
-Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
-cdrv dco_dl 0 {{cwire*cap_scale}}
-"""
+{supply_and_clock(frequency)}"""
 
 
 def control(name, stop, step, probes):
