@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit ebe251b, on 8 cores (79 minutes wall, 447 CPU minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter, the model's agreement with the transistors and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit a245c82, on 8 cores (75.7 minutes wall, 436.5 CPU minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
@@ -37,31 +37,36 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.92 GHz / 10.59 GHz | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
 | Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.5 % / 52.5 % | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
 | Worst fine step, -40 / 125 °C | 1.68 LSB / 1.82 LSB | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
-| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.023 UI | 0.026 UI | 0.022 UI | divider bench | schematic |
+| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.009 UI | 0.008 UI | 0.010 UI | divider bench | schematic |
 | Highest clock the divider counts, over the DCO's highest | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
+| Quarter turns lost or of the wrong direction, transistor divider into the detector, N = 10 to 16 at ±1 % and ±24 % | 8 lost, 0 wrong | 8 lost, 0 wrong | 8 lost, 0 wrong | rfd_divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
-| First clk_out edge after a restart at divide by 2 and 4, worst offset from the reference edge | 15.7 ps, no lost or added edge | not bound | not bound | restart bench | schematic |
-| Lock flag rises and holds from a 1.5-element error | 1 (cycle 38) | 1 (cycle 38) | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock (at most 40 ps) | -10.1 ps | -8.0 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 13.1 ps | 7.7 ps | time-step failure | settle run | behavioural DCO and divider, rest schematic |
-| Count of 2N/P edges and right-signed corrections (1 when met) | 1 | 0 | time-step failure | lock run | schematic |
-| Mean offset (at most 40 ps) | -5.8 ps | -21.7 ps | time-step failure | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 21.5 ps | 39.8 ps | time-step failure | lock run | schematic |
-| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | 3.80 mW | time-step failure | lock run | schematic |
-| Relock 4.0 to 6.4 GHz (at most 10 µs) | 6.75 µs | 4.08 µs | 5.43 µs | model bench | model |
+| Pulses lost, added and short over the worst steps and both wraps at 6.4 and 4.0 GHz | 0, 0, 0 | 1, 0, 1 | 0, 0, 1 | delay_steps bench | schematic |
+| Detector window with 6.4 GHz feedback, reference less feedback (the architecture's aim: centred within 2 ps) | -8.7 to +7.0 ps | -12.0 to +10.6 ps | -7.1 to +4.7 ps | pd bench | schematic |
+| First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.7 ps, no lost or added edge | 27.7 ps, none | 24.7 ps, none | restart bench | schematic |
+| Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 40) | 0 (flag never rises) | settle run | behavioural DCO and divider, rest schematic |
+| Mean offset after lock (at most 40 ps) | -7.5 ps | -11.3 ps | none | settle run | behavioural DCO and divider, rest schematic |
+| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 18.7 ps | 24.6 ps | none | settle run | behavioural DCO and divider, rest schematic |
+| 2N/P edges in every two cycles, right-signed corrections and a wrap down (1 when met) | 1 | 1 | NaN in the device model | lock run | schematic |
+| Mean offset (at most 40 ps) | -0.9 ps | -2.8 ps | NaN in the device model | lock run | schematic |
+| Deterministic jitter (at most 70 ps pk-pk) | 17.8 ps | 23.9 ps | NaN in the device model | lock run | schematic |
+| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.86 mW | 3.77 mW | NaN in the device model | lock run | schematic |
+| Model against transistors, time to hold after a four-element phase step (within 20 %) | 0 % | no figure | 0 % | agreement bench | model and schematic |
+| Model against transistors, tap slope after a two-LSB fine step (within 20 %) | 25 % | no figure | 100 % | agreement bench | model and schematic |
+| Relock 4.0 to 6.4 GHz (at most 10 µs) | 6.75 µs | 4.06 µs | 5.43 µs | model bench | model |
 | Relock 6.4 to 4.0 GHz (at most 10 µs) | 4.58 µs | 6.60 µs | 7.32 µs | model bench | model |
 | Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.19 MHz | 0.017 MHz | model bench | model |
 | Firmware checks failed through DPI (at most 0) | 0 | 0 | 0 | model bench | model |
 | Losses of lock in a 20 µs hold at 6.4 GHz (0) | 0 | 0 | 0 | model bench | model |
-| Detector window with 6.4 GHz feedback, reference less feedback (the architecture's aim: one element, centred within 2 ps) | -1.4 to +15.1 ps | -0.6 to +22.0 ps | -1.1 to +10.7 ps | model bench | schematic runs inside the model bench |
 | Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
 | Logic testbench failures, misses (listed), reset unknowns | 0, 1, 0 | | | logic bench | RTL |
 
 | Run | Transistors | Time points | CPU minutes of the main transient (one thread) |
 |---|---|---|---|
-| settle at tt / ss | 908 | 58,164 / 58,076 | 47.6 / 42.0 |
-| lock at tt / ss | 1106 | 18,793 / 18,768 | 17.1 / 16.9 |
-| model at tt / ss / ff, whole bench | | | 10.6 / 10.0 / 11.2 |
+| settle at tt / ss (3 ps step) / ff (1 ps step) | 912 | 51,380 / 51,379 / 150,829 | 21.9 / 19.0 / 52.8 |
+| lock at tt / ss (2 ps step); ff (1 ps) stopped at 10.3 ns | 1110 | 18,760 / 18,768 | 9.0 / 8.6 |
+| agreement at tt / ff, whole bench | 1106 | | 18.9 / 33.1 |
+| model at tt / ss / ff, whole bench | | | 5.4 / 4.6 / 4.8 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
