@@ -65,7 +65,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 |---|---|---|---|
 | settle at tt / ss (3 ps step) / ff (1 ps step) | 912 | 51,380 / 51,379 / 150,829 | 21.9 / 19.0 / 52.8 |
 | lock at tt / ss (2 ps step); ff (1 ps) stopped at 10.3 ns | 1110 | 18,760 / 18,768 | 9.0 / 8.6 |
-| agreement at tt / ff, whole bench | 1106 | | 18.9 / 33.1 |
+| agreement at tt / ff, whole bench (its transistor run: 1110 transistors) | 1110 | | 18.9 / 33.1 |
 | model at tt / ss / ff, whole bench | | | 5.4 / 4.6 / 4.8 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
