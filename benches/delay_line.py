@@ -47,7 +47,6 @@ cdrv dco_dl 0 {{cwire*cap_scale}}
 
 
 def deck(name, frequency, sources, stop, req, probes):
-    period = 1.0 / frequency
     return f"""delay line {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
