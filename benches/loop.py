@@ -329,9 +329,8 @@ def wraps(sel, turn, m):
     return up, down
 
 
-def wrap_check(wave, ref, m, wrap, figures):
-    """The wrap that the window must hold, from the settled codes at its reference edges."""
-    sel, turn = codes_at(wave, ref)
+def wrap_check(sel, turn, m, wrap, figures):
+    """The wrap that the window must hold, from the codes at its reference edges."""
     figures["wraps_up"], figures["wraps_down"] = wraps(sel, turn, m)
     wanted = "wraps_up" if wrap > 0 else "wraps_down"
     if figures[wanted] == 0:
@@ -382,7 +381,7 @@ def analyse_settle(wave, ref_first, vdd, figures, m, wrap):
     figures["dj_pp_ps"] = timing.dj_pp(in_window, period, span) * 1e12
     good = edge_check(out, after[:SETTLE_WINDOW + 1], figures)
     if wrap is not None:
-        good &= wrap_check(wave, after[:SETTLE_WINDOW + 1], m, wrap, figures)
+        good &= wrap_check(*codes_at(wave, after[:SETTLE_WINDOW + 1]), m, wrap, figures)
     return int(good)
 
 
@@ -424,7 +423,7 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
                   f"offset {before * 1e12:.1f} ps to {after * 1e12:.1f} ps")
             good = False
     if wrap is not None:
-        good &= wrap_check(wave, ref, m, wrap, figures)
+        good &= wrap_check(sel, turn, m, wrap, figures)
     last = corrections[-1][1] if corrections else 0
     figures["offset_signed_ps"] = float(np.mean(offsets[last:])) * 1e12
     figures["offset_ps"] = abs(figures["offset_signed_ps"])
