@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import ngspice, timing, waveform  # noqa: E402
+from corvale import cost, ngspice, timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
 from logic_deck import logic_lines, write_presets  # noqa: E402
 
@@ -57,39 +56,6 @@ class LoopError(RuntimeError):
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-# Device count of the flattened deck
-
-def transistor_count(texts, top):
-    cells, current = {}, None
-    for text in texts:
-        for line in text.replace("\n+", " ").splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1].lower()
-                cells[current] = []
-            elif head == ".ends":
-                current = None
-            elif head[0] == "x":
-                cells.setdefault(current, []).append(next(word for word in reversed(words) if "=" not in word).lower())
-            elif head[0] == "n" and any(word.lower() in ("nmos_lvt", "pmos_lvt") for word in words):
-                cells.setdefault(current, []).append(None)
-
-    def count(cell):
-        return sum(1 if name is None else count(name) for name in cells.get(cell, []))
-
-    return count(top)
-
-
-def time_points(log, name):
-    found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", log, re.M)
-    if not found:
-        raise LoopError(f"{name}: the log gives no count of time points")
-    return int(found[-1])
 
 
 # DCO presets from the transistor ring at this corner
@@ -538,16 +504,14 @@ def run_cost(kind, folder, netlist, text, stop, step, figures):
     texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
     if kind != "settle":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
-    figures["devices"] = transistor_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
+    figures["devices"] = cost.device_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
     ceiling = float(step.rstrip("p")) * 1e-12
-    figures["cpu_estimate_minutes"] = figures["devices"] * stop / ceiling * 4.5 * 14e-6 / 60
-    print(f"# {kind}: {figures['devices']} devices, {stop / ceiling:.0f} points at the step ceiling, "
-          f"estimate {figures['cpu_estimate_minutes']:.1f} CPU min", file=sys.stderr)
+    figures["cpu_estimate_minutes"] = cost.announce(kind, figures["devices"], stop / ceiling)
 
-    before = ngspice.cpu_minutes()
+    meter = cost.Meter()
     log = ngspice.run(folder, kind, text)
-    figures["cpu_minutes"] = ngspice.cpu_minutes() - before
-    figures["time_points"] = time_points(log, kind)
+    figures["main_cpu_minutes"] = meter.minutes()
+    figures["time_points"] = cost.time_points(log, kind)
     return waveform.read_wrdata(folder / "wave.txt")
 
 
@@ -560,6 +524,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
+    meter = cost.Meter()
 
     started = start_in_lock(kind, folder, header, netlist, vdd, figures)
     fit, presets, element, ref_first, m = (started[key] for key in ("fit", "presets", "element", "ref_first", "m"))
@@ -573,6 +538,7 @@ def main():
         figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, m, settings["wrap"])
     else:
         figures["locked"] = analyse_lock(wave, vdd, element, figures, m, settings["wrap"])
+    figures["cpu_minutes"] = meter.minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import ngspice, waveform  # noqa: E402
+from corvale import cost, ngspice, waveform  # noqa: E402
 from dco_sweep import LOADS as DCO_LOADS  # noqa: E402
 import loop  # noqa: E402
 from logic_deck import write_presets  # noqa: E402
@@ -1279,7 +1279,7 @@ def model_steps(folder, vdd, table, fit, started, figures):
 def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
     transistor_figures = {}
     taps, fine, started = transistor_steps(folder / "transistors", header, netlist, vdd, fit, transistor_figures)
-    for name in ("devices", "time_points", "cpu_estimate_minutes", "cpu_minutes", "element_ps", "m",
+    for name in ("devices", "time_points", "cpu_estimate_minutes", "main_cpu_minutes", "element_ps", "m",
                  "fine", "dco_loop_ppm"):
         figures[f"transistor_{name}"] = transistor_figures[name]
     model_taps, model_fine = model_steps(folder / "agreement", vdd, table, fit, started, figures)
@@ -1319,7 +1319,7 @@ def main():
             if not needed.exists():
                 raise ModelError(f"{needed.relative_to(ROOT)} is missing; run make first")
     figures = {}
-    before = ngspice.cpu_minutes()
+    meter = cost.Meter()
 
     # Transistor runs, two at a time, or one at a time ahead of the agreement's long run
     with ThreadPoolExecutor(max_workers=1 if mode == "agreement" else 2) as pool:
@@ -1358,7 +1358,7 @@ def main():
         drift_run(folder, vdd, table, fit, figures)
     elif mode == "agreement":
         agreement_runs(folder, header, netlist, vdd, table, fit, figures)
-    figures["cpu_minutes"] = ngspice.cpu_minutes() - before
+    figures["cpu_minutes"] = meter.minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     # A figure that could not be taken is left out, so that its row fails as not measured
