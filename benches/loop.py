@@ -23,25 +23,32 @@ ELEMENTS = 40
 PROBE_TAP = 20
 BRIDGE_RISE = "15p"
 
+# Reference edge: a 20 ps ramp rounded by a 5 ps pole gives 19.2 ps from 10 to 90 % and puts the
+# midpoint 4.74 ps after the bare ramp's, so each ramp starts that much earlier. A bare ramp's
+# corners on the reference buffer's gates let the device model return NaN at ff (known traps).
+REF_RAMP = 20e-12
+REF_ROUNDING = 4.74e-12
+
 SETTINGS = {
     # error: phase error in elements at the start, positive for a late fb_pd. drift: elements per
     # reference cycle that the DCO's offset walks fb_pd early. wrap: the wrap that the window must
     # hold (+1 from the top of the line, -1 from the bottom). tap: start tap, None to place the wrap.
     # fraction: a non-zero fraction on the fine code, or the trimmed integer code alone.
-    "settle": {"ref_start": 4e-9, "error": -1.5, "cycles": 58, "drift": 0.15, "tap": None, "wrap": 1, "fraction": True},
-    "lock": {"ref_start": 4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1, "fraction": True},
-    "agreement": {"ref_start": 4e-9, "error": 1.5, "cycles": 19, "drift": 0.0, "tap": PROBE_TAP, "wrap": None,
+    "settle": {"ref_start": 3.4e-9, "error": -1.5, "cycles": 58, "drift": 0.15, "tap": None, "wrap": 1, "fraction": True},
+    "lock": {"ref_start": 3.4e-9, "error": 1.5, "cycles": 13, "drift": 0.0, "tap": 0, "wrap": -1, "fraction": True},
+    "agreement": {"ref_start": 3.4e-9, "error": 1.5, "cycles": 16, "drift": 0.0, "tap": PROBE_TAP, "wrap": None,
                   "fraction": False},
 }
-# Step ceiling by process. At ff and -40 C a 2 or 3 ps step lets one Newton attempt of the device
-# model return NaN across an edge (known traps), so the fast corner takes 1 ps.
-STEPS = {"settle": {"ff": "1p"}, "lock": {"ff": "1p"}, "agreement": {"ff": "1p"}}
+# Step ceiling by process
+STEPS = {"settle": {"ff": "2p"}, "lock": {}, "agreement": {}}
 DEFAULT_STEPS = {"settle": "3p", "lock": "2p", "agreement": "2p"}
 
 
 def step_of(kind):
-    return STEPS[kind].get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS[kind])
-# The boot writes load the preset codes at about 1.95 ns, so the DCO runs at them from here on
+    return os.environ.get("LOOP_STEP") or STEPS[kind].get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS[kind])
+# The boot writes reach the DCO's code bits at about 1.35 ns, and the DCO runs at them from
+# CODES_SETTLED on
+CODES_LOADED = 1.35e-9
 CODES_SETTLED = 2.3e-9
 SETTLE_WINDOW = 16
 LOCK_CYCLES = 10
@@ -54,6 +61,10 @@ class LoopError(RuntimeError):
     pass
 
 
+# Cost of every run of this bench
+TALLY = cost.Tally()
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
@@ -62,10 +73,15 @@ def bits(value, width):
 
 def dco_presets(folder, header, netlist):
     measured = {}
+    devices = cost.device_count([Path(netlist).read_text()], "dco")
 
     def frequency(coarse, fine):
         if (coarse, fine) not in measured:
+            # a probe and a measured run of about 25 periods at up to 3.9 GHz, at a 1 ps step at most
+            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256)
             measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist)[0]
+            for log in sorted((folder / "dco").glob(f"*_c{coarse}_f{fine}.log")):
+                TALLY.ran(log.read_text(), log.stem)
         return measured[coarse, fine]
 
     # Band whose mid code is nearest the target; higher codes are slower
@@ -127,7 +143,10 @@ echo run_done
 .endc
 .end
 """
+    TALLY.expect("divider delay", cost.device_count([Path(netlist).read_text(), (ROOT / "spice/fb_divider.sp").read_text(),
+                                                     LOADS, ".subckt top\n" + text + "\n.ends\n"], "top"), 14e-9 / 1e-12)
     log = ngspice.run(folder, "divider_delay", text)
+    TALLY.ran(log, "divider_delay")
     values = ngspice.results(log, "divider_delay", ("t_i", "t_q", "t_clk"))
     t_i, t_q, t_clk = values["t_i"], values["t_q"], values["t_clk"]
     # The I edge follows the clock edge that launched it; take the delay modulo the DCO period
@@ -157,23 +176,26 @@ def whole_steps(stop, step):
     return math.ceil(round(stop / ceiling, 6)) * ceiling
 
 
-def reference_source(rises):
-    """PWL reference with 20 ps edges whose rising midpoints fall at the given times (s)."""
-    points = ["0 0"]
-    for rise in rises:
-        fall = rise + REF_PERIOD / 2
-        points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {{vdd}}",
-                   f"{fall - 10e-12:.6e} {{vdd}}", f"{fall + 10e-12:.6e} 0"]
-    return f"vref ref_src 0 pwl({' '.join(points)})"
+def reference_source(rises=None, first=None):
+    """Reference at ref_src: 20 ps ramps rounded by a 5 ps pole, whose rising midpoints fall at the
+    given times (s), or every reference period from first. ref_src then drives ref_in through 50 ohm."""
+    if rises is None:
+        ramp = (f"vref ref_ramp 0 pulse(0 {{vdd}} {first - REF_RAMP / 2 - REF_ROUNDING:.6e} {REF_RAMP:.3e} "
+                f"{REF_RAMP:.3e} {REF_PERIOD / 2 - REF_RAMP:.6e} {REF_PERIOD:.6e})")
+    else:
+        points = ["0 0"]
+        for rise in rises:
+            start = rise - REF_RAMP / 2 - REF_ROUNDING
+            fall = start + REF_PERIOD / 2
+            points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {{vdd}}",
+                       f"{fall:.6e} {{vdd}}", f"{fall + REF_RAMP:.6e} 0"]
+        ramp = f"vref ref_ramp 0 pwl({' '.join(points)})"
+    return "\n".join([ramp, "rround ref_ramp ref_round 5k", "cround ref_round 0 1f", "eref ref_src 0 ref_round 0 1"])
 
 
 def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
     step = step or step_of(kind)
-    if reference is None:
-        source = (f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
-                  f"{REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})")
-    else:
-        source = reference_source(reference)
+    source = reference_source(first=ref_first) if reference is None else reference_source(reference)
     lines = [f"corvale {kind} run, N = {N}, divide by {DIVIDE}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -186,7 +208,7 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
              "rsup vsup vdd 0.5",
              "cdec vdd 0 50p",
              "",
-             "* reference, 50 ohm source with 20 ps edges",
+             "* reference, 50 ohm source",
              source,
              "rref ref_src ref_in 50",
              "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
@@ -211,7 +233,9 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
                   "a_div_in [dco_dl] [dco_d] div_adc",
                   "a_div_i dco_d fb_i_d div_i",
                   "a_div_q dco_d fb_q_d div_q",
-                  "a_div_out [fb_i_d fb_q_d] [fb_i fb_q] div_dac"]
+                  "a_div_out [fb_i_d fb_q_d] [fb_i_q fb_q_q] div_dac",
+                  "rdiv_i fb_i_q fb_i 2k",
+                  "rdiv_q fb_q_q fb_q 2k"]
     else:
         lines += [f".include {ROOT}/spice/fb_divider.sp",
                   f"xdco en {code_nodes} dco_fb dco_dl vdd 0 dco",
@@ -226,7 +250,7 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
               "cload clk_out 0 {20f*cap_scale}",
               "",
               "* logic"]
-    lines += logic_lines()
+    lines += logic_lines(process=os.environ.get("SIGNOFF_PROCESS"))
     lines += ["",
               "* probes: number of sel and turn bits set",
               "bksel ksel 0 v=(" + "+".join(f"v(sel{index})" for index in range(ELEMENTS)) + ")/{vdd}",
@@ -402,38 +426,42 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
 
 # Run
 
-def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=None):
-    """Preset codes, fine trim and reference placement for a transistor run started in lock.
+def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=None, presets=None):
+    """Preset codes, fine code and reference placement for a transistor run started in lock.
 
     The reference is placed so that ref_pd falls 'error' elements before fb_pd at the start tap,
-    or, with skew given, skew seconds after it. Returns the DCO fit with the trimmed fine code,
-    the presets, the element delay and DCO period measured in the loop's deck and the first
-    reference edge.
+    or, with skew given, skew seconds after it. presets is a DCO fit of the band and fine code
+    (coarse, fine, period0, slope, curve, band_step); without it a short sweep of the transistor
+    DCO at this corner makes one. Returns the DCO fit with the loop's fine code, the presets,
+    the element delay and DCO period measured in the loop's deck and the first reference edge.
     """
     settings = SETTINGS[kind]
     for needed in ("build/logic/cosim_logic.so", "build/model/dco.osdi"):
         if not (ROOT / needed).exists():
             raise LoopError(f"{needed} is missing; run make first")
 
-    # Preset codes for 6.4 GHz from a short sweep of the transistor DCO
-    fit = dco_presets(folder, header, netlist)
+    # Preset codes for 6.4 GHz
+    fit = dict(presets) if presets else dco_presets(folder, header, netlist)
     figures.update(coarse=fit["coarse"], fine=fit["fine"], dco_residual_ppm=(fit["frequency"] / TARGET_HZ - 1) * 1e6)
     if kind == "settle":
         fit["divider_delay"], q_lag = divider_delay(folder / "divider", header, netlist)
         figures["divider_q_lag_ps"] = q_lag * 1e12
         figures["divider_delay_ps"] = fit["divider_delay"] * 1e12
 
-    # Fine code trimmed in the loop's own deck, where the supply sags under the whole IP's
-    # current. clk_out is gated until the logic sees its first reference edge, so the short
-    # runs before the reference time fb_pd, the replica that the detector sees, and dco_dl.
-    # The DCO's own edges give the period, because a 3 ps step puts half a picosecond of
-    # scatter on single fb_pd periods after the delay line.
+    # Two short runs of the loop's own deck, where the supply sags under the whole IP's current,
+    # at the preset code and taps two elements apart: the DCO period for the fine code, the
+    # element delay and the reference buffer's delay. clk_out is gated until the logic sees its
+    # first reference edge, so they time fb_pd, the replica that the detector sees, and dco_dl.
+    # The DCO's own edges give the period, because a 3 ps step puts half a picosecond of scatter
+    # on single fb_pd periods after the delay line.
     start = settings["ref_start"]
 
     def replica_edges(tap, name):
         presets = dict(coarse=fit["coarse"], fine=fit["fine"], fraction=0, tap=tap, m=20, gear=3)
         write_presets(folder, presets, N, RATIO_CODE)
-        ngspice.run(folder, name, deck(kind, presets, fit, start, start + 0.1e-9, step))
+        text = deck(kind, presets, fit, start, start + 0.1e-9, step)
+        TALLY.expect(name, deck_devices(kind, netlist, text), (start + 0.1e-9) / step_seconds(step or step_of(kind)))
+        TALLY.ran(ngspice.run(folder, name, text), name)
         wave = waveform.read_wrdata(folder / "wave.txt")
         found = edges_of(wave, "v(fb_pd)", vdd / 2)
         found = found[(found > start - 1.2e-9) & (found < start - 0.05e-9)]
@@ -445,13 +473,6 @@ def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=N
             raise LoopError(f"dco_dl has {len(dco)} edges between the preset load and the reference")
         return found, (dco[-1] - dco[0]) / (len(dco) - 1), wave
 
-    _, in_loop, _ = replica_edges(PROBE_TAP, "trim")
-    gain = fit["slope"] + 2 * fit["curve"] * fit["fine"]
-    trimmed = int(np.clip(round(fit["fine"] + (1 / TARGET_HZ - in_loop) / gain), 0, 511))
-    figures["fine_trim"] = trimmed - fit["fine"]
-    fit["fine"] = trimmed
-
-    # Element, period and buffer delay at the trimmed code, from two taps two elements apart
     base = settings["tap"] if settings["tap"] is not None else PROBE_TAP
     start_tap = base
     edges, periods, buffer_delays = {}, [], []
@@ -459,27 +480,30 @@ def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=N
         edges[tap], dco_period, wave = replica_edges(tap, f"phase_tap{tap}")
         periods.append(dco_period)
         buffer_delays.append(edges_of(wave, "v(ref_pd)", vdd / 2)[-1] - edges_of(wave, "v(ref_in)", vdd / 2)[-1])
-    period = float(np.mean(periods))
-    figures["dco_loop_ppm"] = (1 / period / TARGET_HZ - 1) * 1e6
+    in_loop = float(np.mean(periods))
+    figures["dco_loop_ppm"] = (1 / in_loop / TARGET_HZ - 1) * 1e6
     # The two last edges may come from neighbouring DCO edges; the added delay is under one period
-    element = np.mod(edges[base + 2][-1] - edges[base][-1], period) / 2
+    element = np.mod(edges[base + 2][-1] - edges[base][-1], in_loop) / 2
     if element <= 0:
         raise LoopError(f"tap {base + 2} is not later than tap {base} ({element * 1e12:.1f} ps per element)")
     figures["element_ps"] = element * 1e12
-    elements_per_period = int(round(period / element))
+    elements_per_period = int(round(in_loop / element))
     figures["m"] = elements_per_period
 
     # Fine code with its fraction: on target for lock, and for settle offset so that fb_pd walks
     # early by the drift, which carries the tap over the top of the line inside the window.
     # A zero fraction is moved to 1/16 so that the modulator toggles the fine LSB.
+    gain = fit["slope"] + 2 * fit["curve"] * fit["fine"]
     drift = settings["drift"] * element
-    code = trimmed + (1 / TARGET_HZ - period - drift / N) / gain
-    sixteenths = int(np.clip(round(code * 16), 16, 511 * 16)) if settings["fraction"] else 16 * trimmed
+    code = fit["fine"] + (1 / TARGET_HZ - in_loop - drift / N) / gain
+    figures["fine_trim"] = int(round(code)) - fit["fine"]
+    sixteenths = int(np.clip(round(code * 16), 16, 511 * 16)) if settings["fraction"] else 16 * int(round(code))
     if settings["fraction"] and sixteenths % 16 == 0:
         sixteenths += 1
     fine, fraction = divmod(sixteenths, 16)
     figures["fine"], figures["fraction"] = fine, fraction
-    figures["drift_elements"] = N * (1 / TARGET_HZ - (period + gain * (sixteenths / 16 - trimmed))) / element
+    period = in_loop + gain * (sixteenths / 16 - fit["fine"])
+    figures["drift_elements"] = N * (1 / TARGET_HZ - period) / element
     if settings["tap"] is None:
         start_tap = int(round(ELEMENTS - 0.5 + settings["error"] - figures["drift_elements"] * SETTLE_WRAP_CYCLE))
         if not 2 <= start_tap <= ELEMENTS - 3:
@@ -487,31 +511,44 @@ def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=N
     figures["start_tap"] = start_tap
 
     # Reference edge that puts ref_pd 'error' elements before fb_pd at the start tap (early
-    # feedback for a negative error), or skew seconds after it; edges outside the probed taps
-    # follow the measured element
-    aligned = edges[base][-1] + (start_tap - base) * element
+    # feedback for a negative error), or skew seconds after it. Until the first reference edge
+    # the modulator is idle and the DCO runs at the integer code from the preset load on, so
+    # the probed edge moves by its periods since the load times the change of period. Edges
+    # outside the probed taps follow the measured element.
+    integer_period = in_loop + gain * (fine - fit["fine"])
+    probed = edges[base][-1]
+    aligned = probed + (probed - CODES_LOADED) / in_loop * (integer_period - in_loop)
+    aligned += (start_tap - base) * element
     aligned += skew if skew is not None else -settings["error"] * element
     aligned -= float(np.mean(buffer_delays))
-    ref_first = aligned + np.ceil((start - aligned) / period) * period
+    ref_first = aligned + np.ceil((start - aligned) / in_loop) * in_loop
 
     presets = dict(coarse=fit["coarse"], fine=fine, fraction=fraction, tap=start_tap, m=elements_per_period, gear=3)
+    fit["fine"] = fine
     return dict(fit=fit, presets=presets, element=float(element), period=period, ref_first=float(ref_first),
                 m=elements_per_period)
 
 
-def run_cost(kind, folder, netlist, text, stop, step, figures):
-    """Device count and estimate, then the run itself, with its CPU minutes and time points."""
+def step_seconds(step):
+    return float(step.rstrip("p")) * 1e-12
+
+
+def deck_devices(kind, netlist, text):
     texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
     if kind != "settle":
         texts.append((ROOT / "spice/fb_divider.sp").read_text())
-    figures["devices"] = cost.device_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
-    ceiling = float(step.rstrip("p")) * 1e-12
-    figures["cpu_estimate_minutes"] = cost.announce(kind, figures["devices"], stop / ceiling)
+    return cost.device_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
+
+
+def run_cost(kind, folder, netlist, text, stop, step, figures):
+    """Device count and estimate, then the run itself, with its CPU minutes and time points."""
+    figures["devices"] = deck_devices(kind, netlist, text)
+    figures["main_estimate_minutes"] = TALLY.expect(kind, figures["devices"], stop / step_seconds(step))
 
     meter = cost.Meter()
     log = ngspice.run(folder, kind, text)
     figures["main_cpu_minutes"] = meter.minutes()
-    figures["time_points"] = cost.time_points(log, kind)
+    figures["main_time_points"] = TALLY.ran(log, kind)
     return waveform.read_wrdata(folder / "wave.txt")
 
 
@@ -524,7 +561,6 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
-    meter = cost.Meter()
 
     started = start_in_lock(kind, folder, header, netlist, vdd, figures)
     fit, presets, element, ref_first, m = (started[key] for key in ("fit", "presets", "element", "ref_first", "m"))
@@ -538,7 +574,7 @@ def main():
         figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, m, settings["wrap"])
     else:
         figures["locked"] = analyse_lock(wave, vdd, element, figures, m, settings["wrap"])
-    figures["cpu_minutes"] = meter.minutes()
+    figures.update(TALLY.figures())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -27,7 +27,6 @@ HAND_OFF = (64, 448)
 RANGE_GHZ = (3.90, 6.60)
 TOLERANCE = 0.005
 TAPS = 40
-COST_PER_DEVICE_POINT = 4.5 * 14e-6
 
 # DCO codes of the band-table run: every coarse bit alone, the fine span, and one band with
 # both fine ends to check the fit. A capacitor switched off leaves its bottom plate floating,
@@ -55,9 +54,18 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
+# Cost of every run of this bench, transistor and model alike
+TALLY = cost.Tally()
+
+
 def estimate(name, devices, points):
-    minutes = devices * points * COST_PER_DEVICE_POINT / 60
-    print(f"# {name}: about {devices} devices x {points:.0f} points, estimate {minutes:.1f} CPU min", file=sys.stderr)
+    TALLY.expect(name, devices, points)
+
+
+def simulate(folder, name, text):
+    log = ngspice.run(folder, name, text)
+    TALLY.ran(log, name)
+    return log
 
 
 # DCO band table from the transistor ring
@@ -231,7 +239,7 @@ def code_for(table, frequency):
 def measure_dco(folder, header, netlist, vdd):
     text = dco_deck(header, netlist, DCO_CODES)
     estimate("dco band table", 70, sum(DCO_SEGMENTS) / 1e-12)
-    ngspice.run(folder, "dco_codes", text)
+    simulate(folder, "dco_codes", text)
     wave = waveform.read_wrdata(folder / "dco_codes.txt")
     return segment_periods(wave["time"], wave["v(dco_fb)"], vdd, DCO_CODES)
 
@@ -327,7 +335,7 @@ def line_delays(found):
 
 def measure_line(folder, header, netlist):
     estimate("delay element", (2 * LINE_TAP + 2) * 12 + 30, 1300)
-    log = ngspice.run(folder, "line", line_deck(header, netlist))
+    log = simulate(folder, "line", line_deck(header, netlist))
     found = {}
     for key in ("long", "short", "zero", "input"):
         match = re.search(rf"^result {key} = (\S+) (\S+)\s*$", log, re.M)
@@ -521,7 +529,7 @@ def detector_window(folder, header, netlist, vdd):
     """
     text, stop = window_deck(header, netlist, COARSE_SKEWS)
     estimate("detector window, coarse", WINDOW_DEVICES, stop / 2e-12)
-    ngspice.run(folder, "window_coarse", text)
+    simulate(folder, "window_coarse", text)
     wave = waveform.read_wrdata(folder / "window.txt")
     time = wave["time"]
     start = WINDOW_START + WINDOW_CYCLE / 2
@@ -544,7 +552,7 @@ def detector_window(folder, header, netlist, vdd):
     skews = [float(np.mod(edge + step - offset, FEEDBACK_PERIOD)) for edge in (low, high) for step in FINE_SKEWS]
     text, stop = window_deck(header, netlist, skews)
     estimate("detector window, fine", WINDOW_DEVICES, stop / 2e-12)
-    ngspice.run(folder, "window_fine", text)
+    simulate(folder, "window_fine", text)
     samples += detector_decisions(waveform.read_wrdata(folder / "window.txt"), vdd, start)
     low, high, gap_low, gap_high = window_edges(samples)
     if max(gap_low, gap_high) > EDGE_RESOLUTION:
@@ -633,7 +641,7 @@ def divider_delay(time, dco_fb, fb_i, vdd, settle=DIVIDER_SETTLE):
 def measure_divider(folder, header, netlist, vdd, table):
     band, fine = code_for(table, 6.4e9)
     estimate("divider delay", DIVIDER_DEVICES, DIVIDER_STOP / 1e-12)
-    ngspice.run(folder, "divider", divider_deck(header, netlist, band, fine))
+    simulate(folder, "divider", divider_deck(header, netlist, band, fine))
     wave = waveform.read_wrdata(folder / "divider.txt")
     return divider_delay(wave["time"], wave["v(dco_fb)"], wave["v(fb_i)"], vdd)
 
@@ -846,11 +854,10 @@ def run_model(folder, name, vdd, table, shift, stop, fit, steps, master=0, libra
     trace.unlink(missing_ok=True)
     # The DCO bounds the step to about two points a cycle; the relock run at tt took about
     # 3.5 CPU seconds a simulated microsecond
-    print(f"# {name}: up to {stop * 1e6:.0f} us, estimate at most {stop * 1e6 * 3.5 / 60:.1f} CPU min",
-          file=sys.stderr)
+    TALLY.expect_minutes(name, stop * 1e6 * 3.5 / 60, f"model run of up to {stop * 1e6:.0f} us")
     try:
-        log = ngspice.run(folder, name, model_deck(vdd, table, shift, step or MAX_STEP, stop, library, drift,
-                                                   reference, probe))
+        log = simulate(folder, name, model_deck(vdd, table, shift, step or MAX_STEP, stop, library, drift,
+                                                reference, probe))
     except ngspice.SimulationError as error:
         log = folder / f"{name}.log"
         said = [line for line in log.read_text().splitlines() if "corvale_model:" in line] if log.exists() else []
@@ -1109,16 +1116,17 @@ def drift_run(folder, vdd, table, fit, figures):
 
 
 
-# Agreement with the transistors: a phase step of four elements, then a fine step of two LSB
-# with the frequency loop frozen, 20 reference edges from the start in each run. Edges are
+# Agreement with the transistors: a fixed 24 ps reference step, then a fine step of two LSB
+# with the frequency loop frozen, 16 reference edges from the start in each run. Edges are
 # counted from 0 at the first reference edge after the start. The write on edge 1 freezes
-# the frequency loop (CTRL enable, preset and freeze, no start), the reference is four
-# elements later from PHASE_EDGE on, and the FINE write on FINE_EDGE reaches the DCO two
-# edges later, once the filter has loaded it.
-AGREEMENT_EDGES = 20
+# the frequency loop (CTRL enable, preset and freeze, no start), the reference is 24 ps later
+# from PHASE_EDGE on, and the FINE write on FINE_EDGE reaches the DCO two edges later, once
+# the filter has loaded it. 24 ps stays inside the detector's right-signed range at every
+# corner, and three steps of the shortest element (ff) hold again before the fine step.
+AGREEMENT_EDGES = 16
 PHASE_EDGE = 1
-FINE_EDGE = 10
-PHASE_ELEMENTS = 4
+FINE_EDGE = 8
+PHASE_STEP = 24e-12
 FINE_STEP = 2
 FREEZE_CTRL = 0b11001
 FINE = 4
@@ -1191,18 +1199,23 @@ def first_change(codes, start):
     return start + int(changed[0])
 
 
-def cold_header(header):
-    return bool(re.search(r"^\s*\.temp\s+-", Path(header).read_text(), re.M))
+def loop_presets(table):
+    """The loop's preset codes for 6.4 GHz from the fitted band table, which is linear in the fine code."""
+    band, fine = code_for(table, loop.TARGET_HZ)
+    period0, slope = table[band]
+    return {"coarse": band, "fine": fine, "period0": period0, "slope": slope, "curve": 0.0,
+            "band_step": 256 * slope, "frequency": 1 / (period0 + fine * slope)}
 
 
-def transistor_steps(folder, header, netlist, vdd, fit, figures):
+def transistor_steps(folder, header, netlist, vdd, table, fit, figures):
     """The transistor run started in lock, with both steps. Returns its taps and fine codes at
-    each reference edge and what the model needs of the loop's start."""
-    # ff and -40 C needs a 1 ps step against a NaN in the device model
-    step = "1p" if cold_header(header) else "2p"
-    started = loop.start_in_lock("agreement", folder, header, netlist, vdd, figures, skew=fit["centre"], step=step)
-    presets, element, ref_first = started["presets"], started["element"], started["ref_first"]
-    rises = [ref_first + edge * loop.REF_PERIOD + (PHASE_ELEMENTS * element if edge >= PHASE_EDGE else 0.0)
+    each reference edge and what the model needs of the loop's start. The preset codes come
+    from the band table that the bench has already measured, so the DCO is not swept again."""
+    step = loop.step_of("agreement")
+    started = loop.start_in_lock("agreement", folder, header, netlist, vdd, figures, skew=fit["centre"], step=step,
+                                 presets=loop_presets(table))
+    presets, ref_first = started["presets"], started["ref_first"]
+    rises = [ref_first + edge * loop.REF_PERIOD + (PHASE_STEP if edge >= PHASE_EDGE else 0.0)
              for edge in range(AGREEMENT_EDGES)]
     writes = [(1, CTRL, FREEZE_CTRL), (FINE_EDGE, FINE, (presets["fine"] + FINE_STEP) << 4)]
     write_presets(folder, presets, loop.N, loop.RATIO_CODE, writes)
@@ -1223,7 +1236,7 @@ def transistor_steps(folder, header, netlist, vdd, fit, figures):
 def model_steps(folder, vdd, table, fit, started, figures):
     """The same steps on the model, its DCO at the loop's measured period and its reference placed
     at the detector's centre at tap 20, as in the transistor run."""
-    presets, element = started["presets"], started["element"]
+    presets = started["presets"]
     band, fine = presets["coarse"], presets["fine"]
     shift = started["period"] / (table[band][0] + fine * table[band][1]) - 1
     figures["model_dco_shift_ppm"] = shift * 1e6
@@ -1260,7 +1273,7 @@ def model_steps(folder, vdd, table, fit, started, figures):
 
     # Steps from edge 0 on, as in the transistor run
     rises = [time + (shift_ref if index >= MODEL_FIRST_EDGE else 0.0)
-             + (PHASE_ELEMENTS * element if index >= MODEL_FIRST_EDGE + PHASE_EDGE else 0.0)
+             + (PHASE_STEP if index >= MODEL_FIRST_EDGE + PHASE_EDGE else 0.0)
              for index, time in enumerate(grid)]
     trace, events, _ = run_model(folder / "steps", "steps", vdd, table, shift, rises[-1], fit, script(rises),
                                  drift=[(0.0, 1.0)], step=AGREEMENT_STEP, reference=rises)
@@ -1278,8 +1291,8 @@ def model_steps(folder, vdd, table, fit, started, figures):
 
 def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
     transistor_figures = {}
-    taps, fine, started = transistor_steps(folder / "transistors", header, netlist, vdd, fit, transistor_figures)
-    for name in ("devices", "time_points", "cpu_estimate_minutes", "main_cpu_minutes", "element_ps", "m",
+    taps, fine, started = transistor_steps(folder / "transistors", header, netlist, vdd, table, fit, transistor_figures)
+    for name in ("devices", "main_time_points", "main_estimate_minutes", "main_cpu_minutes", "element_ps", "m",
                  "fine", "dco_loop_ppm"):
         figures[f"transistor_{name}"] = transistor_figures[name]
     model_taps, model_fine = model_steps(folder / "agreement", vdd, table, fit, started, figures)
@@ -1358,7 +1371,9 @@ def main():
         drift_run(folder, vdd, table, fit, figures)
     elif mode == "agreement":
         agreement_runs(folder, header, netlist, vdd, table, fit, figures)
-    figures["cpu_minutes"] = meter.minutes()
+    spent = cost.Tally.combined(TALLY, loop.TALLY)
+    figures.update(devices=spent["devices"], time_points=spent["time_points"],
+                   cpu_estimate_minutes=spent["cpu_estimate_minutes"], cpu_minutes=meter.minutes())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     # A figure that could not be taken is left out, so that its row fails as not measured

@@ -3,11 +3,12 @@
 import re
 import resource
 import sys
+import threading
 
 from corvale.errors import MeasurementError
 
 __all__ = ["SECONDS_PER_DEVICE_POINT", "device_count", "time_points", "estimate_minutes", "announce",
-           "cpu_minutes", "Meter"]
+           "cpu_minutes", "Meter", "Tally"]
 
 # 4.5 Newton iterations a point at 14 us a device and iteration, from a profile of the settling deck
 SECONDS_PER_DEVICE_POINT = 4.5 * 14e-6
@@ -64,6 +65,14 @@ def time_points(log, name="run"):
     return int(found[-1])
 
 
+def all_time_points(log, name="run"):
+    """Time points of every transient in an ngspice log, added up."""
+    found = DATA_ROWS.findall(log) or ACCEPTED.findall(log)
+    if not found:
+        raise MeasurementError(f"{name}: the log gives no count of time points")
+    return sum(int(value) for value in found)
+
+
 def estimate_minutes(devices, points):
     if devices <= 0 or points <= 0:
         raise MeasurementError(f"an estimate needs devices and points above zero, not {devices} and {points}")
@@ -93,3 +102,47 @@ class Meter:
 
     def minutes(self):
         return cpu_minutes() - self.start
+
+
+class Tally:
+    """Cost of a bench made of several runs: the largest device count, every run's time points,
+    the estimates announced before each run and the CPU minutes from the tally's creation."""
+
+    def __init__(self):
+        self.devices = 0
+        self.points = 0
+        self.estimate = 0.0
+        self.meter = Meter()
+        self.lock = threading.Lock()
+
+    def expect(self, name, devices, points):
+        minutes = announce(name, devices, points)
+        with self.lock:
+            self.devices = max(self.devices, devices)
+            self.estimate += minutes
+        return minutes
+
+    def expect_minutes(self, name, minutes, what):
+        print(f"# {name}: {what}, estimate {minutes:.1f} CPU min", file=sys.stderr)
+        with self.lock:
+            self.estimate += minutes
+        return minutes
+
+    def ran(self, log, name="run"):
+        points = all_time_points(log, name)
+        with self.lock:
+            self.points += points
+        return points
+
+    @staticmethod
+    def combined(*tallies):
+        """Figures of several tallies of one process: the largest deck, the sums, and the CPU of
+        the first one's meter, which must be the oldest."""
+        return {"devices": max(tally.devices for tally in tallies),
+                "time_points": sum(tally.points for tally in tallies),
+                "cpu_estimate_minutes": sum(tally.estimate for tally in tallies),
+                "cpu_minutes": tallies[0].meter.minutes()}
+
+    def figures(self):
+        return {"devices": self.devices, "time_points": self.points,
+                "cpu_estimate_minutes": self.estimate, "cpu_minutes": self.meter.minutes()}

@@ -64,3 +64,17 @@ def test_meter_counts_forward():
     meter = cost.Meter()
     sum(range(200000))
     assert meter.minutes() >= 0
+
+
+def test_tally_adds_runs_and_keeps_the_largest_deck():
+    tally = cost.Tally()
+    tally.expect("small", 100, 1000)
+    tally.expect("large", 900, 2000)
+    tally.ran("No. of Data Rows : 700\nNo. of Data Rows : 300\n")
+    tally.ran("Transient timepoints = 50\n")
+    figures = tally.figures()
+    assert figures["devices"] == 900
+    assert figures["time_points"] == 1050
+    assert figures["cpu_estimate_minutes"] == pytest.approx(cost.estimate_minutes(100, 1000) + cost.estimate_minutes(900, 2000))
+    with pytest.raises(MeasurementError):
+        tally.ran("nothing here")
