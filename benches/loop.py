@@ -40,7 +40,7 @@ SETTINGS = {
                   "fraction": False},
 }
 # Step ceiling by process
-STEPS = {"settle": {"ff": "2p"}, "lock": {}, "agreement": {}}
+STEPS = {"settle": {"ff": "2.5p"}, "lock": {}, "agreement": {}}
 DEFAULT_STEPS = {"settle": "3p", "lock": "2p", "agreement": "2p"}
 
 
