@@ -436,6 +436,7 @@ def start_in_lock(kind, folder, header, netlist, vdd, figures, skew=None, step=N
     the element delay and DCO period measured in the loop's deck and the first reference edge.
     """
     settings = SETTINGS[kind]
+    folder.mkdir(parents=True, exist_ok=True)
     for needed in ("build/logic/cosim_logic.so", "build/model/dco.osdi"):
         if not (ROOT / needed).exists():
             raise LoopError(f"{needed} is missing; run make first")

@@ -712,6 +712,7 @@ pre_osdi {DCO_OSDI}
 stop when v(done) gt {vdd / 2}
 tran {step:.3e} {stop:.4e} 0 {step:.3e}
 {"set wr_singlescale" + chr(10) + "set wr_vecnames" + chr(10) + "wrdata dco.txt v(dco)" if probe else ""}
+rusage tranpoints
 echo run_done
 .endc
 .end

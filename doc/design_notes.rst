@@ -483,6 +483,30 @@ worktree of this tree:
   post-divider 0.14 V above the supply, as expected for those nodes. None of them is proven to be
   the one.
 
+Two ideal sources drove gates with a corner at ff: the reference, a 20 ps linear ramp through
+50 ohm into the reference buffer, and the code bridges, 15 ps ramps straight onto the delay line's
+and the DCO's gates. The reference is now that ramp rounded by a 5 ps pole ahead of the 50 ohm
+source (19.2 ps from 10 to 90 %), and every logic output reaches its node through 2 kohm from a
+bridge whose delay and ramp give the kit's DFFHQNx1 clock-to-q and transition at the deck's
+corner, with each input carrying the Liberty pin load of the flop or clock buffer behind it. With
+both, the ten-cycle run at ff and -40 °C ran whole at a 2 ps step (``signoff sim`` of lock at ff,
+7.5 CPU minutes for the main run, 10.8 for the bench), locked, and wrapped down cleanly. We then
+cut the settling deck short to look for the other site at a 3 ps step, each run from the same
+placement at ff:
+
+- to 1.2 ns after the first reference edge: passed.
+- to 30 ns: stopped at 6.4245 ns, 2.96 ns after the first reference edge, KLU reporting a singular
+  matrix at ``xpdv.xreplica.n17#di`` as the replica's ``q_b`` fell. N17 is the replica's 2-fin
+  gate-capacitor dummy with drain, source and body on ``vss``. ``set ngdebug`` printed no NaN node.
+- the same with N17 replaced by a copy of the core's gate latch (N53 to N56, gate high) driving
+  the replica's output NAND, as the core's own latch drives its NAND: stopped at 3.479 ns, at the
+  first reference edge, with no node named.
+- at 2.5 ps, to 30 ns, with either replica: passed.
+
+So at 3 ps the failure moves with any small change of the circuit, as a Newton attempt that
+returns NaN across whichever fast edge it meets would, and the settling run at ff takes a 2.5 ps
+step. The ten-cycle and agreement runs keep 2 ps at every corner.
+
 Reading the runs
 ----------------
 
