@@ -1,43 +1,144 @@
 #!/usr/bin/env python3
-"""DCO bench: band table, overlap, fine steps at the major carries and power near 6.4 GHz."""
+"""DCO bench: band table, overlap, fine steps at the major carries, LSB settling and power near 6.4 GHz."""
 
+import math
 import os
 import sys
+from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dco_sweep import sweep  # noqa: E402
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from corvale import cost  # noqa: E402
+from corvale.errors import MeasurementError  # noqa: E402
+import dco_sweep  # noqa: E402
 
 TARGET = 6.4e9
+REF_PERIOD = 2.5e-9
 CARRY_BANDS = (0, 7, 15)
 FIRST_EDGE = 4
 PERIODS = 20
+CYCLE_STEPS = 50
+# A carry is 0.3 to 2 LSB, a few hundred ppm, and at 50 steps a cycle it read 0.5 LSB away from
+# its 1 ps and 0.5 ps values (band 7 at ff and -40 C), so the carries keep 1 ps
+CARRY_STEP_PS = 1
+# Longer steps in the slow bands stopped on time-step failures with every switch node held:
+# 5 ps at ff and -40 C, 16 ps at ss and 125 C (design notes)
+STEP_CEILING_PS = 3
+TOGGLE_CYCLE_STEPS = 100
+# fine0's bleeder and unit settle in 0.75 ns at ss, so the toggled step is settled 4 ns on
+TOGGLE_SETTLED = 4e-9
+# runs of one job at 50 steps a cycle, and the fastest code's period at tt, for the estimate
+# before the first run
+PLANNED_RUNS = 2 + 32 + 3 + 1
+NOMINAL_FASTEST = 84e-12
 
 
 def code_index(coarse, fine):
     return 256 * coarse + fine
 
 
-def step_ps(period):
-    """Step ceiling in ps of a band-end run for a ring period in s, 100 steps a cycle and at most 3 ps.
+def step_ps(period, cycle_steps=CYCLE_STEPS, ceiling=None):
+    """Step ceiling in whole ps for a ring period in s: cycle_steps a cycle, at least 1 ps and at most ceiling.
 
-    A longer step moves the ring's frequency by a few hundred ppm, far under the margins of the
-    band rows. The fine steps at the carries differ by about 500 ppm, so they keep 1 ps. At tt
-    and ff every run keeps 1 ps, because the ring's buffers have sub-picosecond edges there and
-    a longer step can end in a NaN of the device model (a 3 ps step failed at tt and -40 C).
+    50 steps a cycle put the ring's frequency within a few hundred ppm of a 1 ps run, far under
+    the margins of the band rows and within 0.1 % of the mean LSB of a band.
 
-    The measured window stays at 20 periods from the fourth edge. With capacitors switched out
-    the ring runs fast for its first cycles (0.56 % in 6 periods at coarse 0, fine 0, ss and
-    -40 C), so a shorter window would read the fast bands high.
+    Every run starts with en high from the operating point, where each off switch node already
+    sits where it holds in oscillation. Raising en from a stopped ring moves those nodes by half
+    the supply, and their keepers take about 8 ns to bring them back, during which the ring runs
+    slow. The measured window stays at 20 periods from the fourth edge, so that the carries, at
+    1 ps, read to about 0.1 LSB.
     """
-    if os.environ["SIGNOFF_PROCESS"] != "ss":
-        return 1
-    return int(min(3, max(1, period * 1e12 // 100)))
+    step = max(1, int(period * 1e12 // cycle_steps))
+    return step if ceiling is None else min(step, ceiling)
+
+
+def lsb_settling(toggled, reference, toggle_at, before, after, direction, cycle=REF_PERIOD):
+    """Settling of one toggle of a code bit, from the rising edges of a toggled and an untoggled run.
+
+    Both runs are one deck at one code and pair their edges by index. The toggled run's lead on
+    the reference (reference less toggled edge time) grows at the relative frequency step, since
+    its slope against time is 1 - T_toggled / T_reference. Taking the difference removes the slow
+    drift that both runs share after the start.
+
+    before and after are (start, end) windows in s on either side of toggle_at where the lead is
+    fitted with a line, and direction is +1 where the toggle must raise the frequency. The two
+    lines' gap at the toggle is the phase that the settling costs, the step times an effective
+    time constant. Returns the step as a fraction of frequency, the share of the step's phase
+    gained in the first cycle (a reference period) after the toggle, the time to come within
+    10 % of the step for an exponential settling (ln 10 time constants), the time constant, and
+    its noise floor (three standard errors of the gap). Where the time constant is under its
+    floor the time to 10 % is taken from the floor, so it is never read short.
+
+    A single cycle's period can't resolve the step: 50 to 100 steps a cycle leave about 0.05 ps
+    of error on each edge, 300 ppm of a 156 ps cycle against an LSB of 300 to 900 ppm. The
+    lines and the phase over a reference cycle average that out.
+    """
+    toggled, reference = _edge_list(toggled, "toggled"), _edge_list(reference, "reference")
+    count = min(len(toggled), len(reference))
+    toggled, reference = toggled[:count], reference[:count]
+    period = np.median(np.diff(reference))
+    if np.any(np.abs(reference - toggled) > period / 4):
+        raise MeasurementError("the toggled and reference edges do not pair within a quarter period")
+    if not before[0] < before[1] <= toggle_at < after[0] < after[1]:
+        raise MeasurementError("the windows must lie before and after the toggle, in order")
+    if reference[0] > before[0] or reference[-1] < after[1]:
+        raise MeasurementError("the edges do not cover both windows")
+    lead = reference - toggled
+
+    # line fits on each side
+    def fit(window, name):
+        inside = (reference >= window[0]) & (reference <= window[1])
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError(f"the {name} window holds {np.count_nonzero(inside)} edges, need at least 8")
+        x, y = reference[inside], lead[inside]
+        slope, offset = np.polyfit(x, y, 1)
+        # standard error of the line at the toggle
+        scatter = np.sqrt(np.sum((y - slope * x - offset) ** 2) / (len(x) - 2))
+        error = scatter * np.sqrt(1 / len(x) + (toggle_at - x.mean()) ** 2 / np.sum((x - x.mean()) ** 2))
+        return slope, offset, error
+
+    old, old_offset, old_error = fit(before, "before")
+    new, new_offset, new_error = fit(after, "after")
+    step = new - old
+    if direction * step <= 0:
+        raise MeasurementError(f"the step is {step:+.3e} of frequency, against the expected sign {direction:+d}")
+    gap = (old - new) * toggle_at + old_offset - new_offset
+    floor = 3 * np.hypot(old_error, new_error)
+    if gap * np.sign(step) < -floor:
+        raise MeasurementError(f"the toggled run is {abs(gap) * 1e12:.3f} ps ahead of its settled line at the toggle")
+    tau, tau_floor = gap / step, floor / abs(step)
+
+    # phase in the first reference cycle
+    gained = np.interp(toggle_at + cycle, reference, lead) - (old * (toggle_at + cycle) + old_offset)
+    return step, gained / (step * cycle), math.log(10) * max(tau, tau_floor), tau, tau_floor
+
+
+def _edge_list(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 20:
+        raise MeasurementError(f"{name}: {edges.size} edges, need at least 20")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name}: edges must be finite and strictly increasing")
+    return edges
 
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    meter = cost.Meter()
+    ceiling = STEP_CEILING_PS
+    points = []
+    devices = dco_sweep.device_count(netlist)
+    # carries at 1 ps: six codes near the fastest period, two at 2.7 and two at 5.3 times it
+    planned = (PLANNED_RUNS * 1.2 * (FIRST_EDGE + PERIODS + 1) * CYCLE_STEPS
+               + 2 * (FIRST_EDGE + PERIODS + 4) * TOGGLE_CYCLE_STEPS
+               + 1.2 * (FIRST_EDGE + PERIODS + 1) * (6 * 1.2 + 2 * 2.7 + 2 * 5.3) * NOMINAL_FASTEST / 1e-12)
+    cost.announce("dco", devices, planned, stream=sys.stdout)
     measured = {}
 
     def estimate(point):
@@ -45,34 +146,42 @@ def main():
         # code its period; the estimate came within 7 % at tt
         return lower + (upper - lower) * code_index(*point) / code_index(15, 511)
 
-    def run(points, fine_step=False):
-        for point in points:
+    def length(period):
+        return 0.3 + 1.2 * (FIRST_EDGE + PERIODS + 1) * period * 1e9
+
+    def run(points_, step=None):
+        for point in points_:
             if point in measured:
                 continue
-            # the band's slowest code sets the step, so a pair of codes in one band shares it
-            step = 1 if fine_step else step_ps(estimate((point[0], 511)))
-            stop = 0.5 + 1.2 * (FIRST_EDGE + PERIODS + 1) * estimate(point) * 1e9
-            measured[point] = sweep([point], folder, header, netlist, stop_ns=stop, periods=PERIODS,
-                                    step_ps=step, power=True)[0]
+            measured[point] = dco_sweep.sweep([point], folder, header, netlist, stop_ns=length(estimate(point)),
+                                              periods=PERIODS, step_ps=step or step_ps(estimate(point), ceiling=ceiling),
+                                              en_from_dc=True, power=True, tally=points)[0]
 
-    # extremes, with the run length found by probing
-    measured[(0, 0)] = sweep([(0, 0)], folder, header, netlist, periods=PERIODS, power=True)[0]
+    # extremes, each probed for its period first
+    probe = dco_sweep.sweep([(0, 0)], folder, header, netlist, stop_ns=1.5, periods=2, step_ps=1,
+                            en_from_dc=True, tally=points)[0]
+    lower = upper = 1 / probe
+    run([(0, 0)])
     lower = 1 / measured[(0, 0)][0]
-    slowest = 3 if os.environ["SIGNOFF_PROCESS"] == "ss" else 1
-    probe = sweep([(15, 511)], folder, header, netlist, stop_ns=6, periods=2, step_ps=slowest)[0]
+    # the slowest code is under 7 times the fastest's period, and over 4 times
+    probe = dco_sweep.sweep([(15, 511)], folder, header, netlist, stop_ns=0.3 + 7 * (FIRST_EDGE + 3) * lower * 1e9,
+                            periods=2, step_ps=step_ps(4 * lower, ceiling=ceiling), en_from_dc=True, tally=points)[0]
     upper = 1 / probe
     run([(15, 511)])
     upper = 1 / measured[(15, 511)][0]
 
     # band ends
-    run([(coarse, fine) for coarse in range(16) for fine in (0, 511)])
+    for coarse in range(16):
+        run([(coarse, 0)])
+        run([(coarse, 511)])
     top = {coarse: measured[(coarse, 0)][0] for coarse in range(16)}
     bottom = {coarse: measured[(coarse, 511)][0] for coarse in range(16)}
     lsb = {coarse: (top[coarse] - bottom[coarse]) / 511 for coarse in range(16)}
 
-    # major carries
+    # major carries, both codes at the carry step
     carries = [(coarse, 255) for coarse in CARRY_BANDS] + [(0, 127), (0, 383)]
-    run([(coarse, fine + step) for coarse, fine in carries for step in (0, 1)], fine_step=True)
+    for coarse, fine in carries:
+        run([(coarse, fine), (coarse, fine + 1)], step=CARRY_STEP_PS)
     steps = {(coarse, fine): (measured[(coarse, fine)][0] - measured[(coarse, fine + 1)][0]) / lsb[coarse]
              for coarse, fine in carries}
 
@@ -92,8 +201,25 @@ def main():
     gain = (measured[(coarse, max(0, fine - 8))][0] - measured[(coarse, min(511, fine + 8))][0]) / (
         min(511, fine + 8) - max(0, fine - 8))
 
-    # start with en tied high from the operating point
-    sweep([(0, 0)], folder, header, netlist, stop_ns=0.5 + 1.2 * 9 * lower * 1e9, periods=4, en_from_dc=True)
+    # start from a stopped ring with en raised
+    dco_sweep.sweep([(0, 0)], folder, header, netlist, stop_ns=0.3 + 1.2 * (FIRST_EDGE + 5) * lower * 1e9,
+                    periods=4, step_ps=step_ps(lower, ceiling=ceiling), tally=points)
+
+    # fine0 released at the 6.4 GHz code, against the same deck untoggled
+    period = 1 / frequency
+    held = fine | 1
+    toggle_ns = math.ceil((0.3 + (FIRST_EDGE + PERIODS + 2) * period * 1e9) * 10) / 10
+    stop = toggle_ns + (TOGGLE_SETTLED + (PERIODS + 2) * period) * 1e9
+    toggle_step = max(0.1, round(period * 1e12 / TOGGLE_CYCLE_STEPS, 1))
+    toggled, pin = dco_sweep.toggle(coarse, held, folder, header, netlist, (toggle_ns,), stop, toggle_step, points)
+    reference, _ = dco_sweep.toggle(coarse, held, Path(folder) / "reference", header, netlist, (), stop, toggle_step,
+                                    points)
+    if len(pin) != 1:
+        raise MeasurementError(f"fine0 crossed {len(pin)} times, not once")
+    toggle_at = pin[0]
+    before = (toggle_at - (PERIODS + 1) * period, toggle_at - period / 2)
+    after = (toggle_at + TOGGLE_SETTLED, toggle_at + TOGGLE_SETTLED + PERIODS * period)
+    toggle_step_rel, share, settle, tau, tau_floor = lsb_settling(toggled, reference, toggle_at, before, after, +1)
 
     overlaps = []
     for band in range(15):
@@ -119,6 +245,15 @@ def main():
     print(f"code_6g4_ghz = {frequency / 1e9:.5f}")
     print(f"fine_gain_6g4_mhz = {gain / 1e6:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"lsb_toggle_fine = {held}")
+    print(f"lsb_toggle_step_lsb = {toggle_step_rel * frequency / lsb[coarse]:.3f}")
+    print(f"lsb_settle_share_pct = {100 * share:.1f}")
+    print(f"lsb_settle_10pct_ns = {settle * 1e9:.3f}")
+    print(f"lsb_settle_tau_ns = {tau * 1e9:.3f}")
+    print(f"lsb_settle_tau_floor_ns = {tau_floor * 1e9:.3f}")
+    print(f"devices = {devices}")
+    print(f"time_points = {sum(points)}")
+    print(f"cpu_minutes = {meter.minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -582,3 +582,257 @@ C {lab_pin.sym} 920 2860 0 0 {name=l396 lab=vss}
 C {capa.sym} 1050 2800 0 0 {name=C89 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 1050 2770 0 0 {name=l397 lab=sw3_fine8}
 C {lab_pin.sym} 1050 2830 0 0 {name=l398 lab=vss}
+T {Off switch nodes are held near vdd, so they never swing below ground. Keepers: a 1-fin pfet, on while the unit is off, in series with a resistor} 1300 210 0 0 0 0.2 0.2 {}
+T {that leaves it just strong enough to hold the node within 200 mV of vdd against the off switch's leakage at ff and 125 C (6.9 nA a fin), so the} 1300 240 0 0 0 0.2 0.2 {}
+T {swing keeps 0.18 V clear of ground. Each keeper loads its ring node, so it is as weak as that allows: at 70 mV the 255 to 256 carry lost 0.7 LSB.} 1300 270 0 0 0 0.2 0.2 {}
+T {The kit draws only 20 nm gates. Bleeders on fine0 to fine4: a 1-fin keeper would be an AC ground for these units and cancel most of their step.} 1300 300 0 0 0 0.2 0.2 {}
+T {coarse0 keepers 1 fin + 270 kOhm: 191 mV under vdd at 0.86 uA} 1300 340 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 460 0 0 {name=N56 nfin=1}
+C {lab_pin.sym} 1280 460 0 0 {name=l399 lab=coarse0}
+C {lab_pin.sym} 1320 430 0 0 {name=l400 lab=kp1_coarse0}
+C {lab_pin.sym} 1320 490 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1320 460 0 0 {name=l402 lab=vdd}
+C {res.sym} 1450 460 0 0 {name=R1 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 1450 430 0 0 {name=l403 lab=kp1_coarse0}
+C {lab_pin.sym} 1450 490 0 0 {name=l404 lab=sw1_coarse0}
+C {pfet.sym} 1700 460 0 0 {name=N57 nfin=1}
+C {lab_pin.sym} 1680 460 0 0 {name=l405 lab=coarse0}
+C {lab_pin.sym} 1720 430 0 0 {name=l406 lab=kp2_coarse0}
+C {lab_pin.sym} 1720 490 0 0 {name=l407 lab=vdd}
+C {lab_pin.sym} 1720 460 0 0 {name=l408 lab=vdd}
+C {res.sym} 1850 460 0 0 {name=R2 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 1850 430 0 0 {name=l409 lab=kp2_coarse0}
+C {lab_pin.sym} 1850 490 0 0 {name=l410 lab=sw2_coarse0}
+C {pfet.sym} 2100 460 0 0 {name=N58 nfin=1}
+C {lab_pin.sym} 2080 460 0 0 {name=l411 lab=coarse0}
+C {lab_pin.sym} 2120 430 0 0 {name=l412 lab=kp3_coarse0}
+C {lab_pin.sym} 2120 490 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 2120 460 0 0 {name=l414 lab=vdd}
+C {res.sym} 2250 460 0 0 {name=R3 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 2250 430 0 0 {name=l415 lab=kp3_coarse0}
+C {lab_pin.sym} 2250 490 0 0 {name=l416 lab=sw3_coarse0}
+T {coarse1 keepers 1 fin + 130 kOhm: 190 mV under vdd at 1.7 uA} 1300 540 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 660 0 0 {name=N59 nfin=1}
+C {lab_pin.sym} 1280 660 0 0 {name=l417 lab=coarse1}
+C {lab_pin.sym} 1320 630 0 0 {name=l418 lab=kp1_coarse1}
+C {lab_pin.sym} 1320 690 0 0 {name=l419 lab=vdd}
+C {lab_pin.sym} 1320 660 0 0 {name=l420 lab=vdd}
+C {res.sym} 1450 660 0 0 {name=R4 value="\{130e3*res_scale\}"}
+C {lab_pin.sym} 1450 630 0 0 {name=l421 lab=kp1_coarse1}
+C {lab_pin.sym} 1450 690 0 0 {name=l422 lab=sw1_coarse1}
+C {pfet.sym} 1700 660 0 0 {name=N60 nfin=1}
+C {lab_pin.sym} 1680 660 0 0 {name=l423 lab=coarse1}
+C {lab_pin.sym} 1720 630 0 0 {name=l424 lab=kp2_coarse1}
+C {lab_pin.sym} 1720 690 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 1720 660 0 0 {name=l426 lab=vdd}
+C {res.sym} 1850 660 0 0 {name=R5 value="\{130e3*res_scale\}"}
+C {lab_pin.sym} 1850 630 0 0 {name=l427 lab=kp2_coarse1}
+C {lab_pin.sym} 1850 690 0 0 {name=l428 lab=sw2_coarse1}
+C {pfet.sym} 2100 660 0 0 {name=N61 nfin=1}
+C {lab_pin.sym} 2080 660 0 0 {name=l429 lab=coarse1}
+C {lab_pin.sym} 2120 630 0 0 {name=l430 lab=kp3_coarse1}
+C {lab_pin.sym} 2120 690 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 2120 660 0 0 {name=l432 lab=vdd}
+C {res.sym} 2250 660 0 0 {name=R6 value="\{130e3*res_scale\}"}
+C {lab_pin.sym} 2250 630 0 0 {name=l433 lab=kp3_coarse1}
+C {lab_pin.sym} 2250 690 0 0 {name=l434 lab=sw3_coarse1}
+T {coarse2 keepers 1 fin + 62 kOhm: 193 mV under vdd at 3.4 uA} 1300 740 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 860 0 0 {name=N62 nfin=1}
+C {lab_pin.sym} 1280 860 0 0 {name=l435 lab=coarse2}
+C {lab_pin.sym} 1320 830 0 0 {name=l436 lab=kp1_coarse2}
+C {lab_pin.sym} 1320 890 0 0 {name=l437 lab=vdd}
+C {lab_pin.sym} 1320 860 0 0 {name=l438 lab=vdd}
+C {res.sym} 1450 860 0 0 {name=R7 value="\{62e3*res_scale\}"}
+C {lab_pin.sym} 1450 830 0 0 {name=l439 lab=kp1_coarse2}
+C {lab_pin.sym} 1450 890 0 0 {name=l440 lab=sw1_coarse2}
+C {pfet.sym} 1700 860 0 0 {name=N63 nfin=1}
+C {lab_pin.sym} 1680 860 0 0 {name=l441 lab=coarse2}
+C {lab_pin.sym} 1720 830 0 0 {name=l442 lab=kp2_coarse2}
+C {lab_pin.sym} 1720 890 0 0 {name=l443 lab=vdd}
+C {lab_pin.sym} 1720 860 0 0 {name=l444 lab=vdd}
+C {res.sym} 1850 860 0 0 {name=R8 value="\{62e3*res_scale\}"}
+C {lab_pin.sym} 1850 830 0 0 {name=l445 lab=kp2_coarse2}
+C {lab_pin.sym} 1850 890 0 0 {name=l446 lab=sw2_coarse2}
+C {pfet.sym} 2100 860 0 0 {name=N64 nfin=1}
+C {lab_pin.sym} 2080 860 0 0 {name=l447 lab=coarse2}
+C {lab_pin.sym} 2120 830 0 0 {name=l448 lab=kp3_coarse2}
+C {lab_pin.sym} 2120 890 0 0 {name=l449 lab=vdd}
+C {lab_pin.sym} 2120 860 0 0 {name=l450 lab=vdd}
+C {res.sym} 2250 860 0 0 {name=R9 value="\{62e3*res_scale\}"}
+C {lab_pin.sym} 2250 830 0 0 {name=l451 lab=kp3_coarse2}
+C {lab_pin.sym} 2250 890 0 0 {name=l452 lab=sw3_coarse2}
+T {coarse3 keepers 1 fin + 27 kOhm: 193 mV under vdd at 6.9 uA} 1300 940 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 1060 0 0 {name=N65 nfin=1}
+C {lab_pin.sym} 1280 1060 0 0 {name=l453 lab=coarse3}
+C {lab_pin.sym} 1320 1030 0 0 {name=l454 lab=kp1_coarse3}
+C {lab_pin.sym} 1320 1090 0 0 {name=l455 lab=vdd}
+C {lab_pin.sym} 1320 1060 0 0 {name=l456 lab=vdd}
+C {res.sym} 1450 1060 0 0 {name=R10 value="\{27e3*res_scale\}"}
+C {lab_pin.sym} 1450 1030 0 0 {name=l457 lab=kp1_coarse3}
+C {lab_pin.sym} 1450 1090 0 0 {name=l458 lab=sw1_coarse3}
+C {pfet.sym} 1700 1060 0 0 {name=N66 nfin=1}
+C {lab_pin.sym} 1680 1060 0 0 {name=l459 lab=coarse3}
+C {lab_pin.sym} 1720 1030 0 0 {name=l460 lab=kp2_coarse3}
+C {lab_pin.sym} 1720 1090 0 0 {name=l461 lab=vdd}
+C {lab_pin.sym} 1720 1060 0 0 {name=l462 lab=vdd}
+C {res.sym} 1850 1060 0 0 {name=R11 value="\{27e3*res_scale\}"}
+C {lab_pin.sym} 1850 1030 0 0 {name=l463 lab=kp2_coarse3}
+C {lab_pin.sym} 1850 1090 0 0 {name=l464 lab=sw2_coarse3}
+C {pfet.sym} 2100 1060 0 0 {name=N67 nfin=1}
+C {lab_pin.sym} 2080 1060 0 0 {name=l465 lab=coarse3}
+C {lab_pin.sym} 2120 1030 0 0 {name=l466 lab=kp3_coarse3}
+C {lab_pin.sym} 2120 1090 0 0 {name=l467 lab=vdd}
+C {lab_pin.sym} 2120 1060 0 0 {name=l468 lab=vdd}
+C {res.sym} 2250 1060 0 0 {name=R12 value="\{27e3*res_scale\}"}
+C {lab_pin.sym} 2250 1030 0 0 {name=l469 lab=kp3_coarse3}
+C {lab_pin.sym} 2250 1090 0 0 {name=l470 lab=sw3_coarse3}
+T {fine0 bleeders 820 kOhm: 0.52 ns with the unit, settles inside a reference cycle} 1300 1140 0 0 0 0.2 0.2 {}
+C {res.sym} 1300 1260 0 0 {name=R13 value="\{820e3*res_scale\}"}
+C {lab_pin.sym} 1300 1230 0 0 {name=l471 lab=vdd}
+C {lab_pin.sym} 1300 1290 0 0 {name=l472 lab=sw1_fine0}
+C {res.sym} 1700 1260 0 0 {name=R14 value="\{820e3*res_scale\}"}
+C {lab_pin.sym} 1700 1230 0 0 {name=l473 lab=vdd}
+C {lab_pin.sym} 1700 1290 0 0 {name=l474 lab=sw2_fine0}
+C {res.sym} 2100 1260 0 0 {name=R15 value="\{820e3*res_scale\}"}
+C {lab_pin.sym} 2100 1230 0 0 {name=l475 lab=vdd}
+C {lab_pin.sym} 2100 1290 0 0 {name=l476 lab=sw3_fine0}
+T {fine1 bleeders 680 kOhm: 0.68 ns, 0.02 LSB of step lost at 2.5 GHz} 1300 1340 0 0 0 0.2 0.2 {}
+C {res.sym} 1300 1460 0 0 {name=R16 value="\{680e3*res_scale\}"}
+C {lab_pin.sym} 1300 1430 0 0 {name=l477 lab=vdd}
+C {lab_pin.sym} 1300 1490 0 0 {name=l478 lab=sw1_fine1}
+C {res.sym} 1700 1460 0 0 {name=R17 value="\{680e3*res_scale\}"}
+C {lab_pin.sym} 1700 1430 0 0 {name=l479 lab=vdd}
+C {lab_pin.sym} 1700 1490 0 0 {name=l480 lab=sw2_fine1}
+C {res.sym} 2100 1460 0 0 {name=R18 value="\{680e3*res_scale\}"}
+C {lab_pin.sym} 2100 1430 0 0 {name=l481 lab=vdd}
+C {lab_pin.sym} 2100 1490 0 0 {name=l482 lab=sw3_fine1}
+T {fine2 bleeders 510 kOhm: 0.88 ns, 0.02 LSB of step lost at 2.5 GHz} 1300 1540 0 0 0 0.2 0.2 {}
+C {res.sym} 1300 1660 0 0 {name=R19 value="\{510e3*res_scale\}"}
+C {lab_pin.sym} 1300 1630 0 0 {name=l483 lab=vdd}
+C {lab_pin.sym} 1300 1690 0 0 {name=l484 lab=sw1_fine2}
+C {res.sym} 1700 1660 0 0 {name=R20 value="\{510e3*res_scale\}"}
+C {lab_pin.sym} 1700 1630 0 0 {name=l485 lab=vdd}
+C {lab_pin.sym} 1700 1690 0 0 {name=l486 lab=sw2_fine2}
+C {res.sym} 2100 1660 0 0 {name=R21 value="\{510e3*res_scale\}"}
+C {lab_pin.sym} 2100 1630 0 0 {name=l487 lab=vdd}
+C {lab_pin.sym} 2100 1690 0 0 {name=l488 lab=sw3_fine2}
+T {fine3 bleeders 390 kOhm: 1.2 ns, 0.02 LSB of step lost at 2.5 GHz} 1300 1740 0 0 0 0.2 0.2 {}
+C {res.sym} 1300 1860 0 0 {name=R22 value="\{390e3*res_scale\}"}
+C {lab_pin.sym} 1300 1830 0 0 {name=l489 lab=vdd}
+C {lab_pin.sym} 1300 1890 0 0 {name=l490 lab=sw1_fine3}
+C {res.sym} 1700 1860 0 0 {name=R23 value="\{390e3*res_scale\}"}
+C {lab_pin.sym} 1700 1830 0 0 {name=l491 lab=vdd}
+C {lab_pin.sym} 1700 1890 0 0 {name=l492 lab=sw2_fine3}
+C {res.sym} 2100 1860 0 0 {name=R24 value="\{390e3*res_scale\}"}
+C {lab_pin.sym} 2100 1830 0 0 {name=l493 lab=vdd}
+C {lab_pin.sym} 2100 1890 0 0 {name=l494 lab=sw3_fine3}
+T {fine4 bleeders 300 kOhm: 1.8 ns, 0.02 LSB of step lost; 240 kOhm at ff} 1300 1940 0 0 0 0.2 0.2 {}
+C {res.sym} 1300 2060 0 0 {name=R25 value="\{300e3*res_scale\}"}
+C {lab_pin.sym} 1300 2030 0 0 {name=l495 lab=vdd}
+C {lab_pin.sym} 1300 2090 0 0 {name=l496 lab=sw1_fine4}
+C {res.sym} 1700 2060 0 0 {name=R26 value="\{300e3*res_scale\}"}
+C {lab_pin.sym} 1700 2030 0 0 {name=l497 lab=vdd}
+C {lab_pin.sym} 1700 2090 0 0 {name=l498 lab=sw2_fine4}
+C {res.sym} 2100 2060 0 0 {name=R27 value="\{300e3*res_scale\}"}
+C {lab_pin.sym} 2100 2030 0 0 {name=l499 lab=vdd}
+C {lab_pin.sym} 2100 2090 0 0 {name=l500 lab=sw3_fine4}
+T {fine5 keepers 1 fin + 2.2 MOhm: 194 mV under vdd at 0.11 uA} 1300 2140 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 2260 0 0 {name=N68 nfin=1}
+C {lab_pin.sym} 1280 2260 0 0 {name=l501 lab=fine5}
+C {lab_pin.sym} 1320 2230 0 0 {name=l502 lab=kp1_fine5}
+C {lab_pin.sym} 1320 2290 0 0 {name=l503 lab=vdd}
+C {lab_pin.sym} 1320 2260 0 0 {name=l504 lab=vdd}
+C {res.sym} 1450 2260 0 0 {name=R28 value="\{2.2e6*res_scale\}"}
+C {lab_pin.sym} 1450 2230 0 0 {name=l505 lab=kp1_fine5}
+C {lab_pin.sym} 1450 2290 0 0 {name=l506 lab=sw1_fine5}
+C {pfet.sym} 1700 2260 0 0 {name=N69 nfin=1}
+C {lab_pin.sym} 1680 2260 0 0 {name=l507 lab=fine5}
+C {lab_pin.sym} 1720 2230 0 0 {name=l508 lab=kp2_fine5}
+C {lab_pin.sym} 1720 2290 0 0 {name=l509 lab=vdd}
+C {lab_pin.sym} 1720 2260 0 0 {name=l510 lab=vdd}
+C {res.sym} 1850 2260 0 0 {name=R29 value="\{2.2e6*res_scale\}"}
+C {lab_pin.sym} 1850 2230 0 0 {name=l511 lab=kp2_fine5}
+C {lab_pin.sym} 1850 2290 0 0 {name=l512 lab=sw2_fine5}
+C {pfet.sym} 2100 2260 0 0 {name=N70 nfin=1}
+C {lab_pin.sym} 2080 2260 0 0 {name=l513 lab=fine5}
+C {lab_pin.sym} 2120 2230 0 0 {name=l514 lab=kp3_fine5}
+C {lab_pin.sym} 2120 2290 0 0 {name=l515 lab=vdd}
+C {lab_pin.sym} 2120 2260 0 0 {name=l516 lab=vdd}
+C {res.sym} 2250 2260 0 0 {name=R30 value="\{2.2e6*res_scale\}"}
+C {lab_pin.sym} 2250 2230 0 0 {name=l517 lab=kp3_fine5}
+C {lab_pin.sym} 2250 2290 0 0 {name=l518 lab=sw3_fine5}
+T {fine6 keepers 1 fin + 1.1 MOhm: 190 mV under vdd at 0.21 uA} 1300 2340 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 2460 0 0 {name=N71 nfin=1}
+C {lab_pin.sym} 1280 2460 0 0 {name=l519 lab=fine6}
+C {lab_pin.sym} 1320 2430 0 0 {name=l520 lab=kp1_fine6}
+C {lab_pin.sym} 1320 2490 0 0 {name=l521 lab=vdd}
+C {lab_pin.sym} 1320 2460 0 0 {name=l522 lab=vdd}
+C {res.sym} 1450 2460 0 0 {name=R31 value="\{1.1e6*res_scale\}"}
+C {lab_pin.sym} 1450 2430 0 0 {name=l523 lab=kp1_fine6}
+C {lab_pin.sym} 1450 2490 0 0 {name=l524 lab=sw1_fine6}
+C {pfet.sym} 1700 2460 0 0 {name=N72 nfin=1}
+C {lab_pin.sym} 1680 2460 0 0 {name=l525 lab=fine6}
+C {lab_pin.sym} 1720 2430 0 0 {name=l526 lab=kp2_fine6}
+C {lab_pin.sym} 1720 2490 0 0 {name=l527 lab=vdd}
+C {lab_pin.sym} 1720 2460 0 0 {name=l528 lab=vdd}
+C {res.sym} 1850 2460 0 0 {name=R32 value="\{1.1e6*res_scale\}"}
+C {lab_pin.sym} 1850 2430 0 0 {name=l529 lab=kp2_fine6}
+C {lab_pin.sym} 1850 2490 0 0 {name=l530 lab=sw2_fine6}
+C {pfet.sym} 2100 2460 0 0 {name=N73 nfin=1}
+C {lab_pin.sym} 2080 2460 0 0 {name=l531 lab=fine6}
+C {lab_pin.sym} 2120 2430 0 0 {name=l532 lab=kp3_fine6}
+C {lab_pin.sym} 2120 2490 0 0 {name=l533 lab=vdd}
+C {lab_pin.sym} 2120 2460 0 0 {name=l534 lab=vdd}
+C {res.sym} 2250 2460 0 0 {name=R33 value="\{1.1e6*res_scale\}"}
+C {lab_pin.sym} 2250 2430 0 0 {name=l535 lab=kp3_fine6}
+C {lab_pin.sym} 2250 2490 0 0 {name=l536 lab=sw3_fine6}
+T {fine7 keepers 1 fin + 560 kOhm: 195 mV under vdd at 0.43 uA} 1300 2540 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 2660 0 0 {name=N74 nfin=1}
+C {lab_pin.sym} 1280 2660 0 0 {name=l537 lab=fine7}
+C {lab_pin.sym} 1320 2630 0 0 {name=l538 lab=kp1_fine7}
+C {lab_pin.sym} 1320 2690 0 0 {name=l539 lab=vdd}
+C {lab_pin.sym} 1320 2660 0 0 {name=l540 lab=vdd}
+C {res.sym} 1450 2660 0 0 {name=R34 value="\{560e3*res_scale\}"}
+C {lab_pin.sym} 1450 2630 0 0 {name=l541 lab=kp1_fine7}
+C {lab_pin.sym} 1450 2690 0 0 {name=l542 lab=sw1_fine7}
+C {pfet.sym} 1700 2660 0 0 {name=N75 nfin=1}
+C {lab_pin.sym} 1680 2660 0 0 {name=l543 lab=fine7}
+C {lab_pin.sym} 1720 2630 0 0 {name=l544 lab=kp2_fine7}
+C {lab_pin.sym} 1720 2690 0 0 {name=l545 lab=vdd}
+C {lab_pin.sym} 1720 2660 0 0 {name=l546 lab=vdd}
+C {res.sym} 1850 2660 0 0 {name=R35 value="\{560e3*res_scale\}"}
+C {lab_pin.sym} 1850 2630 0 0 {name=l547 lab=kp2_fine7}
+C {lab_pin.sym} 1850 2690 0 0 {name=l548 lab=sw2_fine7}
+C {pfet.sym} 2100 2660 0 0 {name=N76 nfin=1}
+C {lab_pin.sym} 2080 2660 0 0 {name=l549 lab=fine7}
+C {lab_pin.sym} 2120 2630 0 0 {name=l550 lab=kp3_fine7}
+C {lab_pin.sym} 2120 2690 0 0 {name=l551 lab=vdd}
+C {lab_pin.sym} 2120 2660 0 0 {name=l552 lab=vdd}
+C {res.sym} 2250 2660 0 0 {name=R36 value="\{560e3*res_scale\}"}
+C {lab_pin.sym} 2250 2630 0 0 {name=l553 lab=kp3_fine7}
+C {lab_pin.sym} 2250 2690 0 0 {name=l554 lab=sw3_fine7}
+T {fine8 keepers 1 fin + 270 kOhm: 191 mV under vdd at 0.86 uA} 1300 2740 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 2860 0 0 {name=N77 nfin=1}
+C {lab_pin.sym} 1280 2860 0 0 {name=l555 lab=fine8}
+C {lab_pin.sym} 1320 2830 0 0 {name=l556 lab=kp1_fine8}
+C {lab_pin.sym} 1320 2890 0 0 {name=l557 lab=vdd}
+C {lab_pin.sym} 1320 2860 0 0 {name=l558 lab=vdd}
+C {res.sym} 1450 2860 0 0 {name=R37 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 1450 2830 0 0 {name=l559 lab=kp1_fine8}
+C {lab_pin.sym} 1450 2890 0 0 {name=l560 lab=sw1_fine8}
+C {pfet.sym} 1700 2860 0 0 {name=N78 nfin=1}
+C {lab_pin.sym} 1680 2860 0 0 {name=l561 lab=fine8}
+C {lab_pin.sym} 1720 2830 0 0 {name=l562 lab=kp2_fine8}
+C {lab_pin.sym} 1720 2890 0 0 {name=l563 lab=vdd}
+C {lab_pin.sym} 1720 2860 0 0 {name=l564 lab=vdd}
+C {res.sym} 1850 2860 0 0 {name=R38 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 1850 2830 0 0 {name=l565 lab=kp2_fine8}
+C {lab_pin.sym} 1850 2890 0 0 {name=l566 lab=sw2_fine8}
+C {pfet.sym} 2100 2860 0 0 {name=N79 nfin=1}
+C {lab_pin.sym} 2080 2860 0 0 {name=l567 lab=fine8}
+C {lab_pin.sym} 2120 2830 0 0 {name=l568 lab=kp3_fine8}
+C {lab_pin.sym} 2120 2890 0 0 {name=l569 lab=vdd}
+C {lab_pin.sym} 2120 2860 0 0 {name=l570 lab=vdd}
+C {res.sym} 2250 2860 0 0 {name=R39 value="\{270e3*res_scale\}"}
+C {lab_pin.sym} 2250 2830 0 0 {name=l571 lab=kp3_fine8}
+C {lab_pin.sym} 2250 2890 0 0 {name=l572 lab=sw3_fine8}

@@ -77,6 +77,49 @@ warnings of the operating-point search (gmin stepping failed, then source steppi
 completed) at -40 °C, so the check now looks only for errors, time-step failures, aborts and
 missing measures.
 
+The off switch nodes of the banks floated on leakage alone and swung below ground, so an off
+switch conducted in reverse twice a cycle. Each one now has a DC path to ``vdd``: a 1-fin pfet
+keeper gated by its own bit on the coarse units and fine5 to fine8, and a bleeder of 300 to
+820 kΩ on fine0 to fine4. The BSIM-CMG card runs a longer channel (1 fin at 500 nm had 6.4 times
+the resistance of 20 nm at ff and -40 °C), but the kit's design rules allow exactly 20 nm of
+gate (GATE.W.1), so each keeper is weakened by a resistor in series instead.
+
+The first keepers held each node within 70 mV of ``vdd`` at the off switch's leakage at ff and
+125 °C. A keeper's conductance loads its ring node through the unit capacitor, which we had taken
+as negligible, and it was not. Against the same deck without any DC path, these keepers took the
+fastest code at ss and 125 °C from 6.922 to 6.865 GHz, and the 255 to 256 carry in band 7 at ff
+and -40 °C from 1.18 to -0.08 LSB, so the code was no longer monotonic there. A single fine8 unit
+driven at 6.5 GHz took 0.26 fC more charge a half cycle with its keeper than floating, 1.3 LSB.
+Keepers ten times weaker gave 0.57 LSB on that carry, and no keepers with the bleeders in 0.79
+LSB. The keepers now hold their nodes within 200 mV, which keeps the bottom of the swing
+0.18 V above ground at ff and 125 °C, and the carry reads 0.59 LSB (all 1 ps runs, schematic, made
+while designing). The fastest code at ss and 125 °C is then 6.843 GHz at a 2 ps step, 1.1 %
+under the bank without DC paths.
+
+Raising ``en`` from a stopped ring moves every off switch node by half the supply, and the keepers
+take about 8 ns to bring it back, so the ring ran slow by a few hundred ppm for the whole 20-period
+window. The sweep decks of the DCO bench now start from the operating point with ``en`` high,
+where the switch nodes already sit at their level in oscillation. One run a job still raises
+``en`` from a stopped ring to show that it starts.
+
+The DC paths did not remove the NaN at ff and -40 °C. At 50 steps a cycle the sweep stopped with
+"Timestep too small" at 3 ps (code 7/255 at 73.5 ps, and 3/100, 11/300 and 15/511 at 88 to 382
+ps) and at 2 ps (11/300 at 583 ps). Driving ``en`` through two CMOS inverters instead of a
+ramp only moved the stop to 154.5 ps. Giving each stand-in load gate's output 1 fF for its own
+fan-out, as the design review had found, let all of these run at 3 ps and at 2 ps. A 5 ps step at
+15/511 still stopped at 3.1 ns at ff and -40 °C, and a 16 ps step at 15/511 at 11.3 ns at ss and
+125 °C, so the bench keeps a ceiling of 3 ps under the 50 steps a cycle (dco bench, signoff sim).
+
+The carries need a finer step than the bands. With the 70 mV keepers, the band 7 carry at ff and
+-40 °C read 0.38 LSB at 3 ps, -0.08 LSB at 1 ps and -0.19 LSB at 0.5 ps, so both codes of every
+carry keep 1 ps.
+
+A cycle's own period cannot show a toggled LSB: at 50 to 100 steps a cycle each edge carries
+about 0.05 ps of error, 300 to 1100 ppm of period between two runs against an LSB of 300 to 900
+ppm. The bench compares the toggled run with the same deck untoggled and fits lines to the
+phase lead on each side of the toggle, which averages that noise out and removes the drift that
+both runs share after the start.
+
 Delay line and phase detector
 -----------------------------
 

@@ -31,6 +31,37 @@ unit capacitor is made larger than its nominal step until that expression equals
 For the fine LSB this means 0.472 fF for a 0.352 fF step. The switches are sized for 4 ps of
 on-resistance times capacitance (5.44 kΩ a fin at tt), with one fin as the minimum.
 
+Every off switch node has a DC path to ``vdd``, so it sits near ``vdd`` and never swings below
+ground, where the off switch would conduct in reverse twice a cycle and make a unit's weight
+depend on its history. On the coarse units and fine5 to fine8 it is a keeper, a 1-fin pfet gated
+by the unit's own bit in series with a resistor, so it is on only while the unit is off. Each
+keeper is as weak as holds its node within 200 mV of ``vdd`` against the off switch's leakage at
+ff and 125 °C (6.9 nA a fin), because its conductance loads the ring node through the unit
+capacitor: keepers held to 70 mV took 0.7 LSB off the 255 to 256 carry. The kit draws only 20 nm
+gates, so the resistor sets the strength. A keeper as strong as one fin would be an AC ground for
+the small units and cancel most of their step, so fine0 to fine4 have bleeders instead, plain
+resistors to ``vdd`` of at least 300 kΩ.
+
+.. list-table:: DC paths of the switch nodes (each on all three ring nodes)
+   :header-rows: 1
+
+   * - Unit
+     - Path
+     - Reason
+   * - coarse3, coarse2, coarse1, coarse0
+     - 1-fin pfet and 27, 62, 130, 270 kΩ
+     - about 190 mV under ``vdd`` at ff and 125 °C
+   * - fine8, fine7, fine6, fine5
+     - 1-fin pfet and 270 kΩ, 560 kΩ, 1.1 MΩ, 2.2 MΩ
+     - about 190 mV under ``vdd`` at ff and 125 °C
+   * - fine4, fine3, fine2, fine1, fine0
+     - 300, 390, 510, 680, 820 kΩ
+     - 0.5 to 1.8 ns with the unit, so a released unit settles inside a reference cycle, and
+       at most 0.02 LSB of the unit's step lost at 2.5 GHz
+
+Every resistor is multiplied by ``res_scale``. The keepers cost the fastest code 1.1 % at ss and
+125 °C (6.843 against 6.922 GHz without any DC path, 2 ps runs made while designing).
+
 Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco_dl`` from
 ``ring2``. Their first stage puts about 1 fF on the ring.
 
@@ -59,23 +90,39 @@ Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco
      - supply
      -
 
-The cell has 55 transistors (8 in the ring, 8 in the buffers, 39 switches).
+The cell has 79 transistors (8 in the ring, 8 in the buffers, 39 switches, 24 keepers) and
+39 resistors.
 
 Testbench
 ---------
 
-The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source, raises ``en``
-10 ps after start, and loads ``dco_fb`` with two 4-fin gates (the divider's clock input) and
-``dco_dl`` with two 4-fin NAND2 inputs and one 4-fin gate (first element, replica and flop
-clock). The frequency of ``dco_fb`` is measured over 20 rising edges from the fourth, with a
-1 ps step. Each run is one deck, and the run length comes from a linear fit of 1/f against the
+The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source and loads
+``dco_fb`` with two 4-fin gates (the divider's clock input) and ``dco_dl`` with two 4-fin NAND2
+inputs and one 4-fin gate (first element, replica and flop clock). Each stand-in's output drives
+1 fF for its own fan-out. The frequency of ``dco_fb`` is measured over 20 rising edges from the
+fourth. Each run is one deck, and the run length comes from a linear fit of 1/f against the
 code index between the two extreme codes, which are probed first.
+
+Every measured run starts from the operating point with ``en`` high, where the off switch nodes
+already sit at their level in oscillation. A ring started by raising ``en`` runs slow for about
+8 ns while the keepers bring those nodes back, and one short run a job checks that start. The
+step ceiling is 1/50 of the code's period, at most 3 ps and at least 1 ps. Both codes of each
+carry take 1 ps, since a carry is only a few hundred ppm.
 
 It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383 to 384 in the
 top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
-8 LSB away. One more short run starts the ring with ``en`` high from the operating point.
-The settling and lock benches can call ``sweep`` in ``benches/dco_sweep.py`` to find preset
-codes at their own corner.
+8 LSB away. Then fine0 is released at the 6.4 GHz code (the code with fine0 set), driven from a
+20 ps source through two 4-fin inverters, as the sigma-delta modulator toggles it at the
+reference rate. The same deck without the toggle is run beside it, and the lead of the toggled
+run's edges over the untoggled one's is fitted with a line over 20 periods before the toggle and
+over 20 periods from 4 ns after it. The bench reports the step, the share of the step's phase
+that the first reference cycle (2.5 ns) shows, and the effective time constant, the gap of the
+two lines at the toggle over the step. The time to come within 10 % is ln 10 of those, exact
+for an exponential settling.
+
+The bench prints its device count, its time points and its CPU minutes, and before the first run
+an estimate of them. The settling and lock benches can call ``sweep`` in ``benches/dco_sweep.py``
+to find preset codes at their own corner.
 
 Results
 -------
