@@ -127,46 +127,20 @@ to find preset codes at their own corner.
 Results
 -------
 
-Schematic, from the bench ``dco`` at tt at both temperature ends, as the whole sign-off run
-prints them. The README's results table gives the same figures at ss and ff.
+Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=T`` at each corner and
+both temperature ends, one job at a time. Limits in brackets are the specification's.
 
-.. list-table:: Figures at tt
-   :header-rows: 1
+@TABLE@
+The fine LSB and the carries are measured on the bank as built, with its keepers and bleeders.
+The worst fine step is measured in units of the band's mean LSB. In the top band the frequency
+falls by a factor of 1.46 across the fine range, and since the local LSB follows f², the local
+LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The least
+step is the 255 to 256 carry in band 7, where the keepers' load on the ring nodes takes some of
+fine8's step (design notes).
 
-   * - Figure
-     - 125 °C
-     - -40 °C
-   * - fmin_ghz
-     - 1.937
-     - 2.167
-   * - fmax_ghz
-     - 10.585
-     - 11.921
-   * - tuning_ratio
-     - 5.47
-     - 5.50
-   * - overlap_pct
-     - 52.5
-     - 52.5
-   * - fine_lsb_min_pct
-     - 0.0204
-     - 0.0203
-   * - fine_lsb_max_pct
-     - 0.0726
-     - 0.0748
-   * - fine_step_worst_lsb
-     - 1.82
-     - 1.68
-   * - power_mw (code nearest 6.4 GHz)
-     - 5.32 (at 6.415 GHz, code 2/197)
-     - 5.81 (at 6.404 GHz, code 2/384)
+The released fine0 shows its whole step within the first reference cycle at every corner. Its
+effective time constant is under the noise floor of the fit, so the time to 10 % printed is
+ln 10 of the floor, an upper bound, and the step settles within about a DCO cycle. With the
+switch nodes floating the same release had a tail of about 6 ns.
 
-Each temperature took about 10 minutes at tt. The 25 °C point of tt is not run, since the rows
-ask for the two temperature ends. At -40 °C the DCO draws 5.81 mW at 6.4 GHz, over the 5.5 mW
-budget for the DCO and its buffers, while the ring keeps more than 5 mW at both temperatures.
-The fine gain near 6.4 GHz is 3.83 MHz a LSB at 125 °C and 3.53 MHz at -40 °C.
-
-The worst fine step is measured in units of the band's mean LSB. In the top band the
-frequency falls by a factor of 1.46 across the fine range, and since the local LSB follows f²,
-the local LSB at fine code 128 is already 1.2 mean LSB. The remaining excess at the top band's
-carries (about 0.5 to 0.75 local LSB, less at -40 °C) has not been traced yet.
+@COST@
