@@ -130,17 +130,132 @@ Results
 Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=T`` at each corner and
 both temperature ends, one job at a time. Limits in brackets are the specification's.
 
-@TABLE@
+.. list-table:: Figures of the six jobs
+   :header-rows: 1
+
+   * - Figure
+     - tt -40 °C
+     - tt 125 °C
+     - ss -40 °C
+     - ss 125 °C
+     - ff -40 °C
+     - ff 125 °C
+   * - fmin_ghz [at most 3.90]
+     - 2.166
+     - 1.937
+     - 1.324
+     - 1.188
+     - 3.632
+     - 3.235
+   * - fmax_ghz [at least 6.60]
+     - 11.869
+     - 10.514
+     - 7.696
+     - 6.843
+     - 18.218
+     - 16.090
+   * - overlap_pct [at least 20]
+     - 52.6
+     - 52.3
+     - 52.7
+     - 52.4
+     - 52.5
+     - 52.5
+   * - fine_lsb_min_pct
+     - 0.0204
+     - 0.0205
+     - 0.0205
+     - 0.0207
+     - 0.0200
+     - 0.0201
+   * - fine_lsb_max_pct
+     - 0.0745
+     - 0.0721
+     - 0.0801
+     - 0.0776
+     - 0.0669
+     - 0.0650
+   * - fine_step_worst_lsb
+     - 1.41
+     - 2.78
+     - 1.39
+     - 1.43
+     - 1.40
+     - 1.45
+   * - fine_step_least_lsb
+     - 0.62
+     - 0.95
+     - 0.24
+     - 0.20
+     - 0.20
+     - -0.96
+   * - code nearest 6.4 GHz
+     - 2/380
+     - 2/192
+     - 0/201
+     - 0/72
+     - 7/276
+     - 6/208
+   * - power_mw at that code
+     - 5.83
+     - 5.34
+     - 3.83
+     - 3.46
+     - 8.62
+     - 7.93
+   * - lsb_toggle_step_lsb
+     - 0.90
+     - 1.11
+     - 1.11
+     - 1.32
+     - 1.01
+     - 1.09
+   * - lsb_settle_share_pct
+     - 100.3
+     - 98.8
+     - 100.5
+     - 100.4
+     - 100.5
+     - 100.0
+   * - lsb_settle_10pct_ns
+     - 0.973
+     - 0.356
+     - 0.242
+     - 0.180
+     - 1.523
+     - 0.680
+   * - lsb_settle_tau_ns (floor)
+     - 0.007 (0.423)
+     - -0.019 (0.154)
+     - -0.024 (0.105)
+     - -0.028 (0.078)
+     - -0.083 (0.661)
+     - 0.000 (0.295)
+   * - time_points
+     - 183197
+     - 201921
+     - 271981
+     - 300418
+     - 136304
+     - 144470
+   * - cpu_minutes
+     - 3.60
+     - 4.01
+     - 5.65
+     - 6.05
+     - 2.80
+     - 2.88
 The fine LSB and the carries are measured on the bank as built, with its keepers and bleeders.
 The worst fine step is measured in units of the band's mean LSB. In the top band the frequency
 falls by a factor of 1.46 across the fine range, and since the local LSB follows f², the local
-LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The least
-step is the 255 to 256 carry in band 7, where the keepers' load on the ring nodes takes some of
-fine8's step (design notes).
+LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The 255 to
+256 carries of bands 7 and 15 are where the keepers' load on the ring nodes shows (design notes):
+band 15 reads 2.78 LSB at tt and 125 °C and -0.97 LSB at ff and 125 °C, where the code is not
+monotonic. Both are open in the pending list.
 
 The released fine0 shows its whole step within the first reference cycle at every corner. Its
 effective time constant is under the noise floor of the fit, so the time to 10 % printed is
 ln 10 of the floor, an upper bound, and the step settles within about a DCO cycle. With the
 switch nodes floating the same release had a tail of about 6 ns.
 
-@COST@
+The 6 jobs that finished took 25.0 CPU minutes in all, the longest 6.0, against a share of 25 CPU minutes for six jobs in the run table. The bench's own estimate before its first run (97 devices, 121,000 points) is 12.3 CPU minutes a job, about three times what it takes, since this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
