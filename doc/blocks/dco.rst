@@ -31,6 +31,37 @@ unit capacitor is made larger than its nominal step until that expression equals
 For the fine LSB this means 0.472 fF for a 0.352 fF step. The switches are sized for 4 ps of
 on-resistance times capacitance (5.44 kΩ a fin at tt), with one fin as the minimum.
 
+Every off switch node has a DC path to ``vdd``, so it sits near ``vdd`` and never swings below
+ground, where the off switch would conduct in reverse twice a cycle and make a unit's weight
+depend on its history. On the coarse units and fine5 to fine8 it is a keeper, a 1-fin pfet gated
+by the unit's own bit in series with a resistor, so it is on only while the unit is off. Each
+keeper is as weak as holds its node within 200 mV of ``vdd`` against the off switch's leakage at
+ff and 125 °C (6.9 nA a fin), because its conductance loads the ring node through the unit
+capacitor: keepers held to 70 mV took 0.7 LSB off the 255 to 256 carry. The kit draws only 20 nm
+gates, so the resistor sets the strength. A keeper as strong as one fin would be an AC ground for
+the small units and cancel most of their step, so fine0 to fine4 have bleeders instead, plain
+resistors to ``vdd`` of at least 300 kΩ.
+
+.. list-table:: DC paths of the switch nodes (each on all three ring nodes)
+   :header-rows: 1
+
+   * - Unit
+     - Path
+     - Reason
+   * - coarse3, coarse2, coarse1, coarse0
+     - 1-fin pfet and 27, 62, 130, 270 kΩ
+     - about 190 mV under ``vdd`` at ff and 125 °C
+   * - fine8, fine7, fine6, fine5
+     - 1-fin pfet and 270 kΩ, 560 kΩ, 1.1 MΩ, 2.2 MΩ
+     - about 190 mV under ``vdd`` at ff and 125 °C
+   * - fine4, fine3, fine2, fine1, fine0
+     - 300, 390, 510, 680, 820 kΩ
+     - 0.5 to 1.8 ns with the unit, so a released unit settles inside a reference cycle, and
+       at most 0.02 LSB of the unit's step lost at 2.5 GHz
+
+Every resistor is multiplied by ``res_scale``. The keepers cost the fastest code 1.1 % at ss and
+125 °C (6.843 against 6.922 GHz without any DC path, 2 ps runs made while designing).
+
 Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco_dl`` from
 ``ring2``. Their first stage puts about 1 fF on the ring.
 
@@ -59,67 +90,172 @@ Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco
      - supply
      -
 
-The cell has 55 transistors (8 in the ring, 8 in the buffers, 39 switches).
+The cell has 79 transistors (8 in the ring, 8 in the buffers, 39 switches, 24 keepers) and
+39 resistors.
 
 Testbench
 ---------
 
-The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source, raises ``en``
-10 ps after start, and loads ``dco_fb`` with two 4-fin gates (the divider's clock input) and
-``dco_dl`` with two 4-fin NAND2 inputs and one 4-fin gate (first element, replica and flop
-clock). The frequency of ``dco_fb`` is measured over 20 rising edges from the fourth, with a
-1 ps step. Each run is one deck, and the run length comes from a linear fit of 1/f against the
+The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source and loads
+``dco_fb`` with two 4-fin gates (the divider's clock input) and ``dco_dl`` with two 4-fin NAND2
+inputs and one 4-fin gate (first element, replica and flop clock). Each stand-in's output drives
+1 fF for its own fan-out. The frequency of ``dco_fb`` is measured over 20 rising edges from the
+fourth. Each run is one deck, and the run length comes from a linear fit of 1/f against the
 code index between the two extreme codes, which are probed first.
+
+Every measured run starts from the operating point with ``en`` high, where the off switch nodes
+already sit at their level in oscillation. A ring started by raising ``en`` runs slow for about
+8 ns while the keepers bring those nodes back, and one short run a job checks that start. The
+step ceiling is 1/50 of the code's period, at most 3 ps and at least 1 ps. Both codes of each
+carry take 1 ps, since a carry is only a few hundred ppm.
 
 It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383 to 384 in the
 top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
-8 LSB away. One more short run starts the ring with ``en`` high from the operating point.
-The settling and lock benches can call ``sweep`` in ``benches/dco_sweep.py`` to find preset
-codes at their own corner.
+8 LSB away. Then fine0 is released at the 6.4 GHz code (the code with fine0 set), driven from a
+20 ps source through two 4-fin inverters, as the sigma-delta modulator toggles it at the
+reference rate. The same deck without the toggle is run beside it, and the lead of the toggled
+run's edges over the untoggled one's is fitted with a line over 20 periods before the toggle and
+over 20 periods from 4 ns after it. The bench reports the step, the share of the step's phase
+that the first reference cycle (2.5 ns) shows, and the effective time constant, the gap of the
+two lines at the toggle over the step. The time to come within 10 % is ln 10 of those, exact
+for an exponential settling.
+
+The bench prints its device count, its time points and its CPU minutes, and before the first run
+an estimate of them. The settling and lock benches can call ``sweep`` in ``benches/dco_sweep.py``
+to find preset codes at their own corner.
 
 Results
 -------
 
-Schematic, from the bench ``dco`` at tt at both temperature ends, as the whole sign-off run
-prints them. The README's results table gives the same figures at ss and ff.
+Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=T`` at each corner and
+both temperature ends, one job at a time. Limits in brackets are the specification's.
 
-.. list-table:: Figures at tt
+.. list-table:: Figures of the six jobs
    :header-rows: 1
 
    * - Figure
-     - 125 °C
-     - -40 °C
-   * - fmin_ghz
+     - tt -40 °C
+     - tt 125 °C
+     - ss -40 °C
+     - ss 125 °C
+     - ff -40 °C
+     - ff 125 °C
+   * - fmin_ghz [at most 3.90]
+     - 2.166
      - 1.937
-     - 2.167
-   * - fmax_ghz
-     - 10.585
-     - 11.921
-   * - tuning_ratio
-     - 5.47
-     - 5.50
-   * - overlap_pct
+     - 1.324
+     - 1.188
+     - 3.632
+     - 3.235
+   * - fmax_ghz [at least 6.60]
+     - 11.869
+     - 10.514
+     - 7.696
+     - 6.843
+     - 18.218
+     - 16.090
+   * - overlap_pct [at least 20]
+     - 52.6
+     - 52.3
+     - 52.7
+     - 52.4
      - 52.5
      - 52.5
    * - fine_lsb_min_pct
      - 0.0204
-     - 0.0203
+     - 0.0205
+     - 0.0205
+     - 0.0207
+     - 0.0200
+     - 0.0201
    * - fine_lsb_max_pct
-     - 0.0726
-     - 0.0748
+     - 0.0745
+     - 0.0721
+     - 0.0801
+     - 0.0776
+     - 0.0669
+     - 0.0650
    * - fine_step_worst_lsb
-     - 1.82
-     - 1.68
-   * - power_mw (code nearest 6.4 GHz)
-     - 5.32 (at 6.415 GHz, code 2/197)
-     - 5.81 (at 6.404 GHz, code 2/384)
+     - 1.41
+     - 2.78
+     - 1.39
+     - 1.43
+     - 1.40
+     - 1.45
+   * - fine_step_least_lsb
+     - 0.62
+     - 0.95
+     - 0.24
+     - 0.20
+     - 0.20
+     - -0.96
+   * - code nearest 6.4 GHz
+     - 2/380
+     - 2/192
+     - 0/201
+     - 0/72
+     - 7/276
+     - 6/208
+   * - power_mw at that code
+     - 5.83
+     - 5.34
+     - 3.83
+     - 3.46
+     - 8.62
+     - 7.93
+   * - lsb_toggle_step_lsb
+     - 0.90
+     - 1.11
+     - 1.11
+     - 1.32
+     - 1.01
+     - 1.09
+   * - lsb_settle_share_pct
+     - 100.3
+     - 98.8
+     - 100.5
+     - 100.4
+     - 100.5
+     - 100.0
+   * - lsb_settle_10pct_ns
+     - 0.973
+     - 0.356
+     - 0.242
+     - 0.180
+     - 1.523
+     - 0.680
+   * - lsb_settle_tau_ns (floor)
+     - 0.007 (0.423)
+     - -0.019 (0.154)
+     - -0.024 (0.105)
+     - -0.028 (0.078)
+     - -0.083 (0.661)
+     - 0.000 (0.295)
+   * - time_points
+     - 183197
+     - 201921
+     - 271981
+     - 300418
+     - 136304
+     - 144470
+   * - cpu_minutes
+     - 3.60
+     - 4.01
+     - 5.65
+     - 6.05
+     - 2.80
+     - 2.88
+The fine LSB and the carries are measured on the bank as built, with its keepers and bleeders.
+The worst fine step is measured in units of the band's mean LSB. In the top band the frequency
+falls by a factor of 1.46 across the fine range, and since the local LSB follows f², the local
+LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The 255 to
+256 carries of bands 7 and 15 are where the keepers' load on the ring nodes shows (design notes):
+band 15 reads 2.78 LSB at tt and 125 °C and -0.97 LSB at ff and 125 °C, where the code is not
+monotonic. Both are open in the pending list.
 
-Each temperature took about 10 minutes at tt. The 25 °C point of tt is not run, since the rows
-ask for the two temperature ends. At -40 °C the DCO draws 5.81 mW at 6.4 GHz, over the 5.5 mW
-budget for the DCO and its buffers, while the ring keeps more than 5 mW at both temperatures.
-The fine gain near 6.4 GHz is 3.83 MHz a LSB at 125 °C and 3.53 MHz at -40 °C.
+The released fine0 shows its whole step within the first reference cycle at every corner. Its
+effective time constant is under the noise floor of the fit, so the time to 10 % printed is
+ln 10 of the floor, an upper bound, and the step settles within about a DCO cycle. With the
+switch nodes floating the same release had a tail of about 6 ns.
 
-The worst fine step is measured in units of the band's mean LSB. In the top band the
-frequency falls by a factor of 1.46 across the fine range, and since the local LSB follows f²,
-the local LSB at fine code 128 is already 1.2 mean LSB. The remaining excess at the top band's
-carries (about 0.5 to 0.75 local LSB, less at -40 °C) has not been traced yet.
+The 6 jobs that finished took 25.0 CPU minutes in all, the longest 6.0, against a share of 25 CPU minutes for six jobs in the run table. The bench's own estimate before its first run (97 devices, 121,000 points) is 12.3 CPU minutes a job, about three times what it takes, since this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
