@@ -252,10 +252,11 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
               "* logic"]
     lines += logic_lines(process=os.environ.get("SIGNOFF_PROCESS"))
     lines += ["",
-              "* probes: number of sel and turn bits set",
-              "bksel ksel 0 v=(" + "+".join(f"v(sel{index})" for index in range(ELEMENTS)) + ")/{vdd}",
-              "bkturn kturn 0 v=(" + "+".join(f"v(turn{index})" for index in range(ELEMENTS)) + ")/{vdd}",
-              "bkfine kfine 0 v=(" + "+".join(f"{1 << index}*v(fine{index})" for index in range(9)) + ")/{vdd}",
+              "* probes: number of sel and turn bits set and the fine code, at the logic's outputs ahead",
+              "* of their drive, since the DCO's ring couples onto the fine bits' gates",
+              "bksel ksel 0 v=(" + "+".join(f"v(sel{index}_q)" for index in range(ELEMENTS)) + ")/{vdd}",
+              "bkturn kturn 0 v=(" + "+".join(f"v(turn{index}_q)" for index in range(ELEMENTS)) + ")/{vdd}",
+              "bkfine kfine 0 v=(" + "+".join(f"{1 << index}*v(fine{index}_q)" for index in range(9)) + ")/{vdd}",
               "",
               ".options klu",
               ".control"]
