@@ -77,6 +77,8 @@ module post_divider_model (
     last_dl = dl_time;
     if (!q) gate_q = gate;
     for (int k = steps - 1; k >= 0; k--) begin
+      // an edge caught up after a longer line delay had its own fall, which divide by 1 needs
+      if (k < steps - 1 && ratio == 2'd0) q = 1'b0;
       if (advance() && gate_q) begin
         out_edges[out_count % Edges] = dl_time - k * period;
         out_count++;
