@@ -1123,10 +1123,11 @@ def drift_run(folder, vdd, table, fit, figures):
 # the frequency loop (CTRL enable, preset and freeze, no start), the reference is 24 ps later
 # from PHASE_EDGE on, and the FINE write on FINE_EDGE reaches the DCO two edges later, once
 # the filter has loaded it. 24 ps stays inside the detector's right-signed range at every
-# corner, and three steps of the shortest element (ff) hold again before the fine step.
+# corner, and three steps of the shortest element (ff), or a third step at tt, hold again
+# before the fine step.
 AGREEMENT_EDGES = 16
 PHASE_EDGE = 1
-FINE_EDGE = 8
+FINE_EDGE = 10
 PHASE_STEP = 24e-12
 FINE_STEP = 2
 FREEZE_CTRL = 0b11001

@@ -469,6 +469,16 @@ slope check refused a flat tap, so the phase step, which agreed, printed no figu
 either. A flat tap is a slope of 0, a failure of the row and not of the
 measurement, so the slope now gives 0 and only a transistor slope of 0 is refused.
 
+Lost edge at a wrap down in divide by 1. With the DCO's switch nodes held, the band table fitted
+at tt put the model's DCO 270 ppm slow at 6.4 GHz, so the firmware run wrapped down from tap 0 to
+14 seven times, and each wrap at divide by 1 dipped the output's 40 ns frequency to 6363 MHz, 0.57 %
+low, which failed the firmware row (``signoff sim`` of model at tt; the same tree with the old DCO
+only wrapped up and passed). The post-divider model advances its count by the dl_out periods that
+a longer line delay skipped, but in divide by 1 its output only rises again after the DCO's fall
+has cleared it, so the second of two edges caught up at once was dropped. Each caught-up edge now
+takes its own fall, and ``tests/test_post_divider_model.py`` runs the model through a jump of one
+period less one element in both directions at every ratio.
+
 Benches
 -------
 
