@@ -228,19 +228,16 @@ plan.
    * - 19
      - The fast-corner failure is a NaN in the device model.
      - high
-     - Step plan and real loads at ff.
-     - The delay line's ``dl_load`` dummy, a 23-fin inverter driving a bare wire, was the first NaN; it is
-       now gate capacitors, and the decks power up and trim at ff. The settling run takes a 1 ps step at
-       ff and finishes, since it stopped on a NaN at 3 ps and, once, at 2 ps. It does not lock there (the
-       alternating element delay, design notes). The ten-cycle run still stops at ff at 2 ps and at 1 ps,
-       so its rows at ff stay in ``signoff/pending``.
+     - Step plan and real loads at ff, a rounded reference edge and the logic flop's drive on every code bit.
+     - The ten-cycle run at ff at a 2 ps step and the settling run at ff at 2.5 ps, rows lock_corners and
+       settle_corners (``signoff sim``). At 3 ps the settling deck still stops on a NaN whose site moves with
+       small changes of the circuit (design notes).
    * - 20
      - The settling run costs 70 to 80 CPU minutes a corner.
      - high
-     - A 1.5-element start and a 16-cycle window after a 16-decision lock flag.
-     - The CPU minutes that each closed-loop run prints (the settling run took 22.1 CPU minutes at tt
-       and 16.7 at ss at a 3 ps step, and 49.2 at ff's 1 ps step, in runs of ``signoff sim``), and the
-       wall time and CPU that CI prints.
+     - A 1.5-element start and a 16-cycle window after a 16-decision lock flag, and one pair of placement runs.
+     - The CPU minutes that each closed-loop run prints and the table of every bench's CPU that CI prints
+       at its end.
    * - 21
      - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.
      - medium
@@ -262,9 +259,9 @@ plan.
    * - 24
      - The CI run-time table cannot close.
      - high
-     - A 16-decision lock count, a 56-cycle settling run and a 20-cycle agreement run.
-     - CI's printed wall time and each run's printed CPU minutes. The settling run is 58 cycles, because
-       at ss its lock flag rose at cycle 40.
+     - A 16-decision lock count, a 58-cycle settling run and a 16-cycle agreement run.
+     - CI's printed wall time, CPU and bench table. The settling run is 58 cycles, because at ss its lock
+       flag once rose at cycle 40.
    * - 25
      - A four-LSB frequency step drives the controller to its tracking limit.
      - medium
@@ -278,3 +275,122 @@ plan.
      - With free_run a relock resumes from the held band and M in gear 8, and falls back to a gated search only
        if that fails.
      - The logic testbench's free_run relock case.
+
+Review of the corner work
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Alternate delay-line steps differ, because the turn NAND is loaded unlike the other two.
+     - high
+     - Size for 2·fanout(turn) = fanout(forward) + fanout(return).
+     - Not built (``signoff/pending``, equal_steps).
+   * - 28
+     - The wrap down flushes a stale return chain into dl_out.
+     - high
+     - A staged wrap down, armed at tap 0.
+     - Not built. The delay_steps rows and now the ten-cycle run at ss show the lost pulse
+       (``signoff/pending``, strobe_matched and lock_corners).
+   * - 29
+     - The strobe samples req, which drifts against dco_dl, in one dynamic stage.
+     - high
+     - A static first stage and a second flop on dco_dl.
+     - Not built (``signoff/pending``, strobe_synchroniser).
+   * - 30
+     - The detector's matched element is the turn path, not a line step.
+     - medium
+     - A forward NAND loaded like the line into the return NAND's return input.
+     - Not built (``signoff/pending``, pd_window_width).
+   * - 31
+     - Off switch nodes of the DCO banks float and swing below ground.
+     - high
+     - A keeper gated by the unit's bit on the coarse units and fine5 to fine8, a bleeder on fine0 to fine4.
+     - The DCO bench's fine LSB, carries and toggled-LSB settling at both temperatures, and the ten-cycle run
+       at ff. The keepers move the band 15 carry at 125 °C (``signoff/pending``, dco_carry_keepers).
+   * - 32
+     - The logic boundary is ideal in the loop decks.
+     - high
+     - Liberty pin loads on every input bridge, and the output flop's clock-to-q, transition and drive on
+       every output.
+     - The closed-loop and agreement decks at every corner. The ten-cycle run at ss now loses the pulse of
+       the wrap down (``signoff/pending``, lock_corners).
+   * - 33
+     - A band hand-off after lock misses by more than the line can follow.
+     - high
+     - Hand-offs only before lock, and a fine span that covers the temperature drift.
+     - Not built (``signoff/pending``, band_hand_off_miss and model_temperature_ramp).
+   * - 34
+     - Lock rises while the fine code is saturated, and the firmware accepts it.
+     - medium
+     - Lock needs the fine code clear of saturation, and the firmware waits for the locked state.
+     - Not built (``signoff/pending``, lock_saturated).
+   * - 35
+     - The lock rule fails at a third of the tracking rate with uneven steps.
+     - medium
+     - A rule that holds at twice the worst residual allowed at lock.
+     - Not built (``signoff/pending``, lock_rule).
+   * - 36
+     - M learns only at wraps.
+     - medium
+     - One compare slot at a multiple of M checks M between wraps.
+     - Not built (``signoff/pending``, m_tracking).
+   * - 37
+     - The agreement figures are decided by quantisation.
+     - medium
+     - A continuous measure of the phase that the line absorbs, and a fixed 24 ps step.
+     - The 24 ps step is in the agreement bench. The continuous measure is not built
+       (``signoff/pending``, model_freq_step).
+   * - 38
+     - The replica's dummy loads are biased unlike the loads they copy.
+     - medium
+     - Dummies that copy the real loads in their divide-by-1 state.
+     - Not built (``signoff/pending``, replica_skew).
+   * - 39
+     - Odd N/2 leaves fb_i and fb_q off half duty.
+     - low
+     - Retime fb_i's rising edge on the opposite clock edge.
+     - Not built (``signoff/pending``, rfd_divider_errors).
+   * - 40
+     - CI costs 436 to 826 CPU minutes, more than a slower or 2-core machine gives in 120.
+     - high
+     - Cheaper step plans, shorter sweeps and runs, no block measured twice, each bench's limit at twice its
+       longest run.
+     - CI's printed bench table, CPU, wall time and the fixed deck's CPU seconds.
+   * - 41
+     - Keepers as strong as one fin cancel the small fine units.
+     - high
+     - Bleeders of 300 to 820 kohm on fine0 to fine4, and keepers weakened by a series resistor.
+     - The DCO bench's fine LSB, carries and toggled-LSB settling.
+   * - 42
+     - The lock rule cannot hold at twice the gear-2 residual.
+     - high
+     - Lock waits for gear 1 or finer.
+     - Not built (``signoff/pending``, lock_rule).
+   * - 43
+     - The run table adds up to twice its CPU budget.
+     - high
+     - A table whose rows add up to 220 CPU minutes.
+     - CI's printed bench table and CPU.
+   * - 44
+     - An M check at tap M almost never fires.
+     - medium
+     - Check at the multiple kM that the upward range always holds.
+     - Not built (``signoff/pending``, m_tracking).
+   * - 45
+     - Arming the wrap at tap 1 holds dl_out low for a period.
+     - low
+     - Arm only at tap 0.
+     - Not built (``signoff/pending``, strobe_matched).
+   * - 46
+     - The transistor detector gives the wrong sign inside half a period at ss.
+     - high
+     - The pd bench prints the right-signed range with 6.4 GHz feedback, and every reachable skew stays inside it.
+     - Not built (``signoff/pending``, pd_sign_range).
