@@ -1316,7 +1316,12 @@ def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
     figures["transistor_slope_elements"] = code_slope(taps, landed, last)
     figures["model_slope_elements"] = code_slope(model_taps, landed, last)
     figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
-    figures["freq_step_error_pct"] = error_pct(figures["model_slope_elements"], figures["transistor_slope_elements"])
+    # A flat transistor tap gives no frequency-step figure; it is left out, so that its row fails as
+    # not measured, and the phase-step figure still stands
+    try:
+        figures["freq_step_error_pct"] = error_pct(figures["model_slope_elements"], figures["transistor_slope_elements"])
+    except MeasurementError as failure:
+        print(f"model bench: no figure for the frequency step: {failure}", file=sys.stderr)
 
 
 def main():
