@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist test pytest signoff lock settle clean
+.PHONY: all netlist test pytest signoff lock settle speed costs clean
 
 all: netlist logic-cosim
 
@@ -37,6 +37,14 @@ lock: all
 
 settle: all
 	signoff sim signoff/corvale.toml settle --corner tt
+
+# CPU seconds of one fixed deck, to compare run costs between machines
+speed:
+	$(PYTHON) benches/machine_speed.py
+
+# CPU minutes of each bench at each corner of the last sign-off run
+costs:
+	$(PYTHON) benches/run_costs.py $(BUILD)/signoff/corvale/spec
 
 clean:
 	rm -rf $(BUILD)
