@@ -14,16 +14,22 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import MeasurementError  # noqa: E402
 from corvale import ngspice, waveform  # noqa: E402
 import model  # noqa: E402
+import run_cost  # noqa: E402
 
-# Skews at the detector for the sign check, ref_pd minus fb_pd. Beyond a quarter feedback
-# period the detector starts to see fb_pd's falling edge, so the sweep stops short of it.
-SIGN_SKEWS = tuple(np.arange(-39, 40, 6) * 1e-12)
+# Skews set at the sources for the first run, a whole feedback period at 6 ps. Its decisions give the
+# path offset and both window edges to within 3 ps, and, inside a quarter feedback period of zero
+# at the detector, the sign check at 6 ps spacing. Beyond a quarter period the detector starts to
+# see fb_pd's falling edge, so those decisions are left out.
+COARSE_SKEWS = tuple(np.arange(26) * 6e-12)
 # Beyond this skew the detector must decide one way or the other
 REACH = 30e-12
-# Steps around both window edges, finer than the model bench's 1.5 ps
-EDGE_STEPS = tuple(np.arange(-3, 4) * 0.5e-12)
+# Second run: steps across both window edges, placed at the detector
+EDGE_STEPS = tuple(np.arange(-6, 7) * 0.5e-12)
 EDGE_RESOLUTION = 0.6e-12
 PLACEMENT = 1e-12
+OFFSET_SPREAD = 2e-12
+# 1/50 of the 6.4 GHz feedback period, where the model's window deck keeps 2 ps
+CEILING = "3p"
 
 
 def sign_errors(samples, reach=REACH, span=model.FEEDBACK_PERIOD / 4):
@@ -65,23 +71,72 @@ def check_placement(samples, targets, tolerance=PLACEMENT):
         raise MeasurementError(f"a skew landed {worst * 1e12:.1f} ps from where it was placed")
 
 
-def sweep(folder, header, netlist, vdd, low, high, offset):
-    """Decisions at the sign skews and at fine steps around both window edges (s)."""
-    targets = list(SIGN_SKEWS) + [edge + step for edge in (low, high) for step in EDGE_STEPS]
-    text, stop = model.window_deck(header, netlist, placed_skews(targets, offset))
-    model.estimate("detector sign and edges", model.WINDOW_DEVICES, stop / 2e-12)
-    ngspice.run(folder, "sweep", text)
-    wave = waveform.read_wrdata(Path(folder) / "window.txt")
-    samples = model.detector_decisions(wave, vdd, model.WINDOW_START + model.WINDOW_CYCLE / 2)
-    check_placement(samples, targets)
-    return samples
+def path_offset(samples, set_skews, period=model.FEEDBACK_PERIOD, spread=OFFSET_SPREAD):
+    """Skew seen at the detector less the skew set at the sources, modulo one period (s).
+
+    Every sample must show the same offset within spread, or the run did not follow its skews.
+    """
+    if len(samples) != len(set_skews) or not samples:
+        raise MeasurementError(f"{len(samples)} decisions for {len(set_skews)} skews set")
+    offsets = np.mod([skew - set_skew for (skew, _), set_skew in zip(samples, set_skews)], period)
+    if not np.all(np.isfinite(offsets)):
+        raise MeasurementError("a skew seen is not a number")
+    around = np.mod(offsets - offsets[0] + period / 2, period) - period / 2
+    if np.max(np.abs(around)) > spread:
+        raise MeasurementError(f"the skews seen spread {np.ptp(around) * 1e12:.1f} ps about the skews set")
+    return float(np.mod(offsets[0] + np.mean(around), period))
 
 
-def measure(folder, header, netlist, vdd):
+def window_text(header, netlist, skews):
+    """The model's window deck at this bench's step ceiling, and its stop time (s)."""
+    text, stop = model.window_deck(header, netlist, skews)
+    line = f"tran 1p {stop:.5e} 0 2p"
+    if text.count(line) != 1:
+        raise MeasurementError("the window deck's transient line is not the one expected")
+    return text.replace(line, f"tran 1p {stop:.5e} 0 {CEILING}"), stop
+
+
+def window_run(folder, text, ledger):
+    folder = Path(folder)
+    log = ngspice.run(folder, "window", text)
+    ledger.record(log, folder.name)
+    return waveform.read_wrdata(folder / "window.txt")
+
+
+def plan(header, netlist, ledger):
+    """Devices and points of both runs, before the first one starts."""
+    libraries = [Path(netlist).read_text(), (ROOT / "spice/post_divider.sp").read_text()]
+    for count in (len(COARSE_SKEWS), 2 * len(EDGE_STEPS)):
+        text, stop = window_text(header, netlist, [0.0] * count)
+        ledger.plan(run_cost.deck_devices(text, libraries), stop / (float(CEILING[:-1]) * 1e-12))
+    ledger.announce("pd")
+
+
+def measure(folder, header, netlist, vdd, ledger):
     """Window edges and centre (s), path delays (s) and the sign errors of one corner."""
     folder = Path(folder)
-    figures, samples, offset = model.detector_window(folder / "window", header, netlist, vdd)
-    samples += sweep(folder / "sweep", header, netlist, vdd, figures["window_low"], figures["window_high"], offset)
+    plan(header, netlist, ledger)
+
+    # whole period at 6 ps: offset, path delays, rough edges and the sign check
+    text, _ = window_text(header, netlist, COARSE_SKEWS)
+    wave = window_run(folder / "coarse", text, ledger)
+    start = model.WINDOW_START + model.WINDOW_CYCLE / 2
+    crossings = {name: waveform.crossings(wave["time"], wave[f"v({name})"], vdd / 2, "rise")
+                 for name in ("ref_in", "ref_pd", "dl_out", "fb_pd")}
+    figures = dict(ref=model.path_delay(crossings["ref_in"], crossings["ref_pd"], model.WINDOW_CYCLE),
+                   replica=model.path_delay(crossings["dl_out"], crossings["fb_pd"], model.FEEDBACK_PERIOD, start))
+    samples = model.detector_decisions(wave, vdd, start)
+    offset = path_offset(samples, COARSE_SKEWS)
+    low, high, _, _ = model.window_edges(samples)
+
+    # half-picosecond steps across both edges, placed at the detector
+    targets = [edge + step for edge in (low, high) for step in EDGE_STEPS]
+    text, _ = window_text(header, netlist, placed_skews(targets, offset))
+    wave = window_run(folder / "edges", text, ledger)
+    found = model.detector_decisions(wave, vdd, start)
+    check_placement(found, targets)
+    samples += found
+
     low, high, gap_low, gap_high = model.window_edges(samples)
     if max(gap_low, gap_high) > EDGE_RESOLUTION:
         raise MeasurementError(f"window edges known to {gap_low * 1e12:.1f} and {gap_high * 1e12:.1f} ps only")
@@ -96,9 +151,10 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         sys.exit(f"pd: signoff environment missing or bad: {error}")
-    before = ngspice.cpu_minutes()
+    ledger = run_cost.Ledger()
     try:
-        figures, samples, errors = measure(folder, header, netlist, vdd)
+        figures, samples, errors = measure(folder, header, netlist, vdd, ledger)
+        cost = ledger.figures()
     except (MeasurementError, ngspice.SimulationError, model.ModelError, OSError) as error:
         sys.exit(f"pd: {error}")
 
@@ -114,7 +170,8 @@ def main():
     print(f"ref_delay_ps = {figures['ref'] * 1e12:.2f}")
     print(f"replica_delay_ps = {figures['replica'] * 1e12:.2f}")
     print(f"sign_errors = {errors}")
-    print(f"# CPU {ngspice.cpu_minutes() - before:.1f} min")
+    for name, value in cost.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -38,17 +38,13 @@ xdut dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider
 xout clk_pre clk_out vdd 0 out_buffer
 cload clk_out 0 {20f*cap_scale}
 
-* detector inputs on fb_pd and ref_pd: one flop data input and one delay element input
-.subckt pd_input in vdd vss
-Nflop_p flop_x in vdd vdd pmos_lvt l=20n nfin=2
-Nflop_n flop_x in vss vss nmos_lvt l=20n nfin=2
-Nelem_p elem_x in vdd vdd pmos_lvt l=20n nfin=2
-Nelem_n elem_x in vss vss nmos_lvt l=20n nfin=2
-cflop flop_x vss {cwire*cap_scale}
-celem elem_x vss {cwire*cap_scale}
-cwire in vss {cwire*cap_scale}
-.ends
-xpd_fb fb_pd vdd 0 pd_input
+* phase detector on ref_pd, fb_pd and dl_out in tracking mode, with the logic's bridges on its outputs
+vdlref dl_ref 0 0
+vcal cal 0 0
+vsample sample 0 {vdd}
+xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd
+cearly early 0 {0.5f*cap_scale}
+clate late 0 {0.5f*cap_scale}
 
 * ref_clk: clock inputs of the four detector flops and the logic
 .subckt clock_input in vdd vss
@@ -66,14 +62,18 @@ c3 x3 vss {cwire*cap_scale}
 c4 x4 vss {cwire*cap_scale}
 cwire in vss {4*cwire*cap_scale}
 .ends
-xpd_ref ref_pd vdd 0 pd_input
 
 .include ../spice/post_divider.sp
 
+* A 3 ps ceiling. With gate stand-ins for the detector inputs, whose outputs drove only their wire,
+* the run stopped on a NaN at 0.87 ns at ff; the detector itself as the load ran.
 .options klu rshunt=1e10
-.tran 1p 13n
+.tran 1p 13n 0 3p
 
 .control
+* run cost: the post script prints the estimate from this plan and the CPU from the last line
+let plan = 3*13e-9/3e-12
+echo "run cost plan: $&plan time points"
 let input_period = 156.25e-12
 set ratio_errors = 0
 set gate_runts = 0
@@ -95,6 +95,7 @@ while index < 3
   end
   reset
   run
+  rusage tranpoints
   let divide = 2^index
   let out_period = divide*156.25e-12
   let supply = v(vdd)[0]
@@ -234,6 +235,7 @@ echo "first_edge_div2_cycles = $first_1"
 echo "first_edge_div4_cycles = $first_2"
 echo "gate_runts = $gate_runts"
 echo "gate_leaks = $gate_leaks"
+shell python3 $ROOT/benches/run_cost.py cpu
 .endc
 
 .end

@@ -74,6 +74,10 @@ xclk ref_clk vdd 0 clock_input
 
 .control
 set num_threads=1
+set ceiling = 3p
+* run cost: the post script prints the estimate from this plan and the CPU from the last line
+let plan = (2*1.1e-9 + 4*8.8e-9 + 4*9.8e-9)/3e-12
+echo "run cost plan: $&plan time points"
 save v(ref_in) v(ref_pd) v(fb_pd) v(dl_out) v(clk_out) v(restart) v(xdut.run) v(vdd)
 + v(xdut.xrestart.start_b) v(xdut.xrestart.dl_ck)
 
@@ -103,7 +107,8 @@ foreach ghz 6.4 4.0
   * place ref_pd: fb_pd's edge and the ref_src to ref_pd delay, from a short first run
   alterparam ref_td = 700p
   reset
-  tran 1p 1.1n 0 1p uic
+  tran 1p 1.1n 0 $ceiling uic
+  rusage tranpoints
   let half = v(vdd)[length(time)-1]/2
   let fb_edge = -1
   let pd_edge = -1
@@ -136,7 +141,8 @@ foreach ghz 6.4 4.0
       let td_new = $fb_edge + $place*1e-12 - $ref_path
       alterparam ref_td = $&td_new
       reset
-      tran 1p $&stop_time 0 1p uic
+      tran 1p $&stop_time 0 $ceiling uic
+      rusage tranpoints
       if time[length(time)-1] < stop_time - 1e-12
         echo "restart: run ended early"
         quit 1
@@ -291,6 +297,7 @@ echo "run_setup_ps = $&setup_ps"
 echo "run_hold_ps = $&hold_ps"
 echo "pulse_after_clock_ps = $&early_ps"
 echo "pulse_before_clock_ps = $&late_ps"
+shell python3 $ROOT/benches/run_cost.py cpu
 .endc
 
 .end

@@ -45,14 +45,20 @@ cdnf dn_fast 0 {0.5f*cap_scale}
 cups up_slow 0 {0.5f*cap_scale}
 cdns dn_slow 0 {0.5f*cap_scale}
 
+* A 3 ps ceiling: at 5 ps a Newton attempt returned NaN at tt (10.4 ns), 4 ps ran at tt and ff.
 .options klu
-.tran 1.25n 91n 0 2p uic
+.tran 1.25n 91n 0 3p uic
 
 * measures
 * up and dn are read in the middle of each reference cycle, as the logic would at the next
 * rising edge. The first two edges are skipped because the previous-sample flops start empty.
 .control
+* run cost: the post script prints the estimate from this plan and the CPU from the last line
+echo "run cost plan: 30334 time points"
 run
+rusage tranpoints
+let end_time = time[length(time) - 1]
+set reached = "$&end_time"
 linearize v(vdd) v(up_fast) v(dn_fast) v(up_slow) v(dn_slow)
 let threshold = mean(v(vdd)) / 2
 let last = length(time) - 1
@@ -77,7 +83,7 @@ while cycle < 36
   end
   let cycle = cycle + 1
 end
-if cycle = 36
+if cycle = 36 and $reached > 90.99e-9
   let up_fast = counts[0]
   let dn_fast = counts[1]
   let up_slow = counts[2]
@@ -89,7 +95,8 @@ if cycle = 36
   echo "dn_slow = $&dn_slow"
   echo "direction_errors = $&direction_errors"
 else
-  echo "rfd bench: the run ended at cycle $&cycle, no figures"
+  echo "rfd bench: the run ended at cycle $&cycle, $reached s, no figures"
 end
+shell python3 $ROOT/benches/run_cost.py cpu
 .endc
 .end

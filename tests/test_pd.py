@@ -70,3 +70,22 @@ def test_placement_refuses_a_shifted_or_short_sweep():
         pd.check_placement([(skew + 2e-12, 0) for skew in targets], targets)
     with pytest.raises(MeasurementError):
         pd.check_placement([(skew, 0) for skew in targets[:2]], targets)
+
+
+def test_path_offset_follows_the_skews_set():
+    period = pd.model.FEEDBACK_PERIOD
+    set_skews = list(np.arange(26) * 6e-12)
+    offset = 140e-12
+    seen = [(np.mod(skew + offset + period / 2, period) - period / 2, 0) for skew in set_skews]
+    assert pd.path_offset(seen, set_skews) == pytest.approx(offset)
+    assert pd.path_offset(seen[::-1], set_skews[::-1]) == pytest.approx(offset)
+
+
+def test_path_offset_refuses_a_scattered_or_short_run():
+    set_skews = [0.0, 6e-12, 12e-12]
+    with pytest.raises(MeasurementError):
+        pd.path_offset([(10e-12, 0), (16e-12, 0), (25e-12, 0)], set_skews)
+    with pytest.raises(MeasurementError):
+        pd.path_offset([(10e-12, 0), (16e-12, 0)], set_skews)
+    with pytest.raises(MeasurementError):
+        pd.path_offset([], [])
