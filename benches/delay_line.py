@@ -6,12 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+import run_cost  # noqa: E402
 
 ELEMENTS = 40
 ROOT = Path(__file__).resolve().parent.parent
+# A 1 ps ceiling, since the line's elements are 7 to 16 ps: at 2 and 3 ps the span read 4.3 and
+# 11.5 ps longer at ff and -40 C
+CEILING = 1e-12
 
 
 def line_ports():
@@ -72,9 +76,10 @@ cstrobe strobe 0 {{0.5f*cap_scale}}
 * stages and the dynamic flop nodes fails to converge.
 .options klu rshunt=1e10
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {np.ceil(round(stop * 1e12, 6)) * 1e-12:.4e} 0 1p
+tran 0.5p {stop_time(stop):.4e} 0 {CEILING * 1e12:g}p
 linearize
 wrdata {name}.txt {probes}
 echo run_done
@@ -84,9 +89,14 @@ quit
 """
 
 
-def simulate(name, text):
+def stop_time(stop):
+    """Stop rounded up to whole step ceilings, since ngspice can fail on a last partial step."""
+    return np.ceil(round(stop / CEILING, 6)) * CEILING
+
+
+def simulate(name, text, ledger):
     Path(f"{name}.txt").unlink(missing_ok=True)
-    ngspice.run(".", name, text)
+    ledger.record(ngspice.run(".", name, text), name)
     wave = read_wrdata(f"{name}.txt")
     return {key[2:-1] if key.startswith("v(") else key: value for key, value in wave.items()}
 
@@ -129,18 +139,28 @@ def element_delays(wave, vdd, start):
     return np.mean(per_edge, axis=0), np.mean(totals)
 
 
-def span_bench(vdd):
+def span_bench(vdd, ledger):
     probes = "v(dco_dl) v(dl_out) v(dl_ref) v(strobe) v(req)"
     inner = " ".join(f"v(xdl.f{i}) v(xdl.r{i})" for i in range(1, ELEMENTS)) + " v(xdl.r0)"
-    spans, elements, skews = [], [], []
+
+    # code 0 and code 39 at each frequency, planned before the first run
+    runs = []
     for ghz in (6.4, 4.0):
         period = 1e-9 / ghz
         start = 4 * period
         req = f"pwl(0 0 {start + 0.3 * period:.4e} 0 {start + 0.3 * period + 15e-12:.4e} {{vdd}})"
-        zero = simulate(f"code0_{ghz}", deck(f"code0_{ghz}", ghz * 1e9, code_sources(0), start + 3 * period,
-                                             req, probes))
-        full = simulate(f"code39_{ghz}", deck(f"code39_{ghz}", ghz * 1e9, code_sources(ELEMENTS - 1),
-                                              start + 2 * period + 1.6e-9, "0", probes + " " + inner))
+        zero = deck(f"code0_{ghz}", ghz * 1e9, code_sources(0), start + 3 * period, req, probes)
+        full = deck(f"code39_{ghz}", ghz * 1e9, code_sources(ELEMENTS - 1), start + 2 * period + 1.6e-9, "0",
+                    probes + " " + inner)
+        runs.append((ghz, start, zero, full))
+        for stop in (start + 3 * period, start + 2 * period + 1.6e-9):
+            ledger.plan(run_cost.deck_devices(zero, libraries()), stop_time(stop) / CEILING)
+    ledger.announce("delay_line")
+
+    spans, elements, skews = [], [], []
+    for ghz, start, zero, full in runs:
+        zero = simulate(f"code0_{ghz}", zero, ledger)
+        full = simulate(f"code39_{ghz}", full, ledger)
         delay0, skew = line_delay(zero, vdd, start)
         each, delay39 = element_delays(full, vdd, start)
         spans.append(delay39 - delay0)
@@ -162,10 +182,17 @@ def span_bench(vdd):
     print(f"dl_ref_skew_ps = {max(skews, key=abs) * 1e12:.2f}")
 
 
+def libraries():
+    return [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/delay_line.sp").read_text()]
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    span_bench(vdd)
+    ledger = run_cost.Ledger()
+    span_bench(vdd, ledger)
+    for name, value in ledger.figures().items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -4,20 +4,25 @@ import json
 import os
 import subprocess
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.pulses import attribute, pulse_faults, summary  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 from delay_line import line_ports, supply_and_clock  # noqa: E402
+import run_cost  # noqa: E402
 
 ELEMENTS = 40
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = (6.4e9, 4.0e9)
+# Ceilings of the line runs, and 1 ps for the strobe flop alone, whose edges the line run must
+# repeat within 1.5 ps. The line's 7 to 16 ps elements read longer at a coarser step (see the delay
+# line bench), and at ff 2 ps can give a NaN at the loads' bare nodes.
+CEILING = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+STROBE_STEP = 1e-12
 
 # Logic output timing: DFFHQNx1 (LVT) of the ASAP7 Liberty at 10 ps clock slew and 1.44 fF,
 # clock-to-q as the mean of rise and fall, and its 10-90 % output transition.
@@ -110,7 +115,7 @@ def control(name, stop, step, probes):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.4e} 0 {step:.1e}
+tran 0.5p {np.ceil(round(stop / step, 6)) * step:.4e} 0 {step:.1e}
 wrdata {name}.txt {probes}
 echo run_done
 quit
@@ -152,7 +157,7 @@ xl1 o1 vdd 0 dl_load
 cstrobe strobe 0 {{0.5f*cap_scale}}
 cf1 f1 0 {{0.5f*cap_scale}}
 cf2 rf 0 {{0.5f*cap_scale}}
-""" + control(f"{name}_strobe", stop, 1e-12, "v(dco_dl) v(strobe)")
+""" + control(f"{name}_strobe", stop, STROBE_STEP, "v(dco_dl) v(strobe)")
 
 
 def read(name):
@@ -223,19 +228,42 @@ cstrobe strobe 0 {{0.5f*cap_scale}}
 """ + control(name, stop, step, "v(dco_dl) v(dl_out) v(strobe)")
 
 
-def run_plan(name, frequency, corner, vdd, start, taps, step):
-    """One transient: start at a tap, then one code change every four periods."""
+def schedule(frequency, corner, start, taps):
+    """req edges and the stop times of the strobe run and the line run (s)."""
     period = 1 / frequency
     settle = CODE0_DELAY + start * ELEMENT[corner] * 1.3 + 3 * period
     first_cycle = int(np.ceil(settle / period))
     rises, falls = req_times(frequency, first_cycle, len(taps))
     stop = falls[-1] + HOLD_BREAK * period + CODE0_DELAY + max(taps) * ELEMENT[corner] * 1.3 + 3 * period
+    return rises, falls, falls[-1] + 2 * period, stop
+
+
+def plan_cost(plans, corner, step, ledger):
+    """Devices and points of every run, before the first one starts."""
+    libraries = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/delay_line.sp").read_text()]
+    for frequency, plan in plans:
+        m = wrap_size(corner, frequency)
+        for start, taps in plan:
+            taps = resolve(taps, m)
+            rises, falls, strobe_stop, stop = schedule(frequency, corner, start, taps)
+            strobe = strobe_deck("plan", frequency, rises, falls, strobe_stop)
+            line = line_deck("plan", frequency, corner, start, taps, rises, falls, rises, falls, stop, step)
+            ledger.plan(run_cost.deck_devices(strobe, libraries), strobe_stop / STROBE_STEP)
+            ledger.plan(run_cost.deck_devices(line, libraries), stop / step)
+    ledger.announce("delay_steps")
+
+
+def run_plan(name, frequency, corner, vdd, start, taps, step, ledger):
+    """One transient: start at a tap, then one code change every four periods."""
+    period = 1 / frequency
+    rises, falls, strobe_stop, stop = schedule(frequency, corner, start, taps)
 
     # strobe edges from the flop alone, then checked in the line run
-    ngspice.run(".", f"{name}_strobe", strobe_deck(name, frequency, rises, falls, falls[-1] + 2 * period))
+    ledger.record(ngspice.run(".", f"{name}_strobe", strobe_deck(name, frequency, rises, falls, strobe_stop)),
+                  f"{name}_strobe")
     makes, breaks = strobe_edges(read(f"{name}_strobe"), vdd, len(taps), rises[0])
-    ngspice.run(".", name, line_deck(name, frequency, corner, start, taps, rises, falls, makes, breaks,
-                                     stop, step))
+    ledger.record(ngspice.run(".", name, line_deck(name, frequency, corner, start, taps, rises, falls, makes, breaks,
+                                                   stop, step)), name)
     wave = read(name)
     made, broke = strobe_edges(wave, vdd, len(taps), rises[0])
     drift = max(np.abs(made - makes).max(), np.abs(broke - breaks).max())
@@ -273,14 +301,15 @@ def corner_name():
     return corner
 
 
-def run_all(plans, vdd, corner, step):
+def run_all(plans, vdd, corner, step, ledger):
+    plan_cost(plans, corner, step, ledger)
     results = []
     for frequency, plan in plans:
         m = wrap_size(corner, frequency)
         for index, (start, taps) in enumerate(plan):
             taps = resolve(taps, m)
             name = f"{frequency / 1e9:.1f}".replace(".", "g") + f"_{index}"
-            figures, paired, landing = run_plan(name, frequency, corner, vdd, start, taps, step)
+            figures, paired, landing = run_plan(name, frequency, corner, vdd, start, taps, step, ledger)
             results.append({"frequency": frequency, "m": m, "start": start, "taps": taps, "name": name,
                             "landing_ps": landing, **figures,
                             "faults": [{"time_ps": f.time * 1e12, "kind": f.kind, "level": f.level,
@@ -323,13 +352,12 @@ def main():
     corner = corner_name()
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    # A 1 ps step at ff: the bare nodes of the loads can give a NaN at 2 ps there.
-    step = 1e-12 if corner == "ff" else 2e-12
-    began = clock.process_time()
+    step = CEILING[corner]
+    ledger = run_cost.Ledger()
     source = source_state()
     if mode == "ci":
         plans = [(frequency, CI_PLANS[frequency]) for frequency in FREQUENCIES]
-        results = run_all(plans, vdd, corner, step)
+        results = run_all(plans, vdd, corner, step, ledger)
     elif mode == "sweep":
         frequencies = [float(value) * 1e9 for value in os.environ.get("DELAY_SWEEP_GHZ", "6.4 4.0").split()]
         parts = os.environ.get("DELAY_SWEEP_PARTS")
@@ -343,7 +371,7 @@ def main():
             elif parts:
                 plan = [plan[int(index)] for index in parts.split()]
             plans.append((frequency, plan))
-        results = run_all(plans, vdd, corner, step)
+        results = run_all(plans, vdd, corner, step, ledger)
     else:
         sys.exit("usage: delay_steps.py ci|sweep")
     Path("steps_results.json").write_text(json.dumps({"corner": corner, "step": step, **source,
@@ -355,7 +383,8 @@ def main():
             print(f"# {r['name']}: {fault['kind']} at {fault['level']:.2f} vdd, {fault['value_ps']:.1f} ps, "
                   f"t = {fault['time_ps']:.1f} ps, after {fault['change']}")
     report(results)
-    print(f"cpu_minutes = {(clock.process_time() - began) / 60 + ngspice.cpu_minutes():.2f}")
+    for name, value in ledger.figures().items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -11,19 +11,32 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
-from dco_sweep import sweep  # noqa: E402
+import dco_sweep  # noqa: E402
+import run_cost  # noqa: E402
 
 F_REF = 400e6
-RESET_NS = 3.0
-SETTLE_NS = 6.0
+CLOCK_START = 0.1e-9
+# reset for nine DCO periods, enough for the divide-by-two and four count stages to clear
+RESET_PERIODS = 9
 PERIODS = 4
+# 1/50 of the 6.4 GHz period
+CEILING = 3e-12
+# the specification's lowest top frequency of the DCO, for the estimate made before the DCO is run
+PLAN_FMAX = 6.6e9
 
 # Clock rungs above N x 400 MHz, as fractions of the DCO's highest frequency (coarse 0, fine 0).
 # N = 10 and 16 set both select lines low and both high, so the two cover every path.
-RUNGS = (0.9, 1.0, 1.15, 1.3, 1.5)
+RUNGS = (0.9, 1.0, 1.5)
 LADDER_N = (10, 16)
+DIVIDES = (10, 12, 14, 16)
 RUNG_PERIODS = 3
 RUNG_SETTLE = 300e-12
+
+# Nodes of the detector's clock inverters and of its two input flops, whose elements make the load
+# that fb_i and fb_q see. The rest of the detector loads nothing in this bench and is left out.
+RFD_INPUT_NODES = {"ref_clk", "fb_i", "fb_q", "vdd", "vss", "ck", "ckb", "i1b", "i1", "q1b", "q1"}
+RFD_INPUT_NODES |= {f"{flop}{node}" for flop in "34" for node in ("m", "mb", "k1", "k2", "k3", "k4")}
+RFD_INPUT_TRANSISTORS = 36
 
 DECK = """divider bench, N = {n}
 .include {header}
@@ -44,7 +57,7 @@ vclk clk_src 0 pwl({clock})
 rclk clk_src clk_in 50
 vref ref_src 0 pulse(0 {{vdd}} 0.3n 20p 20p {{tref/2-20p}} {{tref}})
 rref ref_src ref_clk 50
-vrst rst_src 0 pwl(0 {{vdd}} {reset}n {{vdd}} {reset_end}n 0)
+vrst rst_src 0 pwl(0 {{vdd}} {reset:.6e} {{vdd}} {reset_end:.6e} 0)
 rrst rst_src rst 50
 vsel1 nsel1 0 {sel1}
 vsel0 nsel0 0 {sel0}
@@ -60,12 +73,14 @@ cbuf dco_fb 0 {{cwire*cap_scale}}
 * DUT
 xdut dco_fb nsel1 nsel0 rst fb_i fb_q vdd 0 fb_divider
 
-* load
-xload ref_clk fb_i fb_q up dn vdd 0 rfd
+* load: the detector's clock inverters and input flops
+{rfd_input}
+xload ref_clk fb_i fb_q vdd 0 rfd_input
 
 .options klu
-.tran 1p {stop}n 0 2p uic
+.tran 1p {stop}n 0 {ceiling}p uic
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
@@ -75,6 +90,29 @@ quit
 .endc
 .end
 """
+
+
+def rfd_input(netlist):
+    """Subcircuit rfd_input: every transistor and capacitor of the detector whose nodes all lie
+    in RFD_INPUT_NODES."""
+    lines, inside, ports = [], False, None
+    for line in Path(netlist).read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "rfd":
+            inside, ports = True, words[2:]
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0] in "NnCc":
+            nodes = words[1:5] if words[0][0] in "Nn" else words[1:3]
+            if set(nodes) <= RFD_INPUT_NODES:
+                lines.append(line)
+    transistors = sum(1 for line in lines if line[0] in "Nn")
+    if ports != ["ref_clk", "fb_i", "fb_q", "up", "dn", "vdd", "vss"] or transistors != RFD_INPUT_TRANSISTORS:
+        raise RuntimeError(f"the detector's input stage has {transistors} transistors and ports {ports}, "
+                           f"expected {RFD_INPUT_TRANSISTORS} and ref_clk fb_i fb_q up dn vdd vss")
+    return "\n".join([".subckt rfd_input ref_clk fb_i fb_q vdd vss"] + lines + [".ends"])
 
 
 def clock_points(segments, vdd):
@@ -93,32 +131,64 @@ def clock_points(segments, vdd):
     return "\n+ ".join(points), bounds, time
 
 
-def simulate(n, folder, dco_fmax, vdd):
-    tdco = 1.0 / (n * F_REF)
-    nsel = n // 2 - 5
-    base_stop = SETTLE_NS + (PERIODS + 1) * n * tdco * 1e9
+def timing(n):
+    """DCO period, end of reset, start and end of the measured periods (s).
 
-    # N x 400 MHz through the settling and measured periods, then the faster rungs
-    segments = [(tdco, int(np.ceil((base_stop * 1e-9 - 0.1e-9) / tdco)) + 1)]
+    The count starts as the reset ends, so the first divided period after the reset is held to N
+    like every other.
+    """
+    tdco = 1.0 / (n * F_REF)
+    reset_end = CLOCK_START + (RESET_PERIODS + 0.25) * tdco
+    return tdco, reset_end, reset_end, reset_end + (PERIODS + 1) * n * tdco
+
+
+def divider_deck(n, folder, dco_fmax, vdd):
+    """Deck, stop (ns), rungs and their bounds: N x 400 MHz through the settling and measured
+    periods, then the faster rungs."""
+    tdco, reset_end, _, base_stop = timing(n)
+    nsel = n // 2 - 5
+    segments = [(tdco, int(np.ceil((base_stop - CLOCK_START) / tdco)) + 1)]
     rungs = [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF and n in LADDER_N]
     segments += [(1 / frequency, RUNG_PERIODS * n) for frequency in rungs]
     clock, bounds, end = clock_points(segments, vdd)
-    # whole 2 ps steps to the stop, or ngspice can fail on its last step
-    stop = 2 * np.ceil((end * 1e9 + 0.2) * 500) / 1000
+    # whole steps to the stop, or ngspice can fail on its last step
+    steps = np.ceil(round((end + 0.2e-9) / CEILING, 6))
+    stop = steps * CEILING * 1e9
+    text = DECK.format(
+        n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        root=ROOT, clock=clock, reset=reset_end, reset_end=reset_end + 20e-12,
+        rfd_input=rfd_input(os.environ["SIGNOFF_NETLIST"]),
+        sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
+        stop=f"{stop:.3f}", ceiling=f"{CEILING * 1e12:g}", wave=folder / f"divider_n{n}.txt")
+    return text, stop, rungs, bounds
 
+
+def simulate(n, folder, dco_fmax, vdd, ledger):
+    tdco, _, settle, base_stop = timing(n)
+    text, stop, rungs, bounds = divider_deck(n, folder, dco_fmax, vdd)
     wave = folder / f"divider_n{n}.txt"
     if wave.exists():
         wave.unlink()
-    ngspice.run(folder, f"divider_n{n}", DECK.format(
-        n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, clock=clock, reset=RESET_NS, reset_end=RESET_NS + 0.02,
-        sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
-        stop=f"{stop:.3f}", wave=wave))
+    ledger.record(ngspice.run(folder, f"divider_n{n}", text), f"divider_n{n}")
     data = read_wrdata(wave)
     if data["time"][-1] < 0.999 * stop * 1e-9:
         raise RuntimeError(f"N = {n}: run stopped at {data['time'][-1]:.3e} s")
     ladder = list(zip(rungs, bounds[1:]))
-    return n, tdco, base_stop * 1e-9, ladder, data
+    return n, tdco, settle, base_stop, ladder, data
+
+
+def plan(folder, vdd, ledger):
+    """Devices and points of every run, before the first one starts. The DCO runs are taken at
+    their longest, and the ladders at the specification's lowest top frequency."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    libraries = [Path(netlist).read_text(), (ROOT / "spice/fb_divider.sp").read_text()]
+    dco = run_cost.deck_devices(dco_sweep._deck(0, 0, header, netlist, "5", 2, 1, False), libraries)
+    ledger.plan(dco, 5e-9 / 1e-12)
+    ledger.plan(dco, (0.5e-9 + 1.2 * 11 / PLAN_FMAX) / 1e-12)
+    for n in DIVIDES:
+        text, stop, _, _ = divider_deck(n, folder, PLAN_FMAX, vdd)
+        ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / CEILING)
+    ledger.announce("divider")
 
 
 def counted(n, data, ladder, vdd):
@@ -137,9 +207,8 @@ def counted(n, data, ladder, vdd):
     return verdicts
 
 
-def measure(n, tdco, base_stop, data, vdd):
+def measure(n, tdco, start, base_stop, data, vdd):
     time = data["time"]
-    start = SETTLE_NS * 1e-9
     dco = crossings(time, data["v(dco_fb)"], vdd / 2, "rise")
     rise_i = crossings(time, data["v(fb_i)"], vdd / 2, "rise")
     rise_q = crossings(time, data["v(fb_q)"], vdd / 2, "rise")
@@ -183,17 +252,22 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    ledger = run_cost.Ledger()
+    plan(folder, vdd, ledger)
+
     # the DCO's highest frequency here, every capacitor out
-    dco_fmax = sweep([(0, 0)], folder / "dco", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     periods=6)[0]
+    dco_fmax = dco_sweep.sweep([(0, 0)], folder / "dco", os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], periods=6)[0]
+    for name in ("probe_c0_f0", "dco_c0_f0"):
+        ledger.record((folder / "dco" / f"{name}.log").read_text(), name)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda n: simulate(n, folder, dco_fmax, vdd), (10, 12, 14, 16)))
-    results = [measure(n, tdco, base_stop, data, vdd) for n, tdco, base_stop, _, data in runs]
+        runs = list(pool.map(lambda n: simulate(n, folder, dco_fmax, vdd, ledger), DIVIDES))
+    results = [measure(n, tdco, settle, base_stop, data, vdd) for n, tdco, settle, base_stop, _, data in runs]
 
     # highest rung below which every rung counts, at every N
     highest = []
-    for (n, tdco, _, ladder, data), result in zip(runs, results):
+    for (n, tdco, _, _, ladder, data), result in zip(runs, results):
         if n not in LADDER_N:
             continue
         if result["period_errors"]:
@@ -222,6 +296,8 @@ def main():
     print(f"dco_fmax_ghz = {dco_fmax / 1e9:.3f}")
     print(f"fmax_counted_ghz = {min(highest) / 1e9:.3f}")
     print(f"count_margin = {min(highest) / dco_fmax:.3f}")
+    for name, value in ledger.figures().items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

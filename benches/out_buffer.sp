@@ -27,7 +27,10 @@ cload clk_out 0 {20f*cap_scale}
 .tran 1p 2n
 
 .control
+* run cost: the post script prints the estimate from this plan and the CPU from the last line
+echo "run cost plan: 2000 time points"
 run
+rusage tranpoints
 let supply = v(vdd)[0]
 let half = supply/2
 let low = 0.1*supply
@@ -68,6 +71,7 @@ let fall_slew_ps = fall_sum/4/1e-12
 echo "delay_ps = $&delay_ps"
 echo "slew_ps = $&slew_ps"
 echo "fall_slew_ps = $&fall_slew_ps"
+shell python3 $ROOT/benches/run_cost.py cpu
 .endc
 
 .end

@@ -49,7 +49,10 @@ xclk ref_clk vdd 0 clock_input
 .tran 1p 6n
 
 .control
+* run cost: the post script prints the estimate from this plan and the CPU from the last line
+echo "run cost plan: 6000 time points"
 run
+rusage tranpoints
 let supply = v(vdd)[0]
 let half = supply/2
 let low = 0.1*supply
@@ -112,6 +115,7 @@ echo "pd_rise_ps = $&pd_rise_ps"
 echo "pd_fall_ps = $&pd_fall_ps"
 echo "clk_rise_ps = $&clk_rise_ps"
 echo "clk_fall_ps = $&clk_fall_ps"
+shell python3 $ROOT/benches/run_cost.py cpu
 .endc
 
 .end

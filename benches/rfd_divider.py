@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
 from corvale.rotation import Edges, quadrant_track, tally  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+import run_cost  # noqa: E402
 
 T_REF = 2.5e-9
 DIVIDES = (10, 12, 14, 16)
@@ -24,7 +25,8 @@ REF_EDGE = 20e-12
 # ref_in to ref_clk at tt, only used to aim the samples
 REF_DELAY = 12e-12
 # Reference edge 0 fills the detector. Edges 1 to 6 are the samples, so five outputs are read.
-# The 1 % cases cross their chosen edge between reference edges 3 and 4.
+# The 1 % cases cross their chosen edge between reference edges 3 and 4. Edge 0 may come before the
+# divider has run a whole period, since no output it leads to is read.
 SAMPLES = 6
 # A 1 % case drifts 25 ps a cycle and sees a quarter turn every 25 cycles (62.5 ns), so a
 # short probe finds the first fb_i edge and the reference is placed around one chosen edge.
@@ -89,6 +91,7 @@ cpd3 pd_rest 0 {{cwire*cap_scale}}
 
 .options klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fb_i) v(fb_q) v(ref_clk) v(up) v(dn)
@@ -119,13 +122,13 @@ def timing(n, error):
 
 
 def step_ceiling():
-    """5 ps, or 2 ps at ff and in the cold.
+    """5 ps, or 3 ps at ff and in the cold (s).
 
     At ff and -40 C the 5 ps ceiling let a Newton attempt return NaN at the first DCO edges
-    (probe of N = 10 at +1 %), while 2 ps ran.
+    (probe of N = 10 at +1 %).
     """
     fast_or_cold = os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
-    return "2p" if fast_or_cold else "5p"
+    return 3e-12 if fast_or_cold else 5e-12
 
 
 def deck(case, folder, ref_start, stop, tag):
@@ -138,14 +141,15 @@ def deck(case, folder, ref_start, stop, tag):
         ref_start=ref_start, ref_high=T_REF / 2 - 20e-12, t_ref=T_REF,
         reset_end=reset_end, reset_fall=reset_end + 15e-12,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
-        stop=stop, step=step_ceiling(), wave=folder / f"{tag}.txt")
+        stop=stop, step=f"{step_ceiling() * 1e12:g}p", wave=folder / f"{tag}.txt")
 
 
-def simulate(folder, case, ref_start, stop, tag):
+def simulate(folder, case, ref_start, stop, tag, ledger):
     wave = folder / f"{tag}.txt"
     if wave.exists():
         wave.unlink()
-    ngspice.run(folder, tag, deck(case, folder, ref_start, stop, tag))
+    stop = whole_steps(stop)
+    ledger.record(ngspice.run(folder, tag, deck(case, folder, ref_start, stop, tag)), tag)
     data = read_wrdata(wave)
     if data["time"][-1] < stop - 1e-12:
         raise RuntimeError(f"{tag}: run stopped at {data['time'][-1]:.4e} s")
@@ -158,12 +162,12 @@ def place(case, first_rise, target, index, offset):
     period, _, ready = timing(n, error)
     t_fb = n * period
     edge = first_rise + boundary_periods(n)[target] * period
-    occurrence = np.ceil((ready + index * T_REF - edge - offset) / t_fb)
+    occurrence = np.ceil((ready + (index - 1) * T_REF - edge - offset) / t_fb)
     sample = edge + occurrence * t_fb + offset
     return sample - index * T_REF - REF_EDGE / 2 - REF_DELAY
 
 
-def measure(case, data, vdd):
+def measure(case, data, vdd, ref_start):
     n, error = case
     time = data["time"]
     half = vdd / 2
@@ -177,7 +181,7 @@ def measure(case, data, vdd):
         raise RuntimeError(f"N = {n}, {error:+.0%}: fb_i never rises after the reset")
     edges = Edges(*(times[times >= started[0]] for times in lists))
     ref = crossings(time, data["v(ref_clk)"], half, "rise")
-    ref = ref[ref > reset_end]
+    ref = ref[ref > ref_start]
     if len(ref) < SAMPLES + 1:
         raise RuntimeError(f"N = {n}, {error:+.0%}: {len(ref)} reference edges, need {SAMPLES + 1}")
     samples = ref[1:SAMPLES + 1]
@@ -198,13 +202,37 @@ def measure(case, data, vdd):
     return result
 
 
-def run_case(folder, case, vdd):
+def whole_steps(stop):
+    """Stop rounded up to whole step ceilings, since ngspice can fail on a last partial step (s)."""
+    return float(np.ceil(round(stop / step_ceiling(), 6)) * step_ceiling())
+
+
+def probe_stop(case):
+    period, reset_end, _ = timing(*case)
+    return reset_end + 6 * period
+
+
+def plan(folder, cases, ledger):
+    """Devices and points of every run, before the first one starts. A main run is taken at its
+    longest, a whole divided period of waiting after the divider is ready."""
+    libraries = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/fb_divider.sp").read_text()]
+    for case in cases:
+        n, error = case
+        period, _, ready = timing(n, error)
+        longest = ready + n * period + SAMPLES * T_REF
+        devices = run_cost.deck_devices(deck(case, folder, 1e-6, longest, "plan"), libraries)
+        ledger.plan(devices, probe_stop(case) / step_ceiling())
+        ledger.plan(devices, longest / step_ceiling())
+    ledger.announce("rfd_divider")
+
+
+def run_case(folder, case, vdd, ledger):
     n, error = case
     period, reset_end, _ = timing(n, error)
     tag = f"n{n}_{'fast' if error > 0 else 'slow'}{abs(error) * 100:.0f}"
 
     # short run up to the first fb_i edge, with the reference held off
-    probe = simulate(folder, case, 1e-6, reset_end + 6 * period, f"{tag}_probe")
+    probe = simulate(folder, case, 1e-6, probe_stop(case), f"{tag}_probe", ledger)
     rises = crossings(probe["time"], probe["v(fb_i)"], vdd / 2, "rise")
     rises = rises[rises > reset_end]
     if not len(rises):
@@ -220,8 +248,8 @@ def run_case(folder, case, vdd):
         target = 3 if error > 0 else 0
         ref_start = place(case, rises[0], target, CROSSING - 1, -sign * NARROW_MARGIN)
     stop = ref_start + REF_EDGE / 2 + REF_DELAY + (SAMPLES + 0.6) * T_REF
-    data = simulate(folder, case, ref_start, stop, tag)
-    result = measure(case, data, vdd)
+    data = simulate(folder, case, ref_start, stop, tag, ledger)
+    result = measure(case, data, vdd, ref_start)
     result.update(n=n, error=error, target=target, tag=tag)
     return result
 
@@ -231,8 +259,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     cases = [(n, error) for n in DIVIDES for error in ERRORS]
+    ledger = run_cost.Ledger()
+    plan(folder, cases, ledger)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_case(folder, case, vdd), cases))
+        results = list(pool.map(lambda case: run_case(folder, case, vdd, ledger), cases))
 
     for r in results:
         crossed = f", placed at {BOUNDARY_NAMES[r['target']]}"
@@ -249,6 +279,8 @@ def main():
     print(f"miscount_1pct = {sum(r['missing'] + r['extra'] for r in small)}")
     print(f"miscount_24pct = {sum(r['missing'] + r['extra'] for r in large)}")
     print(f"errors = {sum(r['wrong'] + r['missing'] + r['extra'] for r in results)}")
+    for name, value in ledger.figures().items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
