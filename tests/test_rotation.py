@@ -165,7 +165,7 @@ def synthetic_run(n, error, high=0.5, ref_first=4.3e-9, cycles=8, vdd=0.7, swap=
 
 @pytest.mark.parametrize("error", [0.24, -0.24])
 def test_measure_counts_an_ideal_detector_at_half_duty(error):
-    result = rfd_divider.measure((16, error), synthetic_run(16, error), 0.7)
+    result = rfd_divider.measure((16, error), synthetic_run(16, error), 0.7, 4.2e-9)
 
     assert result["wrong"] == 0 and result["missing"] == 0 and result["extra"] == 0
     assert result["expected"] * np.sign(error) >= 3
@@ -175,18 +175,19 @@ def test_measure_finds_the_skipped_quadrant_at_six_tenths_duty():
     # fb_i high for 0.6 of a turn leaves a 0.15-turn low-low quadrant, which a 0.24-turn step
     # jumps when reference edge 3 sits at 0.80 of a turn
     ref_first = 2e-9 + 4.80 * T_REF / 1.24 - 3 * T_REF
-    result = rfd_divider.measure((10, 0.24), synthetic_run(10, 0.24, high=0.6, ref_first=ref_first), 0.7)
+    result = rfd_divider.measure((10, 0.24), synthetic_run(10, 0.24, high=0.6, ref_first=ref_first), 0.7,
+                                 ref_first - 0.1e-9)
 
     assert result["missing"] >= 2 and result["wrong"] == 0
 
 
 def test_measure_rejects_swapped_inputs():
     with pytest.raises(MeasurementError, match="quadrature order"):
-        rfd_divider.measure((16, 0.24), synthetic_run(16, 0.24, swap=True), 0.7)
+        rfd_divider.measure((16, 0.24), synthetic_run(16, 0.24, swap=True), 0.7, 4.2e-9)
 
 
 def test_measure_needs_enough_reference_edges():
     data = synthetic_run(16, 0.24, cycles=3)
 
     with pytest.raises(RuntimeError, match="reference edges"):
-        rfd_divider.measure((16, 0.24), data, 0.7)
+        rfd_divider.measure((16, 0.24), data, 0.7, 4.2e-9)
