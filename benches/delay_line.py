@@ -33,16 +33,25 @@ def code_sources(code):
     return "\n".join(lines)
 
 
-def supply_and_clock(frequency):
-    """Supply and the dco_dl clock, shared with the delay-step bench."""
+def supply_and_clock(frequency, rounded=False):
+    """Supply and the dco_dl clock, shared with the delay-step bench.
+
+    rounded puts a 5 ps RC on the source's corners, which gave the device model a NaN at the
+    driver at ff and -40 C with a step ceiling over 1 ps.
+    """
     period = 1.0 / frequency
+    pulse = f"pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"
+    if rounded:
+        source = f"vclk clk_raw 0 {pulse}\nrround clk_raw clk_rc 5k\ncround clk_rc 0 1f\neround clk_src 0 clk_rc 0 1"
+    else:
+        source = f"vclk clk_src 0 {pulse}"
     return f"""* supply
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
 * clock: 20 ps edges, 50 ohm, then an inverter like the DCO isolation buffer
-vclk clk_src 0 pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+{source}
 rclk clk_src clk_in 50
 Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
 Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32

@@ -18,10 +18,10 @@ import run_cost  # noqa: E402
 ELEMENTS = 40
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = (6.4e9, 4.0e9)
-# Ceilings of the line runs, and 1 ps for the strobe flop alone, whose edges the line run must
-# repeat within 1.5 ps. The line's 7 to 16 ps elements read longer at a coarser step (see the delay
-# line bench), and at ff 2 ps can give a NaN at the loads' bare nodes.
-CEILING = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+# 2 ps for the line runs and 1 ps for the strobe flop alone, whose edges the line run must repeat
+# within 1.5 ps. The clock source is rounded, without which ff needed 1 ps. At 3 ps the line's 7 to
+# 16 ps elements read long (see the delay-line bench), and ff gave a NaN 4.1 ns into a 4.0 GHz run.
+CEILING = 2e-12
 STROBE_STEP = 1e-12
 
 # Logic output timing: DFFHQNx1 (LVT) of the ASAP7 Liberty at 10 ps clock slew and 1.44 fF,
@@ -103,7 +103,7 @@ def header(title, frequency):
 
 .param cwire=0.15f
 
-{supply_and_clock(frequency)}"""
+{supply_and_clock(frequency, rounded=True)}"""
 
 
 def control(name, stop, step, probes):
@@ -352,7 +352,7 @@ def main():
     corner = corner_name()
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    step = CEILING[corner]
+    step = CEILING
     ledger = run_cost.Ledger()
     source = source_state()
     if mode == "ci":

@@ -23,13 +23,16 @@ import run_cost  # noqa: E402
 COARSE_SKEWS = tuple(np.arange(26) * 6e-12)
 # Beyond this skew the detector must decide one way or the other
 REACH = 30e-12
-# Second run: steps across both window edges, placed at the detector
-EDGE_STEPS = tuple(np.arange(-6, 7) * 0.5e-12)
+# Then steps across both window edges, placed at the detector: 1 ps over the coarse run's gap, and
+# 0.3 ps around what that finds. Skews land within about 0.15 ps of where they are placed, so finer
+# steps than the resolution are needed to bracket each edge within it.
+EDGE_STEPS = (tuple(np.arange(-3, 4) * 1e-12), tuple(np.arange(-3, 4) * 0.3e-12))
 EDGE_RESOLUTION = 0.6e-12
 PLACEMENT = 1e-12
 OFFSET_SPREAD = 2e-12
-# 1/50 of the 6.4 GHz feedback period, where the model's window deck keeps 2 ps
-CEILING = "3p"
+# 1/50 of the 6.4 GHz feedback period, where the model's window deck keeps 2 ps. At ff and -40 C
+# the device model gave a NaN at 3 ps 0.2 ns into the run, so ff keeps 2 ps.
+CEILING = {"tt": "3p", "ss": "3p", "ff": "2p"}
 
 
 def sign_errors(samples, reach=REACH, span=model.FEEDBACK_PERIOD / 4):
@@ -87,13 +90,17 @@ def path_offset(samples, set_skews, period=model.FEEDBACK_PERIOD, spread=OFFSET_
     return float(np.mod(offsets[0] + np.mean(around), period))
 
 
+def ceiling():
+    return CEILING[os.environ["SIGNOFF_PROCESS"]]
+
+
 def window_text(header, netlist, skews):
     """The model's window deck at this bench's step ceiling, and its stop time (s)."""
     text, stop = model.window_deck(header, netlist, skews)
     line = f"tran 1p {stop:.5e} 0 2p"
     if text.count(line) != 1:
         raise MeasurementError("the window deck's transient line is not the one expected")
-    return text.replace(line, f"tran 1p {stop:.5e} 0 {CEILING}"), stop
+    return text.replace(line, f"tran 1p {stop:.5e} 0 {ceiling()}"), stop
 
 
 def window_run(folder, text, ledger):
@@ -106,9 +113,9 @@ def window_run(folder, text, ledger):
 def plan(header, netlist, ledger):
     """Devices and points of both runs, before the first one starts."""
     libraries = [Path(netlist).read_text(), (ROOT / "spice/post_divider.sp").read_text()]
-    for count in (len(COARSE_SKEWS), 2 * len(EDGE_STEPS)):
+    for count in [len(COARSE_SKEWS)] + [2 * len(steps) for steps in EDGE_STEPS]:
         text, stop = window_text(header, netlist, [0.0] * count)
-        ledger.plan(run_cost.deck_devices(text, libraries), stop / (float(CEILING[:-1]) * 1e-12))
+        ledger.plan(run_cost.deck_devices(text, libraries), stop / (float(ceiling()[:-1]) * 1e-12))
     ledger.announce("pd")
 
 
@@ -129,15 +136,16 @@ def measure(folder, header, netlist, vdd, ledger):
     offset = path_offset(samples, COARSE_SKEWS)
     low, high, _, _ = model.window_edges(samples)
 
-    # half-picosecond steps across both edges, placed at the detector
-    targets = [edge + step for edge in (low, high) for step in EDGE_STEPS]
-    text, _ = window_text(header, netlist, placed_skews(targets, offset))
-    wave = window_run(folder / "edges", text, ledger)
-    found = model.detector_decisions(wave, vdd, start)
-    check_placement(found, targets)
-    samples += found
+    # finer steps across both edges, placed at the detector
+    for index, steps in enumerate(EDGE_STEPS):
+        targets = [edge + step for edge in (low, high) for step in steps]
+        text, _ = window_text(header, netlist, placed_skews(targets, offset))
+        wave = window_run(folder / f"edges{index + 1}", text, ledger)
+        found = model.detector_decisions(wave, vdd, start)
+        check_placement(found, targets)
+        samples += found
+        low, high, gap_low, gap_high = model.window_edges(samples)
 
-    low, high, gap_low, gap_high = model.window_edges(samples)
     if max(gap_low, gap_high) > EDGE_RESOLUTION:
         raise MeasurementError(f"window edges known to {gap_low * 1e12:.1f} and {gap_high * 1e12:.1f} ps only")
     figures.update(window_low=low, window_high=high, window=high - low, centre=(low + high) / 2)
