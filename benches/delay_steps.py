@@ -19,8 +19,8 @@ ELEMENTS = 40
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = (6.4e9, 4.0e9)
 # 2 ps for the line runs and 1 ps for the strobe flop alone, whose edges the line run must repeat
-# within 1.5 ps. The clock source is rounded, without which ff needed 1 ps. At 3 ps the line's 7 to
-# 16 ps elements read long (see the delay-line bench), and ff gave a NaN 4.1 ns into a 4.0 GHz run.
+# within 1.5 ps. At ff the clock source is rounded, without which ff needed 1 ps. At 3 ps the line's
+# 7 to 16 ps elements read long (see the delay-line bench), and ff gave a NaN 4.1 ns into a 4.0 GHz run.
 CEILING = 2e-12
 STROBE_STEP = 1e-12
 
@@ -103,7 +103,7 @@ def header(title, frequency):
 
 .param cwire=0.15f
 
-{supply_and_clock(frequency, rounded=True)}"""
+{supply_and_clock(frequency, rounded=corner_name() == "ff")}"""
 
 
 def control(name, stop, step, probes):
