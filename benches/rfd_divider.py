@@ -38,6 +38,10 @@ END_MARGIN = 15e-12
 # (0.18 at N = 14), so the sample before that quadrant is placed this far outside it.
 NARROW_MARGIN = 15e-12
 BOUNDARY_NAMES = ("fb_i rise", "fb_q rise", "fb_i fall", "fb_q fall")
+# One probe for each N finds where fb_i starts after the reset; every case of that N is placed
+# from it, and its own run must show fb_i starting within PREDICTION of that.
+PROBE_ERROR = -0.24
+PREDICTION = 2e-12
 
 DECK = """rfd fed by the feedback divider, N = {n}, {error:+.0%}
 .include {header}
@@ -51,7 +55,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 50p
 
 * ring node of the DCO and its isolation buffer stage
-vring ring 0 pulse(0 {{vdd}} {source_start:.6e} {edge:.4e} {edge:.4e} {high:.6e} {period:.6e})
+{ring}
 Nfb1p fb_mid ring vdd vdd pmos_lvt l=20n nfin=12
 Nfb1n fb_mid ring 0 0 nmos_lvt l=20n nfin=12
 cfb1 fb_mid 0 {{cwire*cap_scale}}
@@ -121,14 +125,26 @@ def timing(n, error):
     return period, reset_end, ready
 
 
+def fast_or_cold():
+    return os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
+
+
 def step_ceiling():
     """5 ps, or 3 ps at ff and in the cold (s).
 
-    At ff and -40 C the 5 ps ceiling let a Newton attempt return NaN at the first DCO edges
-    (probe of N = 10 at +1 %).
+    At ff and -40 C the 5 ps ceiling let a Newton attempt return NaN at the first DCO edges, and
+    3 ps one 9.5 ns into the run at N = 14 and +24 %, unless the ring source is rounded.
     """
-    fast_or_cold = os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
-    return 3e-12 if fast_or_cold else 5e-12
+    return 3e-12 if fast_or_cold() else 5e-12
+
+
+def ring_source(period):
+    """The ring node: a pulse with 20 ps edges, whose corners a 5 ps RC rounds at ff and in the cold."""
+    pulse = (f"pulse(0 {{vdd}} {SOURCE_START:.6e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+             f"{period / 2 - SOURCE_EDGE:.6e} {period:.6e})")
+    if not fast_or_cold():
+        return f"vring ring 0 {pulse}"
+    return f"vring ring_raw 0 {pulse}\nrround ring_raw ring_rc 5k\ncround ring_rc 0 1f\neround ring 0 ring_rc 0 1"
 
 
 def deck(case, folder, ref_start, stop, tag):
@@ -137,7 +153,7 @@ def deck(case, folder, ref_start, stop, tag):
     nsel = n // 2 - 5
     return DECK.format(
         n=n, error=error, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        source_start=SOURCE_START, edge=SOURCE_EDGE, high=period / 2 - SOURCE_EDGE, period=period,
+        ring=ring_source(period),
         ref_start=ref_start, ref_high=T_REF / 2 - 20e-12, t_ref=T_REF,
         reset_end=reset_end, reset_fall=reset_end + 15e-12,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
@@ -212,6 +228,25 @@ def probe_stop(case):
     return reset_end + 6 * period
 
 
+def launch(case, first_rise):
+    """Half DCO periods from the source's first edge to the edge that launches the first fb_i rise
+    after the reset, and the delay from that edge to fb_i (s).
+
+    Both hold for every error at one N, since the reset ends at the same phase of the DCO. The
+    probe is run at -24 %, where half a DCO period is longest, so the delay is the part of the
+    time that lies under half a period.
+    """
+    period, _, _ = timing(*case)
+    elapsed = first_rise - SOURCE_START - SOURCE_EDGE / 2
+    halves = int(np.floor(elapsed / (period / 2)))
+    return halves, elapsed - halves * period / 2
+
+
+def first_rise(case, halves, delay):
+    period, _, _ = timing(*case)
+    return SOURCE_START + SOURCE_EDGE / 2 + halves * period / 2 + delay
+
+
 def plan(folder, cases, ledger):
     """Devices and points of every run, before the first one starts. A main run is taken at its
     longest, a whole divided period of waiting after the divider is ready."""
@@ -221,34 +256,47 @@ def plan(folder, cases, ledger):
         period, _, ready = timing(n, error)
         longest = ready + n * period + SAMPLES * T_REF
         devices = run_cost.deck_devices(deck(case, folder, 1e-6, longest, "plan"), libraries)
-        ledger.plan(devices, probe_stop(case) / step_ceiling())
+        if error == PROBE_ERROR:
+            ledger.plan(devices, probe_stop(case) / step_ceiling())
         ledger.plan(devices, longest / step_ceiling())
     ledger.announce("rfd_divider")
 
 
-def run_case(folder, case, vdd, ledger):
+def probe(folder, n, vdd, ledger):
+    """Short run up to the first fb_i edge at -24 %, with the reference held off."""
+    case = (n, PROBE_ERROR)
+    _, reset_end, _ = timing(*case)
+    data = simulate(folder, case, 1e-6, probe_stop(case), f"n{n}_probe", ledger)
+    rises = crossings(data["time"], data["v(fb_i)"], vdd / 2, "rise")
+    rises = rises[rises > reset_end]
+    if not len(rises):
+        raise RuntimeError(f"N = {n}: no fb_i edge within six DCO periods of the reset")
+    return n, launch(case, rises[0])
+
+
+def run_case(folder, case, vdd, launches, ledger):
     n, error = case
     period, reset_end, _ = timing(n, error)
     tag = f"n{n}_{'fast' if error > 0 else 'slow'}{abs(error) * 100:.0f}"
-
-    # short run up to the first fb_i edge, with the reference held off
-    probe = simulate(folder, case, 1e-6, probe_stop(case), f"{tag}_probe", ledger)
-    rises = crossings(probe["time"], probe["v(fb_i)"], vdd / 2, "rise")
-    rises = rises[rises > reset_end]
-    if not len(rises):
-        raise RuntimeError(f"{tag}: no fb_i edge within six DCO periods of the reset")
+    predicted = first_rise(case, *launches[n])
 
     sign = np.sign(error)
     if abs(error) < 0.1:
         # cross one edge midway between two samples, a different edge for each N and sign
         target = (DIVIDES.index(n) + (0 if error > 0 else 2)) % 4
-        ref_start = place(case, rises[0], target, CROSSING, sign * abs(T_REF - n * period) / 2)
+        ref_start = place(case, predicted, target, CROSSING, sign * abs(T_REF - n * period) / 2)
     else:
         # stand just outside the low-low quadrant, the narrowest one at odd N/2, facing into it
         target = 3 if error > 0 else 0
-        ref_start = place(case, rises[0], target, CROSSING - 1, -sign * NARROW_MARGIN)
+        ref_start = place(case, predicted, target, CROSSING - 1, -sign * NARROW_MARGIN)
     stop = ref_start + REF_EDGE / 2 + REF_DELAY + (SAMPLES + 0.6) * T_REF
     data = simulate(folder, case, ref_start, stop, tag, ledger)
+
+    # the placement holds only if fb_i started where the probe said
+    rises = crossings(data["time"], data["v(fb_i)"], vdd / 2, "rise")
+    rises = rises[rises > reset_end]
+    if not len(rises) or abs(rises[0] - predicted) > PREDICTION:
+        raise RuntimeError(f"{tag}: fb_i did not start within {PREDICTION * 1e12:.0f} ps of where the probe put it")
     result = measure(case, data, vdd, ref_start)
     result.update(n=n, error=error, target=target, tag=tag)
     return result
@@ -262,7 +310,8 @@ def main():
     ledger = run_cost.Ledger()
     plan(folder, cases, ledger)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_case(folder, case, vdd, ledger), cases))
+        launches = dict(pool.map(lambda n: probe(folder, n, vdd, ledger), DIVIDES))
+        results = list(pool.map(lambda case: run_case(folder, case, vdd, launches, ledger), cases))
 
     for r in results:
         crossed = f", placed at {BOUNDARY_NAMES[r['target']]}"

@@ -191,3 +191,17 @@ def test_measure_needs_enough_reference_edges():
 
     with pytest.raises(RuntimeError, match="reference edges"):
         rfd_divider.measure((16, 0.24), data, 0.7, 4.2e-9)
+
+
+def test_launch_carries_the_first_fb_i_edge_to_every_error():
+    probe = (12, rfd_divider.PROBE_ERROR)
+    start = rfd_divider.SOURCE_START + rfd_divider.SOURCE_EDGE / 2
+    period = rfd_divider.timing(*probe)[0]
+    halves, delay = rfd_divider.launch(probe, start + 22 * period / 2 + 31e-12)
+    assert halves == 22 and delay == pytest.approx(31e-12, abs=1e-16)
+
+    for error in (0.24, 0.01, -0.01):
+        other = rfd_divider.timing(12, error)[0]
+        assert rfd_divider.first_rise((12, error), halves, delay) == pytest.approx(start + 11 * other + 31e-12)
+    # a slower or faster DCO moves the edge by whole half periods, never by the delay
+    assert rfd_divider.first_rise((12, 0.24), halves, delay) < rfd_divider.first_rise(probe, halves, delay)
