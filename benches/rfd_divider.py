@@ -55,7 +55,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 50p
 
 * ring node of the DCO and its isolation buffer stage
-{ring}
+vring ring 0 pulse(0 {{vdd}} {source_start:.6e} {edge:.4e} {edge:.4e} {high:.6e} {period:.6e})
 Nfb1p fb_mid ring vdd vdd pmos_lvt l=20n nfin=12
 Nfb1n fb_mid ring 0 0 nmos_lvt l=20n nfin=12
 cfb1 fb_mid 0 {{cwire*cap_scale}}
@@ -125,26 +125,15 @@ def timing(n, error):
     return period, reset_end, ready
 
 
-def fast_or_cold():
-    return os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
-
-
 def step_ceiling():
-    """5 ps, or 3 ps at ff and in the cold (s).
+    """5 ps, or 2 ps at ff and in the cold (s).
 
-    At ff and -40 C the 5 ps ceiling let a Newton attempt return NaN at the first DCO edges, and
-    3 ps one 9.5 ns into the run at N = 14 and +24 %, unless the ring source is rounded.
+    At ff and -40 C a Newton attempt returned NaN at 5 ps at the first DCO edges, and at 3 ps
+    9.5 ns into the run at N = 14 and +24 %, and with the ring source rounded by a 5 ps RC, 3.8 ns
+    into the probe at N = 12.
     """
-    return 3e-12 if fast_or_cold() else 5e-12
-
-
-def ring_source(period):
-    """The ring node: a pulse with 20 ps edges, whose corners a 5 ps RC rounds at ff and in the cold."""
-    pulse = (f"pulse(0 {{vdd}} {SOURCE_START:.6e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
-             f"{period / 2 - SOURCE_EDGE:.6e} {period:.6e})")
-    if not fast_or_cold():
-        return f"vring ring 0 {pulse}"
-    return f"vring ring_raw 0 {pulse}\nrround ring_raw ring_rc 5k\ncround ring_rc 0 1f\neround ring 0 ring_rc 0 1"
+    fast_or_cold = os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
+    return 2e-12 if fast_or_cold else 5e-12
 
 
 def deck(case, folder, ref_start, stop, tag):
@@ -153,7 +142,7 @@ def deck(case, folder, ref_start, stop, tag):
     nsel = n // 2 - 5
     return DECK.format(
         n=n, error=error, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        ring=ring_source(period),
+        source_start=SOURCE_START, edge=SOURCE_EDGE, high=period / 2 - SOURCE_EDGE, period=period,
         ref_start=ref_start, ref_high=T_REF / 2 - 20e-12, t_ref=T_REF,
         reset_end=reset_end, reset_fall=reset_end + 15e-12,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
