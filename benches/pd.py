@@ -17,12 +17,15 @@ import model  # noqa: E402
 import run_cost  # noqa: E402
 
 # Skews set at the sources for the first run, a whole feedback period at 6 ps. Its decisions give the
-# path offset and both window edges to within 3 ps, and, inside a quarter feedback period of zero
-# at the detector, the sign check at 6 ps spacing. Beyond a quarter period the detector starts to
-# see fb_pd's falling edge, so those decisions are left out.
+# path offset, both window edges to within 3 ps and, within a quarter feedback period of zero at
+# the detector, the sign check at 6 ps spacing. Beyond a quarter period the detector starts to see
+# fb_pd's falling edge, so those decisions are left out.
 COARSE_SKEWS = tuple(np.arange(26) * 6e-12)
 # Beyond this skew the detector must decide one way or the other
 REACH = 30e-12
+# Ends of the sign check, placed at the detector with the first steps across the edges, since the
+# 6 ps grid of the first run falls anywhere within 6 ps of them
+SIGN_ENDS = (-39e-12, 39e-12)
 # Then steps across both window edges, placed at the detector: 1 ps over the coarse run's gap, and
 # 0.3 ps around what that finds. Skews land within about 0.15 ps of where they are placed, so finer
 # steps than the resolution are needed to bracket each edge within it.
@@ -111,9 +114,10 @@ def window_run(folder, text, ledger):
 
 
 def plan(header, netlist, ledger):
-    """Devices and points of both runs, before the first one starts."""
+    """Devices and points of the three runs, before the first one starts."""
     libraries = [Path(netlist).read_text(), (ROOT / "spice/post_divider.sp").read_text()]
-    for count in [len(COARSE_SKEWS)] + [2 * len(steps) for steps in EDGE_STEPS]:
+    counts = [len(COARSE_SKEWS), 2 * len(EDGE_STEPS[0]) + len(SIGN_ENDS), 2 * len(EDGE_STEPS[1])]
+    for count in counts:
         text, stop = window_text(header, netlist, [0.0] * count)
         ledger.plan(run_cost.deck_devices(text, libraries), stop / (float(ceiling()[:-1]) * 1e-12))
     ledger.announce("pd")
@@ -139,6 +143,8 @@ def measure(folder, header, netlist, vdd, ledger):
     # finer steps across both edges, placed at the detector
     for index, steps in enumerate(EDGE_STEPS):
         targets = [edge + step for edge in (low, high) for step in steps]
+        if index == 0:
+            targets += list(SIGN_ENDS)
         text, _ = window_text(header, netlist, placed_skews(targets, offset))
         wave = window_run(folder / f"edges{index + 1}", text, ledger)
         found = model.detector_decisions(wave, vdd, start)

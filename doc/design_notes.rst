@@ -483,6 +483,255 @@ worktree of this tree:
   post-divider 0.14 V above the supply, as expected for those nodes. None of them is proven to be
   the one.
 
+Run cost of the block benches. The plan gives the block benches together about 50 CPU minutes
+over the three corners, and no bench more than 30 at a corner. Each block bench now prints four
+figures beside its rows: ``devices`` (transistors of its largest deck), ``time_points`` (summed over
+all its ngspice runs), ``cpu_minutes`` (the whole bench at that corner, every run included) and
+``cpu_estimate_minutes``, worked out before the first run from devices × points at the step
+ceiling × 4.5 × 14 µs. The command benches keep these in ``benches/run_cost.py``'s ledger. A deck
+echoes its planned points before its first transient, calls ``rusage tranpoints`` after each one
+and ends with ``shell python3 $ROOT/benches/run_cost.py cpu``, which reads the ngspice process's own
+CPU time from ``/proc``, because this ngspice build's ``rusage`` gives an elapsed time and a time per
+analysis but no CPU time. The deck's post script, ``run_cost.py post``, prints the four figures.
+The estimate runs 3 to 7 times high on these benches, since its 14 µs per device and iteration was
+profiled on the settling deck.
+
+The table lists every run that CI makes, from ``signoff sim`` of the schematic, one bench at a time
+on this 8-core machine shared with other work. "Before" is the same command on the tree before these
+changes; a blank was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Devices
+     - Time points
+     - CPU min before
+     - CPU min after
+   * - rfd
+     - tt
+     - 238
+     - 32,637
+     - 1.94
+     - 1.10
+   * - rfd
+     - ss
+     - 238
+     - 32,637
+     -
+     - 1.12
+   * - rfd
+     - ff
+     - 238
+     - 32,637 (47,663 before)
+     - 1.67
+     - 1.13
+   * - rfd_divider
+     - tt
+     - 277
+     - 91,441
+     - 7.68
+     - 5.98
+   * - rfd_divider
+     - ss
+     - 277
+     - 91,469
+     -
+     - 6.08
+   * - rfd_divider
+     - ff
+     - 277
+     - 195,680 (244,549 before)
+     - 13.97
+     - 10.97
+   * - divider
+     - tt, 25 °C
+     - 183 (261 before)
+     - 40,274
+     -
+     - 1.50
+   * - divider
+     - tt, -40 °C
+     - 183
+     - 39,883
+     - 3.67
+     - 1.47
+   * - divider
+     - tt, 125 °C
+     - 183
+     - 40,653 (70,756 before)
+     - 4.14
+     - 1.61
+   * - divider
+     - ss, -40 °C
+     - 183
+     - 43,808
+     -
+     - 1.68
+   * - divider
+     - ss, 125 °C
+     - 183
+     - 41,751
+     -
+     - 1.51
+   * - divider
+     - ff, -40 °C
+     - 183
+     - 37,440
+     -
+     - 1.41
+   * - divider
+     - ff, 125 °C
+     - 183
+     - 37,721
+     -
+     - 1.44
+   * - delay_line
+     - ff, -40 °C
+     - 605
+     - 9,034
+     - 1.43
+     - 1.31
+   * - delay_line
+     - ff, 125 °C
+     - 605
+     - 9,034 (9,034 before)
+     - 1.57
+     - 1.44
+   * - delay_steps
+     - tt
+     - 605
+     - 40,351
+     - 2.71
+     - 2.94
+   * - delay_steps
+     - ss
+     - 605
+     - 42,052
+     -
+     - 3.15
+   * - delay_steps
+     - ff
+     - 605
+     - 39,407 (53,300 before)
+     - 4.77
+     - 2.92
+   * - pd
+     - tt
+     - 294
+     - 16,594 (22,681 before)
+     - 1.64
+     - 1.40
+   * - pd
+     - ss
+     - 294
+     - 16,655
+     -
+     - 1.52
+   * - pd
+     - ff
+     - 294
+     - 23,046 (22,646 before)
+     - 1.83
+     - 1.95
+   * - post_divider
+     - tt
+     - 294 (221 before)
+     - 16,296
+     - 2.02
+     - 1.22
+   * - post_divider
+     - ss
+     - 294
+     - 16,296
+     -
+     - 1.26
+   * - post_divider
+     - ff
+     - 294
+     - 16,296 (42,210 before)
+     - 2.16
+     - 1.41
+   * - restart
+     - tt
+     - 298
+     - 31,074
+     - 5.45
+     - 2.37
+   * - restart
+     - ss
+     - 298
+     - 31,078
+     -
+     - 2.21
+   * - restart
+     - ff
+     - 298
+     - 30,984 (81,866 before)
+     - 5.22
+     - 2.41
+
+What changed, bench by bench:
+
+- ``rfd``: step ceiling 3 ps instead of 2 ps. The deck also checks that its transient reached
+  91 ns before it counts, since ``linearize`` carries the vectors of a stopped run to the stop time
+  and the count then read zero errors.
+- ``pd``: three runs instead of three runs plus a repeated sweep. A whole feedback period at 6 ps
+  gives the path offset, both window edges to 3 ps and the sign check, and two runs placed at the
+  detector then step across both edges at 1 ps and 0.3 ps. The first of them also places the sign
+  check's ends at -39 and +39 ps, since the 6 ps grid lands wherever the path offset puts it (its
+  outermost early skew was -34.9 ps at ss). The model's window deck runs at 3 ps at tt and ss and
+  2 ps at ff.
+- ``post_divider``: step ceiling 3 ps instead of 1 ps, and the phase detector itself on ``fb_pd``,
+  ``ref_pd`` and ``dl_out`` instead of gate stand-ins. It now gives the replica skew at ff too.
+- ``restart``: step ceiling 3 ps instead of 1 ps.
+- ``divider``: the detector's clock inverters and input flops as the load on ``fb_i`` and ``fb_q``
+  (36 of its 114 transistors, cut from its netlist) instead of the whole detector, whose other
+  nodes load nothing here; the edges of ``fb_i`` and ``fb_q`` moved by under 0.01 ps at ff and
+  -40 °C. The reset lasts nine DCO periods instead of 3 ns, the count starts as the reset ends,
+  so the first divided period is judged too, the ladder keeps its 0.9, 1.0 and 1.5 rungs of the
+  DCO's top frequency (the row's bound of 1 and the top rung), and the ceiling is 3 ps.
+- ``rfd_divider``: one probe for each N instead of one for each case. The first ``fb_i`` edge after
+  the reset comes 22 half DCO periods plus a fixed delay after the ring source starts, the same at
+  every error (to 0.01 ps at tt and ff), so the probe at -24 % places all four cases, and each run
+  must show ``fb_i`` starting within 2 ps of where the probe put it. The reference also starts one
+  cycle earlier, since the output that its first edge leads to is never read.
+- ``delay_steps``: a 2 ps ceiling at ff as at tt and ss, with the clock source rounded by a 5 ps RC
+  at ff.
+- ``delay_line``: unchanged apart from the cost figures.
+
+Attempts that did not work, each from ``signoff sim`` or from the same deck run by hand:
+
+- ``rfd`` at larger steps stopped on a NaN of the device model: at 40 ps 32 ps into the power-up
+  (0.13 ns without ``uic``), at 10 ps at 0.135 ns and at 5 ps at 10.4 ns, all at tt. 4 ps and 3 ps
+  ran at tt and ff with the same counts, and 3 ps was kept for its margin.
+- ``post_divider`` at 3 ps with the gate stand-ins stopped at 0.87 ns at ff. The fastest node just
+  before it was a stand-in's output (0.3 V/ps on its 0.12 fF wire), and 0.5 fF on those outputs
+  only moved the stop to 1.05 ns.
+- ``delay_line`` at 3 ps stopped at 0.40 ns at ff and -40 °C (code 39, 6.4 GHz). With the clock
+  source rounded it ran, but the span read 314.1 ps, and 306.9 ps at 2 ps, against 302.6 ps at
+  1 ps: the line's 7 ps elements need the 1 ps step, so the bench keeps it.
+- ``delay_steps`` at 3 ps with the rounded source stopped 4.1 ns into the first 4.0 GHz run at ff.
+  At 2 ps its figures moved by at most 1.3 ps against the 1 ps run (narrowest pulse at 4.0 GHz
+  66.8 against 67.8 ps, the same counts).
+- ``pd`` at 3 ps stopped 0.2 ns into its first run at ff. Two runs, the second stepping 0.5 ps
+  across each edge, left the high edge known to 0.7 ps at ss against the 0.6 ps it must reach,
+  because a skew lands within about 0.15 ps of where it is placed.
+- ``rfd_divider`` at 3 ps at ff stopped 9.5 ns into the run at N = 14 and +24 %. With the ring
+  source rounded by a 5 ps RC that case ran, but the probe at N = 12 stopped at 3.8 ns, and 5 ps
+  stopped at 0.23 ns. ff keeps 2 ps.
+
+Where the budget stands. CI's runs of the block benches above add up to about 65 CPU minutes, against
+about 100 before (counting a corner that was not run before at the cost of one that was), and the
+plan's 50 for these benches together with the strobe, buffer and mismatch benches still to come.
+No bench passes 30 at a corner, the largest being ``rfd_divider`` at ff with 11.0. That bench is a
+third of the total: its 16 cases hold 264 ns of measured reference cycles with the DCO at 3 to
+8 GHz, and ff needs its 2 ps step. The divider runs at seven pairs of corner and temperature. The
+``rfd`` and ``pd`` faults run their benches again at each corner (about 3.5 and 4.9 CPU minutes).
+CPU figures move by up to 15 % with the machine's load: the ``rfd`` deck took 1.13 and 1.31
+minutes at ff for the same 32,637 points (the second with the fault patch applied).
+
 Reading the runs
 ----------------
 
