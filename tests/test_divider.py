@@ -71,3 +71,24 @@ def test_counted_stopped_output():
     verdicts = divider.counted(16, fb_i_wave(edges[:4]), ladder, VDD)
 
     assert [good for _, good in verdicts] == [True, False, False]
+
+
+def test_rfd_input_keeps_the_input_stage_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((Path(__file__).resolve().parent.parent / "build/netlist/rfd.spice").read_text())
+    text = divider.rfd_input(netlist)
+    devices = [line.split() for line in text.splitlines() if line[:1] in "Nn"]
+    assert len(devices) == divider.RFD_INPUT_TRANSISTORS
+    assert all(set(words[1:5]) <= divider.RFD_INPUT_NODES for words in devices)
+    assert any("fb_i" in words[1:5] for words in devices) and any("fb_q" in words[1:5] for words in devices)
+
+
+def test_rfd_input_refuses_a_changed_detector(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rfd ref_clk fb_i fb_q up dn vdd vss\n"
+                       "N1p ckb ref_clk vdd vdd pmos_lvt l=20n nfin=4\n.ends\n")
+    with pytest.raises(RuntimeError):
+        divider.rfd_input(netlist)
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(RuntimeError):
+        divider.rfd_input(netlist)
