@@ -497,8 +497,9 @@ The estimate runs 3 to 7 times high on these benches, since its 14 µs per devic
 profiled on the settling deck.
 
 The table lists every run that CI makes, from ``signoff sim`` of the schematic, one bench at a time
-on this 8-core machine shared with other work. "Before" is the same command on the tree before these
-changes; a blank was not run.
+on this 8-core machine shared with other work. "Before" is the same command on a copy of the tree
+before these changes, with its CPU taken by ``time`` around the whole command; a blank was not run.
+"After" is the bench's own ``cpu_minutes``.
 
 .. list-table::
    :header-rows: 1
@@ -713,8 +714,8 @@ Attempts that did not work, each from ``signoff sim`` or from the same deck run 
   source rounded it ran, but the span read 314.1 ps, and 306.9 ps at 2 ps, against 302.6 ps at
   1 ps: the line's 7 ps elements need the 1 ps step, so the bench keeps it.
 - ``delay_steps`` at 3 ps with the rounded source stopped 4.1 ns into the first 4.0 GHz run at ff.
-  At 2 ps its figures moved by at most 1.3 ps against the 1 ps run (narrowest pulse at 4.0 GHz
-  66.8 against 67.8 ps, the same counts).
+  At 2 ps it ran, and its figures at ff moved by at most 1.3 ps against the 1 ps run (narrowest
+  pulse at 4.0 GHz 66.8 against 67.8 ps, the same counts), so ff now takes 2 ps.
 - ``pd`` at 3 ps stopped 0.2 ns into its first run at ff. Two runs, the second stepping 0.5 ps
   across each edge, left the high edge known to 0.7 ps at ss against the 0.6 ps it must reach,
   because a skew lands within about 0.15 ps of where it is placed.
