@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
 from corvale.rotation import Edges, quadrant_track, tally  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+import run_cost  # noqa: E402
 
 T_REF = 2.5e-9
 DIVIDES = (10, 12, 14, 16)
@@ -24,7 +25,8 @@ REF_EDGE = 20e-12
 # ref_in to ref_clk at tt, only used to aim the samples
 REF_DELAY = 12e-12
 # Reference edge 0 fills the detector. Edges 1 to 6 are the samples, so five outputs are read.
-# The 1 % cases cross their chosen edge between reference edges 3 and 4.
+# The 1 % cases cross their chosen edge between reference edges 3 and 4. Edge 0 may come before the
+# divider has run a whole period, since no output it leads to is read.
 SAMPLES = 6
 # A 1 % case drifts 25 ps a cycle and sees a quarter turn every 25 cycles (62.5 ns), so a
 # short probe finds the first fb_i edge and the reference is placed around one chosen edge.
@@ -36,6 +38,10 @@ END_MARGIN = 15e-12
 # (0.18 at N = 14), so the sample before that quadrant is placed this far outside it.
 NARROW_MARGIN = 15e-12
 BOUNDARY_NAMES = ("fb_i rise", "fb_q rise", "fb_i fall", "fb_q fall")
+# One probe for each N finds where fb_i starts after the reset; every case of that N is placed
+# from it, and its own run must show fb_i starting within PREDICTION of that.
+PROBE_ERROR = -0.24
+PREDICTION = 2e-12
 
 DECK = """rfd fed by the feedback divider, N = {n}, {error:+.0%}
 .include {header}
@@ -89,6 +95,7 @@ cpd3 pd_rest 0 {{cwire*cap_scale}}
 
 .options klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fb_i) v(fb_q) v(ref_clk) v(up) v(dn)
@@ -119,13 +126,14 @@ def timing(n, error):
 
 
 def step_ceiling():
-    """5 ps, or 2 ps at ff and in the cold.
+    """5 ps, or 2 ps at ff and in the cold (s).
 
-    At ff and -40 C the 5 ps ceiling let a Newton attempt return NaN at the first DCO edges
-    (probe of N = 10 at +1 %), while 2 ps ran.
+    At ff and -40 C a Newton attempt returned NaN at 5 ps at the first DCO edges, and at 3 ps
+    9.5 ns into the run at N = 14 and +24 %, and with the ring source rounded by a 5 ps RC, 3.8 ns
+    into the probe at N = 12.
     """
     fast_or_cold = os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
-    return "2p" if fast_or_cold else "5p"
+    return 2e-12 if fast_or_cold else 5e-12
 
 
 def deck(case, folder, ref_start, stop, tag):
@@ -138,14 +146,15 @@ def deck(case, folder, ref_start, stop, tag):
         ref_start=ref_start, ref_high=T_REF / 2 - 20e-12, t_ref=T_REF,
         reset_end=reset_end, reset_fall=reset_end + 15e-12,
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
-        stop=stop, step=step_ceiling(), wave=folder / f"{tag}.txt")
+        stop=stop, step=f"{step_ceiling() * 1e12:g}p", wave=folder / f"{tag}.txt")
 
 
-def simulate(folder, case, ref_start, stop, tag):
+def simulate(folder, case, ref_start, stop, tag, ledger):
     wave = folder / f"{tag}.txt"
     if wave.exists():
         wave.unlink()
-    ngspice.run(folder, tag, deck(case, folder, ref_start, stop, tag))
+    stop = whole_steps(stop)
+    ledger.record(ngspice.run(folder, tag, deck(case, folder, ref_start, stop, tag)), tag)
     data = read_wrdata(wave)
     if data["time"][-1] < stop - 1e-12:
         raise RuntimeError(f"{tag}: run stopped at {data['time'][-1]:.4e} s")
@@ -158,12 +167,12 @@ def place(case, first_rise, target, index, offset):
     period, _, ready = timing(n, error)
     t_fb = n * period
     edge = first_rise + boundary_periods(n)[target] * period
-    occurrence = np.ceil((ready + index * T_REF - edge - offset) / t_fb)
+    occurrence = np.ceil((ready + (index - 1) * T_REF - edge - offset) / t_fb)
     sample = edge + occurrence * t_fb + offset
     return sample - index * T_REF - REF_EDGE / 2 - REF_DELAY
 
 
-def measure(case, data, vdd):
+def measure(case, data, vdd, ref_start):
     n, error = case
     time = data["time"]
     half = vdd / 2
@@ -177,7 +186,7 @@ def measure(case, data, vdd):
         raise RuntimeError(f"N = {n}, {error:+.0%}: fb_i never rises after the reset")
     edges = Edges(*(times[times >= started[0]] for times in lists))
     ref = crossings(time, data["v(ref_clk)"], half, "rise")
-    ref = ref[ref > reset_end]
+    ref = ref[ref > ref_start]
     if len(ref) < SAMPLES + 1:
         raise RuntimeError(f"N = {n}, {error:+.0%}: {len(ref)} reference edges, need {SAMPLES + 1}")
     samples = ref[1:SAMPLES + 1]
@@ -198,30 +207,86 @@ def measure(case, data, vdd):
     return result
 
 
-def run_case(folder, case, vdd):
+def whole_steps(stop):
+    """Stop rounded up to whole step ceilings, since ngspice can fail on a last partial step (s)."""
+    return float(np.ceil(round(stop / step_ceiling(), 6)) * step_ceiling())
+
+
+def probe_stop(case):
+    period, reset_end, _ = timing(*case)
+    return reset_end + 6 * period
+
+
+def launch(case, first_rise):
+    """Half DCO periods from the source's first edge to the edge that launches the first fb_i rise
+    after the reset, and the delay from that edge to fb_i (s).
+
+    Both hold for every error at one N, since the reset ends at the same phase of the DCO. The
+    probe is run at -24 %, where half a DCO period is longest, so the delay is the part of the
+    time that lies under half a period.
+    """
+    period, _, _ = timing(*case)
+    elapsed = first_rise - SOURCE_START - SOURCE_EDGE / 2
+    halves = int(np.floor(elapsed / (period / 2)))
+    return halves, elapsed - halves * period / 2
+
+
+def first_rise(case, halves, delay):
+    period, _, _ = timing(*case)
+    return SOURCE_START + SOURCE_EDGE / 2 + halves * period / 2 + delay
+
+
+def plan(folder, cases, ledger):
+    """Devices and points of every run, before the first one starts. A main run is taken at its
+    longest, a whole divided period of waiting after the divider is ready."""
+    libraries = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/fb_divider.sp").read_text()]
+    for case in cases:
+        n, error = case
+        period, _, ready = timing(n, error)
+        longest = ready + n * period + SAMPLES * T_REF
+        devices = run_cost.deck_devices(deck(case, folder, 1e-6, longest, "plan"), libraries)
+        if error == PROBE_ERROR:
+            ledger.plan(devices, probe_stop(case) / step_ceiling())
+        ledger.plan(devices, longest / step_ceiling())
+    ledger.announce("rfd_divider")
+
+
+def probe(folder, n, vdd, ledger):
+    """Short run up to the first fb_i edge at -24 %, with the reference held off."""
+    case = (n, PROBE_ERROR)
+    _, reset_end, _ = timing(*case)
+    data = simulate(folder, case, 1e-6, probe_stop(case), f"n{n}_probe", ledger)
+    rises = crossings(data["time"], data["v(fb_i)"], vdd / 2, "rise")
+    rises = rises[rises > reset_end]
+    if not len(rises):
+        raise RuntimeError(f"N = {n}: no fb_i edge within six DCO periods of the reset")
+    return n, launch(case, rises[0])
+
+
+def run_case(folder, case, vdd, launches, ledger):
     n, error = case
     period, reset_end, _ = timing(n, error)
     tag = f"n{n}_{'fast' if error > 0 else 'slow'}{abs(error) * 100:.0f}"
-
-    # short run up to the first fb_i edge, with the reference held off
-    probe = simulate(folder, case, 1e-6, reset_end + 6 * period, f"{tag}_probe")
-    rises = crossings(probe["time"], probe["v(fb_i)"], vdd / 2, "rise")
-    rises = rises[rises > reset_end]
-    if not len(rises):
-        raise RuntimeError(f"{tag}: no fb_i edge within six DCO periods of the reset")
+    predicted = first_rise(case, *launches[n])
 
     sign = np.sign(error)
     if abs(error) < 0.1:
         # cross one edge midway between two samples, a different edge for each N and sign
         target = (DIVIDES.index(n) + (0 if error > 0 else 2)) % 4
-        ref_start = place(case, rises[0], target, CROSSING, sign * abs(T_REF - n * period) / 2)
+        ref_start = place(case, predicted, target, CROSSING, sign * abs(T_REF - n * period) / 2)
     else:
         # stand just outside the low-low quadrant, the narrowest one at odd N/2, facing into it
         target = 3 if error > 0 else 0
-        ref_start = place(case, rises[0], target, CROSSING - 1, -sign * NARROW_MARGIN)
+        ref_start = place(case, predicted, target, CROSSING - 1, -sign * NARROW_MARGIN)
     stop = ref_start + REF_EDGE / 2 + REF_DELAY + (SAMPLES + 0.6) * T_REF
-    data = simulate(folder, case, ref_start, stop, tag)
-    result = measure(case, data, vdd)
+    data = simulate(folder, case, ref_start, stop, tag, ledger)
+
+    # the placement holds only if fb_i started where the probe said
+    rises = crossings(data["time"], data["v(fb_i)"], vdd / 2, "rise")
+    rises = rises[rises > reset_end]
+    if not len(rises) or abs(rises[0] - predicted) > PREDICTION:
+        raise RuntimeError(f"{tag}: fb_i did not start within {PREDICTION * 1e12:.0f} ps of where the probe put it")
+    result = measure(case, data, vdd, ref_start)
     result.update(n=n, error=error, target=target, tag=tag)
     return result
 
@@ -231,8 +296,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     cases = [(n, error) for n in DIVIDES for error in ERRORS]
+    ledger = run_cost.Ledger()
+    plan(folder, cases, ledger)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_case(folder, case, vdd), cases))
+        launches = dict(pool.map(lambda n: probe(folder, n, vdd, ledger), DIVIDES))
+        results = list(pool.map(lambda case: run_case(folder, case, vdd, launches, ledger), cases))
 
     for r in results:
         crossed = f", placed at {BOUNDARY_NAMES[r['target']]}"
@@ -249,6 +317,8 @@ def main():
     print(f"miscount_1pct = {sum(r['missing'] + r['extra'] for r in small)}")
     print(f"miscount_24pct = {sum(r['missing'] + r['extra'] for r in large)}")
     print(f"errors = {sum(r['wrong'] + r['missing'] + r['extra'] for r in results)}")
+    for name, value in ledger.figures().items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
