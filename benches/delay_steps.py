@@ -13,6 +13,7 @@ from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.pulses import attribute, pulse_faults, summary  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 from delay_line import line_ports, supply_and_clock  # noqa: E402
+from logic_deck import CLOCK_TO_Q, TRANSITION  # noqa: E402
 import run_cost  # noqa: E402
 
 ELEMENTS = 40
@@ -24,11 +25,6 @@ FREQUENCIES = (6.4e9, 4.0e9)
 CEILING = 2e-12
 STROBE_STEP = 1e-12
 
-# Logic output timing: DFFHQNx1 (LVT) of the ASAP7 Liberty at 10 ps clock slew and 1.44 fF,
-# clock-to-q as the mean of rise and fall, and its 10-90 % output transition.
-# The Liberty corners are TT 0.70 V 25 C, SS 0.63 V 100 C and FF 0.77 V 0 C.
-CLOCK_TO_Q = {"tt": 41.1e-12, "ss": 58.3e-12, "ff": 30.9e-12}
-TRANSITION = {"tt": 20.8e-12, "ss": 31.6e-12, "ff": 15.2e-12}
 
 # Extra logic delay for studies of the landing time (the clock tree and the code XOR are not in
 # the Liberty figure); CI and the sweep run with none.
