@@ -39,9 +39,10 @@ SETTINGS = {
     "agreement": {"ref_start": 3.4e-9, "error": 1.5, "cycles": 16, "drift": 0.0, "tap": PROBE_TAP, "wrap": None,
                   "fraction": False},
 }
-# Step ceiling by process
-STEPS = {"settle": {"ff": "2.5p"}, "lock": {}, "agreement": {}}
-DEFAULT_STEPS = {"settle": "3p", "lock": "2p", "agreement": "2p"}
+# Step ceiling by process: 3 ps, about 50 steps a DCO cycle, and shorter at ff, where a 3 ps step
+# lets the device model return NaN (design notes)
+STEPS = {"settle": {"ff": "2.5p"}, "lock": {"ff": "2p"}, "agreement": {"ff": "2p"}}
+DEFAULT_STEPS = {"settle": "3p", "lock": "3p", "agreement": "3p"}
 
 
 def step_of(kind):
@@ -69,7 +70,9 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-# DCO presets from the transistor ring at this corner
+# DCO presets from the transistor ring at this corner, at 50 steps a cycle of 6.4 GHz; the loop's
+# own runs trim the fine code at their own step
+PRESET_STEP_PS = 3
 
 def dco_presets(folder, header, netlist):
     measured = {}
@@ -77,9 +80,10 @@ def dco_presets(folder, header, netlist):
 
     def frequency(coarse, fine):
         if (coarse, fine) not in measured:
-            # a probe and a measured run of about 25 periods at up to 3.9 GHz, at a 1 ps step at most
-            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256)
-            measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist)[0]
+            # a probe and a measured run of about 25 periods at up to 3.9 GHz
+            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256 / PRESET_STEP_PS)
+            measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist,
+                                                     step_ps=PRESET_STEP_PS)[0]
             for log in sorted((folder / "dco").glob(f"*_c{coarse}_f{fine}.log")):
                 TALLY.ran(log.read_text(), log.stem)
         return measured[coarse, fine]

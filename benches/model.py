@@ -1311,14 +1311,17 @@ def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
                          f"{first_change(model_fine, 0)} in the model, or is not {FINE_STEP} LSB")
     figures["fine_step_edge"] = landed
     last = AGREEMENT_EDGES - 1
-    figures["transistor_hold_cycles"] = hold_cycles(taps, PHASE_EDGE, landed)
-    figures["model_hold_cycles"] = hold_cycles(model_taps, PHASE_EDGE, landed)
-    figures["transistor_slope_elements"] = code_slope(taps, landed, last)
-    figures["model_slope_elements"] = code_slope(model_taps, landed, last)
-    figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
-    # A flat transistor tap gives no frequency-step figure; it is left out, so that its row fails as
-    # not measured, and the phase-step figure still stands
+    # A figure that cannot be taken (a tap still moving before the fine step, a flat transistor
+    # tap) is left out, so that its row fails as not measured, and the other one still stands
     try:
+        figures["transistor_hold_cycles"] = hold_cycles(taps, PHASE_EDGE, landed)
+        figures["model_hold_cycles"] = hold_cycles(model_taps, PHASE_EDGE, landed)
+        figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
+    except MeasurementError as failure:
+        print(f"model bench: no figure for the phase step: {failure}", file=sys.stderr)
+    try:
+        figures["transistor_slope_elements"] = code_slope(taps, landed, last)
+        figures["model_slope_elements"] = code_slope(model_taps, landed, last)
         figures["freq_step_error_pct"] = error_pct(figures["model_slope_elements"], figures["transistor_slope_elements"])
     except MeasurementError as failure:
         print(f"model bench: no figure for the frequency step: {failure}", file=sys.stderr)

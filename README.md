@@ -74,7 +74,7 @@ The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, f
 
 ![Settling run at tt](doc/settle_transient.png)
 
-A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 58 reference cycles, through the lock flag (cycle 38 to 40) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner. At ff the settling run takes a 2 ps step, because a 3 ps step lets the device model return a NaN.
+A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 58 reference cycles, through the lock flag (cycle 38 to 40) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner and place the reference from two short runs of their own deck. The reference reaches ref_in from a 50 Ω source whose 20 ps ramp is rounded by a 5 ps pole (19.2 ps from 10 to 90 %), every logic output reaches its node through 2 kΩ with the clock-to-q and transition of the kit's DFFHQNx1 at the run's corner, and every logic input carries its Liberty pin load. The ten-cycle run takes a 2 ps step at every corner, and the settling run 3 ps at tt and ss and 2.5 ps at ff, where a 3 ps step lets the device model return a NaN (design notes).
 
 The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table, the element delay, the detector's window and the reference-buffer, replica and divider delays with short transistor runs at its corner, fits the model, and runs the whole logic, a post-divider and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
 
@@ -89,9 +89,11 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
 | `make fw-test` | The C bring-up code's unit test against a register fake |
 | `make delay-sweep` | Every delay-line step and both wraps at 6.4 and 4.0 GHz and three corners (about 80 CPU minutes), written to `doc/delay_sweep.rst` |
+| `make speed` | CPU seconds of one fixed deck, so that run costs from two machines compare as a ratio |
+| `make costs` | CPU minutes of each bench at each corner, from the logs of the last `signoff run` |
 | `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
 
-`make test` is what CI runs (`.ci/run` installs what it needs first and prints, at its end, the core count, its wall time and the CPU minutes of `make test`).
+`make test` is what CI runs. `.ci/run` installs what it needs first, runs the fixed deck once, and prints at its end each bench's CPU minutes at each corner, the core count, its wall time, the CPU minutes of `make test` and the fixed deck's CPU seconds. Every bench prints its device count, time points and CPU minutes, and announces its estimate before its first run.
 
 The project needs the `signoff` command of this machine. It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/corvale.limits.toml`, which is a verbatim copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN. Other tools used here are ngspice 45, xschem, Verilator, Icarus Verilog, OpenVAF, Yosys and gcc, all as installed on this machine, and numpy and pytest from PyPI.
 
