@@ -810,6 +810,18 @@ third of the total: its 16 cases hold 264 ns of measured reference cycles with t
 CPU figures move by up to 15 % with the machine's load: the ``rfd`` deck took 1.13 and 1.31
 minutes at ff for the same 32,637 points (the second with the fault patch applied).
 
+The whole CI. A clean-clone ``.ci/run`` at commit 2758e0d took 34.5 minutes wall and 252.9 CPU
+minutes on 8 cores (the fixed deck of ``make speed`` took 6.99 CPU seconds), over the plan's 220.
+By bench it gave settle 61.0 (19.3, 17.4 and 24.4 at tt, ss and ff), lock 29.0, agreement 23.8 for
+tt and ff (ss exited early), dco 24.8, rfd_divider 25.0, divider 14.9 over its nine runs, model
+12.4 and the other block benches 32.6, with the faults' reruns and the build making up the rest.
+signoff starts jobs in the order of the first row that uses each bench, the locked rows first, so
+the DCO's six jobs and the divider's nine start ahead of the settling runs, and the settling run at
+ff, started 3.2 minutes in, set the wall time. The preamble of each closed-loop run (DCO presets
+and two placement runs) took about 3 CPU minutes, and the ten-cycle and agreement runs then kept a
+2 ps step at tt and ss where the settling run, with the same delay line and detector, runs at 3 ps.
+Both now take 3 ps at tt and ss, and the DCO presets a 3 ps step.
+
 Reading the runs
 ----------------
 

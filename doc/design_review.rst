@@ -267,8 +267,9 @@ plan.
      - medium
      - A two-LSB step in the agreement bench.
      - Bench ``agreement``, rows model_phase_step and model_freq_step, with the frequency loop frozen
-       through CTRL.freeze. The phase step agrees at tt (0 %), the slope misses by 25 % there, and ss
-       gives no figure (``signoff/pending``).
+       through CTRL.freeze. After a fixed 24 ps step the time to hold agrees at every corner (0 %); the
+       tap slope after the fine step is flat in the transistors at every corner, so model_freq_step has
+       no figure (``signoff/pending``).
    * - 26
      - free_run shows the band search's probes to the tile.
      - medium

@@ -86,4 +86,4 @@ errors                      8       8       8       rfd_divider
 
 Every missing pulse is at N = 10 or 14 and 24 %, two in each of those four cases. There fb_i and fb_q are high for 6 of 10 and 8 of 14 DCO periods, so the quadrant where both are low spans only 0.15 turn at N = 10 and 0.18 turn at N = 14. A step of 0.24 turn jumps over it, and the detector sees two quadrants in one cycle, which it reads as no change. N = 12 and 16 have four quarter-turn quadrants and lose nothing. With the present divider the detector therefore counts every quarter turn only up to 15 % error at N = 10 and 18 % at N = 14, although it never gave a pulse of the wrong direction. Whether the loop ever meets an error above 15 % depends on where the band search hands over, which this bench does not cover. The row rfd_divider_errors stays open until fb_i and fb_q run at half duty for odd N/2 (falling one DCO period earlier).
 
-The divider bench takes about 3 minutes with two runs at once, and the detector bench about 2 minutes. The divider-driven bench runs two decks at once. It used 9.5 CPU minutes at tt (4.9 minutes of wall time) and 10.0 at ss, at a 5 ps step ceiling with about 6,800 time points for a 24 % case at N = 16. At ff it needs a 2 ps ceiling (see the design notes), about 14,800 points for the same case, and used 15.4 CPU minutes, which is over the 10 minutes a corner that we aim at for a block bench. The divider bench figures above are from tt only.
+The run costs are those of the clean-clone CI at commit 2758e0d, as each bench printed them. The divider bench took 1.6 to 1.9 CPU minutes a run at each corner and temperature, with two decks at once, the detector bench 1.2, and the divider-driven bench 6.8 at tt, 6.7 at ss and 11.5 at ff, where it needs a 2 ps step ceiling (design notes). The divider bench figures in the table above are from tt only and come from an earlier run.
