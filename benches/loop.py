@@ -70,9 +70,14 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-# DCO presets from the transistor ring at this corner, at 50 steps a cycle of 6.4 GHz; the loop's
-# own runs trim the fine code at their own step
-PRESET_STEP_PS = 3
+# DCO presets from the transistor ring at this corner, at 50 steps a cycle of 6.4 GHz, and at ff
+# at 1 ps, where a 3 ps step let the device model return NaN 3 ns into a preset run. The loop's own
+# runs trim the fine code at their own step.
+PRESET_STEP_PS = {"ff": 1}
+
+
+def preset_step_ps():
+    return PRESET_STEP_PS.get(os.environ.get("SIGNOFF_PROCESS", ""), 3)
 
 def dco_presets(folder, header, netlist):
     measured = {}
@@ -81,9 +86,9 @@ def dco_presets(folder, header, netlist):
     def frequency(coarse, fine):
         if (coarse, fine) not in measured:
             # a probe and a measured run of about 25 periods at up to 3.9 GHz
-            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256 / PRESET_STEP_PS)
+            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256 / preset_step_ps())
             measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist,
-                                                     step_ps=PRESET_STEP_PS)[0]
+                                                     step_ps=preset_step_ps())[0]
             for log in sorted((folder / "dco").glob(f"*_c{coarse}_f{fine}.log")):
                 TALLY.ran(log.read_text(), log.stem)
         return measured[coarse, fine]

@@ -820,7 +820,10 @@ the DCO's six jobs and the divider's nine start ahead of the settling runs, and 
 ff, started 3.2 minutes in, set the wall time. The preamble of each closed-loop run (DCO presets
 and two placement runs) took about 3 CPU minutes, and the ten-cycle and agreement runs then kept a
 2 ps step at tt and ss where the settling run, with the same delay line and detector, runs at 3 ps.
-Both now take 3 ps at tt and ss, and the DCO presets a 3 ps step.
+Both now take 3 ps at tt and ss, and the DCO presets a 3 ps step. The next clean-clone run (commit
+bbe059f) failed at ff: a preset run of the transistor DCO at a 3 ps step (code 7/274, 5 ns) stopped
+on the device model's NaN 3.0 ns in, so both closed-loop runs at ff gave no figure. The presets at
+ff are back at 1 ps. That run took 26.9 minutes wall and 192.8 CPU minutes without the two ff runs.
 
 Reading the runs
 ----------------
@@ -894,3 +897,22 @@ elements with opposite polarity. The run's drift of 0.15 elements a cycle (466 p
 pairs regular. This is open (``settle_corners`` in ``signoff/pending``). The settling run's cost is
 now inside the budget: 22.1 CPU minutes at tt and 16.7 at ss at a 3 ps step, and 49.2 at ff's 1 ps
 step, against a budget of 35 and 55.
+
+With the kit's timing at the logic boundary the closed-loop runs were read again (``signoff sim`` of
+each at its corner). The ten-cycle run at ss wraps down from tap 0 to 10 on its first correction
+and loses one clk_out pulse there (a 306.5 ps interval at 12.54 ns), the stale return chain of the
+wrap down that the delay-step bench shows at ss, so lock_corners and jitter_det_transistors stay
+open at ss. At tt and ff it wraps down cleanly and ends 1.4 to 2.4 ps from the reference. The
+settling run now locks at cycle 38 at every corner, ff included, where at a 1 ps step and 15 ps code
+bridges its steps had come in pairs; its offset at ff is -4.0 ps and its jitter 7.3 ps pk-pk. The
+placement from two runs at the preset code starts the ten-cycle run 1.45 to 1.58 elements late at
+tt and ff but 1.26 at ss, where the DCO runs 0.7 % slower in the loop's deck than in the preset
+sweep and the fitted gain predicts the trimmed code's phase less well.
+
+Once the code bits reach their nodes through the flop's drive, the DCO's ring couples back onto the
+fine and coarse bits' gates, and a sum of the fine bits' node voltages swung by about 5 LSB at the
+DCO's rate, so the decks read the codes at the logic's outputs ahead of the drive. The same drive
+into the coarse bits gives an edge of some hundreds of picoseconds, since a 2 kohm source meets
+three switch gates of up to 994 fins. No run here changes the band, but the DCO's code bits will
+need their own drivers before band changes are timed on transistors.
+
