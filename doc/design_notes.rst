@@ -824,6 +824,11 @@ Both now take 3 ps at tt and ss, and the DCO presets a 3 ps step. The next clean
 bbe059f) failed at ff: a preset run of the transistor DCO at a 3 ps step (code 7/274, 5 ns) stopped
 on the device model's NaN 3.0 ns in, so both closed-loop runs at ff gave no figure. The presets at
 ff are back at 1 ps. That run took 26.9 minutes wall and 192.8 CPU minutes without the two ff runs.
+The clean-clone run at ed53046 then passed with the verdict SIGNOFF OPEN in 33.1 minutes wall and
+234.1 CPU minutes (fixed deck 8.01 CPU seconds, against 6.84 and 6.99 in the two runs before, so the
+machine ran about 15 % slower that time). The closed-loop runs and the DCO bench came inside their
+shares; the block benches (68.3) and the model, faults and build (about 30) did not, and the CI's
+total stands in ``signoff/pending``.
 
 Reading the runs
 ----------------

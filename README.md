@@ -29,48 +29,54 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit a245c82, on 8 cores (75.7 minutes wall, 436.5 CPU minutes). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit ed53046, on 8 cores (33.1 minutes wall, 234.1 CPU minutes, the fixed deck of `make speed` 8.01 CPU seconds). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
 | DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | 2.17 GHz / 1.94 GHz | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
-| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.92 GHz / 10.59 GHz | 7.73 GHz / 6.89 GHz | 18.30 GHz / 16.20 GHz | dco bench | schematic |
-| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.5 % / 52.5 % | 52.5 % / 52.5 % | 52.4 % / 52.4 % | dco bench | schematic |
-| Worst fine step, -40 / 125 °C | 1.68 LSB / 1.82 LSB | 1.67 LSB / 1.79 LSB | 1.72 LSB / 1.84 LSB | dco bench | schematic |
-| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.009 UI | 0.008 UI | 0.010 UI | divider bench | schematic |
-| Highest clock the divider counts, over the DCO's highest | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
+| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.87 GHz / 10.51 GHz | 7.70 GHz / 6.84 GHz | 18.22 GHz / 16.09 GHz | dco bench | schematic |
+| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.6 % / 52.3 % | 52.7 % / 52.4 % | 52.5 % / 52.5 % | dco bench | schematic |
+| Worst and least fine step at the major carries, -40 / 125 °C | 1.41 and 0.62 / 2.78 and 0.95 LSB | 1.39 and 0.24 / 1.43 and 0.20 LSB | 1.40 and 0.20 / 1.45 and -0.97 LSB | dco bench | schematic |
+| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.013 UI | 0.019 UI | 0.015 UI | divider bench | schematic |
+| Highest clock the divider counts, over the DCO's highest, -40 and 125 °C | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
 | Quarter turns lost or of the wrong direction, transistor divider into the detector, N = 10 to 16 at ±1 % and ±24 % | 8 lost, 0 wrong | 8 lost, 0 wrong | 8 lost, 0 wrong | rfd_divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
 | Pulses lost, added and short over the worst steps and both wraps at 6.4 and 4.0 GHz | 0, 0, 0 | 1, 0, 1 | 0, 0, 1 | delay_steps bench | schematic |
-| Detector window with 6.4 GHz feedback, reference less feedback (the architecture's aim: centred within 2 ps) | -8.7 to +7.0 ps | -12.0 to +10.6 ps | -7.1 to +4.7 ps | pd bench | schematic |
-| First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.7 ps, no lost or added edge | 27.7 ps, none | 24.7 ps, none | restart bench | schematic |
-| Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 40) | 0 (flag never rises) | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock (at most 40 ps) | -7.5 ps | -11.3 ps | none | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 18.7 ps | 24.6 ps | none | settle run | behavioural DCO and divider, rest schematic |
-| 2N/P edges in every two cycles, right-signed corrections and a wrap down (1 when met) | 1 | 1 | NaN in the device model | lock run | schematic |
-| Mean offset (at most 40 ps) | -0.9 ps | -2.8 ps | NaN in the device model | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 17.8 ps | 23.9 ps | NaN in the device model | lock run | schematic |
-| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.86 mW | 3.77 mW | NaN in the device model | lock run | schematic |
-| Model against transistors, time to hold after a four-element phase step (within 20 %) | 0 % | no figure | 0 % | agreement bench | model and schematic |
-| Model against transistors, tap slope after a two-LSB fine step (within 20 %) | 25 % | no figure | 100 % | agreement bench | model and schematic |
-| Relock 4.0 to 6.4 GHz (at most 10 µs) | 6.75 µs | 4.06 µs | 5.43 µs | model bench | model |
-| Relock 6.4 to 4.0 GHz (at most 10 µs) | 4.58 µs | 6.60 µs | 7.32 µs | model bench | model |
-| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.19 MHz | 0.017 MHz | model bench | model |
+| Distance of the detector window's centre from zero, 6.4 GHz feedback (the architecture's aim: within 2 ps) | 0.77 ps | 0.81 ps | 1.25 ps | pd bench | schematic |
+| First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.9 ps, no lost or added edge | 27.8 ps, none | 24.7 ps, none | restart bench | schematic |
+| Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 38) | 1 (cycle 40) | settle run | behavioural DCO and divider, rest schematic |
+| Mean offset after lock, size (at most 40 ps) | 7.5 ps | 12.7 ps | 4.8 ps | settle run | behavioural DCO and divider, rest schematic |
+| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 19.0 ps | 23.0 ps | 8.3 ps | settle run | behavioural DCO and divider, rest schematic |
+| 2N/P edges in every two cycles, right-signed corrections and a wrap down (1 when met) | 1 | 0 (the wrap down loses a pulse) | 1 | lock run | schematic |
+| Mean offset (at most 40 ps) | +1.6 ps | -2.7 ps | +1.7 ps | lock run | schematic |
+| Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 13.7 ps | lock run | schematic |
+| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | | | lock run | schematic |
+| Model against transistors, time to hold after a 24 ps reference step (within 20 %) | 0 % | 0 % | 0 % | agreement bench | model and schematic |
+| Model against transistors, tap slope after a two-LSB fine step (within 20 %) | no figure | no figure | no figure | agreement bench | model and schematic |
+| Relock 4.0 to 6.4 GHz (at most 10 µs) | 5.51 µs | 4.41 µs | 6.04 µs | model bench | model |
+| Relock 6.4 to 4.0 GHz (at most 10 µs) | 6.17 µs | 6.16 µs | 7.97 µs | model bench | model |
+| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.16 MHz | 0.022 MHz | model bench | model |
 | Firmware checks failed through DPI (at most 0) | 0 | 0 | 0 | model bench | model |
 | Losses of lock in a 20 µs hold at 6.4 GHz (0) | 0 | 0 | 0 | model bench | model |
 | Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
-| Logic testbench failures, misses (listed), reset unknowns | 0, 1, 0 | | | logic bench | RTL |
+| Logic testbench failures, reset unknowns | 0, 0 | | | logic bench | RTL |
 
-| Run | Transistors | Time points | CPU minutes of the main transient (one thread) |
-|---|---|---|---|
-| settle at tt / ss (3 ps step) / ff (1 ps step) | 912 | 51,380 / 51,379 / 150,829 | 21.9 / 19.0 / 52.8 |
-| lock at tt / ss (2 ps step); ff (1 ps) stopped at 10.3 ns | 1110 | 18,760 / 18,768 | 9.0 / 8.6 |
-| agreement at tt / ff, whole bench | 1110 | | 18.9 / 33.1 |
-| model at tt / ss / ff, whole bench | | | 5.4 / 4.6 / 4.8 |
+The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the faults' reruns and the build make up the rest of the 234.1):
+
+| Bench | Transistors | tt | ss | ff |
+|---|---|---|---|---|
+| settle (3 ps step, 2.5 ps at ff) | 912 | 18.2 | 16.2 | 23.5 |
+| lock (3 ps step, 2 ps at ff) | 1134 | 7.2 | 6.1 | 11.1 |
+| agreement (fit, model, 16 transistor cycles) | 1134 | 9.1 | 8.1 | 12.2 |
+| model | | 4.3 | 4.0 | 4.7 |
+| dco, -40 / 125 °C | 79 | 3.5 / 3.8 | 5.2 / 5.6 | 2.7 / 2.8 |
+| rfd_divider | 277 | 6.7 | 6.3 | 11.0 |
+| divider, corner temperature, -40 and 125 °C | 183 | 4.6 | 4.9 | 4.2 |
+| the other block benches (delay_line, delay_steps, pd, post_divider, restart, rfd) | | 8.9 | 9.1 | 12.5 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
-The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of an earlier sign-off run. It is generated by `doc/plots.py tuning LOG...`. The settling transient below comes from the clean-clone run of the table, at tt, and is drawn by `doc/plots.py settle FOLDER`, with its cycles counted from the first one that clk_out shows: the output starts 24.5 ps early, the tap steps up twice two cycles apart, and then the DCO, set 0.15 elements a cycle fast, walks the output early so that the controller steps up every 6 to 8 cycles. The lock flag rises, and in the window the tap wraps from 39 to 25 and the controller steps once more, since the wrap by M = 15 lands about 5 ps short of a whole element.
+The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, from the DCO bench logs of an earlier sign-off run. It is generated by `doc/plots.py tuning LOG...`. The settling transient below comes from an earlier clean-clone run (commit a245c82, before the logic boundary took the kit's timing), at tt, and is drawn by `doc/plots.py settle FOLDER`, with its cycles counted from the first one that clk_out shows: the output starts 24.5 ps early, the tap steps up twice two cycles apart, and then the DCO, set 0.15 elements a cycle fast, walks the output early so that the controller steps up every 6 to 8 cycles. The lock flag rises, and in the window the tap wraps from 39 to 25 and the controller steps once more, since the wrap by M = 15 lands about 5 ps short of a whole element.
 
 ![Settling run at tt](doc/settle_transient.png)
 
@@ -113,14 +119,14 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 
 ## Status
 
-Both closed-loop runs lock at tt and ss with a wrap inside their windows, and the settling run's fast corner now runs at a 1 ps step. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
+Both closed-loop runs now finish at every corner, the fast corner included, and the settling run locks at tt, ss and ff with a wrap up in its window. The ten-cycle run locks at tt and ff; at ss its first correction, a wrap down from tap 0, loses one clk_out pulse once the code bits land with the kit's flop timing. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
-- At ff and -40 °C the ten-cycle transistor run stops on a NaN of the device model at a 2 ps and at a 1 ps step. The first NaN came from the delay line's `dl_load` dummy, which is now mended, and the attempts since are in the design notes.
-- The wrap down from tap 0 loses a pulse at ss and leaves a short one at ss and ff in the delay-step bench, which lands the code with the kit's flop timing. Every single step and the wrap up are clean at every corner.
+- The wrap down from tap 0 loses a pulse at ss and leaves a short one at ss and ff in the delay-step bench, and the ten-cycle run at ss shows the lost pulse. Every single step and the wrap up are clean at every corner. The staged wrap down of the architecture is not built.
+- CI took 234.1 CPU minutes on 8 cores, over the plan's 220. The closed-loop runs and the DCO bench are inside their shares; the block benches take about 68 against 50 and the model, faults and build about 30 against 17.
+- The DCO's switch nodes now have keepers and bleeders, which move the band 15 carry at 125 °C to 2.78 LSB at tt and -0.97 LSB at ff.
 - The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
-- The agreement bench holds the phase step at tt but misses the frequency-step slope by 25 % there, and gives no figure at ss, where four elements take the skew near half a DCO period.
+- The agreement bench matches the time to hold after a 24 ps step at every corner, but the tap slope after the fine step is flat in the transistors, so the frequency-step row has no figure until the continuous measure of the absorbed phase is built.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
-- The model's fitted band tables show band hand-offs that miss by more than the controller follows.
 - The random-jitter estimate, the delay line's mismatch bench, the OpenROAD flow of the logic, the doubled wire-load run and the crossing runs are not built or not run yet.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
