@@ -64,7 +64,7 @@ def lsb_settling(toggled, reference, toggle_at, before, after, direction, cycle=
     its slope against time is 1 - T_toggled / T_reference. Taking the difference removes the slow
     drift that both runs share after the start.
 
-    before and after are (start, end) windows in s on either side of toggle_at where the lead is
+    before and after are (start, end) windows in s on either side of toggle_at where the phase lead is
     fitted with a line, and direction is +1 where the toggle must raise the frequency. The two
     lines' gap at the toggle is the phase that the settling costs, the step times an effective
     time constant. Returns the step as a fraction of frequency, the share of the step's phase

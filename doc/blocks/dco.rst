@@ -113,7 +113,7 @@ It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383
 top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
 8 LSB away. Then fine0 is released at the 6.4 GHz code (the code with fine0 set), driven from a
 20 ps source through two 4-fin inverters, as the sigma-delta modulator toggles it at the
-reference rate. The same deck without the toggle is run beside it, and the lead of the toggled
+reference rate. The same deck without the toggle is run beside it, and the phase lead of the toggled
 run's edges over the untoggled one's is fitted with a line over 20 periods before the toggle and
 over 20 periods from 4 ns after it. The bench reports the step, the share of the step's phase
 that the first reference cycle (2.5 ns) shows, and the effective time constant, the gap of the
