@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import MeasurementError  # noqa: E402
 from corvale import cost, ngspice, timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
+from run_cost import deck_devices as deck_transistors  # noqa: E402
 from logic_deck import logic_lines, write_presets  # noqa: E402
 
 REF_PERIOD = 2.5e-9
@@ -152,8 +153,8 @@ echo run_done
 .endc
 .end
 """
-    TALLY.expect("divider delay", cost.device_count([Path(netlist).read_text(), (ROOT / "spice/fb_divider.sp").read_text(),
-                                                     LOADS, ".subckt top\n" + text + "\n.ends\n"], "top"), 14e-9 / 1e-12)
+    TALLY.expect("divider delay", deck_transistors(text, [Path(netlist).read_text(),
+                                                            (ROOT / "spice/fb_divider.sp").read_text()]), 14e-9 / 1e-12)
     log = ngspice.run(folder, "divider_delay", text)
     TALLY.ran(log, "divider_delay")
     values = ngspice.results(log, "divider_delay", ("t_i", "t_q", "t_clk"))
@@ -545,10 +546,8 @@ def step_seconds(step):
 
 
 def deck_devices(kind, netlist, text):
-    texts = [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in ("delay_line.sp", "post_divider.sp")]
-    if kind != "settle":
-        texts.append((ROOT / "spice/fb_divider.sp").read_text())
-    return cost.device_count(texts + [".subckt top\n" + text + "\n.ends\n"], "top")
+    names = ("delay_line.sp", "post_divider.sp") + (() if kind == "settle" else ("fb_divider.sp",))
+    return deck_transistors(text, [Path(netlist).read_text()] + [(ROOT / "spice" / name).read_text() for name in names])
 
 
 def run_cost(kind, folder, netlist, text, stop, step, figures):

@@ -2,11 +2,10 @@
 
 import math
 import re
-import resource
 import subprocess
 from pathlib import Path
 
-__all__ = ["SimulationError", "run", "check_log", "results", "cpu_minutes"]
+__all__ = ["SimulationError", "run", "check_log", "results"]
 
 # ngspice reports most failures on stdout and may still exit 0, so the log is read
 FAILURES = re.compile(
@@ -75,8 +74,3 @@ def results(log, name, expected):
         raise SimulationError(f"{name}: results missing: {', '.join(missing)}")
     return values
 
-
-def cpu_minutes():
-    """CPU minutes of every finished child process so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60

@@ -97,7 +97,3 @@ def test_check_log_failures(line):
 
 def test_check_log_passes_kit_warning():
     check_log("Warning: Model issue on line 35\nrun_done\n", "dco")
-
-
-def test_cpu_minutes_not_negative():
-    assert ngspice.cpu_minutes() >= 0
