@@ -1,6 +1,5 @@
 import pytest
 
-from corvale import ngspice
 from corvale.ngspice import SimulationError, check_log, results, run
 
 PS = 1e-12
