@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16, and the fastest clock it counts."""
+"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16 (no argument), or the
+fastest clock it counts at N = 10 and 16 against the DCO's highest frequency (argument "ladder").
+
+The ladder runs at both temperature ends and the periods at each corner, so the two are separate
+benches and neither runs the other's decks."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -143,14 +147,25 @@ def timing(n):
 
 
 def divider_deck(n, folder, dco_fmax, vdd):
-    """Deck, stop (ns), rungs and their bounds: N x 400 MHz through the settling and measured
-    periods, then the faster rungs."""
+    """Deck, stop (ns), rungs and their bounds.
+
+    Without dco_fmax: N x 400 MHz through the settling and measured periods. With it: N x 400 MHz
+    through the reset and two divided periods as the first rung, then the faster rungs.
+    """
     tdco, reset_end, _, base_stop = timing(n)
     nsel = n // 2 - 5
-    segments = [(tdco, int(np.ceil((base_stop - CLOCK_START) / tdco)) + 1)]
-    rungs = [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF and n in LADDER_N]
-    segments += [(1 / frequency, RUNG_PERIODS * n) for frequency in rungs]
+    if dco_fmax is None:
+        segments, rungs = [(tdco, int(np.ceil((base_stop - CLOCK_START) / tdco)) + 1)], []
+    else:
+        # the base clock is the ladder's first rung: 3N + 4 periods after the reset hold two divided
+        # periods past the rung's settling time, wherever within four periods the first I edge falls
+        segments = [(tdco, int(np.ceil((reset_end - CLOCK_START) / tdco)) + 3 * n + 4)]
+        rungs = [n * F_REF] + [share * dco_fmax for share in RUNGS if share * dco_fmax > n * F_REF]
+    segments += [(1 / frequency, RUNG_PERIODS * n) for frequency in rungs[1:]]
     clock, bounds, end = clock_points(segments, vdd)
+    if rungs:
+        # the base rung is counted from the end of the reset
+        bounds[0] = (reset_end, bounds[0][1])
     # whole steps to the stop, or ngspice can fail on its last step
     steps = np.ceil(round((end + 0.2e-9) / CEILING, 6))
     stop = steps * CEILING * 1e9
@@ -173,22 +188,23 @@ def simulate(n, folder, dco_fmax, vdd, ledger):
     data = read_wrdata(wave)
     if data["time"][-1] < 0.999 * stop * 1e-9:
         raise RuntimeError(f"N = {n}: run stopped at {data['time'][-1]:.3e} s")
-    ladder = list(zip(rungs, bounds[1:]))
+    ladder = list(zip(rungs, bounds))
     return n, tdco, settle, base_stop, ladder, data
 
 
-def plan(folder, vdd, ledger):
+def plan(folder, vdd, ladder, ledger):
     """Devices and points of every run, before the first one starts. The DCO runs are taken at
     their longest, and the ladders at the specification's lowest top frequency."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     libraries = [Path(netlist).read_text(), (ROOT / "spice/fb_divider.sp").read_text()]
-    dco = run_cost.deck_devices(dco_sweep._deck(0, 0, header, netlist, "5", 2, 1, False), libraries)
-    ledger.plan(dco, 5e-9 / 1e-12)
-    ledger.plan(dco, (0.5e-9 + 1.2 * 11 / PLAN_FMAX) / 1e-12)
-    for n in DIVIDES:
-        text, stop, _, _ = divider_deck(n, folder, PLAN_FMAX, vdd)
+    if ladder:
+        dco = run_cost.deck_devices(dco_sweep._deck(0, 0, header, netlist, "5", 2, 1, False), libraries)
+        ledger.plan(dco, 5e-9 / 1e-12)
+        ledger.plan(dco, (0.5e-9 + 1.2 * 11 / PLAN_FMAX) / 1e-12)
+    for n in LADDER_N if ladder else DIVIDES:
+        text, stop, _, _ = divider_deck(n, folder, PLAN_FMAX if ladder else None, vdd)
         ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / CEILING)
-    ledger.announce("divider")
+    ledger.announce("divider ladder" if ladder else "divider")
 
 
 def counted(n, data, ladder, vdd):
@@ -247,43 +263,11 @@ def measure(n, tdco, start, base_stop, data, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fb_divider/run")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    ledger = run_cost.Ledger()
-    plan(folder, vdd, ledger)
-
-    # the DCO's highest frequency here, every capacitor out
-    dco_fmax = dco_sweep.sweep([(0, 0)], folder / "dco", os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"], periods=6)[0]
-    for name in ("probe_c0_f0", "dco_c0_f0"):
-        ledger.record((folder / "dco" / f"{name}.log").read_text(), name)
-
+def periods(folder, vdd, ledger):
+    """Divided period and quadrature at N x 400 MHz for every N."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda n: simulate(n, folder, dco_fmax, vdd, ledger), DIVIDES))
+        runs = list(pool.map(lambda n: simulate(n, folder, None, vdd, ledger), DIVIDES))
     results = [measure(n, tdco, settle, base_stop, data, vdd) for n, tdco, settle, base_stop, _, data in runs]
-
-    # highest rung below which every rung counts, at every N
-    highest = []
-    for (n, tdco, _, _, ladder, data), result in zip(runs, results):
-        if n not in LADDER_N:
-            continue
-        if result["period_errors"]:
-            print(f"# N = {n}: miscounts at {n * F_REF / 1e9:.2f} GHz")
-            highest.append(0.0)
-            continue
-        reached = n * F_REF
-        for frequency, good in counted(n, data, ladder, vdd):
-            if not good:
-                print(f"# N = {n}: miscounts at {frequency / 1e9:.2f} GHz")
-                break
-            reached = frequency
-        else:
-            print(f"# N = {n}: counts at every rung up to {reached / 1e9:.2f} GHz")
-        highest.append(reached)
-
     for r in results:
         print(f"# N = {r['n']}: Q after I {r['lag_ui']:.3f} UI (ideal {r['n'] / 4}), "
               f"period errors {r['period_errors']}, "
@@ -293,9 +277,44 @@ def main():
     print(f"period_errors = {sum(r['period_errors'] for r in results)}")
     print(f"delay_i_ps = {last['delay_i'] * 1e12:.2f}")
     print(f"delay_q_ps = {last['delay_q'] * 1e12:.2f}")
+
+
+def ladder(folder, vdd, ledger):
+    """Highest rung below which every rung counts, at N = 10 and 16, against the DCO's highest frequency."""
+    # the DCO's highest frequency here, every capacitor out
+    dco_fmax = dco_sweep.sweep([(0, 0)], folder / "dco", os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], periods=6)[0]
+    for name in ("probe_c0_f0", "dco_c0_f0"):
+        ledger.record((folder / "dco" / f"{name}.log").read_text(), name)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda n: simulate(n, folder, dco_fmax, vdd, ledger), LADDER_N))
+    highest = []
+    for n, _, _, _, rungs, data in runs:
+        reached = 0.0
+        for frequency, good in counted(n, data, rungs, vdd):
+            if not good:
+                print(f"# N = {n}: miscounts at {frequency / 1e9:.2f} GHz")
+                break
+            reached = frequency
+        else:
+            print(f"# N = {n}: counts at every rung up to {reached / 1e9:.2f} GHz")
+        highest.append(reached)
     print(f"dco_fmax_ghz = {dco_fmax / 1e9:.3f}")
     print(f"fmax_counted_ghz = {min(highest) / 1e9:.3f}")
     print(f"count_margin = {min(highest) / dco_fmax:.3f}")
+
+
+def main():
+    if sys.argv[1:] not in ([], ["ladder"]):
+        raise RuntimeError(f"unknown arguments {sys.argv[1:]}; give none, or 'ladder'")
+    on_ladder = sys.argv[1:] == ["ladder"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fb_divider/run")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ledger = run_cost.Ledger()
+    plan(folder, vdd, on_ladder, ledger)
+    (ladder if on_ladder else periods)(folder, vdd, ledger)
     for name, value in ledger.figures().items():
         print(f"{name} = {value}")
 

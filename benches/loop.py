@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import cost, ngspice, timing, waveform  # noqa: E402
+from corvale import cost, ngspice, shared_runs, timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
 from run_cost import deck_devices as deck_transistors  # noqa: E402
 from logic_deck import logic_lines, write_presets  # noqa: E402
@@ -40,9 +40,9 @@ SETTINGS = {
     "agreement": {"ref_start": 3.4e-9, "error": 1.5, "cycles": 16, "drift": 0.0, "tap": PROBE_TAP, "wrap": None,
                   "fraction": False},
 }
-# Step ceiling by process: 3 ps, about 50 steps a DCO cycle, and shorter at ff, where a 3 ps step
+# Step ceiling by process: 3 ps, about 50 steps a DCO cycle, and 2.5 ps at ff, where a 3 ps step
 # lets the device model return NaN (design notes)
-STEPS = {"settle": {"ff": "2.5p"}, "lock": {"ff": "2p"}, "agreement": {"ff": "2p"}}
+STEPS = {"settle": {"ff": "2.5p"}, "lock": {"ff": "2.5p"}, "agreement": {"ff": "2.5p"}}
 DEFAULT_STEPS = {"settle": "3p", "lock": "3p", "agreement": "3p"}
 
 
@@ -72,9 +72,9 @@ def bits(value, width):
 
 
 # DCO presets from the transistor ring at this corner, at 50 steps a cycle of 6.4 GHz, and at ff
-# at 1 ps, where a 3 ps step let the device model return NaN 3 ns into a preset run. The loop's own
+# at 2 ps, where a 3 ps step let the device model return NaN 3 ns into a preset run. The loop's own
 # runs trim the fine code at their own step.
-PRESET_STEP_PS = {"ff": 1}
+PRESET_STEP_PS = {"ff": 2}
 
 
 def preset_step_ps():
@@ -84,14 +84,23 @@ def dco_presets(folder, header, netlist):
     measured = {}
     devices = cost.device_count([Path(netlist).read_text()], "dco")
 
+    def run(coarse, fine):
+        # a probe and a measured run of about 25 periods at up to 3.9 GHz
+        TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256 / preset_step_ps())
+        found = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist, step_ps=preset_step_ps())[0]
+        for log in sorted((folder / "dco").glob(f"*_c{coarse}_f{fine}.log")):
+            TALLY.ran(log.read_text(), log.stem)
+        return found
+
     def frequency(coarse, fine):
+        # the settling and ten-cycle runs search the same presets at a corner, so each code is run
+        # once in a sign-off run
         if (coarse, fine) not in measured:
-            # a probe and a measured run of about 25 periods at up to 3.9 GHz
-            TALLY.expect(f"dco at coarse {coarse} fine {fine}", devices, 2 * 25 * 256 / preset_step_ps())
-            measured[coarse, fine] = dco_sweep.sweep([(coarse, fine)], folder / "dco", header, netlist,
-                                                     step_ps=preset_step_ps())[0]
-            for log in sorted((folder / "dco").glob(f"*_c{coarse}_f{fine}.log")):
-                TALLY.ran(log.read_text(), log.stem)
+            measured[coarse, fine], made = shared_runs.shared(
+                "dco_preset", (header, netlist), [coarse, fine, preset_step_ps()], lambda: run(coarse, fine))
+            if not made:
+                print(f"# dco at coarse {coarse} fine {fine}: read from the bench that ran it first at this corner",
+                      file=sys.stderr)
         return measured[coarse, fine]
 
     # Band whose mid code is nearest the target; higher codes are slower

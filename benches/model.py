@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import cost, ngspice, waveform  # noqa: E402
+from corvale import cost, ngspice, shared_runs, waveform  # noqa: E402
 from dco_sweep import LOADS as DCO_LOADS  # noqa: E402
 import loop  # noqa: E402
 from logic_deck import write_presets  # noqa: E402
@@ -1344,15 +1344,28 @@ def main():
     figures = {}
     meter = cost.Meter()
 
-    # Transistor runs, two at a time, or one at a time ahead of the agreement's long run
+    # Transistor runs, two at a time, or one at a time ahead of the agreement's long run. The model,
+    # agreement and band benches make the same fits at a corner, so each is made once in a run.
+    def fitted(name, measure, *arguments):
+        value, made = shared_runs.shared(name, (header, netlist), [vdd, *arguments[1:]],
+                                         lambda: measure(*arguments))
+        if not made:
+            print(f"# {name}: read from the bench that measured it first at this corner", file=sys.stderr)
+        return value
+
     with ThreadPoolExecutor(max_workers=1 if mode == "agreement" else 2) as pool:
-        dco_job = pool.submit(measure_dco, folder / "dco", header, netlist, vdd)
+        dco_job = pool.submit(fitted, "dco_periods", lambda folder: [[*code, period] for code, period in
+                                                                     measure_dco(folder, header, netlist, vdd).items()],
+                              folder / "dco")
         if mode != "bands":
-            detector_job = pool.submit(measure_detector, folder / "detector", header, netlist, vdd)
-            line_job = pool.submit(measure_line, folder / "line", header, netlist)
-        table, fit_error = fit_dco(dco_job.result())
+            detector_job = pool.submit(fitted, "detector_window", lambda folder: measure_detector(
+                folder, header, netlist, vdd), folder / "detector")
+            line_job = pool.submit(fitted, "line_delays", lambda folder: measure_line(folder, header, netlist),
+                                   folder / "line")
+        table, fit_error = fit_dco({(coarse, fine): period for coarse, fine, period in dco_job.result()})
         if mode != "bands":
-            divider_job = pool.submit(measure_divider, folder / "divider", header, netlist, vdd, table)
+            divider_job = pool.submit(fitted, "divider_delay", lambda folder, table: measure_divider(
+                folder, header, netlist, vdd, table), folder / "divider", [list(band) for band in table])
             fit = dict(detector_job.result(), **line_job.result(), divider=divider_job.result())
 
     figures["dco_fit_error_pct"] = fit_error * 100

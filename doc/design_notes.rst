@@ -830,6 +830,33 @@ machine ran about 15 % slower that time). The closed-loop runs and the DCO bench
 shares; the block benches (68.3) and the model, faults and build (about 30) did not, and the CI's
 total stands in ``signoff/pending``.
 
+Cutting the CI's CPU again, from the run at ed53046 and ``signoff sim`` runs on an otherwise idle
+machine:
+
+- The divider bench ran its nine jobs (three corners, and the count margin's two temperature ends
+  at each) as the same four decks with the ladder and a DCO sweep each, and at ss and 125 °C and
+  at ff and -40 °C it repeated the corner's own run. The periods and quadrature now run alone at
+  each corner (0.92 CPU minutes at tt) and the ladder alone at the temperature ends, as bench
+  divider_ladder with N = 10 and 16 and the base clock as its first rung (0.87 and 0.88 at tt and
+  -40 and 125 °C): about 8 CPU minutes in all against 13.7.
+- The ten-cycle and agreement runs at ff ran at a 2.5 ps step, the settling run's, with the DCO
+  presets at 2 ps instead of 1 ps: both finished, the ten-cycle run locked with an offset of 2.7 ps
+  and 12.1 ps peak-to-peak (8.4 CPU minutes against 10.8), and the agreement run gave its phase
+  step figure, 0 %, in 10.3 CPU minutes against 12.2. Both now take these steps.
+- The rfd_divider bench at ff at a 2.5 ps step stopped on the device model's NaN at 10.95 ns into
+  its N = 10, -1 % run. Single ff decks of that bench had run whole at 2.5 ps (N = 14, +24 % and
+  the N = 12 probe), and the same decks with the ring and reference sources rounded by a 5 ps RC
+  stopped at 17.0 ns, so the site moves with any change, as before. Cutting blocks out to find
+  it made it come sooner: without the detector the probe stopped at 0.23 ns, without the divider
+  at 0.64 ns. At 8 and 10 ps the tt decks stopped within the first 0.25 ns. The bench keeps 2 ps
+  at ff and 5 ps elsewhere.
+- The model and agreement benches fitted the same DCO band table, detector window, line and
+  divider delay at each corner (about 1.6 CPU minutes a corner each), and the settling and
+  ten-cycle runs searched the same DCO presets (about 1.2 CPU minutes at tt and more at ff).
+  These measurements are now made once in a sign-off run (corvale/shared_runs.py): the first
+  bench to need one makes it under a lock keyed by its name, arguments and the text of the header
+  and netlist, and the other waits and reads it.
+
 Reading the runs
 ----------------
 

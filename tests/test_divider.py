@@ -92,3 +92,40 @@ def test_rfd_input_refuses_a_changed_detector(tmp_path):
     netlist.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(RuntimeError):
         divider.rfd_input(netlist)
+
+
+def deck_env(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((Path(__file__).resolve().parent.parent / "build/netlist/rfd.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+@pytest.mark.parametrize("n", [10, 16])
+def test_ladder_deck_counts_the_base_clock_first(tmp_path, monkeypatch, n):
+    deck_env(tmp_path, monkeypatch)
+    fmax = 11e9
+    _, stop, rungs, bounds = divider.divider_deck(n, tmp_path, fmax, VDD)
+    tdco, reset_end, _, _ = divider.timing(n)
+
+    assert rungs[0] == pytest.approx(n * divider.F_REF)
+    assert rungs[1:] == pytest.approx([share * fmax for share in divider.RUNGS])
+    assert bounds[0][0] == pytest.approx(reset_end)
+    # two divided periods after the rung's settling time, wherever the first I edge falls in four periods
+    assert bounds[0][1] - reset_end - divider.RUNG_SETTLE >= (2 * n + 4) * tdco - 1e-15
+    assert [b - a for a, b in bounds[1:]] == pytest.approx([divider.RUNG_PERIODS * n / f for f in rungs[1:]])
+    assert stop * 1e-9 >= bounds[-1][1]
+
+
+def test_period_deck_has_no_rungs(tmp_path, monkeypatch):
+    deck_env(tmp_path, monkeypatch)
+    _, stop, rungs, bounds = divider.divider_deck(12, tmp_path, None, VDD)
+
+    assert rungs == [] and len(bounds) == 1
+    assert stop * 1e-9 >= divider.timing(12)[3]
+
+
+def test_unknown_argument_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["divider.py", "ladders"])
+    with pytest.raises(RuntimeError, match="unknown arguments"):
+        divider.main()

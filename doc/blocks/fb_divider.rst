@@ -58,6 +58,8 @@ Testbenches
 
 The divider bench (benches/divider.py) runs one deck for each N with dco_fb at N x 400 MHz, driven from a 20 ps pulse behind 50 ohm through a 4-fin inverter that stands for the isolation buffer. An rfd with its reference running loads fb_i and fb_q. rst is held for 3 ns, and the edges are measured from 6 ns over four divided periods. The delays are taken from the last rising edge of dco_fb before each output edge.
 
+The ladder bench (``benches/divider.py ladder``, bench divider_ladder) gives the count margin at both ends of the temperature range. It first runs the transistor DCO with every capacitor out for its highest frequency at the same corner and temperature, then runs N = 10 and 16 only, since these two set both select lines low and both high and so cover every path. Each deck holds N x 400 MHz through the reset and two divided periods, the ladder's first rung, and then three rungs at 0.9, 1.0 and 1.5 times the DCO's highest frequency, three divided periods each. A rung counts when every divided period whose two I edges fall inside it, from 300 ps after its start, spans N clock periods; the figure is the highest rung below which every rung counts, over the DCO's highest frequency. The periods and quadrature run once at each corner and the ladder at each corner's two temperature ends, so neither bench runs the other's decks: the two took 0.92 and 0.87 CPU minutes at tt (``signoff sim``), where the single bench had taken 1.6 at each of nine runs.
+
 The detector bench (benches/rfd.sp) runs two detectors against one 400 MHz reference, with divided clocks 5 % fast (420 MHz) and 5 % slow (380 MHz) from pulse sources behind inverters. It reads up and dn in the middle of each of 34 reference cycles, after the first two edges, which is where the logic would sample them. About 6.8 quarter turns are expected in each case.
 
 The divider-driven detector bench (benches/rfd_divider.py) puts the transistor divider in front of the detector. An ideal pulse with 20 ps edges stands for the DCO's ring node and drives a copy of the DCO's isolation buffer stage (12 and 32 fins), so dco_fb has its real edge and load. The reference comes from 50 ohm through ref_buffer. ref_clk also drives a 3-fin inverter for the logic, ref_pd drives the phase detector's and the restart's 2-fin inputs, and up and dn each see 0.5 fF for the logic. Each N runs with the DCO 1 % fast, 1 % slow, 24 % fast and 24 % slow, which is 16 decks a corner.
