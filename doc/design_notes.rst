@@ -857,6 +857,16 @@ machine:
   bench to need one makes it under a lock keyed by its name, arguments and the text of the header
   and netlist, and the other waits and reads it.
 
+The clean-clone run at 3f1658a then passed with the verdict SIGNOFF OPEN in 31.5 minutes wall and
+207.6 CPU minutes on 8 cores (fixed deck 7.39 CPU seconds), the benches adding up to 194.3: settle
+53.3, dco 23.3, rfd_divider 22.8, agreement 20.8, lock 18.9, model 12.5, delay_steps 9.0, divider
+and divider_ladder 8.5 together, restart 6.9 and the rest under 5 each. Every row met at ed53046
+was met again; the settling run at ff now shows 5.2 ps of offset and 10.1 ps peak-to-peak
+(4.8 and 8.3 before); its presets now come from 2 ps runs of the DCO instead of 1 ps ones, the only
+change to that run.
+The block benches (61.5 against 50) and the model, faults and build (about 30 against 17) are
+still over their shares of the run table (pending item ci_shares).
+
 Reading the runs
 ----------------
 

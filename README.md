@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit ed53046, on 8 cores (33.1 minutes wall, 234.1 CPU minutes, the fixed deck of `make speed` 8.01 CPU seconds). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 3f1658a, on 8 cores (31.5 minutes wall, 207.6 CPU minutes, the fixed deck of `make speed` 7.39 CPU seconds, against 6.84 to 8.01 in the three runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
@@ -38,18 +38,18 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.6 % / 52.3 % | 52.7 % / 52.4 % | 52.5 % / 52.5 % | dco bench | schematic |
 | Worst and least fine step at the major carries, -40 / 125 °C | 1.41 and 0.62 / 2.78 and 0.95 LSB | 1.39 and 0.24 / 1.43 and 0.20 LSB | 1.40 and 0.20 / 1.45 and -0.97 LSB | dco bench | schematic |
 | Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.013 UI | 0.019 UI | 0.015 UI | divider bench | schematic |
-| Highest clock the divider counts, over the DCO's highest, -40 and 125 °C | at least 1.5 | at least 1.5 | at least 1.5 | divider bench | schematic |
+| Highest clock the divider counts, over the DCO's highest, -40 and 125 °C | at least 1.5 | at least 1.5 | at least 1.5 | divider_ladder bench | schematic |
 | Quarter turns lost or of the wrong direction, transistor divider into the detector, N = 10 to 16 at ±1 % and ±24 % | 8 lost, 0 wrong | 8 lost, 0 wrong | 8 lost, 0 wrong | rfd_divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
 | Pulses lost, added and short over the worst steps and both wraps at 6.4 and 4.0 GHz | 0, 0, 0 | 1, 0, 1 | 0, 0, 1 | delay_steps bench | schematic |
 | Distance of the detector window's centre from zero, 6.4 GHz feedback (the architecture's aim: within 2 ps) | 0.77 ps | 0.81 ps | 1.25 ps | pd bench | schematic |
 | First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.9 ps, no lost or added edge | 27.8 ps, none | 24.7 ps, none | restart bench | schematic |
 | Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 38) | 1 (cycle 40) | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock, size (at most 40 ps) | 7.5 ps | 12.7 ps | 4.8 ps | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 19.0 ps | 23.0 ps | 8.3 ps | settle run | behavioural DCO and divider, rest schematic |
+| Mean offset after lock, size (at most 40 ps) | 7.5 ps | 12.7 ps | 5.2 ps | settle run | behavioural DCO and divider, rest schematic |
+| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 19.0 ps | 23.0 ps | 10.1 ps | settle run | behavioural DCO and divider, rest schematic |
 | 2N/P edges in every two cycles, right-signed corrections and a wrap down (1 when met) | 1 | 0 (the wrap down loses a pulse) | 1 | lock run | schematic |
-| Mean offset (at most 40 ps) | +1.6 ps | -2.7 ps | +1.7 ps | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 13.7 ps | lock run | schematic |
+| Mean offset (at most 40 ps) | +1.6 ps | -2.7 ps | +2.7 ps | lock run | schematic |
+| Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 12.1 ps | lock run | schematic |
 | Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | | | lock run | schematic |
 | Model against transistors, time to hold after a 24 ps reference step (within 20 %) | 0 % | 0 % | 0 % | agreement bench | model and schematic |
 | Model against transistors, tap slope after a two-LSB fine step (within 20 %) | no figure | no figure | no figure | agreement bench | model and schematic |
@@ -61,18 +61,18 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
 | Logic testbench failures, reset unknowns | 0, 0 | | | logic bench | RTL |
 
-The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the faults' reruns and the build make up the rest of the 234.1):
+The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the benches add up to 194.3, and the faults' reruns and the build make up the rest of the 207.6):
 
 | Bench | Transistors | tt | ss | ff |
 |---|---|---|---|---|
-| settle (3 ps step, 2.5 ps at ff) | 912 | 18.2 | 16.2 | 23.5 |
-| lock (3 ps step, 2 ps at ff) | 1134 | 7.2 | 6.1 | 11.1 |
-| agreement (fit, model, 16 transistor cycles) | 1134 | 9.1 | 8.1 | 12.2 |
-| model | | 4.3 | 4.0 | 4.7 |
-| dco, -40 / 125 °C | 79 | 3.5 / 3.8 | 5.2 / 5.6 | 2.7 / 2.8 |
-| rfd_divider | 277 | 6.7 | 6.3 | 11.0 |
-| divider, corner temperature, -40 and 125 °C | 183 | 4.6 | 4.9 | 4.2 |
-| the other block benches (delay_line, delay_steps, pd, post_divider, restart, rfd) | | 8.9 | 9.1 | 12.5 |
+| settle (3 ps step, 2.5 ps at ff) | 912 | 16.7 | 14.9 | 21.7 |
+| lock (3 ps step, 2.5 ps at ff) | 1134 | 5.9 | 5.2 | 7.8 |
+| agreement (model, 16 transistor cycles; the fits shared with the model bench) | 1134 | 6.6 | 5.5 | 8.8 |
+| model | | 4.0 | 4.0 | 4.5 |
+| dco, -40 / 125 °C | 79 | 3.5 / 3.8 | 5.0 / 5.4 | 2.8 / 2.9 |
+| rfd_divider | 277 | 6.0 | 6.0 | 10.8 |
+| divider at the corner's temperature, and divider_ladder at -40 / 125 °C | 183 | 1.0, 0.9 / 0.9 | 1.0, 1.0 / 0.9 | 1.0, 0.8 / 0.8 |
+| the other block benches (delay_line, delay_steps, pd, post_divider, restart, rfd) | | 8.6 | 9.0 | 12.4 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
@@ -80,7 +80,7 @@ The plot shows both ends of every band's fine range at tt, at -40 and 125 °C, f
 
 ![Settling run at tt](doc/settle_transient.png)
 
-A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 58 reference cycles, through the lock flag (cycle 38 to 40) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner and place the reference from two short runs of their own deck. The reference reaches ref_in from a 50 Ω source whose 20 ps ramp is rounded by a 5 ps pole (19.2 ps from 10 to 90 %), every logic output reaches its node through 2 kΩ with the clock-to-q and transition of the kit's DFFHQNx1 at the run's corner, and every logic input carries its Liberty pin load. The ten-cycle run takes a 2 ps step at every corner, and the settling run 3 ps at tt and ss and 2.5 ps at ff, where a 3 ps step lets the device model return a NaN (design notes).
+A whole transistor run long enough to show the lock flag would take hours a corner, so two runs stand in for it, as the specification allows. `settle` has a behavioural DCO (Verilog-A through OpenVAF) and feedback divider (XSPICE counters), both fitted at the run's corner by transistor runs made inside the same bench, with every other block in transistors and the logic in d_cosim. It starts from preset codes in gear 1 with the output one and a half elements early and runs 58 reference cycles, through the lock flag (cycle 38 to 40) and a 16-cycle window. Its fine code is set so that the DCO runs fast by 0.15 elements a reference cycle and its start tap so that the drift carries the tap over the top of the line in the middle of the window, so the window holds a wrap up. `lock` has every analog block in transistors and starts in lock at tap 0 with the output about one and a half elements late, so its first correction wraps down, and its ten cycles count from the first reference edge after the gate opens. Both runs fail if their wrap is missing or any two reference cycles hold other than 2N/P output edges, both start with a non-zero fraction on the fine code, so the sigma-delta toggles the DCO's fine LSB, and both take their preset codes from a short sweep of the transistor DCO at their own corner and place the reference from two short runs of their own deck. The reference reaches ref_in from a 50 Ω source whose 20 ps ramp is rounded by a 5 ps pole (19.2 ps from 10 to 90 %), every logic output reaches its node through 2 kΩ with the clock-to-q and transition of the kit's DFFHQNx1 at the run's corner, and every logic input carries its Liberty pin load. Both runs take a 3 ps step at tt and ss and 2.5 ps at ff, where a 3 ps step lets the device model return a NaN (design notes). The DCO presets and the model's fits, which two benches need alike at a corner, are made once in a sign-off run (`corvale/shared_runs.py`).
 
 The behavioural model (`benches/model.py`, described in `doc/model.rst`) measures the DCO's band table, the element delay, the detector's window and the reference-buffer, replica and divider delays with short transistor runs at its corner, fits the model, and runs the whole logic, a post-divider and the C bring-up code in one Verilated d_cosim library around a Verilog-A DCO. Its rows come from the model, not from transistors.
 
@@ -122,7 +122,7 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 Both closed-loop runs now finish at every corner, the fast corner included, and the settling run locks at tt, ss and ff with a wrap up in its window. The ten-cycle run locks at tt and ff; at ss its first correction, a wrap down from tap 0, loses one clk_out pulse once the code bits land with the kit's flop timing. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
 - The wrap down from tap 0 loses a pulse at ss and leaves a short one at ss and ff in the delay-step bench, and the ten-cycle run at ss shows the lost pulse. Every single step and the wrap up are clean at every corner. The staged wrap down of the architecture is not built.
-- CI took 234.1 CPU minutes on 8 cores, over the plan's 220. The closed-loop runs and the DCO bench are inside their shares; the block benches take about 68 against 50 and the model, faults and build about 30 against 17.
+- CI took 207.6 CPU minutes and 31.5 minutes wall on 8 cores, inside the plan's 220 and 60, with both closed-loop runs at ff at a 2.5 ps step. The closed-loop runs and the DCO bench are inside their shares of the plan's run table; the block benches take about 61 against 50 and the model, faults and build about 30 against 17, which leaves no room for the benches still to come.
 - The DCO's switch nodes now have keepers and bleeders, which move the band 15 carry at 125 °C to 2.78 LSB at tt and -0.97 LSB at ff.
 - The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
 - The agreement bench matches the time to hold after a 24 ps step at every corner, but the tap slope after the fine step is flat in the transistors, so the frequency-step row has no figure until the continuous measure of the absorbed phase is built.
