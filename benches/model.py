@@ -1183,6 +1183,45 @@ def code_slope(taps, first, last):
     return float(np.polyfit(np.arange(first, last + 1), span, 1)[0])
 
 
+def edge_skews(ref_pd, fb_pd, period):
+    """Skew of the fb_pd rise nearest each ref_pd rise (s), fb_pd late positive, within half a
+    DCO period either way."""
+    ref_pd, fb_pd = np.asarray(ref_pd, dtype=float), np.asarray(fb_pd, dtype=float)
+    if not len(fb_pd) or not (np.all(np.isfinite(ref_pd)) and np.all(np.isfinite(fb_pd))):
+        raise MeasurementError("no fb_pd edges to take skews from")
+    skews = []
+    for time in ref_pd:
+        skew = float(fb_pd[np.argmin(np.abs(fb_pd - time))] - time)
+        if abs(skew) > period / 2 + 1e-15:
+            raise MeasurementError(f"no fb_pd edge within half a period of the reference edge at {time * 1e9:.3f} ns")
+        skews.append(skew)
+    return np.array(skews)
+
+
+def absorbed_phase(skews, taps, fit, period):
+    """Phase that the line absorbs at each reference edge (s): the skew less the line delay of the
+    tap, from the fitted even and odd steps, unwrapped over DCO periods so that a wrap, which
+    moves the tap by one period of delay, leaves it continuous."""
+    taps = tap_array(taps)
+    delays = np.array(tap_delays(fit))
+    skews = np.asarray(skews, dtype=float)
+    if skews.shape != taps.shape:
+        raise MeasurementError(f"{len(skews)} skews for {len(taps)} taps")
+    if np.any(taps != np.rint(taps)) or np.any(taps < 0) or np.any(taps >= len(delays)):
+        raise MeasurementError(f"taps outside 0 to {len(delays) - 1}")
+    if not period > 0:
+        raise MeasurementError("the DCO period must be positive")
+    return np.unwrap(skews - delays[taps.astype(int)], period=period)
+
+
+def phase_slope(phase, first, last):
+    """Least-squares slope of the absorbed phase over edges first to last (s a reference cycle)."""
+    phase = np.asarray(phase, dtype=float)
+    if not 0 <= first < last < len(phase) or last - first < 2:
+        raise MeasurementError(f"edges {first} to {last} do not give a slope from {len(phase)} edges")
+    return float(np.polyfit(np.arange(first, last + 1), phase[first:last + 1], 1)[0])
+
+
 def error_pct(model, transistors):
     """|model - transistors| / |transistors| in percent."""
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (model, transistors)):
@@ -1232,7 +1271,16 @@ def transistor_steps(folder, header, netlist, vdd, table, fit, figures):
     _, taps = loop.codes_at(wave, ref)
     time = wave["time"]
     fine = np.rint(np.interp(ref - 20e-12, time, loop.signal(wave, "v(kfine)"))).astype(int)
-    return taps, fine, started
+    # skew at the detector: the ref_pd rise that each reference edge makes, against fb_pd
+    ref_pd = loop.edges_of(wave, "v(ref_pd)", vdd / 2)
+    pd_edges = []
+    for edge in ref:
+        after = ref_pd[(ref_pd > edge) & (ref_pd < edge + 200e-12)]
+        if not len(after):
+            raise ModelError(f"no ref_pd rise within 200 ps of the reference edge at {edge * 1e9:.3f} ns")
+        pd_edges.append(after[0])
+    skews = edge_skews(pd_edges, loop.edges_of(wave, "v(fb_pd)", vdd / 2), started["period"])
+    return taps, fine, skews, started
 
 
 def model_steps(folder, vdd, table, fit, started, figures):
@@ -1278,7 +1326,7 @@ def model_steps(folder, vdd, table, fit, started, figures):
              + (PHASE_STEP if index >= MODEL_FIRST_EDGE + PHASE_EDGE else 0.0)
              for index, time in enumerate(grid)]
     trace, events, _ = run_model(folder / "steps", "steps", vdd, table, shift, rises[-1], fit, script(rises),
-                                 drift=[(0.0, 1.0)], step=AGREEMENT_STEP, reference=rises)
+                                 drift=[(0.0, 1.0)], step=AGREEMENT_STEP, reference=rises, probe=True)
     starts = [event for event in events_of(events, "write") if int(event[2]) == CTRL and int(event[3]) == 0b1011]
     if not starts or abs(starts[0][1] - rises[MODEL_FIRST_EDGE - 1] * 1e9) > 0.01:
         raise ModelError("the model's start write was not taken on the edge before its edge 0")
@@ -1288,16 +1336,29 @@ def model_steps(folder, vdd, table, fit, started, figures):
         if len(found) != 1:
             raise ModelError(f"the model trace has no row at its reference edge {edge}")
         rows.append(found[0])
-    return trace["tap"][rows].astype(int), trace["fine"][rows].astype(int)
+    taps = trace["tap"][rows].astype(int)
+
+    # The model's skew at the detector: its fb_pd is a DCO edge delayed by the fitted line at the
+    # tap and the replica, its ref_pd the reference delayed by the fitted buffer
+    wave = waveform.read_wrdata(folder / "steps" / "dco.txt")
+    dco = waveform.crossings(wave["time"], wave["v(dco)"], vdd / 2, "rise")
+    delays = tap_delays(fit)
+    skews = []
+    for edge, tap in enumerate(taps):
+        ref_pd = rises[MODEL_FIRST_EDGE + edge] + fit["ref"]
+        skews.append(edge_skews([ref_pd], dco + delays[tap] + fit["replica"], dco_period)[0])
+    return taps, trace["fine"][rows].astype(int), np.array(skews), dco_period
 
 
 def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
     transistor_figures = {}
-    taps, fine, started = transistor_steps(folder / "transistors", header, netlist, vdd, table, fit, transistor_figures)
+    taps, fine, skews, started = transistor_steps(folder / "transistors", header, netlist, vdd, table, fit,
+                                                  transistor_figures)
     for name in ("devices", "main_time_points", "main_estimate_minutes", "main_cpu_minutes", "element_ps", "m",
                  "fine", "dco_loop_ppm"):
         figures[f"transistor_{name}"] = transistor_figures[name]
-    model_taps, model_fine = model_steps(folder / "agreement", vdd, table, fit, started, figures)
+    model_taps, model_fine, model_skews, model_period = model_steps(folder / "agreement", vdd, table, fit, started,
+                                                                    figures)
     for label, codes in (("taps", taps), ("fine", fine)):
         print(f"# transistor {label}: {' '.join(map(str, codes))}", file=sys.stderr)
     for label, codes in (("taps", model_taps), ("fine", model_fine)):
@@ -1319,12 +1380,28 @@ def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
         figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
     except MeasurementError as failure:
         print(f"model bench: no figure for the phase step: {failure}", file=sys.stderr)
+    # After the fine step: the slope of the phase that the line absorbs, which is continuous where
+    # the tap's slope moves by whole decisions
+    for label, values in (("transistor skews", skews), ("model skews", model_skews)):
+        print(f"# {label} (ps): {' '.join(f'{value * 1e12:.1f}' for value in values)}", file=sys.stderr)
+    try:
+        absorbed = absorbed_phase(skews, taps, fit, started["period"])
+        model_absorbed = absorbed_phase(model_skews, model_taps, fit, model_period)
+        for label, values in (("transistor", absorbed), ("model", model_absorbed)):
+            print(f"# {label} absorbed phase (ps): {' '.join(f'{value * 1e12:.1f}' for value in values)}",
+                  file=sys.stderr)
+        figures["transistor_absorbed_slope_ps"] = phase_slope(absorbed, landed, last) * 1e12
+        figures["model_absorbed_slope_ps"] = phase_slope(model_absorbed, landed, last) * 1e12
+        figures["freq_step_error_pct"] = error_pct(figures["model_absorbed_slope_ps"],
+                                                   figures["transistor_absorbed_slope_ps"])
+    except MeasurementError as failure:
+        print(f"model bench: no figure for the frequency step: {failure}", file=sys.stderr)
+    # The tap's own slope over the same edges, printed for the reader
     try:
         figures["transistor_slope_elements"] = code_slope(taps, landed, last)
         figures["model_slope_elements"] = code_slope(model_taps, landed, last)
-        figures["freq_step_error_pct"] = error_pct(figures["model_slope_elements"], figures["transistor_slope_elements"])
     except MeasurementError as failure:
-        print(f"model bench: no figure for the frequency step: {failure}", file=sys.stderr)
+        print(f"model bench: no tap slope: {failure}", file=sys.stderr)
 
 
 def main():

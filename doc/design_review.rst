@@ -229,7 +229,7 @@ plan.
      - The fast-corner failure is a NaN in the device model.
      - high
      - Step plan and real loads at ff, a rounded reference edge and the logic flop's drive on every code bit.
-     - The ten-cycle run at ff at a 2 ps step and the settling run at ff at 2.5 ps, rows lock_corners and
+     - The ten-cycle, agreement and settling runs at ff at a 2.5 ps step, rows lock_corners and
        settle_corners (``signoff sim``). At 3 ps the settling deck still stops on a NaN whose site moves with
        small changes of the circuit (design notes).
    * - 20
@@ -242,7 +242,8 @@ plan.
      - The feedback divider was benched only up to 6.4 GHz, but the band search clocks it up to 18 GHz.
      - medium
      - The divider bench counts up to the DCO's highest frequency at its corner.
-     - The divider bench's fmax_counted_ghz and count_margin.
+     - The divider ladder bench's fmax_counted_ghz and count_margin, row divider_count_margin at both
+       temperature ends of every corner.
    * - 22
      - The fractional gears are entered with several LSB of error left, so relock takes 17 to 37 µs at ff.
      - high
@@ -267,9 +268,9 @@ plan.
      - medium
      - A two-LSB step in the agreement bench.
      - Bench ``agreement``, rows model_phase_step and model_freq_step, with the frequency loop frozen
-       through CTRL.freeze. After a fixed 24 ps step the time to hold agrees at every corner (0 %); the
-       tap slope after the fine step is flat in the transistors at every corner, so model_freq_step has
-       no figure (``signoff/pending``).
+       through CTRL.freeze. After a fixed 24 ps step the time to hold agrees at every corner (0 %); after
+       the fine step the slope of the absorbed phase agrees within 0.3 % at tt and 18.8 % at ff and
+       misses by 50.1 % at ss (``signoff/pending``, model_freq_step).
    * - 26
      - free_run shows the band search's probes to the tile.
      - medium
@@ -347,8 +348,9 @@ Review of the corner work
      - The agreement figures are decided by quantisation.
      - medium
      - A continuous measure of the phase that the line absorbs, and a fixed 24 ps step.
-     - The 24 ps step is in the agreement bench. The continuous measure is not built
-       (``signoff/pending``, model_freq_step).
+     - The agreement bench: the 24 ps step, and the slope of the skew less the fitted line delay of
+       the tap after the fine step, row model_freq_step at each corner (missed at ss,
+       ``signoff/pending``).
    * - 38
      - The replica's dummy loads are biased unlike the loads they copy.
      - medium

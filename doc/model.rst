@@ -105,36 +105,32 @@ Each element inverts, so on a rising edge at the line input the even elements se
 odd ones the other, and their delays differ. The detector and the post-divider use rising edges
 only, so the model's tap delays are built from the rising-edge zero path and the even and odd
 elements (the step from tap 8 to tap 9 gives an even element). At tt they are 8.98 and 12.05 ps,
-against 10.50 ps for the element averaged over both edges. The model bench figures in this document
-were made before the split, with every tap built from the averaged element, and that bench has not
-been run again since (pending item model_rising_taps).
+against 10.50 ps for the element averaged over both edges. The model builds every tap from these
+rising-edge steps.
 
-The fitted values at each corner, from ``signoff sim signoff/corvale.toml model --corner`` tt
-(0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), schematic blocks at that corner:
+The fitted values at each corner, from the clean-clone CI run at commit 3f1658a (bench ``model``,
+schematic blocks at tt, 0.70 V and 25 °C, ss, 0.665 V and 125 °C, and ff, 0.735 V and -40 °C):
 
 =======================  ========  ========  ========
 Value (ps)               tt        ss        ff
 =======================  ========  ========  ========
-element                  10.50     14.89     7.74
-zero path                29.37     40.67     22.23
-window low edge          -1.44     -0.62     -1.10
-window high edge         15.13     22.04     10.68
-window                   16.57     22.66     11.78
-centre                   6.84      10.71     4.79
+element, both edges      10.50     14.89     7.74
+even step, rising        8.98      13.18     6.35
+odd step, rising         12.05     16.59     9.15
+zero path, both edges    29.35     40.59     22.25
+zero path, rising        31.89     43.49     24.53
+window low edge          -8.90     -12.68    -6.97
+window high edge         7.63      9.92      4.87
+window                   16.53     22.60     11.85
+centre                   -0.64     -1.38     -1.05
 reference buffer         8.69      10.90     6.96
 replica                  49.31     70.33     36.22
-divider                  25.51     34.89     17.66
+divider                  25.52     34.89     17.64
 =======================  ========  ========  ========
 
-These runs were made before the detector's clock delay. The window then sat off zero towards an
-early feedback at every corner, so the controller held fb_pd between 4.8 ps (ff) and 10.7 ps (ss)
-before ref_pd. The detector now takes a delayed clock, and the pd bench, which shares this deck,
-puts the centre at -0.8, -0.7 and -1.2 ps at tt, ss and ff. The model bench was run again at tt
-only. There it fits a window of -8.90 to +7.63 ps (centre -0.64 ps), every other fitted value is
-unchanged to 0.01 ps, relock takes 6.75 µs up and 4.57 µs down, and the 20 µs hold keeps lock. The
-window rows above are the old detector's, and ss and ff were not run again. The window is still
-about 1.5 elements wide. The centre is measured between ref_pd and fb_pd only, so calibration, which compares dl_out
-with dl_ref, keeps the measured width centred on zero.
+The window is about 1.5 elements wide at every corner (pending item pd_window_width), and its
+centre sits within 1.4 ps of zero. The centre is measured between ref_pd and fb_pd only, so
+calibration, which compares dl_out with dl_ref, keeps the measured width centred on zero.
 
 Runs and figures
 ----------------
@@ -160,20 +156,20 @@ counts in both runs and the settings whose clk_out was missing or off, and a run
 reach its end fails the bench.
 
 The relock run and the two firmware runs go two at a time after the fits. The figures below come
-from ``signoff sim signoff/corvale.toml model`` at each corner (model fitted to the schematic
-blocks at that corner).
+from the clean-clone CI run at commit 3f1658a (bench ``model``, model fitted to the schematic blocks
+at each corner).
 
 =============================  =========================================  ========  ========  ========
 Figure                         Meaning                                    tt        ss        ff
 =============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             6.75      4.08      5.43
-model.relock_down_us           6.4 to 4.0 GHz                             4.58      6.60      7.32
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0299    0.189     0.0166
+model.relock_up_us             4.0 to 6.4 GHz                             5.51      4.41      6.04
+model.relock_down_us           6.4 to 4.0 GHz                             6.17      6.16      7.97
+model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0302    0.156     0.0224
 model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0
 model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
 model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.56      6.47      7.34
-model.cpu_minutes              whole bench, fits included                 11.3      10.4      11.8
+model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.35      6.62      7.99
+model.cpu_minutes              whole bench, fits included                 4.0       4.0       4.5
 =============================  =========================================  ========  ========  ========
 
 clk_out in the firmware run, median over each setting (MHz):
@@ -181,20 +177,20 @@ clk_out in the firmware run, median over each setting (MHz):
 =============  ========  ========  ========
 Setting        tt        ss        ff
 =============  ========  ========  ========
-N 16, ratio 1  6400.7    6399.6    6400.1
-N 10, ratio 1  3999.8    4000.4    3999.9
-N 16, ratio 2  3200.4    3199.8    3200.1
-N 10, ratio 4  999.9     1000.1    1000.0
-N 16, ratio 1  6400.7    6399.6    6400.1
+N 16, ratio 1  6400.1    6400.3    6399.4
+N 10, ratio 1  4000.2    3999.5    3999.8
+N 16, ratio 2  3200.1    3200.1    3199.8
+N 10, ratio 4  1000.0    999.9     999.9
+N 16, ratio 1  6400.2    6400.3    6399.7
 =============  ========  ========  ========
 
-All five rows are met at every corner. Relock and bandwidth moved a good deal from the figures
-before these measurements (relock up 4.02 µs, relock down 3.11 µs and bandwidth 0.142 MHz at tt),
-but not because of them. A control run at tt on the same fits and the same logic, with the old
-assumptions (a one-element window centred on zero, zero delays), gave 6.74 µs, 4.54 µs and
-0.0299 MHz, against 6.75 µs, 4.58 µs and 0.0299 MHz with the measured values. The change comes
-from the logic: lock now waits for 511 quiet cycles of the rotational detector, and a fine gear
-rises only above four of its steps, so the one-LSB step is corrected more slowly.
+All five rows are met at every corner. When the fitted window and delays first went in, relock and
+bandwidth moved a good deal from the figures before them (relock up 4.02 µs, relock down 3.11 µs
+and bandwidth 0.142 MHz at tt), but not because of them: a control run at tt on the same fits and
+logic, with the old assumptions (a one-element window centred on zero, zero delays), gave 6.74 µs,
+4.54 µs and 0.0299 MHz, against 6.75 µs, 4.58 µs and 0.0299 MHz with the measured values. The
+change came from the logic: lock waits for 511 quiet cycles of the rotational detector, and a fine
+gear rises only above four of its steps, so the one-LSB step is corrected more slowly.
 
 Band reach and its planted slip
 -------------------------------
@@ -251,110 +247,64 @@ Agreement with the transistors
 ------------------------------
 
 Bench ``agreement`` (``python3 benches/model.py agreement``) fits the model as bench ``model`` does
+(the fits are made once in a sign-off run and read by whichever of the two benches comes second)
 and then compares it with a run of the whole IP on transistors. The transistor run starts in lock
-the way the lock run does: preset codes from a short sweep of the ring, the fine code trimmed in
+the way the lock run does, with preset codes from the fitted band table, the fine code trimmed in
 the loop's own deck, and the reference placed so that ref_pd follows fb_pd at tap 20 by the
-detector's measured centre. Reference edges are counted from 0 at the first edge after the start, and
-the run ends after edge 19, so it has 20 in all. The script is the same in both runs:
+detector's measured centre. Reference edges are counted from 0 at the first edge after the start,
+and the run ends after edge 15, so it has 16 in all. The script is the same in both runs:
 
 =========  =====================================================================================
 Edge       Event
 =========  =====================================================================================
 1          CTRL written with enable, preset and freeze (no start), so the frequency loop is held
-1 on       reference four elements later (four times the element measured in the loop's deck)
+1 on       reference 24 ps later, inside the detector's unambiguous range at every corner
 10         FINE written two LSB above the preset, taken by the filter on edge 11
 12 on      the DCO runs at the new code (the fine code read before edge 12 is the new one)
 =========  =====================================================================================
 
 The bench fails unless both fine codes change on the same edge and by exactly two LSB. The model's
 reference is placed the same way, at the detector's centre after the model DCO's own edges, which
-a short probe run gives. Its DCO period at the preset code is set to the period that the loop's
-deck measured, because the band table's fit error (0.39 % at its check codes at tt) is more than
-the two-LSB step itself. Both model runs take a 1 ps step, so every edge is timed to well under an
-element. Note that ngspice raises the bridges' 1 fs delays to 1 ps, on the reference and the DCO
-alike, so the trace rows fall 1 ps after their edges.
+a short probe run gives, and its DCO period at the preset code is the period that the loop's deck
+measured. Both model runs take a 1 ps step.
 
-The figures are defined on the tap read just before each reference edge (from the ``turn`` bits in
-the transistor run, from the trace in the model):
+The figures:
 
 - The time to hold is the number of reference cycles from edge 1 to the first edge from which the
-  tap keeps its value up to edge 12. The tap must have held for at least three edges (one compare
-  without a step) before edge 12, or the bench fails.
-- The slope is the least-squares slope of the tap over edges 12 to 19, in elements per reference
-  cycle.
+  tap keeps its value up to edge 12, from the tap read just before each edge. The tap must have
+  held for at least three edges before edge 12, or the figure is not formed.
+- The absorbed phase at each edge is the skew of fb_pd behind ref_pd less the line delay of the
+  tap, built from the fitted rising-edge even and odd steps and the zero path, unwrapped over DCO
+  periods. On transistors the skew comes from the ref_pd and fb_pd waveforms; in the model from its
+  DCO edges, the fitted line at the traced tap and the fitted replica and reference-buffer delays.
+  The figure is its least-squares slope over edges 12 to 15, in picoseconds a reference cycle,
+  which is continuous where the tap's own slope moves by whole decisions.
 - Each error is \|model − transistors\| / \|transistors\| × 100.
 
-Results from ``signoff sim signoff/corvale.toml agreement --corner tt`` (model fitted to the
-schematic blocks at tt, against the schematic of the whole IP):
+Results from ``signoff sim signoff/corvale.toml agreement`` at each corner (model fitted to the
+schematic blocks at that corner, against the schematic of the whole IP):
 
-=================  =======  =========  =========  ======================
-Figure             Model    Schematic  Error (%)  Row figure
-=================  =======  =========  =========  ======================
-time to hold       9        9          0          phase_step_error_pct
-(cycles)
-slope (elements    -0.143   -0.190     25         freq_step_error_pct
-per cycle)
-=================  =======  =========  =========  ======================
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+time to hold, transistors       5         5         7
+time to hold, model             5         5         7
+phase_step_error_pct            0         0         0
+slope (ps a cycle), transistors 2.41      2.39      1.68
+slope (ps a cycle), model       2.41      3.59      1.36
+freq_step_error_pct             0.3       50.1      18.8
+fine code, before the step      274       77        274
+transistor run CPU minutes      5.7       4.9       7.3
+==============================  ========  ========  ========
 
-The transistor run had 1106 devices and 26,444 time points at a 2 ps ceiling and took 10.9 CPU
-minutes (30.1 estimated from the known per-point cost), and the whole bench with its fits took 18.7
-CPU minutes. The taps at each edge were:
+The taps agree edge for edge at every corner (tt and ss 20 20 20 20 21 21 22 22 then 22 to the end,
+ff reaching 23 on edge 8), and no tap moves after the fine step within the window, so the tap's
+own slope is 0 in both. The absorbed phase shows the step where the tap cannot: at tt the two
+runs move by 2.41 ps a cycle after it. At ss the model moves 1.5 times as fast as the transistors.
+There the step runs from fine 77 to 79, which sets fine bit 1, and the model's fine gain is the
+band's straight line from fine 0 to 511, so a unit whose weight differs from its share of that
+line, as one with a bleeder may, would show as this difference; the weight of bit 1 at ss has not
+been measured on its own (pending item model_freq_step). At ff the transistor slope falls from
+2.0 to 1.2 ps a cycle over the four edges while the model's holds near 1.35, which may be the
+DCO's settling after a fine step, and the figure, 18.8 %, sits just inside the row's 20 %.
 
-===========  ===========================================================
-Run          Tap at edges 0 to 19
-===========  ===========================================================
-schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
-model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 23 23
-===========  ===========================================================
-
-The phase step agrees decision for decision. The frequency step does not: the model takes its
-first step down one decision (two cycles) later. In both runs the controller compares on even
-edges. The transistor run held fb_pd 4.9 ps early after the phase step (the window at tt runs from
--1.4 to +15.1 ps). The model held at 8.7 ps (its deck from the bench run, run again by hand with
-the DCO written out).
-Its four steps added 41.6 ps against 43.9 ps on transistors (9.4, 12.5, 9.3 and 12.8 ps), and
-while it held, its phase moved 0.1 ps a cycle early where the transistors' moved 0.15 ps a cycle
-late, about 100 ppm apart. The model takes its DCO period from the loop's deck before the
-reference starts, so a change once the reference runs (pending item loop_trim) is not in it. After the fine step both skews fell by 2.7 to 2.8 ps a cycle, so the fine gain agrees.
-At the compare on edge 14 the transistors saw -3.5 ps and stepped, while the model saw +1.1 ps and
-stepped on edge 16 at -4.3 ps.
-
-Note that eight edges after the fine step hold only one or two steps at half the controller's
-tracking rate, so one decision earlier or later moves the slope by 25 to 33 %. The row therefore
-turns on a few picoseconds of the hold position, and it is not met at tt.
-
-At ss (0.665 V, 125 °C) the bench stopped without figures. The element is 15.3 ps in the loop, so
-the phase step is 61.0 ps, and with the window's centre at 10.7 ps the skew became 72 to 73 ps,
-close to half the 156 ps DCO period. There the transistor detector answered late, since fb_pd's
-falling edge passes between its sampling flops from about 50 ps of skew at ss (see the design
-notes), and the controller removed five elements from tap 20 to 15 to meet the DCO edge before.
-The model compares with the nearest rising edge alone, answered early and added four elements.
-The transistor tap was still moving on edge 11, so the bench refused the time to hold. The taps
-were:
-
-===========  ===========================================================
-Run (ss)     Tap at edges 0 to 19
-===========  ===========================================================
-schematic    20 20 20 20 19 19 18 18 17 17 16 16 15 15 15 15 14 14 14 14
-model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
-===========  ===========================================================
-
-So at ss the model's detector lacks the late answer that the transistor detector gives beyond about
-50 ps, and a four-element step at ss reaches it.
-
-At ff (0.735 V, -40 °C) the transistor run took a 1 ps step and ran to its end (52,277 time
-points, about 21.5 minutes of one core from the deck's and the log's file times). The phase step
-agreed tap for tap again. After the fine step the transistors stepped down on the compare at edge
-14 (-2.7 ps against a late edge of -1.1 ps), and the model did not step by edge 19. The bench then
-stopped, because its slope check refused a tap that did not move, so it printed no figure at ff.
-Worked by hand from the taps that the bench printed, the time to hold is 9 cycles in both (0 %)
-and the slopes are 0 in the model against -0.190 on transistors (100 %). The slope check now
-gives 0 for a tap that does not move and refuses only a transistor slope of 0, but ff has not been
-run again with it.
-
-===========  ===========================================================
-Run (ff)     Tap at edges 0 to 19
-===========  ===========================================================
-schematic    20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 23 23 23 23
-model        20 20 20 20 21 21 22 22 23 23 24 24 24 24 24 24 24 24 24 24
-===========  ===========================================================

@@ -504,3 +504,63 @@ def test_line_delays_refuse_missing_or_garbled_results():
     found["long"], found["short"] = found["short"], found["long"]
     with pytest.raises(model.ModelError, match="element"):
         model.line_delays(found)
+
+
+PS = 1e-12
+STEP_FIT = {"zero_rise": 30 * PS, "element_even": 9 * PS, "element_odd": 12 * PS}
+
+
+def test_edge_skews_sign_and_nearest_edge():
+    fb = np.array([100, 256.25, 412.5]) * PS
+    # fb_pd 6 ps late on the first edge, 4 ps early on the second
+    skews = model.edge_skews(np.array([94, 260.25]) * PS, fb, 156.25 * PS)
+    assert skews == pytest.approx(np.array([6, -4]) * PS)
+
+
+def test_edge_skews_refuse_no_feedback():
+    with pytest.raises(MeasurementError):
+        model.edge_skews([1e-9], [], 156.25 * PS)
+
+
+def test_absorbed_phase_removes_the_tap_steps():
+    # the DCO walks fb_pd 3 ps later each cycle, and the controller steps the tap down one element
+    # every second cycle, so the skew saws by uneven steps while skew less line delay rises evenly
+    delays = model.tap_delays(STEP_FIT)
+    taps = [20, 20, 19, 19, 18, 18, 17, 17]
+    skews = [3 * PS * edge + delays[tap] - delays[20] for edge, tap in enumerate(taps)]
+    phase = model.absorbed_phase(skews, taps, STEP_FIT, 156.25 * PS)
+    assert np.diff(phase) == pytest.approx(np.full(7, 3 * PS))
+    assert model.phase_slope(phase, 2, 7) == pytest.approx(3 * PS)
+    # the tap alone would read a slope of whole elements
+    assert model.code_slope(taps, 2, 7) == pytest.approx(-0.4571, abs=1e-3)
+
+
+def test_absorbed_phase_unwraps_a_wrap():
+    period = 156.25 * PS
+    delays = model.tap_delays(STEP_FIT)
+    # a wrap from tap 0 up to tap 16 moves the line delay by about one period; the skew stays put
+    taps = [0, 0, 16, 16]
+    skews = [1 * PS, 2 * PS, 3 * PS + delays[16] - delays[0] - period, 4 * PS + delays[16] - delays[0] - period]
+    phase = model.absorbed_phase(skews, taps, STEP_FIT, period)
+    assert np.diff(phase) == pytest.approx(np.full(3, PS))
+
+
+def test_absorbed_phase_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        model.absorbed_phase([0.0, 0.0], [1], STEP_FIT, 156.25 * PS)
+    with pytest.raises(MeasurementError):
+        model.absorbed_phase([0.0], [40], STEP_FIT, 156.25 * PS)
+    with pytest.raises(MeasurementError):
+        model.absorbed_phase([0.0], [-1], STEP_FIT, 156.25 * PS)
+    with pytest.raises(MeasurementError):
+        model.absorbed_phase([0.0], [1], STEP_FIT, 0.0)
+
+
+def test_phase_slope_known_answer_sign_and_span():
+    phase = np.array([0, 0, 0, -2, -4, -6]) * PS
+    assert model.phase_slope(phase, 3, 5) == pytest.approx(-2 * PS)
+    assert model.phase_slope(phase[::-1], 0, 2) == pytest.approx(2 * PS)
+    with pytest.raises(MeasurementError):
+        model.phase_slope(phase, 4, 5)
+    with pytest.raises(MeasurementError):
+        model.phase_slope(phase, 3, 6)
