@@ -1390,10 +1390,18 @@ def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
         for label, values in (("transistor", absorbed), ("model", model_absorbed)):
             print(f"# {label} absorbed phase (ps): {' '.join(f'{value * 1e12:.1f}' for value in values)}",
                   file=sys.stderr)
-        figures["transistor_absorbed_slope_ps"] = phase_slope(absorbed, landed, last) * 1e12
-        figures["model_absorbed_slope_ps"] = phase_slope(model_absorbed, landed, last) * 1e12
-        figures["freq_step_error_pct"] = error_pct(figures["model_absorbed_slope_ps"],
-                                                   figures["transistor_absorbed_slope_ps"])
+        # The response is the change of slope that the step makes: the slope over the edges from
+        # the step on, less the slope over as many edges before it, where each run's own residual
+        # drift shows
+        span = last - landed
+        for label, values in (("transistor", absorbed), ("model", model_absorbed)):
+            after = phase_slope(values, landed, last)
+            before = phase_slope(values, landed - 1 - span, landed - 1)
+            figures[f"{label}_absorbed_slope_ps"] = after * 1e12
+            figures[f"{label}_absorbed_before_ps"] = before * 1e12
+            figures[f"{label}_step_response_ps"] = (after - before) * 1e12
+        figures["freq_step_error_pct"] = error_pct(figures["model_step_response_ps"],
+                                                   figures["transistor_step_response_ps"])
     except MeasurementError as failure:
         print(f"model bench: no figure for the frequency step: {failure}", file=sys.stderr)
     # The tap's own slope over the same edges, printed for the reader

@@ -958,3 +958,21 @@ into the coarse bits gives an edge of some hundreds of picoseconds, since a 2 ko
 three switch gates of up to 994 fins. No run here changes the band, but the DCO's code bits will
 need their own drivers before band changes are timed on transistors.
 
+
+Agreement on a frequency step
+-----------------------------
+
+The agreement bench compared the slope of the tap over the edges after the two-LSB fine step. In
+16 edges the tap did not move after the step at any corner, so the transistor slope was 0 and the
+row had no figure. Three measures were run (``signoff sim`` of agreement at tt, ss and ff):
+
+- The slope of the absorbed phase (the skew of fb_pd behind ref_pd less the fitted line delay of
+  the tap, unwrapped over DCO periods) over edges 12 to 15: 0.3 % at tt, 50.1 % at ss and 18.8 %
+  at ff. At ss the transistors drifted 1.40 ps a reference cycle early before the step and the
+  model 0.91 ps, and that residual stayed in the slope after it.
+- The change of that slope across the step (edges 12 to 15 against 8 to 11), which is the response
+  to the step: 7.8, 18.6 and 19.0 %. The bench takes this one.
+- By hand, the transistor DCO at ss in band 0: fine 77 to 79 adds 0.2418 ps to the period and 0 to
+  2 adds 0.2246 ps, against 0.2822 ps for two LSB of the band's straight line, which the model uses.
+  A weight for each fine bit, measured at the loop's band, would take the model closer; it is not
+  built.

@@ -277,8 +277,9 @@ The figures:
   tap, built from the fitted rising-edge even and odd steps and the zero path, unwrapped over DCO
   periods. On transistors the skew comes from the ref_pd and fb_pd waveforms; in the model from its
   DCO edges, the fitted line at the traced tap and the fitted replica and reference-buffer delays.
-  The figure is its least-squares slope over edges 12 to 15, in picoseconds a reference cycle,
-  which is continuous where the tap's own slope moves by whole decisions.
+  It is continuous where the tap's own slope moves by whole decisions. The response to the fine
+  step is its least-squares slope over edges 12 to 15, less its slope over edges 8 to 11, in
+  picoseconds a reference cycle, so that each run's own residual drift before the step drops out.
 - Each error is \|model − transistors\| / \|transistors\| × 100.
 
 Results from ``signoff sim signoff/corvale.toml agreement`` at each corner (model fitted to the
@@ -290,21 +291,29 @@ Figure                          tt        ss        ff
 time to hold, transistors       5         5         7
 time to hold, model             5         5         7
 phase_step_error_pct            0         0         0
-slope (ps a cycle), transistors 2.41      2.39      1.68
-slope (ps a cycle), model       2.41      3.59      1.36
-freq_step_error_pct             0.3       50.1      18.8
+slope before (ps a cycle), tr.  -0.60     -1.40     -0.46
+slope after, transistors        2.41      2.39      1.68
+response, transistors           3.01      3.80      2.14
+slope before, model             -0.36     -0.91     -0.37
+slope after, model              2.41      3.59      1.36
+response, model                 2.78      4.50      1.73
+freq_step_error_pct             7.8       18.6      19.0
 fine code, before the step      274       77        274
-transistor run CPU minutes      5.7       4.9       7.3
+transistor run CPU minutes      6.0       5.6       7.8
 ==============================  ========  ========  ========
 
 The taps agree edge for edge at every corner (tt and ss 20 20 20 20 21 21 22 22 then 22 to the end,
 ff reaching 23 on edge 8), and no tap moves after the fine step within the window, so the tap's
-own slope is 0 in both. The absorbed phase shows the step where the tap cannot: at tt the two
-runs move by 2.41 ps a cycle after it. At ss the model moves 1.5 times as fast as the transistors.
-There the step runs from fine 77 to 79, which sets fine bit 1, and the model's fine gain is the
-band's straight line from fine 0 to 511, so a unit whose weight differs from its share of that
-line, as one with a bleeder may, would show as this difference; the weight of bit 1 at ss has not
-been measured on its own (pending item model_freq_step). At ff the transistor slope falls from
-2.0 to 1.2 ps a cycle over the four edges while the model's holds near 1.35, which may be the
-DCO's settling after a fine step, and the figure, 18.8 %, sits just inside the row's 20 %.
+own slope is 0 in both. The absorbed phase shows the step where the tap cannot. Both rows are met
+at every corner, model_freq_step with little margin at ss and ff.
 
+The slope after the step alone was tried first: it gave 0.3 % at tt, 18.8 % at ff and 50.1 % at
+ss, where the transistors drifted 1.40 ps a cycle early before the step and the model 0.91 ps, a
+residual that the model's DCO, set to the period that the loop's deck measured before the
+reference starts, does not follow (pending item loop_trim). The response removes it. What remains
+at ss is the fine gain: the step runs from fine 77 to 79, and a transistor sweep of band 0 at ss
+(``benches/dco_sweep.py`` run by hand on the agreement bench's ss header and netlist, 3 ps step,
+40 periods) gives 0.2418 ps for it and 0.2246 ps for fine 0 to 2, against 0.2822 ps
+for two LSB of the band's straight line from fine 0 (146.22 ps) to 511 (218.34 ps), which is the
+model's fine gain. So the lower fine bits weigh 80 to 86 % of their share of the line there; the
+model has no weight of its own for each fine bit.

@@ -52,7 +52,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 12.1 ps | lock run | schematic |
 | Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | | | lock run | schematic |
 | Model against transistors, time to hold after a 24 ps reference step (within 20 %) | 0 % | 0 % | 0 % | agreement bench | model and schematic |
-| Model against transistors, tap slope after a two-LSB fine step (within 20 %) | no figure | no figure | no figure | agreement bench | model and schematic |
+| Model against transistors, change of slope of the absorbed phase across a two-LSB fine step (within 20 %) | 7.8 % | 18.6 % | 19.0 % | agreement bench, `signoff sim` after the CI run | model and schematic |
 | Relock 4.0 to 6.4 GHz (at most 10 µs) | 5.51 µs | 4.41 µs | 6.04 µs | model bench | model |
 | Relock 6.4 to 4.0 GHz (at most 10 µs) | 6.17 µs | 6.16 µs | 7.97 µs | model bench | model |
 | Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.16 MHz | 0.022 MHz | model bench | model |
@@ -95,6 +95,8 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
 | `make fw-test` | The C bring-up code's unit test against a register fake |
 | `make delay-sweep` | Every delay-line step and both wraps at 6.4 and 4.0 GHz and three corners (about 80 CPU minutes), written to `doc/delay_sweep.rst` |
+| `make wires` | Every block bench and both closed-loop runs at tt, ss and ff with the wire load doubled to 0.30 fF, in a copy of the tree, against a whole sign-off run at 0.15 fF (about 160 CPU minutes), written to `doc/wire_loads_table.rst` |
+| `make crossings` | The block benches at ss and -40 °C, at ff and 125 °C at 0.665 V, and with the passives of the other corner (cap_scale 1.2 at ff, 0.8 at ss), about 100 CPU minutes, written to `doc/crossings_table.rst` |
 | `make speed` | CPU seconds of one fixed deck, so that run costs from two machines compare as a ratio |
 | `make costs` | CPU minutes of each bench at each corner, from the logs of the last `signoff run` |
 | `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
@@ -125,7 +127,7 @@ Both closed-loop runs now finish at every corner, the fast corner included, and 
 - CI took 207.6 CPU minutes and 31.5 minutes wall on 8 cores, inside the plan's 220 and 60, with both closed-loop runs at ff at a 2.5 ps step. The closed-loop runs and the DCO bench are inside their shares of the plan's run table; the block benches take about 61 against 50 and the model, faults and build about 30 against 17, which leaves no room for the benches still to come.
 - The DCO's switch nodes now have keepers and bleeders, which move the band 15 carry at 125 °C to 2.78 LSB at tt and -0.97 LSB at ff.
 - The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
-- The agreement bench matches the time to hold after a 24 ps step at every corner, but the tap slope after the fine step is flat in the transistors, so the frequency-step row has no figure until the continuous measure of the absorbed phase is built.
+- The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
 - The random-jitter estimate, the delay line's mismatch bench, the OpenROAD flow of the logic, the doubled wire-load run and the crossing runs are not built or not run yet.
 
