@@ -142,9 +142,20 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
                          _deck(coarse, fine, header, netlist, whole_steps(5, step_ps), 2, step_ps, en_from_dc, first=2),
                          tally)
             length = 0.5 + 1.2 * (periods + 5) / probe["freq"] * 1e9
-        result = _run(folder, f"dco_c{coarse}_f{fine}",
-                      _deck(coarse, fine, header, netlist, whole_steps(length, step_ps), periods, step_ps, en_from_dc),
-                      tally)
+        try:
+            result = _run(folder, f"dco_c{coarse}_f{fine}",
+                          _deck(coarse, fine, header, netlist, whole_steps(length, step_ps), periods, step_ps,
+                                en_from_dc), tally)
+        except ngspice.SimulationError as error:
+            # A length from a probe's early edges, which can run faster than the settled ring, may
+            # end before the last edge; then the run goes once more, half as long again
+            if "t_last" not in str(error) or "out of interval" not in str(error):
+                raise
+            print(f"# dco_c{coarse}_f{fine}: the last edge fell after the run's end; run again 1.5 times as long",
+                  file=sys.stderr)
+            result = _run(folder, f"dco_c{coarse}_f{fine}",
+                          _deck(coarse, fine, header, netlist, whole_steps(1.5 * length, step_ps), periods, step_ps,
+                                en_from_dc), tally)
         results.append((result["freq"], result["power"]) if power else result["freq"])
     return results
 

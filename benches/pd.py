@@ -138,7 +138,13 @@ def measure(folder, header, netlist, vdd, ledger):
                    replica=model.path_delay(crossings["dl_out"], crossings["fb_pd"], model.FEEDBACK_PERIOD, start))
     samples = model.detector_decisions(wave, vdd, start)
     offset = path_offset(samples, COARSE_SKEWS)
-    low, high, _, _ = model.window_edges(samples)
+    try:
+        low, high, _, _ = model.window_edges(samples)
+    except MeasurementError as error:
+        # No window to place the finer runs on: the sign check still stands on the whole period,
+        # and the window's figures are left out, so their rows fail as not measured
+        print(f"pd: no window: {error}", file=sys.stderr)
+        return figures, samples, sign_errors(samples)
 
     # finer steps across both edges, placed at the detector
     for index, steps in enumerate(EDGE_STEPS):
@@ -175,12 +181,13 @@ def main():
     for skew, decision in sorted(samples):
         if abs(skew) < model.FEEDBACK_PERIOD / 4:
             print(f"# skew {skew * 1e12:+7.2f} ps decision {decision:+d}")
-    low, high = figures["window_low"], figures["window_high"]
-    print(f"window_lo_ps = {low * 1e12:.2f}")
-    print(f"window_hi_ps = {high * 1e12:.2f}")
-    print(f"window_ps = {(high - low) * 1e12:.2f}")
-    print(f"window_centre_ps = {figures['centre'] * 1e12:.2f}")
-    print(f"window_centre_abs_ps = {abs(figures['centre']) * 1e12:.2f}")
+    if "window_low" in figures:
+        low, high = figures["window_low"], figures["window_high"]
+        print(f"window_lo_ps = {low * 1e12:.2f}")
+        print(f"window_hi_ps = {high * 1e12:.2f}")
+        print(f"window_ps = {(high - low) * 1e12:.2f}")
+        print(f"window_centre_ps = {figures['centre'] * 1e12:.2f}")
+        print(f"window_centre_abs_ps = {abs(figures['centre']) * 1e12:.2f}")
     print(f"ref_delay_ps = {figures['ref'] * 1e12:.2f}")
     print(f"replica_delay_ps = {figures['replica'] * 1e12:.2f}")
     print(f"sign_errors = {errors}")

@@ -41,3 +41,47 @@ def test_device_count_needs_the_dco(tmp_path):
     netlist.write_text(".subckt other a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n.ends\n")
     with pytest.raises(ValueError):
         device_count(netlist)
+
+
+def fake_runs(monkeypatch, failures):
+    """dco_sweep._run replaced: the probe reads 1 GHz, and main runs fail with the given errors
+    before one succeeds at 0.9 GHz. Returns the stop times that the main runs asked for."""
+    import dco_sweep
+    from corvale import ngspice
+    stops, left = [], list(failures)
+
+    def run(folder, name, deck, tally=None):
+        if name.startswith("probe"):
+            return {"freq": 1e9, "power": 1e-3}
+        stops.append(float(deck.split("tran 1p ")[1].split("n")[0]))
+        if left:
+            raise ngspice.SimulationError(left.pop(0))
+        return {"freq": 0.9e9, "power": 1e-3}
+
+    monkeypatch.setattr(dco_sweep, "_run", run)
+    return dco_sweep, stops
+
+
+def test_run_too_short_for_its_last_edge_runs_again_longer(tmp_path, monkeypatch):
+    dco_sweep, stops = fake_runs(monkeypatch, ["dco_c15_f511: ngspice printed 'Error: measure  t_last  when(WHEN) : out of interval'"])
+    found = dco_sweep.sweep([(15, 511)], tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", step_ps=1)
+    assert found == [0.9e9]
+    assert len(stops) == 2 and stops[1] == pytest.approx(1.5 * stops[0], rel=1e-3)
+
+
+def test_other_failures_and_a_second_short_run_still_fail(tmp_path, monkeypatch):
+    from corvale import ngspice
+    dco_sweep, _ = fake_runs(monkeypatch, ["dco_c0_f0: ngspice printed 'Timestep too small'"])
+    with pytest.raises(ngspice.SimulationError, match="Timestep"):
+        dco_sweep.sweep([(0, 0)], tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", step_ps=1)
+    short = "dco_c15_f511: ngspice printed 'Error: measure  t_last  when(WHEN) : out of interval'"
+    dco_sweep, _ = fake_runs(monkeypatch, [short, short])
+    with pytest.raises(ngspice.SimulationError, match="out of interval"):
+        dco_sweep.sweep([(15, 511)], tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", step_ps=1)
+
+
+def test_a_given_length_too_short_also_runs_again(tmp_path, monkeypatch):
+    dco_sweep, stops = fake_runs(monkeypatch, ["dco_c15_f511: ngspice printed 'Error: measure  t_last  when(WHEN) : out of interval'"])
+    found = dco_sweep.sweep([(15, 511)], tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", stop_ns=20.0, step_ps=1)
+    assert found == [0.9e9]
+    assert stops == pytest.approx([20.0, 30.0])

@@ -13,6 +13,7 @@ import pd  # noqa: E402
 from corvale import MeasurementError  # noqa: E402
 
 SKEWS = np.arange(-13, 14) * 3e-12
+PS = 1e-12
 
 
 def decisions(low, high, skews=SKEWS):
@@ -89,3 +90,19 @@ def test_path_offset_refuses_a_scattered_or_short_run():
         pd.path_offset([(10e-12, 0), (16e-12, 0)], set_skews)
     with pytest.raises(MeasurementError):
         pd.path_offset([], [])
+
+
+def test_main_prints_the_sign_check_without_a_window(tmp_path, monkeypatch, capsys):
+    samples = [(skew * PS, 2 if skew == 33 else (1 if skew > 5 else (-1 if skew < -5 else 0)))
+               for skew in range(-36, 37, 3)]
+    figures = {"ref": 9e-12, "replica": 50e-12}
+    monkeypatch.setattr(pd, "measure", lambda *arguments: (figures, samples, pd.sign_errors(samples)))
+    monkeypatch.setattr(pd.run_cost.Ledger, "figures", lambda self: {"cpu_minutes": 0.5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    pd.main()
+    out = capsys.readouterr().out
+    assert "sign_errors = 1" in out
+    assert "window_centre_abs_ps" not in out and "window_ps" not in out

@@ -95,8 +95,8 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
 | `make fw-test` | The C bring-up code's unit test against a register fake |
 | `make delay-sweep` | Every delay-line step and both wraps at 6.4 and 4.0 GHz and three corners (about 80 CPU minutes), written to `doc/delay_sweep.rst` |
-| `make wires` | Every block bench and both closed-loop runs at tt, ss and ff with the wire load doubled to 0.30 fF, in a copy of the tree, against a whole sign-off run at 0.15 fF (about 160 CPU minutes), written to `doc/wire_loads_table.rst` |
-| `make crossings` | The block benches at ss and -40 °C, at ff and 125 °C at 0.665 V, and with the passives of the other corner (cap_scale 1.2 at ff, 0.8 at ss), about 100 CPU minutes, written to `doc/crossings_table.rst` |
+| `make wires` | Every block bench and both closed-loop runs at tt, ss and ff with the wire load doubled to 0.30 fF, in a copy of the tree, against a whole sign-off run at 0.15 fF (about 150 CPU minutes), written to `doc/wire_loads_table.rst` and read in `doc/corners.rst` |
+| `make crossings` | The block benches at ss and -40 °C, at ff and 125 °C at 0.665 V, and with the passives of the other corner (cap_scale 1.2 at ff, 0.8 at ss), about 125 CPU minutes, written to `doc/crossings_table.rst` and read in `doc/corners.rst` |
 | `make speed` | CPU seconds of one fixed deck, so that run costs from two machines compare as a ratio |
 | `make costs` | CPU minutes of each bench at each corner, from the logs of the last `signoff run` |
 | `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
@@ -117,7 +117,7 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 | fw/ | C bring-up code, its register table, the generated header and the DPI scenario |
 | corvale/, tests/ | Python measurements and the shared ngspice runner, with their tests; `tests/faults` holds planted slips |
 | signoff/ | the locked limits, `corvale.toml` and `pending` |
-| doc/ | block descriptions, the model, the design review table and the design notes |
+| doc/ | block descriptions, the model, the doubled wire loads and crossed corners, the design review table and the design notes |
 
 ## Status
 
@@ -129,6 +129,7 @@ Both closed-loop runs now finish at every corner, the fast corner included, and 
 - The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
 - The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
-- The random-jitter estimate, the delay line's mismatch bench, the OpenROAD flow of the logic, the doubled wire-load run and the crossing runs are not built or not run yet.
+- With every wire load doubled to 0.30 fF (`make wires`, `doc/corners.rst`), the DCO, divider, rotational detector, post-divider and restart rows move by little and the delay-line span grows from 302.6 to 368.1 ps; the ten-cycle run still locks at tt and ff; the settling run still locks at tt and ff but misses its wrap in the window at tt and locks too late for its window at ss; the detector at ss raises both outputs at 33.6 ps of skew; and the wrap down leaves more short pulses. The crossed corners (`make crossings`) show every block working, with the post-divider bench stopped on the device model's NaN at ff with slow passives and the window centre at 2.04 ps at ss with fast passives.
+- The random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built yet.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
