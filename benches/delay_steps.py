@@ -355,6 +355,12 @@ def main():
         plans = [(frequency, CI_PLANS[frequency]) for frequency in FREQUENCIES]
         results = run_all(plans, vdd, corner, step, ledger)
     elif mode == "sweep":
+        # The sweep may take a shorter step where 2 ps stops on the device model's NaN; each run's
+        # step is written with its results
+        if os.environ.get("DELAY_SWEEP_STEP_PS"):
+            step = float(os.environ["DELAY_SWEEP_STEP_PS"]) * 1e-12
+            if not 0.1e-12 <= step <= CEILING:
+                sys.exit(f"delay steps bench: DELAY_SWEEP_STEP_PS must lie from 0.1 to {CEILING * 1e12:g} ps")
         frequencies = [float(value) * 1e9 for value in os.environ.get("DELAY_SWEEP_GHZ", "6.4 4.0").split()]
         parts = os.environ.get("DELAY_SWEEP_PARTS")
         chosen = os.environ.get("DELAY_SWEEP_PLAN")

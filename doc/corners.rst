@@ -40,15 +40,23 @@ What doubling the wire load moves, and what would restore each margin that it ta
   detector's window at 21 ps, about 1.5 of the slower elements, the tap reached 39 only at the
   end. Placing the start tap from the window measured at the run's own corner and load would
   restore it. At ss the lock flag rose at cycle 50 instead of 38, nine cycles before the end, so
-  the 16-cycle window did not fit; the later lock is not traced yet, and the run would need about
-  70 cycles to show it.
+  the 16-cycle window did not fit. Its waveform shows why: the run starts with fb_pd 30.8 ps early
+  (1.5 elements of 20.2 ps), and the tap then holds at 31 for 14 cycles while the DCO's drift
+  carries the skew to 70 ps early, because from about 31 ps on the detector raises early and late
+  together (see the detector below), which the controller takes as no decision. Only when the next
+  fb_pd edge becomes the nearest does it step down, three times, and then hold and lock. So the
+  detector's range, not the loop, sets this miss, and the sharper fb_pd edge below would restore
+  it.
 - The ten-cycle run still locks at tt and ff, with offsets of 3.3 and 0.4 ps; at ss it loses the
   pulse of the wrap down as at 0.15 fF (pending item strobe_matched), and its peak-to-peak rises
   from 136.1 to 142.5 ps.
 - The detector at ss raises early and late together at a skew of 33.6 ps, inside the ±39 ps that
   the bench judges, where at 0.15 fF both came up only beyond about 50 ps. So at ss the falling
   edge of the slower fb_pd reaches the sampling flops within the range that the loop can reach,
-  pd_sign counts one error, and no window can be formed there. A sharper fb_pd edge, from a
+  pd_sign counts one error, and no window can be formed there. On the coarse run's 6 ps grid the
+  detector answered neither from -8.6 to +15.6 ps, so the window is about 30 ps wide there and
+  off centre by about 3 ps, against 22.6 ps and 0.8 ps at 0.15 fF; the replica delay grew from
+  70.3 to 78.4 ps. A sharper fb_pd edge, from a
   stronger replica output or less load on it, would move that region back out.
 - The delay-step bench finds more short pulses on the wrap down: 2 at tt (none at 0.15 fF) and 5 at
   ss (1), all on the wrap down from tap 0. The staged wrap down of the architecture would restore it
