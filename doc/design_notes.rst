@@ -976,3 +976,28 @@ row had no figure. Three measures were run (``signoff sim`` of agreement at tt, 
   2 adds 0.2246 ps, against 0.2822 ps for two LSB of the band's straight line, which the model uses.
   A weight for each fine bit, measured at the loop's band, would take the model closer; it is not
   built.
+
+Doubled wire loads and crossed corners
+--------------------------------------
+
+The first ``make wires`` run stopped two benches, both bench faults (doc/corners.rst): the DCO
+bench's slowest code at ss, 125 °C and 0.30 fF ran past its planned length, because the length came
+from a probe's first two periods, and the detector bench exited when it could form no window at ss.
+Both are mended, and their benches were run again in the same copy.
+
+Reading the settling run at ss and 0.30 fF edge by edge showed why it locked at cycle 50: it
+starts with fb_pd 30.8 ps early, inside the range where that detector raises early and late
+together, and the controller, which takes both as no decision, held tap 31 for 14 cycles while the
+DCO's drift carried the skew to 70 ps early; once the next fb_pd edge was the nearest it stepped
+down three times and locked. At 0.15 fF the same start, 22 ps early, lies inside the detector's
+range (both flags from about 50 ps on).
+
+The delay-step sweep (make delay-sweep) at ff and 4.0 GHz stopped on the device model's NaN 7.75 ns
+into its first run at its 2 ps step ("trouble with node vturn39#branch"), where the sweep of the
+same corner had run whole before the logic boundary took the kit's timing. The sweep now takes a
+step from DELAY_SWEEP_STEP_PS, and that part ran at 1.5 ps; CI's delay_steps bench keeps 2 ps.
+
+In the agreement run at ff the absorbed phase wanders by up to 1.5 ps between edges 8 and 11 with
+the tap held at 23 and no fraction on the fine code, so the four-edge slopes on each side of the
+fine step carry about 0.4 ps a cycle of that wander; a longer window would need more than the 16
+transistor cycles that the run table allows.
