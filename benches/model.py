@@ -1380,8 +1380,8 @@ def agreement_runs(folder, header, netlist, vdd, table, fit, figures):
         figures["phase_step_error_pct"] = error_pct(figures["model_hold_cycles"], figures["transistor_hold_cycles"])
     except MeasurementError as failure:
         print(f"model bench: no figure for the phase step: {failure}", file=sys.stderr)
-    # After the fine step: the slope of the phase that the line absorbs, which is continuous where
-    # the tap's slope moves by whole decisions
+    # Across the fine step: the phase that the line absorbs, which is continuous where the tap's
+    # slope moves by whole decisions
     for label, values in (("transistor skews", skews), ("model skews", model_skews)):
         print(f"# {label} (ps): {' '.join(f'{value * 1e12:.1f}' for value in values)}", file=sys.stderr)
     try:
@@ -1429,8 +1429,8 @@ def main():
     figures = {}
     meter = cost.Meter()
 
-    # Transistor runs, two at a time, or one at a time ahead of the agreement's long run. The model,
-    # agreement and band benches make the same fits at a corner, so each is made once in a run.
+    # Transistor runs, two at a time, or one at a time ahead of the agreement's long run. The model
+    # and agreement benches make the same fits at a corner, so each is made once in a run.
     def fitted(name, measure, *arguments):
         value, made = shared_runs.shared(name, (header, netlist), [vdd, *arguments[1:]],
                                          lambda: measure(*arguments))
