@@ -867,6 +867,11 @@ change to that run.
 The block benches (61.5 against 50) and the model, faults and build (about 30 against 17) are
 still over their shares of the run table (pending item ci_shares).
 
+The clean-clone run at 5641fae, with the agreement bench's new measure, the wire-load and crossing
+targets and the benches' mends, passed again with SIGNOFF OPEN in 31.0 minutes wall and 208.6 CPU
+minutes (fixed deck 6.74 CPU seconds), the benches adding up to 195.6, and model_freq_step met at
+every corner (7.8, 18.6 and 19.0 %).
+
 Reading the runs
 ----------------
 

@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 3f1658a, on 8 cores (31.5 minutes wall, 207.6 CPU minutes, the fixed deck of `make speed` 7.39 CPU seconds, against 6.84 to 8.01 in the three runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 12.1 ps | lock run | schematic |
 | Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | | | lock run | schematic |
 | Model against transistors, time to hold after a 24 ps reference step (within 20 %) | 0 % | 0 % | 0 % | agreement bench | model and schematic |
-| Model against transistors, change of slope of the absorbed phase across a two-LSB fine step (within 20 %) | 7.8 % | 18.6 % | 19.0 % | agreement bench, `signoff sim` after the CI run | model and schematic |
+| Model against transistors, change of slope of the absorbed phase across a two-LSB fine step (within 20 %) | 7.8 % | 18.6 % | 19.0 % | agreement bench | model and schematic |
 | Relock 4.0 to 6.4 GHz (at most 10 µs) | 5.51 µs | 4.41 µs | 6.04 µs | model bench | model |
 | Relock 6.4 to 4.0 GHz (at most 10 µs) | 6.17 µs | 6.16 µs | 7.97 µs | model bench | model |
 | Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.16 MHz | 0.022 MHz | model bench | model |
@@ -61,18 +61,18 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
 | Logic testbench failures, reset unknowns | 0, 0 | | | logic bench | RTL |
 
-The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the benches add up to 194.3, and the faults' reruns and the build make up the rest of the 207.6):
+The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the benches add up to 195.6, and the faults' reruns and the build make up the rest of the 208.6):
 
 | Bench | Transistors | tt | ss | ff |
 |---|---|---|---|---|
-| settle (3 ps step, 2.5 ps at ff) | 912 | 16.7 | 14.9 | 21.7 |
-| lock (3 ps step, 2.5 ps at ff) | 1134 | 5.9 | 5.2 | 7.8 |
-| agreement (model, 16 transistor cycles; the fits shared with the model bench) | 1134 | 6.6 | 5.5 | 8.8 |
-| model | | 4.0 | 4.0 | 4.5 |
-| dco, -40 / 125 °C | 79 | 3.5 / 3.8 | 5.0 / 5.4 | 2.8 / 2.9 |
-| rfd_divider | 277 | 6.0 | 6.0 | 10.8 |
-| divider at the corner's temperature, and divider_ladder at -40 / 125 °C | 183 | 1.0, 0.9 / 0.9 | 1.0, 1.0 / 0.9 | 1.0, 0.8 / 0.8 |
-| the other block benches (delay_line, delay_steps, pd, post_divider, restart, rfd) | | 8.6 | 9.0 | 12.4 |
+| settle (3 ps step, 2.5 ps at ff) | 912 | 17.2 | 15.3 | 21.7 |
+| lock (3 ps step, 2.5 ps at ff) | 1134 | 6.1 | 5.2 | 8.0 |
+| agreement (model, 16 transistor cycles; the fits shared with the model bench) | 1134 | 6.7 | 5.8 | 9.2 |
+| model | | 4.0 | 3.9 | 4.3 |
+| dco, -40 / 125 °C | 79 | 3.5 / 3.8 | 5.0 / 5.5 | 2.7 / 2.8 |
+| rfd_divider | 277 | 6.3 | 6.2 | 10.6 |
+| divider at the corner's temperature, and divider_ladder at -40 / 125 °C | 183 | 0.9, 0.9 / 0.9 | 0.9, 1.0 / 0.9 | 0.9, 0.8 / 0.8 |
+| the other block benches (delay_line, delay_steps, pd, post_divider, restart, rfd) | | 8.6 | 8.9 | 12.2 |
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
@@ -124,7 +124,7 @@ The project needs the `signoff` command of this machine. It runs the benches at 
 Both closed-loop runs now finish at every corner, the fast corner included, and the settling run locks at tt, ss and ff with a wrap up in its window. The ten-cycle run locks at tt and ff; at ss its first correction, a wrap down from tap 0, loses one clk_out pulse once the code bits land with the kit's flop timing. The logic starts from reset on its own in the model and in its testbench, and the C bring-up code steps it between rates through DPI at every corner. Every row that is not met yet, and every part of the specification and of the design review that is not built yet, stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. The main gaps are these:
 
 - The wrap down from tap 0 loses a pulse at ss and leaves a short one at ss and ff in the delay-step bench, and the ten-cycle run at ss shows the lost pulse. Every single step and the wrap up are clean at every corner. The staged wrap down of the architecture is not built.
-- CI took 207.6 CPU minutes and 31.5 minutes wall on 8 cores, inside the plan's 220 and 60, with both closed-loop runs at ff at a 2.5 ps step. The closed-loop runs and the DCO bench are inside their shares of the plan's run table; the block benches take about 61 against 50 and the model, faults and build about 30 against 17, which leaves no room for the benches still to come.
+- CI took 208.6 CPU minutes and 31.0 minutes wall on 8 cores, inside the plan's 220 and 60, with both closed-loop runs at ff at a 2.5 ps step. The closed-loop runs and the DCO bench are inside their shares of the plan's run table; the block benches take about 61 against 50 and the model, faults and build about 30 against 17, which leaves no room for the benches still to come.
 - The DCO's switch nodes now have keepers and bleeders, which move the band 15 carry at 125 °C to 2.78 LSB at tt and -0.97 LSB at ff.
 - The rotational detector driven by the transistor divider misses quarter turns at ±24 % error for N = 10 and 14, because fb_i and fb_q are not at half duty for odd N/2.
 - The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
