@@ -23,7 +23,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 WIRE = ".param cwire=0.15f"
 DOUBLED = ".param cwire=0.30f"
 # What the copy takes of the build: the netlists and the logic and model libraries, which do not
