@@ -69,13 +69,13 @@ C {lab_pin.sym} 1460 210 0 0 {name=l41 lab=clk2}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=qb}
 C {lab_pin.sym} 1460 270 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1460 240 0 0 {name=l44 lab=vss}
-C {pfet.sym} 1800 240 0 0 {name=N11p nfin=3}
+C {pfet.sym} 1800 240 0 0 {name=N11p nfin=4}
 C {lab_pin.sym} 1820 210 0 0 {name=l45 lab=clk2b}
 C {lab_pin.sym} 1780 240 0 0 {name=l46 lab=clk2}
 C {lab_pin.sym} 1820 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1820 240 0 0 {name=l48 lab=vdd}
-T {3 fins: clocks one flop} 1840 270 0 0 0.15 0.15 {}
-C {nfet.sym} 0 480 0 0 {name=N11n nfin=3}
+T {4 fins: clocks two flops, about 18 fins of gate} 1840 270 0 0 0.15 0.15 {}
+C {nfet.sym} 0 480 0 0 {name=N11n nfin=4}
 C {lab_pin.sym} 20 450 0 0 {name=l49 lab=clk2b}
 C {lab_pin.sym} -20 480 0 0 {name=l50 lab=clk2}
 C {lab_pin.sym} 20 510 0 0 {name=l51 lab=vss}
