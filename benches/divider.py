@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16 (no argument), or the
+"""Feedback divider bench: divided period, high time and I/Q quadrature for N = 10 to 16 (no argument), or the
 fastest clock it counts at N = 10 and 16 against the DCO's highest frequency (argument "ladder").
 
 The ladder runs at both temperature ends and the periods at each corner, so the two are separate
@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
+from corvale.rotation import high_periods  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 import dco_sweep  # noqa: E402
 import run_cost  # noqa: E402
@@ -223,13 +224,25 @@ def counted(n, data, ladder, vdd):
     return verdicts
 
 
+def high_figures(results):
+    """Worst high time of fb_i or fb_q off N/2 DCO periods, and how many miss it by over half a period."""
+    deviations = [np.abs(np.concatenate([r["high_i"], r["high_q"]]) - r["n"] / 2) for r in results]
+    deviations = np.concatenate(deviations) if deviations else np.array([])
+    if len(deviations) == 0:
+        raise RuntimeError("no high times to judge")
+    return float(np.max(deviations)), int(np.sum(deviations > 0.5))
+
+
 def measure(n, tdco, start, base_stop, data, vdd):
     time = data["time"]
     dco = crossings(time, data["v(dco_fb)"], vdd / 2, "rise")
-    rise_i = crossings(time, data["v(fb_i)"], vdd / 2, "rise")
-    rise_q = crossings(time, data["v(fb_q)"], vdd / 2, "rise")
-    rise_i = rise_i[(rise_i > start) & (rise_i < base_stop)]
-    rise_q = rise_q[(rise_q > start) & (rise_q < base_stop)]
+
+    def window(name, kind):
+        edges = crossings(time, data[name], vdd / 2, kind)
+        return edges[(edges > start) & (edges < base_stop)]
+
+    rise_i, fall_i = window("v(fb_i)", "rise"), window("v(fb_i)", "fall")
+    rise_q, fall_q = window("v(fb_q)", "rise"), window("v(fb_q)", "fall")
     if len(rise_i) < PERIODS or len(rise_q) < PERIODS - 1:
         raise RuntimeError(f"N = {n}: {len(rise_i)} I and {len(rise_q)} Q edges after settling")
 
@@ -260,6 +273,8 @@ def measure(n, tdco, start, base_stop, data, vdd):
         "lag_ui": float(np.mean(lags) / tdco),
         "delay_i": cause(rise_i),
         "delay_q": cause(rise_q),
+        "high_i": high_periods(rise_i, fall_i, tdco),
+        "high_q": high_periods(rise_q, fall_q, tdco),
     }
 
 
@@ -270,11 +285,18 @@ def periods(folder, vdd, ledger):
     results = [measure(n, tdco, settle, base_stop, data, vdd) for n, tdco, settle, base_stop, _, data in runs]
     for r in results:
         print(f"# N = {r['n']}: Q after I {r['lag_ui']:.3f} UI (ideal {r['n'] / 4}), "
+              f"high I {np.mean(r['high_i']):.3f} and Q {np.mean(r['high_q']):.3f} periods (ideal {r['n'] // 2}), "
               f"period errors {r['period_errors']}, "
               f"delay I {r['delay_i'] * 1e12:.1f} ps, Q {r['delay_q'] * 1e12:.1f} ps")
     last = results[-1]
+    worst_high, high_errors = high_figures(results)
     print(f"quadrature_error_ui = {max(r['quadrature_ui'] for r in results):.4f}")
     print(f"period_errors = {sum(r['period_errors'] for r in results)}")
+    for r in results:
+        print(f"high_i_n{r['n']} = {np.mean(r['high_i']):.3f}")
+        print(f"high_q_n{r['n']} = {np.mean(r['high_q']):.3f}")
+    print(f"high_deviation_periods = {worst_high:.3f}")
+    print(f"high_errors = {high_errors}")
     print(f"delay_i_ps = {last['delay_i'] * 1e12:.2f}")
     print(f"delay_q_ps = {last['delay_q'] * 1e12:.2f}")
 

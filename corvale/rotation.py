@@ -4,7 +4,7 @@ import numpy as np
 
 from corvale.errors import MeasurementError
 
-__all__ = ["MeasurementError", "Edges", "quadrant_track", "tally"]
+__all__ = ["MeasurementError", "Edges", "quadrant_track", "tally", "high_periods"]
 
 # Edge kinds in the order a running divider gives them
 _ORDER = (("i", "rise"), ("q", "rise"), ("i", "fall"), ("q", "fall"))
@@ -85,3 +85,36 @@ def tally(track, up, dn, error_sign):
     wrong = int(np.sum(away))
     return {"expected": expected, "right": right, "wrong": wrong,
             "missing": max(0, abs(expected) - right), "extra": max(0, right - abs(expected))}
+
+
+def high_periods(rises, falls, period):
+    """High time of each whole pulse of a clock, in periods of another clock.
+
+    Each rise is paired with the fall that follows it. A fall ahead of the first rise and a last
+    rise without its fall belong to pulses cut by the window and are left out.
+    """
+    period = float(period)
+    if not np.isfinite(period) or period <= 0:
+        raise MeasurementError(f"period must be positive and finite, not {period}")
+    edges = []
+    for name, times in (("rise", rises), ("fall", falls)):
+        times = np.asarray(times, dtype=float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise MeasurementError(f"{name} times must be a finite list")
+        if np.any(np.diff(times) <= 0):
+            raise MeasurementError(f"{name} times must increase")
+        edges.append(times)
+    rises, falls = edges
+    if len(rises):
+        falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasurementError(f"{len(rises)} rises and no fall after the first, need a whole pulse")
+
+    # rises and falls must alternate, so there is one fall for each rise but perhaps the last
+    if len(rises) - len(falls) not in (0, 1):
+        raise MeasurementError(f"{len(rises)} rises against {len(falls)} falls after the first rise")
+    paired = rises[:len(falls)]
+    following = rises[1:len(falls) + 1]
+    if np.any(falls <= paired) or np.any(falls[:len(following)] >= following):
+        raise MeasurementError("rises and falls do not alternate")
+    return (falls - paired) / period

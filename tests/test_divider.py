@@ -129,3 +129,26 @@ def test_unknown_argument_fails(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["divider.py", "ladders"])
     with pytest.raises(RuntimeError, match="unknown arguments"):
         divider.main()
+
+
+def test_high_figures_pick_the_worst_in_either_order():
+    exact = {"n": 10, "high_i": np.array([5.0, 5.02]), "high_q": np.array([4.99])}
+    long = {"n": 14, "high_i": np.array([8.01]), "high_q": np.array([7.0, 7.03])}
+
+    for results in ([exact, long], [long, exact]):
+        worst, errors = divider.high_figures(results)
+        assert worst == pytest.approx(1.01)
+        assert errors == 1
+
+
+def test_high_figures_count_a_short_high_time():
+    short = {"n": 16, "high_i": np.array([7.4, 8.0]), "high_q": np.array([8.6, 8.0])}
+
+    worst, errors = divider.high_figures([short])
+
+    assert worst == pytest.approx(0.6) and errors == 2
+
+
+def test_high_figures_need_high_times():
+    with pytest.raises(RuntimeError, match="no high times"):
+        divider.high_figures([])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from corvale.errors import MeasurementError
-from corvale.rotation import Edges, quadrant_track, tally
+from corvale.rotation import Edges, high_periods, quadrant_track, tally
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import rfd_divider  # noqa: E402
@@ -109,10 +109,63 @@ def test_tally_rejects_outputs_of_the_wrong_length():
         tally([0, 1, 2], [0], [1, 1], 1)
 
 
+# high time
+
+def pulse_train(high, count=5, period=10e-9, start=3e-9):
+    rises = start + period * np.arange(count)
+    return rises, rises + high * period / 10
+
+
+def test_high_periods_of_a_known_clock():
+    rises, falls = pulse_train(5)
+
+    assert high_periods(rises, falls, 1e-9) == pytest.approx([5.0] * 5)
+
+
+def test_high_periods_tells_six_tenths_from_half_and_a_factor_of_two():
+    rises, falls = pulse_train(6)
+    assert high_periods(rises, falls, 1e-9) == pytest.approx([6.0] * 5)
+
+    rises, falls = pulse_train(5)
+    assert high_periods(rises, falls, 2e-9) == pytest.approx([2.5] * 5)
+
+
+def test_high_periods_with_swapped_edges_gives_the_low_time():
+    rises, falls = pulse_train(6)
+
+    assert high_periods(falls, rises, 1e-9) == pytest.approx([4.0] * 4)
+
+
+def test_high_periods_leaves_out_pulses_cut_by_the_window():
+    rises, falls = pulse_train(6)
+
+    # a fall before the first rise and a last rise without its fall
+    result = high_periods(rises[1:], falls[:-1], 1e-9)
+
+    assert result == pytest.approx([6.0] * 3)
+
+
+@pytest.mark.parametrize("rises, falls, period, message", [
+    ([], [], 1e-9, "no fall"),
+    ([1e-9, 2e-9], [], 1e-9, "no fall"),
+    ([1e-9, 2e-9, 3e-9], [1.5e-9], 1e-9, "rises against"),
+    ([1e-9, 3e-9], [1.5e-9, 2.5e-9, 3.5e-9], 1e-9, "rises against"),
+    ([1e-9, 1.2e-9, 3e-9], [1.5e-9, 3.5e-9], 1e-9, "alternate"),
+    ([1e-9, np.nan], [1.5e-9, 2.5e-9], 1e-9, "finite"),
+    ([2e-9, 1e-9], [1.5e-9, 2.5e-9], 1e-9, "increase"),
+    ([1e-9, 2e-9], [1.5e-9, 2.5e-9], 0.0, "period"),
+    ([[1e-9]], [1.5e-9], 1e-9, "finite list"),
+])
+def test_high_periods_refuses_a_missing_or_garbled_input(rises, falls, period, message):
+    with pytest.raises(MeasurementError, match=message):
+        high_periods(rises, falls, period)
+
+
 # bench placement
 
 def test_boundaries_at_odd_and_even_half_ratio():
-    assert rfd_divider.boundary_periods(10) == (0.0, 2.5, 6.0, 8.5)
+    assert rfd_divider.boundary_periods(10) == (0.0, 2.5, 5.0, 7.5)
+    assert rfd_divider.boundary_periods(14) == (0.0, 3.5, 7.0, 10.5)
     assert rfd_divider.boundary_periods(16) == (0.0, 4.0, 8.0, 12.0)
 
 
@@ -163,9 +216,10 @@ def synthetic_run(n, error, high=0.5, ref_first=4.3e-9, cycles=8, vdd=0.7, swap=
             "v(up)": vdd * up, "v(dn)": vdd * dn}
 
 
+@pytest.mark.parametrize("n", [10, 16])
 @pytest.mark.parametrize("error", [0.24, -0.24])
-def test_measure_counts_an_ideal_detector_at_half_duty(error):
-    result = rfd_divider.measure((16, error), synthetic_run(16, error), 0.7, 4.2e-9)
+def test_measure_counts_an_ideal_detector_at_half_duty(n, error):
+    result = rfd_divider.measure((n, error), synthetic_run(n, error), 0.7, 4.2e-9)
 
     assert result["wrong"] == 0 and result["missing"] == 0 and result["extra"] == 0
     assert result["expected"] * np.sign(error) >= 3
