@@ -34,8 +34,9 @@ CROSSING = 4
 # The ends of the count must sit clear of every I and Q edge, or the detector's own
 # aperture can disagree with the waveform about which side of the edge they fell.
 END_MARGIN = 15e-12
-# A 24 % case steps 0.24 of a turn a cycle, wider than the 0.15-turn low-low quadrant at N = 10
-# (0.18 at N = 14), so the sample before that quadrant is placed this far outside it.
+# A 24 % case steps 0.24 of a turn a cycle, just short of a quadrant. The sample before the low-low
+# quadrant is placed this far outside it, so the next one lands close to the quadrant's far edge and
+# a quadrant cut short by a high time over N/2 periods would be jumped.
 NARROW_MARGIN = 15e-12
 BOUNDARY_NAMES = ("fb_i rise", "fb_q rise", "fb_i fall", "fb_q fall")
 # One probe for each N finds where fb_i starts after the reset; every case of that N is placed
@@ -111,29 +112,30 @@ quit
 def boundary_periods(n):
     """DCO periods from the fb_i rise to each I and Q edge of one divided period.
 
-    fb_i is high for N/2 periods, or N/2 + 1 where N/2 is odd, and fb_q follows by N/4.
+    fb_i is high for N/2 periods, and fb_q follows by N/4.
     """
-    high = n // 2 + (n // 2) % 2
-    return (0.0, n / 4, float(high), high + n / 4)
+    return (0.0, n / 4, n / 2, 3 * n / 4)
 
 
 def timing(n, error):
     period = T_REF / (n * (1 + error))
     reset_end = SOURCE_START + SOURCE_EDGE / 2 + (RESET_PERIODS + 0.25) * period
-    # fb_i rises within three DCO periods of the reset, and fb_q runs one divided period later
-    ready = reset_end + 4 * period + n * period
+    # fb_i rises within three DCO periods of the reset, or four at odd N/2 where its rise waits
+    # one period for a late copy, and fb_q runs one divided period later
+    ready = reset_end + 5 * period + n * period
     return period, reset_end, ready
 
 
 def step_ceiling():
-    """5 ps, or 2 ps at ff and in the cold (s).
+    """4 ps, or 2 ps at ff and in the cold (s).
 
     At ff and -40 C a Newton attempt returned NaN at 5 ps at the first DCO edges, and at 3 ps
     9.5 ns into the run at N = 14 and +24 %, and with the ring source rounded by a 5 ps RC, 3.8 ns
-    into the probe at N = 12.
+    into the probe at N = 12. At tt the probe at N = 12 stopped the same way at 5 ps, 0.23 ns in,
+    once the divider held the late copies of q1 and q2, and ran whole at 4, 3 and 2 ps.
     """
     fast_or_cold = os.environ["SIGNOFF_PROCESS"] == "ff" or float(os.environ["SIGNOFF_TEMP"]) < 0
-    return 2e-12 if fast_or_cold else 5e-12
+    return 2e-12 if fast_or_cold else 4e-12
 
 
 def deck(case, folder, ref_start, stop, tag):
@@ -275,7 +277,7 @@ def run_case(folder, case, vdd, launches, ledger):
         target = (DIVIDES.index(n) + (0 if error > 0 else 2)) % 4
         ref_start = place(case, predicted, target, CROSSING, sign * abs(T_REF - n * period) / 2)
     else:
-        # stand just outside the low-low quadrant, the narrowest one at odd N/2, facing into it
+        # stand just outside the low-low quadrant, facing into it
         target = 3 if error > 0 else 0
         ref_start = place(case, predicted, target, CROSSING - 1, -sign * NARROW_MARGIN)
     stop = ref_start + REF_EDGE / 2 + REF_DELAY + (SAMPLES + 0.6) * T_REF
