@@ -24,8 +24,9 @@ CLOCK_START = 0.1e-9
 # reset for nine DCO periods, enough for the divide-by-two and four count stages to clear
 RESET_PERIODS = 9
 PERIODS = 4
-# 1/50 of the 6.4 GHz period
+# 1/50 of the 6.4 GHz period, and 2 ps at ff
 CEILING = 3e-12
+FF_CEILING = 2e-12
 # the specification's lowest top frequency of the DCO, for the estimate made before the DCO is run
 PLAN_FMAX = 6.6e9
 
@@ -136,6 +137,12 @@ def clock_points(segments, vdd):
     return "\n+ ".join(points), bounds, time
 
 
+def step_ceiling():
+    """Step ceiling (s). At ff the N = 16 deck stopped on the device model's NaN at 3 ps, 0.13 ns
+    in at the first clock edge, once the divider held the late copies of q1 and q2."""
+    return FF_CEILING if os.environ["SIGNOFF_PROCESS"] == "ff" else CEILING
+
+
 def timing(n):
     """DCO period, end of reset, start and end of the measured periods (s).
 
@@ -168,14 +175,15 @@ def divider_deck(n, folder, dco_fmax, vdd):
         # the base rung is counted from the end of the reset
         bounds[0] = (reset_end, bounds[0][1])
     # whole steps to the stop, or ngspice can fail on its last step
-    steps = np.ceil(round((end + 0.2e-9) / CEILING, 6))
-    stop = steps * CEILING * 1e9
+    ceiling = step_ceiling()
+    steps = np.ceil(round((end + 0.2e-9) / ceiling, 6))
+    stop = steps * ceiling * 1e9
     text = DECK.format(
         n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=ROOT, clock=clock, reset=reset_end, reset_end=reset_end + 20e-12,
         rfd_input=rfd_input(os.environ["SIGNOFF_NETLIST"]),
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
-        stop=f"{stop:.3f}", ceiling=f"{CEILING * 1e12:g}", wave=folder / f"divider_n{n}.txt")
+        stop=f"{stop:.3f}", ceiling=f"{ceiling * 1e12:g}", wave=folder / f"divider_n{n}.txt")
     return text, stop, rungs, bounds
 
 
@@ -204,7 +212,7 @@ def plan(folder, vdd, ladder, ledger):
         ledger.plan(dco, (0.5e-9 + 1.2 * 11 / PLAN_FMAX) / 1e-12)
     for n in LADDER_N if ladder else DIVIDES:
         text, stop, _, _ = divider_deck(n, folder, PLAN_FMAX if ladder else None, vdd)
-        ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / CEILING)
+        ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / step_ceiling())
     ledger.announce("divider ladder" if ladder else "divider")
 
 

@@ -99,6 +99,7 @@ def deck_env(tmp_path, monkeypatch):
     netlist.write_text((Path(__file__).resolve().parent.parent / "build/netlist/rfd.spice").read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
 
 
 @pytest.mark.parametrize("n", [10, 16])
@@ -123,6 +124,18 @@ def test_period_deck_has_no_rungs(tmp_path, monkeypatch):
 
     assert rungs == [] and len(bounds) == 1
     assert stop * 1e-9 >= divider.timing(12)[3]
+
+
+@pytest.mark.parametrize("process, step", [("tt", "3p"), ("ss", "3p"), ("ff", "2p")])
+def test_period_deck_steps_finer_at_ff(tmp_path, monkeypatch, process, step):
+    deck_env(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    text, stop, _, _ = divider.divider_deck(16, tmp_path, None, VDD)
+
+    assert f" 0 {step} uic" in text
+    # a whole number of steps to the stop
+    ceiling = float(step.rstrip("p")) * 1e-3
+    assert stop / ceiling == pytest.approx(round(stop / ceiling), abs=1e-6)
 
 
 def test_unknown_argument_fails(monkeypatch):
