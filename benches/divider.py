@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Feedback divider bench: divided period, high time and I/Q quadrature for N = 10 to 16 (no argument), or the
-fastest clock it counts at N = 10 and 16 against the DCO's highest frequency (argument "ladder").
+"""Feedback divider bench: divided period, high time and I/Q quadrature for N = 10 to 16 (no
+argument), or the fastest clock it counts at N = 10 and 16 against the DCO's highest frequency
+(argument "ladder").
 
 The ladder runs at both temperature ends and the periods at each corner, so the two are separate
 benches and neither runs the other's decks."""
