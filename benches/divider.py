@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Feedback divider bench: divided period and I/Q quadrature for N = 10 to 16 (no argument), or the
-fastest clock it counts at N = 10 and 16 against the DCO's highest frequency (argument "ladder").
+"""Feedback divider bench: divided period, high time and I/Q quadrature for N = 10 to 16 (no
+argument), or the fastest clock it counts at N = 10 and 16 against the DCO's highest frequency
+(argument "ladder").
 
 The ladder runs at both temperature ends and the periods at each corner, so the two are separate
 benches and neither runs the other's decks."""
@@ -14,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from corvale import ngspice  # noqa: E402
+from corvale.rotation import high_periods  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 import dco_sweep  # noqa: E402
 import run_cost  # noqa: E402
@@ -23,8 +25,9 @@ CLOCK_START = 0.1e-9
 # reset for nine DCO periods, enough for the divide-by-two and four count stages to clear
 RESET_PERIODS = 9
 PERIODS = 4
-# 1/50 of the 6.4 GHz period
+# 1/50 of the 6.4 GHz period, and 2 ps at ff
 CEILING = 3e-12
+FF_CEILING = 2e-12
 # the specification's lowest top frequency of the DCO, for the estimate made before the DCO is run
 PLAN_FMAX = 6.6e9
 
@@ -135,6 +138,12 @@ def clock_points(segments, vdd):
     return "\n+ ".join(points), bounds, time
 
 
+def step_ceiling():
+    """Step ceiling (s). At ff the N = 16 deck stopped on the device model's NaN at 3 ps, 0.13 ns
+    in at the first clock edge, once the divider held the late copies of q1 and q2."""
+    return FF_CEILING if os.environ["SIGNOFF_PROCESS"] == "ff" else CEILING
+
+
 def timing(n):
     """DCO period, end of reset, start and end of the measured periods (s).
 
@@ -167,14 +176,15 @@ def divider_deck(n, folder, dco_fmax, vdd):
         # the base rung is counted from the end of the reset
         bounds[0] = (reset_end, bounds[0][1])
     # whole steps to the stop, or ngspice can fail on its last step
-    steps = np.ceil(round((end + 0.2e-9) / CEILING, 6))
-    stop = steps * CEILING * 1e9
+    ceiling = step_ceiling()
+    steps = np.ceil(round((end + 0.2e-9) / ceiling, 6))
+    stop = steps * ceiling * 1e9
     text = DECK.format(
         n=n, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=ROOT, clock=clock, reset=reset_end, reset_end=reset_end + 20e-12,
         rfd_input=rfd_input(os.environ["SIGNOFF_NETLIST"]),
         sel1="{vdd}" if nsel & 2 else "0", sel0="{vdd}" if nsel & 1 else "0",
-        stop=f"{stop:.3f}", ceiling=f"{CEILING * 1e12:g}", wave=folder / f"divider_n{n}.txt")
+        stop=f"{stop:.3f}", ceiling=f"{ceiling * 1e12:g}", wave=folder / f"divider_n{n}.txt")
     return text, stop, rungs, bounds
 
 
@@ -203,7 +213,7 @@ def plan(folder, vdd, ladder, ledger):
         ledger.plan(dco, (0.5e-9 + 1.2 * 11 / PLAN_FMAX) / 1e-12)
     for n in LADDER_N if ladder else DIVIDES:
         text, stop, _, _ = divider_deck(n, folder, PLAN_FMAX if ladder else None, vdd)
-        ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / CEILING)
+        ledger.plan(run_cost.deck_devices(text, libraries), stop * 1e-9 / step_ceiling())
     ledger.announce("divider ladder" if ladder else "divider")
 
 
@@ -223,13 +233,25 @@ def counted(n, data, ladder, vdd):
     return verdicts
 
 
+def high_figures(results):
+    """Worst high time of fb_i or fb_q off N/2 DCO periods, and how many miss it by over half a period."""
+    deviations = [np.abs(np.concatenate([r["high_i"], r["high_q"]]) - r["n"] / 2) for r in results]
+    deviations = np.concatenate(deviations) if deviations else np.array([])
+    if len(deviations) == 0:
+        raise RuntimeError("no high times to judge")
+    return float(np.max(deviations)), int(np.sum(deviations > 0.5))
+
+
 def measure(n, tdco, start, base_stop, data, vdd):
     time = data["time"]
     dco = crossings(time, data["v(dco_fb)"], vdd / 2, "rise")
-    rise_i = crossings(time, data["v(fb_i)"], vdd / 2, "rise")
-    rise_q = crossings(time, data["v(fb_q)"], vdd / 2, "rise")
-    rise_i = rise_i[(rise_i > start) & (rise_i < base_stop)]
-    rise_q = rise_q[(rise_q > start) & (rise_q < base_stop)]
+
+    def window(name, kind):
+        edges = crossings(time, data[name], vdd / 2, kind)
+        return edges[(edges > start) & (edges < base_stop)]
+
+    rise_i, fall_i = window("v(fb_i)", "rise"), window("v(fb_i)", "fall")
+    rise_q, fall_q = window("v(fb_q)", "rise"), window("v(fb_q)", "fall")
     if len(rise_i) < PERIODS or len(rise_q) < PERIODS - 1:
         raise RuntimeError(f"N = {n}: {len(rise_i)} I and {len(rise_q)} Q edges after settling")
 
@@ -260,6 +282,8 @@ def measure(n, tdco, start, base_stop, data, vdd):
         "lag_ui": float(np.mean(lags) / tdco),
         "delay_i": cause(rise_i),
         "delay_q": cause(rise_q),
+        "high_i": high_periods(rise_i, fall_i, tdco),
+        "high_q": high_periods(rise_q, fall_q, tdco),
     }
 
 
@@ -270,11 +294,18 @@ def periods(folder, vdd, ledger):
     results = [measure(n, tdco, settle, base_stop, data, vdd) for n, tdco, settle, base_stop, _, data in runs]
     for r in results:
         print(f"# N = {r['n']}: Q after I {r['lag_ui']:.3f} UI (ideal {r['n'] / 4}), "
+              f"high I {np.mean(r['high_i']):.3f} and Q {np.mean(r['high_q']):.3f} periods (ideal {r['n'] // 2}), "
               f"period errors {r['period_errors']}, "
               f"delay I {r['delay_i'] * 1e12:.1f} ps, Q {r['delay_q'] * 1e12:.1f} ps")
     last = results[-1]
+    worst_high, high_errors = high_figures(results)
     print(f"quadrature_error_ui = {max(r['quadrature_ui'] for r in results):.4f}")
     print(f"period_errors = {sum(r['period_errors'] for r in results)}")
+    for r in results:
+        print(f"high_i_n{r['n']} = {np.mean(r['high_i']):.3f}")
+        print(f"high_q_n{r['n']} = {np.mean(r['high_q']):.3f}")
+    print(f"high_deviation_periods = {worst_high:.3f}")
+    print(f"high_errors = {high_errors}")
     print(f"delay_i_ps = {last['delay_i'] * 1e12:.2f}")
     print(f"delay_q_ps = {last['delay_q'] * 1e12:.2f}")
 

@@ -99,6 +99,7 @@ def deck_env(tmp_path, monkeypatch):
     netlist.write_text((Path(__file__).resolve().parent.parent / "build/netlist/rfd.spice").read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
 
 
 @pytest.mark.parametrize("n", [10, 16])
@@ -125,7 +126,42 @@ def test_period_deck_has_no_rungs(tmp_path, monkeypatch):
     assert stop * 1e-9 >= divider.timing(12)[3]
 
 
+@pytest.mark.parametrize("process, step", [("tt", "3p"), ("ss", "3p"), ("ff", "2p")])
+def test_period_deck_steps_finer_at_ff(tmp_path, monkeypatch, process, step):
+    deck_env(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    text, stop, _, _ = divider.divider_deck(16, tmp_path, None, VDD)
+
+    assert f" 0 {step} uic" in text
+    # a whole number of steps to the stop
+    ceiling = float(step.rstrip("p")) * 1e-3
+    assert stop / ceiling == pytest.approx(round(stop / ceiling), abs=1e-6)
+
+
 def test_unknown_argument_fails(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["divider.py", "ladders"])
     with pytest.raises(RuntimeError, match="unknown arguments"):
         divider.main()
+
+
+def test_high_figures_pick_the_worst_in_either_order():
+    exact = {"n": 10, "high_i": np.array([5.0, 5.02]), "high_q": np.array([4.99])}
+    long = {"n": 14, "high_i": np.array([8.01]), "high_q": np.array([7.0, 7.03])}
+
+    for results in ([exact, long], [long, exact]):
+        worst, errors = divider.high_figures(results)
+        assert worst == pytest.approx(1.01)
+        assert errors == 1
+
+
+def test_high_figures_count_a_short_high_time():
+    short = {"n": 16, "high_i": np.array([7.4, 8.0]), "high_q": np.array([8.6, 8.0])}
+
+    worst, errors = divider.high_figures([short])
+
+    assert worst == pytest.approx(0.6) and errors == 2
+
+
+def test_high_figures_need_high_times():
+    with pytest.raises(RuntimeError, match="no high times"):
+        divider.high_figures([])
