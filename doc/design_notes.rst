@@ -232,7 +232,9 @@ At ff and -40 °C the divider-driven bench stopped in its first probe with "Time
 
 The first run of the divider-driven detector bench rejected every case with I and Q edges out of quadrature order. The TSPC outputs glitch while the supply ramps and before the reset has cleared the counter. The bench now takes I and Q edges from the first fb_i rise after the reset.
 
-The divider-driven bench loses two pulses in each 24 % case at N = 10 and 14. At odd N/2 fb_i and fb_q are high for N/2 + 1 DCO periods, so the quadrant where both are low spans 1.5 periods (0.15 turn at N = 10, 0.18 at N = 14), and a 0.24-turn step jumps it. The detector reads a two-quadrant jump as no change, so the range without lost pulses is 15 % at N = 10 and 18 % at N = 14 instead of 25 %. No pulse of the wrong direction was seen. The fix is to run fb_i and fb_q at half duty for odd N/2 by retiming their falling edges one DCO period earlier. It has not been made (pending row rfd_divider_errors).
+The divider-driven bench lost two pulses in each 24 % case at N = 10 and 14. At odd N/2 fb_i and fb_q were high for N/2 + 1 DCO periods, which shrank the quadrant where both are low to 0.15 turn at N = 10 and 0.18 turn at N = 14, and a 0.24-turn step jumped it. The fb_i flop and the first fb_q retiming flop now take an AND-OR input, q = d and (late or nsel0), built into the first stage of a TSPC flop (fbd_tspc_and). At odd N/2 their rise waits for a copy of the source one DCO period later: q1 retimed on the falling edge of clk2 for I, and q2h or q3 for Q. Both outputs are now high for N/2 periods, 5.02 to 5.04 of 10 and 7.01 to 7.05 of 14 at the three corners (divider bench, ``signoff sim``). The rfd_divider bench lost no pulse at tt, ss or ff, and the count margin stayed at 1.5 at every corner and temperature end. The quadrature error rose from 0.013 to 0.025 UI at tt, worst at N = 14, where fb_q's last flop is clocked from ckb, one inverter ahead of fb_i's clock.
+
+After this change two benches stopped on the device model's NaN at their old steps, both at the first clock edge. The rfd_divider probe at N = 12 stopped at tt at 5 ps, 0.23 ns in, and the divider deck at N = 16 stopped at ff at 3 ps, 0.13 ns in. The unchanged divider had run both decks. No node of the new cells passed a rail by more than about 0.1 V in 2 ps runs of the same decks. rfd_divider now runs at 4 ps at tt and ss, and the divider bench at 2 ps at ff. The ladder decks at ff also take 2 ps, and they passed.
 
 Reading the divider-driven waveforms shows a runt on the output of the other direction in the cycle of a quarter turn, while the new sample and the previous one pass through the XOR gates at slightly different times. It peaks at 0.38 V (55 % of the supply) 42 ps after the reference edge at tt, 0.34 V (51 %) 59 ps after it at ss, and 0.46 V (63 %) 30 ps after it at ff, worst in the N = 10, +1 % case each time. The logic takes up and dn on the next reference edge, just before the outputs move again, so the runt does no harm as long as the logic's own clock reaches its flops less than about 30 ps after ref_clk reaches the detector. A later clock could catch a pulse of the wrong direction. This hold check is not made by any bench yet (pending item rfd_output_runt), and up and dn must never clock or reset anything directly.
 

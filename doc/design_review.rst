@@ -358,8 +358,10 @@ Review of the corner work
    * - 39
      - Odd N/2 leaves fb_i and fb_q off half duty.
      - low
-     - Retime fb_i's rising edge on the opposite clock edge.
-     - Not built (``signoff/pending``, rfd_divider_errors).
+     - At odd N/2 the fb_i flop and the first fb_q retiming flop wait for a copy of their source one DCO
+       period later (fbd_tspc_and), so both outputs are high for N/2 periods.
+     - Row rfd_divider_errors at each corner, and the divider bench's high times of fb_i and fb_q
+       (divider.high_errors).
    * - 40
      - CI costs 436 to 826 CPU minutes, more than a slower or 2-core machine gives in 120.
      - high
