@@ -85,22 +85,22 @@ C {lab_pin.sym} 1270 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1270 300 0 0 {name=l56 lab=vss}
 C {nfet.sym} 1500 300 0 0 {name=N15 nfin=3}
 C {lab_pin.sym} 1480 300 0 0 {name=l57 lab=q}
-C {lab_pin.sym} 1520 270 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1520 330 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1520 270 0 0 {name=l58 lab=lf_n1}
+C {lab_pin.sym} 1520 330 0 0 {name=l59 lab=lf_n2}
 C {lab_pin.sym} 1520 300 0 0 {name=l60 lab=vss}
-T {3 fins: stands for the fall latch on q} 1530 340 0 0 0.15 0.15 {}
-C {pfet.sym} 1750 300 0 0 {name=N16 nfin=5}
+T {3 fins: fall latch nmos on q, its stack charged to vdd - Vt as in divide by 1} 1530 340 0 0 0.15 0.15 {}
+C {pfet.sym} 1750 300 0 0 {name=N16 nfin=3}
 C {lab_pin.sym} 1730 300 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1770 270 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1770 330 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1770 300 0 0 {name=l64 lab=vdd}
-T {5 fins: stands for the fall latch and gate latch on q} 1780 340 0 0 0.15 0.15 {}
+T {3 fins: fall latch pmos on q, lf_p1 tied high by the ratio devices} 1780 340 0 0 0.15 0.15 {}
 C {nfet.sym} 0 600 0 0 {name=N17 nfin=2}
 C {lab_pin.sym} -20 600 0 0 {name=l65 lab=q_b}
 C {lab_pin.sym} 20 570 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 20 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vss}
-T {2 fins: stands for the gate latch on q_b} 30 640 0 0 0.15 0.15 {}
+T {2 fins: gate latch nmos on q_b, gate_b and gl_n low} 30 640 0 0 0.15 0.15 {}
 C {capa.sym} 0 1100 0 0 {name=C1 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 0 1070 0 0 {name=l69 lab=q}
 C {lab_pin.sym} 0 1130 0 0 {name=l70 lab=vss}
@@ -125,4 +125,42 @@ C {lab_pin.sym} 900 1130 0 0 {name=l82 lab=vss}
 C {capa.sym} 1050 1100 0 0 {name=C8 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 1050 1070 0 0 {name=l83 lab=replica_pre}
 C {lab_pin.sym} 1050 1130 0 0 {name=l84 lab=vss}
-T {Copy of the pdiv_core path from dl_out_b to clk_pre in divide by 1 with the gate open.} -400 1220 0 0 0.2 0.2 {}
+C {nfet.sym} 250 600 0 0 {name=N18 nfin=3}
+C {lab_pin.sym} 230 600 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 270 570 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 270 630 0 0 {name=l91 lab=lf_n1}
+C {lab_pin.sym} 270 600 0 0 {name=l92 lab=vss}
+T {3 fins: fall latch clock device, fall_b high in divide by 1} 280 640 0 0 0.15 0.15 {}
+C {nfet.sym} 500 600 0 0 {name=N19 nfin=3}
+C {lab_pin.sym} 480 600 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 520 570 0 0 {name=l94 lab=lf_n2}
+C {lab_pin.sym} 520 630 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 520 600 0 0 {name=l96 lab=vss}
+C {nfet.sym} 750 600 0 0 {name=N20 nfin=3}
+C {lab_pin.sym} 730 600 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 770 570 0 0 {name=l98 lab=lf_n2}
+C {lab_pin.sym} 770 630 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 770 600 0 0 {name=l100 lab=vss}
+T {3 fins each: ratio devices, off in divide by 1} 530 640 0 0 0.15 0.15 {}
+C {pfet.sym} 1000 600 0 0 {name=N21 nfin=2}
+C {lab_pin.sym} 980 600 0 0 {name=l101 lab=q}
+C {lab_pin.sym} 1020 570 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1020 630 0 0 {name=l103 lab=gl_p}
+C {lab_pin.sym} 1020 600 0 0 {name=l104 lab=vdd}
+T {2 fins: gate latch pmos on q, gate_b low with the gate open} 1030 640 0 0 0.15 0.15 {}
+C {pfet.sym} 1250 600 0 0 {name=N22 nfin=2}
+C {lab_pin.sym} 1230 600 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1270 570 0 0 {name=l106 lab=gl_p}
+C {lab_pin.sym} 1270 630 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 1270 600 0 0 {name=l108 lab=vdd}
+T {2 fins: gate latch enable, off with the gate open} 1280 640 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1100 0 0 {name=C9 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 1200 1070 0 0 {name=l109 lab=lf_n1}
+C {lab_pin.sym} 1200 1130 0 0 {name=l110 lab=vss}
+C {capa.sym} 1350 1100 0 0 {name=C10 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 1350 1070 0 0 {name=l111 lab=lf_n2}
+C {lab_pin.sym} 1350 1130 0 0 {name=l112 lab=vss}
+C {capa.sym} 1500 1100 0 0 {name=C11 value="\{cwire*cap_scale\}"}
+C {lab_pin.sym} 1500 1070 0 0 {name=l113 lab=gl_p}
+C {lab_pin.sym} 1500 1130 0 0 {name=l114 lab=vss}
+T {Copy of the pdiv_core path from dl_out_b to clk_pre in divide by 1 with the gate open. Each load on q and q_b sits in the bias its original has there.} -400 1220 0 0 0.2 0.2 {}
