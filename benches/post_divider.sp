@@ -38,6 +38,20 @@ xdut dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider
 xout clk_pre clk_out vdd 0 out_buffer
 cload clk_out 0 {20f*cap_scale}
 
+* load probe: one driver into two output buffers, one with the tile load and one with pdiv_refcopy
+vprobe probe_src 0 pulse({vdd} 0 100p 20p 20p {period/2-20p} {period})
+rprobe probe_src probe_in 50
+Nprobe_p probe_drive probe_in vdd vdd pmos_lvt l=20n nfin=4
+Nprobe_n probe_drive probe_in 0 0 nmos_lvt l=20n nfin=4
+cprobe probe_drive 0 {cwire*cap_scale}
+xprobe_tile probe_drive probe_tile vdd 0 out_buffer
+cprobe_tile probe_tile 0 {20f*cap_scale}
+xprobe_copy probe_drive probe_pin vdd 0 out_buffer
+xprobe_ref probe_pin probe_fb vdd 0 pdiv_refcopy
+Nprobe_fb_p probe_fb_b probe_fb vdd vdd pmos_lvt l=20n nfin=4
+Nprobe_fb_n probe_fb_b probe_fb 0 0 nmos_lvt l=20n nfin=4
+cprobe_fb probe_fb_b 0 {cwire*cap_scale}
+
 * phase detector on ref_pd, fb_pd and dl_out in tracking mode, with the logic's bridges on its outputs
 vdlref dl_ref 0 0
 vcal cal 0 0
@@ -67,8 +81,10 @@ cwire in vss {4*cwire*cap_scale}
 
 * A 3 ps ceiling. With gate stand-ins for the detector inputs, whose outputs drove only their wire,
 * the run stopped on a NaN at 0.87 ns at ff; the detector itself as the load ran.
+* The latches' floating nodes leave no unique operating point, and at ss gmin and source stepping
+* both failed on the second ratio, so every run starts from zero and cdec charges through rsup.
 .options klu rshunt=1e10
-.tran 1p 13n 0 3p
+.tran 1p 13n 0 3p uic
 
 .control
 * run cost: the post script prints the estimate from this plan and the CPU from the last line
@@ -98,7 +114,7 @@ while index < 3
   rusage tranpoints
   let divide = 2^index
   let out_period = divide*156.25e-12
-  let supply = v(vdd)[0]
+  let supply = v(vdd)[length(time)-1]
   let half = supply/2
   let low = 0.1*supply
 
@@ -198,6 +214,48 @@ while index < 3
     echo "reference_delay_ps = $&reference_delay"
     echo "replica_delay_ps = $&replica_delay"
     echo "replica_skew_ps = $&skew"
+
+    * the skew split into the core against the replica, the two output buffers and refcopy against ref_pd's pair
+    let q_core = -1
+    let q_copy = -1
+    let pre_core = -1
+    let pre_copy = -1
+    let pin_copy = -1
+    meas tran q_core when v(xdut.xcore.q)=$&half rise=1 td=$&in_edge
+    meas tran q_copy when v(xdut.xreplica.q)=$&half rise=1 td=$&in_edge
+    meas tran pre_core when v(clk_pre)=$&half rise=1 td=$&in_edge
+    meas tran pre_copy when v(xdut.replica_pre)=$&half rise=1 td=$&in_edge
+    meas tran pin_copy when v(xdut.replica_pin)=$&half rise=1 td=$&in_edge
+    if q_core < 0 or q_copy < 0 or pre_core < 0 or pre_copy < 0 or pin_copy < 0
+      echo "post_divider: an edge of the skew split is missing"
+      quit 1
+    end
+    let mux_skew = (q_core - q_copy)/1e-12
+    let nor_skew = ((pre_core - q_core) - (pre_copy - q_copy))/1e-12
+    let buffer_skew = ((out_edge - pre_core) - (pin_copy - pre_copy))/1e-12
+    let refcopy_skew = reference_delay - (fb_rise - pin_copy)/1e-12
+    echo "skew_mux_ps = $&mux_skew"
+    echo "skew_nor_ps = $&nor_skew"
+    echo "skew_buffer_ps = $&buffer_skew"
+    echo "skew_refcopy_ps = $&refcopy_skew"
+
+    * load probe, positive where the replica's pin is the lighter
+    let tile_rise = -1
+    let pin_rise = -1
+    let tile_fall = -1
+    let pin_fall = -1
+    meas tran tile_rise when v(probe_tile)=$&half rise=1 td=4e-9
+    meas tran pin_rise when v(probe_pin)=$&half rise=1 td=4e-9
+    meas tran tile_fall when v(probe_tile)=$&half fall=1 td=4e-9
+    meas tran pin_fall when v(probe_pin)=$&half fall=1 td=4e-9
+    if tile_rise < 0 or pin_rise < 0 or tile_fall < 0 or pin_fall < 0
+      echo "post_divider: a load probe edge is missing"
+      quit 1
+    end
+    let load_rise = (tile_rise - pin_rise)/1e-12
+    let load_fall = (tile_fall - pin_fall)/1e-12
+    echo "load_skew_rise_ps = $&load_rise"
+    echo "load_skew_fall_ps = $&load_fall"
   end
   if index = 0
     set delay_0 = "$&delay"
