@@ -4,8 +4,8 @@ post_divider testbench: 6.4 GHz dl_out, ratios 1, 2 and 4, gate and feedback rep
 .param period=156.25p
 .param r1=0 r0=0
 
-* supply
-vsup vsup 0 {vdd}
+* supply ramped over 200 ps from the zero start; with cdec charged from a step the ff run met the model's NaN
+vsup vsup 0 pwl(0 0 200p {vdd})
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
@@ -48,9 +48,10 @@ xprobe_tile probe_drive probe_tile vdd 0 out_buffer
 cprobe_tile probe_tile 0 {20f*cap_scale}
 xprobe_copy probe_drive probe_pin vdd 0 out_buffer
 xprobe_ref probe_pin probe_fb vdd 0 pdiv_refcopy
+* 1 fF of next stage on the dummy's output: with its wire alone the run stopped on a NaN at ff
 Nprobe_fb_p probe_fb_b probe_fb vdd vdd pmos_lvt l=20n nfin=4
 Nprobe_fb_n probe_fb_b probe_fb 0 0 nmos_lvt l=20n nfin=4
-cprobe_fb probe_fb_b 0 {cwire*cap_scale}
+cprobe_fb probe_fb_b 0 {1f*cap_scale}
 
 * phase detector on ref_pd, fb_pd and dl_out in tracking mode, with the logic's bridges on its outputs
 vdlref dl_ref 0 0
@@ -82,11 +83,13 @@ cwire in vss {4*cwire*cap_scale}
 * A 3 ps ceiling. With gate stand-ins for the detector inputs, whose outputs drove only their wire,
 * the run stopped on a NaN at 0.87 ns at ff; the detector itself as the load ran.
 * The latches' floating nodes leave no unique operating point, and at ss gmin and source stepping
-* both failed on the second ratio, so every run starts from zero and cdec charges through rsup.
+* both failed on the second ratio, so every run starts from zero with the supply's ramp.
 .options klu rshunt=1e10
 .tran 1p 13n 0 3p uic
 
 .control
+set num_threads=1
+
 * run cost: the post script prints the estimate from this plan and the CPU from the last line
 let plan = 3*13e-9/3e-12
 echo "run cost plan: $&plan time points"
