@@ -22,7 +22,10 @@ vr1 ratio1_src 0 {r1*vdd}
 vr0 ratio0_src 0 {r0*vdd}
 rr1 ratio1_src ratio1 50
 rr0 ratio0_src ratio0 50
-vrestart restart_src 0 pwl(0 0 500p 0 515p {vdd})
+
+* restart rises only once the restart's flops have flushed their power-up state. At 500 ps, at ss,
+* a slot left over from power-up set armed before the first reference edge, and run never cleared.
+vrestart restart_src 0 pwl(0 0 650p 0 665p {vdd})
 rrestart restart_src restart 50
 vgate gate_src 0 pwl(0 {vdd} 6830p {vdd} 6850p 0 8570p 0 8590p {vdd} 9410p {vdd} 9430p 0 11180p 0 11200p {vdd})
 rgate gate_src gate 50
