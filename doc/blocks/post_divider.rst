@@ -16,8 +16,10 @@ ref_in feeds two inverter pairs. One pair (3 and 8 fins) drives ref_clk, which
 clocks the rotational detector's four flops, the logic and the post-divider
 restart. The other pair (3 and 4 fins) drives ref_pd into the phase detector.
 ref_pd has its own pair so that the ref_clk load never shows up in the phase
-comparison, and the replica branch holds an exact copy of this pair
-(pdiv_refcopy). The two must be changed together.
+comparison, and the replica branch holds a copy of this pair (pdiv_refcopy).
+The copy's second stage is the same, and its first stage is resized for the
+slower edge that it sees (see the replica branch below). The two must be
+changed together.
 
 ============  =========  ===============================================
 Port          Direction  Function
@@ -33,8 +35,8 @@ Post-divider
 
 The post-divider is a SPICE level (post_divider) over four leaves: the divider
 core (pdiv_core), the restart (pdiv_restart), the replica of the core's output
-path (pdiv_replica) and the copy of the ref_pd path (pdiv_refcopy). The replica
-also uses an out_buffer instance loaded with 20 fF, like clk_out.
+path (pdiv_replica) and the copy of the tile load and the ref_pd path
+(pdiv_refcopy). The replica also uses an out_buffer instance, like clk_out.
 
 The retiming element is a double-edge flop built from two dynamic latches and a
 clocked output mux. The rise latch (rise_b) is transparent while dl_out is low
@@ -72,13 +74,70 @@ effect between output pulses. clk_pre therefore never carries a runt, and the
 replica tap is ahead of the gate so fb_pd keeps running while clk_out is held
 low.
 
+Replica branch
+~~~~~~~~~~~~~~
+
 The replica branch copies the core's path from dl_out_b to clk_pre in divide by
-1 with the gate open (the mux, q_b inverter and NOR), then an out_buffer with
-20 fF and the ref_pd pair of the reference buffer. dl_out_b is shared with the
-core, so the clock inverter is a common path. Three tied-off devices on the
-replica's q and q_b stand for the core's latch loads on those nodes. When the
-detector lines up fb_pd with ref_pd, the reference buffer's delay cancels and
-clk_out at the pin lines up with ref_in at the pin.
+1 with the gate open (the mux, q_b inverter and NOR), then an out_buffer, a copy
+of the tile load and the ref_pd pair of the reference buffer. dl_out_b is
+shared with the core, so the clock inverter is a common path. When the detector
+lines up fb_pd with ref_pd, the reference buffer's delay cancels and clk_out at
+the pin lines up with ref_in at the pin. We call the error of that cancellation
+the replica skew: clk_out's rising edge minus (fb_pd's rising edge minus the
+ref_in to ref_pd delay) for the same dl_out edge. A negative value means the
+replica is slow, so the loop places clk_out early.
+
+The core's latches load q and q_b with four gates that are not on the path.
+The replica copies each of them in the bias it has in divide by 1, because a
+gate whose channel never inverts loads its node far less than one tied to the
+rails:
+
+===========================  ====================================  =================================
+Core load                    Bias in divide by 1                   Copy in pdiv_replica
+===========================  ====================================  =================================
+fall latch nmos on q (3)     stack floats near vdd - Vt            N15 on a stack charged through
+                                                                   N18, with the two ratio devices
+fall latch pmos on q (3)     source and drain at vdd               N16, tied to vdd
+gate latch pmos on q (2)     gate_b low, gl_p near the pmos Vt     N21 and the enable device N22
+gate latch nmos on q_b (2)   gate_b and gl_n low                   N17, tied to vss
+===========================  ====================================  =================================
+
+The numbers in parentheses are fins. The replica used to tie the fall latch
+nmos to vss and stand for both pmos by one 5-fin device tied to vdd, which made
+its q 0.35 ps slow at tt and 0.47 ps at ss, and its NOR another 0.17 and
+0.21 ps (Results).
+
+The replica's pin must carry what clk_out carries. Every deck loads clk_out
+with out_buffer and the 20 fF tile load (scaled by ``cap_scale``), and the pin
+carries the same out_buffer, its copy of the tile load and the input of the
+first refcopy stage (6 fins). pdiv_refcopy therefore holds the tile load less
+0.25 fF, the delay-equivalent load of that input. We preferred this to a dummy
+of the refcopy input on clk_out, because clk_out and its buffer are placed by
+the top level and not by the post-divider, and a dummy there would add load to
+the tile clock. The input's load is a gate capacitance and does not follow
+``cap_scale``, so a small difference remains at ss and ff (table below).
+
+The reference pair sees the reference pin's edge, 16 ps from 10 to 90 % at
+every corner, while refcopy sees the output buffer's edge into the tile load,
+which is 12 ps at ff, 21 ps at tt and 37 ps at ss (sizing deck below). With an
+exact copy of the reference pair, the slower edge made refcopy 0.35 ps slow at
+tt and 2.6 ps at ss (Results). No edge inside the product follows a source edge
+that is fixed off chip, so we correct the delay instead. The first refcopy
+stage has 2 fins of pmos and 4 of nmos, where the reference pair has 3 and 3.
+Its low threshold fires earlier on a slow rising edge and cancels most of the
+extra delay. The second stage is the reference pair's, so fb_pd's edge at the
+detector matches ref_pd's. Note that refcopy's falling delay is now longer
+than the reference pair's, by about 2 ps at tt and 5 ps at ss in the sizing
+deck. Only the restart uses fb_pd's falling edge, half a DCO period clear of
+the rising edges.
+
+The threshold was chosen in a sizing deck outside the project (one out_buffer
+into the tile load and refcopy, against the reference buffer from a 20 ps
+source, 0.5 ps step, not committed). Against the reference pair's delay, 3 and
+3 fins gave -0.43, -2.47 and +0.56 ps at tt, ss and ff, 2 and 4 fins gave
++0.90, -0.11 and +1.43 ps, and 1 and 5 fins gave +1.84, +1.65 and +2.02 ps.
+Lower thresholds track better across the corners but sit further from zero.
+2 and 4 fins leaves the total skew nearest zero once the other paths are added.
 
 Restart
 ~~~~~~~
@@ -134,7 +193,7 @@ The design rests on three timing rules:
   that launches it (390 ps at 6.4 GHz), so that it never moves near a slot, and
   must stay high until the second slot.
 - The slot crosses from fb_pd to the dl_out side through one flop, so fb_pd's
-  delay behind dl_out (the replica delay, 51 ps at tt and 72 ps at ss) plus a
+  delay behind dl_out (the replica delay, 47 ps at tt and 68 ps at ss) plus a
   flop and three gates must fit in one DCO period. The inverters on the
   dl_out side delay its clock, so that it samples near the middle of the slot.
 
@@ -177,22 +236,25 @@ Block                                         Devices
 ref_buffer                                    8
 pdiv_core                                     54
 pdiv_restart                                  106
-pdiv_replica                                  17
+pdiv_replica                                  22
 out_buffer (each)                             4
 pdiv_refcopy                                  4
-post_divider level (core, restart, replica)   185
-ref_buffer, post_divider and out_buffer       197
+post_divider level (core, restart, replica)   190
+ref_buffer, post_divider and out_buffer       202
 ============================================  =======
 
 Results
 -------
 
 Figures are from the schematic at tt (0.70 V, 25 C), from ``signoff sim`` of
-each testbench, unless a corner is named. In the
-post_divider testbench dl_out comes from a 4-fin inverter driven at 6.4 GHz,
-the reference from 50 ohm with 20 ps edges, and ref_pd and fb_pd each drive a
-2-fin flop input and a 2-fin element input (an assumed equivalent of the phase
-detector's inputs).
+each testbench, unless a corner is named. The post_divider rows come from the
+runs at commit 0997677, and the ref_buffer and out_buffer rows from earlier runs
+of those testbenches. In the post_divider testbench dl_out comes from the line's
+output stage (dl_output) driven at 6.4 GHz through a 2-fin inverter, the
+reference from 50 ohm with 20 ps edges, and the phase detector itself loads
+ref_pd, fb_pd and dl_out. Every run starts from zero (uic) with the supply
+ramped over 200 ps, and restart rises at 650 ps, once the restart's flops have
+flushed their power-up state.
 
 =======================================  ===================  ============
 Figure                                   Value                Testbench
@@ -203,20 +265,63 @@ ref_in to ref_clk, rising                11.9 ps              ref_buffer
 ref_pd rise / fall (10 to 90 %)          6.5 / 5.2 ps         ref_buffer
 ref_clk rise / fall (10 to 90 %)         8.6 / 7.6 ps         ref_buffer
 ratio errors (1, 2, 4)                   0                    post_divider
-dl_out to clk_out, divide by 1, 2, 4     39.7, 40.0, 40.0 ps  post_divider
-mode skew                                0.36 ps              post_divider
-replica skew (divide by 1)               -1.5 ps              post_divider
-first output edge after 2nd ref_in edge  3.97 DCO periods     post_divider
+dl_out to clk_out, divide by 1, 2, 4     39.5, 40.0, 40.0 ps  post_divider
+mode skew                                0.43 ps              post_divider
+replica skew (divide by 1)               +0.83 ps             post_divider
+first output edge after 2nd ref_in edge  4.06 DCO periods     post_divider
 gate runts, pulses while gated           0, 0                 post_divider
 clk_pre to clk_out, rising               18.3 ps              out_buffer
 clk_out rise / fall (10 to 90 %, 20 fF)  20.6 / 17.0 ps       out_buffer
 =======================================  ===================  ============
 
-The replica skew is clk_out's rising edge minus (fb_pd's rising edge minus the
-ref_in to ref_pd delay) for the same dl_out edge. A negative value means the
-replica is slow, so the loop would place clk_out 1.5 ps early. At ss the same
-bench gives -3.88 ps. The budget for replica and reference buffer mismatch is
-8 ps.
+The post_divider testbench splits the replica skew by path, each term being
+the core's delay less the replica's over the same stretch (the last term is
+the reference pair's delay less refcopy's), so the terms add up to the skew.
+Its load probe drives two out_buffers from one inverter, one into the tile load
+and one into pdiv_refcopy, and gives the tile side's 50 % crossing less the pin
+side's. The "before" columns are runs of the design at commit 0b86ba9 with the
+testbench's per-path measures added. The "after" columns are the runs at
+commit 0997677.
+
+========================================  =======  ======  =======  ======  ======
+Replica skew by path (ps)                 tt       tt      ss       ss      ff
+                                          before   after   before   after   after
+========================================  =======  ======  =======  ======  ======
+dl_out_b to q (mux and its dummies)       -0.50    -0.16   -0.71    -0.24   -0.10
+q to clk_pre (q_b inverter and NOR)       -0.27    -0.10   -0.43    -0.22   -0.10
+clk_pre to pin (out_buffer and its load)  -0.26    -0.10   -0.26    -0.04   -0.11
+refcopy against the reference pair        -0.35    +1.19   -2.61    -0.26   +1.24
+replica skew                              -1.38    +0.83   -4.00    -0.76   +0.93
+========================================  =======  ======  =======  ======  ======
+
+The replica skew is within 2 ps at all three corners, against the 8 ps that
+the offset budget gives replica and reference buffer mismatch. With
+the dummies alone the skew was -0.81 ps at tt and -3.27 ps at ss. The small
+remainders of the mux and NOR terms (0.1 to 0.24 ps, replica slow) have not been
+traced further. They are of the order of what a 3 ps step ceiling resolves on
+these edges.
+
+=================================  ===========  ===========  ===========
+Load probe, tile less pin (ps)     tt           ss           ff
+=================================  ===========  ===========  ===========
+rising edge                        0.000        +0.044       -0.027
+falling edge                       -0.021       +0.017       -0.047
+=================================  ===========  ===========  ===========
+
+A positive figure means the pin is the lighter. In the sizing deck the refcopy
+input was worth 0.248, 0.227 and 0.286 fF at tt, ss and ff, against the
+0.25 fF taken off the tile load's copy, which leaves 0.00, -0.07 and +0.09 fF
+(pin less tile) after the copy's ``cap_scale``. Before, the whole input was
+extra and cost 0.12, 0.16 and 0.10 ps at the pin.
+
+======  ======  ===========  =============  ==============  ===========
+Corner  CPU     Ratio        Mode skew      First edge      Gate runts,
+        (min)   errors                      (DCO periods)   leaks
+======  ======  ===========  =============  ==============  ===========
+tt      1.35    0            0.43 ps        4.06            0, 0
+ss      1.22    0            0.78 ps        4.21            0, 0
+ff      1.51    0            0.45 ps        3.96            0, 0
+======  ======  ===========  =============  ==============  ===========
 
 The gate test switches gate off and on twice in each ratio, at phases not
 related to dl_out. A runt is a clk_out pulse that crosses 10 % of the supply
@@ -244,35 +349,37 @@ than half a DCO period from its due time, a period that is not the output period
 a short pulse, or an output that stops. The run lasts 8.8 ns at 6.4 GHz and
 9.8 ns at 4.0 GHz, so divide by 4 shows at least one edge after restart falls.
 
-Results at tt, schematic (``signoff sim`` of restart):
+Results at tt, schematic (``signoff sim`` of restart at commit ee6cf83, whose
+cells are those of 0997677):
 
 ==================================================  ==================  =========
 Figure                                              6.4 GHz / 4.0 GHz   Testbench
 ==================================================  ==================  =========
-first clk_out edge, ref_pd 15 ps before fb_pd       36.09 / 24.06 T     restart
-first clk_out edge, ref_pd 25 ps after fb_pd        35.84 / 23.90 T     restart
-offset, ref_pd 15 ps before fb_pd                   +14.3 / +14.3 ps    restart
-offset, ref_pd 25 ps after fb_pd                    -25.7 / -25.7 ps    restart
+first clk_out edge, ref_pd 15 ps before fb_pd       36.11 / 24.06 T     restart
+first clk_out edge, ref_pd 25 ps after fb_pd        35.85 / 23.90 T     restart
+offset, ref_pd 15 ps before fb_pd                   +16.8 / +16.2 ps    restart
+offset, ref_pd 25 ps after fb_pd                    -23.2 / -23.8 ps    restart
 ==================================================  ==================  =========
 
-T is the DCO period. Divide by 2 and 4 gave the same figures to 0.03 ps, and the
-offset is the same at both frequencies, because it follows the placement with
-the replica skew added. That is what the loop gives once the detector holds. A
-capture one DCO edge early or late would show as an offset near one DCO period
-(156 or 250 ps) and as a first edge one period off its due time.
+T is the DCO period. Divide by 2 and 4 gave the same figures to 0.02 ps. The
+offset follows the placement with the replica skew of this testbench added,
++1.4 to +1.5 ps at 6.4 GHz and +1.1 to +1.2 ps at 4.0 GHz (it was -0.7 ps
+before the replica change). That is what the loop gives once the detector
+holds. A capture one DCO edge early or late would show as an offset near one
+DCO period (156 or 250 ps) and as a first edge one period off its due time.
 
 The rows restart_offset (at most 78 ps, half a DCO period at 6.4 GHz) and
-restart_edges (0) hold at every corner. Every case of every corner gave its
-first clk_out edge at its due DCO period, and the offsets at ss and ff follow
-the placement as at tt (+12.3 / -27.7 ps at ss, +15.3 / -24.7 ps at ff). The
-ss run printed its per-case figures under numeric names (6E+09), since ngspice
-read the frequency tags as numbers. The deck now uses mhz6400 and mhz4000, as
-in the tt and ff runs, and the rows' figures are unaffected.
+restart_edges (0) hold at tt with the present replica. The ss and ff rows below
+come from runs before the replica change and were not repeated. In those runs
+every case gave its first clk_out edge at its due DCO period, and the offsets
+followed the placement as at tt (+12.3 / -27.7 ps at ss, +15.3 / -24.7 ps at
+ff). From the change in replica skew we expect them to move by about +3.2 ps
+at ss and +1.4 ps at ff, which is an estimate, not a run.
 
 ======  ==============  ===========  ====================  ===================  ==========
 Corner  Largest offset  Edge errors  Slot after / before   run after / before   CPU
 ======  ==============  ===========  ====================  ===================  ==========
-tt      25.7 ps         0            66 / 90 ps            34 / 122 ps          5.9 min
+tt      23.8 ps         0            65 / 91 ps            35 / 121 ps          2.4 min
 ss      27.7 ps         0            95 / 58 ps            48 / 108 ps          6.1 min
 ff      24.7 ps         0            48 / 108 ps           26 / 130 ps          6.2 min
 ======  ==============  ===========  ====================  ===================  ==========
@@ -280,17 +387,19 @@ ff      24.7 ps         0            48 / 108 ps           26 / 130 ps          
 The slot and run columns give the smallest margins over the eight cases of a
 corner. The margins before the next edge are smallest at 6.4 GHz. At 4.0 GHz
 and tt the slot lands 184 ps before the sampling edge and run 215 ps before the
-next dl_out edge. At ss the slot reaches the start flop 58 ps before its sampling edge, since
-fb_pd trails dl_out by the replica delay. At ff run rises 26 ps after the dl_out
+next dl_out edge. At ss the slot reached the start flop 58 ps before its
+sampling edge, since fb_pd trails dl_out by the replica delay, which is now
+about 3 ps shorter. At ff run rises 26 ps after the dl_out
 edge that closes the rise latch, which is the hold side of the same crossing.
 
 Not done
 --------
 
-Apart from the restart testbench at ss and ff, only tt is recorded here. The
-other testbenches at ss and ff, the crossings, mismatch and doubled wire loads
-have not been simulated for these blocks, so the replica skew across corners
-and the hold time of the dynamic nodes at 125 C are not yet measured. The post_divider testbench represents the
-phase detector's input load by two 2-fin inverters. Metastability of gate
-against dl_out, and of restart when it changes near a slot, has not been
-simulated.
+The post_divider testbench is recorded at tt, ss and ff, the restart testbench
+at tt with the present replica and at ss and ff before it, and the ref_buffer
+and out_buffer testbenches at tt only. The crossings, mismatch and doubled wire
+loads have not been simulated with the present replica, so the replica skew's
+spread under mismatch and at slow and cold or fast and hot is not measured, nor
+the hold time of the dynamic nodes at 125 C. The refcopy threshold was chosen
+at the three CI corners only. Metastability of gate against dl_out, and of
+restart when it changes near a slot, has not been simulated.
