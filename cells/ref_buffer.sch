@@ -65,4 +65,4 @@ C {lab_pin.sym} 300 530 0 0 {name=l38 lab=vss}
 C {capa.sym} 450 500 0 0 {name=C4 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 450 470 0 0 {name=l39 lab=ref_pd}
 C {lab_pin.sym} 450 530 0 0 {name=l40 lab=vss}
-T {The ref_pd pair is copied exactly in pdiv_refcopy. Change both together.} -400 620 0 0 0.2 0.2 {}
+T {pdiv_refcopy copies the ref_pd pair's second stage and resizes its first for the pin's edge. Change both together.} -400 620 0 0 0.2 0.2 {}

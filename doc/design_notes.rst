@@ -167,11 +167,16 @@ short record or a skew that landed away from its place stops the run with an err
 
 The loop deck loaded clk_out with a bare 20 fF while the replica's copy of the tile load scales with
 ``cap_scale``, so at ss the replica saw 20 % more load than the output. The loop deck now scales its
-tile load as every other bench does. The replica's pin also carries the input of pdiv_refcopy (3
-fins each side), which clk_out does not. A deck of two output buffers into 20 fF, one with that
-input added, put it at 0.12, 0.16 and 0.10 ps of extra replica delay at tt, ss and ff. The
-post_divider bench at ss gives a replica skew of -3.88 ps (-1.5 ps at tt), so nearly all of the skew
-lies in the paths themselves, and it stays open.
+tile load as every other bench does. The replica's pin also carried the input of pdiv_refcopy, worth
+0.12 to 0.16 ps. The tile load's copy in pdiv_refcopy is now 0.25 fF smaller, which leaves under
+0.05 ps at every corner (the post_divider bench's load probe). Split by path, most of the remaining
+skew lay in two places. First, the replica's dummies were tied to the rails, so their channels
+inverted fully while the core's loads in divide by 1 never invert. That made the replica's q and NOR
+0.5 ps slow at tt and 0.7 ps at ss, and the dummies now copy the core's bias. Second, refcopy sees
+the output buffer's edge (37 ps at ss) where the reference pair sees the pin's fixed 16 ps edge,
+which cost 2.6 ps at ss. No edge inside the product follows an off-chip edge, so refcopy's first
+stage now has a low threshold (2 and 4 fins) that fires early on the slower edge. The skew is +0.83,
+-0.76 and +0.93 ps at tt, ss and ff (post_divider bench, ``signoff sim``, schematic).
 
 The first step bench placed the code bits at fixed times, 55 ps after a rising ``dco_dl`` edge,
 at tt and 6.4 GHz only, and its wrap by 13 was a mid-line jump from tap 3, not a wrap at either end.
@@ -240,6 +245,14 @@ Reading the divider-driven waveforms shows a runt on the output of the other dir
 
 Post-divider and buffers
 ------------------------
+
+The post_divider bench's operating point failed at ss (gmin and source stepping, second ratio) once
+the replica's dummies had their own floating nodes, so the bench now starts with uic. From the zero
+start, with cdec charged from a supply step, the ff run stopped on the device model's NaN in its
+second ratio, and a 200 ps supply ramp let it run through. The zero start then left a slot from the
+restart's power-up at about 0.58 ns at ss. With restart already high, that slot set armed, run never
+cleared, and the first output edge came 0.2 DCO periods after the release. restart now rises at
+650 ps, after that slot.
 
 The first output mux was an AOI22 of the latch outputs with dl_out and
 dl_out_b. Worked by hand, it glitches when both latches hold 0: after dl_out

@@ -354,7 +354,7 @@ Review of the corner work
      - The replica's dummy loads are biased unlike the loads they copy.
      - medium
      - Dummies that copy the real loads in their divide-by-1 state.
-     - Not built (``signoff/pending``, replica_skew).
+     - Row replica_skew of the post_divider bench at tt, ss and ff, within 2 ps.
    * - 39
      - Odd N/2 leaves fb_i and fb_q off half duty.
      - low
