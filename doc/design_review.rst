@@ -211,7 +211,9 @@ plan.
      - Centre the window within 2 ps at every corner, with 6.4 GHz feedback.
      - Rows pd_window_centre and pd_sign at tt, ss and ff, and the planted slip pd_clock_undelayed,
        which clocks the flops ahead of the delay (centre 6.1 ps at tt). The lock run at ss, which
-       failed its sign check before, now passes, and so does the one at tt.
+       failed its sign check before, now passes, and so does the one at tt. The replica's pin and clk_out
+       carry the same load to within 0.05 ps at every corner (the post_divider bench's load probe), and
+       row replica_skew holds the replica's own skew within 2 ps.
    * - 17
      - Deterministic jitter is measured against a fitted line, which hides a frequency error.
      - high
