@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,34 +13,53 @@ from corvale.waveform import crossings, read_wrdata  # noqa: E402
 PORTS = ("en coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
          "dco_fb dco_dl vdd vss")
 
-# Gate loads standing in for the next stages, 4-fin gates: the divide-by-two clock input for
-# dco_fb, and for dco_dl the first delay element, its replica and the retiming flop clock.
-# Each output drives 1 fF for its own fan-out. On its wire alone it made sub-picosecond edges,
-# where the device model returned a NaN at ff and -40 C with a 2 or 3 ps step.
-LOADS = """\
-.subckt dco_load_gate a vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=4
-N2 y a vss vss nmos_lvt l=20n nfin=4
-C1 y vss {cwire*cap_scale}
-C3 y vss {1f*cap_scale}
-.ends
-.subckt dco_load_nand a vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=4
-N2 y vdd vdd vdd pmos_lvt l=20n nfin=4
-N3 y a mid vss nmos_lvt l=20n nfin=4
-N4 mid vdd vss vss nmos_lvt l=20n nfin=4
-C1 y vss {cwire*cap_scale}
-C2 mid vss {cwire*cap_scale}
-C3 y vss {1f*cap_scale}
-.ends
+ROOT = Path(__file__).resolve().parent.parent
+
+# Next stages of both outputs, as placed in the product. They run from vload, so the supply power
+# is the DCO's alone. Nodes beyond them get the gate fins that the product hangs there, at 0.058 fF
+# a fin (the input charge of a 4-fin inverter into 1 fF at tt and 25 C, Miller included), and the
+# wire of each extra net. The capacitors are in fF.
+LOAD_CELLS = ("fbd_clkbuf", "dl_element", "dl_strobe")
+GATE_FIN = 0.058
+# dco_fb: the divider's clock buffer at N = 16. ck drives the divide-by-two, xret and, through the
+# two muxes that pass it, xi and xq: four 9-fin TSPC clocks and the cki and ckq nets. ckb's only
+# other loads are off mux inputs.
+FB_LOADS = f"""\
+xfbbuf dco_fb fb_ckb fb_ck vload 0 fbd_clkbuf
+cfbck fb_ck 0 {{{4 * 9 * GATE_FIN:g}f+2*cwire*cap_scale}}
 """
-LOAD_INSTANCES = """\
-xfb1 dco_fb vload 0 dco_load_gate
-xfb2 dco_fb vload 0 dco_load_gate
-xdl1 dco_dl vload 0 dco_load_nand
-xdl2 dco_dl vload 0 dco_load_nand
-xdl3 dco_dl vload 0 dco_load_gate
+# dco_dl: element 0 at an in-lock code (sel high, turn low, return_in held high), the zero-code
+# replica, and the strobe flop with req low. f1 drives element 1's forward and turn NANDs, r0 and
+# the replica's return drive an output stage's NAND input each. strobe holds still with req low,
+# so its flop pin takes the tt figure.
+DL_LOADS = f"""\
+xdle0 dco_dl vload 0 vload dl_f1 dl_r0 vload 0 dl_element
+xdlre dco_dl 0 vload vload dl_ref_forward dl_ref_return vload 0 dl_element
+xdlst 0 dco_dl dl_strobe_q vload 0 dl_strobe
+cdlf1 dl_f1 0 {6 * GATE_FIN:g}f
+cdlr0 dl_r0 0 {4 * GATE_FIN:g}f
+cdlrr dl_ref_return 0 {4 * GATE_FIN:g}f
+cdlst dl_strobe_q 0 {{0.59f*cap_scale}}
+
+* 100 Mohm on every node: with the strobe flop's floating nodes the operating point failed at tt
+* and -40 C at 10 Gohm, and at 1 Gohm for coarse 3 fine 511
+.options rshunt=1e8
 """
+LOADS = FB_LOADS + DL_LOADS
+
+
+def load_cells(netlist):
+    """Definitions of the load cells that the netlist text lacks, from their schematic netlists.
+
+    The dco bench is handed the dco alone. A cell that is neither in the netlist nor built raises
+    FileNotFoundError, an OSError.
+    """
+    text = Path(netlist).read_text()
+    missing = [cell for cell in LOAD_CELLS
+               if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M)]
+    return "".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in missing)
+
+
 # Two inverters from the bench's code source give a toggled bit the edge of a logic gate
 DRIVER = """\
 .subckt dco_bit_driver a y vdd vss
@@ -97,8 +117,7 @@ vmid mid 0 {{vdd/2}}
 xdut {' '.join(PORTS.split()[:-2])} vdd 0 dco
 
 * load
-{LOADS}
-{LOAD_INSTANCES}
+{load_cells(netlist)}{LOADS}
 * measures
 .options klu
 .control
@@ -123,7 +142,7 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
     One deck per point is written to folder and run there with ngspice -b. Each deck includes
     the header (models, temperature, corner parameters) and the netlist holding the dco
     subcircuit, drives every code bit from a DC source at 0 or {vdd}, loads both outputs with
-    gate equivalents of the next stages and raises en 10 ps after t = 0 (en_from_dc=True ties it
+    their next stages (LOADS) and raises en 10 ps after t = 0 (en_from_dc=True ties it
     high from the operating point). The frequency is taken over periods rising edges of dco_fb
     from the fourth on, with a step of at most step_ps.
 
@@ -138,14 +157,16 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
     for coarse, fine in points:
         length = stop_ns
         if length is None:
-            probe = _run(folder, f"probe_c{coarse}_f{fine}",
-                         _deck(coarse, fine, header, netlist, whole_steps(5, step_ps), 2, step_ps, en_from_dc, first=2),
-                         tally)
+            probe = _stepped(folder, f"probe_c{coarse}_f{fine}", step_ps, tally,
+                             lambda step: _deck(coarse, fine, header, netlist, whole_steps(5, step), 2, step,
+                                                en_from_dc, first=2))
             length = 0.5 + 1.2 * (periods + 5) / probe["freq"] * 1e9
+
+        def deck(step, stop):
+            return _deck(coarse, fine, header, netlist, whole_steps(stop, step), periods, step, en_from_dc)
+
         try:
-            result = _run(folder, f"dco_c{coarse}_f{fine}",
-                          _deck(coarse, fine, header, netlist, whole_steps(length, step_ps), periods, step_ps,
-                                en_from_dc), tally)
+            result = _stepped(folder, f"dco_c{coarse}_f{fine}", step_ps, tally, lambda step: deck(step, length))
         except ngspice.SimulationError as error:
             # A length from a probe's early edges, which can run faster than the settled ring, may
             # end before the last edge; then the run goes once more, half as long again
@@ -153,11 +174,33 @@ def sweep(points, folder, header, netlist, stop_ns=None, periods=20, step_ps=1, 
                 raise
             print(f"# dco_c{coarse}_f{fine}: the last edge fell after the run's end; run again 1.5 times as long",
                   file=sys.stderr)
-            result = _run(folder, f"dco_c{coarse}_f{fine}",
-                          _deck(coarse, fine, header, netlist, whole_steps(1.5 * length, step_ps), periods, step_ps,
-                                en_from_dc), tally)
+            result = _stepped(folder, f"dco_c{coarse}_f{fine}", step_ps, tally, lambda step: deck(step, 1.5 * length))
         results.append((result["freq"], result["power"]) if power else result["freq"])
     return results
+
+
+# A transient that stops past its start on a time step too small, as the device model's NaN makes it
+STEP_FAILURE = re.compile(r"timestep too small; time = ", re.I)
+
+
+def _stepped(folder, name, step_ps, tally, deck_at):
+    """_run of deck_at(step) at a ceiling of step_ps, and again one ps lower each time the transient
+    stops on the device model's NaN, down to 1 ps.
+
+    dco_fb drives only the divider's 3-fin clock buffer, so its edges are under a picosecond, and
+    at a 3 ps ceiling a Newton step across one can return NaN (tt and -40 C, coarse 3).
+    """
+    while True:
+        try:
+            return _run(folder, name, deck_at(step_ps), tally)
+        except ngspice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if step_ps <= 1 or not log.exists() or not STEP_FAILURE.search(log.read_text(errors="replace")):
+                raise
+            shorter = max(1, math.ceil(step_ps) - 1)
+            print(f"# {name}: time step too small at a {step_ps:g} ps ceiling; run again at {shorter} ps",
+                  file=sys.stderr)
+            step_ps = shorter
 
 
 def _run(folder, name, deck, tally=None):
@@ -167,10 +210,10 @@ def _run(folder, name, deck, tally=None):
     return ngspice.results(log, name, ("freq", "power"))
 
 
-def device_count(netlist):
-    """Transistors of one sweep deck: the dco in netlist, its loads and the toggle's bit driver."""
-    bench = f".subckt dco_bench\n{LOAD_INSTANCES}xdut dco\nxdrv dco_bit_driver\n.ends\n"
-    return cost.device_count([Path(netlist).read_text(), LOADS, DRIVER, bench], "dco_bench")
+def device_count(netlist, driver=True):
+    """Transistors of one sweep deck: the dco in netlist, its loads and, with driver, the toggle's bit driver."""
+    bench = f".subckt dco_bench\n{LOADS}xdut dco\n{'xdrv dco_bit_driver' if driver else ''}\n.ends\n"
+    return cost.device_count([Path(netlist).read_text(), load_cells(netlist), DRIVER, bench], "dco_bench")
 
 
 def toggle(coarse, fine, folder, header, netlist, toggles_ns, stop_ns, step_ps, tally=None, bit="fine0"):
@@ -221,8 +264,7 @@ xdrv bit_src {bit} vdd 0 dco_bit_driver
 xdut {' '.join(PORTS.split()[:-2])} vdd 0 dco
 
 * load
-{LOADS}
-{LOAD_INSTANCES}
+{load_cells(netlist)}{LOADS}
 * waveform
 .options klu
 .control

@@ -82,7 +82,7 @@ def preset_step_ps():
 
 def dco_presets(folder, header, netlist):
     measured = {}
-    devices = cost.device_count([Path(netlist).read_text()], "dco")
+    devices = dco_sweep.device_count(netlist, driver=False)
 
     def run(coarse, fine):
         # a probe and a measured run of about 25 periods at up to 3.9 GHz

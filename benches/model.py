@@ -16,7 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
 from corvale import cost, ngspice, shared_runs, waveform  # noqa: E402
-from dco_sweep import LOADS as DCO_LOADS  # noqa: E402
+from dco_sweep import DL_LOADS as DCO_DL_LOADS, LOADS as DCO_LOADS, load_cells  # noqa: E402
 import loop  # noqa: E402
 from logic_deck import write_presets  # noqa: E402
 
@@ -102,12 +102,7 @@ ven en 0 pwl(0 0 10p 0 30p {{vdd}})
 
 * dco with the divider clock input and the delay line as loads
 xdut en {' '.join(names)} dco_fb dco_dl vdd 0 dco
-{DCO_LOADS}
-xfb1 dco_fb vload 0 dco_load_gate
-xfb2 dco_fb vload 0 dco_load_gate
-xdl1 dco_dl vload 0 dco_load_nand
-xdl2 dco_dl vload 0 dco_load_nand
-xdl3 dco_dl vload 0 dco_load_gate
+{load_cells(netlist)}{DCO_LOADS}
 
 .options klu
 .control
@@ -584,10 +579,7 @@ vload vload 0 {{vdd}}
 ven en 0 pwl(0 0 10p 0 30p {{vdd}})
 {sources}
 xdco en {' '.join(names)} dco_fb dco_dl vdd 0 dco
-{DCO_LOADS}
-xdl1 dco_dl vload 0 dco_load_nand
-xdl2 dco_dl vload 0 dco_load_nand
-xdl3 dco_dl vload 0 dco_load_gate
+{load_cells(netlist)}{DCO_DL_LOADS}
 
 * divider at N = 10, out of reset at 1 ns
 vn1 nsel1 0 0

@@ -28,19 +28,55 @@ def test_whole_steps_of_a_tenth_of_a_ps(stop_ns, step_ps, expected):
     assert whole_steps(stop_ns, step_ps) == expected
 
 
+# load cells with one, two and three transistors
+STUBS = (".subckt fbd_clkbuf a ckb ck vdd vss\nN1 ckb a vss vss nmos_lvt l=20n nfin=3\n.ends\n"
+         ".subckt dl_element fi sel turn ri fo ro vdd vss\nN1 fo fi vss vss nmos_lvt l=20n nfin=2\n"
+         "N2 ro ri vss vss nmos_lvt l=20n nfin=2\n.ends\n"
+         ".subckt dl_strobe req clk strobe vdd vss\nN1 a clk vss vss nmos_lvt l=20n nfin=1\n"
+         "N2 b a vss vss nmos_lvt l=20n nfin=1\nN3 strobe b vss vss nmos_lvt l=20n nfin=1\n.ends\n")
+DCO = (".subckt dco a b vdd vss\nN1 a b vdd vdd pmos_lvt l=20n nfin=2\n"
+       "N2 a b vss vss nmos_lvt l=20n nfin=2\nR1 a b 1k\n.ends\n")
+
+
 def test_device_count_of_a_deck(tmp_path):
     netlist = tmp_path / "dco.spice"
-    netlist.write_text(".subckt dco a b vdd vss\nN1 a b vdd vdd pmos_lvt l=20n nfin=2\n"
-                       "N2 a b vss vss nmos_lvt l=20n nfin=2\nR1 a b 1k\n.ends\n")
-    # two transistors in the dco, 3 x 2 in the gate loads, 2 x 4 in the NAND loads, 4 in the driver
-    assert device_count(netlist) == 2 + 6 + 8 + 4
+    netlist.write_text(DCO + STUBS)
+    # two in the dco, one in the clock buffer, two in each of two elements, three in the strobe,
+    # four in the driver
+    assert device_count(netlist) == 2 + 1 + 2 * 2 + 3 + 4
+    assert device_count(netlist, driver=False) == 2 + 1 + 2 * 2 + 3
 
 
 def test_device_count_needs_the_dco(tmp_path):
     netlist = tmp_path / "dco.spice"
-    netlist.write_text(".subckt other a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n.ends\n")
+    netlist.write_text(".subckt other a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n.ends\n" + STUBS)
     with pytest.raises(ValueError):
         device_count(netlist)
+
+
+def test_load_cells_adds_only_what_the_netlist_lacks(tmp_path, monkeypatch):
+    import dco_sweep
+    built = tmp_path / "build" / "netlist"
+    built.mkdir(parents=True)
+    for cell in dco_sweep.LOAD_CELLS:
+        (built / f"{cell}.spice").write_text(f".subckt {cell} a\n* built {cell}\n.ends\n")
+    monkeypatch.setattr(dco_sweep, "ROOT", tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DCO + ".SUBCKT dl_element fi sel turn ri fo ro vdd vss\n.ends\n")
+    added = dco_sweep.load_cells(netlist)
+    assert "built fbd_clkbuf" in added and "built dl_strobe" in added
+    assert "built dl_element" not in added
+    netlist.write_text(DCO + STUBS)
+    assert dco_sweep.load_cells(netlist) == ""
+
+
+def test_load_cells_fails_on_a_cell_neither_given_nor_built(tmp_path, monkeypatch):
+    import dco_sweep
+    monkeypatch.setattr(dco_sweep, "ROOT", tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DCO)
+    with pytest.raises(OSError):
+        dco_sweep.load_cells(netlist)
 
 
 def fake_runs(monkeypatch, failures):
@@ -59,6 +95,7 @@ def fake_runs(monkeypatch, failures):
         return {"freq": 0.9e9, "power": 1e-3}
 
     monkeypatch.setattr(dco_sweep, "_run", run)
+    monkeypatch.setattr(dco_sweep, "load_cells", lambda netlist: "")
     return dco_sweep, stops
 
 
@@ -85,3 +122,46 @@ def test_a_given_length_too_short_also_runs_again(tmp_path, monkeypatch):
     found = dco_sweep.sweep([(15, 511)], tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", stop_ns=20.0, step_ps=1)
     assert found == [0.9e9]
     assert stops == pytest.approx([20.0, 30.0])
+
+
+def stepping_runs(monkeypatch, tmp_path, logs):
+    """dco_sweep._run replaced: each call writes the next log and fails, until the logs run out."""
+    import dco_sweep
+    from corvale import ngspice
+    steps, left = [], list(logs)
+
+    def run(folder, name, deck, tally=None):
+        steps.append(deck)
+        if left:
+            (tmp_path / f"{name}.log").write_text(left.pop(0))
+            raise ngspice.SimulationError(f"{name}: ngspice printed 'Timestep too small'")
+        return {"freq": 1e9, "power": 1e-3}
+
+    monkeypatch.setattr(dco_sweep, "_run", run)
+    return dco_sweep, steps
+
+
+NAN_STOP = "doAnalyses: TRAN:  Timestep too small; time = 2.07384e-09, timestep = 3.75e-24\n"
+
+
+def test_a_nan_stop_runs_again_one_ps_lower(tmp_path, monkeypatch):
+    dco_sweep, steps = stepping_runs(monkeypatch, tmp_path, [NAN_STOP, NAN_STOP])
+    assert dco_sweep._stepped(tmp_path, "dco_c3_f0", 3, None, lambda step: step) == {"freq": 1e9, "power": 1e-3}
+    assert steps == [3, 2, 1]
+
+
+def test_a_nan_stop_at_1_ps_fails(tmp_path, monkeypatch):
+    from corvale import ngspice
+    dco_sweep, steps = stepping_runs(monkeypatch, tmp_path, [NAN_STOP] * 3)
+    with pytest.raises(ngspice.SimulationError):
+        dco_sweep._stepped(tmp_path, "dco_c3_f0", 3, None, lambda step: step)
+    assert steps == [3, 2, 1]
+
+
+def test_an_operating_point_failure_is_not_run_again(tmp_path, monkeypatch):
+    from corvale import ngspice
+    failure = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"vdd\"\n"
+    dco_sweep, steps = stepping_runs(monkeypatch, tmp_path, [failure])
+    with pytest.raises(ngspice.SimulationError):
+        dco_sweep._stepped(tmp_path, "dco_c3_f0", 3, None, lambda step: step)
+    assert steps == [3]
