@@ -9,6 +9,7 @@ import numpy as np
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
+from logic_deck import D_PIN  # noqa: E402
 import run_cost  # noqa: E402
 
 ELEMENTS = 40
@@ -40,7 +41,8 @@ def supply_and_clock(frequency, rounded=False):
     driver at ff and -40 C with a step ceiling over 1 ps.
     """
     period = 1.0 / frequency
-    pulse = f"pulse(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"
+    # falls at 50 ps, so that dco_dl falls there as it did behind a single inverter
+    pulse = f"pulse({{vdd}} 0 50p 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"
     if rounded:
         source = f"vclk clk_raw 0 {pulse}\nrround clk_raw clk_rc 5k\ncround clk_rc 0 1f\neround clk_src 0 clk_rc 0 1"
     else:
@@ -50,11 +52,14 @@ vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
-* clock: 20 ps edges, 50 ohm, then an inverter like the DCO isolation buffer
+* clock: 20 ps edges, 50 ohm, then the DCO's isolation buffer
 {source}
 rclk clk_src clk_in 50
-Ndrvp dco_dl clk_in vdd vdd pmos_lvt l=20n nfin=32
-Ndrvn dco_dl clk_in 0 0 nmos_lvt l=20n nfin=32
+Nbuf1p dl_mid clk_in vdd vdd pmos_lvt l=20n nfin=12
+Nbuf1n dl_mid clk_in 0 0 nmos_lvt l=20n nfin=12
+cbuf1 dl_mid 0 {{cwire*cap_scale}}
+Ndrvp dco_dl dl_mid vdd vdd pmos_lvt l=20n nfin=32
+Ndrvn dco_dl dl_mid 0 0 nmos_lvt l=20n nfin=32
 cdrv dco_dl 0 {{cwire*cap_scale}}
 """
 
@@ -76,10 +81,10 @@ vreq req 0 {req}
 * delay line
 xdl {line_ports()} delay_line
 
-* loads: post-divider clock input, phase detector, bridge on strobe
+* loads: post-divider clock input, phase detector, the logic's strobe flop
 xpost dl_out vdd 0 dl_load
 xpd 0 0 dl_ref dl_out vdd vdd early late vdd 0 pd
-cstrobe strobe 0 {{0.5f*cap_scale}}
+cstrobe strobe 0 {D_PIN[os.environ['SIGNOFF_PROCESS']]:.3e}
 
 * A shunt of 10 Gohm on every node: without it the operating point of the 40 static
 * stages and the dynamic flop nodes fails to converge.

@@ -13,7 +13,7 @@ from corvale import MeasurementError, ngspice  # noqa: E402
 from corvale.pulses import attribute, pulse_faults, summary  # noqa: E402
 from corvale.waveform import crossings, read_wrdata  # noqa: E402
 from delay_line import line_ports, supply_and_clock  # noqa: E402
-from logic_deck import CLOCK_TO_Q, TRANSITION  # noqa: E402
+from logic_deck import CLOCK_TO_Q, D_PIN, TRANSITION  # noqa: E402
 import run_cost  # noqa: E402
 
 ELEMENTS = 40
@@ -125,8 +125,8 @@ def pwl(points):
 
 
 def req_times(frequency, first_cycle, count):
-    """req edges half a period after a dco_dl rising edge of the source, so the strobe flop takes
-    each on the rising edge that follows."""
+    """req edges at the source edges where dco_dl falls, so the strobe flop takes each on the
+    rising edge half a period later."""
     period = 1 / frequency
     rises, falls = [], []
     for n in range(count):
@@ -150,9 +150,9 @@ xo0 r0 o0 vdd 0 dl_output
 xo1 rr o1 vdd 0 dl_output
 xl0 o0 vdd 0 dl_load
 xl1 o1 vdd 0 dl_load
-cstrobe strobe 0 {{0.5f*cap_scale}}
-cf1 f1 0 {{0.5f*cap_scale}}
-cf2 rf 0 {{0.5f*cap_scale}}
+cstrobe strobe 0 {D_PIN[corner_name()]:.3e}
+* element 1's forward and turn NAND inputs, 6 gate fins at 0.058 fF; the replica's forward output drives nothing
+cf1 f1 0 {{0.348f+cwire*cap_scale}}
 """ + control(f"{name}_strobe", stop, STROBE_STEP, "v(dco_dl) v(strobe)")
 
 
@@ -217,10 +217,10 @@ vreq req 0 {pwl(points)}
 
 xdl {line_ports()} delay_line
 
-* loads: post-divider clock input, phase detector, the logic's strobe input
+* loads: post-divider clock input, phase detector, the logic's strobe flop
 xpost dl_out vdd 0 dl_load
 xpd 0 0 dl_ref dl_out vdd vdd early late vdd 0 pd
-cstrobe strobe 0 {{0.5f*cap_scale}}
+cstrobe strobe 0 {D_PIN[corner_name()]:.3e}
 """ + control(name, stop, step, "v(dco_dl) v(dl_out) v(strobe)")
 
 
