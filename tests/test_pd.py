@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import model  # noqa: E402
 import pd  # noqa: E402
 from corvale import MeasurementError  # noqa: E402
 
@@ -106,3 +107,21 @@ def test_main_prints_the_sign_check_without_a_window(tmp_path, monkeypatch, caps
     out = capsys.readouterr().out
     assert "sign_errors = 1" in out
     assert "window_centre_abs_ps" not in out and "window_ps" not in out
+
+
+def test_window_text_takes_the_real_sources_and_loads(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    text, _ = pd.window_text("header.spice", "cells.spice", [0.0, 1e-12])
+    assert "Ndl_na dl_a dl_drive dl_mid 0 nmos_lvt l=20n nfin=2" in text
+    assert "Ndl_p dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=4" not in text
+    assert "Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4" in text and "Nload1_p" not in text
+    assert "cearly early 0 6.600e-16" in text and "clate late 0 6.600e-16" in text
+    assert " 0 2p\n" in text and "tran 1p" in text
+
+
+def test_window_text_fails_on_a_deck_without_the_driver(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    deck, stop = model.window_deck("header.spice", "cells.spice", [0.0])
+    monkeypatch.setattr(model, "window_deck", lambda *args: (deck.replace("Ndl_n dl_a", "Nother dl_a"), stop))
+    with pytest.raises(MeasurementError, match="Ndl_p"):
+        pd.window_text("header.spice", "cells.spice", [0.0])
