@@ -8,12 +8,16 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
-* source and the post-divider NOR stage as driver
+* source, then the post-divider's q_b inverter and output NOR with the gate open (gate_b low)
 vsrc src 0 pulse(0 {vdd} 50p 20p 20p {period/2-20p} {period})
 rsrc src drive_in 50
-Ndrive_p nor_p drive_in vdd vdd pmos_lvt l=20n nfin=8
-Ndrive_pp clk_pre drive_in nor_p vdd pmos_lvt l=20n nfin=8
-Ndrive_n clk_pre drive_in 0 0 nmos_lvt l=20n nfin=4
+Nqb_p q_b drive_in vdd vdd pmos_lvt l=20n nfin=4
+Nqb_n q_b drive_in 0 0 nmos_lvt l=20n nfin=4
+Ndrive_p nor_p 0 vdd vdd pmos_lvt l=20n nfin=8
+Ndrive_pp clk_pre q_b nor_p vdd pmos_lvt l=20n nfin=8
+Ndrive_n clk_pre q_b 0 0 nmos_lvt l=20n nfin=4
+Ndrive_nn clk_pre 0 0 0 nmos_lvt l=20n nfin=4
+cqb q_b 0 {cwire*cap_scale}
 cnor nor_p 0 {cwire*cap_scale}
 cpre clk_pre 0 {cwire*cap_scale}
 

@@ -27,21 +27,13 @@ cwire in vss {cwire*cap_scale}
 .ends
 xpd ref_pd vdd 0 pd_input
 
-* ref_clk: clock inputs of the four detector flops, the logic and the restart flop
+* ref_clk: the detector's 4-fin clock inverter, whose output carries the detector's second clock
+* inverter and latch clocks (32 gate fins at 0.058 fF), and the logic's clock root (0.55 fF at tt)
 .subckt clock_input in vdd vss
-Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
-Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
-Nload2_p x2 in vdd vdd pmos_lvt l=20n nfin=3
-Nload2_n x2 in vss vss nmos_lvt l=20n nfin=3
-Nload3_p x3 in vdd vdd pmos_lvt l=20n nfin=3
-Nload3_n x3 in vss vss nmos_lvt l=20n nfin=3
-Nload4_p x4 in vdd vdd pmos_lvt l=20n nfin=3
-Nload4_n x4 in vss vss nmos_lvt l=20n nfin=3
-c1 x1 vss {cwire*cap_scale}
-c2 x2 vss {cwire*cap_scale}
-c3 x3 vss {cwire*cap_scale}
-c4 x4 vss {cwire*cap_scale}
-cwire in vss {4*cwire*cap_scale}
+Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4
+Nclk_n ckb in vss vss nmos_lvt l=20n nfin=4
+cckb ckb vss {1.856f+cwire*cap_scale}
+croot in vss {0.55f+2*cwire*cap_scale}
 .ends
 xclk ref_clk vdd 0 clock_input
 

@@ -11,12 +11,21 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
-* sources, each behind 50 ohm and an inverter, so the pulses are written inverted
-vref ref_src 0 pulse({vdd} 0 0.1n 20p 20p {tref/2-20p} {tref})
-rref ref_src ref_drv 50
-Nrefp ref_clk ref_drv vdd vdd pmos_lvt l=20n nfin=4
-Nrefn ref_clk ref_drv 0 0 nmos_lvt l=20n nfin=4
+* reference from 50 ohm, one reference buffer for each detector as in the product
+vref ref_src 0 pulse(0 {vdd} 0.1n 20p 20p {tref/2-20p} {tref})
+rref ref_src ref_in 50
+xrbf ref_in ref_clk_fast ref_pd_fast vdd 0 ref_buffer
+xrbs ref_in ref_clk_slow ref_pd_slow vdd 0 ref_buffer
 
+* the buffers' other loads: the logic's clock root (0.55 fF at tt) on ref_clk, and on ref_pd the
+* phase detector's and the restart's 2-fin inputs, 8 gate fins at 0.058 fF
+cclkf ref_clk_fast 0 {0.55f+cwire*cap_scale}
+cclks ref_clk_slow 0 {0.55f+cwire*cap_scale}
+cpdf ref_pd_fast 0 {0.464f+2*cwire*cap_scale}
+cpds ref_pd_slow 0 {0.464f+2*cwire*cap_scale}
+
+* divided clocks, each behind 50 ohm and the 2-fin output inverter of a TSPC flop, so the pulses
+* are written inverted
 vfi fi_src 0 pulse({vdd} 0 0.5n 20p 20p {tfast/2-20p} {tfast})
 rfi fi_src fi_drv 50
 Nfip fb_i_fast fi_drv vdd vdd pmos_lvt l=20n nfin=2
@@ -36,14 +45,14 @@ Nsqp fb_q_slow sq_drv vdd vdd pmos_lvt l=20n nfin=2
 Nsqn fb_q_slow sq_drv 0 0 nmos_lvt l=20n nfin=2
 
 * DUT
-xfast ref_clk fb_i_fast fb_q_fast up_fast dn_fast vdd 0 rfd
-xslow ref_clk fb_i_slow fb_q_slow up_slow dn_slow vdd 0 rfd
+xfast ref_clk_fast fb_i_fast fb_q_fast up_fast dn_fast vdd 0 rfd
+xslow ref_clk_slow fb_i_slow fb_q_slow up_slow dn_slow vdd 0 rfd
 
-* load, the logic's input bridge
-cupf up_fast 0 {0.5f*cap_scale}
-cdnf dn_fast 0 {0.5f*cap_scale}
-cups up_slow 0 {0.5f*cap_scale}
-cdns dn_slow 0 {0.5f*cap_scale}
+* load, the D pin of a logic flop (0.59 fF at tt)
+cupf up_fast 0 0.59f
+cdnf dn_fast 0 0.59f
+cups up_slow 0 0.59f
+cdns dn_slow 0 0.59f
 
 * A 3 ps ceiling: at 5 ps a Newton attempt returned NaN at tt (10.4 ns), 4 ps ran at tt and ff.
 .options klu
