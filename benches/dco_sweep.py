@@ -41,9 +41,12 @@ cdlr0 dl_r0 0 {4 * GATE_FIN:g}f
 cdlrr dl_ref_return 0 {4 * GATE_FIN:g}f
 cdlst dl_strobe_q 0 {{0.59f*cap_scale}}
 
-* 100 Mohm on every node: with the strobe flop's floating nodes the operating point failed at tt
-* and -40 C at 10 Gohm, and at 1 Gohm for coarse 3 fine 511
+* The operating point with the strobe flop on a balanced ring failed at tt and -40 C with 1 Gohm on
+* every node, and with 100 Mohm at coarse 12 fine 511. 100 Mohm and a start at the flop's levels with
+* its clock at mid-supply converged at each code tried.
 .options rshunt=1e8
+.nodeset v(xdlst.m_p)=0.7 v(xdlst.master)=0.7 v(xdlst.m_n)=0.08 v(xdlst.s_p)=0.09 v(xdlst.slave)=0
++ v(xdlst.s_n)=0 v(xdlst.strobe_n)=0.7 v(dl_strobe_q)=0
 """
 LOADS = FB_LOADS + DL_LOADS
 
