@@ -15,8 +15,8 @@ PORTS = ("en coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Next stages of both outputs, as placed in the product. They run from vload, so the supply power
-# is the DCO's alone. Nodes beyond them get the gate fins that the product hangs there, at 0.058 fF
+# Next stages of both outputs, as placed in the product. They run from their own supply, so the
+# supply power is the DCO's alone. Nodes beyond them get the gate fins that the product hangs there, at 0.058 fF
 # a fin (the input charge of a 4-fin inverter into 1 fF at tt and 25 C, Miller included), and the
 # wire of each extra net. The capacitors are in fF.
 LOAD_CELLS = ("fbd_clkbuf", "dl_element", "dl_strobe")
@@ -24,8 +24,12 @@ GATE_FIN = 0.058
 # dco_fb: the divider's clock buffer at N = 16. ck drives the divide-by-two, xret and, through the
 # two muxes that pass it, xi and xq: four 9-fin TSPC clocks and the cki and ckq nets. ckb's only
 # other loads are off mux inputs.
+# The load supply rises over the first 30 ps. Powered from the start, the strobe flop stopped the
+# operating point from converging at tt and -40 C, with 1 Gohm or 100 Mohm on every node and with
+# its nodes started at their levels.
+LOAD_SUPPLY = "vloads load_vdd 0 pwl(0 0 10p 0 30p {vdd})\n"
 FB_LOADS = f"""\
-xfbbuf dco_fb fb_ckb fb_ck vload 0 fbd_clkbuf
+xfbbuf dco_fb fb_ckb fb_ck load_vdd 0 fbd_clkbuf
 cfbck fb_ck 0 {{{4 * 9 * GATE_FIN:g}f+2*cwire*cap_scale}}
 """
 # dco_dl: element 0 at an in-lock code (sel high, turn low, return_in held high), the zero-code
@@ -33,22 +37,15 @@ cfbck fb_ck 0 {{{4 * 9 * GATE_FIN:g}f+2*cwire*cap_scale}}
 # the replica's return drive an output stage's NAND input each. strobe holds still with req low,
 # so its flop pin takes the tt figure.
 DL_LOADS = f"""\
-xdle0 dco_dl vload 0 vload dl_f1 dl_r0 vload 0 dl_element
-xdlre dco_dl 0 vload vload dl_ref_forward dl_ref_return vload 0 dl_element
-xdlst 0 dco_dl dl_strobe_q vload 0 dl_strobe
+xdle0 dco_dl load_vdd 0 load_vdd dl_f1 dl_r0 load_vdd 0 dl_element
+xdlre dco_dl 0 load_vdd load_vdd dl_ref_forward dl_ref_return load_vdd 0 dl_element
+xdlst 0 dco_dl dl_strobe_q load_vdd 0 dl_strobe
 cdlf1 dl_f1 0 {6 * GATE_FIN:g}f
 cdlr0 dl_r0 0 {4 * GATE_FIN:g}f
 cdlrr dl_ref_return 0 {4 * GATE_FIN:g}f
 cdlst dl_strobe_q 0 {{0.59f*cap_scale}}
-
-* The operating point with the strobe flop on a balanced ring failed at tt and -40 C with 1 Gohm on
-* every node, and with 100 Mohm at coarse 12 fine 511. 100 Mohm and a start at the flop's levels with
-* its clock at mid-supply converged at each code tried.
-.options rshunt=1e8
-.nodeset v(xdlst.m_p)=0.7 v(xdlst.master)=0.7 v(xdlst.m_n)=0.08 v(xdlst.s_p)=0.09 v(xdlst.slave)=0
-+ v(xdlst.s_n)=0 v(xdlst.strobe_n)=0.7 v(dl_strobe_q)=0
 """
-LOADS = FB_LOADS + DL_LOADS
+LOADS = LOAD_SUPPLY + FB_LOADS + DL_LOADS
 
 
 def load_cells(netlist):
@@ -109,7 +106,6 @@ def _deck(coarse, fine, header, netlist, stop_ns, periods, step_ps, en_from_dc, 
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
-vload vload 0 {{vdd}}
 vmid mid 0 {{vdd/2}}
 
 * sources
@@ -254,7 +250,6 @@ def toggle(coarse, fine, folder, header, netlist, toggles_ns, stop_ns, step_ps, 
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
 cdec vdd 0 50p
-vload vload 0 {{vdd}}
 
 * sources
 ven en 0 {{vdd}}

@@ -16,7 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
 from corvale import cost, ngspice, shared_runs, waveform  # noqa: E402
-from dco_sweep import DL_LOADS as DCO_DL_LOADS, LOADS as DCO_LOADS, load_cells  # noqa: E402
+from dco_sweep import DL_LOADS as DCO_DL_LOADS, LOAD_SUPPLY as DCO_LOAD_SUPPLY, LOADS as DCO_LOADS, load_cells  # noqa: E402
 import loop  # noqa: E402
 from logic_deck import write_presets  # noqa: E402
 
@@ -579,7 +579,7 @@ vload vload 0 {{vdd}}
 ven en 0 pwl(0 0 10p 0 30p {{vdd}})
 {sources}
 xdco en {' '.join(names)} dco_fb dco_dl vdd 0 dco
-{load_cells(netlist)}{DCO_DL_LOADS}
+{load_cells(netlist)}{DCO_LOAD_SUPPLY}{DCO_DL_LOADS}
 
 * divider at N = 10, out of reset at 1 ns
 vn1 nsel1 0 0
