@@ -96,18 +96,54 @@ The cell has 79 transistors (8 in the ring, 8 in the buffers, 39 switches, 24 ke
 Testbench
 ---------
 
-The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source and loads
-``dco_fb`` with two 4-fin gates (the divider's clock input) and ``dco_dl`` with two 4-fin NAND2
-inputs and one 4-fin gate (first element, replica and flop clock). Each stand-in's output drives
-1 fF for its own fan-out. The frequency of ``dco_fb`` is measured over 20 rising edges from the
-fourth. Each run is one deck, and the run length comes from a linear fit of 1/f against the
-code index between the two extreme codes, which are probed first.
+The bench ``dco`` (``benches/dco.py``) drives every code bit from a DC source and loads both
+outputs with the cells that follow them in the product. ``dco_fb`` drives the feedback divider's
+clock buffer ``fbd_clkbuf`` (a 3-fin inverter, then 8 fins). ``dco_dl`` drives the delay line's
+element 0 at an in-lock code (``sel`` high, ``turn`` low), the zero-code replica element and the
+clock of the strobe flop ``dl_strobe`` with ``req`` held low. The frequency of ``dco_fb`` is
+measured over 20 rising edges from the fourth. Each run is one deck, and the run length comes from
+a linear fit of 1/f against the code index between the two extreme codes, which are probed first.
+
+The loads run from their own supply, so the reported power is the ring's and its buffers' alone.
+That supply rises over the first 30 ps of each run. With the strobe flop powered at the operating
+point, where the ring sits balanced at mid-supply, the operating point did not converge at several
+codes at tt and -40 °C, even with 100 MΩ from every node to ground and the flop's nodes started at
+their levels.
+
+Beyond these cells each net carries what the product hangs on it, as a capacitor of 0.058 fF for
+every gate fin plus the wire. The figure per fin is the input charge of a 4-fin inverter driving
+1 fF at tt and 25 °C, Miller charge included, over the supply.
+
+.. list-table:: Second-stage loads of the DCO bench
+   :header-rows: 1
+
+   * - Net
+     - What it drives in the product
+     - Load
+   * - ``ck`` of ``fbd_clkbuf``
+     - ``fbd_div2`` and three TSPC clocks, two of them through the muxes that pass ``ck`` at N = 16
+     - 36 fins (2.09 fF) and two more nets of wire
+   * - ``forward_out`` of element 0
+     - element 1's forward and turn NANDs
+     - 6 fins (0.35 fF)
+   * - ``return_out`` of element 0 and of the replica
+     - the NAND input of an output stage ``dl_output``
+     - 4 fins (0.23 fF)
+   * - ``strobe``
+     - the D pin of a logic flop
+     - 0.59 fF
+
+The bench's netlist holds the ``dco`` alone, so ``benches/dco_sweep.py`` adds the three load cells
+from their schematic netlists in ``build/netlist`` when they are missing.
 
 Every measured run starts from the operating point with ``en`` high, where the off switch nodes
 already sit at their level in oscillation. A ring started by raising ``en`` runs slow for about
 8 ns while the keepers bring those nodes back, and one short run a job checks that start. The
 step ceiling is 1/50 of the code's period, at most 3 ps and at least 1 ps. Both codes of each
-carry take 1 ps, since a carry is only a few hundred ppm.
+carry take 1 ps, since a carry is only a few hundred ppm. ``dco_fb`` drives only 3 fins and the
+wire from a 32-fin stage, so its edges are under a picosecond. Across such an edge the device model
+can return NaN, and ngspice then stops with "Timestep too small". A run that stops this way is run
+again one picosecond lower, down to 1 ps, and the bench's log says so.
 
 It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383 to 384 in the
 top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
@@ -127,8 +163,9 @@ to find preset codes at their own corner.
 Results
 -------
 
-Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=T`` at each corner and
-both temperature ends, one job at a time. Limits in brackets are the specification's.
+Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=-40,125`` at each
+corner, with the loads of the Testbench section (commit 1112616), two jobs at a time on a shared
+machine. Limits in brackets are the specification's.
 
 .. list-table:: Figures of the six jobs
    :header-rows: 1
@@ -145,50 +182,71 @@ both temperature ends, one job at a time. Limits in brackets are the specificati
      - 1.937
      - 1.324
      - 1.188
-     - 3.632
-     - 3.235
+     - 3.633
+     - 3.234
    * - fmax_ghz [at least 6.60]
      - 11.869
      - 10.514
-     - 7.696
+     - 7.697
      - 6.843
-     - 18.218
+     - 18.219
      - 16.090
    * - overlap_pct [at least 20]
      - 52.6
+     - 52.6
+     - 52.6
+     - 52.6
      - 52.3
-     - 52.7
-     - 52.4
-     - 52.5
-     - 52.5
+     - 52.6
    * - fine_lsb_min_pct
+     - 0.0203
      - 0.0204
      - 0.0205
-     - 0.0205
-     - 0.0207
+     - 0.0206
      - 0.0200
      - 0.0201
    * - fine_lsb_max_pct
      - 0.0745
      - 0.0721
      - 0.0801
-     - 0.0776
-     - 0.0669
+     - 0.0775
+     - 0.0670
      - 0.0650
-   * - fine_step_worst_lsb
-     - 1.41
-     - 2.78
+   * - step_c0_f127_lsb
+     - 1.43
+     - 1.45
      - 1.39
      - 1.43
-     - 1.40
-     - 1.45
-   * - fine_step_least_lsb
+     - 1.41
+     - 1.42
+   * - step_c0_f255_lsb
+     - 1.31
+     - 1.41
+     - 1.25
+     - 1.34
+     - 1.38
+     - 1.44
+   * - step_c0_f383_lsb
+     - 0.92
+     - 0.94
+     - 0.86
+     - 0.89
+     - 0.98
+     - 0.99
+   * - step_c7_f255_lsb
      - 0.62
-     - 0.95
+     - 0.55
+     - 0.60
+     - 0.52
+     - 0.62
+     - 0.55
+   * - step_c15_f255_lsb
      - 0.24
+     - 0.10
+     - 0.24
+     - 0.04
      - 0.20
-     - 0.20
-     - -0.96
+     - 0.07
    * - code nearest 6.4 GHz
      - 2/380
      - 2/192
@@ -202,60 +260,71 @@ both temperature ends, one job at a time. Limits in brackets are the specificati
      - 3.83
      - 3.46
      - 8.62
-     - 7.93
+     - 7.92
    * - lsb_toggle_step_lsb
-     - 0.90
+     - 0.91
      - 1.11
-     - 1.11
+     - 1.13
      - 1.32
-     - 1.01
-     - 1.09
+     - 1.02
+     - 1.08
    * - lsb_settle_share_pct
-     - 100.3
-     - 98.8
+     - 101.4
      - 100.5
-     - 100.4
+     - 99.1
+     - 101.0
      - 100.5
-     - 100.0
+     - 102.3
    * - lsb_settle_10pct_ns
-     - 0.973
-     - 0.356
-     - 0.242
-     - 0.180
-     - 1.523
-     - 0.680
+     - 0.73
+     - 0.45
+     - 0.44
+     - 0.30
+     - 1.43
+     - 0.69
    * - lsb_settle_tau_ns (floor)
-     - 0.007 (0.423)
-     - -0.019 (0.154)
-     - -0.024 (0.105)
-     - -0.028 (0.078)
-     - -0.083 (0.661)
-     - 0.000 (0.295)
+     - 0.046 (0.317)
+     - -0.028 (0.196)
+     - 0.084 (0.191)
+     - -0.040 (0.132)
+     - -0.090 (0.622)
+     - -0.059 (0.299)
    * - time_points
-     - 183197
-     - 201921
-     - 271981
-     - 300418
-     - 136304
-     - 144470
+     - 185,183
+     - 202,238
+     - 272,292
+     - 300,737
+     - 153,073
+     - 144,806
    * - cpu_minutes
-     - 3.60
-     - 4.01
-     - 5.65
-     - 6.05
-     - 2.80
-     - 2.88
+     - 5.06
+     - 5.39
+     - 7.05
+     - 7.49
+     - 4.98
+     - 3.94
+
 The fine LSB and the carries are measured on the bank as built, with its keepers and bleeders.
 The worst fine step is measured in units of the band's mean LSB. In the top band the frequency
 falls by a factor of 1.46 across the fine range, and since the local LSB follows f², the local
 LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The 255 to
-256 carries of bands 7 and 15 are where the keepers' load on the ring nodes shows (design notes):
-band 15 reads 2.78 LSB at tt and 125 °C and -0.97 LSB at ff and 125 °C, where the code is not
-monotonic. Both are open in the pending list.
+256 carries of bands 7 and 15 are where the keepers' load on the ring nodes shows (design notes).
+With the 4-fin stand-ins as loads, band 15 read 2.78 LSB at tt and 125 °C and -0.97 LSB at ff and
+125 °C, where the code was not monotonic. With the real loads it reads 0.04 to 0.24 LSB at every
+corner, and a run at tt and 125 °C with 1 GΩ from every node to ground (commit 9921ca3) read
+3.60 LSB. The band-15 carry therefore moves by several LSB with changes that leave the ring alone,
+and this bench does not resolve it. It stays open in the pending list.
 
 The released fine0 shows its whole step within the first reference cycle at every corner. Its
 effective time constant is under the noise floor of the fit, so the time to 10 % printed is
 ln 10 of the floor, an upper bound, and the step settles within about a DCO cycle. With the
 switch nodes floating the same release had a tail of about 6 ns.
 
-The 6 jobs that finished took 25.0 CPU minutes in all, the longest 6.0, against a share of 25 CPU minutes for six jobs in the run table. The bench's own estimate before its first run (97 devices, 121,000 points) is 12.3 CPU minutes a job, about three times what it takes, since this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
+The six jobs took 33.9 CPU minutes in all, the longest 7.5 (ss and 125 °C), against a share
+of 25 CPU minutes in the run table. With the stand-ins, at commit 0b86ba9 and run the same way,
+they took 22.9. The load cells raise the deck from 97 to 125 devices, and the CPU
+grew by 46 % at tt, 43 % at ss and 60 % at ff, where 16 of the runs at -40 °C stopped on the
+device model's NaN at 3 ps and ran again at 2 ps. The bench's own estimate before its first run
+(125 devices, 121,000 points) is 15.9 CPU minutes a job, about three times what it takes, since
+this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
+

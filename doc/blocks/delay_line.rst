@@ -306,6 +306,101 @@ All three flops are falling-edge TSPC flops (9 transistors), with output inverte
 comparison flops. Their outputs are dynamic while the clock is high, which is up to 3.75 ns when
 ``sample`` holds the clock off. Leakage over that time was not checked at ss 125 C.
 
+Testbenches
+-----------
+
+Each bench drives and loads the line and the detector with the cells around them in the loop deck.
+``dco_dl`` comes from a 20 ps source behind 50 Ω through the DCO's isolation buffer (12 fins, then
+32 fins), and the pd bench's ``ref_in`` from the same kind of source into ``ref_buffer``. Where a
+net beyond the neighbouring cell is given as a capacitor, it carries 0.058 fF for every gate fin
+(the input charge of a 4-fin inverter driving 1 fF at tt and 25 °C) and its wire.
+
+.. list-table:: Sources and loads of the delay-line and detector benches
+   :header-rows: 1
+
+   * - Bench
+     - Net
+     - Source or load in the bench
+     - In the product
+   * - ``delay_line``, ``delay_steps``
+     - ``dco_dl``
+     - 12-fin and 32-fin inverters from 50 Ω
+     - the DCO's isolation buffer from ``ring2``
+   * - ``delay_line``, ``delay_steps``
+     - ``dl_out``
+     - ``dl_load`` (23 fins each side) and a ``pd``
+     - the post-divider (23 gate fins each side) and the ``pd``
+   * - ``delay_line``, ``delay_steps``
+     - ``strobe``
+     - the Liberty D pin of a logic flop at the corner
+     - the logic's strobe flop
+   * - ``delay_line``
+     - ``sel``, ``turn``, ``req``
+     - DC sources
+     - the logic's flops, static during a run
+   * - ``delay_steps``
+     - ``sel``, ``turn``
+     - ramps one Liberty clock-to-q after each strobe edge, with the Liberty transition
+     - the logic's output flops
+   * - ``pd``
+     - ``dl_out``
+     - ``dl_output`` driven by a 2-fin NAND with one input high
+     - ``dl_output`` driven by element 0's return NAND
+   * - ``pd``
+     - ``ref_clk``
+     - a 4-fin inverter with 32 gate fins on its output, and 0.55 fF
+     - the rotational detector's clock inverter and the logic's clock root
+   * - ``pd``
+     - ``early``, ``late``
+     - the Liberty D pin of a logic flop at the corner
+     - the logic's flops
+
+The code bits of ``delay_steps`` come from ideal ramps, where the loop deck puts the same ramps
+behind 2 kΩ. The pd bench takes the model bench's window deck and swaps in the ``dl_out`` driver,
+the ``ref_clk`` load and the pin loads above, so the model's own window runs still use a 4-fin
+inverter ahead of ``dl_output``.
+
+The change of sources moved the figures at tt by less than 0.2 ps, except the shortest element
+at -40 °C (0.13 ps) and the strobe's clock-to-q (up to 0.44 ps). Schematic, ``signoff sim
+signoff/corvale.toml BENCH --corner tt``, the line bench with ``--at temp=-40,125``:
+
+.. list-table:: Figures at tt before (commit 0b86ba9) and after the source change
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - after
+   * - ``span_ps`` at -40 / 125 °C
+     - 382.69 / 442.52
+     - 382.70 / 442.54
+   * - ``element_min_ps`` at -40 / 125 °C
+     - 8.694 / 10.115
+     - 8.565 / 10.048
+   * - ``element_max_ps`` at -40 / 125 °C
+     - 9.874 / 11.477
+     - 9.883 / 11.473
+   * - strobe clock-to-q at 6.4 GHz, -40 / 125 °C (ps)
+     - 24.70 / 28.87
+     - 25.08 / 29.31
+   * - ``delay_steps`` narrowest pulse at 6.4 / 4.0 GHz (ps)
+     - 54.39 / 97.14
+     - 53.23 / 98.38
+   * - ``delay_steps`` lost, added and short pulses
+     - 0, 0, 0
+     - 0, 0, 0
+   * - ``pd`` window (ps)
+     - -8.68 to 7.15
+     - -8.88 to 7.14
+   * - ``pd`` window centre (ps)
+     - -0.77
+     - -0.87
+   * - ``pd`` replica delay (ps)
+     - 49.64
+     - 49.71
+   * - ``pd`` sign errors
+     - 0
+     - 0
+
 Results
 -------
 
@@ -382,9 +477,11 @@ The bench drives ``ref_pd`` from the reference buffer and ``fb_pd`` from the pos
 replica, fed with 6.4 GHz from the line's output stage, as in the loop. Each reference cycle
 places one skew, and the decision is read half a cycle later. The window's edges are the
 midpoints between the last late and the first neither decision and between the last neither and
-the first early decision, each known to 0.5 ps. This is the model bench's definition, and the two
-benches share the deck. The sign check covers -39 to +39 ps in 6 ps steps. Beyond a quarter of the
+the first early decision, each known to 0.5 ps. This is the model bench's definition, and the pd
+bench runs the model's deck with the sources and loads of the table above. The sign check covers -39 to +39 ps in 6 ps steps. Beyond a quarter of the
 feedback period the flops begin to see ``fb_pd``'s falling edge, so that range is left out.
+
+These tables come from runs before the change of sources in the Testbenches section, whose own table gives the figures at tt after it.
 
 The window is about 1.5 line elements wide at every corner. The matched element passes the 1-fin
 turn NAND where the line's element passes the 2-fin forward NAND, which is the likely reason.
