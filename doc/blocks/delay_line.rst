@@ -360,11 +360,12 @@ behind 2 kΩ. The pd bench takes the model bench's window deck and swaps in the 
 the ``ref_clk`` load and the pin loads above, so the model's own window runs still use a 4-fin
 inverter ahead of ``dl_output``.
 
-The change of sources moved the figures at tt by less than 0.2 ps, except the shortest element
-at -40 °C (0.13 ps) and the strobe's clock-to-q (up to 0.44 ps). Schematic, ``signoff sim
-signoff/corvale.toml BENCH --corner tt``, the line bench with ``--at temp=-40,125``:
+The change moved the span and the element delays by at most 0.13 ps, the strobe's clock-to-q
+by up to 0.44 ps, the narrowest pulse of the step bench by about 1.2 ps and the detector's window
+edges by up to 0.2 ps. The figures are schematic, from ``signoff sim signoff/corvale.toml BENCH
+--corner tt``, the line bench with ``--at temp=-40,125``.
 
-.. list-table:: Figures at tt before (commit 0b86ba9) and after the source change
+.. list-table:: Figures at tt before (commit 0b86ba9) and after (commit 17fef8e) the source change
    :header-rows: 1
 
    * - Figure
