@@ -15,27 +15,30 @@ PORTS = ("en coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Next stages of both outputs, as placed in the product. They run from their own supply, so the
-# supply power is the DCO's alone. Nodes beyond them get the gate fins that the product hangs there, at 0.058 fF
-# a fin (the input charge of a 4-fin inverter into 1 fF at tt and 25 C, Miller included), and the
-# wire of each extra net. The capacitors are in fF.
+# Next stages of both outputs, as placed in the product. Nets beyond them carry the gate fins that
+# the product hangs there, at 0.058 fF a fin (the input charge of a 4-fin inverter into 1 fF at tt
+# and 25 C, Miller included), and the wire of each extra net.
 LOAD_CELLS = ("fbd_clkbuf", "dl_element", "dl_strobe")
 GATE_FIN = 0.058
-# dco_fb: the divider's clock buffer at N = 16. ck drives the divide-by-two, xret and, through the
-# two muxes that pass it, xi and xq: four 9-fin TSPC clocks and the cki and ckq nets. ckb's only
-# other loads are off mux inputs.
-# The load supply rises over the first 30 ps. Powered from the start, the strobe flop stopped the
-# operating point from converging at tt and -40 C, with 1 Gohm or 100 Mohm on every node and with
-# its nodes started at their levels.
+
+# The loads run from their own supply, so the supply power is the DCO's alone. It rises over the
+# first 30 ps: powered from the start, the strobe flop on the balanced ring stopped the operating
+# point from converging at tt and -40 C, with 1 Gohm or 100 Mohm on every node and with its nodes
+# started at their levels.
 LOAD_SUPPLY = "vloads load_vdd 0 pwl(0 0 10p 0 30p {vdd})\n"
+
+# dco_fb: the divider's clock buffer at N = 16. ck drives the divide-by-two, xret and, through the
+# two muxes that pass it, xi and xq, so four 9-fin TSPC clocks and the cki and ckq nets. ckb's only
+# other loads are off mux inputs.
 FB_LOADS = f"""\
 xfbbuf dco_fb fb_ckb fb_ck load_vdd 0 fbd_clkbuf
 cfbck fb_ck 0 {{{4 * 9 * GATE_FIN:g}f+2*cwire*cap_scale}}
 """
+
 # dco_dl: element 0 at an in-lock code (sel high, turn low, return_in held high), the zero-code
-# replica, and the strobe flop with req low. f1 drives element 1's forward and turn NANDs, r0 and
-# the replica's return drive an output stage's NAND input each. strobe holds still with req low,
-# so its flop pin takes the tt figure.
+# replica, and the strobe flop with req low. f1 drives element 1's forward and turn NANDs, and r0
+# and the replica's return each drive an output stage's NAND input. strobe holds still with req
+# low, so the logic flop's D pin takes its tt figure.
 DL_LOADS = f"""\
 xdle0 dco_dl load_vdd 0 load_vdd dl_f1 dl_r0 load_vdd 0 dl_element
 xdlre dco_dl 0 load_vdd load_vdd dl_ref_forward dl_ref_return load_vdd 0 dl_element
