@@ -18,7 +18,7 @@ from corvale import MeasurementError  # noqa: E402
 from corvale import cost, ngspice, shared_runs, waveform  # noqa: E402
 from dco_sweep import DL_LOADS as DCO_DL_LOADS, LOAD_SUPPLY as DCO_LOAD_SUPPLY, LOADS as DCO_LOADS, load_cells  # noqa: E402
 import loop  # noqa: E402
-from logic_deck import write_presets  # noqa: E402
+from logic_deck import CLOCK_ROOT, D_PIN, write_presets  # noqa: E402
 
 REF_MHZ = 400.0
 BANDS = 16
@@ -353,7 +353,8 @@ EDGE_RESOLUTION = 3e-12
 WINDOW_DEVICES = 294
 
 
-def window_deck(header, netlist, skews):
+def window_deck(header, netlist, skews, process=None):
+    process = process or os.environ["SIGNOFF_PROCESS"]
     rises = [WINDOW_START + (index + 1) * WINDOW_CYCLE + skew for index, skew in enumerate(skews)]
     rises.insert(0, WINDOW_START)
     points = ["0 0"]
@@ -376,29 +377,25 @@ cdec vdd 0 50p
 vref ref_src 0 pwl({' '.join(points)})
 rref ref_src ref_in 50
 xrb ref_in ref_clk ref_pd vdd 0 ref_buffer
+* ref_clk into the detector's 4-fin clock inverter, whose output carries the 32 gate fins of its
+* second clock inverter and latch clocks at 0.058 fF a fin, and the logic's clock root
 xclk ref_clk vdd 0 clock_input
 .subckt clock_input in vdd vss
-Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
-Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
-Nload2_p x2 in vdd vdd pmos_lvt l=20n nfin=3
-Nload2_n x2 in vss vss nmos_lvt l=20n nfin=3
-Nload3_p x3 in vdd vdd pmos_lvt l=20n nfin=3
-Nload3_n x3 in vss vss nmos_lvt l=20n nfin=3
-Nload4_p x4 in vdd vdd pmos_lvt l=20n nfin=3
-Nload4_n x4 in vss vss nmos_lvt l=20n nfin=3
-c1 x1 vss {{cwire*cap_scale}}
-c2 x2 vss {{cwire*cap_scale}}
-c3 x3 vss {{cwire*cap_scale}}
-c4 x4 vss {{cwire*cap_scale}}
-cwire in vss {{4*cwire*cap_scale}}
+Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4
+Nclk_n ckb in vss vss nmos_lvt l=20n nfin=4
+cckb ckb vss {{1.856f+cwire*cap_scale}}
+croot in vss {{{CLOCK_ROOT[process]:.3e}+2*cwire*cap_scale}}
 .ends
 
-* dl_out at 6.4 GHz from the line's output stage
+* dl_out at 6.4 GHz from the line's output stage, driven as element 0's return NAND drives it
 vdl dl_src 0 pulse(0 {{vdd}} 100p 20p 20p {FEEDBACK_PERIOD / 2 - 20e-12:.5e} {FEEDBACK_PERIOD:.5e})
 rdl dl_src dl_drive 50
-Ndl_p dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=4
-Ndl_n dl_a dl_drive 0 0 nmos_lvt l=20n nfin=4
+Ndl_pa dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=2
+Ndl_pb dl_a vdd vdd vdd pmos_lvt l=20n nfin=2
+Ndl_na dl_a dl_drive dl_mid 0 nmos_lvt l=20n nfin=2
+Ndl_nb dl_mid vdd 0 0 nmos_lvt l=20n nfin=2
 cdl dl_a 0 {{cwire*cap_scale}}
+cdlm dl_mid 0 {{cwire*cap_scale}}
 xdlout dl_a dl_out vdd 0 dl_output
 
 * logic outputs: divide by 1, restart idle, gate open, tracking with a decision every cycle
@@ -418,8 +415,8 @@ cload clk_out 0 {{20f*cap_scale}}
 
 * detector, with the bridges to the logic as its loads
 xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd
-cearly early 0 {{0.5f*cap_scale}}
-clate late 0 {{0.5f*cap_scale}}
+cearly early 0 {D_PIN[process]:.3e}
+clate late 0 {D_PIN[process]:.3e}
 
 .options klu rshunt=1e10
 .control

@@ -13,7 +13,6 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
 from corvale import ngspice, waveform  # noqa: E402
-from logic_deck import D_PIN  # noqa: E402
 import model  # noqa: E402
 import run_cost  # noqa: E402
 
@@ -98,59 +97,13 @@ def ceiling():
     return CEILING[os.environ["SIGNOFF_PROCESS"]]
 
 
-# The model's window deck drives dl_output from a 4-fin inverter and loads ref_clk with four 3-fin
-# inverters. Here dl_output takes element 0's return NAND (2 fins, its turn input high at any tap
-# past 0), and ref_clk the detector's 4-fin clock inverter, whose output carries the 32 gate fins
-# of the detector's second clock inverter and latch clocks (0.058 fF a fin), and the logic's clock
-# root (0.55 fF at tt). early and late carry the D pin of a logic flop at the corner.
-SOURCES = {
-    """Ndl_p dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=4
-Ndl_n dl_a dl_drive 0 0 nmos_lvt l=20n nfin=4
-cdl dl_a 0 {cwire*cap_scale}
-""": """Ndl_pa dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=2
-Ndl_pb dl_a vdd vdd vdd pmos_lvt l=20n nfin=2
-Ndl_na dl_a dl_drive dl_mid 0 nmos_lvt l=20n nfin=2
-Ndl_nb dl_mid vdd 0 0 nmos_lvt l=20n nfin=2
-cdl dl_a 0 {cwire*cap_scale}
-cdlm dl_mid 0 {cwire*cap_scale}
-""",
-    """Nload1_p x1 in vdd vdd pmos_lvt l=20n nfin=3
-Nload1_n x1 in vss vss nmos_lvt l=20n nfin=3
-Nload2_p x2 in vdd vdd pmos_lvt l=20n nfin=3
-Nload2_n x2 in vss vss nmos_lvt l=20n nfin=3
-Nload3_p x3 in vdd vdd pmos_lvt l=20n nfin=3
-Nload3_n x3 in vss vss nmos_lvt l=20n nfin=3
-Nload4_p x4 in vdd vdd pmos_lvt l=20n nfin=3
-Nload4_n x4 in vss vss nmos_lvt l=20n nfin=3
-c1 x1 vss {cwire*cap_scale}
-c2 x2 vss {cwire*cap_scale}
-c3 x3 vss {cwire*cap_scale}
-c4 x4 vss {cwire*cap_scale}
-cwire in vss {4*cwire*cap_scale}
-""": """Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4
-Nclk_n ckb in vss vss nmos_lvt l=20n nfin=4
-cckb ckb vss {1.856f+cwire*cap_scale}
-croot in vss {0.55f+2*cwire*cap_scale}
-""",
-}
-
-
 def window_text(header, netlist, skews):
-    """The model's window deck with this bench's sources and loads and step ceiling, and its stop time (s)."""
+    """The model's window deck at this bench's step ceiling, and its stop time (s)."""
     text, stop = model.window_deck(header, netlist, skews)
     line = f"tran 1p {stop:.5e} 0 2p"
     if text.count(line) != 1:
         raise MeasurementError("the window deck's transient line is not the one expected")
-    text = text.replace(line, f"tran 1p {stop:.5e} 0 {ceiling()}")
-    pins = D_PIN[os.environ["SIGNOFF_PROCESS"]]
-    sources = dict(SOURCES)
-    sources["cearly early 0 {0.5f*cap_scale}\nclate late 0 {0.5f*cap_scale}\n"] = (
-        f"cearly early 0 {pins:.3e}\nclate late 0 {pins:.3e}\n")
-    for old, new in sources.items():
-        if text.count(old) != 1:
-            raise MeasurementError(f"the window deck does not hold '{old.splitlines()[0]}' once")
-        text = text.replace(old, new)
-    return text, stop
+    return text.replace(line, f"tran 1p {stop:.5e} 0 {ceiling()}"), stop
 
 
 def window_run(folder, text, ledger):

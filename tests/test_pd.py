@@ -109,19 +109,35 @@ def test_main_prints_the_sign_check_without_a_window(tmp_path, monkeypatch, caps
     assert "window_centre_abs_ps" not in out and "window_ps" not in out
 
 
-def test_window_text_takes_the_real_sources_and_loads(monkeypatch):
+def test_window_deck_takes_the_real_sources_and_loads(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     text, _ = pd.window_text("header.spice", "cells.spice", [0.0, 1e-12])
     assert "Ndl_na dl_a dl_drive dl_mid 0 nmos_lvt l=20n nfin=2" in text
-    assert "Ndl_p dl_a dl_drive vdd vdd pmos_lvt l=20n nfin=4" not in text
-    assert "Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4" in text and "Nload1_p" not in text
+    assert "nfin=4\nNdl_n" not in text and "Nload1_p" not in text
+    assert "Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4" in text
+    assert "croot in vss {6.000e-16+2*cwire*cap_scale}" in text
     assert "cearly early 0 6.600e-16" in text and "clate late 0 6.600e-16" in text
     assert " 0 2p\n" in text and "tran 1p" in text
 
 
-def test_window_text_fails_on_a_deck_without_the_driver(monkeypatch):
+def test_window_deck_pins_follow_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    slow, _ = model.window_deck("header.spice", "cells.spice", [0.0])
+    fast, _ = model.window_deck("header.spice", "cells.spice", [0.0], process="ff")
+    assert "cearly early 0 5.500e-16" in slow and "cearly early 0 6.600e-16" in fast
+
+
+def test_window_deck_needs_a_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(KeyError):
+        model.window_deck("header.spice", "cells.spice", [0.0])
+    with pytest.raises(KeyError):
+        model.window_deck("header.spice", "cells.spice", [0.0], process="xx")
+
+
+def test_window_text_fails_on_a_deck_without_its_transient(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     deck, stop = model.window_deck("header.spice", "cells.spice", [0.0])
-    monkeypatch.setattr(model, "window_deck", lambda *args: (deck.replace("Ndl_n dl_a", "Nother dl_a"), stop))
-    with pytest.raises(MeasurementError, match="Ndl_p"):
+    monkeypatch.setattr(model, "window_deck", lambda *args: (deck.replace("tran 1p", "tran 2p"), stop))
+    with pytest.raises(MeasurementError, match="transient"):
         pd.window_text("header.spice", "cells.spice", [0.0])

@@ -356,9 +356,9 @@ net beyond the neighbouring cell is given as a capacitor, it carries 0.058 fF fo
      - the logic's flops
 
 The code bits of ``delay_steps`` come from ideal ramps, where the loop deck puts the same ramps
-behind 2 kΩ. The pd bench takes the model bench's window deck and swaps in the ``dl_out`` driver,
-the ``ref_clk`` load and the pin loads above, so the model's own window runs still use a 4-fin
-inverter ahead of ``dl_output``.
+behind 2 kΩ. The pd bench runs the model bench's window deck at its own step ceiling, so the
+model's fitted window and the pd bench's rows come from the same sources and loads (the clock
+root and the D pin at the deck's corner).
 
 The change moved the span and the element delays by at most 0.13 ps, the strobe's clock-to-q
 by up to 0.44 ps, the narrowest pulse of the step bench by about 1.2 ps and the detector's window
