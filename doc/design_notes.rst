@@ -120,6 +120,25 @@ ppm. The bench compares the toggled run with the same deck untoggled and fits li
 phase lead on each side of the toggle, which averages that noise out and removes the drift that
 both runs share after the start.
 
+The DCO sweep first loaded dco_fb and dco_dl with 4-fin gates standing for the divider's clock
+buffer and the line's first element, replica and strobe. With the real cells in their place
+(fbd_clkbuf, element 0, the replica element and dl_strobe) the operating point failed on most codes:
+the strobe's C2MOS flop with its clock at mid-supply on a balanced ring made Newton diverge, and
+shunts of 10 Gohm to 100 Mohm and a nodeset at the flop's levels did not cure it. The load cells now
+run from a supply of their own that rises over the first 30 ps, and every code starts.
+
+The lighter real load on dco_fb then brought the device model's NaN to tt as well as ff, both at
+-40 C. The 32-fin output stage drives a 3-fin input and 0.15 fF, so its edges are under a
+picosecond, and the first tt run fell 0.43 V in one 3 ps step before it stopped. A sweep run that
+stops on a time-step failure now runs again one picosecond lower, down to 1 ps, and says so in its
+log. The stage is not resized yet (pending item dco_fb_edge), and the dco bench costs about 45 %
+more CPU than with the stand-ins, 28 % of it from the 28 added devices.
+
+The 255 to 256 carry of band 15 moved from 2.78 to 0.10 LSB at tt and 125 C when the loads changed,
+and read 3.60 LSB with 1 Gohm from every node to ground, although none of these changes touches the
+ring. The carry is a few hundred ppm, and a bench change that moves the start state of the keepers'
+nodes moves it by several LSB, so the bench does not resolve it yet (pending item dco_carry_keepers).
+
 Delay line and phase detector
 -----------------------------
 
