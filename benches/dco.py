@@ -22,18 +22,17 @@ FIRST_EDGE = 4
 PERIODS = 20
 CYCLE_STEPS = 50
 # A carry is 0.3 to 2 LSB, a few hundred ppm, and at 50 steps a cycle it read 0.5 LSB away from
-# its 1 ps and 0.5 ps values (band 7 at ff and -40 C), so the carries keep 1 ps
-CARRY_STEP_PS = 1
+# its 1 ps and 0.5 ps values (band 7 at ff and -40 C), so the carries take 150 steps a cycle:
+# 1 ps in the fast bands, as that case had, and up to the 3 ps ceiling in the slowest
+CARRY_CYCLE_STEPS = 150
 # Longer steps in the slow bands stopped on time-step failures with every switch node held:
 # 5 ps at ff and -40 C, 16 ps at ss and 125 C (design notes)
 STEP_CEILING_PS = 3
 TOGGLE_CYCLE_STEPS = 100
 # fine0's bleeder and unit settle in 0.75 ns at ss, so the toggled step is settled 4 ns on
 TOGGLE_SETTLED = 4e-9
-# runs of one job at 50 steps a cycle, and the fastest code's period at tt, for the estimate
-# before the first run
+# runs of one job at 50 steps a cycle, for the estimate before the first run
 PLANNED_RUNS = 2 + 32 + 3 + 1
-NOMINAL_FASTEST = 84e-12
 
 
 def code_index(coarse, fine):
@@ -134,10 +133,10 @@ def main():
     ceiling = STEP_CEILING_PS
     points = []
     devices = dco_sweep.device_count(netlist)
-    # carries at 1 ps: six codes near the fastest period, two at 2.7 and two at 5.3 times it
+    # ten carry codes at up to 150 steps a cycle
     planned = (PLANNED_RUNS * 1.2 * (FIRST_EDGE + PERIODS + 1) * CYCLE_STEPS
                + 2 * (FIRST_EDGE + PERIODS + 4) * TOGGLE_CYCLE_STEPS
-               + 1.2 * (FIRST_EDGE + PERIODS + 1) * (6 * 1.2 + 2 * 2.7 + 2 * 5.3) * NOMINAL_FASTEST / 1e-12)
+               + 10 * 1.2 * (FIRST_EDGE + PERIODS + 1) * CARRY_CYCLE_STEPS)
     cost.announce("dco", devices, planned, stream=sys.stdout)
     measured = {}
 
@@ -181,7 +180,8 @@ def main():
     # major carries, both codes at the carry step
     carries = [(coarse, 255) for coarse in CARRY_BANDS] + [(0, 127), (0, 383)]
     for coarse, fine in carries:
-        run([(coarse, fine), (coarse, fine + 1)], step=CARRY_STEP_PS)
+        run([(coarse, fine), (coarse, fine + 1)],
+            step=step_ps(estimate((coarse, fine)), CARRY_CYCLE_STEPS, ceiling=STEP_CEILING_PS))
     steps = {(coarse, fine): (measured[(coarse, fine)][0] - measured[(coarse, fine + 1)][0]) / lsb[coarse]
              for coarse, fine in carries}
 

@@ -27,7 +27,6 @@ RESET_PERIODS = 9
 PERIODS = 4
 # 1/50 of the 6.4 GHz period, and 2 ps at ff
 CEILING = 3e-12
-FF_CEILING = 2e-12
 # the specification's lowest top frequency of the DCO, for the estimate made before the DCO is run
 PLAN_FMAX = 6.6e9
 
@@ -73,8 +72,8 @@ vsel0 nsel0 0 {sel0}
 Nbuf1p fb_mid clk_in vdd vdd pmos_lvt l=20n nfin=12
 Nbuf1n fb_mid clk_in 0 0 nmos_lvt l=20n nfin=12
 cbuf1 fb_mid 0 {{cwire*cap_scale}}
-Nbuf2p dco_fb fb_mid vdd vdd pmos_lvt l=20n nfin=32
-Nbuf2n dco_fb fb_mid 0 0 nmos_lvt l=20n nfin=32
+Nbuf2p dco_fb fb_mid vdd vdd pmos_lvt l=20n nfin=6
+Nbuf2n dco_fb fb_mid 0 0 nmos_lvt l=20n nfin=6
 cbuf dco_fb 0 {{cwire*cap_scale}}
 
 * DUT
@@ -139,9 +138,10 @@ def clock_points(segments, vdd):
 
 
 def step_ceiling():
-    """Step ceiling (s). At ff the N = 16 deck stopped on the device model's NaN at 3 ps, 0.13 ns
-    in at the first clock edge, once the divider held the late copies of q1 and q2."""
-    return FF_CEILING if os.environ["SIGNOFF_PROCESS"] == "ff" else CEILING
+    """Step ceiling (s), 3 ps at every corner. While dco_fb came from a 32-fin stage, the N = 16 deck
+    at ff stopped on the device model's NaN at 3 ps, 0.13 ns in at the first clock edge; behind
+    the 6-fin stage it runs whole."""
+    return CEILING
 
 
 def timing(n):

@@ -78,12 +78,12 @@ C {lab_pin.sym} 880 0 0 0 {name=l39 lab=ring1}
 C {lab_pin.sym} 920 -30 0 0 {name=l40 lab=fb_mid}
 C {lab_pin.sym} 920 30 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l42 lab=vss}
-C {pfet.sym} 1020 -100 0 0 {name=N11 nfin=32}
+C {pfet.sym} 1020 -100 0 0 {name=N11 nfin=6}
 C {lab_pin.sym} 1000 -100 0 0 {name=l43 lab=fb_mid}
 C {lab_pin.sym} 1040 -130 0 0 {name=l44 lab=dco_fb}
 C {lab_pin.sym} 1040 -70 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1040 -100 0 0 {name=l46 lab=vdd}
-C {nfet.sym} 1020 0 0 0 {name=N12 nfin=32}
+C {nfet.sym} 1020 0 0 0 {name=N12 nfin=6}
 C {lab_pin.sym} 1000 0 0 0 {name=l47 lab=fb_mid}
 C {lab_pin.sym} 1040 -30 0 0 {name=l48 lab=dco_fb}
 C {lab_pin.sym} 1040 30 0 0 {name=l49 lab=vss}
@@ -120,7 +120,8 @@ C {lab_pin.sym} 1260 130 0 0 {name=l72 lab=vss}
 C {capa.sym} 1380 100 0 0 {name=C5 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 1380 70 0 0 {name=l73 lab=dco_dl}
 C {lab_pin.sym} 1380 130 0 0 {name=l74 lab=vss}
-T {12 fins: about 1 fF on the ring; 32 fins: 10 ps edge into the next stage} 900 -160 0 0 0 0.2 0.2 {}
+T {12 fins: about 1 fF on the ring; 6 fins on dco_fb: about 10 ps into the divider's 3-fin clock buffer,} 900 -160 0 0 0 0.2 0.2 {}
+T {since a 32-fin stage gave sub-ps edges there; 32 fins on dco_dl: the line's input, replica and strobe} 900 -190 0 0 0 0.2 0.2 {}
 C {capa.sym} 1600 0 0 0 {name=C6 value="\{cwire*cap_scale\}"}
 C {lab_pin.sym} 1600 -30 0 0 {name=l75 lab=ring1}
 C {lab_pin.sym} 1600 30 0 0 {name=l76 lab=vss}

@@ -130,9 +130,20 @@ run from a supply of their own that rises over the first 30 ps, and every code s
 The lighter real load on dco_fb then brought the device model's NaN to tt as well as ff, both at
 -40 C. The 32-fin output stage drives a 3-fin input and 0.15 fF, so its edges are under a
 picosecond, and the first tt run fell 0.43 V in one 3 ps step before it stopped. A sweep run that
-stops on a time-step failure now runs again one picosecond lower, down to 1 ps, and says so in its
-log. The stage is not resized yet (pending item dco_fb_edge), and the dco bench costs about 45 %
-more CPU than with the stand-ins, 28 % of it from the 28 added devices.
+log. The stage was then sized for its load. It now has 6 fins, which gives dco_fb an edge of about
+10 ps into the 3-fin clock buffer, as the 32-fin stage gave into the stand-ins. The divider bench's
+copy of the stage followed, and its N = 16 deck at ff, which had stopped at 3 ps at the first clock
+edge, ran whole at 3 ps again. The rfd_divider bench's copy did not let its ff decks leave 2 ps:
+at 4 ps the N = 10 probe stopped on the NaN 0.57 ns in. The resize moved the slowest code by up to
+2 % at 125 C although the stage sits outside the ring, and the band-15 carry went negative at
+125 C at every corner, which says more about the bench's start than the ring (pending items
+dco_start_transient and dco_carry_keepers). The carries now step at 1/150 of the period, which read
+within 0.04 LSB of their 1 ps figures and cut the bench from 33.0 to 27.9 CPU minutes.
+
+To win back the sweep's CPU we measured the band ends over 10 periods instead of 20. That read the
+slowest code 4 % fast at tt and at ss at 125 C and cut the band overlap at ss and -40 C from 52.6 to
+48.4 %, because a slow code started from the operating point has not settled by its 14th edge. The
+band ends keep 20 periods.
 
 The 255 to 256 carry of band 15 moved from 2.78 to 0.10 LSB at tt and 125 C when the loads changed,
 and read 3.60 LSB with 1 Gohm from every node to ground, although none of these changes touches the

@@ -126,8 +126,8 @@ def test_period_deck_has_no_rungs(tmp_path, monkeypatch):
     assert stop * 1e-9 >= divider.timing(12)[3]
 
 
-@pytest.mark.parametrize("process, step", [("tt", "3p"), ("ss", "3p"), ("ff", "2p")])
-def test_period_deck_steps_finer_at_ff(tmp_path, monkeypatch, process, step):
+@pytest.mark.parametrize("process, step", [("tt", "3p"), ("ss", "3p"), ("ff", "3p")])
+def test_period_deck_steps_at_3ps(tmp_path, monkeypatch, process, step):
     deck_env(tmp_path, monkeypatch)
     monkeypatch.setenv("SIGNOFF_PROCESS", process)
     text, stop, _, _ = divider.divider_deck(16, tmp_path, None, VDD)

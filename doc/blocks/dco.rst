@@ -62,8 +62,10 @@ resistors to ``vdd`` of at least 300 kΩ.
 Every resistor is multiplied by ``res_scale``. The keepers cost the fastest code 1.1 % at ss and
 125 °C (6.843 against 6.922 GHz without any DC path, 2 ps runs made while designing).
 
-Two isolation buffers (12 then 32 fins) take ``dco_fb`` from ``ring1`` and ``dco_dl`` from
-``ring2``. Their first stage puts about 1 fF on the ring.
+Two isolation buffers take ``dco_fb`` from ``ring1`` and ``dco_dl`` from ``ring2``. Their first
+stage (12 fins) puts about 1 fF on the ring. The second stage is sized for what it drives: 6 fins
+on ``dco_fb``, whose only load is the divider's 3-fin clock buffer, and 32 fins on ``dco_dl``,
+which feeds the line's first element, its replica and the strobe.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -133,17 +135,20 @@ every gate fin plus the wire. The figure per fin is the input charge of a 4-fin 
      - the D pin of a logic flop
      - 0.59 fF
 
-The bench's netlist holds the ``dco`` alone, so ``benches/dco_sweep.py`` adds the three load cells
-from their schematic netlists in ``build/netlist`` when they are missing.
+The sign-off configuration hands the bench the three load cells with the ``dco``. Run by hand with
+the ``dco`` alone, ``benches/dco_sweep.py`` adds them from their schematic netlists in
+``build/netlist``.
 
 Every measured run starts from the operating point with ``en`` high, where the off switch nodes
 already sit at their level in oscillation. A ring started by raising ``en`` runs slow for about
 8 ns while the keepers bring those nodes back, and one short run a job checks that start. The
 step ceiling is 1/50 of the code's period, at most 3 ps and at least 1 ps. Both codes of each
-carry take 1 ps, since a carry is only a few hundred ppm. ``dco_fb`` drives only 3 fins and the
-wire from a 32-fin stage, so its edges are under a picosecond. Across such an edge the device model
-can return NaN, and ngspice then stops with "Timestep too small". A run that stops this way is run
-again one picosecond lower, down to 1 ps, and the bench's log says so.
+carry take 1/150 of the period within the same bounds, since a carry is only a few hundred ppm. That
+is 1 ps in the fast bands, where band 7 at ff and -40 °C read 0.5 LSB off at 50 steps a cycle, and
+up to 3 ps in the slowest. With the real load, ``dco_fb``'s former
+32-fin stage gave edges under a picosecond, across which the device model can return NaN, and
+ngspice then stops with "Timestep too small". The stage now has 6 fins. A run that still stops
+this way is run again one picosecond lower, down to 1 ps, and the bench's log says so.
 
 It runs both fine ends of every band, the carries 127 to 128, 255 to 256 and 383 to 384 in the
 top band and 255 to 256 in bands 7 and 15, and the code nearest 6.4 GHz with its neighbours
