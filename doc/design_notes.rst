@@ -273,6 +273,14 @@ After this change two benches stopped on the device model's NaN at their old ste
 
 Reading the divider-driven waveforms shows a runt on the output of the other direction in the cycle of a quarter turn, while the new sample and the previous one pass through the XOR gates at slightly different times. It peaks at 0.38 V (55 % of the supply) 42 ps after the reference edge at tt, 0.34 V (51 %) 59 ps after it at ss, and 0.46 V (63 %) 30 ps after it at ff, worst in the N = 10, +1 % case each time. The logic takes up and dn on the next reference edge, just before the outputs move again, so the runt does no harm as long as the logic's own clock reaches its flops less than about 30 ps after ref_clk reaches the detector. A later clock could catch a pulse of the wrong direction. This hold check is not made by any bench yet (pending item rfd_output_runt), and up and dn must never clock or reset anything directly.
 
+The agreement run is decided close to its edges at ss and ff. With the matched replica and the
+real-load presets, the transistor run at ss found no hold after the phase step: the frozen loop
+walked the skew from -4.8 to -11.8 ps in five cycles, and at edge 11 the detector answered late
+where the run at 5641fae, with the same skews to 0.1 ps, had held until the fine step turned the
+drift. Once dco_fb's stage was sized it held again (0 % at every corner), but the frequency step at
+ff moved from 1.5 % to 27.5 %, since four edges after the step carry about 0.5 ps of scatter from
+single decisions. Both are left as they ran, and model_freq_step at ff is in the pending list.
+
 Post-divider and buffers
 ------------------------
 

@@ -169,8 +169,8 @@ Results
 -------
 
 Schematic, from ``signoff sim signoff/corvale.toml dco --corner C --at temp=-40,125`` at each
-corner, with the loads of the Testbench section (commit 1112616), two jobs at a time on a shared
-machine. Limits in brackets are the specification's.
+corner, with the loads of the Testbench section and dco_fb's 6-fin stage (commit 7fbf488), six jobs
+at a time on a shared machine. Limits in brackets are the specification's.
 
 .. list-table:: Figures of the six jobs
    :header-rows: 1
@@ -183,131 +183,131 @@ machine. Limits in brackets are the specification's.
      - ff -40 °C
      - ff 125 °C
    * - fmin_ghz [at most 3.90]
-     - 2.166
-     - 1.937
-     - 1.324
-     - 1.188
-     - 3.633
-     - 3.234
+     - 2.1861
+     - 1.9764
+     - 1.3331
+     - 1.2105
+     - 3.6324
+     - 3.2999
    * - fmax_ghz [at least 6.60]
-     - 11.869
-     - 10.514
-     - 7.697
-     - 6.843
-     - 18.219
-     - 16.090
+     - 11.8711
+     - 10.5263
+     - 7.6982
+     - 6.8539
+     - 18.2163
+     - 16.1047
    * - overlap_pct [at least 20]
-     - 52.6
-     - 52.6
-     - 52.6
-     - 52.6
-     - 52.3
-     - 52.6
+     - 52.57
+     - 52.61
+     - 51.89
+     - 52.64
+     - 52.51
+     - 52.56
    * - fine_lsb_min_pct
      - 0.0203
-     - 0.0204
      - 0.0205
-     - 0.0206
+     - 0.0205
+     - 0.0207
      - 0.0200
-     - 0.0201
+     - 0.0202
    * - fine_lsb_max_pct
-     - 0.0745
-     - 0.0721
-     - 0.0801
-     - 0.0775
-     - 0.0670
-     - 0.0650
+     - 0.0710
+     - 0.0713
+     - 0.0771
+     - 0.0767
+     - 0.0668
+     - 0.0647
    * - step_c0_f127_lsb
-     - 1.43
-     - 1.45
-     - 1.39
-     - 1.43
-     - 1.41
-     - 1.42
+     - 1.429
+     - 1.389
+     - 1.391
+     - 1.367
+     - 1.462
+     - 1.343
    * - step_c0_f255_lsb
-     - 1.31
-     - 1.41
-     - 1.25
-     - 1.34
-     - 1.38
-     - 1.44
+     - 1.373
+     - 1.420
+     - 1.298
+     - 1.347
+     - 1.375
+     - 1.443
    * - step_c0_f383_lsb
-     - 0.92
-     - 0.94
-     - 0.86
-     - 0.89
-     - 0.98
-     - 0.99
+     - 0.923
+     - 0.940
+     - 0.863
+     - 0.867
+     - 0.942
+     - 0.929
    * - step_c7_f255_lsb
-     - 0.62
-     - 0.55
-     - 0.60
-     - 0.52
-     - 0.62
-     - 0.55
+     - 0.597
+     - 0.500
+     - 0.543
+     - 0.475
+     - 0.620
+     - 0.517
    * - step_c15_f255_lsb
-     - 0.24
-     - 0.10
-     - 0.24
-     - 0.04
-     - 0.20
-     - 0.07
+     - 0.064
+     - -0.093
+     - 0.104
+     - -0.151
+     - 0.183
+     - -0.100
    * - code nearest 6.4 GHz
-     - 2/380
-     - 2/192
-     - 0/201
-     - 0/72
+     - 3/159
+     - 2/210
+     - 0/211
+     - 0/74
      - 7/276
-     - 6/208
+     - 6/264
    * - power_mw at that code
-     - 5.83
-     - 5.34
-     - 3.83
-     - 3.46
-     - 8.62
-     - 7.92
+     - 5.81
+     - 5.33
+     - 3.81
+     - 3.45
+     - 8.60
+     - 7.91
    * - lsb_toggle_step_lsb
-     - 0.91
-     - 1.11
-     - 1.13
-     - 1.32
-     - 1.02
-     - 1.08
+     - 1.06
+     - 1.14
+     - 1.14
+     - 1.34
+     - 1.04
+     - 1.05
    * - lsb_settle_share_pct
-     - 101.4
-     - 100.5
-     - 99.1
-     - 101.0
-     - 100.5
-     - 102.3
+     - 98.1
+     - 103.2
+     - 99.7
+     - 100.0
+     - 98.6
+     - 99.3
    * - lsb_settle_10pct_ns
-     - 0.73
-     - 0.45
-     - 0.44
-     - 0.30
-     - 1.43
-     - 0.69
+     - 1.052
+     - 0.702
+     - 0.347
+     - 0.158
+     - 1.451
+     - 0.997
    * - lsb_settle_tau_ns (floor)
-     - 0.046 (0.317)
-     - -0.028 (0.196)
-     - 0.084 (0.191)
-     - -0.040 (0.132)
-     - -0.090 (0.622)
-     - -0.059 (0.299)
+     - 0.058 (0.457)
+     - -0.029 (0.305)
+     - 0.010 (0.151)
+     - 0.007 (0.069)
+     - 0.016 (0.630)
+     - -0.034 (0.433)
    * - time_points
-     - 185,183
-     - 202,238
-     - 272,292
-     - 300,737
-     - 153,073
-     - 144,806
+     - 168,938
+     - 178,881
+     - 228,605
+     - 245,203
+     - 140,125
+     - 142,544
    * - cpu_minutes
-     - 5.06
-     - 5.39
-     - 7.05
-     - 7.49
-     - 4.98
+     - 4.34
+     - 4.44
+     - 5.61
+     - 5.86
      - 3.94
+     - 3.67
 
 The fine LSB and the carries are measured on the bank as built, with its keepers and bleeders.
 The worst fine step is measured in units of the band's mean LSB. In the top band the frequency
@@ -315,21 +315,22 @@ falls by a factor of 1.46 across the fine range, and since the local LSB follows
 LSB at fine code 128 is already 1.2 mean LSB, so the top band's carries read high. The 255 to
 256 carries of bands 7 and 15 are where the keepers' load on the ring nodes shows (design notes).
 With the 4-fin stand-ins as loads, band 15 read 2.78 LSB at tt and 125 °C and -0.97 LSB at ff and
-125 °C, where the code was not monotonic. With the real loads it reads 0.04 to 0.24 LSB at every
-corner, and a run at tt and 125 °C with 1 GΩ from every node to ground (commit 9921ca3) read
-3.60 LSB. The band-15 carry therefore moves by several LSB with changes that leave the ring alone,
-and this bench does not resolve it. It stays open in the pending list.
+125 °C, where the code was not monotonic. With the real loads it read 0.04 to 0.24 LSB at every
+corner, a run at tt and 125 °C with 1 GΩ from every node to ground (commit 9921ca3) read
+3.60 LSB, and with dco_fb's 6-fin stage it reads -0.15 to -0.07 LSB at 125 °C. The band-15 carry
+therefore moves by several LSB with changes that leave the ring alone, and this bench does not
+resolve it. It stays open in the pending list.
 
 The released fine0 shows its whole step within the first reference cycle at every corner. Its
 effective time constant is under the noise floor of the fit, so the time to 10 % printed is
 ln 10 of the floor, an upper bound, and the step settles within about a DCO cycle. With the
 switch nodes floating the same release had a tail of about 6 ns.
 
-The six jobs took 33.9 CPU minutes in all, the longest 7.5 (ss and 125 °C), against a share
+The six jobs took 27.9 CPU minutes in all, the longest 5.9 (ss and 125 °C), against a share
 of 25 CPU minutes in the run table. With the stand-ins, at commit 0b86ba9 and run the same way,
-they took 22.9. The load cells raise the deck from 97 to 125 devices, and the CPU
-grew by 46 % at tt, 43 % at ss and 60 % at ff, where 16 of the runs at -40 °C stopped on the
-device model's NaN at 3 ps and ran again at 2 ps. The bench's own estimate before its first run
-(125 devices, 121,000 points) is 15.9 CPU minutes a job, about three times what it takes, since
-this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
+they took 22.9, and with the real loads and the 32-fin dco_fb stage 33.9, when 18 runs at -40 °C
+stopped on the device model's NaN at 3 ps and ran again lower. The load cells raise the deck from
+97 to 125 devices. The carries' step of 1/150 of the period and the 6-fin stage, which leaves 4
+such reruns at ff and -40 °C, brought it to 27.9. The bench's own estimate before its first run
+is about three times what a job takes, since this deck needs fewer Newton iterations a point than the settling deck behind the estimate.
 
