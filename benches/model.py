@@ -231,6 +231,13 @@ def code_for(table, frequency):
     return best[0], int(round(best[1]))
 
 
+def lsb_fraction(table, frequency):
+    """One fine LSB as a fraction of frequency at the code that gives frequency (Hz)."""
+    band, fine = code_for(table, frequency)
+    period, step = table[band]
+    return abs(step) / (period + fine * step)
+
+
 def measure_dco(folder, header, netlist, vdd):
     text = dco_deck(header, netlist, DCO_CODES)
     estimate("dco band table", 70, sum(DCO_SEGMENTS) / 1e-12)
@@ -368,8 +375,9 @@ def window_deck(header, netlist, skews, process=None):
 .include {ROOT}/spice/post_divider.sp
 .param cwire=0.15f
 
-* supply
-vsup vsup 0 {{vdd}}
+* supply, ramped through its source resistance: the detector's flops and the post-divider's
+* dynamic nodes give no unique operating point, so the run starts from zero (uic below)
+vsup vsup 0 pwl(0 0 200p {{vdd}})
 rsup vsup vdd 0.5
 cdec vdd 0 50p
 
@@ -421,7 +429,7 @@ clate late 0 {D_PIN[process]:.3e}
 .options klu rshunt=1e10
 .control
 set num_threads=1
-tran 1p {stop:.5e} 0 2p
+tran 1p {stop:.5e} 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata window.txt v(ref_in) v(ref_pd) v(dl_out) v(fb_pd) v(early) v(late)
@@ -826,6 +834,39 @@ def step_bandwidth(time_ns, mhz, step_ns, end_ns, step_mhz, average=32, hold_ns=
     return 1e3 / (2 * math.pi * tau_ns)
 
 
+# Fine LSB of each gear of the frequency filter, gear index 0 to 5
+GEAR_LSB = (32.0, 8.0, 2.0, 1.0, 0.25, 1.0 / 16)
+
+
+def gear_bandwidth(time_ns, lock, gear, segments):
+    """Bandwidth (MHz) of the frequency loop in the coarsest gear held while lock is high.
+
+    With quarter-turn pulses from the rotational detector a frequency error d decays as
+    dd/dt = -4 f_ref s d for a gear step s (a fraction of frequency), so the bandwidth is
+    4 f_ref s / 2 pi. Each segment is (start_ns, end_ns, lsb_fraction), the fine LSB as a
+    fraction of frequency at the setting that the segment runs; the figure is the largest
+    over the samples with lock high, so it bounds the loop's answer to any step in lock.
+    """
+    time_ns, lock, gear = (np.asarray(array, dtype=float) for array in (time_ns, lock, gear))
+    if not len(time_ns) == len(lock) == len(gear):
+        raise MeasurementError("time, lock and gear differ in length")
+    if not np.all(np.isfinite(gear)) or np.any((gear < 0) | (gear > len(GEAR_LSB) - 1) | (gear != np.round(gear))):
+        raise MeasurementError("a gear outside 0 to 5 in the trace")
+    widest = None
+    for start_ns, end_ns, lsb_fraction in segments:
+        if not (math.isfinite(lsb_fraction) and lsb_fraction > 0):
+            raise MeasurementError("the LSB fraction must be a positive number")
+        held = (time_ns >= start_ns) & (time_ns <= end_ns) & (lock > 0.5)
+        if not np.any(held):
+            continue
+        step = GEAR_LSB[int(gear[held].min())] * lsb_fraction
+        bandwidth = 4 * REF_MHZ * step / (2 * math.pi)
+        widest = bandwidth if widest is None else max(widest, bandwidth)
+    if widest is None:
+        raise MeasurementError("lock was never high in the segments")
+    return widest
+
+
 def lock_losses(time_ns, lock, start_ns, end_ns):
     """Falls of the lock flag between start_ns and end_ns."""
     time_ns, lock = np.asarray(time_ns, dtype=float), np.asarray(lock, dtype=float)
@@ -912,8 +953,19 @@ def loop_runs(folder, vdd, table, fit, figures):
     measure("fll_bandwidth_faster_mhz", lambda: step_bandwidth(time_ns, mhz, disturbs[1][1], writes[3][1], step_mhz))
     measure("disturbance_losses", lambda: lock_losses(time_ns, lock, disturbs[0][1], writes[3][1]))
     measure("relock_down_us", lambda: settle_time(time_ns, lock, mhz, writes[3][1], done[0][1], 10 * REF_MHZ) / 1e3)
-    if "fll_bandwidth_slower_mhz" in figures and "fll_bandwidth_faster_mhz" in figures:
-        figures["fll_bandwidth_mhz"] = max(figures["fll_bandwidth_slower_mhz"], figures["fll_bandwidth_faster_mhz"])
+    # The loop's bandwidth in the coarsest gear held in lock, at 4.0 GHz before the relock up
+    # and after the relock down, and at 6.4 GHz between them
+    lsb = {rate: lsb_fraction(table, rate * REF_MHZ * 1e6) for rate in (10, 16)}
+    measure("fll_bandwidth_gear_mhz", lambda: gear_bandwidth(
+        time_ns, lock, trace["gear"], [(writes[1][1], writes[2][1], lsb[10]), (writes[2][1], writes[3][1], lsb[16]),
+                                       (writes[3][1], end_ns, lsb[10])]))
+    # The row's figure is the largest of the gear's bandwidth and the steps' answers that
+    # settled inside their windows: in the fine gears the residual limit cycle is of the
+    # order of the one-LSB step, and gear 1/16's time constant (11 to 30 us) can outlast it
+    taken = [figures[name] for name in ("fll_bandwidth_gear_mhz", "fll_bandwidth_slower_mhz",
+                                        "fll_bandwidth_faster_mhz") if name in figures]
+    if "fll_bandwidth_gear_mhz" in figures:
+        figures["fll_bandwidth_mhz"] = max(taken)
     if not done:
         problems.append(f"the relock run stopped at {end_ns:.0f} ns before its script ended")
     # Losses of lock after the mark, for the reader of the log

@@ -100,10 +100,10 @@ def ceiling():
 def window_text(header, netlist, skews):
     """The model's window deck at this bench's step ceiling, and its stop time (s)."""
     text, stop = model.window_deck(header, netlist, skews)
-    line = f"tran 1p {stop:.5e} 0 2p"
+    line = f"tran 1p {stop:.5e} 0 2p uic"
     if text.count(line) != 1:
         raise MeasurementError("the window deck's transient line is not the one expected")
-    return text.replace(line, f"tran 1p {stop:.5e} 0 {ceiling()}"), stop
+    return text.replace(line, f"tran 1p {stop:.5e} 0 {ceiling()} uic"), stop
 
 
 def window_run(folder, text, ledger):

@@ -189,6 +189,16 @@ and -1.2 ps. Its width is unchanged at about 1.5 line elements. The detector's m
 16.0 ps in the probed run against the line's 10.5 ps, and it passes the 1-fin turn NAND where the
 line's element passes the 2-fin forward NAND, which is the likely cause but has not been tried.
 
+The window deck's operating point converged only by source stepping (dynamic and true gmin
+stepping both failed, with "singular matrix" at the replica's gate-load dummies and the restart
+flop), and with the detector's flops clocked from clk_n (the planted slip that must move the
+window's centre) it failed at ss, so the pd bench stopped with no window instead of a centre off
+by several ps. The flops and the post-divider's dynamic nodes have no unique operating point. The
+deck now starts from zero with ``uic`` and ramps the supply over 200 ps through its 0.5 Ω, 0.4 ns
+before the first reference edge. The healthy centre moved by at most 0.06 ps (-1.14 to -1.08 ps at
+ss); the planted slip now gives 5.86, 8.54 and 3.43 ps at tt, ss and ff (signoff sim of the pd
+bench on a patched copy).
+
 The old window deck ran at 400 MHz feedback and read each output with ``meas``, and its sign check
 took a value below zero as a failed measure and counted it as a sign error, which a settled low
 output a few microvolts below zero also is. The pd bench is now a Python command bench on the model
@@ -415,6 +425,17 @@ slower answer to a small step: the model corrects a one-LSB DCO step in gear 1/4
 instead of gear 1, and its fll_bandwidth at tt fell from 0.14 to 0.03 MHz (model
 bench at tt, before and after the change), so the model's steps now last 20 us
 instead of 8 so that the error settles inside them.
+
+A step that never settles. At ff, after the DCO's dco_fb stage was resized, the
+bandwidth row had no figure (clean-clone run at 566c0d1): during the 20 us hold
+the loop sat 33 ppm low in gear 1, a quarter-turn pulse then stepped it one LSB
+to 314 ppm high, gear 1/4 took it back to 227 ppm, and the DCO step came before
+the next pulse, so the error measured from the level before the step never fell
+to 1/e of it within 20 us. The residual between quarter-turn pulses is of the
+order of the one-LSB step, so a step's answer alone cannot always give a time
+constant. The row now takes the largest of the loop's equation in the coarsest
+gear held in lock (4 f_ref s / 2 pi, 0.176 MHz at ff, model bench, signoff sim)
+and the steps' answers that settle.
 
 M settled on the wrong side. M tracking moved M after each wrap from the next
 decision alone: a step the same way lowered it and a step back raised it. The

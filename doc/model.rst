@@ -140,11 +140,23 @@ has held 200 ns at 6.4 GHz it holds for 20 µs, then steps the DCO period by one
 each way, and writes N = 10 again. A relock time runs from the RATE write until the lock flag is
 high and the frequency is within 0.5 % of the target, both holding to the next step, so a later
 loss of lock counts in the hold figure rather than in the relock time. The frequency is the
-least-squares slope of the DCO edges over the last 10 ns. The bandwidth is 1/(2πτ), where τ is the
-time for the frequency error, averaged over 32 reference cycles (two periods of the sigma-delta
-dither), to fall to 1/e of the one-LSB step and stay there for 500 ns. The larger of the two
-directions is reported. One LSB is used because two LSB (1100 ppm at tt) already exceed what the
-delay-line controller can follow, and lock is lost.
+least-squares slope of the DCO edges over the last 10 ns.
+
+The bandwidth row takes the largest of three figures. The first is the loop's own equation: with
+quarter-turn pulses a frequency error δ decays as dδ/dt = -4·f_ref·s·δ for a gear step s, so the
+bandwidth is 4·f_ref·s/2π, with s the coarsest gear that the trace shows while lock is high (at
+4.0 GHz before the relock up and after the relock down, at 6.4 GHz between them) times the fitted
+fine LSB at that setting's code (``fll_bandwidth_gear_mhz``). The other two are the answers to the
+one-LSB steps, 1/(2πτ), where τ is the time for the frequency error, averaged over 32 reference
+cycles, to fall to 1/e of the step and stay there for 500 ns (``fll_bandwidth_slower_mhz`` and
+``fll_bandwidth_faster_mhz``). A step's figure is left out, with a line on the log, when its answer
+does not settle inside its 20 µs: in gears 1/4 and 1/16 the loop's residual swings by about half an
+LSB either side of the target between quarter-turn pulses, which is the size of the step, and gear
+1/16's time constant is 11 to 30 µs. That happened at ff in the run at 566c0d1 (the slower step,
+after the DCO's dco_fb stage was resized), where the row then had no figure; the gear figure
+bounds the answer to any step in lock, and stands whether or not the steps settle. One LSB is used
+because two LSB (1100 ppm at tt) already exceed what the delay-line controller can follow, and lock
+is lost.
 
 The firmware runs the scenario of the bring-up code (its own README has the steps) on the fitted
 line, and then the short-line case in a library built with ``CORVALE_SHORT_LINE``, where the element
@@ -164,7 +176,8 @@ Figure                         Meaning                                    tt    
 =============================  =========================================  ========  ========  ========
 model.relock_up_us             4.0 to 6.4 GHz                             5.51      4.41      6.04
 model.relock_down_us           6.4 to 4.0 GHz                             6.17      6.16      7.97
-model.fll_bandwidth_mhz        frequency loop, one-LSB step               0.0302    0.156     0.0224
+model.fll_bandwidth_mhz        frequency loop, one-LSB step (before the   0.0302    0.156     0.0224
+                               gear figure)
 model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0
 model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
 model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0

@@ -189,6 +189,59 @@ def test_bandwidth_needs_a_step_and_its_decay():
         model.step_bandwidth(time, mhz, 5000, 20000, float("nan"))
 
 
+# Bandwidth in the coarsest gear held in lock
+
+def test_gear_bandwidth_known_answer():
+    # gear 3 is one LSB; at 600 ppm the bandwidth is 4 * 400 MHz * 600e-6 / 2 pi = 0.1528 MHz,
+    # and the samples with lock low in gear 0 do not count
+    time = np.arange(0.0, 100.0)
+    lock = (time >= 50).astype(float)
+    gear = np.where(time < 50, 0.0, 3.0)
+    bandwidth = model.gear_bandwidth(time, lock, gear, [(0.0, 100.0, 600e-6)])
+    assert bandwidth == pytest.approx(4 * 400 * 600e-6 / (2 * math.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(4.0, 5.0), (5.0, 4.0)])
+def test_gear_bandwidth_takes_the_coarsest_gear_in_either_order(order):
+    time = np.arange(0.0, 100.0)
+    gear = np.where(time < 50, order[0], order[1])
+    bandwidth = model.gear_bandwidth(time, np.ones_like(time), gear, [(0.0, 100.0, 400e-6)])
+    assert bandwidth == pytest.approx(4 * 400 * 0.25 * 400e-6 / (2 * math.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("lsbs", [(300e-6, 600e-6), (600e-6, 300e-6)])
+def test_gear_bandwidth_takes_the_widest_segment_in_either_order(lsbs):
+    time = np.arange(0.0, 100.0)
+    gear = np.full_like(time, 3.0)
+    segments = [(0.0, 49.0, lsbs[0]), (50.0, 100.0, lsbs[1])]
+    bandwidth = model.gear_bandwidth(time, np.ones_like(time), gear, segments)
+    assert bandwidth == pytest.approx(4 * 400 * 600e-6 / (2 * math.pi), rel=1e-9)
+
+
+def test_gear_bandwidth_refuses_garbled_input():
+    time = np.arange(0.0, 10.0)
+    ones = np.ones_like(time)
+    with pytest.raises(MeasurementError):
+        model.gear_bandwidth(time, ones, np.full_like(time, 7.0), [(0.0, 10.0, 1e-4)])
+    with pytest.raises(MeasurementError):
+        model.gear_bandwidth(time, ones, np.full_like(time, np.nan), [(0.0, 10.0, 1e-4)])
+    with pytest.raises(MeasurementError):
+        model.gear_bandwidth(time, ones[:-1], np.full_like(time, 3.0), [(0.0, 10.0, 1e-4)])
+    with pytest.raises(MeasurementError):
+        model.gear_bandwidth(time, np.zeros_like(time), np.full_like(time, 3.0), [(0.0, 10.0, 1e-4)])
+    with pytest.raises(MeasurementError):
+        model.gear_bandwidth(time, ones, np.full_like(time, 3.0), [(0.0, 10.0, -1e-4)])
+
+
+def test_lsb_fraction_of_a_known_table():
+    # one band: period 150 ps at fine 0, 0.1 ps a code; 6.4 GHz is 156.25 ps, fine 62.5 -> 62 or 63
+    table = [(150e-12, 0.1e-12)]
+    fraction = model.lsb_fraction(table, 6.4e9)
+    band, fine = model.code_for(table, 6.4e9)
+    assert fraction == pytest.approx(0.1e-12 / (150e-12 + fine * 0.1e-12), rel=1e-9)
+    assert 6.3e-4 < fraction < 6.45e-4
+
+
 # Losses of lock
 
 def test_lock_losses_counts_falls_inside_the_window():

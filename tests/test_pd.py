@@ -117,7 +117,9 @@ def test_window_deck_takes_the_real_sources_and_loads(monkeypatch):
     assert "Nclk_p ckb in vdd vdd pmos_lvt l=20n nfin=4" in text
     assert "croot in vss {6.000e-16+2*cwire*cap_scale}" in text
     assert "cearly early 0 6.600e-16" in text and "clate late 0 6.600e-16" in text
-    assert " 0 2p\n" in text and "tran 1p" in text
+    assert " 0 2p uic\n" in text and "tran 1p" in text
+    # no operating point: the supply ramps from zero
+    assert "vsup vsup 0 pwl(0 0 200p {vdd})" in text
 
 
 def test_window_deck_pins_follow_the_corner(monkeypatch):
