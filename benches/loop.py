@@ -212,6 +212,16 @@ def reference_source(rises=None, first=None):
     return "\n".join([ramp, "rround ref_ramp ref_round 5k", "cround ref_round 0 1f", "eref ref_src 0 ref_round 0 1"])
 
 
+# Supply branches of the analog blocks, named as in the deck; the settling run's DCO and divider
+# are behavioural and draw nothing
+BRANCHES = {"rb": "ref_buffer", "dco": "dco", "fbd": "fb_divider", "rfd": "rfd", "dl": "delay_line",
+            "pd": "pd", "pdv": "post_divider", "ob": "out_buffer"}
+
+
+def supply_branches(kind):
+    return [branch for branch in BRANCHES if kind != "settle" or branch not in ("dco", "fbd")]
+
+
 def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
     step = step or step_of(kind)
     source = reference_source(first=ref_first) if reference is None else reference_source(reference)
@@ -234,8 +244,8 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
              "vdrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)",
              "ven en 0 {vdd}",
              "",
-             "* analog blocks",
-             "xrb ref_in ref_clk ref_pd vdd 0 ref_buffer"]
+             "* analog blocks, each on its own branch of vdd so that its power can be read",
+             "xrb ref_in ref_clk ref_pd vdd_rb 0 ref_buffer"]
     code_nodes = "coarse3 coarse2 coarse1 coarse0 " + " ".join(f"fine{index}" for index in range(8, -1, -1))
     if kind == "settle":
         lines += [f".model dco_fit corvale_dco vdd={os.environ['SIGNOFF_VDD']} band={fit['coarse']} "
@@ -257,14 +267,16 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
                   "rdiv_q fb_q_q fb_q 2k"]
     else:
         lines += [f".include {ROOT}/spice/fb_divider.sp",
-                  f"xdco en {code_nodes} dco_fb dco_dl vdd 0 dco",
-                  "xfbd dco_fb nsel1 nsel0 div_rst fb_i fb_q vdd 0 fb_divider"]
-    lines += ["xrfd ref_clk fb_i fb_q up dn vdd 0 rfd",
+                  f"xdco en {code_nodes} dco_fb dco_dl vdd_dco 0 dco",
+                  "xfbd dco_fb nsel1 nsel0 div_rst fb_i fb_q vdd_fbd 0 fb_divider"]
+    lines += ["xrfd ref_clk fb_i fb_q up dn vdd_rfd 0 rfd",
               "xdl dco_dl " + " ".join(f"sel{index}" for index in range(ELEMENTS)) + " "
-              + " ".join(f"turn{index}" for index in range(ELEMENTS)) + " req dl_out dl_ref strobe vdd 0 delay_line",
-              "xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd 0 pd",
-              "xpdv dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd 0 post_divider",
-              "xob clk_pre clk_out vdd 0 out_buffer",
+              + " ".join(f"turn{index}" for index in range(ELEMENTS)) + " req dl_out dl_ref strobe vdd_dl 0 delay_line",
+              "xpd ref_pd fb_pd dl_ref dl_out cal sample early late vdd_pd 0 pd",
+              "xpdv dl_out ratio1 ratio0 restart gate ref_pd clk_pre fb_pd vdd_pdv 0 post_divider",
+              "xob clk_pre clk_out vdd_ob 0 out_buffer"]
+    lines += [f"vpw_{branch} vdd_{branch} vdd 0" for branch in supply_branches(kind)]
+    lines += [
               "* tile load, scaled as the replica's copy of it in the post-divider",
               "cload clk_out 0 {20f*cap_scale}",
               "",
@@ -282,7 +294,7 @@ def deck(kind, presets, fit, ref_first, stop, step=None, reference=None):
     if kind == "settle":
         lines.append(f"pre_osdi {ROOT}/build/model/dco.osdi")
     probes = ("v(ref_in) v(clk_out) v(fb_pd) v(ref_pd) v(dco_dl) v(lock) v(gate) v(restart) v(ksel) v(kturn) "
-              "v(kfine) i(vsup) v(vdd) v(fb_i) v(fb_q)")
+              "v(kfine) i(vsup) v(vdd) v(fb_i) v(fb_q) " + " ".join(f"i(vpw_{branch})" for branch in supply_branches(kind)))
     lines += [f"save {probes}",
               f"tran {step} {whole_steps(stop, step):.6e} uic",
               "set wr_singlescale",
@@ -441,6 +453,10 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
     span = out[(out >= ref[0] - 0.5 * period) & (out <= ref[-1] + 0.5 * period)]
     figures["dj_pp_ps"] = timing.dj_pp(span, period, ref) * 1e12
     figures["power_mw"] = timing.supply_power(signal(wave, "time"), signal(wave, "i(vsup)"), vdd, ref[0], ref[-1]) * 1e3
+    for branch, block in BRANCHES.items():
+        if f"i(vpw_{branch})" in wave:
+            figures[f"power_{block}_mw"] = timing.supply_power(signal(wave, "time"), signal(wave, f"i(vpw_{branch})"),
+                                                                 vdd, ref[0], ref[-1]) * 1e3
     return int(good)
 
 

@@ -368,3 +368,11 @@ def test_codes_at_refuses_missing_probe():
 
     with pytest.raises(MeasurementError, match="no v\\(kturn\\)"):
         loop.codes_at(data, [1e-9])
+
+
+# Supply branches
+
+def test_supply_branches_leave_out_the_behavioural_blocks():
+    assert set(loop.supply_branches("lock")) == set(loop.BRANCHES)
+    assert set(loop.supply_branches("settle")) == set(loop.BRANCHES) - {"dco", "fbd"}
+    assert len(set(loop.BRANCHES.values())) == len(loop.BRANCHES)
