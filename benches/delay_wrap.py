@@ -29,11 +29,10 @@ ELEMENT_BOUND = 30e-12
 TRACE_STOP = LAUNCH + 40e-12 + ELEMENTS * 2 * ELEMENT_BOUND / 2
 # Tap decks: the last edge comes about 90 ps after the launch at tt
 TAP_STOP = LAUNCH + 160e-12
-# The detector as designed: a window one element wide, centred on zero. WIDE_WINDOW is the
-# width that the pd bench measures (about 1.5 elements), printed for comparison only.
-# The next element's forward and turn NAND inputs (6 fins) on the tap element's static forward
-# output, at 0.058 fF a fin. Left bare, that node couples back into f_k and moved odd taps by 0.13 ps.
+# Next element's forward and turn NAND inputs on the tap's static forward output, 6 fins
 NEXT_INPUTS = 6 * 0.058e-15
+# The detector as designed has a window one element wide, centred on zero. The wide window is
+# the width that the pd bench measures, printed for comparison only.
 WINDOW_ELEMENTS = 1.0
 WIDE_WINDOW_ELEMENTS = 1.5
 

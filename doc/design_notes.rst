@@ -1080,3 +1080,24 @@ In the agreement run at ff the absorbed phase wanders by up to 1.5 ps between ed
 the tap held at 23 and no fraction on the fine code, so the four-edge slopes on each side of the
 fine step carry about 0.4 ps a cycle of that wander; a longer window would need more than the 16
 transistor cycles that the run table allows.
+
+
+Wrap error bench
+----------------
+
+The first trace runs of ``delay_wrap`` stopped on ``dl_out``'s edge with ``stop when`` and then
+ran ``linearize``, which filled the rest of the planned time with zeros. The bench now writes the
+points as simulated.
+
+The first tap deck ended each tap at ``r_k``, where the tap's return NAND is entered through its
+turn input, and took the rest of the path from the trace, where ``r_k`` comes through the return
+input with a different slew. At tt with zero offsets the built-up delays came out 0.5 ps early at
+every even tap against single-code runs. Ending each tap one element further, at ``r_(k-1)``,
+brought the even taps within 0.02 ps. The odd taps stay 0.13 ps off, and a load of 0.35 fF on the
+tap element's static forward output did not move that.
+
+With the detector's window widened to 1.5 elements, the bench reads 1.03 elements at tt, past the
+row's limit of one element, against 0.58 with the window as designed (Delay line and phase
+detector, Wrap error under mismatch). The row therefore holds only if the detector's window comes
+close to one element, which is still open.
+

@@ -487,6 +487,123 @@ These tables come from runs before the change of sources in the Testbenches sect
 The window is about 1.5 line elements wide at every corner. The matched element passes the 1-fin
 turn NAND where the line's element passes the 2-fin forward NAND, which is the likely reason.
 
+Wrap error under mismatch
+-------------------------
+
+A wrap by M must land one DCO period from where it left, so the M elements on either side of a
+wrap must add up to one period. Calibration measures M at the bottom of the line against the
+replica, while the wrap up uses the top M elements, so threshold mismatch in the elements, the
+output stage and the replica all move the landing point. The row ``delay_wrap`` holds the worst
+landing error to one element (``benches/delay_wrap.py``).
+
+The bench draws ``delvtrand`` for each of the line's 520 transistors (the 40 elements, the output
+stage, the replica with its load and the strobe flop) from a normal distribution of 15 mV sigma,
+using numpy's generator with seeds 1 to 8. It writes each seed's line as its own netlist
+(``delay_line_seedK.sp`` in the run folder), in which every instance has its own copy of its cell.
+The same eight lines are used at every corner.
+
+Each seed takes two runs at a 1 ps ceiling, with one rising edge at ``dco_dl`` from the bench's
+usual 50 Ω source and isolation buffer:
+
+* The line at tap 39, traced node by node as in the line bench. This gives the forward time to
+  every ``f_k`` and the return from every ``r_k`` to ``dl_out``. The run stops once ``dl_out``
+  has risen.
+* A tap deck. Taps 0 and 1 are short lines with the seed's own output stage, replica and strobe,
+  which give the delays at those taps and the replica's delay. Every tap k from 2 up is built
+  from the seed's elements k - 1 and k behind a nominal element, and gives the time from ``f_k``
+  to ``r_(k-1)`` with element k turning.
+
+The delay at tap k is the traced time to ``f_k``, plus the tap deck's ``f_k`` to ``r_(k-1)``, plus
+the traced return from ``r_(k-1)``. We stop one element beyond the tap because the return NAND at
+the tap is entered through its turn input, which gives ``r_k`` a different slew. Ending at ``r_k``
+put every even tap 0.5 ps early. The detector's input NAND is represented by the first NAND of a
+``dl_output`` on ``dl_out`` and on ``dl_ref``. It has the same size and the same tied input.
+
+Calibration then follows the logic's rule (``corvale_calibration``). The tap sweeps up from 0, each
+tap's delay less the replica's is read as early, late or neither, and the first tap that stops
+reading early after an early reading at tap 2 or above is M. The detector is taken as designed,
+with a window one mean element wide and centred on zero. The wrap errors are the delay from tap
+0 to tap M and from tap 39 - M to tap 39, each less one period and divided by the seed's mean
+element (the delay from tap 0 to tap 39 over 39). A seed's figure is the larger of the two in
+size, at 6.4 and at 4.0 GHz. Both periods use the same runs, because the line's delays do not
+depend on the period (the line bench reads the same span at both within 0.05 ps). The rising edge is the one that the detector and the
+post-divider use, so only that edge is measured.
+
+We checked the method at tt with every offset at zero, using the bench's decks outside the bench.
+Single-code runs at taps 0, 1, 2, 3, 15, 16 and 24 matched the built-up delays within 0.02 ps at
+even taps and 0.13 ps at odd taps. The span of 410.2 ps matched the line bench's 410.6 ps, which
+averages both edges. Every run also checks tap 39, which is in both decks. At every corner the
+tap deck's ``f_39`` to ``r_38`` differed from the trace by at most 0.04 ps (``turn_check_ps``).
+
+.. list-table:: Wrap error in mean elements (M at 6.4 and 4.0 GHz), ``signoff sim ... delay_wrap`` at commit 2bc66a5, schematic
+   :header-rows: 1
+
+   * - Seed
+     - tt 25 °C
+     - ss 125 °C
+     - ff -40 °C
+   * - 1
+     - 0.582 (15, 24)
+     - 0.526 (11, 17)
+     - 0.090 (20, 32)
+   * - 2
+     - 0.175 (15, 24)
+     - 0.333 (11, 17)
+     - 0.628 (20, 33)
+   * - 3
+     - 0.322 (15, 24)
+     - 0.473 (10, 17)
+     - 0.201 (20, 32)
+   * - 4
+     - 0.184 (15, 24)
+     - 0.434 (11, 17)
+     - 0.499 (20, 32)
+   * - 5
+     - 0.315 (15, 24)
+     - 0.475 (10, 17)
+     - 0.322 (20, 32)
+   * - 6
+     - 0.273 (15, 24)
+     - 0.559 (10, 17)
+     - 0.309 (20, 32)
+   * - 7
+     - 0.454 (15, 24)
+     - 0.638 (11, 17)
+     - 0.306 (20, 32)
+   * - 8
+     - 0.254 (15, 24)
+     - 0.403 (11, 17)
+     - 0.411 (20, 32)
+   * - worst (``wrap_error_elements``)
+     - 0.582
+     - 0.638
+     - 0.628
+   * - with a 1.5-element window
+     - 1.029
+     - 0.841
+     - 0.499
+   * - mean element (ps)
+     - 10.42 to 10.57
+     - 14.76 to 14.98
+     - 7.68 to 7.78
+   * - CPU minutes
+     - 1.7
+     - 1.6
+     - 1.2
+
+The row is met at every corner, with the worst seed 0.36 element inside the limit. Most of the
+error is quantisation, since M is a whole number of elements and the window lets the crossing land
+anywhere within half an element. The replica adds the rest. Its offset against tap 0 spreads from
+-4.3 to +1.2 ps at ss over the eight seeds, and calibration takes that offset as line delay. At
+ss, seed 7 (offset -4.3 ps) reads M = 11 at 6.4 GHz, and its wrap down is 0.64 element long.
+
+The row assumes the designed window. The detector as built has a window about 1.5 elements wide,
+and with that width, centred, the same runs give 1.03 elements at tt
+(``wrap_error_wide_window_elements``). The detector's window in calibration mode has not been
+measured, so that figure is for comparison only. The formula estimate of the bench is 8.0 CPU
+minutes a corner, because it plans the trace to its stop bound of 30 ps an element, and the runs
+took 1.2 to 1.7.
+
 Not done
 --------
 
