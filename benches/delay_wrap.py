@@ -31,8 +31,9 @@ TRACE_STOP = LAUNCH + 40e-12 + ELEMENTS * 2 * ELEMENT_BOUND / 2
 TAP_STOP = LAUNCH + 160e-12
 # Next element's forward and turn NAND inputs on the tap's static forward output, 6 fins
 NEXT_INPUTS = 6 * 0.058e-15
-# The detector as designed has a window one element wide, centred on zero. The wide window is
-# the width that the pd bench measures, printed for comparison only.
+# The detector as designed has a window one element wide, centred on zero, and the pd bench
+# measures 1.5 elements with the loop's feedback. Calibration is judged with both, and the row
+# takes the worse, since the window in calibration mode has no bench of its own.
 WINDOW_ELEMENTS = 1.0
 WIDE_WINDOW_ELEMENTS = 1.5
 
@@ -273,7 +274,8 @@ def main():
         for tag in PERIODS:
             print(f"m_{tag}_seed{seed} = {figures[f'm_{tag}']}")
 
-    print(f"wrap_error_elements = {worst:.3f}")
+    print(f"wrap_error_elements = {max(worst, wide_worst):.3f}")
+    print(f"wrap_error_designed_window_elements = {worst:.3f}")
     print(f"wrap_error_wide_window_elements = {wide_worst:.3f}")
     print(f"turn_check_ps = {turn_check * 1e12:.3f}")
     for name, value in ledger.figures().items():

@@ -591,16 +591,17 @@ tap deck's ``f_39`` to ``r_38`` differed from the trace by at most 0.04 ps (``tu
      - 1.6
      - 1.2
 
-The row is met at every corner, with the worst seed 0.36 element inside the limit. Most of the
-error is quantisation, since M is a whole number of elements and the window lets the crossing land
-anywhere within half an element. The replica adds the rest. Its offset against tap 0 spreads from
--4.3 to +1.2 ps at ss over the eight seeds, and calibration takes that offset as line delay. At
-ss, seed 7 (offset -4.3 ps) reads M = 11 at 6.4 GHz, and its wrap down is 0.64 element long.
+With the designed window the worst seed is 0.36 element inside the limit at every corner. Most
+of the error is quantisation, since M is a whole number of elements and the window lets the
+crossing land anywhere within half an element. The replica adds the rest. Its offset against tap 0
+spreads from -4.3 to +1.2 ps at ss over the eight seeds, and calibration takes that offset as line
+delay. At ss, seed 7 (offset -4.3 ps) reads M = 11 at 6.4 GHz, and its wrap down is 0.64 element
+long.
 
-The row assumes the designed window. The detector as built has a window about 1.5 elements wide,
-and with that width, centred, the same runs give 1.03 elements at tt
-(``wrap_error_wide_window_elements``). The detector's window in calibration mode has not been
-measured, so that figure is for comparison only. The formula estimate of the bench is 8.0 CPU
+The detector as built has a window about 1.5 elements wide, and with that width, centred, the same
+runs give 1.03 elements at tt, 0.84 at ss and 0.50 at ff (``wrap_error_wide_window_elements``). The
+detector's window in calibration mode has no bench of its own, so the row takes the worse of the
+two figures, and it is missed at tt until the window is one element wide. The formula estimate of the bench is 8.0 CPU
 minutes a corner, because it plans the trace to its stop bound of 30 ps an element, and the runs
 took 1.2 to 1.7.
 

@@ -42,7 +42,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of thi
 | Quarter turns lost or of the wrong direction, transistor divider into the detector, N = 10 to 16 at ±1 % and ±24 % | 8 lost, 0 wrong | 8 lost, 0 wrong | 8 lost, 0 wrong | rfd_divider bench | schematic |
 | Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
 | Pulses lost, added and short over the worst steps and both wraps at 6.4 and 4.0 GHz | 0, 0, 0 | 1, 0, 1 | 0, 0, 1 | delay_steps bench | schematic |
-| Wrap error after calibration, worst of 8 fixed-seed mismatched lines at 6.4 and 4.0 GHz (at most 1 element) | 0.58 | 0.64 | 0.63 | delay_wrap bench, signoff sim at 2bc66a5 | schematic |
+| Wrap error after calibration, worst of 8 fixed-seed mismatched lines at 6.4 and 4.0 GHz, with the detector's 1.5-element window (at most 1 element) | 1.03 | 0.84 | 0.63 | delay_wrap bench, signoff sim at 2bc66a5 | schematic |
 | Distance of the detector window's centre from zero, 6.4 GHz feedback (the architecture's aim: within 2 ps) | 0.77 ps | 0.81 ps | 1.25 ps | pd bench | schematic |
 | First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.9 ps, no lost or added edge | 27.8 ps, none | 24.7 ps, none | restart bench | schematic |
 | Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 38) | 1 (cycle 40) | settle run | behavioural DCO and divider, rest schematic |
@@ -131,6 +131,6 @@ Both closed-loop runs now finish at every corner, the fast corner included, and 
 - The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
 - With every wire load doubled to 0.30 fF (`make wires`, `doc/corners.rst`), the DCO, divider, rotational detector, post-divider and restart rows move by little and the delay-line span grows from 302.6 to 368.1 ps; the ten-cycle run still locks at tt and ff; the settling run still locks at tt and ff but misses its wrap in the window at tt and locks too late for its window at ss; the detector at ss raises both outputs at 33.6 ps of skew; and the wrap down leaves more short pulses. The crossed corners (`make crossings`) show every block working, with the post-divider bench stopped on the device model's NaN at ff with slow passives and the window centre at 2.04 ps at ss with fast passives.
-- The random-jitter estimate and the OpenROAD flow of the logic are not built yet. The delay line's mismatch bench meets its row with the detector window as designed, one element wide, and reads 1.03 elements at tt with the 1.5-element window of the detector as built.
+- The random-jitter estimate and the OpenROAD flow of the logic are not built yet. The delay line's mismatch bench reads 1.03 elements at tt against 1.0 with the 1.5-element window of the detector as built, and 0.58 with the window as designed, one element wide.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
