@@ -1079,7 +1079,10 @@ step from DELAY_SWEEP_STEP_PS, and that part ran at 1.5 ps; CI's delay_steps ben
 In the agreement run at ff the absorbed phase wanders by up to 1.5 ps between edges 8 and 11 with
 the tap held at 23 and no fraction on the fine code, so the four-edge slopes on each side of the
 fine step carry about 0.4 ps a cycle of that wander; a longer window would need more than the 16
-transistor cycles that the run table allows.
+transistor cycles that the run table allows. The clean-clone run at 4d13761, whose only change to
+the transistor decks was the window deck's start from zero (which moves the model's fitted window
+by under 0.1 ps), gave 12.8, 19.1 and 9.1 % at tt, ss and ff against 5.5, met and 27.5 % before, so
+the figure is decided by single decisions and ss now sits 0.9 points inside the limit.
 
 
 Wrap error bench

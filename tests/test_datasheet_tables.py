@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import datasheet_tables  # noqa: E402
+
+
+def test_values_keep_each_place_and_cells_pick_the_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "dco_low,tt temp=-40,2.17,GHz,schematic\n"
+                    "dco_low,tt temp=125,1.94,GHz,schematic\n"
+                    "dco_low,ss temp=-40,1.32,GHz,schematic\n")
+    values = datasheet_tables.values_of(path)["dco_low"]
+    assert datasheet_tables.cell(values, "ss") == "1.32"
+    assert datasheet_tables.cell(values, "tt") == "2.17 (temp=-40) / 1.94 (temp=125)"
+    assert datasheet_tables.cell(values, "ff") == ""
+
+
+def test_a_garbled_value_or_table_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndco_low,tt,fast,GHz,schematic\n")
+    with pytest.raises(ValueError):
+        datasheet_tables.values_of(path)
+    path.write_text("name,value\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.values_of(path)
+    missing = tmp_path / "table.md"
+    with pytest.raises(OSError):
+        datasheet_tables.statuses_of(missing)
+    missing.write_text("nothing here\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.statuses_of(missing)
+
+
+def test_limits_read_as_written():
+    assert datasheet_tables.limit_text({"max": 12, "unit": "mW"}) == "at most 12 mW"
+    assert datasheet_tables.limit_text({"min": 275, "unit": "ps"}) == "at least 275 ps"
+    assert datasheet_tables.limit_text({"min": -2, "max": 2, "unit": "ps"}) == "-2 to 2 ps"
