@@ -39,3 +39,14 @@ def test_limits_read_as_written():
     assert datasheet_tables.limit_text({"max": 12, "unit": "mW"}) == "at most 12 mW"
     assert datasheet_tables.limit_text({"min": 275, "unit": "ps"}) == "at least 275 ps"
     assert datasheet_tables.limit_text({"min": -2, "max": 2, "unit": "ps"}) == "-2 to 2 ps"
+
+
+def test_power_table_lists_each_block_and_the_total(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("power_mw = 6.5\npower_dco_mw = 5.0\npower_delay_line_mw = 0.75\noffset_ps = 3\n")
+    text = datasheet_tables.power_table(log)
+    assert "   * - dco\n     - 5.000" in text and "   * - delay line\n     - 0.750" in text
+    assert text.rstrip().endswith("- 6.500")
+    log.write_text("power_mw = 6.5\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.power_table(log)
