@@ -1080,3 +1080,19 @@ In the agreement run at ff the absorbed phase wanders by up to 1.5 ps between ed
 the tap held at 23 and no fraction on the fine code, so the four-edge slopes on each side of the
 fine step carry about 0.4 ps a cycle of that wander; a longer window would need more than the 16
 transistor cycles that the run table allows.
+
+Random-jitter bench
+-------------------
+
+The first search probe at ss started from the tt code, which runs near 3.5 GHz there, and its
+run of nine 6.4 GHz cycles held only four ring edges. The first probe now runs 16 cycles. At ff and
+-40 °C a probe at a 3.1 ps step stopped on the device model's NaN ("trouble with node vdd"), so
+every transient of the bench takes at most 2.5 ps and goes again at 1.5 ps on a time-step failure.
+
+The ``.noise`` points hold six nodes by sources, and the operating point there failed plain Newton
+at every point. ngspice then tried gmin stepping, which failed too, before source stepping
+converged, at about 0.4 s a point, so the noise deck took 77 CPU seconds at ss. Going straight to
+source stepping (``gminsteps=0``) and leaving out the loads that reach no held node brought it
+under 10 s. One point at ss (ring7) failed source stepping alone, so a failed point goes again with
+gmin stepping, and a failed operating point is never read, because the write after it returns
+another point's spectra.

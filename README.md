@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. The logic's OpenROAD flow has no bench yet, and the random-jitter bench (`doc/noise.rst`) came after that run.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
@@ -98,6 +98,7 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make wires` | Every block bench and both closed-loop runs at tt, ss and ff with the wire load doubled to 0.30 fF, in a copy of the tree, against a whole sign-off run at 0.15 fF (about 150 CPU minutes), written to `doc/wire_loads_table.rst` and read in `doc/corners.rst` |
 | `make crossings` | The block benches at ss and -40 °C, at ff and 125 °C at 0.665 V, and with the passives of the other corner (cap_scale 1.2 at ff, 0.8 at ss), about 125 CPU minutes, written to `doc/crossings_table.rst` and read in `doc/corners.rst` |
 | `make speed` | CPU seconds of one fixed deck, so that run costs from two machines compare as a ratio |
+| `make noise`, `make phase-noise-plot` | The random-jitter bench at ss, and `doc/phase_noise.png` from its spectra |
 | `make costs` | CPU minutes of each bench at each corner, from the logs of the last `signoff run` |
 | `make test` | Builds everything from source, runs the Python tests and the d_cosim smoke run, then `signoff run signoff/corvale.toml` whole |
 
@@ -130,6 +131,6 @@ Both closed-loop runs now finish at every corner, the fast corner included, and 
 - The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
 - With every wire load doubled to 0.30 fF (`make wires`, `doc/corners.rst`), the DCO, divider, rotational detector, post-divider and restart rows move by little and the delay-line span grows from 302.6 to 368.1 ps; the ten-cycle run still locks at tt and ff; the settling run still locks at tt and ff but misses its wrap in the window at tt and locks too late for its window at ss; the detector at ss raises both outputs at 33.6 ps of skew; and the wrap down leaves more short pulses. The crossed corners (`make crossings`) show every block working, with the post-divider bench stopped on the device model's NaN at ff with slow passives and the window centre at 2.04 ps at ss with fast passives.
-- The random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built yet.
+- The delay line's mismatch bench and the OpenROAD flow of the logic are not built yet. The random-jitter estimate (`doc/noise.rst`) gives 0.68, 0.82 and 0.56 ps at tt, ss and ff from `signoff sim`, not yet from a whole CI run.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
