@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from corvale import MeasurementError  # noqa: E402
-from corvale import cost, ngspice, shared_runs, timing, waveform  # noqa: E402
+from corvale import cost, flow_reports, ngspice, shared_runs, timing, waveform  # noqa: E402
 import dco_sweep  # noqa: E402
 from run_cost import deck_devices as deck_transistors  # noqa: E402
 from logic_deck import logic_lines, write_presets  # noqa: E402
@@ -65,6 +65,9 @@ class LoopError(RuntimeError):
 
 # Cost of every run of this bench
 TALLY = cost.Tally()
+
+# The logic's power from its flow, which no transistor run holds
+LOGIC_POWER = ROOT / "signoff" / "logic_power.txt"
 
 
 def bits(value, width):
@@ -440,7 +443,8 @@ def analyse_lock(wave, vdd, element, figures, m, wrap):
     figures["start_error_elements"] = offsets[0] / element
     span = out[(out >= ref[0] - 0.5 * period) & (out <= ref[-1] + 0.5 * period)]
     figures["dj_pp_ps"] = timing.dj_pp(span, period, ref) * 1e12
-    figures["power_mw"] = timing.supply_power(signal(wave, "time"), signal(wave, "i(vsup)"), vdd, ref[0], ref[-1]) * 1e3
+    figures["power_analog_mw"] = timing.supply_power(signal(wave, "time"), signal(wave, "i(vsup)"), vdd, ref[0],
+                                                     ref[-1]) * 1e3
     return int(good)
 
 
@@ -571,6 +575,18 @@ def run_cost(kind, folder, netlist, text, stop, step, figures):
     return waveform.read_wrdata(folder / "wave.txt")
 
 
+def logic_power(path=LOGIC_POWER):
+    """The logic's power in mW, from the figure that the flow bench committed."""
+    return flow_reports.read_logic_power(path.read_text() if path.is_file() else None)
+
+
+def add_power(figures, logic_mw):
+    """The analog blocks' power from the run and the logic's from its flow, and their sum."""
+    figures["power_logic_mw"] = logic_mw
+    if "power_analog_mw" in figures:
+        figures["power_mw"] = figures["power_analog_mw"] + logic_mw
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=("settle", "lock"))
@@ -580,6 +596,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
+    logic_mw = logic_power() if kind == "lock" else None
 
     started = start_in_lock(kind, folder, header, netlist, vdd, figures)
     fit, presets, element, ref_first, m = (started[key] for key in ("fit", "presets", "element", "ref_first", "m"))
@@ -593,6 +610,7 @@ def main():
         figures["locked"] = analyse_settle(wave, ref_first, vdd, figures, m, settings["wrap"])
     else:
         figures["locked"] = analyse_lock(wave, vdd, element, figures, m, settings["wrap"])
+        add_power(figures, logic_mw)
     figures.update(TALLY.figures())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

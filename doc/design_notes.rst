@@ -1080,3 +1080,24 @@ In the agreement run at ff the absorbed phase wanders by up to 1.5 ps between ed
 the tap held at 23 and no fraction on the fine code, so the four-edge slopes on each side of the
 fine step carry about 0.4 ps a cycle of that wander; a longer window would need more than the 16
 transistor cycles that the run table allows.
+
+Logic layout
+------------
+
+The first flow run, with the register bus given 1.0 ns on each side of the read path, missed
+setup at the slow corner by 118 ps on ``reg_rdata[3]`` during the repair after the clock tree.
+DELAY reads the tap straight from a falling-edge register of the delay-line controller, so that
+read path has half a reference cycle, less the bus's output delay and the clock tree. The bus now
+takes 750 ps on each side, which leaves the falling-edge reads about 120 ps at the slow corner.
+
+The same run strung about 40 hold buffers behind the tap register, and the calibration's fail
+flop, which sits behind them, came within 1.6 ps of a setup miss. The hold being repaired was the
+one from a falling reference edge to the strobe's falling edge 50 to 450 ps later, which the flow
+times against the strobe's latest arrival. The req handshake never changes a code on the edge that
+lowers req, so that hold check is false, and the SDC now says so for the reference-to-strobe
+crossing with its reason.
+
+Detailed routing takes most of the flow's CPU. At 50 % utilisation the router began with 771
+violations (that run was stopped), and at 35 % with 940, which one long iteration cleared in both
+cases while global routing showed no overflow. The whole bench took 15.1 CPU minutes, three times
+its share of the run table, and no step of the flow was left out to save time.

@@ -1,0 +1,120 @@
+Logic layout
+============
+
+The loop logic (rtl/, top ``corvale_logic``) goes through the stock OpenROAD flow for ASAP7 with
+no change to the flow itself. ``benches/flow.py`` runs the flow's own Makefile from
+``$FLOW_HOME`` with ``flow/config.mk`` as the design configuration, in a run folder under build/
+(``build/flow/orfs`` from ``make flow``, the bench's own folder under signoff). Yosys reads the
+SystemVerilog with the flow's slang frontend (``SYNTH_HDL_FRONTEND = slang``, which calls the
+built-in ``read_slang``). We use the low-threshold cells (``ASAP7_USE_VT = LVT``), like the rest
+of the IP and like the output flop that the loop decks model.
+
+The flow repairs timing at two corners at once, the kit's slow and fast NLDM libraries, and
+synthesises at the slow one. The clock tree is built without repair, and ``flow/post_cts.tcl``
+then reads the SDC again with propagated clocks and repairs setup and hold with a 20 ps margin.
+Once the flow has finished, the bench opens the final database twice, with one corner's Liberty
+each time, reads the flow's OpenRCX parasitics and the SDC with its 5% derate, and takes the
+worst setup and hold slack (recovery and removal included).
+
+================================ ==========================================================
+Flow setting                     Value
+================================ ==========================================================
+``CORNERS``                      slow (``WC_NLDM_LIB_FILES``) and fast (``BC_NLDM_LIB_FILES``)
+``CORNER``                       WC, for synthesis
+``CORE_UTILIZATION``             35 %
+``PLACE_DENSITY``                0.45
+``SKIP_CTS_REPAIR_TIMING``       1, with ``POST_CTS_TCL = flow/post_cts.tcl``
+``SETUP_SLACK_MARGIN``           20 ps
+``HOLD_SLACK_MARGIN``            20 ps
+Threads                          2
+================================ ==========================================================
+
+Constraints
+-----------
+
+``flow/corvale_logic.sdc`` is in ps and fF, like the kit's Liberty. The strobe is the logic's own
+req, retimed to ``dco_dl`` in the line, so it is a clock with the reference's waveform and a
+source latency that spans the round trip. The same-edge hold from the reference to the strobe is
+false because the req handshake holds every code steady for a whole reference cycle before the
+strobe edge that takes it.
+
+=================================== ================= ===============================================
+Port or path                        Constraint        Where it comes from
+=================================== ================= ===============================================
+clk_ref                             2500 ps           400 MHz reference
+fb_clk                              1000 ps           divided DCO clock during the band search
+strobe                              2500 ps, latency  req's clock-to-q and the line's strobe flop
+                                    50 to 450 ps      (50 ps), plus one 4.0 GHz DCO period (450 ps)
+Derate                              0.95 / 1.05       early and late, cells and nets
+Gray count fb_clk to clk_ref        max 1000 ps,      one fb_clk period of skew between the bits,
+                                    no hold           clock latency ignored
+up, dn                              in 30 to 150 ps   rotational detector's flops on ref_clk, the
+                                                      30 ps being the end of the runt at ff
+early, late                         in 20 to 300 ps   phase detector, taken on the falling edge
+sample                              out -20 to 50 ps, detector's enable flop
+                                    falling edge
+reg_write, reg_addr, reg_wdata      in 50 to 750 ps   register bus on the reference
+reg_rdata, lock, loss_of_lock,      out 0 to 750 ps   register bus and status
+cal_fail, gear
+rst_n                               false path        asserted asynchronously, released through
+                                                      two reference flops
+coarse, fine, dco_en, nsel,         false path        levels that no clock of the analog blocks
+ratio_out, div_rst, cal                               takes
+restart, gate                       false path        sampled on dl_out edges in the post-divider
+req                                 false path        the line's two-stage synchroniser
+sel, turn                           false path        landing time set by the delay-step bench
+Drive and load                      BUFx2, 1 fF       every input, every output
+=================================== ================= ===============================================
+
+Results
+-------
+
+The figures come from one run of the flow bench (``python3 benches/flow.py --write-power``, the
+configuration of the commit that adds this document) on the routed layout with OpenRCX
+parasitics. The cell count was read again from the same run's report once the tie cells, which
+hold the unused set and reset pins of the flops, were counted as logic.
+
+================================== ============ ================================================
+Figure                             Value        Limit
+================================== ============ ================================================
+Violations after detailed routing  0            0
+Setup slack, slow                  20.7 ps      0 or more
+Hold slack, slow                   35.2 ps      0 or more
+Setup slack, fast                  288.5 ps     0 or more
+Hold slack, fast                   21.7 ps      0 or more
+Cells, without taps and fill       4091
+Die                                40.4 x 40.4 um
+Power at 400 MHz, fast corner      1.61 mW
+CPU                                15.1 minutes 5 minutes (the bench's share of the run table)
+================================== ============ ================================================
+
+The worst setup path at the slow corner runs from the strobe's falling edge, at its 450 ps latency,
+into req's raise flop on the next rising reference edge. The worst hold paths are the register
+port's and the fb_clk counter's, both held at the flow's 20 ps margin.
+
+The power is OpenSTA's ``report_power`` at the flow's fast corner (0.77 V, 25 °C), the higher of
+its two supplies, with every clock at 400 MHz (fb_clk is 6.4 GHz over 16 in lock, and the strobe
+at its top rate of one transfer a cycle) and every input toggling at OpenSTA's default activity
+of 0.1 a clock period. It is 29.7 % sequential, 42.0 % combinational and 28.4 % clock tree. The
+flow has no typical corner, so the figure is above a 0.70 V figure. It is committed in
+signoff/logic_power.txt, which the lock bench adds to the analog blocks' power as
+``power_logic_mw``. The flow bench prints ``logic_power_drift_pct`` against the committed figure,
+and the row ``logic_power_committed`` fails when it moves by more than 2 %. After a change to the
+logic, ``make flow-power`` runs the bench and writes the file again.
+
+The run took 15.1 CPU minutes (9.0 minutes wall on two threads), of which detailed routing took
+about 11. The router starts with several hundred violations at 35 % and at 50 % utilisation and
+needs one long iteration to clear them, although global routing shows no overflow.
+
+.. image:: logic_layout.png
+   :width: 60 %
+
+The picture shows the routing layers M2 to M7 of the same run, drawn by KLayout in batch
+(``make flow-plot``).
+
+Planted slip
+------------
+
+``tests/faults/flow_period_in_ns.patch`` writes fb_clk's period as 1.0, in ns, in the SDC that
+counts in ps. The flow then constrains the counter at 1 ps and the row ``flow_setup_slow`` fails
+by its negative slack.

@@ -91,6 +91,7 @@ The behavioural model (`benches/model.py`, described in `doc/model.rst`) measure
 | `make lock` | The ten-cycle transistor run at the typical corner, through `signoff sim` |
 | `make settle` | The settling run at the typical corner |
 | `make logic-report` | The logic testbench, the reset test and the mapping to the kit's Liberty |
+| `make flow` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, then its slack at the slow and fast corners and its power (about 15 CPU minutes); `make flow-power` also writes `signoff/logic_power.txt`, and `make flow-plot` draws `doc/logic_layout.png` |
 | `make logic-grid` | Every N and ratio from cold in the logic testbench, written to `doc/logic_grid.rst` |
 | `make model-sweep`, `make model-drift` | The model's longer runs at tt, written to `doc/model_sweep_tt.txt` and `doc/model_drift_tt.txt` |
 | `make fw-test` | The C bring-up code's unit test against a register fake |
@@ -130,6 +131,7 @@ Both closed-loop runs now finish at every corner, the fast corner included, and 
 - The agreement bench matches the time to hold after a 24 ps step at every corner, and the response to the fine step, measured on the phase that the line absorbs, within 7.8 to 19.0 %; the lower fine bits weigh 80 to 86 % of their share of the band's line at ss, which the model does not copy.
 - The logic testbench passes with one listed miss: M learns only at wraps, so the first wrap after about 3700 cycles without one, while the elements slow by 15 %, misses by 1.42 elements.
 - With every wire load doubled to 0.30 fF (`make wires`, `doc/corners.rst`), the DCO, divider, rotational detector, post-divider and restart rows move by little and the delay-line span grows from 302.6 to 368.1 ps; the ten-cycle run still locks at tt and ff; the settling run still locks at tt and ff but misses its wrap in the window at tt and locks too late for its window at ss; the detector at ss raises both outputs at 33.6 ps of skew; and the wrap down leaves more short pulses. The crossed corners (`make crossings`) show every block working, with the post-divider bench stopped on the device model's NaN at ff with slow passives and the window centre at 2.04 ps at ss with fast passives.
-- The random-jitter estimate, the delay line's mismatch bench and the OpenROAD flow of the logic are not built yet.
+- The logic routes with no violation in the stock OpenROAD flow, with 20.7 and 288.5 ps of setup slack and 35.2 and 21.7 ps of hold slack at the slow and fast corners (flow bench, `doc/logic_flow.rst`), and draws 1.61 mW at 400 MHz at the flow's fast corner; the bench takes 15.1 CPU minutes against its share of 5.
+- The random-jitter estimate and the delay line's mismatch bench are not built yet.
 
 The design notes (`doc/design_notes.rst`) keep each failure met on the way, and the design review table (`doc/design_review.rst`) says which test covers each fault of the reviews.
