@@ -69,8 +69,8 @@ Drive and load                      BUFx2, 1 fF       every input, every output
 Results
 -------
 
-The figures come from one run of the flow bench (``python3 benches/flow.py --write-power``, the
-configuration of the commit that adds this document) on the routed layout with OpenRCX
+The figures come from one run of the flow bench (``python3 benches/flow.py --write-power``, with the
+RTL, SDC and flow configuration of commit 31bffa8) on the routed layout with OpenRCX
 parasitics. The cell count was read again from the same run's report once the tie cells, which
 hold the unused set and reset pins of the flops, were counted as logic.
 
@@ -117,4 +117,6 @@ Planted slip
 
 ``tests/faults/flow_period_in_ns.patch`` writes fb_clk's period as 1.0, in ns, in the SDC that
 counts in ps. The flow then constrains the counter at 1 ps and the row ``flow_setup_slow`` fails
-by its negative slack.
+by its negative slack. The bench on a patched copy of commit 31bffa8 printed -513.5 ps of setup
+slack at the slow corner and -275.7 ps at the fast one, routed with no violation, moved the power
+by 0.7 % and took 17.6 CPU minutes.

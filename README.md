@@ -29,7 +29,7 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter and the logic's OpenROAD flow have no bench yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. Random jitter has no bench yet, and the logic's flow figures come from its own bench run (`doc/logic_flow.rst`).
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
