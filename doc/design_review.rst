@@ -189,7 +189,7 @@ plan.
      - high
      - Every flop resets to a constant and presets load synchronously.
      - ``make logic-yosys`` maps the logic to the kit's Liberty and fails on any unmapped cell (run inside the
-       logic bench). The OpenROAD flow is not built yet.
+       logic bench), and the flow bench synthesises, places and routes it in the stock OpenROAD flow.
    * - 13
      - The logic testbench cannot fail on a dead frequency loop.
      - high

@@ -69,10 +69,10 @@ Drive and load                      BUFx2, 1 fF       every input, every output
 Results
 -------
 
-The figures come from one run of the flow bench (``python3 benches/flow.py --write-power``, with the
-RTL, SDC and flow configuration of commit 31bffa8) on the routed layout with OpenRCX
-parasitics. The cell count was read again from the same run's report once the tie cells, which
-hold the unused set and reset pins of the flops, were counted as logic.
+The figures come from ``signoff sim signoff/corvale.toml flow --corner tt`` at commit 543eb2d, on
+the routed layout with OpenRCX parasitics. The bench's own run that wrote the power file
+(``python3 benches/flow.py --write-power``, same RTL, SDC and flow configuration) gave the same
+slack and power.
 
 ================================== ============ ================================================
 Figure                             Value        Limit
@@ -85,7 +85,7 @@ Hold slack, fast                   21.7 ps      0 or more
 Cells, without taps and fill       4091
 Die                                40.4 x 40.4 um
 Power at 400 MHz, fast corner      1.61 mW
-CPU                                15.1 minutes 5 minutes (the bench's share of the run table)
+CPU                                15.8 minutes 5 minutes (the bench's share of the run table)
 ================================== ============ ================================================
 
 The worst setup path at the slow corner runs from the strobe's falling edge, at its 450 ps latency,
@@ -102,8 +102,8 @@ signoff/logic_power.txt, which the lock bench adds to the analog blocks' power a
 and the row ``logic_power_committed`` fails when it moves by more than 2 %. After a change to the
 logic, ``make flow-power`` runs the bench and writes the file again.
 
-The run took 15.1 CPU minutes (9.0 minutes wall on two threads), of which detailed routing took
-about 11. The router starts with several hundred violations at 35 % and at 50 % utilisation and
+The bench's own run took 15.1 CPU minutes (9.0 minutes wall on two threads), of which detailed
+routing took 11.4. The router starts with several hundred violations at 35 % and at 50 % utilisation and
 needs one long iteration to clear them, although global routing shows no overflow.
 
 .. image:: logic_layout.png
