@@ -89,8 +89,9 @@ CPU                                15.8 minutes 5 minutes (the bench's share of 
 ================================== ============ ================================================
 
 The worst setup path at the slow corner runs from the strobe's falling edge, at its 450 ps latency,
-into req's raise flop on the next rising reference edge. The worst hold paths are the register
-port's and the fb_clk counter's, both held at the flow's 20 ps margin.
+into req's raise flop on the next rising reference edge. The worst hold path is a register-file
+flop at the slow corner and the fb_clk counter at the fast one, where the repair stopped at its
+20 ps margin.
 
 The power is OpenSTA's ``report_power`` at the flow's fast corner (0.77 V, 25 °C), the higher of
 its two supplies, with every clock at 400 MHz (fb_clk is 6.4 GHz over 16 in lock, and the strobe
