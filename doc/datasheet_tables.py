@@ -108,10 +108,13 @@ def power_table(log):
     if "power" not in parts or len(parts) < 2:
         raise SystemExit(f"{log}: no power by block")
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Part", "     - mW"]
+    sums = {"analog": "analog blocks together", "logic": "logic, from its flow", "power": "total"}
     for name, value in parts.items():
-        if name != "power":
+        if name not in sums:
             lines += [f"   * - {name.replace('_', ' ')}", f"     - {value:.3f}"]
-    lines += ["   * - total drawn from the supply", f"     - {parts['power']:.3f}"]
+    for name, label in sums.items():
+        if name in parts:
+            lines += [f"   * - {label}", f"     - {parts[name]:.3f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -46,7 +46,7 @@ def test_power_table_lists_each_block_and_the_total(tmp_path):
     log.write_text("power_mw = 6.5\npower_dco_mw = 5.0\npower_delay_line_mw = 0.75\noffset_ps = 3\n")
     text = datasheet_tables.power_table(log)
     assert "   * - dco\n     - 5.000" in text and "   * - delay line\n     - 0.750" in text
-    assert text.rstrip().endswith("- 6.500")
+    assert text.rstrip().endswith("- 6.500") and "   * - total\n" in text
     log.write_text("power_mw = 6.5\n")
     with pytest.raises(SystemExit):
         datasheet_tables.power_table(log)
