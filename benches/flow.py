@@ -22,6 +22,9 @@ POWER_FILE = ROOT / "signoff" / "logic_power.txt"
 POWER_CORNER = "fast"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 THREADS = 2
+# Setup slack after the clock tree below which routing is not run: the repair after global routing
+# wins back tens of picoseconds, not a tenth of the 1 ns divided clock
+EARLY_STOP_PS = -100.0
 
 
 class FlowError(RuntimeError):
@@ -56,17 +59,29 @@ def liberty(work, variable):
     return files
 
 
-def sta(work, results, corner, files):
-    """One openroad session with one corner's Liberty on the final database; returns its log."""
-    log = work / f"sta_{corner}.log"
-    environment = dict(os.environ, CORVALE_RESULTS=str(results), CORVALE_LIBERTY=" ".join(files),
-                       CORVALE_SDC=str(SDC))
+def sta(work, results, corner, files, stage="6_final"):
+    """One openroad session with one corner's Liberty on one stage's database; returns its log."""
+    log = work / f"sta_{stage}_{corner}.log"
+    spef = results / f"{stage}.spef"
+    environment = dict(os.environ, CORVALE_ODB=str(results / f"{stage}.odb"), CORVALE_LIBERTY=" ".join(files),
+                       CORVALE_SPEF=str(spef) if spef.is_file() else "", CORVALE_SDC=str(SDC))
     result = subprocess.run(["openroad", "-exit", "-no_splash", "-threads", "1", str(STA)],
                             capture_output=True, text=True, env=environment, cwd=work)
     log.write_text(result.stdout + result.stderr)
     if result.returncode:
         raise FlowError(f"timing at the {corner} corner stopped with exit code {result.returncode}, see {log}")
     return result.stdout
+
+
+def early_slack(work, results):
+    """Slack after the clock tree at each corner, when setup there misses by more than EARLY_STOP_PS."""
+    figures = {}
+    for corner, variable in CORNERS.items():
+        text = sta(work, results, corner, liberty(work, variable), stage="4_cts")
+        figures[f"setup_slack_{corner}_ps"] = flow_reports.worst_slack(text, "max")
+        figures[f"hold_slack_{corner}_ps"] = flow_reports.worst_slack(text, "min")
+    worst = min(figures[f"setup_slack_{corner}_ps"] for corner in CORNERS)
+    return figures if worst < EARLY_STOP_PS else {}
 
 
 def read(path):
@@ -90,9 +105,19 @@ def main():
     work.mkdir(parents=True)
     meter = Meter()
 
-    # Flow
-    make(work, "finish", log=work / "flow.log")
+    # Flow to the clock tree, where a run that misses setup by more than routing can win back stops
     results = work / "results" / "asap7" / DESIGN / "base"
+    make(work, "cts", log=work / "flow_cts.log")
+    early = early_slack(work, results)
+    if early:
+        for name, value in early.items():
+            print(f"{name} = {value:.6g}")
+        print(f"flow: stopped after the clock tree, where setup misses by more than {-EARLY_STOP_PS:g} ps; "
+              "the routed figures are not measured", file=sys.stderr)
+        return
+
+    # Routing and the rest of the flow
+    make(work, "finish", log=work / "flow.log")
     for needed in ("6_final.odb", "6_final.spef"):
         if not (results / needed).is_file():
             raise FlowError(f"the flow finished without {needed}")

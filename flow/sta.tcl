@@ -1,12 +1,14 @@
-# Timing, cells and power of the routed logic at one corner
+# Timing, cells and power of the logic at one corner, routed or after the clock tree
 #
 # Only one corner is loaded, so a clock's latency comes from that corner alone.
 
 foreach library $::env(CORVALE_LIBERTY) {
   read_liberty $library
 }
-read_db $::env(CORVALE_RESULTS)/6_final.odb
-read_spef $::env(CORVALE_RESULTS)/6_final.spef
+read_db $::env(CORVALE_ODB)
+if {$::env(CORVALE_SPEF) ne ""} {
+  read_spef $::env(CORVALE_SPEF)
+}
 
 set ::clock_tree_built 1
 source $::env(CORVALE_SDC)
