@@ -110,6 +110,7 @@ def main():
     make(work, "cts", log=work / "flow_cts.log")
     early = early_slack(work, results)
     if early:
+        early["cpu_minutes"] = meter.minutes()
         for name, value in early.items():
             print(f"{name} = {value:.6g}")
         print(f"flow: stopped after the clock tree, where setup misses by more than {-EARLY_STOP_PS:g} ps; "
