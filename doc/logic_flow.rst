@@ -118,6 +118,14 @@ Planted slip
 
 ``tests/faults/flow_period_in_ns.patch`` writes fb_clk's period as 1.0, in ns, in the SDC that
 counts in ps. The flow then constrains the counter at 1 ps and the row ``flow_setup_slow`` fails
-by its negative slack. The bench on a patched copy of commit 31bffa8 printed -513.5 ps of setup
-slack at the slow corner and -275.7 ps at the fast one, routed with no violation, moved the power
-by 0.7 % and took 17.6 CPU minutes.
+by its negative slack. The bench on a patched copy of commit 31bffa8 ran the whole flow, printed
+-513.5 ps of setup slack at the slow corner and -275.7 ps at the fast one, routed with no
+violation, moved the power by 0.7 % and took 17.6 CPU minutes.
+
+The bench now times the design after the clock tree, one corner at a time, and stops there when
+setup misses by more than 100 ps at either corner, since the repair after global routing wins
+back tens of picoseconds. It then prints those slacks and no routed figures, so the routing rows
+fail as not measured. On a patched copy of commit 6c3e185 it stopped after the clock tree with
+-494.7 ps at the slow corner and -265.8 ps at the fast one, in about 2.5 minutes wall. In the clean run
+at the same commit the slack after the clock tree was -5.1 ps at the slow corner and 330.8 ps at
+the fast one, so the flow went on to route.
