@@ -50,3 +50,13 @@ def test_power_table_lists_each_block_and_the_total(tmp_path):
     log.write_text("power_mw = 6.5\n")
     with pytest.raises(SystemExit):
         datasheet_tables.power_table(log)
+
+
+def test_readme_block_is_replaced_between_its_markers_only():
+    start, end = datasheet_tables.README_START, datasheet_tables.README_END
+    text = f"intro\n{start}\nold table\n{end}\nafter\n"
+    assert datasheet_tables.replace_block(text, "| new |\n") == f"intro\n{start}\n| new |\n{end}\nafter\n"
+    with pytest.raises(SystemExit):
+        datasheet_tables.replace_block("no markers\n", "| new |\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.replace_block(f"{end}\n{start}\n", "| new |\n")

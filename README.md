@@ -31,36 +31,8 @@ After reset, firmware writes RATE and then CTRL with enable and start. The logic
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone of this tree at commit 5641fae, on 8 cores (31.0 minutes wall, 208.6 CPU minutes, the fixed deck of `make speed` 6.74 CPU seconds, against 6.84 to 8.01 in the four runs before on machines of the same kind). Block figures come from the schematic. The settling run has a behavioural DCO and divider with the other blocks in schematic, and the model's rows come from the behavioural model fitted to the schematic at each corner. The limits in brackets are the specification's. The random-jitter, mismatch and flow benches came after that run, and their figures come from their own runs (`doc/noise.rst`, `doc/blocks/delay_line.rst`, `doc/logic_flow.rst`).
 
-| Figure | tt | ss | ff | Run | From |
-|---|---|---|---|---|---|
-| DCO lowest frequency, every capacitor in (at most 3.90 GHz), -40 / 125 °C | 2.17 GHz / 1.94 GHz | 1.32 GHz / 1.19 GHz | 3.63 GHz / 3.23 GHz | dco bench | schematic |
-| DCO highest frequency, every capacitor out (at least 6.60 GHz), -40 / 125 °C | 11.87 GHz / 10.51 GHz | 7.70 GHz / 6.84 GHz | 18.22 GHz / 16.09 GHz | dco bench | schematic |
-| Least overlap of adjacent bands (at least 20 %), -40 / 125 °C | 52.6 % / 52.3 % | 52.7 % / 52.4 % | 52.5 % / 52.5 % | dco bench | schematic |
-| Worst and least fine step at the major carries, -40 / 125 °C | 1.41 and 0.62 / 2.78 and 0.95 LSB | 1.39 and 0.24 / 1.43 and 0.20 LSB | 1.40 and 0.20 / 1.45 and -0.97 LSB | dco bench | schematic |
-| Divider quadrature error over N = 10 to 16 (at most 0.5 UI) | 0.013 UI | 0.019 UI | 0.015 UI | divider bench | schematic |
-| Highest clock the divider counts, over the DCO's highest, -40 and 125 °C | at least 1.5 | at least 1.5 | at least 1.5 | divider_ladder bench | schematic |
-| Quarter turns lost or of the wrong direction, transistor divider into the detector, N = 10 to 16 at ±1 % and ±24 % | 8 lost, 0 wrong | 8 lost, 0 wrong | 8 lost, 0 wrong | rfd_divider bench | schematic |
-| Delay-line span (at least 275 ps at ff), -40 / 125 °C | not required | not required | 302.6 ps / 350.9 ps | delay_line bench | schematic |
-| Pulses lost, added and short over the worst steps and both wraps at 6.4 and 4.0 GHz | 0, 0, 0 | 1, 0, 1 | 0, 0, 1 | delay_steps bench | schematic |
-| Wrap error after calibration, worst of 8 fixed-seed mismatched lines at 6.4 and 4.0 GHz, with the detector's 1.5-element window (at most 1 element) | 1.03 | 0.84 | 0.63 | delay_wrap bench, signoff sim at 2bc66a5 | schematic |
-| Distance of the detector window's centre from zero, 6.4 GHz feedback (the architecture's aim: within 2 ps) | 0.77 ps | 0.81 ps | 1.25 ps | pd bench | schematic |
-| First clk_out edge after a restart at divide by 2 and 4, 6.4 and 4.0 GHz, worst offset from the reference edge (at most 78 ps) | 25.9 ps, no lost or added edge | 27.8 ps, none | 24.7 ps, none | restart bench | schematic |
-| Lock flag rises and holds from a 1.5-element error, with a wrap up in the window | 1 (cycle 38) | 1 (cycle 38) | 1 (cycle 40) | settle run | behavioural DCO and divider, rest schematic |
-| Mean offset after lock, size (at most 40 ps) | 7.5 ps | 12.7 ps | 5.2 ps | settle run | behavioural DCO and divider, rest schematic |
-| Deterministic jitter after lock, TIE on the reference grid (at most 70 ps pk-pk) | 19.0 ps | 23.0 ps | 10.1 ps | settle run | behavioural DCO and divider, rest schematic |
-| 2N/P edges in every two cycles, right-signed corrections and a wrap down (1 when met) | 1 | 0 (the wrap down loses a pulse) | 1 | lock run | schematic |
-| Mean offset (at most 40 ps) | +1.6 ps | -2.7 ps | +2.7 ps | lock run | schematic |
-| Deterministic jitter (at most 70 ps pk-pk) | 16.8 ps | 136.1 ps | 12.1 ps | lock run | schematic |
-| Power of the analog blocks at 6.4 GHz (at most 12 mW at tt) | 5.88 mW | | | lock run | schematic |
-| Model against transistors, time to hold after a 24 ps reference step (within 20 %) | 0 % | 0 % | 0 % | agreement bench | model and schematic |
-| Model against transistors, change of slope of the absorbed phase across a two-LSB fine step (within 20 %) | 7.8 % | 18.6 % | 19.0 % | agreement bench | model and schematic |
-| Relock 4.0 to 6.4 GHz (at most 10 µs) | 5.51 µs | 4.41 µs | 6.04 µs | model bench | model |
-| Relock 6.4 to 4.0 GHz (at most 10 µs) | 6.17 µs | 6.16 µs | 7.97 µs | model bench | model |
-| Frequency-loop bandwidth in lock (at most 40 MHz) | 0.030 MHz | 0.16 MHz | 0.022 MHz | model bench | model |
-| Firmware checks failed through DPI (at most 0) | 0 | 0 | 0 | model bench | model |
-| Losses of lock in a 20 µs hold at 6.4 GHz (0) | 0 | 0 | 0 | model bench | model |
-| Width of 3.90 to 6.60 GHz no band reaches inside its hand-off range, -40 / 125 °C | 0 / 0 MHz | 0 / 0 MHz | 0 / 0 MHz | model_bands bench | model fitted to the schematic DCO |
-| Logic testbench failures, reset unknowns | 0, 0 | | | logic bench | RTL |
+<!-- rows: generated by doc/datasheet_tables.py, do not edit by hand -->
+<!-- end of rows -->
 
 The benches' own CPU minutes in the same run, as CI printed them (one thread a run; the benches add up to 195.6, and the faults' reruns and the build make up the rest of the 208.6):
 
