@@ -39,7 +39,8 @@ First review of the plan
      - Calibration compares dl_out with the line's own zero-code replica dl_ref, and the controller's
        feedback is an undivided replica of the post-divider path.
      - The logic testbench's cold starts at divide by 1, 2 and 4 (M read against the true period) and its
-       case where calibration cannot succeed. The delay_wrap row under mismatch is not built yet.
+       case where calibration cannot succeed, and the delay_wrap bench (eight mismatched lines, M by
+       the logic's rule), which misses its row at tt with the detector's 1.5-element window.
    * - 4
      - A binary search with a one-sided error and a 64-cycle count leaves the fine code at its range edge,
        so loss of lock repeats.
@@ -75,7 +76,8 @@ First review of the plan
      - At ss and 125 °C the ring runs at 1.96 mW and its random jitter reaches 5.0 to 5.9 ps.
      - high
      - At least 5 mW in the ring at tt, the budget worked at ss and 125 °C, and flicker taken from ``.noise``.
-     - Row jitter_rand, not built yet. The DCO bench prints the ring's power.
+     - Row jitter_rand (noise bench, an estimate from ``.noise`` and the impulse sensitivity, flicker
+       from the model's default parameters). The DCO bench prints the ring's power.
    * - 9
      - 80 retiming flops and a buffer on each code bit bring the transistor loop to about 3800 devices.
      - medium
