@@ -1084,6 +1084,15 @@ the transistor decks was the window deck's start from zero (which moves the mode
 by under 0.1 ps), gave 12.8, 19.1 and 9.1 % at tt, ss and ff against 5.5, met and 27.5 % before, so
 the figure is decided by single decisions and ss now sits 0.9 points inside the limit.
 
+In the clean-clone run at 4c08ecc, where the ten-cycle and agreement decks gained a 0 V source on
+each block's supply branch, the phase step gave no figure at ff. Both loops held from edge 8 after
+the step, but the model's absorbed phase drifted 0.4 ps a cycle (-203 to -206.8 ps from edge 2 to
+11) while the transistor's stayed within 0.7 ps, so the model stepped once more at edge 12, where
+the fine step lands, and its hold never covered the two edges that the measurement needs. The
+model starts from the transistor run's fine code, and at that code its fitted band table runs
+about 160 ppm off the transistor DCO. The row stands in the pending list until the model's start
+frequency is matched to the transistor run.
+
 
 Wrap error bench
 ----------------
