@@ -69,24 +69,25 @@ Drive and load                      BUFx2, 1 fF       every input, every output
 Results
 -------
 
-The figures come from ``signoff sim signoff/corvale.toml flow --corner tt`` at commit 543eb2d, on
-the routed layout with OpenRCX parasitics. The bench's own run that wrote the power file
+The figures come from the flow bench in the clean-clone CI run at commit 4c08ecc, on the routed
+layout with OpenRCX parasitics. ``signoff sim signoff/corvale.toml flow --corner tt`` at commit
+543eb2d gave the same slack, violations and power in 15.8 CPU minutes. The bench's own run that wrote the power file
 (``python3 benches/flow.py --write-power``, same RTL, SDC and flow configuration) gave the same
 slack and power.
 
-================================== ============ ================================================
-Figure                             Value        Limit
-================================== ============ ================================================
-Violations after detailed routing  0            0
-Setup slack, slow                  20.7 ps      0 or more
-Hold slack, slow                   35.2 ps      0 or more
-Setup slack, fast                  288.5 ps     0 or more
-Hold slack, fast                   21.7 ps      0 or more
+================================== ================ ================================================
+Figure                             Value            Limit
+================================== ================ ================================================
+Violations after detailed routing  0                0
+Setup slack, slow                  20.7 ps          0 or more
+Hold slack, slow                   35.2 ps          0 or more
+Setup slack, fast                  288.5 ps         0 or more
+Hold slack, fast                   21.7 ps          0 or more
 Cells, without taps and fill       4091
 Die                                40.4 x 40.4 um
 Power at 400 MHz, fast corner      1.61 mW
-CPU                                15.8 minutes 5 minutes (the bench's share of the run table)
-================================== ============ ================================================
+CPU                                15.5 minutes     5 minutes (the bench's share of the run table)
+================================== ================ ================================================
 
 The worst setup path at the slow corner runs from the strobe's falling edge, at its 450 ps latency,
 into req's raise flop on the next rising reference edge. The worst hold path is a register-file

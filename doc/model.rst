@@ -168,33 +168,35 @@ counts in both runs and the settings whose clk_out was missing or off, and a run
 reach its end fails the bench.
 
 The relock run and the two firmware runs go two at a time after the fits. The figures below come
-from the clean-clone CI run at commit 3f1658a (bench ``model``, model fitted to the schematic blocks
+from the clean-clone CI run at commit 4c08ecc (bench ``model``, model fitted to the schematic blocks
 at each corner).
 
-=============================  =========================================  ========  ========  ========
-Figure                         Meaning                                    tt        ss        ff
-=============================  =========================================  ========  ========  ========
-model.relock_up_us             4.0 to 6.4 GHz                             5.51      4.41      6.04
-model.relock_down_us           6.4 to 4.0 GHz                             6.17      6.16      7.97
-model.fll_bandwidth_mhz        frequency loop, one-LSB step (before the   0.0302    0.156     0.0224
-                               gear figure)
-model.firmware_failures        C bring-up code and clk_out, both runs     0         0         0
-model.hold_losses              losses of lock in 20 µs at 6.4 GHz         0         0         0
-model.disturbance_losses       losses of lock over both one-LSB steps     0         0         0
-model.cold_lock_us             cold start at 4.0 GHz (no limit)           5.35      6.62      7.99
-model.cpu_minutes              whole bench, fits included                 4.0       4.0       4.5
-=============================  =========================================  ========  ========  ========
+===============================  =========================================  ========  ========  ========
+Figure                           Meaning                                    tt        ss        ff
+===============================  =========================================  ========  ========  ========
+model.relock_up_us               4.0 to 6.4 GHz                             4.63      4.38      5.87
+model.relock_down_us             6.4 to 4.0 GHz                             6.15      6.65      7.74
+model.fll_bandwidth_mhz          frequency loop in lock, the row's figure   0.195     0.461     0.176
+model.fll_bandwidth_gear_mhz     coarsest gear held in lock                 0.195     0.461     0.176
+model.fll_bandwidth_slower_mhz   answer to the one-LSB step, slower         0.0278    0.0680    not settled
+model.fll_bandwidth_faster_mhz   answer to the one-LSB step, faster         0.0266    0.0310    0.00847
+model.firmware_failures          C bring-up code and clk_out, both runs     0         0         0
+model.hold_losses                losses of lock in 20 µs at 6.4 GHz         0         0         0
+model.disturbance_losses         losses of lock over both one-LSB steps     0         0         0
+model.cold_lock_us               cold start at 4.0 GHz (no limit)           5.31      6.18      7.70
+model.cpu_minutes                whole bench, fits included                 4.6       4.3       5.1
+===============================  =========================================  ========  ========  ========
 
 clk_out in the firmware run, median over each setting (MHz):
 
 =============  ========  ========  ========
 Setting        tt        ss        ff
 =============  ========  ========  ========
-N 16, ratio 1  6400.1    6400.3    6399.4
-N 10, ratio 1  4000.2    3999.5    3999.8
-N 16, ratio 2  3200.1    3200.1    3199.8
-N 10, ratio 4  1000.0    999.9     999.9
-N 16, ratio 1  6400.2    6400.3    6399.7
+N 16, ratio 1  6400.8    6400.3    6399.8
+N 10, ratio 1  4000.0    3999.4    4000.0
+N 16, ratio 2  3200.4    3200.2    3199.9
+N 10, ratio 4  1000.0    999.9     1000.0
+N 16, ratio 1  6400.8    6400.4    6399.8
 =============  ========  ========  ========
 
 All five rows are met at every corner. When the fitted window and delays first went in, relock and
